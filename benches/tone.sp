@@ -1,0 +1,48 @@
+* HOLIF bench "tone": RF tones in, complex IF2 out.
+* Measures conversion gain, IRR (wanted and image tones in separate runs
+* or on interleaved bins), I/Q balance, two-tone intermodulation and the
+* supply current.  The block is driven only through its pins; every ideal
+* source and the output load live here, outside the block.
+* Sampling is coherent: every tone and bin is a multiple of 1/window, the
+* transient settles for {{TSETTLE}} s before a {{TWIN}} s window, and the
+* window is linearised to a {{TSTEP}} s grid before a rectangular DFT.
+* Block {{SUBCKT}}, corner {{CORNER}}, {{TITLE}}
+{{LIBS}}
+.include {{NETLIST}}
+.temp {{TEMP}}
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+Vvdd vdd 0 {{VDD}}
+Iiref vdd iref {{IREF}}
+Vs1 s1 0 {{VS1}}
+Vs2 s2 0 {{VS2}}
+
+* RF: {{RSRC}} ohm differential source (half on each side)
+{{RF_SOURCES}}
+
+* LO1 and LO2: quadrature sources through {{RLO}} ohm, errors on Q
+{{LO_SOURCES}}
+
+Xdut {{PINS}} {{SUBCKT}}
+
+* Stated output load
+Cifip ifip 0 {{CLOAD}}
+Cifin ifin 0 {{CLOAD}}
+Cifqp ifqp 0 {{CLOAD}}
+Cifqn ifqn 0 {{CLOAD}}
+
+.control
+set num_threads=1
+{{SEED}}
+save v(ifip) v(ifin) v(ifqp) v(ifqn) vvdd#branch
+tran {{TSTEP}} {{TSTOP}} {{TSETTLE}} {{TMAX}}
+linearize v(ifip) v(ifin) v(ifqp) v(ifqn) vvdd#branch
+let vi = v(ifip) - v(ifin)
+let vq = v(ifqp) - v(ifqn)
+let idd = -mean(i(vvdd)[0,{{NLAST}}])
+echo HOLIF idd $&idd
+echo HOLIF iref {{IREF}}
+{{DFT}}
+echo HOLIF_DONE
+.endc
+.end

@@ -1,0 +1,29 @@
+# Parameters of the "tone" bench and their defaults.
+# tones: list of {freq_Hz voc_peak_V phase_deg}; meas: DFT bins (Hz).
+# band low|high sets (s1,s2) = (H,L)|(L,H); lo1_seq reversed flips LO1 Q at
+# the bench (a reversed LO1 sequence); seed > 0 with mismatch 1 draws the
+# kit's mismatch sections reproducibly.
+alo 0.3
+rlo 50
+flo1 4.05e9
+flo2 1.62e9
+lo1_eps 0
+lo1_ph 0
+lo2_eps 0
+lo2_ph 0
+lo1_seq normal
+band low
+tones {}
+meas {}
+rsrc 100
+cload 0.5e-12
+iref 100e-6
+tsettle 150e-9
+twin 200e-9
+tstep 0.1e-9
+tmax 10e-12
+mismatch 0
+seed 0
+title {}
+src_noise 0
+noise_nt 10e-12

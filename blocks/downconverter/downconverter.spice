@@ -1,0 +1,206 @@
+* HOLIF Weaver-Hartley dual-band downconverter (2.4/5.7 GHz), IHP SG13G2, 1.2 V
+* Hand-written schematic netlist; kit device subcircuits only, literal sizes for LVS.
+* Models are included by the bench (cornerMOSlv/cornerRES/cornerCAP); no sources here.
+
+* ---------------------------------------------------------------------------
+* Bias generator. iref (100 uA from vdd) sets everything through mirrors so the
+* block follows the reference; gate biases come from scaled replicas so the
+* signal devices sit at a known current density over corners.
+* ---------------------------------------------------------------------------
+.subckt bias vdd vss iref vpb vg1 vg2 vlo1 vlo2
+* long L for mirror accuracy, not speed
+XMNREF iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XMNP vpb iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XMPD vpb vpb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1
+* 1/8 replica of the RF transconductor (2u finger, 8x degeneration) at 125 uA
+XMP1 vg1 vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 m=1
+XMR1 vg1 vg1 sr1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XRR1 sr1 vss vss rppd w=1u l=2.83u
+* 1/4 replica of the IF transconductor at 100 uA
+XMP2 vg2 vpb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1
+XMR2 vg2 vg2 sr2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XRR2 sr2 vss vss rppd w=1u l=2.83u
+* LO common-mode levels: switch replica diode on a resistor, so the LO DC
+* tracks the switch threshold while leaving Vds for the transconductor
+XMP3 vlo1 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+XMR3 vlo1 vlo1 sr3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+XRR3 sr3 vss vss rppd w=1u l=44u
+XMP4 vlo2 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+XMR4 vlo2 vlo2 sr4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XRR4 sr4 vss vss rppd w=1u l=34.5u
+.ends bias
+
+* AC coupling + bias feed for the RF inputs (1 pF: ~28 ohm at 5.7 GHz)
+.subckt rf_coupler in out vb vss
+XC1 in out cap_cmim w=25.8u l=25.8u
+XR1 out vb vss rppd w=1u l=19.07u
+.ends rf_coupler
+
+* AC coupling + bias feed for LO inputs (0.5 pF, 5 kohm)
+.subckt lo_coupler in out vb vss
+XC1 in out cap_cmim w=18.2u l=18.2u
+XR1 out vb vss rppd w=1u l=19.07u
+.ends lo_coupler
+
+* AC coupling of IF1 (1.65 GHz) into the second stage; small so the
+* first-stage load pole stays above 3 GHz
+.subckt if1_coupler in out vb vss
+XC1 in out cap_cmim w=14.1u l=14.1u
+XR1 out vb vss rppd w=1u l=38.4u
+.ends if1_coupler
+
+* ---------------------------------------------------------------------------
+* First-stage Gilbert cell: pseudo-differential (no tail, saves headroom),
+* degenerated for IIP3, resistive load kept small for the 1.65 GHz IF1 pole.
+* ---------------------------------------------------------------------------
+.subckt mixer_rf vdd vss vpb gp gn lop lon outp outn
+XMGP xp gp sp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XMGN xn gn sn vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XRSP sp vss vss rppd w=4u l=1.28u
+XRSN sn vss vss rppd w=4u l=1.28u
+XMBP xp vpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 m=1
+XMBN xn vpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 m=1
+XMS1 outp lop xp vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XMS2 outn lon xp vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XMS3 outn lop xn vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XMS4 outp lon xn vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XRLP vdd outp vss rppd w=4u l=9.02u
+XRLN vdd outn vss rppd w=4u l=9.02u
+.ends mixer_rf
+
+* ---------------------------------------------------------------------------
+* Second-stage Gilbert core without load (loads are shared by two cores to sum
+* currents). PMOS bleeders carry most of the transconductor DC so the shared
+* load can be large without eating headroom.
+* ---------------------------------------------------------------------------
+.subckt mixer_if vdd vss vpb gp gn lop lon outp outn
+XMGP xp gp sp vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMGN xn gn sn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XRSP sp vss vss rppd w=2u l=1.28u
+XRSN sn vss vss rppd w=2u l=1.28u
+XMBP xp vpb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+XMBN xn vpb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+XMS1 outp lop xp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMS2 outn lon xp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMS3 outn lop xn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMS4 outp lon xn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+.ends mixer_if
+
+* ---------------------------------------------------------------------------
+* Transmission gate; n gate and p gate driven by complementary controls
+* ---------------------------------------------------------------------------
+.subckt tgate a b ng pg vdd vss
+XMN a ng b vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMP a pg b vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+.ends tgate
+
+* LO1 polarity switch. (S1,S2)=(H,L): Q straight -> 2.4 GHz band;
+* (L,H): Q p/n swapped -> 5.7 GHz band. The I path has the same TG pair
+* (one tied on, one tied off) so I and Q see equal delay and loading.
+.subckt lo1_polarity_switch vdd vss s1 s2 aip ain aqp aqn gip gin gqp gqn
+XTQ1 aqp gqp s1 s2 vdd vss tgate
+XTQ2 aqn gqn s1 s2 vdd vss tgate
+XTQ3 aqn gqp s2 s1 vdd vss tgate
+XTQ4 aqp gqn s2 s1 vdd vss tgate
+XTI1 aip gip vdd vss vdd vss tgate
+XTI2 ain gin vdd vss vdd vss tgate
+XTI3 ain gip vss vdd vdd vss tgate
+XTI4 aip gin vss vdd vdd vss tgate
+.ends lo1_polarity_switch
+
+* ---------------------------------------------------------------------------
+* Polyphase sections. Phase order ip, qp, in, qn (Q lags I for the wanted
+* sequence): each output takes R from its own phase and C from the next one.
+* Impedance rises along the chain to limit loading loss.
+* ---------------------------------------------------------------------------
+.subckt ppf_section1 vss ip qp in qn oip oqp oin oqn
+XR1 ip oip vss rppd w=2u l=22.94u
+XR2 qp oqp vss rppd w=2u l=22.94u
+XR3 in oin vss rppd w=2u l=22.94u
+XR4 qn oqn vss rppd w=2u l=22.94u
+XC1 qp oip cap_cmim w=50.21u l=50.21u
+XC2 in oqp cap_cmim w=50.21u l=50.21u
+XC3 qn oin cap_cmim w=50.21u l=50.21u
+XC4 ip oqn cap_cmim w=50.21u l=50.21u
+.ends ppf_section1
+
+.subckt ppf_section2 vss ip qp in qn oip oqp oin oqn
+XR1 ip oip vss rppd w=2u l=26.81u
+XR2 qp oqp vss rppd w=2u l=26.81u
+XR3 in oin vss rppd w=2u l=26.81u
+XR4 qn oqn vss rppd w=2u l=26.81u
+XC1 qp oip cap_cmim w=37.94u l=37.94u
+XC2 in oqp cap_cmim w=37.94u l=37.94u
+XC3 qn oin cap_cmim w=37.94u l=37.94u
+XC4 ip oqn cap_cmim w=37.94u l=37.94u
+.ends ppf_section2
+
+.subckt ppf_section3 vss ip qp in qn oip oqp oin oqn
+XR1 ip oip vss rppd w=2u l=30.67u
+XR2 qp oqp vss rppd w=2u l=30.67u
+XR3 in oin vss rppd w=2u l=30.67u
+XR4 qn oqn vss rppd w=2u l=30.67u
+XC1 qp oip cap_cmim w=29.2u l=29.2u
+XC2 in oqp cap_cmim w=29.2u l=29.2u
+XC3 qn oin cap_cmim w=29.2u l=29.2u
+XC4 ip oqn cap_cmim w=29.2u l=29.2u
+.ends ppf_section3
+
+.subckt ppf_section4 vss ip qp in qn oip oqp oin oqn
+XR1 ip oip vss rppd w=2u l=34.54u
+XR2 qp oqp vss rppd w=2u l=34.54u
+XR3 in oin vss rppd w=2u l=34.54u
+XR4 qn oqn vss rppd w=2u l=34.54u
+XC1 qp oip cap_cmim w=22.59u l=22.59u
+XC2 in oqp cap_cmim w=22.59u l=22.59u
+XC3 qn oin cap_cmim w=22.59u l=22.59u
+XC4 ip oqn cap_cmim w=22.59u l=22.59u
+.ends ppf_section4
+
+* four sections, poles ~14, 21, 31, 46 MHz; R 3k -> 4.5k
+.subckt ppf vss ip qp in qn oip oqp oin oqn
+X1 vss ip qp in qn n1ip n1qp n1in n1qn ppf_section1
+X2 vss n1ip n1qp n1in n1qn n2ip n2qp n2in n2qn ppf_section2
+X3 vss n2ip n2qp n2in n2qn n3ip n3qp n3in n3qn ppf_section3
+X4 vss n3ip n3qp n3in n3qn oip oqp oin oqn ppf_section4
+.ends ppf
+
+* shared IF2 loads (two mixer_if cores sum into each pair)
+.subckt if2_load vdd vss oip oin oqp oqn
+XR1 vdd oip vss rppd w=2u l=15.2u
+XR2 vdd oin vss rppd w=2u l=15.2u
+XR3 vdd oqp vss rppd w=2u l=15.2u
+XR4 vdd oqn vss rppd w=2u l=15.2u
+.ends if2_load
+
+* ---------------------------------------------------------------------------
+.subckt downconverter vdd vss iref rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn s1 s2 ifip ifin ifqp ifqn
+XBIAS vdd vss iref vpb vg1 vg2 vlo1 vlo2 bias
+* RF input, shared by the I and Q first mixers
+XCRP rfp grfp vg1 vss rf_coupler
+XCRN rfn grfn vg1 vss rf_coupler
+* LO1 -> polarity switch -> first mixers
+XC1IP lo1ip a1ip vlo1 vss lo_coupler
+XC1IN lo1in a1in vlo1 vss lo_coupler
+XC1QP lo1qp a1qp vlo1 vss lo_coupler
+XC1QN lo1qn a1qn vlo1 vss lo_coupler
+XSW vdd vss s1 s2 a1ip a1in a1qp a1qn g1ip g1in g1qp g1qn lo1_polarity_switch
+XM1I vdd vss vpb grfp grfn g1ip g1in i1p i1n mixer_rf
+XM1Q vdd vss vpb grfp grfn g1qp g1qn q1p q1n mixer_rf
+* IF1 into the second stage
+XCII i1p gi1p vg2 vss if1_coupler
+XCIN i1n gi1n vg2 vss if1_coupler
+XCQP q1p gq1p vg2 vss if1_coupler
+XCQN q1n gq1n vg2 vss if1_coupler
+XC2IP lo2ip l2ip vlo2 vss lo_coupler
+XC2IN lo2in l2in vlo2 vss lo_coupler
+XC2QP lo2qp l2qp vlo2 vss lo_coupler
+XC2QN lo2qn l2qn vlo2 vss lo_coupler
+* double quadrature: I2 = I1*LO2I + Q1*LO2Q, Q2 = Q1*LO2I - I1*LO2Q
+XM2A vdd vss vpb gi1p gi1n l2ip l2in oip oin mixer_if
+XM2B vdd vss vpb gq1p gq1n l2qp l2qn oip oin mixer_if
+XM2C vdd vss vpb gq1p gq1n l2ip l2in oqp oqn mixer_if
+XM2D vdd vss vpb gi1p gi1n l2qp l2qn oqn oqp mixer_if
+XLOAD vdd vss oip oin oqp oqn if2_load
+XPPF vss oip oqp oin oqn ifip ifqp ifin ifqn ppf
+.ends downconverter

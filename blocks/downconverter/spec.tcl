@@ -1,0 +1,74 @@
+# Specification of the Weaver-Hartley downconverter: the block's contract.
+# Read by holif::spec::load. One row per requirement; every row stays.
+# Fields: name unit dir (min|max|eq) brief (the brief's limit) limit (in force)
+#         reason (written reason for a revision, empty while limit == brief)
+#         bench, cond (what measures it and where) paper (CKT1/CKT2 of the
+#         journal's Table 1: comparison only, never a pass mark).
+# A limit may be revised once, at milestone 1, from the hand analysis, with
+# the reason written here and the brief's figure kept.
+
+block downconverter
+netlist downconverter.spice
+subckt downconverter
+pins {
+    vdd   {type power  dir in  desc "1.2 V supply"}
+    vss   {type ground dir in  desc "ground and substrate"}
+    iref  {type bias   dir in  desc "reference current sunk by the block, from vdd"}
+    rfp   {type signal dir in  desc "RF input +, AC-coupled inside"}
+    rfn   {type signal dir in  desc "RF input -"}
+    lo1ip {type signal dir in  desc "LO1 in-phase +"}
+    lo1in {type signal dir in  desc "LO1 in-phase -"}
+    lo1qp {type signal dir in  desc "LO1 quadrature +"}
+    lo1qn {type signal dir in  desc "LO1 quadrature -"}
+    lo2ip {type signal dir in  desc "LO2 in-phase +"}
+    lo2in {type signal dir in  desc "LO2 in-phase -"}
+    lo2qp {type signal dir in  desc "LO2 quadrature +"}
+    lo2qn {type signal dir in  desc "LO2 quadrature -"}
+    s1    {type digital dir in desc "band select: H with s2 L selects 2.4 GHz"}
+    s2    {type digital dir in desc "band select: H with s1 L selects 5.7 GHz"}
+    ifip  {type signal dir out desc "IF2 I output +"}
+    ifin  {type signal dir out desc "IF2 I output -"}
+    ifqp  {type signal dir out desc "IF2 Q output +"}
+    ifqn  {type signal dir out desc "IF2 Q output -"}
+}
+
+# Conditions every bench applies unless a corner overrides them.
+conditions {
+    vdd      1.2
+    iref     100e-6
+    temp     27
+    flo1     4.05e9
+    flo2     1.62e9
+    alo      0.3
+    rsrc     100
+    rlo      50
+    cload    0.5e-12
+    pin_dbm  -50
+    band     low
+}
+
+definitions {
+    gain  "Conversion gain: differential IF2 I output voltage (ifip-ifin) at the IF tone over the available RF voltage of a 100 ohm differential source (half its open-circuit voltage), each output loaded by 0.5 pF to vss."
+    irr   "IRR: conversion gain of the desired tone over that of the image tone placed at the same IF2 frequency, measured at the same output. IRR1: image at 8.1 GHz - RF. IRR2: image mirrored about LO1 -/+ LO2 (2.43 GHz + IF low band, 5.67 GHz - IF high band)."
+    ip    "IIP3 and P1dB in dBm of available source power (P = Voc^2/(8*100 ohm), Voc peak), two tones at IF2 25 and 30 MHz for IIP3, one tone at 30 MHz for P1dB."
+    nf    "SSB noise figure referred to the 100 ohm differential source at 290 K: output noise at IF2 over the output noise due to the source in the desired band alone."
+    lo    "LO drive: each of the 8 LO pins from a sine through 50 ohm, 0 V DC, 0.3 V peak single-ended (p and n in antiphase); I = cos, Q = sin; errors are applied to the Q source (amplitude in dB, phase in degrees)."
+    current "Supply current: everything drawn from vdd plus the reference current into iref."
+    band  "Band selection: with (s1,s2) = (H,L) the 2.4 GHz band is wanted, with (L,H) the 5.7 GHz band; the other band's tone (the first image) must be below the wanted by at least the IRR1 limit."
+}
+
+rows {
+    supply      {unit V   dir eq  brief 1.2  limit 1.2  reason "" bench condition  cond "typical; corners run at 1.2 V +-10 %" at typ paper {3 / 4}}
+    current     {unit mA  dir max brief 12   limit 12   reason "" bench tone       cond "typ, LO running, both bands" paper {-}}
+    area        {unit mm2 dir max brief 1.0  limit 1.0  reason "" bench layout     cond "bounding box of the drawn block" at typ paper {2.48 / 2.38}}
+    gain        {unit dB  dir min brief 5    limit 5    reason "" bench tone       cond "IF 15, 30, 45 MHz, both bands" paper {5/4 / 11/10}}
+    irr1        {unit dB  dir min brief 35   limit 35   reason "" bench tone       cond "15-45 MHz IF, both bands"   paper {40/39 / 45/44}}
+    irr2        {unit dB  dir min brief 35   limit 35   reason "" bench tone       cond "15-45 MHz IF, both bands"   paper {44/46 / 50/48}}
+    band_select {unit dB  dir min brief 35   limit 35   reason "" bench tone       cond "other band's tone, both switch states" paper {-}}
+    mc_yield    {unit %   dir min brief 90   limit 90   reason "" bench mc         cond "worst IRR1/IRR2 >= 30 dB, mismatch MC at typical" at typ paper {-}}
+    iip3        {unit dBm dir min brief -5   limit -5   reason "" bench twotone    cond "tones at IF 25/30 MHz, both bands" paper {2/6 / -3/-2}}
+    p1db        {unit dBm dir min brief ""   limit ""   reason "" bench twotone    cond "IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
+    nf          {unit dB  dir max brief 20   limit 20   reason "" bench noise      cond "SSB, IF 30 MHz, both bands" paper {20/20 / 19/18}}
+    iq_gain_err {unit dB  dir max brief ""   limit ""   reason "" bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.46 / 0.1}}
+    iq_phase_err {unit deg dir max brief ""  limit ""   reason "" bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.62 / 0.7}}
+}

@@ -1,0 +1,273 @@
+# Writes ngspice decks for a block, a bench, a corner and a parameter set.
+# A bench is a template benches/<name>.sp with {{KEY}} fields plus its
+# parameter table benches/<name>.tcl (defaults; anything else is an error).
+# Benches drive the block only through its pins.
+package require holif::tools
+package require holif::corners
+package require holif::spec
+package require holif::runner
+package provide holif::bench 0.1
+
+namespace eval holif::bench {
+    variable pi [expr {acos(-1.0)}]
+}
+
+proc holif::bench::dir {} { file join [holif::tools::root] benches }
+
+proc holif::bench::names {} {
+    lmap f [lsort [glob -nocomplain -directory [dir] *.sp]] { file rootname [file tail $f] }
+}
+
+proc holif::bench::defaults {bench} {
+    set f [file join [dir] $bench.tcl]
+    if {![file readable $f] || ![file readable [file join [dir] $bench.sp]]} {
+        error "holif: unknown bench '$bench' (known: [join [names] {, }])"
+    }
+    set h [open $f]; set t [read $h]; close $h
+    set d {}
+    foreach line [split $t \n] { if {![regexp {^\s*#} $line]} { append d $line \n } }
+    return [string trim $d]
+}
+
+# Merge user parameters over the bench defaults; unknown names are errors.
+proc holif::bench::params {bench user} {
+    set p [defaults $bench]
+    dict for {k v} $user {
+        if {![dict exists $p $k]} {
+            error "holif: bench '$bench' has no parameter '$k' (known: [join [lsort [dict keys $p]] {, }])"
+        }
+        dict set p $k $v
+    }
+    return $p
+}
+
+# LO source lines: I = cos, Q = g*sin(wt + theta); the errors sit on Q.
+proc holif::bench::lo_lines {name f a rlo eps_db th_deg} {
+    set g [expr {pow(10.0, $eps_db/20.0)}]
+    set aq [expr {$a*$g}]
+    set L {}
+    lappend L "V${name}ip ${name}ip_s 0 sin(0 $a $f 0 0 90)"
+    lappend L "V${name}in ${name}in_s 0 sin(0 $a $f 0 0 270)"
+    lappend L "V${name}qp ${name}qp_s 0 sin(0 $aq $f 0 0 $th_deg)"
+    lappend L "V${name}qn ${name}qn_s 0 sin(0 $aq $f 0 0 [expr {$th_deg+180.0}])"
+    foreach s {ip in qp qn} { lappend L "R${name}$s ${name}${s}_s ${name}$s $rlo" }
+    join $L \n
+}
+
+# RF tone sources, all in series on each side of the 100 ohm source.
+# tones: list of {freq voc_peak phase_deg}.
+proc holif::bench::rf_lines {tones rsrc {noise_na 0} {noise_nt 10e-12}} {
+    set L {}
+    set np rfp_s0; set nn rfn_s0
+    if {$noise_na > 0} {
+        # Independent white sources, one per source half (each half is a
+        # resistor of its own).
+        lappend L "Vrfp0 rfp_s0 0 dc 0 trnoise($noise_na $noise_nt 0 0)" "Vrfn0 rfn_s0 0 dc 0 trnoise($noise_na $noise_nt 0 0)"
+    } else {
+        lappend L "Vrfp0 rfp_s0 0 0" "Vrfn0 rfn_s0 0 0"
+    }
+    set k 0
+    foreach t $tones {
+        lassign $t f voc ph
+        if {$ph eq ""} { set ph 0 }
+        incr k
+        set a [expr {$voc/2.0}]
+        lappend L "Vrfp$k rfp_s$k $np sin(0 $a $f 0 0 $ph)"
+        lappend L "Vrfn$k rfn_s$k $nn sin(0 $a $f 0 0 [expr {$ph+180.0}])"
+        set np rfp_s$k; set nn rfn_s$k
+    }
+    set r [expr {$rsrc/2.0}]
+    lappend L "Rsrcp $np rfp $r" "Rsrcn $nn rfn $r"
+    join $L \n
+}
+
+# DFT lines: complex amplitude of each named vector at each frequency,
+# over the (linearised, coherent) window of npts points.
+proc holif::bench::dft_lines {vecs freqs npts} {
+    variable pi
+    set L {}
+    set last [expr {$npts-1}]
+    lappend L "let tw = time\[0,$last\]"
+    foreach v $vecs {
+        lappend L "let w_$v = $v\[0,$last\]"
+    }
+    foreach f $freqs {
+        set w [expr {2.0*$pi*$f}]
+        lappend L "let cw = cos($w*tw)" "let sw = sin($w*tw)"
+        foreach v $vecs {
+            lappend L "let re = 2*mean(w_$v*cw)" "let im = -2*mean(w_$v*sw)"
+            lappend L "echo HOLIF dft_${v}_[format %g $f] \$&re \$&im"
+        }
+    }
+    join $L \n
+}
+
+proc holif::bench::fill {template map} {
+    set h [open $template]; set t [read $h]; close $h
+    set m {}
+    dict for {k v} $map { lappend m "{{$k}}" $v }
+    set out [string map $m $t]
+    if {[regexp {\{\{([A-Z0-9_]+)\}\}} $out -> miss]} {
+        error "holif: bench template '$template' field '$miss' has no value"
+    }
+    return $out
+}
+
+# Common map entries: models for the corner, the block, supply, temperature.
+proc holif::bench::common {spec corner mismatch} {
+    set c [holif::corners::get $corner]
+    set net [file join [dict get $spec dir] [dict get $spec netlist]]
+    if {![file readable $net]} { error "holif: netlist '$net' of block '[dict get $spec block]' is missing" }
+    check_netlist $net [dict get $spec subckt] [dict keys [dict get $spec pins]]
+    dict create \
+        LIBS [holif::corners::libs $corner $mismatch] \
+        NETLIST $net \
+        SUBCKT [dict get $spec subckt] \
+        PINS [dict keys [dict get $spec pins]] \
+        TEMP [dict get $c temp] \
+        VDD [dict get $c vdd] \
+        CORNER $corner
+}
+
+# A malformed netlist is caught here, before ngspice prints a page of noise.
+proc holif::bench::check_netlist {net subckt pins} {
+    set h [open $net]; set t [read $h]; close $h
+    # Join continuation lines.
+    regsub -all {\n\+} $t " " t
+    if {![regexp -line -nocase "^\\.subckt\\s+$subckt\\s+(.*)\$" $t -> ports]} {
+        error "holif: netlist '$net' has no '.subckt $subckt'"
+    }
+    set ports [lmap p $ports { if {[string match *=* $p]} continue; string tolower $p }]
+    if {$ports ne [string tolower $pins]} {
+        error "holif: netlist '$net': subckt $subckt ports '$ports' differ from the spec's pins '$pins'"
+    }
+    set opens [regexp -all -line -nocase {^\s*\.subckt\s} $t]
+    set ends [regexp -all -line -nocase {^\s*\.ends\M} $t]
+    if {$opens != $ends} { error "holif: netlist '$net' is malformed: $opens .subckt against $ends .ends" }
+    # Every element of a signed-off block is a kit device or a subcircuit
+    # (X...); any other element letter is an ideal R, C, L, source or switch.
+    foreach line [split $t \n] {
+        if {[regexp {^\s*$} $line] || [regexp {^\s*[*.+;]} $line]} continue
+        if {![regexp -nocase {^\s*x} $line]} {
+            error "holif: netlist '$net' holds an ideal element inside the block: '[string trim $line]'"
+        }
+    }
+}
+
+proc holif::bench::write {path text} {
+    file mkdir [file dirname $path]
+    set h [open $path w]; puts -nonewline $h $text; close $h
+    return $path
+}
+
+# Build-folder location for a run.
+proc holif::bench::rundir {spec args} {
+    file join [holif::tools::root] build [dict get $spec block] {*}$args
+}
+
+# The "tone" bench: returns the deck path written under dir.
+proc holif::bench::tone_deck {spec corner user dir} {
+    set p [params tone $user]
+    set map [common $spec $corner [dict get $p mismatch]]
+    set vdd [dict get $map VDD]
+    switch -- [dict get $p band] {
+        low  { set s1 $vdd; set s2 0 }
+        high { set s1 0; set s2 $vdd }
+        default { error "holif: bench tone: band '[dict get $p band]' (low or high)" }
+    }
+    set lo1ph [dict get $p lo1_ph]
+    switch -- [dict get $p lo1_seq] {
+        normal {}
+        reversed { set lo1ph [expr {$lo1ph + 180.0}] }
+        default { error "holif: bench tone: lo1_seq '[dict get $p lo1_seq]' (normal or reversed)" }
+    }
+    set twin [dict get $p twin]
+    set tstep [dict get $p tstep]
+    set npts [expr {int(round($twin/$tstep))}]
+    # Coherence: every tone and bin must fit a whole number of periods.
+    foreach f [concat [lmap t [dict get $p tones] {lindex $t 0}] [dict get $p meas]] {
+        set cyc [expr {$f*$twin}]
+        if {abs($cyc - round($cyc)) > 1e-6} {
+            error "holif: bench tone: $f Hz is not on the window's grid ([expr {1.0/$twin}] Hz)"
+        }
+    }
+    foreach f [list [dict get $p flo1] [dict get $p flo2]] {
+        set cyc [expr {$f*$twin}]
+        if {abs($cyc - round($cyc)) > 1e-6} { error "holif: bench tone: LO $f Hz is not on the window's grid" }
+    }
+    if {[llength [dict get $p meas]] == 0} { error "holif: bench tone: no measurement bins (meas)" }
+    set seed [dict get $p seed]
+    set seedline ""
+    if {[dict get $p mismatch]} {
+        if {$seed <= 0} { error "holif: bench tone: mismatch needs a seed > 0" }
+        set seedline "setseed $seed\nreset"
+    }
+    set lo [lo_lines lo1 [dict get $p flo1] [dict get $p alo] [dict get $p rlo] [dict get $p lo1_eps] $lo1ph]
+    append lo \n [lo_lines lo2 [dict get $p flo2] [dict get $p alo] [dict get $p rlo] [dict get $p lo2_eps] [dict get $p lo2_ph]]
+    dict set map TITLE [dict get $p title]
+    dict set map IREF [dict get $p iref]
+    dict set map VS1 $s1
+    dict set map VS2 $s2
+    dict set map RSRC [dict get $p rsrc]
+    dict set map RLO [dict get $p rlo]
+    # Source noise for the SSB NF bench: each 50 ohm half gets its own
+    # 4kTR at 290 K, scaled by src_noise (power scale) to sit far above the
+    # simulator's floor; the NF code divides the scale back out.
+    set na 0
+    if {[dict get $p src_noise] > 0} {
+        set e2 [expr {4.0*1.380649e-23*290.0*[dict get $p rsrc]/2.0*[dict get $p src_noise]}]
+        set na [expr {sqrt($e2/(2.0*[dict get $p noise_nt]))}]
+    }
+    dict set map RF_SOURCES [rf_lines [dict get $p tones] [dict get $p rsrc] $na [dict get $p noise_nt]]
+    dict set map LO_SOURCES $lo
+    dict set map CLOAD [dict get $p cload]
+    dict set map SEED $seedline
+    dict set map TSTEP $tstep
+    dict set map TSETTLE [dict get $p tsettle]
+    dict set map TWIN $twin
+    dict set map TSTOP [expr {[dict get $p tsettle] + $twin}]
+    dict set map TMAX [dict get $p tmax]
+    dict set map NLAST [expr {$npts-1}]
+    dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts]
+    set deck [file join $dir tone.sp]
+    holif::runner::prepare $dir
+    write $deck [fill [file join [dir] tone.sp] $map]
+}
+
+# The "noise_static" bench: LO pins at the DC levels of one instant.
+proc holif::bench::noise_static_deck {spec corner user dir} {
+    set p [params noise_static $user]
+    set map [common $spec $corner [dict get $p mismatch]]
+    set vdd [dict get $map VDD]
+    switch -- [dict get $p band] {
+        low  { set s1 $vdd; set s2 0 }
+        high { set s1 0; set s2 $vdd }
+        default { error "holif: bench noise_static: band '[dict get $p band]' (low or high)" }
+    }
+    variable pi
+    set ph [expr {[dict get $p lo_phase]*$pi/180.0}]
+    set a [dict get $p alo]
+    set L {}
+    foreach lo {lo1 lo2} {
+        set vi [expr {$a*cos($ph)}]; set vq [expr {$a*sin($ph)}]
+        foreach {pin v} [list ip $vi in [expr {-$vi}] qp $vq qn [expr {-$vq}]] {
+            lappend L "V$lo$pin $lo${pin}_s 0 dc $v" "R$lo$pin $lo${pin}_s $lo$pin [dict get $p rlo] noisy=0"
+        }
+    }
+    set seedline ""
+    if {[dict get $p mismatch]} { set seedline "setseed [dict get $p seed]\nreset" }
+    dict set map TITLE [dict get $p title]
+    dict set map LO_PHASE [dict get $p lo_phase]
+    dict set map IREF [dict get $p iref]
+    dict set map VS1 $s1
+    dict set map VS2 $s2
+    dict set map RHALF [expr {[dict get $p rsrc]/2.0}]
+    dict set map LO_SOURCES [join $L \n]
+    dict set map CLOAD [dict get $p cload]
+    dict set map NF_POINTS [dict get $p nf_points]
+    dict set map F_LO [dict get $p f_lo]
+    dict set map F_HI [dict get $p f_hi]
+    set deck [file join $dir noise_static.sp]
+    holif::runner::prepare $dir
+    write $deck [fill [file join [dir] noise_static.sp] $map]
+}

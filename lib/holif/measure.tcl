@@ -1,0 +1,380 @@
+# Measurement plans of the downconverter benches and the figures derived
+# from their raw DFT results.  Plans are data: each run is a tag, the
+# bench parameters, and the role of each bin; a short and a full form come
+# from the same definition.
+package require holif::cx
+package require holif::irr
+package require holif::bench
+package require holif::runner
+package provide holif::measure 0.1
+
+namespace eval holif::measure {
+    namespace import ::holif::cx::*
+    variable rsrc 100.0
+    # IF2 points of the IRR and gain plan (all on the 5 MHz grid of a 200 ns window).
+    variable ifs_full {15e6 20e6 30e6 40e6 45e6}
+}
+
+proc holif::measure::voc {pdbm {r 100.0}} {
+    expr {sqrt(8.0*$r*1e-3*pow(10.0, $pdbm/10.0))}
+}
+proc holif::measure::pdbm {voc {r 100.0}} {
+    expr {10.0*log10($voc*$voc/(8.0*$r)/1e-3)}
+}
+proc holif::measure::db {x} { expr {$x > 0 ? 20.0*log10($x) : -400.0} }
+
+proc holif::measure::phasor {res vec f} {
+    set key dft_${vec}_[format %g $f]
+    if {![dict exists $res $key]} { error "holif: result lacks '$key'" }
+    dict get $res $key
+}
+
+# The RF frequency of a tone kind for a band and IF2.
+proc holif::measure::rf_of {kind band fif} {
+    dict get [holif::irr::plan $band $fif] $kind
+}
+
+# Runs of the gain/IRR plan for one band.
+#   full:  three runs (wanted, IM1, IM2), each with tones at every IF point,
+#          plus a floor run with the tones at zero amplitude.
+#   short: one run with wanted tones at 15/30/45 MHz, IM1 at 20/40 and IM2
+#          at 25/35 interleaved (the wanted gain is interpolated to the
+#          image bins), plus the floor run.
+proc holif::measure::irr_runs {band form pin {extra {}}} {
+    variable ifs_full
+    set v [voc $pin]
+    set runs {}
+    if {$form eq "full"} {
+        foreach kind {rf im1 im2 floor} {
+            set tones {}; set roles {}; set k 0
+            foreach f $ifs_full {
+                set rk [expr {$kind eq "floor" ? "rf" : $kind}]
+                set amp [expr {$kind eq "floor" ? 0.0 : $v}]
+                lappend tones [list [rf_of $rk $band $f] $amp [expr {72*$k}]]
+                lappend roles [list $f $kind]
+                incr k
+            }
+            lappend runs [list $band-$kind $tones $roles]
+        }
+    } elseif {$form eq "short"} {
+        set tones {}; set roles {}; set ftones {}; set froles {}; set k 0
+        foreach {f kind} {15e6 rf 20e6 im1 25e6 im2 30e6 rf 35e6 im2 40e6 im1 45e6 rf} {
+            lappend tones [list [rf_of $kind $band $f] $v [expr {72*$k}]]
+            lappend ftones [list [rf_of $kind $band $f] 0.0 0]
+            lappend roles [list $f $kind]
+            lappend froles [list $f floor]
+            incr k
+        }
+        lappend runs [list $band-mix $tones $roles] [list $band-floor $ftones $froles]
+    } else {
+        error "holif: unknown form '$form' (short or full)"
+    }
+    return $runs
+}
+
+# Build the tone-bench jobs for a corner; returns {jobs meta}.
+proc holif::measure::irr_jobs {spec corner form args} {
+    set opts [dict create pin -50 bands {low high} extra {} tag ""]
+    foreach {k v} $args { dict set opts $k $v }
+    set jobs {}; set meta {}
+    foreach band [dict get $opts bands] {
+        foreach r [irr_runs $band $form [dict get $opts pin]] {
+            lassign $r tag tones roles
+            set id $corner[dict get $opts tag]/$tag
+            set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
+            set p [dict merge [dict get $opts extra] [dict create band $band tones $tones meas $bins title "gain/IRR $tag"]]
+            set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $tag]
+            lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
+            dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]]]
+        }
+    }
+    list $jobs $meta
+}
+
+# Linear interpolation of gain (dB) over IF.
+proc holif::measure::interp {pts f} {
+    set pts [lsort -real -index 0 $pts]
+    lassign [lindex $pts 0] f0 g0
+    if {$f <= $f0} { return $g0 }
+    foreach p [lrange $pts 1 end] {
+        lassign $p f1 g1
+        if {$f <= $f1} { return [expr {$g0 + ($g1-$g0)*($f-$f0)/($f1-$f0)}] }
+        set f0 $f1; set g0 $g1
+    }
+    return $g0
+}
+
+# From tone results: per band gains (dB) of each kind at each IF, IRRs,
+# floors, I/Q balance at 30 MHz and the current.
+proc holif::measure::irr_figures {results meta} {
+    set g [dict create]
+    set out [dict create]
+    set idd {}
+    dict for {id m} $meta {
+        set res [dict get $results $id]
+        set band [dict get $m band]
+        set a [expr {[dict get $m voc]/2.0}]
+        lappend idd [expr {[lindex [dict get $res idd] 0] + [lindex [dict get $res iref] 0]}]
+        foreach r [dict get $m roles] {
+            lassign $r f kind
+            set vi [phasor $res vi $f]
+            set vq [phasor $res vq $f]
+            dict set g $band $kind $f [db [expr {[abs $vi]/$a}]]
+            if {$kind eq "rf"} {
+                set ratio [div $vq $vi]
+                dict set out $band iq $f [list [db [abs $ratio]] [expr {[arg $ratio]*180.0/acos(-1)}]]
+            }
+        }
+    }
+    dict set out current_mA [expr {1e3*[tcl::mathfunc::max {*}$idd]}]
+    dict for {band kinds} $g {
+        set wanted {}
+        dict for {f gg} [dict get $kinds rf] { lappend wanted [list $f $gg] }
+        dict set out $band gain $wanted
+        foreach {name kind} {irr1 im1 irr2 im2} {
+            set l {}
+            if {[dict exists $kinds $kind]} {
+                dict for {f gi} [dict get $kinds $kind] {
+                    set gw [interp $wanted $f]
+                    set fl -400.0
+                    if {[dict exists $kinds floor $f]} { set fl [dict get $kinds floor $f] }
+                    lappend l [list $f [expr {$gw - $gi}] [expr {$gw - $fl}]]
+                }
+            }
+            dict set out $band $name $l
+        }
+    }
+    return $out
+}
+
+# ------------------------------------------------------------ linearity
+# Two tones at IF2 25 and 30 MHz (IM3 at 20 and 35 MHz, on the grid) over a
+# power sweep for IIP3; one tone at 30 MHz over a sweep for P1dB.
+proc holif::measure::ip_levels {form} {
+    if {$form eq "full"} {
+        return [dict create twotone {-40 -35 -30 -25 -20 -15} single {-40 -25 -20 -15 -10 -5 0}]
+    }
+    return [dict create twotone {-35 -30} single {-40 -15 -10 -5}]
+}
+
+proc holif::measure::ip_jobs {spec corner form args} {
+    set opts [dict create bands {low high} extra {} tag ""]
+    foreach {k v} $args { dict set opts $k $v }
+    set lv [ip_levels $form]
+    set jobs {}; set meta {}
+    foreach band [dict get $opts bands] {
+        set f1 [rf_of rf $band 25e6]; set f2 [rf_of rf $band 30e6]
+        foreach p [dict get $lv twotone] {
+            set v [voc $p]
+            set id $corner[dict get $opts tag]/$band-2t[string map {- m} $p]
+            set pp [dict merge [dict get $opts extra] [dict create band $band \
+                tones [list [list $f1 $v 0] [list $f2 $v 45]] meas {20e6 25e6 30e6 35e6} title "two-tone $p dBm"]]
+            set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $band-2t$p]
+            lappend jobs [list $id [holif::bench::tone_deck $spec $corner $pp $dir]]
+            dict set meta $id [dict create kind twotone band $band pin $p voc $v]
+        }
+        foreach p [dict get $lv single] {
+            set v [voc $p]
+            set id $corner[dict get $opts tag]/$band-1t[string map {- m} $p]
+            set pp [dict merge [dict get $opts extra] [dict create band $band \
+                tones [list [list $f2 $v 0]] meas {30e6} title "single tone $p dBm"]]
+            set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $band-1t$p]
+            lappend jobs [list $id [holif::bench::tone_deck $spec $corner $pp $dir]]
+            dict set meta $id [dict create kind single band $band pin $p voc $v]
+        }
+    }
+    list $jobs $meta
+}
+
+# IIP3 (dBm) per band from the lowest two-tone level, with the IM3 slope
+# between the two lowest levels (3 dB/dB expected); P1dB (dBm) by
+# interpolating where gain falls 1 dB below the lowest-level gain.
+proc holif::measure::ip_figures {results meta} {
+    set out [dict create]
+    set tt [dict create]; set st [dict create]
+    dict for {id m} $meta {
+        set res [dict get $results $id]
+        set band [dict get $m band]; set p [dict get $m pin]
+        set a [expr {[dict get $m voc]/2.0}]
+        if {[dict get $m kind] eq "twotone"} {
+            set fund [expr {([db [abs [phasor $res vi 25e6]]] + [db [abs [phasor $res vi 30e6]]])/2.0}]
+            set im3 [expr {([db [abs [phasor $res vi 20e6]]] + [db [abs [phasor $res vi 35e6]]])/2.0}]
+            dict set tt $band $p [list $fund $im3]
+        } else {
+            dict set st $band $p [db [expr {[abs [phasor $res vi 30e6]]/$a}]]
+        }
+    }
+    dict for {band levels} $tt {
+        set ps [lsort -real [dict keys $levels]]
+        lassign [dict get $levels [lindex $ps 0]] f0 i0
+        set iip3 [expr {[lindex $ps 0] + ($f0 - $i0)/2.0}]
+        set slope ""
+        if {[llength $ps] > 1} {
+            lassign [dict get $levels [lindex $ps 1]] f1 i1
+            set slope [expr {($i1 - $i0)/([lindex $ps 1] - [lindex $ps 0])}]
+        }
+        dict set out $band iip3 $iip3
+        dict set out $band im3_slope $slope
+        dict set out $band twotone $levels
+    }
+    dict for {band levels} $st {
+        set ps [lsort -real [dict keys $levels]]
+        set g0 [dict get $levels [lindex $ps 0]]
+        set p1 ""
+        set prev [lindex $ps 0]
+        foreach p [lrange $ps 1 end] {
+            set gp [dict get $levels $prev]; set g [dict get $levels $p]
+            if {$g <= $g0 - 1.0} {
+                set p1 [expr {$prev + ($p-$prev)*(($g0-1.0)-$gp)/($g-$gp)}]
+                break
+            }
+            set prev $p
+        }
+        if {$p1 eq ""} { set p1 [format ">%g" [lindex $ps end]] }
+        dict set out $band p1db $p1
+        dict set out $band single $levels
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- noise
+# SSB NF = (S_src + S_dev) / S_ref at the I output, where
+#   S_src: output noise density over 15-45 MHz from the 100 ohm source's
+#          own 4kTR noise (trnoise, scaled up by src_noise and back down)
+#          in a transient with the LOs running, so noise from the image
+#          bands and from every LO harmonic folds in as it does on silicon;
+#   S_dev: the block's device noise at the output from .noise with the LOs
+#          frozen (noise_static bench);
+#   S_ref: 4kT*100 ohm * (G/2)^2, the source's noise in the wanted band
+#          alone, with G the measured conversion gain (vs Voc/2).
+variable nf_scale 100.0
+proc holif::measure::noise_jobs {spec corner form args} {
+    variable nf_scale
+    set opts [dict create bands {low high} extra {} tag ""]
+    foreach {k v} $args { dict set opts $k $v }
+    set twin [expr {$form eq "full" ? 1000e-9 : 400e-9}]
+    set df [expr {1.0/$twin}]
+    set bins {}
+    for {set f 15e6} {$f <= 45e6 + 1} {set f [expr {$f + $df}]} { lappend bins [expr {round($f)}] }
+    set jobs {}; set meta {}
+    foreach band [dict get $opts bands] {
+        set id $corner[dict get $opts tag]/$band-nstat
+        set dir [holif::bench::rundir $spec noise $corner[dict get $opts tag] $band-static]
+        set sx [dict filter [dict get $opts extra] key mismatch seed]
+        lappend jobs [list $id [holif::bench::noise_static_deck $spec $corner [dict merge $sx [dict create band $band]] $dir]]
+        dict set meta $id [dict create kind static band $band]
+        set id $corner[dict get $opts tag]/$band-ntran
+        set dir [holif::bench::rundir $spec noise $corner[dict get $opts tag] $band-tran]
+        set p [dict merge [dict get $opts extra] [dict create band $band tones {} meas $bins \
+            twin $twin src_noise $nf_scale title "SSB NF source noise"]]
+        lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
+        dict set meta $id [dict create kind tran band $band bins $bins df $df]
+    }
+    list $jobs $meta
+}
+
+# gains: dict band -> conversion gain at 30 MHz (dB).
+proc holif::measure::noise_figures {results meta gains} {
+    variable nf_scale
+    set k 1.380649e-23
+    set out [dict create]
+    dict for {id m} $meta {
+        set res [dict get $results $id]
+        set band [dict get $m band]
+        if {[dict get $m kind] eq "static"} {
+            dict set out $band sdev [lindex [dict get $res sdev_v2hz] 0]
+        } else {
+            set acc 0.0
+            foreach f [dict get $m bins] {
+                set a [abs [phasor $res vi $f]]
+                set acc [expr {$acc + $a*$a/(2.0*[dict get $m df])}]
+            }
+            dict set out $band ssrc [expr {$acc/[llength [dict get $m bins]]/$nf_scale}]
+        }
+    }
+    dict for {band d} $out {
+        set g [expr {pow(10.0, [dict get $gains $band]/20.0)}]
+        set sref [expr {4.0*$k*290.0*100.0*($g/2.0)*($g/2.0)}]
+        set tot [expr {[dict get $d ssrc] + [dict get $d sdev]}]
+        dict set out $band nf [expr {10.0*log10($tot/$sref)}]
+        dict set out $band nf_src_only [expr {10.0*log10([dict get $d ssrc]/$sref)}]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- Monte Carlo
+# Mismatch only (the kit's *_mismatch sections), one fixed seed per sample
+# (setseed N then reset in the deck), both bands, interleaved IRR plan.
+proc holif::measure::mc_jobs {spec corner n seed0 args} {
+    set opts [dict create pin -50 extra {}]
+    foreach {k v} $args { dict set opts $k $v }
+    set jobs {}; set meta {}
+    for {set i 0} {$i < $n} {incr i} {
+        set seed [expr {$seed0 + $i}]
+        foreach band {low high} {
+            lassign [irr_runs $band short [dict get $opts pin]] run
+            lassign $run tag tones roles
+            set id $corner/mc$seed/$band
+            set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
+            set p [dict merge [dict get $opts extra] [dict create band $band tones $tones meas $bins \
+                mismatch 1 seed $seed title "MC seed $seed"]]
+            set dir [holif::bench::rundir $spec mc $corner seed$seed $band]
+            lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
+            dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]] seed $seed]
+        }
+    }
+    list $jobs $meta
+}
+
+# Per-sample worst IRR and the yield at a threshold (dB).
+proc holif::measure::mc_figures {results meta {threshold 30.0}} {
+    set per [dict create]
+    dict for {id m} $meta {
+        dict lappend per [dict get $m seed] $id
+    }
+    set worst {}
+    set samples [dict create]
+    dict for {seed ids} $per {
+        set sub [dict create]; set rs [dict create]
+        foreach id $ids { dict set sub $id [dict get $meta $id]; dict set rs $id [dict get $results $id] }
+        set f [irr_figures $rs $sub]
+        set w 1e9
+        foreach band {low high} {
+            foreach name {irr1 irr2} {
+                foreach e [dict get $f $band $name] { set w [expr {min($w, [lindex $e 1])}] }
+            }
+        }
+        lappend worst $w
+        dict set samples $seed [dict create worst $w figures $f]
+    }
+    set n [llength $worst]
+    set pass [llength [lmap w $worst { expr {$w >= $threshold ? 1 : [continue]} }]]
+    set mean [expr {[tcl::mathop::+ {*}$worst]/double($n)}]
+    set var 0.0
+    foreach w $worst { set var [expr {$var + ($w-$mean)*($w-$mean)}] }
+    set sigma [expr {$n > 1 ? sqrt($var/($n-1)) : 0.0}]
+    dict create n $n pass $pass yield [expr {100.0*$pass/$n}] mean $mean sigma $sigma \
+        worst [tcl::mathfunc::min {*}$worst] lcb95 [expr {100.0*[lcb $pass $n]}] samples $samples threshold $threshold
+}
+
+# One-sided 95 % lower confidence bound of a proportion (Clopper-Pearson),
+# by bisection on the binomial tail.
+proc holif::measure::lcb {k n {alpha 0.05}} {
+    if {$k == 0} { return 0.0 }
+    set lo 0.0; set hi [expr {double($k)/$n}]
+    for {set it 0} {$it < 60} {incr it} {
+        set p [expr {($lo+$hi)/2.0}]
+        # P(X >= k | p)
+        set tail 0.0
+        for {set j $k} {$j <= $n} {incr j} { set tail [expr {$tail + [binom $n $j $p]}] }
+        if {$tail > $alpha} { set hi $p } else { set lo $p }
+    }
+    return $lo
+}
+proc holif::measure::binom {n j p} {
+    set lc 0.0
+    for {set i 1} {$i <= $j} {incr i} { set lc [expr {$lc + log($n-$j+$i) - log($i)}] }
+    if {$p <= 0.0} { return [expr {$j == 0 ? 1.0 : 0.0}] }
+    if {$p >= 1.0} { return [expr {$j == $n ? 1.0 : 0.0}] }
+    expr {exp($lc + $j*log($p) + ($n-$j)*log(1.0-$p))}
+}

@@ -1,0 +1,15 @@
+# One package per concern; `lappend auto_path <repo>/lib` then `package require holif::<name>`.
+foreach {name file} {
+    holif::tools     tools.tcl
+    holif::spec      spec.tcl
+    holif::cx        cx.tcl
+    holif::irr       irr.tcl
+    holif::corners   corners.tcl
+    holif::bench     bench.tcl
+    holif::runner    runner.tcl
+    holif::measure   measure.tcl
+    holif::datasheet datasheet.tcl
+    holif::plot      plot.tcl
+} {
+    package ifneeded $name 0.1 [list source [file join $dir $file]]
+}

@@ -1,0 +1,136 @@
+# Runs ngspice decks in parallel (up to nproc), shows progress, and collects
+# the values each deck prints as `HOLIF <key> <value...>` lines.  A deck
+# that fails, does not converge or does not reach its `HOLIF_DONE` line is
+# an error naming the deck, never a number.
+package require holif::tools
+package provide holif::runner 0.1
+
+namespace eval holif::runner {
+    variable state
+    variable quiet 0
+}
+
+# Prepare a run folder: the kit's .spiceinit (one thread per process, since
+# several processes at once with ngspice's default two threads ran 25-60x
+# slower on this kind of machine).
+proc holif::runner::prepare {dir} {
+    file mkdir $dir
+    set src [file join [holif::tools::pdk] libs.tech ngspice .spiceinit]
+    if {![file readable $src]} { error "holif: the kit's ngspice init '$src' is missing" }
+    set h [open $src]; set init [read $h]; close $h
+    set h [open [file join $dir .spiceinit] w]
+    puts $h $init
+    puts $h "set num_threads=1"
+    close $h
+}
+
+# jobs: list of {id deckpath}.  Returns dict id -> {key {values} ...}.
+# On any failure: error listing every failed deck with the reason.
+proc holif::runner::run {jobs {nmax ""}} {
+    variable state
+    variable quiet
+    if {$nmax eq ""} { set nmax [holif::tools::nproc] }
+    set ::env(PDK) ihp-sg13g2
+    holif::tools::pdk
+    if {[auto_execok ngspice] eq ""} { error "holif: ngspice is not on PATH" }
+    foreach j $jobs {
+        lassign $j id deck
+        if {![file readable $deck]} { error "holif: deck '$deck' for '$id' does not exist" }
+    }
+    array unset state
+    set state(queue) $jobs
+    set state(running) 0
+    set state(done) 0
+    set state(total) [llength $jobs]
+    set state(results) [dict create]
+    set state(errors) {}
+    set state(t0) [clock milliseconds]
+    set state(nmax) $nmax
+    if {$state(total) == 0} { return {} }
+    _fill
+    while {$state(running) > 0} { vwait ::holif::runner::state(tick) }
+    if {[llength $state(errors)]} {
+        error "holif: [llength $state(errors)] of $state(total) simulation(s) failed:\n[join $state(errors) \n]"
+    }
+    return $state(results)
+}
+
+proc holif::runner::_fill {} {
+    variable state
+    while {$state(running) < $state(nmax) && [llength $state(queue)]} {
+        set state(queue) [lassign $state(queue) job]
+        lassign $job id deck
+        set dir [file dirname [file normalize $deck]]
+        set log [file join $dir [file rootname [file tail $deck]].log]
+        set cmd [list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $dir [file tail $deck] $log]
+        set fh [open |[list {*}$cmd 2>@1] r]
+        fconfigure $fh -blocking 0
+        set state(start,$id) [clock milliseconds]
+        fileevent $fh readable [list ::holif::runner::_done $fh $id $deck $log]
+        incr state(running)
+    }
+}
+
+proc holif::runner::_done {fh id deck log} {
+    variable state
+    variable quiet
+    read $fh
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set rc 0
+    if {[catch {close $fh} msg opts]} {
+        set rc 1
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] }
+    }
+    incr state(running) -1
+    incr state(done)
+    set dt [expr {([clock milliseconds] - $state(start,$id))/1000.0}]
+    if {[catch {parse $log} res]} {
+        lappend state(errors) "  $id: $res (deck $deck, log $log)"
+        set tag FAILED
+    } elseif {$rc != 0} {
+        lappend state(errors) "  $id: ngspice exited with $rc (deck $deck, log $log)"
+        set tag FAILED
+    } else {
+        dict set state(results) $id $res
+        set tag ok
+    }
+    if {!$quiet} {
+        set el [expr {([clock milliseconds] - $state(t0))/1000.0}]
+        puts stderr [format "  \[%d/%d\] %-40s %-6s %6.1f s  (elapsed %.0f s)" $state(done) $state(total) $id $tag $dt $el]
+    }
+    _fill
+    set state(tick) 1
+}
+
+# Parse a log: HOLIF lines into a dict; errors for known failure signatures.
+proc holif::runner::parse {log} {
+    if {![file readable $log]} { error "no log written" }
+    set h [open $log]; set text [read $h]; close $h
+    foreach {pat why} {
+        {singular matrix}           "singular matrix"
+        {[Tt]imestep too small}     "timestep too small (no convergence)"
+        {simulation\(s\) aborted}   "simulation aborted"
+        {[Nn]o such vector}         "a measured vector does not exist"
+        {[Ee]rror: .*}              "ngspice error"
+        {Could not find include file} "a model or netlist include is missing"
+        {[Uu]nknown subckt}         "unknown subcircuit"
+    } {
+        if {[regexp -line -- $pat $text line]} { error "$why: [string trim $line]" }
+    }
+    if {![regexp -line {^HOLIF_DONE} $text]} { error "the deck did not reach its end (no HOLIF_DONE line)" }
+    set res [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^HOLIF\s+(\S+)\s+(.*)$} $line -> key vals]} {
+            set vals [string trim $vals]
+            foreach v $vals {
+                if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                    error "value '$v' for '$key' is not a number"
+                }
+            }
+            dict set res $key $vals
+        }
+    }
+    return $res
+}
