@@ -72,3 +72,7 @@ rows {
     iq_gain_err {unit dB  dir max brief ""   limit ""   reason "" bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.46 / 0.1}}
     iq_phase_err {unit deg dir max brief ""  limit ""   reason "" bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.62 / 0.7}}
 }
+
+# Where the hand analysis finds the polyphase filter and the mixer load
+# that drives it (names only; the numbers live in the netlist).
+hand {ppf ppf load if2_load}

@@ -123,10 +123,20 @@ proc holif::bench::common {spec corner mismatch} {
         LIBS [holif::corners::libs $corner $mismatch] \
         NETLIST $net \
         SUBCKT [dict get $spec subckt] \
-        PINS [dict keys [dict get $spec pins]] \
+        PINS [pin_nodes $spec] \
         TEMP [dict get $c temp] \
         VDD [dict get $c vdd] \
         CORNER $corner
+}
+
+# Bench nodes for the block's pins, in port order: the ground pin is the
+# bench's node 0, every other pin a node of its own name.
+proc holif::bench::pin_nodes {spec} {
+    set out {}
+    dict for {p d} [dict get $spec pins] {
+        lappend out [expr {[dict get $d type] eq "ground" ? 0 : $p}]
+    }
+    return $out
 }
 
 # A malformed netlist is caught here, before ngspice prints a page of noise.

@@ -10,6 +10,9 @@ foreach {name file} {
     holif::measure   measure.tcl
     holif::datasheet datasheet.tcl
     holif::plot      plot.tcl
+    holif::netlist   netlist.tcl
+    holif::hand      hand.tcl
+    holif::signoff   signoff.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

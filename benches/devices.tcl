@@ -1,0 +1,3 @@
+# Parameters of the "devices" bench.  devices: list of {tag model w l}.
+devices {}
+freq 30e6

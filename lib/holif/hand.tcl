@@ -1,0 +1,95 @@
+# The hand analysis applied to a block: its polyphase filter read from the
+# netlist, device values from the kit's models at the corner (a tiny
+# ngspice run), and the IRR prediction of holif::irr for LO errors.
+package require holif::netlist
+package require holif::irr
+package require holif::bench
+package require holif::runner
+package require holif::measure
+package provide holif::hand 0.1
+
+namespace eval holif::hand {}
+
+# The polyphase sections and load of a block: {sections {{rdev cdev} ...} load rdev}
+# with rdev/cdev = {w l} in metres, read from the netlist.
+proc holif::hand::topology {spec} {
+    set net [file join [dict get $spec dir] [dict get $spec netlist]]
+    set subs [holif::netlist::read $net]
+    set h [dict get $spec hand]
+    set secs {}
+    foreach i [holif::netlist::instances $subs [dict get $h ppf]] {
+        set devs [holif::netlist::devices $subs [dict get $i model]]
+        set rs {}; set cs {}
+        foreach d $devs {
+            lassign $d path model p
+            set wl [list [holif::netlist::num [dict get $p w]] [holif::netlist::num [dict get $p l]]]
+            if {$model eq "rppd"} { lappend rs $wl } elseif {$model eq "cap_cmim"} { lappend cs $wl }
+        }
+        if {[llength $rs] != 4 || [llength $cs] != 4} {
+            error "holif: polyphase section [dict get $i name] has [llength $rs] rppd and [llength $cs] cap_cmim (4 of each expected)"
+        }
+        lappend secs [list $rs $cs]
+    }
+    set load {}
+    foreach d [holif::netlist::devices $subs [dict get $h load]] {
+        lassign $d path model p
+        if {$model eq "rppd"} {
+            lappend load [list [holif::netlist::num [dict get $p w]] [holif::netlist::num [dict get $p l]]]
+        }
+    }
+    dict create sections $secs load [lindex $load 0]
+}
+
+# Device values at a corner by one ngspice run: dict {w,l} -> value.
+proc holif::hand::values {spec corner rlist clist} {
+    set lines {}; set opp {}; set acp {}; set k 0
+    set rmap {}; set cmap {}
+    foreach wl [lsort -unique $rlist] {
+        lassign $wl w l; incr k
+        lappend lines "Vr$k r$k 0 1" "XR$k r$k 0 0 rppd w=$w l=$l"
+        lappend opp "let v = -1/i(vr$k)" "echo HOLIF r$k \$&v"
+        dict set rmap r$k $wl
+    }
+    foreach wl [lsort -unique $clist] {
+        lassign $wl w l; incr k
+        lappend lines "Vc$k c$k 0 dc 0 ac 1" "XC$k c$k 0 cap_cmim w=$w l=$l"
+        lappend acp "let v = -imag(i(vc$k))/(2*3.141592653589793*30e6)" "echo HOLIF c$k \$&v"
+        dict set cmap c$k $wl
+    }
+    set c [holif::corners::get $corner]
+    set map [dict create CORNER $corner LIBS [holif::corners::libs $corner] TEMP [dict get $c temp] \
+        DEVICES [join $lines \n] OP_PRINT [join $opp \n] AC_PRINT [join $acp \n] FREQ 30e6]
+    set dir [holif::bench::rundir $spec devices $corner]
+    holif::runner::prepare $dir
+    set deck [holif::bench::write [file join $dir devices.sp] [holif::bench::fill [file join [holif::bench::dir] devices.sp] $map]]
+    set q $holif::runner::quiet
+    set holif::runner::quiet 1
+    set res [dict get [holif::runner::run [list [list devices/$corner $deck]]] devices/$corner]
+    set holif::runner::quiet $q
+    set out [dict create]
+    dict for {tag wl} [dict merge $rmap $cmap] { dict set out $wl [lindex [dict get $res $tag] 0] }
+    return $out
+}
+
+# The polyphase model (holif::irr filter dict) of the block at a corner.
+# err: component multipliers in holif::irr's form.
+proc holif::hand::ppf {spec corner {err {}}} {
+    set t [topology $spec]
+    set rl {}; set cl {}
+    foreach s [dict get $t sections] { lappend rl {*}[lindex $s 0]; lappend cl {*}[lindex $s 1] }
+    lappend rl [dict get $t load]
+    set v [values $spec $corner $rl $cl]
+    set secs {}
+    foreach s [dict get $t sections] {
+        set r [expr {[tcl::mathop::+ {*}[lmap d [lindex $s 0] {dict get $v $d}]]/4.0}]
+        set c [expr {[tcl::mathop::+ {*}[lmap d [lindex $s 1] {dict get $v $d}]]/4.0}]
+        lappend secs [list $r $c]
+    }
+    holif::irr::ppf_new $secs rs [dict get $v [dict get $t load]] \
+        cl [dict get $spec conditions cload] err $err
+}
+
+# Predicted IRR1/IRR2 for one band, IF and LO errors.
+proc holif::hand::predict {ppf band fif lo1 lo2} {
+    holif::irr::predict $band $fif lo1 $lo1 lo2 $lo2 ppf $ppf
+}

@@ -1,0 +1,208 @@
+# Sign-off of a block: every bench at every corner of the chosen form, the
+# Monte Carlo, the hand analysis, the datasheet and its plots.
+package require holif::tools
+package require holif::spec
+package require holif::corners
+package require holif::measure
+package require holif::hand
+package require holif::datasheet
+package require holif::plot
+package provide holif::signoff 0.1
+
+namespace eval holif::signoff {}
+
+proc holif::signoff::defaults {form} {
+    if {$form eq "full"} {
+        return [dict create form full corners [holif::corners::names full] mc_n 200 mc_seed 1000 benches {tone ip noise mc}]
+    }
+    dict create form short corners [holif::corners::names short] mc_n 20 mc_seed 1000 benches {tone ip noise mc}
+}
+
+proc holif::signoff::say {msg} { puts stderr "holif: $msg" }
+
+# Run every bench; returns a dict of figures per corner plus MC.
+proc holif::signoff::simulate {spec opts} {
+    set form [dict get $opts form]
+    set jobs {}; set meta [dict create]
+    foreach corner [dict get $opts corners] {
+        holif::corners::get $corner
+        foreach {bench proc} {tone irr_jobs ip ip_jobs noise noise_jobs} {
+            if {$bench ni [dict get $opts benches]} continue
+            lassign [holif::measure::$proc $spec $corner $form] j m
+            lappend jobs {*}$j
+            dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench $bench corner $corner]] }
+        }
+    }
+    if {"mc" in [dict get $opts benches] && [dict get $opts mc_n] > 0} {
+        lassign [holif::measure::mc_jobs $spec typ [dict get $opts mc_n] [dict get $opts mc_seed]] j m
+        lappend jobs {*}$j
+        dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench mc corner typ]] }
+    }
+    say "[llength $jobs] simulations on [holif::tools::nproc] cores ($form form, corners [join [dict get $opts corners] {, }])"
+    set res [holif::runner::run $jobs]
+    set fig [dict create]
+    foreach corner [dict get $opts corners] {
+        foreach bench {tone ip noise} {
+            set sub [dict filter $meta script {id m} { expr {[dict get $m corner] eq $corner && [dict get $m bench] eq $bench} }]
+            if {![dict size $sub]} continue
+            switch $bench {
+                tone  { dict set fig $corner tone [holif::measure::irr_figures $res $sub] }
+                ip    { dict set fig $corner ip [holif::measure::ip_figures $res $sub] }
+                noise {
+                    set g [dict create]
+                    foreach band {low high} {
+                        dict set g $band [lindex [lsearch -inline -index 0 -real [dict get $fig $corner tone $band gain] 30e6] 1]
+                    }
+                    dict set fig $corner noise [holif::measure::noise_figures $res $sub $g]
+                }
+            }
+        }
+    }
+    set sub [dict filter $meta script {id m} { expr {[dict get $m bench] eq "mc"} }]
+    if {[dict size $sub]} { dict set fig mc [holif::measure::mc_figures $res $sub 30.0] }
+    return $fig
+}
+
+# Worst values per row and corner from the figures.
+proc holif::signoff::rows {spec fig corners {layout {}}} {
+    set meas [dict create]
+    foreach corner $corners {
+        if {![dict exists $fig $corner]} continue
+        set c [holif::corners::get $corner]
+        dict set meas supply $corner [dict get $c vdd]
+        if {[dict exists $fig $corner tone]} {
+            set t [dict get $fig $corner tone]
+            dict set meas current $corner [dict get $t current_mA]
+            set g {}; set i1 {}; set i2 {}; set ge {}; set pe {}
+            foreach band {low high} {
+                foreach e [dict get $t $band gain] { lappend g [lindex $e 1] }
+                foreach {name var} {irr1 i1 irr2 i2} {
+                    foreach e [dict get $t $band $name] {
+                        lassign $e f irr floor
+                        # An IRR within 6 dB of the measurement floor is no result.
+                        if {$irr > $floor - 6.0} { lappend $var "FLOOR" } else { lappend $var $irr }
+                    }
+                }
+                lassign [dict get $t $band iq 30e6] gerr ph
+                lappend ge [expr {abs($gerr)}]
+                lappend pe [expr {abs(abs($ph) - 90.0)}]
+            }
+            dict set meas gain $corner [holif::datasheet::worst min $g]
+            dict set meas irr1 $corner [holif::datasheet::worst min $i1]
+            dict set meas irr2 $corner [holif::datasheet::worst min $i2]
+            dict set meas iq_gain_err $corner [holif::datasheet::worst max $ge]
+            dict set meas iq_phase_err $corner [holif::datasheet::worst max $pe]
+            dict set meas band_select $corner [band_select $t]
+        }
+        if {[dict exists $fig $corner ip]} {
+            set ip [dict get $fig $corner ip]
+            dict set meas iip3 $corner [holif::datasheet::worst min [lmap b {low high} {dict get $ip $b iip3}]]
+            set p1 [lmap b {low high} {dict get $ip $b p1db}]
+            dict set meas p1db $corner [holif::datasheet::worst min $p1]
+            if {[dict get $meas p1db $corner] eq "MISSING"} { dict set meas p1db $corner [lindex $p1 0] }
+        }
+        if {[dict exists $fig $corner noise]} {
+            set n [dict get $fig $corner noise]
+            dict set meas nf $corner [holif::datasheet::worst max [lmap b {low high} {dict get $n $b nf}]]
+        }
+    }
+    if {[dict exists $fig mc]} { dict set meas mc_yield typ [dict get $fig mc yield] }
+    if {[dict exists $layout area_mm2]} { dict set meas area typ [dict get $layout area_mm2] }
+    return $meas
+}
+
+# Band selection: a band's own tone with the switch on that band, over the
+# same tone with the switch on the other band (where it is that band's IM1).
+proc holif::signoff::band_select {t} {
+    set out {}
+    foreach {b o} {low high high low} {
+        set gw [dict get $t $b gain]
+        foreach e [dict get $t $o irr1] {
+            lassign $e f irr
+            # gain of b's tone under o's switch = o's wanted gain - o's IRR1
+            set go [expr {[holif::measure::interp [dict get $t $o gain] $f] - $irr}]
+            lappend out [expr {[holif::measure::interp $gw $f] - $go}]
+        }
+    }
+    holif::datasheet::worst min $out
+}
+
+proc holif::signoff::plots {spec fig corners dir} {
+    set made {}
+    if {![holif::plot::available]} { say "gnuplot missing: no plots"; return {} }
+    set gs {}; set irs {}
+    foreach c $corners {
+        if {![dict exists $fig $c tone]} continue
+        foreach band {low high} {
+            lappend gs [list "$c $band" [lmap e [dict get $fig $c tone $band gain] {list [expr {[lindex $e 0]/1e6}] [lindex $e 1]}]]
+            foreach n {irr1 irr2} {
+                lappend irs [list "$c $band [string toupper $n]" [lmap e [dict get $fig $c tone $band $n] {list [expr {[lindex $e 0]/1e6}] [lindex $e 1]}]]
+            }
+        }
+    }
+    set b [dict get $spec block]
+    lappend made [holif::plot::xy [file join $dir ${b}_gain.png] "Conversion gain vs IF2" "IF2 (MHz)" "gain (dB)" $gs \
+        [list "set arrow from 15,5 to 45,5 nohead lw 2 lc rgb 'red' dt 2"]]
+    lappend made [holif::plot::xy [file join $dir ${b}_irr.png] "Image rejection vs IF2" "IF2 (MHz)" "IRR (dB)" $irs \
+        [list "set arrow from 15,35 to 45,35 nohead lw 2 lc rgb 'red' dt 2"]]
+    if {[dict exists $fig mc]} {
+        set w [lmap {s d} [dict get $fig mc samples] {dict get $d worst}]
+        lappend made [holif::plot::histogram [file join $dir ${b}_mc_irr.png] \
+            "Monte Carlo worst IRR (n=[llength $w])" "worst IRR1/IRR2 over 15-45 MHz, both bands (dB)" $w 30 1.0]
+    }
+    return $made
+}
+
+proc holif::signoff::datasheet {spec fig opts meas versions plots} {
+    set corners [dict get $opts corners]
+    lassign [holif::datasheet::table $spec $meas $corners] tab fails
+    set md "# Datasheet: [dict get $spec block]\n\n"
+    append md "Generated by `tclsh bin/holif signoff --form [dict get $opts form]` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC. "
+    append md "Tools: [join [lmap {k v} $versions {list "$k $v"}] {, }].\n\n"
+    append md "Form: **[dict get $opts form]**; corners: [join [lmap c $corners {set d [holif::corners::get $c]; format "%s (%s/%s/%s, %s V, %s C)" $c [dict get $d mos] [dict get $d res] [dict get $d cap] [dict get $d vdd] [dict get $d temp]}] {; }].\n\n"
+    append md "## Specification and measured values\n\nEach corner column is the worst over both bands and over the IF points of the bench. The paper's figures are printed for comparison only, never as pass marks.\n\n"
+    append md $tab
+    append md "\n**Result: [expr {[llength $fails] ? "FAIL ([llength $fails] rows)" : "PASS"}]**\n"
+    foreach f $fails { append md "- $f\n" }
+    append md "\n## Limit revisions\n\n[holif::datasheet::revisions $spec]"
+    if {[dict exists $fig mc]} {
+        set m [dict get $fig mc]
+        append md "\n## Monte Carlo (mismatch, typical)\n\n"
+        append md "| samples | seeds | pass (worst IRR >= [dict get $m threshold] dB) | yield | 95 % lower bound | mean | sigma | worst |\n|---|---|---|---|---|---|---|---|\n"
+        set seeds [dict keys [dict get $m samples]]
+        append md [format "| %d | %s-%s | %d | %.1f %% | %.1f %% | %.2f dB | %.2f dB | %.2f dB |\n" [dict get $m n] [lindex $seeds 0] [lindex $seeds end] \
+            [dict get $m pass] [dict get $m yield] [dict get $m lcb95] [dict get $m mean] [dict get $m sigma] [dict get $m worst]]
+    }
+    append md "\n## Per-corner detail\n\n"
+    foreach c $corners {
+        if {![dict exists $fig $c]} continue
+        append md "### $c\n\n| band | quantity | values |\n|---|---|---|\n"
+        foreach band {low high} {
+            if {[dict exists $fig $c tone]} {
+                set t [dict get $fig $c tone $band]
+                append md "| $band | gain (dB) at IF | [join [lmap e [dict get $t gain] {format "%g MHz: %.2f" [expr {[lindex $e 0]/1e6}] [lindex $e 1]}] {, }] |\n"
+                foreach n {irr1 irr2} {
+                    append md "| $band | [string toupper $n] (dB) at IF \[floor\] | [join [lmap e [dict get $t $n] {format "%g MHz: %.1f \[%.0f\]" [expr {[lindex $e 0]/1e6}] [lindex $e 1] [lindex $e 2]}] {, }] |\n"
+                }
+                lassign [dict get $t iq 30e6] ge ph
+                append md [format "| %s | I/Q at 30 MHz | Q/I %.3f dB, %.2f deg |\n" $band $ge $ph]
+            }
+            if {[dict exists $fig $c ip $band]} {
+                set ip [dict get $fig $c ip $band]
+                append md [format "| %s | IIP3 / IM3 slope / P1dB | %.1f dBm / %s dB/dB / %s dBm |\n" $band [dict get $ip iip3] \
+                    [expr {[dict get $ip im3_slope] eq "" ? "-" : [format %.2f [dict get $ip im3_slope]]}] [holif::datasheet::fmt [dict get $ip p1db]]]
+            }
+            if {[dict exists $fig $c noise $band]} {
+                set n [dict get $fig $c noise $band]
+                append md [format "| %s | SSB NF (source-only part) | %.2f dB (%.2f dB) |\n" $band [dict get $n nf] [dict get $n nf_src_only]]
+            }
+        }
+        append md "\n"
+    }
+    if {[llength $plots]} {
+        append md "## Plots\n\n"
+        foreach p $plots { append md "![[file rootname [file tail $p]]]([file tail $p])\n\n" }
+    }
+    append md "## Definitions\n\n[holif::datasheet::definitions $spec]"
+    list $md $fails
+}

@@ -1,0 +1,16 @@
+# Runs every *.test file under tests/ (each in its own tclsh), prints
+# tcltest's summary and a plain "N passed, N failed" line, and exits
+# non-zero when any test failed or any file could not run.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+configure -testdir $here {*}$argv
+set ::SUMMARY {0 0 0}
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::SUMMARY [list $numTests(Passed) $numTests(Failed) $numTests(Skipped)]
+}
+set bad [runAllTests]
+lassign $::SUMMARY p f s
+puts "$p passed, $f failed, $s skipped"
+exit [expr {($bad || $f > 0) ? 1 : 0}]

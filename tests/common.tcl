@@ -1,0 +1,17 @@
+# Shared set-up of every test file.
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set ::ROOT [file dirname [file dirname [file normalize [info script]]]]
+if {$::ROOT ni $::auto_path} { lappend ::auto_path [file join $::ROOT lib] }
+set ::CASES [file join $::ROOT tests cases]
+# A scratch folder under build/ for this file's runs.
+proc scratch {name} {
+    set d [file join $::ROOT build tests $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+# Each file ends with testsDone (tcltest's cleanupTests, which reports to
+# all.tcl when run from it).
+proc testsDone {} { cleanupTests }

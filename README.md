@@ -1,0 +1,65 @@
+# HOLIF — sign-off kit for low-IF receiver front ends on IHP SG13G2
+
+HOLIF is a Tcl kit that signs off analog blocks on the open IHP SG13G2
+process: generic ngspice benches driven from Tcl, a specification table per
+block, hand analysis as code, corners and Monte Carlo, a datasheet writer,
+and (next) layout by Magic Tcl with KLayout/Magic DRC, netgen/KLayout LVS
+and parasitic extraction.  Its first block is a 2.4/5.7 GHz Weaver-Hartley
+dual-conversion downconverter in 1.2 V CMOS (`blocks/downconverter/`).
+
+## Set-up on a fresh machine
+
+    make signoff     # main job: sign-off of the downconverter, writes blocks/downconverter/datasheet.md
+    make test        # the tests (CI runs this through .ci/run)
+
+Both install what the machine lacks (`gnuplot-nox` from Debian, for the
+plots) and check the tools first: a missing tool or a missing
+`$PDK_ROOT/ihp-sg13g2` stops with a message naming it.  `PDK_ROOT`
+defaults to `/opt/pdk`.  `make signoff FORM=short` runs the short form
+(typical, slow, fast; 20-sample Monte Carlo) and writes its datasheet
+under `build/`.
+
+## Tools the kit was checked with
+
+| tool | version |
+|---|---|
+| ngspice | 45 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| tclsh | 8.6.16 (tcltest 2.5) |
+| IHP SG13G2 kit | 0.3.0 (its CHANGELOG reads "Unreleased - 2024-10-14") |
+| gnuplot | Debian 13's gnuplot-nox (installed by `make deps`) |
+
+`tclsh bin/holif check` prints what it finds and warns on other versions.
+tcllib is not used; no package named in the brief was missing.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `lib/holif/` | the kit: one Tcl package per concern (`holif::spec`, `::irr`, `::bench`, `::runner`, `::measure`, `::datasheet`, `::signoff`, ...) |
+| `benches/` | generic ngspice bench templates (`*.sp`, plain SPICE with a `.control` section) and their parameter tables (`*.tcl`) |
+| `blocks/<name>/` | a block: netlist, specification (`spec.tcl`), layout scripts, datasheet |
+| `flow/` | layout flow steps (DRC, LVS, extraction) |
+| `tests/` | tcltest files; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
+| `reports/` | short committed reports and their PNGs |
+| `build/` | everything generated (decks, logs, waveforms, GDS): git-ignored |
+
+## The command line
+
+    tclsh bin/holif check                       # tools and kit
+    tclsh bin/holif hand                        # hand analysis of the block's IRR
+    tclsh bin/holif bench tone --corner slow band=high meas=30e6 tones={{5.7e9 0.002 0}}
+    tclsh bin/holif signoff --form short --corners typ,slow --mc 20
+
+Every ngspice run goes to `build/<block>/<bench>/<corner>/<run>/` with its
+deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
+`nproc`, one thread each.  A run that fails or does not converge is
+reported with its deck's path and never turns into a number.
+
+## References
+
+The reference papers are in `../shared/reference/` (see its `INDEX.md`);
+the datasheet prints the journal paper's Table 1 figures for comparison
+only.
