@@ -93,3 +93,47 @@ proc holif::hand::ppf {spec corner {err {}}} {
 proc holif::hand::predict {ppf band fif lo1 lo2} {
     holif::irr::predict $band $fif lo1 $lo1 lo2 $lo2 ppf $ppf
 }
+
+# Simulated against predicted IRR over a set of LO error points.
+# points: list of {lo1 {eps_db ph_deg} lo2 {eps_db ph_deg}}.  The zero-error
+# case always runs too: the circuit's own imbalance (its baseline) limits
+# what LO errors alone explain, so a comparison counts only where the
+# prediction sits well below that baseline.
+proc holif::hand::compare {spec corner points} {
+    set points [linsert $points 0 {lo1 {0 0} lo2 {0 0}}]
+    set sc {}; set k 0
+    foreach p $points {
+        lassign [dict get $p lo1] e1 p1; lassign [dict get $p lo2] e2 p2
+        lappend sc [list pt$k $spec $corner short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2]]
+        incr k
+    }
+    set fig [holif::measure::irr_scenarios $sc]
+    set ppf [ppf $spec $corner]
+    set rows {}; set k 0
+    set base [dict create]
+    foreach p $points {
+        set t [dict get $fig pt$k]
+        foreach band {low high} {
+            foreach name {irr1 irr2} {
+                foreach e [dict get $t $band $name] {
+                    lassign $e f sim
+                    set hand [dict get [predict $ppf $band $f [dict get $p lo1] [dict get $p lo2]] $name]
+                    if {$k == 0} { dict set base $band,$name,$f $sim }
+                    lappend rows [dict create lo1 [dict get $p lo1] lo2 [dict get $p lo2] band $band \
+                        f $f kind $name sim $sim hand $hand base [dict get $base $band,$name,$f]]
+                }
+            }
+        }
+        incr k
+    }
+    return $rows
+}
+
+# Rows where the prediction is at least margin dB under the baseline.
+proc holif::hand::comparable {rows {margin 10.0}} {
+    lmap r $rows {
+        set h [dict get $r hand]
+        if {![string is double -strict $h] || $h > [dict get $r base] - $margin} continue
+        set r
+    }
+}

@@ -40,12 +40,12 @@ proc holif::measure::rf_of {kind band fif} {
 #   short: one run with wanted tones at 15/30/45 MHz, IM1 at 20/40 and IM2
 #          at 25/35 interleaved (the wanted gain is interpolated to the
 #          image bins), plus the floor run.
-proc holif::measure::irr_runs {band form pin {extra {}}} {
+proc holif::measure::irr_runs {band form pin {floor 1}} {
     variable ifs_full
     set v [voc $pin]
     set runs {}
     if {$form eq "full"} {
-        foreach kind {rf im1 im2 floor} {
+        foreach kind [expr {$floor ? {rf im1 im2 floor} : {rf im1 im2}}] {
             set tones {}; set roles {}; set k 0
             foreach f $ifs_full {
                 set rk [expr {$kind eq "floor" ? "rf" : $kind}]
@@ -65,7 +65,8 @@ proc holif::measure::irr_runs {band form pin {extra {}}} {
             lappend froles [list $f floor]
             incr k
         }
-        lappend runs [list $band-mix $tones $roles] [list $band-floor $ftones $froles]
+        lappend runs [list $band-mix $tones $roles]
+        if {$floor} { lappend runs [list $band-floor $ftones $froles] }
     } else {
         error "holif: unknown form '$form' (short or full)"
     }
@@ -74,11 +75,11 @@ proc holif::measure::irr_runs {band form pin {extra {}}} {
 
 # Build the tone-bench jobs for a corner; returns {jobs meta}.
 proc holif::measure::irr_jobs {spec corner form args} {
-    set opts [dict create pin -50 bands {low high} extra {} tag ""]
+    set opts [dict create pin -50 bands {low high} extra {} tag "" floor 1]
     foreach {k v} $args { dict set opts $k $v }
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {
-        foreach r [irr_runs $band $form [dict get $opts pin]] {
+        foreach r [irr_runs $band $form [dict get $opts pin] [dict get $opts floor]] {
             lassign $r tag tones roles
             set id $corner[dict get $opts tag]/$tag
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
@@ -136,9 +137,12 @@ proc holif::measure::irr_figures {results meta} {
             if {[dict exists $kinds $kind]} {
                 dict for {f gi} [dict get $kinds $kind] {
                     set gw [interp $wanted $f]
-                    set fl -400.0
+                    # Without a floor run here the floor is unknown: "" (the
+                    # sign-off takes the typical run's floor, the
+                    # simulator's, which does not move with the corner).
+                    set fl ""
                     if {[dict exists $kinds floor $f]} { set fl [dict get $kinds floor $f] }
-                    lappend l [list $f [expr {$gw - $gi}] [expr {$gw - $fl}]]
+                    lappend l [list $f [expr {$gw - $gi}] [expr {$fl eq "" ? "" : $gw - $fl}]]
                 }
             }
             dict set out $band $name $l
@@ -312,7 +316,7 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
     for {set i 0} {$i < $n} {incr i} {
         set seed [expr {$seed0 + $i}]
         foreach band {low high} {
-            lassign [irr_runs $band short [dict get $opts pin]] run
+            lassign [irr_runs $band short [dict get $opts pin] 0] run
             lassign $run tag tones roles
             set id $corner/mc$seed/$band
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
@@ -377,4 +381,20 @@ proc holif::measure::binom {n j p} {
     if {$p <= 0.0} { return [expr {$j == 0 ? 1.0 : 0.0}] }
     if {$p >= 1.0} { return [expr {$j == $n ? 1.0 : 0.0}] }
     expr {exp($lc + $j*log($p) + ($n-$j)*log(1.0-$p))}
+}
+
+# Several tone-plan scenarios in one parallel run.  scenarios: list of
+# {name spec corner form extra}; returns dict name -> irr_figures.
+proc holif::measure::irr_scenarios {scenarios} {
+    set jobs {}; set metas [dict create]
+    foreach s $scenarios {
+        lassign $s name spec corner form extra
+        lassign [irr_jobs $spec $corner $form extra $extra tag -$name] j m
+        lappend jobs {*}$j
+        dict set metas $name $m
+    }
+    set res [holif::runner::run $jobs]
+    set out [dict create]
+    dict for {name m} $metas { dict set out $name [irr_figures $res $m] }
+    return $out
 }

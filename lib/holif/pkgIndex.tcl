@@ -13,6 +13,7 @@ foreach {name file} {
     holif::netlist   netlist.tcl
     holif::hand      hand.tcl
     holif::signoff   signoff.tcl
+    holif::fault     fault.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -28,7 +28,10 @@ proc holif::signoff::simulate {spec opts} {
         holif::corners::get $corner
         foreach {bench proc} {tone irr_jobs ip ip_jobs noise noise_jobs} {
             if {$bench ni [dict get $opts benches]} continue
-            lassign [holif::measure::$proc $spec $corner $form] j m
+            # The floor run measures the simulator's floor, which does not
+            # move with the corner: once, at the first corner.
+            set extra [expr {$bench eq "tone" ? [list floor [expr {$corner eq [lindex [dict get $opts corners] 0]}]] : {}}]
+            lassign [holif::measure::$proc $spec $corner $form {*}$extra] j m
             lappend jobs {*}$j
             dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench $bench corner $corner]] }
         }
@@ -66,6 +69,19 @@ proc holif::signoff::simulate {spec opts} {
 # Worst values per row and corner from the figures.
 proc holif::signoff::rows {spec fig corners {layout {}}} {
     set meas [dict create]
+    # Floors per band and IF from the corner that ran the floor runs.
+    set floors [dict create]
+    foreach corner $corners {
+        if {![dict exists $fig $corner tone]} continue
+        foreach band {low high} {
+            foreach name {irr1 irr2} {
+                foreach e [dict get $fig $corner tone $band $name] {
+                    lassign $e f irr floor
+                    if {$floor ne ""} { dict set floors $band,$name,$f [expr {$floor}] }
+                }
+            }
+        }
+    }
     foreach corner $corners {
         if {![dict exists $fig $corner]} continue
         set c [holif::corners::get $corner]
@@ -79,8 +95,10 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
                 foreach {name var} {irr1 i1 irr2 i2} {
                     foreach e [dict get $t $band $name] {
                         lassign $e f irr floor
-                        # An IRR within 6 dB of the measurement floor is no result.
-                        if {$irr > $floor - 6.0} { lappend $var "FLOOR" } else { lappend $var $irr }
+                        if {$floor eq "" && [dict exists $floors $band,$name,$f]} { set floor [dict get $floors $band,$name,$f] }
+                        # An IRR within 6 dB of the measurement floor is no
+                        # result, and neither is one whose floor is unknown.
+                        if {$floor eq "" || $irr > $floor - 6.0} { lappend $var "FLOOR" } else { lappend $var $irr }
                     }
                 }
                 lassign [dict get $t $band iq 30e6] gerr ph

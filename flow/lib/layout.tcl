@@ -1,0 +1,309 @@
+# HOLIF layout library, sourced inside Magic (batch).
+#
+# One style for every cell, leaf or hierarchical: the parts sit in one row,
+# each part offers "terminals" (a point where Metal3 may start), a straight
+# Metal3 riser goes up from every terminal to a Metal2 track owned by its net,
+# and every port gets a riser from its track to the top edge of the cell.
+# A parent treats a child's port risers exactly like device terminals, so the
+# same router works at every level and no two layers ever have to cross in
+# the same plane. Area is cheap here (the budget is 1 mm2), so the row+channel
+# style trades area for routing that is correct by construction.
+
+namespace eval holif::lay {
+    variable G 0.005        ;# manufacturing grid, um
+    variable cells          ;# cellname -> dict {bbox {x1 y1 x2 y2} pins {name {x y} ...}}
+    array set cells {}
+    variable TRACK_PITCH 0.6
+    variable TRACK_W 0.3
+    variable RISER_W 0.2
+    variable GAP 1.0        ;# space between part footprints (wells, rings)
+}
+
+proc holif::lay::g {v} {
+    variable G
+    return [format %.3f [expr {round($v / $G) * $G}]]
+}
+
+# Paint a rectangle given in um (any corner order).
+proc holif::lay::rect {layer x1 y1 x2 y2} {
+    set xa [g [expr {min($x1,$x2)}]]; set xb [g [expr {max($x1,$x2)}]]
+    set ya [g [expr {min($y1,$y2)}]]; set yb [g [expr {max($y1,$y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Square centred at (x, y), side s.
+proc holif::lay::sq {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# via1 then via2 side by side: Magic keeps one contact type per plane in a
+# cell, so a via1 and a via2 on the same spot would overwrite each other.
+# Returns the point where the Metal3 riser starts.
+proc holif::lay::m1_to_m3 {x y} {
+    sq metal1 $x $y 0.3
+    sq via1 $x $y 0.2
+    rect metal2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.6}]
+    sq via2 $x [expr {$y+0.4}] 0.2
+    return [list $x [expr {$y+0.4}]]
+}
+
+# Parse a SPICE netlist into ::holif::lay::subckt(name) = {ports insts}
+# insts: list of {name nodes model params(dict)}.
+proc holif::lay::read_netlist {file} {
+    variable subckt
+    array unset subckt
+    set fh [open $file]; set txt [read $fh]; close $fh
+    # join continuation lines
+    regsub -all {\n\+} $txt { } txt
+    set cur ""
+    foreach line [split $txt \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set line [string tolower $line]
+        set tok [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $tok 0] {
+            .subckt { set cur [lindex $tok 1]; set subckt($cur) [list [lrange $tok 2 end] {}] }
+            .ends   { set cur "" }
+            x* {
+                if {$cur eq ""} continue
+                set nodes {}; set params {}; set model ""
+                foreach t [lrange $tok 1 end] {
+                    if {[string first = $t] > 0} {
+                        lassign [split $t =] k v
+                        dict set params $k [spice_num $v]
+                    } else { lappend nodes $t }
+                }
+                set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
+                lassign $subckt($cur) p i
+                lappend i [list [lindex $tok 0] $nodes $model $params]
+                set subckt($cur) [list $p $i]
+            }
+        }
+    }
+}
+
+# SPICE number to um-scaled float for geometry (w=4u -> 4, ng=2 -> 2).
+proc holif::lay::spice_num {v} {
+    if {[regexp {^([-+0-9.eE]+)u$} $v -> n]} { return [expr {double($n)}] }
+    if {[regexp {^([-+0-9.eE]+)n$} $v -> n]} { return [expr {$n / 1000.0}] }
+    if {[regexp {^([-+0-9.eE]+)$} $v -> n]} {
+        # bare numbers: sizes in metres become um, counts stay
+        if {$n < 1e-3 && $n > 0} { return [expr {$n * 1e6}] }
+        return $n
+    }
+    return $v
+}
+
+# Place one generator device; returns part dict {x1 x2 top terms {{net x y}...}}
+# placed so its footprint starts at x0 and its centre is at y = 0.
+proc holif::lay::place_device {inst nodes model params x0} {
+    variable GAP
+    set nm [string range $inst 1 end]
+    switch -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            set wt [dict get $params w]; set l [dict get $params l]
+            set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+            set m [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
+            if {$m != 1} { error "$inst: m=$m not supported, use ng" }
+            set wf [g [expr {$wt / $nf}]]
+            box values 0 0 0 0
+            magic::gencell sg13g2::$model $nm w $wf l $l nf $nf guard 1 conn_gates 1
+            select cell $nm
+            lassign [box values] bx1 by1 bx2 by2
+            set hw [expr {($bx2-$bx1)/2.0}]; set hh [expr {($by2-$by1)/2.0}]
+            set rx [expr {$hw - 0.46}]      ;# guard-ring centre line
+            set p  [expr {$l + 0.38}]       ;# source/drain contact pitch
+            if {abs($rx - ($nf/2.0*$p + 0.51)) > 0.003} {
+                error "$inst: generator geometry changed (ring $rx, pitch $p)"
+            }
+            # footprint: well edge on the left, gate tap riser on the right
+            set xg [expr {$rx + 0.6}]
+            set left $hw; set right [expr {$xg + 0.25}]
+            set cx [g [expr {$x0 + $left}]]
+            move to [g [expr {$cx - $hw}]]um [g [expr {-$hh}]]um
+            lassign $nodes d gn s b
+            set terms {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                set x [expr {$cx + ($k - $nf/2.0) * $p}]
+                # generator's full_metal stub already carries via1/metal2
+                sq via2 $x 0 0.2
+                lappend terms [list [expr {$k % 2 ? $s : $d}] $x 0]
+            }
+            # gate: extend the top gate bar (Metal2) past the ring
+            set yg [expr {$wf/2.0 + 0.22}]
+            set xe [expr {$cx + $nf/2.0*$p}]
+            rect metal2 [expr {$xe - 0.1}] [expr {$yg-0.1}] [expr {$cx+$xg+0.15}] [expr {$yg+0.1}]
+            sq metal2 [expr {$cx+$xg}] $yg 0.3
+            sq via2 [expr {$cx+$xg}] $yg 0.2
+            lappend terms [list $gn [expr {$cx+$xg}] $yg]
+            # bulk: on the left side of the guard ring
+            set t [m1_to_m3 [expr {$cx - $rx}] 0]
+            lappend terms [list $b {*}$t]
+            return [list x1 $x0 x2 [expr {$cx + $right}] top $hh terms $terms]
+        }
+        rppd {
+            set w [dict get $params w]; set l [dict get $params l]
+            box values 0 0 0 0
+            magic::gencell sg13g2::rppd $nm w $w l $l guard 1
+            select cell $nm
+            # lie it down so both heads can rise straight up
+            rotate 90
+            lassign [box values] bx1 by1 bx2 by2
+            set hw [expr {($bx2-$bx1)/2.0}]; set hh [expr {($by2-$by1)/2.0}]
+            set cx [g [expr {$x0 + $hw}]]
+            move to [g [expr {$cx - $hw}]]um [g [expr {-$hh}]]um
+            set tc [expr {$l/2.0 + 0.24}]    ;# head contact centre
+            set ry [expr {$hh - 0.46}]       ;# guard-ring centre line
+            lassign $nodes a bnode sub
+            set terms {}
+            foreach sgn {-1 1} net [list $a $bnode] {
+                set x [expr {$cx + $sgn*$tc}]
+                # larger pads: the generator's Metal2 head is below M2 min
+                # area and its Metal1 does not enclose the contact bar (CntB.h1)
+                rect metal1 [expr {$x-0.27}] [expr {-$w/2.0+0.02}] [expr {$x+0.27}] [expr {$w/2.0-0.02}]
+                rect metal2 [expr {$x-0.2}] [expr {-max(0.2,$w/2.0-0.07)}] [expr {$x+0.2}] [expr {max(0.2,$w/2.0-0.07)}]
+                sq via2 $x 0 0.2
+                lappend terms [list $net $x 0]
+            }
+            set t [m1_to_m3 $cx $ry]
+            lappend terms [list $sub {*}$t]
+            return [list x1 $x0 x2 [expr {$cx + $hw}] top $hh terms $terms]
+        }
+        cap_cmim {
+            set w [dict get $params w]; set l [dict get $params l]
+            box values 0 0 0 0
+            magic::gencell sg13g2::cap_cmim $nm w $w l $l wmax 80 lmax 80
+            select cell $nm
+            lassign [box values] bx1 by1 bx2 by2
+            set hw [expr {($bx2-$bx1)/2.0}]; set hh [expr {($by2-$by1)/2.0}]
+            set cx [g [expr {$x0 + $hw}]]
+            move to [g [expr {$cx - $hw}]]um [g [expr {-$hh}]]um
+            lassign $nodes top bot
+            set ly [expr {$l/2.0}]
+            # bottom plate (Metal5): via4 in the plate margin, via3 above it
+            set xb [expr {$cx - $w/2.0 + 0.6}]
+            set yv4 [expr {$ly + 0.3}]
+            sq via4 $xb $yv4 0.2
+            rect metal4 [expr {$xb-0.15}] [expr {$yv4-0.15}] [expr {$xb+0.15}] [expr {$hh+0.75}]
+            sq via3 $xb [expr {$hh+0.5}] 0.2
+            set terms [list [list $bot $xb [expr {$hh+0.5}]]]
+            # top plate: TopMetal1 strap out of the plate, TopVia1 to a Metal5
+            # island, then down the via stack to Metal3
+            set xt [expr {$cx + $w/2.0 - 1.5}]
+            set yi [expr {$hh + 1.6}]
+            rect metal6 [expr {$xt-1.0}] [expr {$ly-2.0}] [expr {$xt+1.0}] [expr {$yi+1.0}]
+            rect metal5 [expr {$xt-0.8}] [expr {$yi-0.8}] [expr {$xt+0.8}] [expr {$yi+0.8}]
+            sq via5 $xt $yi 0.62
+            sq via4 $xt [expr {$yi+0.3}] 0.2
+            rect metal4 [expr {$xt-0.15}] [expr {$yi+0.15}] [expr {$xt+0.15}] [expr {$yi+1.05}]
+            sq via3 $xt [expr {$yi+0.85}] 0.2
+            lappend terms [list $top $xt [expr {$yi+0.85}]]
+            return [list x1 $x0 x2 [expr {$cx + $hw}] top [expr {$yi+1.1}] terms $terms]
+        }
+        default {
+            # a child cell built earlier in this session
+            variable cells
+            if {![info exists cells($model)]} { error "$inst: cell $model not built" }
+            set info $cells($model)
+            lassign [dict get $info bbox] cx1 cy1 cx2 cy2
+            box values 0 0 0 0
+            getcell $model
+            select cell [lindex [cellname list childinst [cellname list self]] end]
+            lassign [box values] bx1 by1 bx2 by2
+            # child bottom aligned with the row's lowest point (-top guess)
+            set dx [expr {$x0 - $bx1}]; set dy [expr {-$by1 + (- ($cy2-$cy1)/2.0)}]
+            move to [g $x0]um [g [expr {-($cy2-$cy1)/2.0}]]um
+            set ox [expr {$x0 - $cx1}]; set oy [expr {-($cy2-$cy1)/2.0 - $cy1}]
+            set ports [lindex [set ::holif::lay::subckt($model)] 0]
+            set terms {}
+            foreach pn $ports net $nodes {
+                lassign [dict get $info pins $pn] px py
+                lappend terms [list $net [expr {$px+$ox}] [expr {$py+$oy}]]
+            }
+            return [list x1 $x0 x2 [expr {$x0 + $cx2 - $cx1}] top [expr {($cy2-$cy1)/2.0}] terms $terms]
+        }
+    }
+}
+
+# Build cell $name from its subckt. order: optional list of instance names
+# giving the left-to-right order (matching pairs side by side).
+proc holif::lay::build_cell {name {order {}}} {
+    variable subckt; variable cells; variable GAP
+    variable TRACK_PITCH; variable TRACK_W; variable RISER_W
+    lassign $subckt($name) ports insts
+    # children first, each in its own cell
+    foreach i $insts {
+        set model [lindex $i 2]
+        if {[info exists subckt($model)] && ![info exists cells($model)]} {
+            build_cell $model
+        }
+    }
+    load $name -force
+    box values 0 0 0 0
+    if {$order ne {}} {
+        set byname {}
+        foreach i $insts { dict set byname [lindex $i 0] $i }
+        set insts {}
+        foreach o $order { lappend insts [dict get $byname $o] }
+    }
+    set x 0.0; set top 0.0; set terms {}
+    foreach i $insts {
+        lassign $i iname nodes model params
+        set part [place_device $iname $nodes $model $params $x]
+        set x [expr {[dict get $part x2] + $GAP}]
+        set top [expr {max($top, [dict get $part top])}]
+        lappend terms {*}[dict get $part terms]
+    }
+    # nets in order of first appearance, ports first so pins sit low
+    set nets {}
+    foreach p $ports { if {$p ni $nets} { lappend nets $p } }
+    foreach t $terms { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
+    # pin risers: right of every part
+    set pinx {}
+    foreach p $ports {
+        dict set pinx $p [expr {$x + 0.2}]
+        lappend terms [list $p [expr {$x + 0.2}] pin]
+        set x [expr {$x + $TRACK_PITCH}]
+    }
+    set ybase [expr {$top + 1.5}]
+    set ytrack {}; set k 0
+    foreach n $nets { dict set ytrack $n [expr {$ybase + $k * $TRACK_PITCH}]; incr k }
+    set ytop [expr {$ybase + $k * $TRACK_PITCH + 1.0}]
+    # tracks span their risers
+    foreach n $nets {
+        set xs {}
+        foreach t $terms { if {[lindex $t 0] eq $n} { lappend xs [lindex $t 1] } }
+        if {$xs eq {}} continue
+        set yt [dict get $ytrack $n]
+        set xa [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.6)}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        rect metal2 $xa [expr {$yt - $TRACK_W/2}] $xb [expr {$yt + $TRACK_W/2}]
+    }
+    foreach t $terms {
+        lassign $t n tx ty
+        set yt [dict get $ytrack $n]
+        set h [expr {$RISER_W/2}]
+        if {$ty eq "pin"} {
+            rect metal3 [expr {$tx-$h}] [expr {$yt-0.15}] [expr {$tx+$h}] $ytop
+        } else {
+            rect metal3 [expr {$tx-$h}] [expr {$ty-0.15}] [expr {$tx+$h}] [expr {$yt+0.15}]
+        }
+        sq via2 $tx $yt 0.2
+    }
+    # pins: label on the riser end at the top edge
+    set pins {}
+    foreach p $ports {
+        set px [dict get $pinx $p]
+        box values [g [expr {$px-0.1}]]um [g [expr {$ytop-0.3}]]um [g [expr {$px+0.1}]]um [g $ytop]um
+        label $p FreeSans 0.2 0 0 0 c metal3
+        port make
+        dict set pins $p [list $px $ytop]
+    }
+    # bottom of the cell: the lowest part
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set cells($name) [dict create bbox [list $bx1 $by1 $bx2 $ytop] pins $pins]
+    return $name
+}
