@@ -17,7 +17,8 @@ Iiref vdd iref {{IREF}}
 Vs1 s1 0 {{VS1}}
 Vs2 s2 0 {{VS2}}
 
-* RF: {{RSRC}} ohm differential source (half on each side)
+* RF: {{RSRC}} ohm differential source (half on each side); the tones
+* rise under a raised-cosine onset so the polyphase's slow mode stays quiet
 {{RF_SOURCES}}
 
 * LO1 and LO2: quadrature sources through {{RLO}} ohm, errors on Q
@@ -43,6 +44,7 @@ let idd = -mean(i(vvdd)[0,{{NLAST}}])
 echo HOLIF idd $&idd
 echo HOLIF iref {{IREF}}
 {{DFT}}
+{{WAVE}}
 echo HOLIF_DONE
 .endc
 .end

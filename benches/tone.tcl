@@ -2,7 +2,8 @@
 # tones: list of {freq_Hz voc_peak_V phase_deg}; meas: DFT bins (Hz).
 # band low|high sets (s1,s2) = (H,L)|(L,H); lo1_seq reversed flips LO1 Q at
 # the bench (a reversed LO1 sequence); seed > 0 with mismatch 1 draws the
-# kit's mismatch sections reproducibly.
+# kit's mismatch sections reproducibly.  wave 1 writes the I/Q output
+# waveforms of the window to wave.txt beside the deck.
 alo 0.3
 rlo 50
 flo1 4.05e9
@@ -18,7 +19,7 @@ meas {}
 rsrc 100
 cload 0.5e-12
 iref 100e-6
-tsettle 150e-9
+tsettle 160e-9
 twin 200e-9
 tstep 0.1e-9
 tmax 10e-12
@@ -27,3 +28,5 @@ seed 0
 title {}
 src_noise 0
 noise_nt 10e-12
+wave 0
+tramp 100e-9

@@ -7,11 +7,15 @@
 * block follows the reference; gate biases come from scaled replicas so the
 * signal devices sit at a known current density over corners.
 * ---------------------------------------------------------------------------
-.subckt bias vdd vss iref vpb vg1 vg2 vlo1 vlo2
+.subckt bias vdd vss iref vpb vpb2 vg1 vg2 vlo1 vlo2
 * long L for mirror accuracy, not speed
 XMNREF iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 XMNP vpb iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 XMPD vpb vpb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1
+* low current density reference for the IF2 output sources: small Vdsat
+* keeps them saturated under the IF2 swing
+XMNP2 vpb2 iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XMPD2 vpb2 vpb2 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 m=1
 * 1/8 replica of the RF transconductor (2u finger, 8x degeneration) at 125 uA
 XMP1 vg1 vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 m=1
 XMR1 vg1 vg1 sr1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -27,7 +31,7 @@ XMR3 vlo1 vlo1 sr3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 XRR3 sr3 vss vss rppd w=1u l=44u
 XMP4 vlo2 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMR4 vlo2 vlo2 sr4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XRR4 sr4 vss vss rppd w=1u l=34.5u
+XRR4 sr4 vss vss rppd w=1u l=46u
 .ends bias
 
 * AC coupling + bias feed for the RF inputs (1 pF: ~28 ohm at 5.7 GHz)
@@ -64,26 +68,23 @@ XMS1 outp lop xp vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 XMS2 outn lon xp vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 XMS3 outn lop xn vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 XMS4 outp lon xn vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XRLP vdd outp vss rppd w=4u l=9.02u
-XRLN vdd outn vss rppd w=4u l=9.02u
+XRLP vdd outp vss rppd w=4u l=13.66u
+XRLN vdd outn vss rppd w=4u l=13.66u
 .ends mixer_rf
 
 * ---------------------------------------------------------------------------
 * Second-stage Gilbert core without load (loads are shared by two cores to sum
-* currents). PMOS bleeders carry most of the transconductor DC so the shared
-* load can be large without eating headroom.
+* currents in the double-quadrature combination).
 * ---------------------------------------------------------------------------
-.subckt mixer_if vdd vss vpb gp gn lop lon outp outn
+.subckt mixer_if vdd vss gp gn lop lon outp outn
 XMGP xp gp sp vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 XMGN xn gn sn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 XRSP sp vss vss rppd w=2u l=1.28u
 XRSN sn vss vss rppd w=2u l=1.28u
-XMBP xp vpb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
-XMBN xn vpb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
-XMS1 outp lop xp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMS2 outn lon xp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMS3 outn lop xn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMS4 outp lon xn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMS1 outp lop xp vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMS2 outn lon xp vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMS3 outn lop xn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMS4 outp lon xn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 .ends mixer_if
 
 * ---------------------------------------------------------------------------
@@ -114,50 +115,50 @@ XTI4 aip gin vss vdd vdd vss tgate
 * Impedance rises along the chain to limit loading loss.
 * ---------------------------------------------------------------------------
 .subckt ppf_section1 vss ip qp in qn oip oqp oin oqn
-XR1 ip oip vss rppd w=2u l=22.94u
-XR2 qp oqp vss rppd w=2u l=22.94u
-XR3 in oin vss rppd w=2u l=22.94u
-XR4 qn oqn vss rppd w=2u l=22.94u
-XC1 qp oip cap_cmim w=50.21u l=50.21u
-XC2 in oqp cap_cmim w=50.21u l=50.21u
-XC3 qn oin cap_cmim w=50.21u l=50.21u
-XC4 ip oqn cap_cmim w=50.21u l=50.21u
-.ends ppf_section1
-
-.subckt ppf_section2 vss ip qp in qn oip oqp oin oqn
-XR1 ip oip vss rppd w=2u l=26.81u
-XR2 qp oqp vss rppd w=2u l=26.81u
-XR3 in oin vss rppd w=2u l=26.81u
-XR4 qn oqn vss rppd w=2u l=26.81u
-XC1 qp oip cap_cmim w=37.94u l=37.94u
-XC2 in oqp cap_cmim w=37.94u l=37.94u
-XC3 qn oin cap_cmim w=37.94u l=37.94u
-XC4 ip oqn cap_cmim w=37.94u l=37.94u
-.ends ppf_section2
-
-.subckt ppf_section3 vss ip qp in qn oip oqp oin oqn
-XR1 ip oip vss rppd w=2u l=30.67u
-XR2 qp oqp vss rppd w=2u l=30.67u
-XR3 in oin vss rppd w=2u l=30.67u
-XR4 qn oqn vss rppd w=2u l=30.67u
-XC1 qp oip cap_cmim w=29.2u l=29.2u
-XC2 in oqp cap_cmim w=29.2u l=29.2u
-XC3 qn oin cap_cmim w=29.2u l=29.2u
-XC4 ip oqn cap_cmim w=29.2u l=29.2u
-.ends ppf_section3
-
-.subckt ppf_section4 vss ip qp in qn oip oqp oin oqn
 XR1 ip oip vss rppd w=2u l=34.54u
 XR2 qp oqp vss rppd w=2u l=34.54u
 XR3 in oin vss rppd w=2u l=34.54u
 XR4 qn oqn vss rppd w=2u l=34.54u
-XC1 qp oip cap_cmim w=22.59u l=22.59u
-XC2 in oqp cap_cmim w=22.59u l=22.59u
-XC3 qn oin cap_cmim w=22.59u l=22.59u
-XC4 ip oqn cap_cmim w=22.59u l=22.59u
+XC1 qp oip cap_cmim w=40.98u l=40.98u
+XC2 in oqp cap_cmim w=40.98u l=40.98u
+XC3 qn oin cap_cmim w=40.98u l=40.98u
+XC4 ip oqn cap_cmim w=40.98u l=40.98u
+.ends ppf_section1
+
+.subckt ppf_section2 vss ip qp in qn oip oqp oin oqn
+XR1 ip oip vss rppd w=2u l=40.34u
+XR2 qp oqp vss rppd w=2u l=40.34u
+XR3 in oin vss rppd w=2u l=40.34u
+XR4 qn oqn vss rppd w=2u l=40.34u
+XC1 qp oip cap_cmim w=30.97u l=30.97u
+XC2 in oqp cap_cmim w=30.97u l=30.97u
+XC3 qn oin cap_cmim w=30.97u l=30.97u
+XC4 ip oqn cap_cmim w=30.97u l=30.97u
+.ends ppf_section2
+
+.subckt ppf_section3 vss ip qp in qn oip oqp oin oqn
+XR1 ip oip vss rppd w=2u l=46.14u
+XR2 qp oqp vss rppd w=2u l=46.14u
+XR3 in oin vss rppd w=2u l=46.14u
+XR4 qn oqn vss rppd w=2u l=46.14u
+XC1 qp oip cap_cmim w=23.83u l=23.83u
+XC2 in oqp cap_cmim w=23.83u l=23.83u
+XC3 qn oin cap_cmim w=23.83u l=23.83u
+XC4 ip oqn cap_cmim w=23.83u l=23.83u
+.ends ppf_section3
+
+.subckt ppf_section4 vss ip qp in qn oip oqp oin oqn
+XR1 ip oip vss rppd w=2u l=51.94u
+XR2 qp oqp vss rppd w=2u l=51.94u
+XR3 in oin vss rppd w=2u l=51.94u
+XR4 qn oqn vss rppd w=2u l=51.94u
+XC1 qp oip cap_cmim w=18.43u l=18.43u
+XC2 in oqp cap_cmim w=18.43u l=18.43u
+XC3 qn oin cap_cmim w=18.43u l=18.43u
+XC4 ip oqn cap_cmim w=18.43u l=18.43u
 .ends ppf_section4
 
-* four sections, poles ~14, 21, 31, 46 MHz; R 3k -> 4.5k
+* four sections, poles ~14, 21, 31, 46 MHz; R 4.5k -> 6.75k
 .subckt ppf vss ip qp in qn oip oqp oin oqn
 X1 vss ip qp in qn n1ip n1qp n1in n1qn ppf_section1
 X2 vss n1ip n1qp n1in n1qn n2ip n2qp n2in n2qn ppf_section2
@@ -165,17 +166,23 @@ X3 vss n2ip n2qp n2in n2qn n3ip n3qp n3in n3qn ppf_section3
 X4 vss n3ip n3qp n3in n3qn oip oqp oin oqn ppf_section4
 .ends ppf
 
-* shared IF2 loads (two mixer_if cores sum into each pair)
-.subckt if2_load vdd vss oip oin oqp oqn
-XR1 vdd oip vss rppd w=2u l=15.2u
-XR2 vdd oin vss rppd w=2u l=15.2u
-XR3 vdd oqp vss rppd w=2u l=15.2u
-XR4 vdd oqn vss rppd w=2u l=15.2u
+* Shared IF2 loads (two mixer_if cores sum into each pair). PMOS sources at
+* the 30 MHz output carry most of the DC, so the resistor can be large while
+* the switches still carry the full transconductor current (no starving).
+.subckt if2_load vdd vss vpb oip oin oqp oqn
+XR1 vdd oip vss rppd w=2u l=19.07u
+XR2 vdd oin vss rppd w=2u l=19.07u
+XR3 vdd oqp vss rppd w=2u l=19.07u
+XR4 vdd oqn vss rppd w=2u l=19.07u
+XMB1 oip vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
+XMB2 oin vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
+XMB3 oqp vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
+XMB4 oqn vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
 .ends if2_load
 
 * ---------------------------------------------------------------------------
 .subckt downconverter vdd vss iref rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn s1 s2 ifip ifin ifqp ifqn
-XBIAS vdd vss iref vpb vg1 vg2 vlo1 vlo2 bias
+XBIAS vdd vss iref vpb vpb2 vg1 vg2 vlo1 vlo2 bias
 * RF input, shared by the I and Q first mixers
 XCRP rfp grfp vg1 vss rf_coupler
 XCRN rfn grfn vg1 vss rf_coupler
@@ -197,10 +204,10 @@ XC2IN lo2in l2in vlo2 vss lo_coupler
 XC2QP lo2qp l2qp vlo2 vss lo_coupler
 XC2QN lo2qn l2qn vlo2 vss lo_coupler
 * double quadrature: I2 = I1*LO2I + Q1*LO2Q, Q2 = Q1*LO2I - I1*LO2Q
-XM2A vdd vss vpb gi1p gi1n l2ip l2in oip oin mixer_if
-XM2B vdd vss vpb gq1p gq1n l2qp l2qn oip oin mixer_if
-XM2C vdd vss vpb gq1p gq1n l2ip l2in oqp oqn mixer_if
-XM2D vdd vss vpb gi1p gi1n l2qp l2qn oqn oqp mixer_if
-XLOAD vdd vss oip oin oqp oqn if2_load
+XM2A vdd vss gi1p gi1n l2ip l2in oip oin mixer_if
+XM2B vdd vss gq1p gq1n l2qp l2qn oip oin mixer_if
+XM2C vdd vss gq1p gq1n l2ip l2in oqp oqn mixer_if
+XM2D vdd vss gi1p gi1n l2qp l2qn oqn oqp mixer_if
+XLOAD vdd vss vpb2 oip oin oqp oqn if2_load
 XPPF vss oip oqp oin oqn ifip ifqp ifin ifqn ppf
 .ends downconverter

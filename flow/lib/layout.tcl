@@ -109,7 +109,9 @@ proc holif::lay::place_device {inst nodes model params x0} {
             if {$m != 1} { error "$inst: m=$m not supported, use ng" }
             set wf [g [expr {$wt / $nf}]]
             box values 0 0 0 0
-            magic::gencell sg13g2::$model $nm w $wf l $l nf $nf guard 1 conn_gates 1
+            # via coverage below 100 %: at l=0.5 the full-length source/drain
+            # Metal2 stubs come 0.15 um from the gate bar (M2.b)
+            magic::gencell sg13g2::$model $nm w $wf l $l nf $nf guard 1 conn_gates 1 viasrc 70 viadrn 70
             select cell $nm
             lassign [box values] bx1 by1 bx2 by2
             set hw [expr {($bx2-$bx1)/2.0}]; set hh [expr {($by2-$by1)/2.0}]
@@ -136,6 +138,8 @@ proc holif::lay::place_device {inst nodes model params x0} {
             set xe [expr {$cx + $nf/2.0*$p}]
             rect metal2 [expr {$xe - 0.1}] [expr {$yg-0.1}] [expr {$cx+$xg+0.15}] [expr {$yg+0.1}]
             sq metal2 [expr {$cx+$xg}] $yg 0.3
+            # same strap on the bottom bar: alone it is below M2 min area at nf=1
+            rect metal2 [expr {$xe - 0.1}] [expr {-$yg-0.1}] [expr {$cx+$xg+0.15}] [expr {-$yg+0.1}]
             sq via2 [expr {$cx+$xg}] $yg 0.2
             lappend terms [list $gn [expr {$cx+$xg}] $yg]
             # bulk: on the left side of the guard ring
@@ -183,24 +187,32 @@ proc holif::lay::place_device {inst nodes model params x0} {
             lassign $nodes top bot
             set ly [expr {$l/2.0}]
             # bottom plate (Metal5): via4 in the plate margin, via3 above it
+            # (Via4 must stay 0.81 um from the MIM: use a Metal5 tab)
             set xb [expr {$cx - $w/2.0 + 0.6}]
-            set yv4 [expr {$ly + 0.3}]
+            set yv4 [expr {$hh + 0.5}]
+            rect metal5 [expr {$xb-0.3}] [expr {$hh-0.3}] [expr {$xb+0.3}] [expr {$yv4+0.3}]
             sq via4 $xb $yv4 0.2
-            rect metal4 [expr {$xb-0.15}] [expr {$yv4-0.15}] [expr {$xb+0.15}] [expr {$hh+0.75}]
-            sq via3 $xb [expr {$hh+0.5}] 0.2
-            set terms [list [list $bot $xb [expr {$hh+0.5}]]]
-            # top plate: TopMetal1 strap out of the plate, TopVia1 to a Metal5
-            # island, then down the via stack to Metal3
+            rect metal4 [expr {$xb-0.15}] [expr {$yv4-0.15}] [expr {$xb+0.15}] [expr {$yv4+1.0}]
+            sq via3 $xb [expr {$yv4+0.8}] 0.2
+            set terms [list [list $bot $xb [expr {$yv4+0.8}]]]
+            # top plate: Magic's MIM.e flags any TopMetal1 leaving the plate
+            # (it does not see the strap as connected), so leave through
+            # TopVia2/TopMetal2 from the plate's own TopMetal1, land on a
+            # TopMetal1 island >= 0.6 um from the MIM and go down the stack.
             set xt [expr {$cx + $w/2.0 - 1.5}]
-            set yi [expr {$hh + 1.6}]
-            rect metal6 [expr {$xt-1.0}] [expr {$ly-2.0}] [expr {$xt+1.0}] [expr {$yi+1.0}]
-            rect metal5 [expr {$xt-0.8}] [expr {$yi-0.8}] [expr {$xt+0.8}] [expr {$yi+0.8}]
-            sq via5 $xt $yi 0.62
-            sq via4 $xt [expr {$yi+0.3}] 0.2
-            rect metal4 [expr {$xt-0.15}] [expr {$yi+0.15}] [expr {$xt+0.15}] [expr {$yi+1.05}]
-            sq via3 $xt [expr {$yi+0.85}] 0.2
-            lappend terms [list $top $xt [expr {$yi+0.85}]]
-            return [list x1 $x0 x2 [expr {$cx + $hw}] top [expr {$yi+1.1}] terms $terms]
+            # TopMetal1 space is 1.64 um: the island sits well clear of the plate
+            set yi [expr {$hh + 2.6}]
+            sq via6 $xt [expr {$ly - 1.5}] 2.0
+            rect metal7 [expr {$xt-1.0}] [expr {$ly-2.5}] [expr {$xt+1.0}] [expr {$yi+2.3}]
+            rect metal6 [expr {$xt-1.2}] [expr {$yi-1.4}] [expr {$xt+1.2}] [expr {$yi+2.4}]
+            sq via6 $xt [expr {$yi + 1.2}] 2.0
+            sq via5 $xt [expr {$yi - 0.5}] 0.62
+            rect metal5 [expr {$xt-0.8}] [expr {$yi-1.7}] [expr {$xt+0.8}] [expr {$yi+0.1}]
+            sq via4 $xt [expr {$yi - 1.2}] 0.2
+            rect metal4 [expr {$xt-0.15}] [expr {$yi-1.45}] [expr {$xt+0.15}] [expr {$yi-0.05}]
+            sq via3 $xt [expr {$yi - 0.3}] 0.2
+            lappend terms [list $top $xt [expr {$yi-0.3}]]
+            return [list x1 $x0 x2 [expr {$cx + $hw}] top [expr {$yi+2.5}] terms $terms]
         }
         default {
             # a child cell built earlier in this session
@@ -209,13 +221,15 @@ proc holif::lay::place_device {inst nodes model params x0} {
             set info $cells($model)
             lassign [dict get $info bbox] cx1 cy1 cx2 cy2
             box values 0 0 0 0
+            # getcell selects the new instance; name it after the netlist
             getcell $model
-            select cell [lindex [cellname list childinst [cellname list self]] end]
+            identify $nm
+            select cell $nm
             lassign [box values] bx1 by1 bx2 by2
-            # child bottom aligned with the row's lowest point (-top guess)
-            set dx [expr {$x0 - $bx1}]; set dy [expr {-$by1 + (- ($cy2-$cy1)/2.0)}]
-            move to [g $x0]um [g [expr {-($cy2-$cy1)/2.0}]]um
-            set ox [expr {$x0 - $cx1}]; set oy [expr {-($cy2-$cy1)/2.0 - $cy1}]
+            # child centred on the row like every device
+            set hh [expr {($cy2-$cy1)/2.0}]
+            move to [g $x0]um [g [expr {-$hh}]]um
+            set ox [expr {$x0 - $cx1}]; set oy [expr {-$hh - $cy1}]
             set ports [lindex [set ::holif::lay::subckt($model)] 0]
             set terms {}
             foreach pn $ports net $nodes {
@@ -245,8 +259,13 @@ proc holif::lay::build_cell {name {order {}}} {
     if {$order ne {}} {
         set byname {}
         foreach i $insts { dict set byname [lindex $i 0] $i }
+        # the netlist is still changing: unknown names are skipped and
+        # unlisted instances keep their netlist order at the end
         set insts {}
-        foreach o $order { lappend insts [dict get $byname $o] }
+        foreach o $order {
+            if {[dict exists $byname $o]} { lappend insts [dict get $byname $o]; dict unset byname $o }
+        }
+        lappend insts {*}[dict values $byname]
     }
     set x 0.0; set top 0.0; set terms {}
     foreach i $insts {
@@ -304,6 +323,6 @@ proc holif::lay::build_cell {name {order {}}} {
     # bottom of the cell: the lowest part
     select top cell
     lassign [box values] bx1 by1 bx2 by2
-    set cells($name) [dict create bbox [list $bx1 $by1 $bx2 $ytop] pins $pins]
+    set cells($name) [dict create bbox [list $bx1 $by1 $bx2 $by2] pins $pins]
     return $name
 }

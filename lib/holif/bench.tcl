@@ -54,30 +54,38 @@ proc holif::bench::lo_lines {name f a rlo eps_db th_deg} {
     join $L \n
 }
 
-# RF tone sources, all in series on each side of the 100 ohm source.
+# RF tone sources: one behavioural source per side sums the tones under a
+# raised-cosine onset of tramp seconds.  An abrupt start excites the
+# polyphase filter's slow mode (every phase's RC in series, near 90 ns),
+# whose decay leaks into the image bins; the smooth onset does not.
 # tones: list of {freq voc_peak phase_deg}.
-proc holif::bench::rf_lines {tones rsrc {noise_na 0} {noise_nt 10e-12}} {
+proc holif::bench::rf_lines {tones rsrc {noise_na 0} {noise_nt 10e-12} {tramp 50e-9}} {
+    variable pi
     set L {}
-    set np rfp_s0; set nn rfn_s0
     if {$noise_na > 0} {
         # Independent white sources, one per source half (each half is a
         # resistor of its own).
-        lappend L "Vrfp0 rfp_s0 0 dc 0 trnoise($noise_na $noise_nt 0 0)" "Vrfn0 rfn_s0 0 dc 0 trnoise($noise_na $noise_nt 0 0)"
+        lappend L "Vrfnp rfp_s0 0 dc 0 trnoise($noise_na $noise_nt 0 0)" "Vrfnn rfn_s0 0 dc 0 trnoise($noise_na $noise_nt 0 0)"
     } else {
-        lappend L "Vrfp0 rfp_s0 0 0" "Vrfn0 rfn_s0 0 0"
+        lappend L "Vrfnp rfp_s0 0 0" "Vrfnn rfn_s0 0 0"
     }
-    set k 0
+    set terms {}
     foreach t $tones {
         lassign $t f voc ph
         if {$ph eq ""} { set ph 0 }
-        incr k
-        set a [expr {$voc/2.0}]
-        lappend L "Vrfp$k rfp_s$k $np sin(0 $a $f 0 0 $ph)"
-        lappend L "Vrfn$k rfn_s$k $nn sin(0 $a $f 0 0 [expr {$ph+180.0}])"
-        set np rfp_s$k; set nn rfn_s$k
+        if {$voc == 0} continue
+        lappend terms [format "%.9g*sin(%.12g*time+%.9g)" [expr {$voc/2.0}] [expr {2.0*$pi*$f}] [expr {$ph*$pi/180.0}]]
+    }
+    if {[llength $terms]} {
+        set env [format "(time < %g ? 0.5-0.5*cos(%.9g*time) : 1)" $tramp [expr {$pi/$tramp}]]
+        set sum [join $terms " + "]
+        lappend L "Brfp rfp_s1 rfp_s0 V = $env * ($sum)"
+        lappend L "Brfn rfn_s1 rfn_s0 V = -$env * ($sum)"
+    } else {
+        lappend L "Vrfp rfp_s1 rfp_s0 0" "Vrfn rfn_s1 rfn_s0 0"
     }
     set r [expr {$rsrc/2.0}]
-    lappend L "Rsrcp $np rfp $r" "Rsrcn $nn rfn $r"
+    lappend L "Rsrcp rfp_s1 rfp $r" "Rsrcn rfn_s1 rfn $r"
     join $L \n
 }
 
@@ -228,7 +236,8 @@ proc holif::bench::tone_deck {spec corner user dir} {
         set e2 [expr {4.0*1.380649e-23*290.0*[dict get $p rsrc]/2.0*[dict get $p src_noise]}]
         set na [expr {sqrt($e2/(2.0*[dict get $p noise_nt]))}]
     }
-    dict set map RF_SOURCES [rf_lines [dict get $p tones] [dict get $p rsrc] $na [dict get $p noise_nt]]
+    if {[dict get $p tramp] >= [dict get $p tsettle]} { error "holif: bench tone: tramp must end before the settling time" }
+    dict set map RF_SOURCES [rf_lines [dict get $p tones] [dict get $p rsrc] $na [dict get $p noise_nt] [dict get $p tramp]]
     dict set map LO_SOURCES $lo
     dict set map CLOAD [dict get $p cload]
     dict set map SEED $seedline
@@ -239,6 +248,7 @@ proc holif::bench::tone_deck {spec corner user dir} {
     dict set map TMAX [dict get $p tmax]
     dict set map NLAST [expr {$npts-1}]
     dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts]
+    dict set map WAVE [expr {[dict get $p wave] ? "wrdata wave.txt vi vq" : ""}]
     set deck [file join $dir tone.sp]
     holif::runner::prepare $dir
     write $deck [fill [file join [dir] tone.sp] $map]

@@ -12,7 +12,6 @@ namespace eval holif::measure {
     namespace import ::holif::cx::*
     variable rsrc 100.0
     # IF2 points of the IRR and gain plan (all on the 5 MHz grid of a 200 ns window).
-    variable ifs_full {15e6 20e6 30e6 40e6 45e6}
 }
 
 proc holif::measure::voc {pdbm {r 100.0}} {
@@ -34,41 +33,42 @@ proc holif::measure::rf_of {kind band fif} {
     dict get [holif::irr::plan $band $fif] $kind
 }
 
-# Runs of the gain/IRR plan for one band.
-#   full:  three runs (wanted, IM1, IM2), each with tones at every IF point,
-#          plus a floor run with the tones at zero amplitude.
-#   short: one run with wanted tones at 15/30/45 MHz, IM1 at 20/40 and IM2
-#          at 25/35 interleaved (the wanted gain is interpolated to the
-#          image bins), plus the floor run.
+# Runs of the gain/IRR plan for one band.  Wanted and image tones share a
+# run on interleaved IF bins (wanted gain interpolated to the image bins);
+# the floor run repeats the wanted tones alone, so what it reads on the
+# image bins is the leakage of the wanted tones (settling, intermodulation,
+# numerics): an IRR is a result only well above it.
+#   short: plan A (wanted 15/30/45, IM1 20/40, IM2 25/35 MHz)
+#   full:  plans A and B (B: wanted 20/25/35/40, IM1 15/45, IM2 30 MHz)
+namespace eval holif::measure {
+    variable plans {
+        A {15e6 rf 20e6 im1 25e6 im2 30e6 rf 35e6 im2 40e6 im1 45e6 rf}
+        B {15e6 im1 20e6 rf 25e6 rf 30e6 im2 35e6 rf 40e6 rf 45e6 im1}
+    }
+    # Settling before the window: the tones rise over 100 ns (tramp); the
+    # image bins settle to the leakage floor within about 60 ns more.
+    variable settle {short 160e-9 full 250e-9}
+}
 proc holif::measure::irr_runs {band form pin {floor 1}} {
-    variable ifs_full
+    variable plans
     set v [voc $pin]
+    switch -- $form {
+        short { set use A }
+        full  { set use {A B} }
+        default { error "holif: unknown form '$form' (short or full)" }
+    }
     set runs {}
-    if {$form eq "full"} {
-        foreach kind [expr {$floor ? {rf im1 im2 floor} : {rf im1 im2}}] {
-            set tones {}; set roles {}; set k 0
-            foreach f $ifs_full {
-                set rk [expr {$kind eq "floor" ? "rf" : $kind}]
-                set amp [expr {$kind eq "floor" ? 0.0 : $v}]
-                lappend tones [list [rf_of $rk $band $f] $amp [expr {72*$k}]]
-                lappend roles [list $f $kind]
-                incr k
-            }
-            lappend runs [list $band-$kind $tones $roles]
-        }
-    } elseif {$form eq "short"} {
+    foreach pl $use {
         set tones {}; set roles {}; set ftones {}; set froles {}; set k 0
-        foreach {f kind} {15e6 rf 20e6 im1 25e6 im2 30e6 rf 35e6 im2 40e6 im1 45e6 rf} {
-            lappend tones [list [rf_of $kind $band $f] $v [expr {72*$k}]]
-            lappend ftones [list [rf_of $kind $band $f] 0.0 0]
+        foreach {f kind} [dict get $plans $pl] {
+            set t [list [rf_of $kind $band $f] $v [expr {72*$k}]]
+            lappend tones $t
             lappend roles [list $f $kind]
-            lappend froles [list $f floor]
+            if {$kind eq "rf"} { lappend ftones $t } else { lappend froles [list $f floor] }
             incr k
         }
-        lappend runs [list $band-mix $tones $roles]
-        if {$floor} { lappend runs [list $band-floor $ftones $froles] }
-    } else {
-        error "holif: unknown form '$form' (short or full)"
+        lappend runs [list $band-$pl $tones $roles]
+        if {$floor} { lappend runs [list $band-${pl}floor $ftones $froles] }
     }
     return $runs
 }
@@ -83,7 +83,9 @@ proc holif::measure::irr_jobs {spec corner form args} {
             lassign $r tag tones roles
             set id $corner[dict get $opts tag]/$tag
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
-            set p [dict merge [dict get $opts extra] [dict create band $band tones $tones meas $bins title "gain/IRR $tag"]]
+            variable settle
+            set p [dict merge [dict create tsettle [dict get $settle $form]] [dict get $opts extra] \
+                [dict create band $band tones $tones meas $bins title "gain/IRR $tag"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $tag]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
             dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]]]
@@ -320,7 +322,8 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
             lassign $run tag tones roles
             set id $corner/mc$seed/$band
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
-            set p [dict merge [dict get $opts extra] [dict create band $band tones $tones meas $bins \
+            variable settle
+            set p [dict merge [dict create tsettle [dict get $settle short]] [dict get $opts extra] [dict create band $band tones $tones meas $bins \
                 mismatch 1 seed $seed title "MC seed $seed"]]
             set dir [holif::bench::rundir $spec mc $corner seed$seed $band]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]

@@ -14,6 +14,7 @@ foreach {name file} {
     holif::hand      hand.tcl
     holif::signoff   signoff.tcl
     holif::fault     fault.tcl
+    holif::report    report.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

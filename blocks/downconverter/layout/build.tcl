@@ -1,0 +1,25 @@
+# Downconverter layout: one Magic cell per subckt of ../downconverter.spice,
+# sizes read from the netlist's instance lines (w, l, ng), pins named as the
+# subckt ports. Run through flow/magic_build.tcl, which sets ::CELL:
+#   tclsh flow/magic_build.tcl blocks/downconverter/layout/build.tcl mixer_rf
+set here [file dirname [file normalize [info script]]]
+holif::lay::read_netlist [file join [file dirname $here] downconverter.spice]
+
+# Left-to-right order where it matters for matching: each differential pair's
+# halves side by side, the switching quad between them, so P and N see the
+# same neighbours; I and Q instances of a block are identical cells.
+set ::holif::lay::order(mixer_rf) {xmbp xmgp xrsp xrlp xms1 xms2 xms3 xms4 xrln xrsn xmgn xmbn}
+set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn xmbn}
+
+proc holif::lay::build {cell} {
+    variable subckt; variable cells; variable order
+    lassign $subckt($cell) ports insts
+    foreach i $insts {
+        set m [lindex $i 2]
+        if {[info exists subckt($m)] && ![info exists cells($m)]} { build $m }
+    }
+    set o {}
+    if {[info exists order($cell)]} { set o $order($cell) }
+    build_cell $cell $o
+}
+holif::lay::build $::CELL

@@ -1,0 +1,70 @@
+# Shared helpers for the HOLIF flow scripts (plain tclsh).
+namespace eval holif {
+    variable FLOW [file dirname [file dirname [file normalize [info script]]]]
+    variable ROOT [file dirname $FLOW]
+    variable BUILD [file join $ROOT build]
+    variable PDK [file join $::env(PDK_ROOT) ihp-sg13g2]
+    variable MAGICRC [file join $PDK libs.tech magic ihp-sg13g2.magicrc]
+    variable KPY /opt/eda/bin/python
+    # when sourced by another step, outcome returns instead of exiting
+    variable NOEXIT 0
+}
+
+proc holif::stepdir {cell step} {
+    set d [file join $::holif::BUILD $cell $step]
+    file mkdir $d
+    return $d
+}
+
+proc holif::slurp {f} {
+    set fh [open $f]; set t [read $fh]; close $fh; return $t
+}
+
+proc holif::spit {f t} {
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
+}
+
+# The one outcome line of a step; exits non-zero on FAIL when run standalone.
+proc holif::outcome {status msg} {
+    puts "$status: $msg"
+    if {$::holif::NOEXIT} {
+        return -level 2 [expr {$status eq "PASS"}]
+    }
+    exit [expr {$status eq "PASS" ? 0 : 1}]
+}
+
+# Parse a SPICE netlist: returns dict subckt -> list of {model} per instance.
+proc holif::spice_models {file} {
+    set txt [holif::slurp $file]
+    regsub -all {\n\+} $txt { } txt
+    set cur ""; set d {}
+    foreach line [split $txt \n] {
+        set t [regexp -all -inline {\S+} [string tolower $line]]
+        if {$t eq {} || [string index [lindex $t 0] 0] eq "*"} continue
+        switch -glob -- [lindex $t 0] {
+            .subckt { set cur [lindex $t 1]; dict set d $cur {} }
+            .ends   { set cur "" }
+            x* - m* - r* - c* {
+                if {$cur eq ""} continue
+                set m ""
+                foreach tok [lrange $t 1 end] { if {[string first = $tok] < 0} { set m $tok } }
+                dict lappend d $cur $m
+            }
+        }
+    }
+    return $d
+}
+
+# Number of devices of $model under subckt $top, through the hierarchy.
+proc holif::count_devices {file model top} {
+    set d [holif::spice_models $file]
+    return [holif::_count $d $model $top]
+}
+proc holif::_count {d model top} {
+    set n 0
+    if {![dict exists $d $top]} { return 0 }
+    foreach m [dict get $d $top] {
+        if {$m eq $model} { incr n } elseif {[dict exists $d $m]} { incr n [holif::_count $d $model $m] }
+    }
+    return $n
+}
