@@ -35,7 +35,7 @@ proc holif::spice_to_cdl {src dst} {
                 sg13_lv_nmos - sg13_lv_pmos {
                     if {$k eq "w"} { lappend p W=$v } elseif {$k eq "l"} { lappend p L=$v } elseif {$k eq "m"} { lappend p M=$v }
                 }
-                default { if {$k in {w l}} { lappend p $k=$v } }
+                default { if {$k in {w l m}} { lappend p $k=$v } }
             }
         }
         switch -- $model {
@@ -66,12 +66,7 @@ proc holif::klayout_lvs {cell sch {gds ""}} {
     set ext [lindex [glob -nocomplain -dir $dir *_extracted.cir *.cir] 0]
     set want [holif::count_devices $sch rppd $cell]
     set got -1
-    if {$ext ne ""} { set got [regexp -all -nocase -line {^\s*R\S*\s.*\mrppd\M} [holif::slurp $ext]] }
-    set hier ""
-    if {$ext ne "" && $got < $want} {
-        # hierarchical extraction: count through subcircuits
-        set got [holif::count_devices_cdl $ext rppd $cell]
-    }
+    if {$ext ne ""} { set got [holif::count_devices_cdl $ext rppd $cell] }
     if {[string match "*Congratulations! Netlists match.*" $txt] && ![string match "*Netlists don't match*" $txt]} {
         set res match
     } elseif {[string match "*Netlists don't match*" $txt]} {
@@ -101,7 +96,10 @@ proc holif::count_devices_cdl {file model top} {
                     set nodes {}; foreach tok [lrange $t 1 end] { if {[string first = $tok] < 0} { lappend nodes $tok } }
                     dict lappend d $cur [lindex $nodes end] } }
             r* - m* - c* { if {$cur ne ""} {
-                    foreach tok [lrange $t 1 end] { if {$tok eq $model} { dict lappend d $cur $model } } } }
+                    # KLayout merges parallel devices into one line with m=N
+                    set mult 1; regexp {\sm=(\d+)(\s|$)} " [join $t]" -> mult
+                    foreach tok [lrange $t 1 end] { if {$tok eq $model} {
+                        for {set k 0} {$k < $mult} {incr k} { dict lappend d $cur $model } } } } }
         }
     }
     return [holif::_count $d $model $top]

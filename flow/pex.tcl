@@ -11,12 +11,15 @@ source [file join [file dirname [file normalize [info script]]] lib common.tcl]
 
 proc holif::pex {script cell {mode c}} {
     set dir [holif::stepdir $cell pex]
+    # c and rc may run at once: each Magic session writes .mag/.ext in its own place
+    set wdir [file join $dir work_$mode]
+    file mkdir $wdir
     set flat ${cell}_flat
     set raw [file join $dir ${cell}_${mode}_raw.spice]
     set drv [file join $dir driver_$mode.tcl]
     set rc [expr {$mode eq "rc"}]
     holif::spit $drv [string map [list @LIB@ [file join $::holif::FLOW lib layout.tcl] \
-        @SCRIPT@ [file normalize $script] @CELL@ $cell @DIR@ $dir @FLAT@ $flat @RAW@ $raw @RC@ $rc] {
+        @SCRIPT@ [file normalize $script] @CELL@ $cell @DIR@ $wdir @FLAT@ $flat @RAW@ $raw @RC@ $rc] {
 set ::CELL @CELL@
 cd @DIR@
 source @LIB@
@@ -74,7 +77,7 @@ quit -noprompt
     foreach l $lines {
         set t [regexp -all -inline {\S+} $l]
         if {[string match -nocase .subckt* [lindex $t 0]]} {
-            lappend out ".subckt $cell [lrange $t 2 end]"; continue
+            lappend out ".subckt $cell [lrange $t 2 end]"; set hdr [expr {[llength $out] - 1}]; continue
         }
         if {[string match -nocase .ends* [lindex $t 0]]} { lappend out .ends; continue }
         set k [string tolower [string index [lindex $t 0] 0]]
@@ -92,6 +95,10 @@ quit -noprompt
         if {[regexp -nocase "\\n\\.subckt\\s+$cell\\s+(\[^\\n\]*)" "\n$sp" -> sports]} {
             set a [lsort [string tolower $sports]]; set b [lsort [string tolower $ports]]
             if {$a ne $b} { holif::outcome FAIL "pex $cell ($mode): ports {$b} differ from schematic {$a}" }
+            # ports are matched by name: write them in the schematic's order so
+            # a bench can call this netlist in place of the schematic
+            lset out $hdr ".subckt $cell [string tolower [string trim $sports]]"
+            holif::spit $dst "* $cell parasitic netlist ($mode), Magic flat extraction\n* $dropped capacitors on rppd-body nodes dropped (singular in ngspice)\n[join $out \n]\n"
         }
     }
     if {$nx == 0} { holif::outcome FAIL "pex $cell ($mode): no devices in $dst" }

@@ -64,10 +64,10 @@ XRSP sp vss vss rppd w=4u l=1.28u
 XRSN sn vss vss rppd w=4u l=1.28u
 XMBP xp vpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 m=1
 XMBN xn vpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 m=1
-XMS1 outp lop xp vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XMS2 outn lon xp vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XMS3 outn lop xn vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XMS4 outp lon xn vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XMS1 outp lop xp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XMS2 outn lon xp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XMS3 outn lop xn vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XMS4 outp lon xn vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 XRLP vdd outp vss rppd w=4u l=13.66u
 XRLN vdd outn vss rppd w=4u l=13.66u
 .ends mixer_rf

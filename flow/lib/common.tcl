@@ -3,6 +3,14 @@ namespace eval holif {
     variable FLOW [file dirname [file dirname [file normalize [info script]]]]
     variable ROOT [file dirname $FLOW]
     variable BUILD [file join $ROOT build]
+    # a planted fault builds and checks in its own tree (flow/plant_fault.tcl),
+    # which must stay inside build/ so nothing generated lands in the sources
+    if {[info exists ::env(HOLIF_BUILD)]} {
+        set BUILD [file normalize $::env(HOLIF_BUILD)]
+        if {[string first [file join $ROOT build]/ $BUILD/] != 0} {
+            error "HOLIF_BUILD=$BUILD is not under [file join $ROOT build]"
+        }
+    }
     variable PDK [file join $::env(PDK_ROOT) ihp-sg13g2]
     variable MAGICRC [file join $PDK libs.tech magic ihp-sg13g2.magicrc]
     variable KPY /opt/eda/bin/python
@@ -46,9 +54,13 @@ proc holif::spice_models {file} {
             .ends   { set cur "" }
             x* - m* - r* - c* {
                 if {$cur eq ""} continue
-                set m ""
-                foreach tok [lrange $t 1 end] { if {[string first = $tok] < 0} { set m $tok } }
-                dict lappend d $cur $m
+                # an instance with m=N counts N times: the LVS tools merge
+                # parallel devices into one element with m=N, or keep N
+                set m ""; set mult 1
+                foreach tok [lrange $t 1 end] {
+                    if {[string first = $tok] < 0} { set m $tok } elseif {[regexp {^m=(\d+)$} $tok -> mult]} {}
+                }
+                for {set k 0} {$k < $mult} {incr k} { dict lappend d $cur $m }
             }
         }
     }

@@ -17,6 +17,28 @@ namespace eval holif::lay {
     variable TRACK_W 0.3
     variable RISER_W 0.2
     variable GAP 1.0        ;# space between part footprints (wells, rings)
+    variable ROW_GAP 2.0    ;# space between a row's channel and the next row
+    # rows are built far away, then moved into place once their height is known
+    variable PARK 20000.0
+    variable YOFF 0.0       ;# y of the row being built; rect adds it
+    variable CUR ""         ;# cell being built
+    # Planted layout faults (flow/plant_fault.tcl sets this before the block
+    # script; empty for every real build): dict kind -> parameters
+    #   open_drain  {cell C inst I}        drain risers of I not connected
+    #   missized_gm {cell C insts L scale S} MOS widths of L drawn S times larger
+    #   short_iq    {cell C nets {A B}}    Metal4 strap between two port spines
+    variable FAULT {}
+}
+
+# Parameters of a planted fault that hits instance $inst of the current cell.
+proc holif::lay::fault {kind inst} {
+    variable FAULT; variable CUR
+    if {![dict exists $FAULT $kind]} { return {} }
+    set f [dict get $FAULT $kind]
+    if {[dict get $f cell] ne $CUR} { return {} }
+    if {[dict exists $f inst] && [dict get $f inst] ne $inst} { return {} }
+    if {[dict exists $f insts] && $inst ni [dict get $f insts]} { return {} }
+    return $f
 }
 
 proc holif::lay::g {v} {
@@ -26,6 +48,8 @@ proc holif::lay::g {v} {
 
 # Paint a rectangle given in um (any corner order).
 proc holif::lay::rect {layer x1 y1 x2 y2} {
+    variable YOFF
+    set y1 [expr {$y1 + $YOFF}]; set y2 [expr {$y2 + $YOFF}]
     set xa [g [expr {min($x1,$x2)}]]; set xb [g [expr {max($x1,$x2)}]]
     set ya [g [expr {min($y1,$y2)}]]; set yb [g [expr {max($y1,$y2)}]]
     box values ${xa}um ${ya}um ${xb}um ${yb}um
@@ -104,9 +128,9 @@ proc holif::lay::place_device {inst nodes model params x0} {
     switch -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             set wt [dict get $params w]; set l [dict get $params l]
+            set f [fault missized_gm $inst]
+            if {$f ne {}} { set wt [expr {$wt * [dict get $f scale]}] }
             set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
-            set m [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
-            if {$m != 1} { error "$inst: m=$m not supported, use ng" }
             set wf [g [expr {$wt / $nf}]]
             box values 0 0 0 0
             # via coverage below 100 %: at l=0.5 the full-length source/drain
@@ -124,13 +148,13 @@ proc holif::lay::place_device {inst nodes model params x0} {
             set xg [expr {$rx + 0.6}]
             set left $hw; set right [expr {$xg + 0.25}]
             set cx [g [expr {$x0 + $left}]]
-            move to [g [expr {$cx - $hw}]]um [g [expr {-$hh}]]um
+            move to [g [expr {$cx - $hw}]]um [g [expr {$::holif::lay::YOFF - $hh}]]um
             lassign $nodes d gn s b
             set terms {}
             for {set k 0} {$k <= $nf} {incr k} {
                 set x [expr {$cx + ($k - $nf/2.0) * $p}]
                 # generator's full_metal stub already carries via1/metal2
-                sq via2 $x 0 0.2
+                if {!($k % 2 == 0 && [fault open_drain $inst] ne {})} { sq via2 $x 0 0.2 }
                 lappend terms [list [expr {$k % 2 ? $s : $d}] $x 0]
             }
             # gate: extend the top gate bar (Metal2) past the ring
@@ -145,7 +169,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
             # bulk: on the left side of the guard ring
             set t [m1_to_m3 [expr {$cx - $rx}] 0]
             lappend terms [list $b {*}$t]
-            return [list x1 $x0 x2 [expr {$cx + $right}] top $hh terms $terms]
+            return [list x1 $x0 x2 [expr {$cx + $right}] top $hh bot [expr {-$hh}] terms $terms]
         }
         rppd {
             set w [dict get $params w]; set l [dict get $params l]
@@ -157,7 +181,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
             lassign [box values] bx1 by1 bx2 by2
             set hw [expr {($bx2-$bx1)/2.0}]; set hh [expr {($by2-$by1)/2.0}]
             set cx [g [expr {$x0 + $hw}]]
-            move to [g [expr {$cx - $hw}]]um [g [expr {-$hh}]]um
+            move to [g [expr {$cx - $hw}]]um [g [expr {$::holif::lay::YOFF - $hh}]]um
             set tc [expr {$l/2.0 + 0.24}]    ;# head contact centre
             set ry [expr {$hh - 0.46}]       ;# guard-ring centre line
             lassign $nodes a bnode sub
@@ -173,7 +197,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
             }
             set t [m1_to_m3 $cx $ry]
             lappend terms [list $sub {*}$t]
-            return [list x1 $x0 x2 [expr {$cx + $hw}] top $hh terms $terms]
+            return [list x1 $x0 x2 [expr {$cx + $hw}] top $hh bot [expr {-$hh}] terms $terms]
         }
         cap_cmim {
             set w [dict get $params w]; set l [dict get $params l]
@@ -183,7 +207,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
             lassign [box values] bx1 by1 bx2 by2
             set hw [expr {($bx2-$bx1)/2.0}]; set hh [expr {($by2-$by1)/2.0}]
             set cx [g [expr {$x0 + $hw}]]
-            move to [g [expr {$cx - $hw}]]um [g [expr {-$hh}]]um
+            move to [g [expr {$cx - $hw}]]um [g [expr {$::holif::lay::YOFF - $hh}]]um
             lassign $nodes top bot
             set ly [expr {$l/2.0}]
             # bottom plate (Metal5): via4 in the plate margin, via3 above it
@@ -212,7 +236,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
             rect metal4 [expr {$xt-0.15}] [expr {$yi-1.45}] [expr {$xt+0.15}] [expr {$yi-0.05}]
             sq via3 $xt [expr {$yi - 0.3}] 0.2
             lappend terms [list $top $xt [expr {$yi-0.3}]]
-            return [list x1 $x0 x2 [expr {$cx + $hw}] top [expr {$yi+2.5}] terms $terms]
+            return [list x1 $x0 x2 [expr {$cx + $hw}] top [expr {$yi+2.5}] bot [expr {-$hh}] terms $terms]
         }
         default {
             # a child cell built earlier in this session
@@ -228,7 +252,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
             lassign [box values] bx1 by1 bx2 by2
             # child centred on the row like every device
             set hh [expr {($cy2-$cy1)/2.0}]
-            move to [g $x0]um [g [expr {-$hh}]]um
+            move to [g $x0]um [g [expr {$::holif::lay::YOFF - $hh}]]um
             set ox [expr {$x0 - $cx1}]; set oy [expr {-$hh - $cy1}]
             set ports [lindex [set ::holif::lay::subckt($model)] 0]
             set terms {}
@@ -236,16 +260,24 @@ proc holif::lay::place_device {inst nodes model params x0} {
                 lassign [dict get $info pins $pn] px py
                 lappend terms [list $net [expr {$px+$ox}] [expr {$py+$oy}]]
             }
-            return [list x1 $x0 x2 [expr {$x0 + $cx2 - $cx1}] top [expr {($cy2-$cy1)/2.0}] terms $terms]
+            return [list x1 $x0 x2 [expr {$x0 + $cx2 - $cx1}] top [expr {($cy2-$cy1)/2.0}] bot [expr {-$hh}] terms $terms]
         }
     }
 }
 
-# Build cell $name from its subckt. order: optional list of instance names
-# giving the left-to-right order (matching pairs side by side).
-proc holif::lay::build_cell {name {order {}}} {
-    variable subckt; variable cells; variable GAP
-    variable TRACK_PITCH; variable TRACK_W; variable RISER_W
+# Build cell $name from its subckt.
+# order: optional list of instance names, left to right (matching pairs side
+# by side). rows: optional list of such lists, bottom row first, to fold a
+# long cell. Instances named nowhere join the last row in netlist order.
+#
+# Each row has its own Metal2 channel above it. Nets that reach more than one
+# row, and every port, get a vertical Metal3 "spine" in a column right of all
+# rows; the row tracks run right to the spines they need. Spines, tracks and
+# risers never share a layer where they cross, so the routing stays correct
+# by construction with any number of rows; one row is the old single-row cell.
+proc holif::lay::build_cell {name {order {}} {rows {}}} {
+    variable subckt; variable cells; variable GAP; variable ROW_GAP; variable PARK
+    variable TRACK_PITCH; variable TRACK_W; variable RISER_W; variable YOFF; variable CUR
     lassign $subckt($name) ports insts
     # children first, each in its own cell
     foreach i $insts {
@@ -255,72 +287,123 @@ proc holif::lay::build_cell {name {order {}}} {
         }
     }
     load $name -force
+    set CUR $name
     box values 0 0 0 0
-    if {$order ne {}} {
-        set byname {}
-        foreach i $insts { dict set byname [lindex $i 0] $i }
-        # the netlist is still changing: unknown names are skipped and
-        # unlisted instances keep their netlist order at the end
-        set insts {}
-        foreach o $order {
-            if {[dict exists $byname $o]} { lappend insts [dict get $byname $o]; dict unset byname $o }
+    if {$rows eq {}} { set rows [list $order] }
+    set byname {}
+    foreach i $insts { dict set byname [lindex $i 0] $i }
+    # the netlist is still changing: unknown names are skipped and unlisted
+    # instances keep their netlist order at the end of the last row
+    set rowinsts {}
+    foreach r $rows {
+        set l {}
+        foreach o $r {
+            if {[dict exists $byname $o]} { lappend l [dict get $byname $o]; dict unset byname $o }
         }
-        lappend insts {*}[dict values $byname]
+        lappend rowinsts $l
     }
-    set x 0.0; set top 0.0; set terms {}
-    foreach i $insts {
-        lassign $i iname nodes model params
-        set part [place_device $iname $nodes $model $params $x]
-        set x [expr {[dict get $part x2] + $GAP}]
-        set top [expr {max($top, [dict get $part top])}]
-        lappend terms {*}[dict get $part terms]
-    }
-    # nets in order of first appearance, ports first so pins sit low
-    set nets {}
-    foreach p $ports { if {$p ni $nets} { lappend nets $p } }
-    foreach t $terms { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
-    # pin risers: right of every part
-    set pinx {}
-    foreach p $ports {
-        dict set pinx $p [expr {$x + 0.2}]
-        lappend terms [list $p [expr {$x + 0.2}] pin]
-        set x [expr {$x + $TRACK_PITCH}]
-    }
-    set ybase [expr {$top + 1.5}]
-    set ytrack {}; set k 0
-    foreach n $nets { dict set ytrack $n [expr {$ybase + $k * $TRACK_PITCH}]; incr k }
-    set ytop [expr {$ybase + $k * $TRACK_PITCH + 1.0}]
-    # tracks span their risers
-    foreach n $nets {
-        set xs {}
-        foreach t $terms { if {[lindex $t 0] eq $n} { lappend xs [lindex $t 1] } }
-        if {$xs eq {}} continue
-        set yt [dict get $ytrack $n]
-        set xa [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.6)}]
-        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-        rect metal2 $xa [expr {$yt - $TRACK_W/2}] $xb [expr {$yt + $TRACK_W/2}]
-    }
-    foreach t $terms {
-        lassign $t n tx ty
-        set yt [dict get $ytrack $n]
-        set h [expr {$RISER_W/2}]
-        if {$ty eq "pin"} {
-            rect metal3 [expr {$tx-$h}] [expr {$yt-0.15}] [expr {$tx+$h}] $ytop
-        } else {
-            rect metal3 [expr {$tx-$h}] [expr {$ty-0.15}] [expr {$tx+$h}] [expr {$yt+0.15}]
+    lset rowinsts end [concat [lindex $rowinsts end] [dict values $byname]]
+    set rowinsts [lsearch -all -inline -not -exact $rowinsts {}]
+    set ybot 0.0; set xmax 0.0
+    set rowterms {}; set chan {}
+    foreach ri $rowinsts {
+        # build the row parked far above, measure it, then move it down
+        set YOFF $PARK
+        set x 0.0; set top 0.0; set bot 0.0; set terms {}
+        foreach i $ri {
+            lassign $i iname nodes model params
+            set m 1
+            if {[dict exists $params m]} { set m [expr {int([dict get $params m])}]; dict unset params m }
+            if {$m > 1 && [info exists subckt($model)]} { error "$iname: m=$m on a subcircuit is not supported" }
+            # m parallel devices, drawn side by side; both LVS tools merge them
+            for {set k 1} {$k <= $m} {incr k} {
+                set nm [expr {$m > 1 ? "${iname}_$k" : $iname}]
+                set part [place_device $nm $nodes $model $params $x]
+                set x [expr {[dict get $part x2] + $GAP}]
+                set top [expr {max($top, [dict get $part top])}]
+                set bot [expr {min($bot, [dict get $part bot])}]
+                lappend terms {*}[dict get $part terms]
+            }
         }
-        sq via2 $tx $yt 0.2
+        set YOFF 0.0
+        set yc [g [expr {$ybot - $bot + 0.5}]]
+        box values -2um [g [expr {$PARK + $bot - 2}]]um [g [expr {$x + 2}]]um [g [expr {$PARK + $top + 2}]]um
+        # unexpanded, 'select area' takes the instances whole; expanded, it
+        # takes their paint, and 'move' would copy that paint flat
+        unexpand
+        select area
+        move s [g [expr {$PARK - $yc}]]um
+        select clear
+        set t2 {}
+        foreach t $terms { lassign $t n tx ty; lappend t2 [list $n $tx [expr {$ty + $yc}]] }
+        lappend rowterms $t2
+        set xmax [expr {max($xmax, $x)}]
+        # this row's channel: its nets, ports first so pins sit low
+        set nets {}
+        foreach p $ports { foreach t $t2 { if {[lindex $t 0] eq $p && $p ni $nets} { lappend nets $p } } }
+        foreach t $t2 { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
+        set yb [expr {$yc + $top + 1.5}]
+        set yt {}; set k 0
+        foreach n $nets { dict set yt $n [expr {$yb + $k * $TRACK_PITCH}]; incr k }
+        lappend chan $yt
+        set ybot [expr {$yb + $k * $TRACK_PITCH + $ROW_GAP}]
     }
-    # pins: label on the riser end at the top edge
+    set ytop [expr {$ybot - $ROW_GAP + 1.0}]
+    # spines: every port, then nets seen in more than one row
+    set nrows {}
+    foreach yt $chan { foreach n [dict keys $yt] { dict incr nrows $n } }
+    set spines $ports
+    dict for {n c} $nrows { if {$c > 1 && $n ni $spines} { lappend spines $n } }
+    set spx {}; set x [expr {$xmax + 0.2}]
+    foreach n $spines { dict set spx $n $x; set x [expr {$x + $TRACK_PITCH}] }
+    set h [expr {$RISER_W/2}]
+    foreach terms $rowterms yt $chan {
+        dict for {n y} $yt {
+            set xs {}
+            foreach t $terms { if {[lindex $t 0] eq $n} { lappend xs [lindex $t 1] } }
+            if {[dict exists $spx $n]} { lappend xs [dict get $spx $n] }
+            set xa [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.6)}]
+            set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            rect metal2 $xa [expr {$y - $TRACK_W/2}] $xb [expr {$y + $TRACK_W/2}]
+        }
+        foreach t $terms {
+            lassign $t n tx ty
+            set y [dict get $yt $n]
+            rect metal3 [expr {$tx-$h}] [expr {$ty-0.15}] [expr {$tx+$h}] [expr {$y+0.15}]
+            sq via2 $tx $y 0.2
+        }
+    }
     set pins {}
-    foreach p $ports {
-        set px [dict get $pinx $p]
-        box values [g [expr {$px-0.1}]]um [g [expr {$ytop-0.3}]]um [g [expr {$px+0.1}]]um [g $ytop]um
-        label $p FreeSans 0.2 0 0 0 c metal3
-        port make
-        dict set pins $p [list $px $ytop]
+    foreach n $spines {
+        set sx [dict get $spx $n]
+        set ys {}
+        foreach yt $chan { if {[dict exists $yt $n]} { lappend ys [dict get $yt $n] } }
+        foreach y $ys { sq via2 $sx $y 0.2 }
+        if {$n in $ports} {
+            # an unconnected port still gets a pin stub at the top edge
+            set ya [expr {$ys eq {} ? $ytop - 1.0 : [tcl::mathfunc::min {*}$ys] - 0.15}]
+            rect metal3 [expr {$sx-$h}] $ya [expr {$sx+$h}] $ytop
+            box values [g [expr {$sx-0.1}]]um [g [expr {$ytop-0.3}]]um [g [expr {$sx+0.1}]]um [g $ytop]um
+            label $n FreeSans 0.2 0 0 0 c metal3
+            port make
+            dict set pins $n [list $sx $ytop]
+        } else {
+            rect metal3 [expr {$sx-$h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$sx+$h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        }
     }
-    # bottom of the cell: the lowest part
+    set f [fault short_iq $name]
+    if {$f ne {}} {
+        # DRC-clean strap: Metal3 pads on both spines, via3, Metal4 across
+        lassign [dict get $f nets] na nb
+        set ys [expr {$ytop - 0.8}]
+        foreach n [list $na $nb] {
+            sq metal3 [dict get $spx $n] $ys 0.4
+            sq via3 [dict get $spx $n] $ys 0.2
+        }
+        set xa [expr {min([dict get $spx $na], [dict get $spx $nb])}]
+        set xb [expr {max([dict get $spx $na], [dict get $spx $nb])}]
+        rect metal4 [expr {$xa - 0.2}] [expr {$ys - 0.2}] [expr {$xb + 0.2}] [expr {$ys + 0.2}]
+    }
     select top cell
     lassign [box values] bx1 by1 bx2 by2
     set cells($name) [dict create bbox [list $bx1 $by1 $bx2 $by2] pins $pins]

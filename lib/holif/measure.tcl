@@ -364,6 +364,18 @@ proc holif::measure::mc_figures {results meta {threshold 30.0}} {
         worst [tcl::mathfunc::min {*}$worst] lcb95 [expr {100.0*[lcb $pass $n]}] samples $samples threshold $threshold
 }
 
+# The Monte Carlo must really draw: every sample's worst IRR the same
+# (mismatch sections not loaded, mm_ok off, or seeds ignored) is an error.
+proc holif::measure::mc_check {mc} {
+    set w [lmap {s d} [dict get $mc samples] {dict get $d worst}]
+    set distinct [llength [lsort -unique -real [lmap x $w {format %.4f $x}]]]
+    if {[dict get $mc n] < 2} { error "holif: Monte Carlo has [dict get $mc n] sample(s): no spread to check" }
+    if {$distinct < 2 || [dict get $mc sigma] < 0.01} {
+        error "holif: Monte Carlo has no spread: [dict get $mc n] samples, [expr {$distinct}] distinct worst IRR, sigma [format %.4f [dict get $mc sigma]] dB (is mismatch loaded?)"
+    }
+    return $distinct
+}
+
 # One-sided 95 % lower confidence bound of a proportion (Clopper-Pearson),
 # by bisection on the binomial tail.
 proc holif::measure::lcb {k n {alpha 0.05}} {
@@ -388,11 +400,11 @@ proc holif::measure::binom {n j p} {
 
 # Several tone-plan scenarios in one parallel run.  scenarios: list of
 # {name spec corner form extra}; returns dict name -> irr_figures.
-proc holif::measure::irr_scenarios {scenarios} {
+proc holif::measure::irr_scenarios {scenarios {floor 0}} {
     set jobs {}; set metas [dict create]
     foreach s $scenarios {
         lassign $s name spec corner form extra
-        lassign [irr_jobs $spec $corner $form extra $extra tag -$name] j m
+        lassign [irr_jobs $spec $corner $form extra $extra tag -$name floor $floor] j m
         lappend jobs {*}$j
         dict set metas $name $m
     }

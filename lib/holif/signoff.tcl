@@ -62,7 +62,14 @@ proc holif::signoff::simulate {spec opts} {
         }
     }
     set sub [dict filter $meta script {id m} { expr {[dict get $m bench] eq "mc"} }]
-    if {[dict size $sub]} { dict set fig mc [holif::measure::mc_figures $res $sub 30.0] }
+    if {[dict size $sub]} {
+        set mc [holif::measure::mc_figures $res $sub 30.0]
+        if {[catch {holif::measure::mc_check $mc} msg]} {
+            say $msg
+            dict set mc check $msg
+        }
+        dict set fig mc $mc
+    }
     return $fig
 }
 
@@ -124,7 +131,10 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
             dict set meas nf $corner [holif::datasheet::worst max [lmap b {low high} {dict get $n $b nf}]]
         }
     }
-    if {[dict exists $fig mc]} { dict set meas mc_yield typ [dict get $fig mc yield] }
+    if {[dict exists $fig mc]} {
+        # A Monte Carlo without spread is no yield figure.
+        dict set meas mc_yield typ [expr {[dict exists $fig mc check] ? "NO-SPREAD" : [dict get $fig mc yield]}]
+    }
     if {[dict exists $layout area_mm2]} { dict set meas area typ [dict get $layout area_mm2] }
     return $meas
 }

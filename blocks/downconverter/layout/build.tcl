@@ -11,6 +11,18 @@ holif::lay::read_netlist [file join [file dirname $here] downconverter.spice]
 set ::holif::lay::order(mixer_rf) {xmbp xmgp xrsp xrlp xms1 xms2 xms3 xms4 xrln xrsn xmgn xmbn}
 set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn xmbn}
 
+# Folded cells (rows bottom first) so the block is near square instead of one
+# 3 mm row. The top follows the signal: bias, RF and LO1 inputs; the first
+# mixers with their IF1 couplers; the second stage and its loads; the PPF.
+# I and Q halves mirror each other around the centre of their row.
+set ::holif::lay::rows(ppf) {{x1 x2} {x3 x4}}
+set ::holif::lay::rows(downconverter) {
+    {xcrp xcrn xc1ip xc1in xsw xc1qp xc1qn xbias}
+    {xcii xcin xm1i xm1q xcqp xcqn}
+    {xc2ip xc2in xm2a xm2d xload xm2c xm2b xc2qp xc2qn}
+    {xppf}
+}
+
 proc holif::lay::build {cell} {
     variable subckt; variable cells; variable order
     lassign $subckt($cell) ports insts
@@ -18,8 +30,10 @@ proc holif::lay::build {cell} {
         set m [lindex $i 2]
         if {[info exists subckt($m)] && ![info exists cells($m)]} { build $m }
     }
-    set o {}
+    variable rows
+    set o {}; set r {}
     if {[info exists order($cell)]} { set o $order($cell) }
-    build_cell $cell $o
+    if {[info exists rows($cell)]} { set r $rows($cell) }
+    build_cell $cell $o $r
 }
 holif::lay::build $::CELL

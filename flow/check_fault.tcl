@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# DRC and LVS of a faulted layout made by flow/plant_fault.tcl.
+#   tclsh flow/check_fault.tcl <block_dir> <outdir>
+# Runs, in parallel, KLayout DRC and KLayout LVS on <outdir>/<cell>/gds/<cell>.gds
+# and, when the fault went through Magic, netgen LVS on its extraction. Prints
+# each tool's outcome and its signature (rules hit; netgen's complaint lines),
+# writes <outdir>/check.tcl and exits 1 if any check failed, i.e. the fault was
+# caught, exactly as signoff_layout.tcl would exit on the same layout.
+source [file join [file dirname [file normalize [info script]]] lib common.tcl]
+if {[llength $argv] != 2} { puts stderr "usage: check_fault.tcl <block_dir> <outdir>"; exit 2 }
+lassign $argv bdir outdir
+set bdir [file normalize $bdir]
+set outdir [file normalize $outdir]
+set spec [holif::slurp [file join $bdir spec.tcl]]
+regexp -line {^\s*netlist\s+(\S+)} $spec -> nl
+regexp -line {^\s*subckt\s+(\S+)} $spec -> cell
+set sch [file join $bdir $nl]
+set flow $::holif::FLOW
+set env(HOLIF_BUILD) $outdir
+set ::holif::BUILD $outdir
+if {![file exists [file join $outdir $cell gds $cell.gds]]} { puts "FAIL: check_fault: no faulted GDS in $outdir"; exit 2 }
+set cmds [dict create kdrc [list $flow/klayout_drc.tcl $cell] klvs [list $flow/klayout_lvs.tcl $cell $sch]]
+if {[file exists [file join $outdir $cell magic $cell.spice]]} { dict set cmds netgen [list $flow/netgen_lvs.tcl $cell $sch] }
+set chans {}
+dict for {s c} $cmds { dict set chans $s [open "|tclsh $c 2>@1" r] }
+set res {}; set caught {}
+dict for {s ch} $chans {
+    set txt [string trim [read $ch]]
+    set ok [expr {![catch {close $ch}]}]
+    set line [lindex [split $txt \n] end]
+    dict set res $s [list [expr {$ok ? "pass" : "fail"}] $line]
+    if {!$ok} { lappend caught $s }
+    puts $line
+}
+# signatures from the tools' reports
+set sig {}
+set f [file join $outdir $cell kdrc counts.txt]
+if {[file exists $f]} { dict set sig kdrc [string map {\n " "} [string trim [holif::slurp $f]]] }
+set f [file join $outdir $cell netgen lvs.txt]
+if {[file exists $f]} {
+    set l {}
+    foreach x [split [holif::slurp $f] \n] {
+        if {[regexp -nocase {property|mismatch|do not match|not match|Final result|failed|no matching} $x]} { lappend l [string trim $x] }
+    }
+    dict set sig netgen [lrange [lsort -unique $l] 0 9]
+}
+set f [lindex [glob -nocomplain -dir [file join $outdir $cell klvs] *.lvsdb] 0]
+if {$f ne ""} {
+    # KLayout's cross reference: count objects it could not pair
+    set t [holif::slurp $f]
+    dict set sig klvs "mismatch entries: [regexp -all {mismatch} $t], nomatch entries: [regexp -all {nomatch} $t]"
+}
+dict for {k v} $sig { puts "  signature $k: $v" }
+set fault [lindex [split [holif::slurp [file join $outdir fault.txt]] \n] 0]
+set fh [open [file join $outdir check.tcl] w]
+puts $fh [list fault $fault]
+puts $fh [list results $res]
+puts $fh [list signature $sig]
+puts $fh [list caught_by $caught]
+close $fh
+puts "[expr {$caught eq {} ? {PASS} : {FAIL}}]: check_fault $fault: caught by [expr {$caught eq {} ? {nothing} : [join $caught {, }]}]"
+exit [expr {$caught ne {}}]
