@@ -46,9 +46,20 @@ if {[file exists $f]} {
 }
 set f [lindex [glob -nocomplain -dir [file join $outdir $cell klvs] *.lvsdb] 0]
 if {$f ne ""} {
-    # KLayout's cross reference: count objects it could not pair
-    set t [holif::slurp $f]
-    dict set sig klvs "mismatch entries: [regexp -all {mismatch} $t], nomatch entries: [regexp -all {nomatch} $t]"
+    # KLayout's cross reference: what it could not pair
+    catch {exec $::holif::KPY $flow/py/lvsdb_summary.py $f 2>@1} x
+    set l [split [string trim $x] \n]
+    # the deck's strict port mode also fails on a top port missing from the layout
+    set ext [lindex [glob -nocomplain -dir [file join $outdir $cell klvs] *_extracted.cir] 0]
+    if {$ext ne ""} {
+        set t [holif::slurp $ext]; regsub -all {\n\+} $t { } t
+        regexp -nocase "\n\\.subckt\\s+$cell\\s+(\[^\n\]*)" "\n$t" -> lp
+        regexp -nocase "\n\\.subckt\\s+$cell\\s+(\[^\n\]*)" "\n[holif::slurp $sch]" -> sp
+        set miss {}
+        foreach p [string tolower $sp] { if {$p ni [string tolower $lp]} { lappend miss $p } }
+        if {$miss ne {}} { lappend l "top ports missing in the layout extraction: $miss" }
+    }
+    dict set sig klvs $l
 }
 dict for {k v} $sig { puts "  signature $k: $v" }
 set fault [lindex [split [holif::slurp [file join $outdir fault.txt]] \n] 0]

@@ -19,11 +19,17 @@ set fault_sub ppf_section1
 set fault_inst XR1
 set ppf_fault [holif::fault::resize $spec ppf_r30 $fault_sub $fault_inst l 0.7]
 
-puts stderr "milestone1: 6 tone runs at typical (normal, reversed LO1, polyphase fault; both bands)"
-set fig [holif::measure::irr_scenarios [list \
-    [list ok $spec typ short {}] \
-    [list lo1rev $spec typ short {lo1_seq reversed}] \
-    [list ppf $ppf_fault typ short {}]] ]
+# LO error points for the hand-analysis check (a subset of the report's).
+set lopts {{lo1 {0 3} lo2 {0 0}} {lo1 {1 0} lo2 {0 0}}}
+puts stderr "milestone1: 10 tone runs at typical (normal, reversed LO1, polyphase fault, 2 LO error points; both bands)"
+set sc [list [list ok $spec typ short {}] [list lo1rev $spec typ short {lo1_seq reversed}] [list ppf $ppf_fault typ short {}]]
+set k 0
+foreach p $lopts {
+    lassign [dict get $p lo1] e1 p1; lassign [dict get $p lo2] e2 p2
+    lappend sc [list lo$k $spec typ short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2]]
+    incr k
+}
+set fig [holif::measure::irr_scenarios $sc]
 
 proc worst {t name} {
     set w 1e9
@@ -79,5 +85,27 @@ test ppf-fault-3 {the fault was planted in the copy only} -body {
     set h [open [file join [dict get $spec dir] downconverter.spice]]; set b [read $h]; close $h
     expr {$a ne $b}
 } -result 1
+
+test hand-1 {simulated IRR follows the hand analysis for LO errors (within 2 dB, where the prediction is 10 dB under the circuit's own baseline)} -body {
+    set ppf [holif::hand::ppf $spec typ]
+    set bad {}; set n 0
+    set k 0
+    foreach p $lopts {
+        foreach band {low high} {
+            foreach name {irr1 irr2} {
+                foreach e [dict get $fig lo$k $band $name] b [dict get $fig ok $band $name] {
+                    lassign $e f sim
+                    set hand [dict get [holif::hand::predict $ppf $band $f [dict get $p lo1] [dict get $p lo2]] $name]
+                    if {![string is double -strict $hand] || $hand > [lindex $b 1] - 10.0} continue
+                    incr n
+                    puts stderr [format "milestone1: %s %s %s %g MHz: sim %.1f hand %.1f dB" $p $band $name [expr {$f/1e6}] $sim $hand]
+                    if {abs($sim - $hand) > 2.0} { lappend bad [format "%s %s %s %g: sim %.1f hand %.1f" $p $band $name $f $sim $hand] }
+                }
+            }
+        }
+        incr k
+    }
+    list [expr {$n >= 4}] $bad
+} -result {1 {}}
 
 testsDone

@@ -126,7 +126,8 @@ proc holif::bench::common {spec corner mismatch} {
     set c [holif::corners::get $corner]
     set net [file join [dict get $spec dir] [dict get $spec netlist]]
     if {![file readable $net]} { error "holif: netlist '$net' of block '[dict get $spec block]' is missing" }
-    check_netlist $net [dict get $spec subckt] [dict keys [dict get $spec pins]]
+    set view [expr {[dict exists $spec view] ? [dict get $spec view] : "schematic"}]
+    check_netlist $net [dict get $spec subckt] [dict keys [dict get $spec pins]] [expr {$view eq "extracted"}]
     dict create \
         LIBS [holif::corners::libs $corner $mismatch] \
         NETLIST $net \
@@ -148,7 +149,7 @@ proc holif::bench::pin_nodes {spec} {
 }
 
 # A malformed netlist is caught here, before ngspice prints a page of noise.
-proc holif::bench::check_netlist {net subckt pins} {
+proc holif::bench::check_netlist {net subckt pins {parasitics 0}} {
     set h [open $net]; set t [read $h]; close $h
     # Join continuation lines.
     regsub -all {\n\+} $t " " t
@@ -166,6 +167,8 @@ proc holif::bench::check_netlist {net subckt pins} {
     # (X...); any other element letter is an ideal R, C, L, source or switch.
     foreach line [split $t \n] {
         if {[regexp {^\s*$} $line] || [regexp {^\s*[*.+;]} $line]} continue
+        # An extracted view also carries the extractor's parasitic R and C.
+        if {$parasitics && [regexp -nocase {^\s*[rc]} $line]} continue
         if {![regexp -nocase {^\s*x} $line]} {
             error "holif: netlist '$net' holds an ideal element inside the block: '[string trim $line]'"
         }

@@ -253,7 +253,7 @@ proc holif::measure::ip_figures {results meta} {
 #          frozen (noise_static bench);
 #   S_ref: 4kT*100 ohm * (G/2)^2, the source's noise in the wanted band
 #          alone, with G the measured conversion gain (vs Voc/2).
-variable nf_scale 100.0
+namespace eval holif::measure { variable nf_scale 100.0 }
 proc holif::measure::noise_jobs {spec corner form args} {
     variable nf_scale
     set opts [dict create bands {low high} extra {} tag ""]
