@@ -1,5 +1,5 @@
 # Parameters of the "noise_static" bench.  lo_phase: the frozen instant.
-alo 0.3
+alo 0.4
 rlo 50
 lo_phase 45
 band low

@@ -3,8 +3,10 @@
 # band low|high sets (s1,s2) = (H,L)|(L,H); lo1_seq reversed flips LO1 Q at
 # the bench (a reversed LO1 sequence); seed > 0 with mismatch 1 draws the
 # kit's mismatch sections reproducibly.  wave 1 writes the I/Q output
-# waveforms of the window to wave.txt beside the deck.
-alo 0.3
+# waveforms of the window to wave.txt beside the deck.  loN_amp_db scales
+# both I and Q of one LO (drive sensitivity); the spec's conditions
+# (alo, iref, cload, ...) override these defaults.
+alo 0.4
 rlo 50
 flo1 4.05e9
 flo2 1.62e9
@@ -12,6 +14,8 @@ lo1_eps 0
 lo1_ph 0
 lo2_eps 0
 lo2_ph 0
+lo1_amp_db 0
+lo2_amp_db 0
 lo1_seq normal
 band low
 tones {}

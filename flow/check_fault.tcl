@@ -40,9 +40,9 @@ set f [file join $outdir $cell netgen lvs.txt]
 if {[file exists $f]} {
     set l {}
     foreach x [split [holif::slurp $f] \n] {
-        if {[regexp -nocase {property|mismatch|do not match|not match|Final result|failed|no matching} $x]} { lappend l [string trim $x] }
+        if {[regexp -nocase {property|mismatch|do not match|not match|Final result|failed|no matching|circuit1:| vs\. } $x]} { lappend l [string trim $x] }
     }
-    dict set sig netgen [lrange [lsort -unique $l] 0 9]
+    dict set sig netgen [lrange [lsort -unique $l] 0 11]
 }
 set f [lindex [glob -nocomplain -dir [file join $outdir $cell klvs] *.lvsdb] 0]
 if {$f ne ""} {

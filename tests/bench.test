@@ -46,7 +46,7 @@ test bench-8 {a missing netlist is a clear error} -body {
 test bench-9 {the deck applies LO errors to Q, the band to s1/s2, and the corner's models} -body {
     set d [holif::bench::tone_deck $spec slow {meas 30e6 band high lo1_eps 1 lo1_ph 3 tones {{5.7e9 0.01 0}}} [scratch bench/ok]]
     set h [open $d]; set t [read $h]; close $h
-    list [regexp {Vlo1qp lo1qp_s 0 sin\(0 0.336\d* 4.05e9 0 0 3\)} $t] \
+    list [regexp {Vlo1qp lo1qp_s 0 sin\(0 0.448\d* 4.05e9 0 0 3\)} $t] \
          [regexp -line {^Vs1 s1 0 0$} $t] [regexp -line {^Vs2 s2 0 1.08$} $t] \
          [regexp {mos_ss} $t] [regexp {res_wcs} $t] [regexp {\.temp 85} $t] [regexp {set num_threads=1} $t] \
          [regexp -line {^Xdut vdd 0 iref } $t]

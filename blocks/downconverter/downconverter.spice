@@ -16,7 +16,7 @@ XMPD vpb vpb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1
 * keeps them saturated under the IF2 swing
 XMNP2 vpb2 iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 XMPD2 vpb2 vpb2 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 m=1
-* 1/8 replica of the RF transconductor (2u finger, 8x degeneration) at 125 uA
+* 1/8 replica of the RF transconductor (2u finger, 8x degeneration) at 150 uA
 XMP1 vg1 vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 m=1
 XMR1 vg1 vg1 sr1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XRR1 sr1 vss vss rppd w=1u l=2.83u
@@ -55,7 +55,9 @@ XR1 out vb vss rppd w=1u l=38.4u
 
 * ---------------------------------------------------------------------------
 * First-stage Gilbert cell: pseudo-differential (no tail, saves headroom),
-* degenerated for IIP3, resistive load kept small for the 1.65 GHz IF1 pole.
+* degenerated for IIP3. The PMOS bleeders take ~40 % of the transconductor DC
+* so the 900 ohm load drops only ~0.5 V; the load is kept this small because
+* the IF1 node pole must stay above ~3 GHz (larger R gave no more gain).
 * ---------------------------------------------------------------------------
 .subckt mixer_rf vdd vss vpb gp gn lop lon outp outn
 XMGP xp gp sp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1

@@ -39,7 +39,7 @@ conditions {
     temp     27
     flo1     4.05e9
     flo2     1.62e9
-    alo      0.3
+    alo      0.4
     rsrc     100
     rlo      50
     cload    0.5e-12
@@ -52,7 +52,7 @@ definitions {
     irr   "IRR: conversion gain of the desired tone over that of the image tone placed at the same IF2 frequency, measured at the same output. IRR1: image at 8.1 GHz - RF. IRR2: image mirrored about LO1 -/+ LO2 (2.43 GHz + IF low band, 5.67 GHz - IF high band)."
     ip    "IIP3 and P1dB in dBm of available source power (P = Voc^2/(8*100 ohm), Voc peak), two tones at IF2 25 and 30 MHz for IIP3, one tone at 30 MHz for P1dB."
     nf    "SSB noise figure referred to the 100 ohm differential source at 290 K: output noise at IF2 over the output noise due to the source in the desired band alone."
-    lo    "LO drive: each of the 8 LO pins from a sine through 50 ohm, 0 V DC, 0.3 V peak single-ended (p and n in antiphase); I = cos, Q = sin; errors are applied to the Q source (amplitude in dB, phase in degrees)."
+    lo    "LO drive: each of the 8 LO pins from a sine through 50 ohm, 0 V DC, 0.4 V peak single-ended (p and n in antiphase); I = cos, Q = sin; errors are applied to the Q source (amplitude in dB, phase in degrees)."
     current "Supply current: everything drawn from vdd plus the reference current into iref."
     band  "Band selection: with (s1,s2) = (H,L) the 2.4 GHz band is wanted, with (L,H) the 5.7 GHz band; the other band's tone (the first image) must be below the wanted by at least the IRR1 limit."
 }

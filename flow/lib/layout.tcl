@@ -338,6 +338,7 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         foreach t $terms { lassign $t n tx ty; lappend t2 [list $n $tx [expr {$ty + $yc}]] }
         lappend rowterms $t2
         set xmax [expr {max($xmax, $x)}]
+        puts "HOLIF-ROW $name [llength $rowterms] width [format %.1f $x] height [format %.1f [expr {$top - $bot}]]"
         # this row's channel: its nets, ports first so pins sit low
         set nets {}
         foreach p $ports { foreach t $t2 { if {[lindex $t 0] eq $p && $p ni $nets} { lappend nets $p } } }

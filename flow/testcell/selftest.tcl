@@ -46,6 +46,18 @@ expect FAIL "klvs: rppd length changed"            $flow/klayout_lvs.tcl testcel
 expect FAIL "klvs: GDS without EXTBlock (rppd lost)" $flow/klayout_lvs.tcl testcell $sch $build/testcell/magic/testcell.gds
 expect FAIL "magic drc: Metal1 sliver"     $flow/magic_build.tcl $here/plant_m1.tcl testcell
 expect FAIL "klayout drc: Metal1 sliver"   $flow/klayout_drc.tcl testcell $build/testcell/magic/testcell.gds
+# m>1 on every device kind, a 30 um MIM, two rows: both LVS merge the copies
+set msch $here/mtest.spice
+expect PASS "m>1 + rows build"  $flow/magic_build.tcl $here/mtest.tcl mtest
+expect PASS "m>1 gds_post"      $flow/gds_post.tcl mtest
+expect PASS "m>1 kdrc"          $flow/klayout_drc.tcl mtest
+expect PASS "m>1 netgen"        $flow/netgen_lvs.tcl mtest $msch
+expect PASS "m>1 klvs"          $flow/klayout_lvs.tcl mtest $msch
+sedcopy $msch $plant/m3.spice "cap_cmim w=30u l=30u m=2" "cap_cmim w=30u l=30u m=3"
+expect FAIL "netgen: schematic m=3, layout 2 copies" $flow/netgen_lvs.tcl mtest $plant/m3.spice
+expect FAIL "klvs: schematic m=3, layout 2 copies"   $flow/klayout_lvs.tcl mtest $plant/m3.spice
+# extracted capacitance against the hand calculation
+expect PASS "pex_check (hand capacitance)" $here/pex_check.tcl
 # leave the clean cell built
 exec tclsh $flow/magic_build.tcl $here/testcell.tcl testcell
 exec tclsh $flow/gds_post.tcl testcell

@@ -41,6 +41,13 @@ proc holif::bench::params {bench user} {
     return $p
 }
 
+# The block's stated conditions (its spec) that a bench also has as a
+# parameter: the spec's value wins over the bench default, a user's over both.
+proc holif::bench::conditions {spec bench} {
+    set d [defaults $bench]
+    dict filter [dict get $spec conditions] script {k v} { dict exists $d $k }
+}
+
 # LO source lines: I = cos, Q = g*sin(wt + theta); the errors sit on Q.
 proc holif::bench::lo_lines {name f a rlo eps_db th_deg} {
     set g [expr {pow(10.0, $eps_db/20.0)}]
@@ -188,7 +195,7 @@ proc holif::bench::rundir {spec args} {
 
 # The "tone" bench: returns the deck path written under dir.
 proc holif::bench::tone_deck {spec corner user dir} {
-    set p [params tone $user]
+    set p [params tone [dict merge [conditions $spec tone] $user]]
     set map [common $spec $corner [dict get $p mismatch]]
     set vdd [dict get $map VDD]
     switch -- [dict get $p band] {
@@ -223,8 +230,10 @@ proc holif::bench::tone_deck {spec corner user dir} {
         if {$seed <= 0} { error "holif: bench tone: mismatch needs a seed > 0" }
         set seedline "setseed $seed\nreset"
     }
-    set lo [lo_lines lo1 [dict get $p flo1] [dict get $p alo] [dict get $p rlo] [dict get $p lo1_eps] $lo1ph]
-    append lo \n [lo_lines lo2 [dict get $p flo2] [dict get $p alo] [dict get $p rlo] [dict get $p lo2_eps] [dict get $p lo2_ph]]
+    set a1 [expr {[dict get $p alo]*pow(10.0, [dict get $p lo1_amp_db]/20.0)}]
+    set a2 [expr {[dict get $p alo]*pow(10.0, [dict get $p lo2_amp_db]/20.0)}]
+    set lo [lo_lines lo1 [dict get $p flo1] $a1 [dict get $p rlo] [dict get $p lo1_eps] $lo1ph]
+    append lo \n [lo_lines lo2 [dict get $p flo2] $a2 [dict get $p rlo] [dict get $p lo2_eps] [dict get $p lo2_ph]]
     dict set map TITLE [dict get $p title]
     dict set map IREF [dict get $p iref]
     dict set map VS1 $s1
@@ -259,7 +268,7 @@ proc holif::bench::tone_deck {spec corner user dir} {
 
 # The "noise_static" bench: LO pins at the DC levels of one instant.
 proc holif::bench::noise_static_deck {spec corner user dir} {
-    set p [params noise_static $user]
+    set p [params noise_static [dict merge [conditions $spec noise_static] $user]]
     set map [common $spec $corner [dict get $p mismatch]]
     set vdd [dict get $map VDD]
     switch -- [dict get $p band] {
