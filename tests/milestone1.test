@@ -21,15 +21,13 @@ set ppf_fault [holif::fault::resize $spec ppf_r30 $fault_sub $fault_inst l 0.7]
 
 # LO error points for the hand-analysis check (a subset of the report's).
 set lopts {{lo1 {0 3} lo2 {0 0}} {lo1 {1 0} lo2 {0 0}}}
-puts stderr "milestone1: 10 tone runs at typical (normal, reversed LO1, polyphase fault, 2 LO error points; both bands)"
-set sc [list [list ok $spec typ short {}] [list lo1rev $spec typ short {lo1_seq reversed}] [list ppf $ppf_fault typ short {}]]
-set k 0
-foreach p $lopts {
-    lassign [dict get $p lo1] e1 p1; lassign [dict get $p lo2] e2 p2
-    lappend sc [list lo$k $spec typ short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2]]
-    incr k
-}
+puts stderr "milestone1: 14 tone runs at typical (baseline, 2 drive sensitivities, 2 LO error points, reversed LO1, polyphase fault; both bands)"
+# The hand comparison's scenarios (baseline "base", drive sensitivities,
+# LO error points) plus the reversed LO1 and the polyphase fault.
+set sc [holif::hand::scenarios $spec typ $lopts]
+lappend sc [list lo1rev $spec typ short {lo1_seq reversed}] [list ppf $ppf_fault typ short {}]
 set fig [holif::measure::irr_scenarios $sc]
+dict set fig ok [dict get $fig base]
 
 proc worst {t name} {
     set w 1e9
@@ -87,25 +85,15 @@ test ppf-fault-3 {the fault was planted in the copy only} -body {
 } -result 1
 
 test hand-1 {simulated IRR follows the hand analysis for LO errors (within 2 dB, where the prediction is 10 dB under the circuit's own baseline)} -body {
-    set ppf [holif::hand::ppf $spec typ]
-    set bad {}; set n 0
-    set k 0
-    foreach p $lopts {
-        foreach band {low high} {
-            foreach name {irr1 irr2} {
-                foreach e [dict get $fig lo$k $band $name] b [dict get $fig ok $band $name] {
-                    lassign $e f sim
-                    set hand [dict get [holif::hand::predict $ppf $band $f [dict get $p lo1] [dict get $p lo2]] $name]
-                    if {![string is double -strict $hand] || $hand > [lindex $b 1] - 10.0} continue
-                    incr n
-                    puts stderr [format "milestone1: %s %s %s %g MHz: sim %.1f hand %.1f dB" $p $band $name [expr {$f/1e6}] $sim $hand]
-                    if {abs($sim - $hand) > 2.0} { lappend bad [format "%s %s %s %g: sim %.1f hand %.1f" $p $band $name $f $sim $hand] }
-                }
-            }
-        }
-        incr k
+    set rows [holif::hand::rows $spec typ $lopts $fig]
+    set cmp [holif::hand::comparable $rows 10.0]
+    set bad {}
+    foreach r $cmp {
+        puts stderr [format "milestone1: LO1 %s LO2 %s %s %s %g MHz: sim %.1f hand %.1f (k1 %.2f) dB" [dict get $r lo1] [dict get $r lo2] \
+            [dict get $r band] [dict get $r kind] [expr {[dict get $r f]/1e6}] [dict get $r sim] [dict get $r hand] [dict get $r k1]]
+        if {abs([dict get $r sim] - [dict get $r hand]) > 2.0} { lappend bad "[dict get $r lo1]/[dict get $r lo2] [dict get $r band] [dict get $r kind] [dict get $r f]" }
     }
-    list [expr {$n >= 4}] $bad
+    list [expr {[llength $cmp] >= 4}] $bad
 } -result {1 {}}
 
 testsDone

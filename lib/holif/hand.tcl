@@ -22,7 +22,9 @@ proc holif::hand::topology {spec} {
         set rs {}; set cs {}
         foreach d $devs {
             lassign $d path model p
-            set wl [list [holif::netlist::num [dict get $p w]] [holif::netlist::num [dict get $p l]]]
+            # {w l m}: m parallel copies (R/m, C*m).
+            set m [expr {[dict exists $p m] ? int([holif::netlist::num [dict get $p m]]) : 1}]
+            set wl [list [holif::netlist::num [dict get $p w]] [holif::netlist::num [dict get $p l]] $m]
             if {$model eq "rppd"} { lappend rs $wl } elseif {$model eq "cap_cmim"} { lappend cs $wl }
         }
         if {[llength $rs] != 4 || [llength $cs] != 4} {
@@ -34,7 +36,8 @@ proc holif::hand::topology {spec} {
     foreach d [holif::netlist::devices $subs [dict get $h load]] {
         lassign $d path model p
         if {$model eq "rppd"} {
-            lappend load [list [holif::netlist::num [dict get $p w]] [holif::netlist::num [dict get $p l]]]
+            set m [expr {[dict exists $p m] ? int([holif::netlist::num [dict get $p m]]) : 1}]
+            lappend load [list [holif::netlist::num [dict get $p w]] [holif::netlist::num [dict get $p l]] $m]
         }
     }
     dict create sections $secs load [lindex $load 0]
@@ -44,13 +47,13 @@ proc holif::hand::topology {spec} {
 proc holif::hand::values {spec corner rlist clist} {
     set lines {}; set opp {}; set acp {}; set k 0
     set rmap {}; set cmap {}
-    foreach wl [lsort -unique $rlist] {
+    foreach wl [lsort -unique [lmap x $rlist {lrange $x 0 1}]] {
         lassign $wl w l; incr k
         lappend lines "Vr$k r$k 0 1" "XR$k r$k 0 0 rppd w=$w l=$l"
         lappend opp "let v = -1/i(vr$k)" "echo HOLIF r$k \$&v"
         dict set rmap r$k $wl
     }
-    foreach wl [lsort -unique $clist] {
+    foreach wl [lsort -unique [lmap x $clist {lrange $x 0 1}]] {
         lassign $wl w l; incr k
         lappend lines "Vc$k c$k 0 dc 0 ac 1" "XC$k c$k 0 cap_cmim w=$w l=$l"
         lappend acp "let v = -imag(i(vc$k))/(2*3.141592653589793*30e6)" "echo HOLIF c$k \$&v"
@@ -81,11 +84,12 @@ proc holif::hand::ppf {spec corner {err {}}} {
     set v [values $spec $corner $rl $cl]
     set secs {}
     foreach s [dict get $t sections] {
-        set r [expr {[tcl::mathop::+ {*}[lmap d [lindex $s 0] {dict get $v $d}]]/4.0}]
-        set c [expr {[tcl::mathop::+ {*}[lmap d [lindex $s 1] {dict get $v $d}]]/4.0}]
+        set r [expr {[tcl::mathop::+ {*}[lmap d [lindex $s 0] {expr {[dict get $v [lrange $d 0 1]]/[lindex $d 2]}}]]/4.0}]
+        set c [expr {[tcl::mathop::+ {*}[lmap d [lindex $s 1] {expr {[dict get $v [lrange $d 0 1]]*[lindex $d 2]}}]]/4.0}]
         lappend secs [list $r $c]
     }
-    holif::irr::ppf_new $secs rs [dict get $v [dict get $t load]] \
+    set ld [dict get $t load]
+    holif::irr::ppf_new $secs rs [expr {[dict get $v [lrange $ld 0 1]]/[lindex $ld 2]}] \
         cl [dict get $spec conditions cload] err $err
 }
 
@@ -94,39 +98,70 @@ proc holif::hand::predict {ppf band fif lo1 lo2} {
     holif::irr::predict $band $fif lo1 $lo1 lo2 $lo2 ppf $ppf
 }
 
-# Simulated against predicted IRR over a set of LO error points.
-# points: list of {lo1 {eps_db ph_deg} lo2 {eps_db ph_deg}}.  The zero-error
-# case always runs too: the circuit's own imbalance (its baseline) limits
-# what LO errors alone explain, so a comparison counts only where the
-# prediction sits well below that baseline.
-proc holif::hand::compare {spec corner points} {
-    set points [linsert $points 0 {lo1 {0 0} lo2 {0 0}}]
-    set sc {}; set k 0
+# LO drive sensitivity: a switching mixer is not a multiplier, so an LO
+# amplitude error moves its conversion gain by only k dB per dB (k -> 0 for
+# hard switching); phase errors pass one to one (the zero crossings move).
+# k comes from the gain bench: wanted gain at 30 MHz with one LO's amplitude
+# raised by 1 dB, against the baseline, averaged over the bands.
+proc holif::hand::sensitivity {base up} {
+    set d {}
+    foreach band {low high} {
+        set g0 [lindex [lsearch -inline -index 0 -real [dict get $base $band gain] 30e6] 1]
+        set g1 [lindex [lsearch -inline -index 0 -real [dict get $up $band gain] 30e6] 1]
+        lappend d [expr {$g1 - $g0}]
+    }
+    expr {([lindex $d 0] + [lindex $d 1])/2.0}
+}
+
+# Prediction with the drive sensitivities applied to the amplitude errors.
+proc holif::hand::predict_k {ppf band fif lo1 lo2 k1 k2} {
+    lassign $lo1 e1 p1; lassign $lo2 e2 p2
+    predict $ppf $band $fif [list [expr {$k1*$e1}] $p1] [list [expr {$k2*$e2}] $p2]
+}
+
+# Scenarios for a comparison: the baseline, the two sensitivity runs and
+# the LO error points; and the comparison rows from their figures.
+proc holif::hand::scenarios {spec corner points} {
+    set sc [list [list base $spec $corner short {}] \
+        [list k1 $spec $corner short {lo1_amp_db 1}] [list k2 $spec $corner short {lo2_amp_db 1}]]
+    set k 0
     foreach p $points {
         lassign [dict get $p lo1] e1 p1; lassign [dict get $p lo2] e2 p2
         lappend sc [list pt$k $spec $corner short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2]]
         incr k
     }
-    set fig [holif::measure::irr_scenarios $sc]
+    return $sc
+}
+
+proc holif::hand::rows {spec corner points fig} {
     set ppf [ppf $spec $corner]
+    set k1 [sensitivity [dict get $fig base] [dict get $fig k1]]
+    set k2 [sensitivity [dict get $fig base] [dict get $fig k2]]
     set rows {}; set k 0
-    set base [dict create]
     foreach p $points {
         set t [dict get $fig pt$k]
         foreach band {low high} {
             foreach name {irr1 irr2} {
-                foreach e [dict get $t $band $name] {
+                foreach e [dict get $t $band $name] b [dict get $fig base $band $name] {
                     lassign $e f sim
-                    set hand [dict get [predict $ppf $band $f [dict get $p lo1] [dict get $p lo2]] $name]
-                    if {$k == 0} { dict set base $band,$name,$f $sim }
+                    set hand [dict get [predict_k $ppf $band $f [dict get $p lo1] [dict get $p lo2] $k1 $k2] $name]
+                    set raw [dict get [predict $ppf $band $f [dict get $p lo1] [dict get $p lo2]] $name]
                     lappend rows [dict create lo1 [dict get $p lo1] lo2 [dict get $p lo2] band $band \
-                        f $f kind $name sim $sim hand $hand base [dict get $base $band,$name,$f]]
+                        f $f kind $name sim $sim hand $hand raw $raw base [lindex $b 1] k1 $k1 k2 $k2]
                 }
             }
         }
         incr k
     }
     return $rows
+}
+
+# Simulated against predicted IRR over a set of LO error points.
+# points: list of {lo1 {eps_db ph_deg} lo2 {eps_db ph_deg}}.  The circuit's
+# own imbalance (the zero-error baseline) limits what LO errors alone
+# explain, so a point counts only where the prediction sits well below it.
+proc holif::hand::compare {spec corner points} {
+    rows $spec $corner $points [holif::measure::irr_scenarios [scenarios $spec $corner $points]]
 }
 
 # Rows where the prediction is at least margin dB under the baseline.

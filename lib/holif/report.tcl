@@ -90,12 +90,15 @@ proc holif::report::milestone1 {spec out_md} {
     append md "the zero-error simulation (the baseline); tolerance $tol dB.\n\n"
     append md "Compared points: [llength $cmp] of [llength $rows]; worst disagreement [format %.2f $worst] dB "
     append md "([expr {$worst <= $tol ? "within" : "OUTSIDE"}] tolerance).\n\n"
-    append md "| LO1 (dB, deg) | LO2 (dB, deg) | band | IF (MHz) | quantity | simulated (dB) | hand (dB) | baseline (dB) | compared |\n|---|---|---|---|---|---|---|---|---|\n"
+    set r0 [lindex $rows 0]
+    append md [format "LO drive sensitivity from the gain bench (wanted gain per dB of LO amplitude): LO1 k1 = %.3f dB/dB, LO2 k2 = %.3f dB/dB. " [dict get $r0 k1] [dict get $r0 k2]]
+    append md "The hand prediction applies k to the amplitude errors; the column 'multiplier model' is the textbook prediction without it (LO amplitude error = gain error), which hard-switching mixers do not follow.\n\n"
+    append md "| LO1 (dB, deg) | LO2 (dB, deg) | band | IF (MHz) | quantity | simulated (dB) | hand (dB) | multiplier model (dB) | baseline (dB) | compared |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    proc f1 {h} { expr {[string is double -strict $h] && $h < 1e3 ? [format %.1f $h] : $h} }
     foreach r $rows {
-        set h [dict get $r hand]
-        append md [format "| %s | %s | %s | %g | %s | %.1f | %s | %.1f | %s |\n" [dict get $r lo1] [dict get $r lo2] [dict get $r band] \
+        append md [format "| %s | %s | %s | %g | %s | %.1f | %s | %s | %.1f | %s |\n" [dict get $r lo1] [dict get $r lo2] [dict get $r band] \
             [expr {[dict get $r f]/1e6}] [string toupper [dict get $r kind]] [dict get $r sim] \
-            [expr {[string is double -strict $h] && $h < 1e3 ? [format %.1f $h] : $h}] [dict get $r base] [expr {$r in $cmp ? "yes" : "no"}]]
+            [f1 [dict get $r hand]] [f1 [dict get $r raw]] [dict get $r base] [expr {$r in $cmp ? "yes" : "no"}]]
     }
     append md "\n## Plots\n\n"
     foreach p $plots { append md "![[file rootname [file tail $p]]]([file tail $p])\n\n" }

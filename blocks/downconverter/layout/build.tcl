@@ -13,15 +13,16 @@ set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn 
 
 # Folded cells (rows bottom first) so the block is near square instead of one
 # 3 mm row. The top follows the signal: bias, RF and LO1 inputs; the first
-# mixers with their IF1 couplers; the second stage; its loads beside the PPF
-# (the PPF, folded to one section per row, is the tallest part).
+# mixers with their IF1 couplers; the second stage around its shared loads;
+# the LO2 couplers beside the PPF (folded to one section per row, the
+# tallest part). Row widths are printed as HOLIF-ROW lines in magic.log.
 # I and Q halves mirror each other around the centre of their row.
 set ::holif::lay::rows(ppf) {{x1} {x2} {x3} {x4}}
 set ::holif::lay::rows(downconverter) {
     {xcrp xcrn xc1ip xc1in xsw xc1qp xc1qn xbias}
     {xcii xcin xm1i xm1q xcqp xcqn}
-    {xc2ip xc2in xm2a xm2d xm2c xm2b xc2qp xc2qn}
-    {xload xppf}
+    {xm2a xm2d xload xm2c xm2b}
+    {xc2ip xc2in xc2qp xc2qn xppf}
 }
 
 proc holif::lay::build {cell} {
