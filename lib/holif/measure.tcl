@@ -312,7 +312,7 @@ proc holif::measure::noise_figures {results meta gains} {
 # Mismatch only (the kit's *_mismatch sections), one fixed seed per sample
 # (setseed N then reset in the deck), both bands, interleaved IRR plan.
 proc holif::measure::mc_jobs {spec corner n seed0 args} {
-    set opts [dict create pin -50 extra {}]
+    set opts [dict create pin -50 extra {} tag ""]
     foreach {k v} $args { dict set opts $k $v }
     set jobs {}; set meta {}
     for {set i 0} {$i < $n} {incr i} {
@@ -320,12 +320,12 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
         foreach band {low high} {
             lassign [irr_runs $band short [dict get $opts pin] 0] run
             lassign $run tag tones roles
-            set id $corner/mc$seed/$band
+            set id $corner[dict get $opts tag]/mc$seed/$band
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
             variable settle
             set p [dict merge [dict create tsettle [dict get $settle short]] [dict get $opts extra] [dict create band $band tones $tones meas $bins \
                 mismatch 1 seed $seed title "MC seed $seed"]]
-            set dir [holif::bench::rundir $spec mc $corner seed$seed $band]
+            set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $band]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
             dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]] seed $seed]
         }

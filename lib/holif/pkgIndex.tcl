@@ -15,6 +15,7 @@ foreach {name file} {
     holif::signoff   signoff.tcl
     holif::fault     fault.tcl
     holif::report    report.tcl
+    holif::faultsuite faultsuite.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -1,0 +1,111 @@
+# The planted-fault suite: reads the fault list, plants every fault in a
+# copy, runs the checks that must catch it, and runs the same checks on the
+# clean design (the control).  A fault that slips through any of its checks,
+# or a control that fails one, is reported by name.
+package require holif::spec
+package require holif::measure
+package require holif::fault
+package require holif::signoff
+package provide holif::faultsuite 0.1
+
+namespace eval holif::faultsuite {}
+
+proc holif::faultsuite::load {file} {
+    set h [open $file]; set t [read $h]; close $h
+    set body {}
+    foreach line [split $t \n] { if {![regexp {^\s*#} $line]} { append body $line \n } }
+    dict for {name f} $body {
+        foreach k {what plant checks} {
+            if {![dict exists $f $k]} { error "holif: fault '$name' lacks '$k'" }
+        }
+    }
+    return $body
+}
+
+# Simulation-side faults: plant, simulate, judge.  Returns a list of
+# {name check expected observed caught(0/1) detail}, the control first.
+proc holif::faultsuite::run_sim {spec faults} {
+    set sc [list [list clean $spec typ short {}]]
+    set mcjobs {}; set mcmeta [dict create]
+    lassign [holif::measure::mc_jobs $spec typ 2 2000 tag -clean] j m
+    lappend mcjobs {*}$j; dict set mcmeta clean $m
+    set simfaults {}
+    dict for {name f} $faults {
+        lassign [dict get $f plant] kind
+        set fspec $spec; set extra {}
+        switch -- $kind {
+            schematic {
+                lassign [dict get $f plant] - op sub inst par fac
+                if {$op ne "resize"} { error "holif: fault '$name': unknown schematic plant '$op'" }
+                set fspec [holif::fault::resize $spec $name $sub $inst $par $fac]
+            }
+            bench { set extra [lrange [dict get $f plant] 1 end] }
+            layout continue
+            default { error "holif: fault '$name': unknown plant kind '$kind'" }
+        }
+        lappend simfaults $name
+        if {[lindex [dict get $f checks] 0] eq "mc_spread"} {
+            lassign [holif::measure::mc_jobs $fspec typ 2 2000 tag -$name extra $extra] j m
+            lappend mcjobs {*}$j; dict set mcmeta $name $m
+        } else {
+            lappend sc [list $name $fspec typ short $extra]
+        }
+    }
+    # One parallel batch for everything.
+    set tjobs {}; set tmeta [dict create]
+    foreach s $sc {
+        lassign $s name fs corner form extra
+        lassign [holif::measure::irr_jobs $fs $corner $form extra $extra tag -f$name floor 0] j m
+        lappend tjobs {*}$j; dict set tmeta $name $m
+    }
+    set res [holif::runner::run [concat $tjobs $mcjobs]]
+    set fig [dict create]
+    dict for {name m} $tmeta { dict set fig $name [holif::measure::irr_figures $res $m] }
+    set mcs [dict create]
+    dict for {name m} $mcmeta { dict set mcs $name [holif::measure::mc_figures $res $m] }
+    set out {}
+    # The control: every check the faults use must pass on the clean design.
+    set clean [dict get $fig clean]
+    foreach check {irr2 band_select} {
+        set v [value $clean $check]
+        set verdict [holif::spec::verdict $spec $check $v]
+        lappend out [list control $check pass $verdict [expr {$verdict eq "pass"}] [format %.1f $v]]
+    }
+    set ok [expr {![catch {holif::measure::mc_check [dict get $mcs clean]} msg]}]
+    lappend out [list control mc_spread pass [expr {$ok ? "pass" : "fail"}] $ok [expr {$ok ? "sigma [format %.2f [dict get $mcs clean sigma]] dB" : $msg}]]
+    foreach name $simfaults {
+        set f [dict get $faults $name]
+        foreach {check expect} [dict get $f checks] {
+            switch -- $check {
+                irr2 - band_select {
+                    set v [value [dict get $fig $name] $check]
+                    set verdict [holif::spec::verdict $spec $check $v]
+                    lappend out [list $name $check $expect $verdict [expr {$verdict eq $expect}] [format "%.1f dB (clean %.1f)" $v [value $clean $check]]]
+                }
+                gain_moved {
+                    set g0 [lindex [lsearch -inline -index 0 -real [dict get $clean low gain] 30e6] 1]
+                    set g1 [lindex [lsearch -inline -index 0 -real [dict get $fig $name low gain] 30e6] 1]
+                    set d [expr {abs($g1 - $g0)}]
+                    lappend out [list $name gain "moved > $expect dB" [format "moved %.2f dB" $d] [expr {$d > $expect}] [format "%.2f -> %.2f dB" $g0 $g1]]
+                }
+                mc_spread {
+                    set caught [catch {holif::measure::mc_check [dict get $mcs $name]} msg]
+                    lappend out [list $name mc_spread $expect [expr {$caught ? "fail" : "pass"}] $caught [expr {$caught ? $msg : "spread seen"}]]
+                }
+                default { error "holif: fault '$name': unknown check '$check'" }
+            }
+        }
+    }
+    return $out
+}
+
+proc holif::faultsuite::value {t check} {
+    switch -- $check {
+        irr2 {
+            set w 1e9
+            foreach band {low high} { foreach e [dict get $t $band irr2] { set w [expr {min($w, [lindex $e 1])}] } }
+            return $w
+        }
+        band_select { return [holif::signoff::band_select $t] }
+    }
+}
