@@ -250,7 +250,8 @@ set fails [lsort -unique $fails]
 dict set sum result [expr {$fails eq {} ? "pass" : "fail"}]
 dict set sum failed $fails
 set fh [open [file join $out summary.tcl] w]
-puts $fh "# layout sign-off of $cell, [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -gmt 1] UTC"
+# no comment line: readers load the file as a plain dict
+puts $fh [list generated "[clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -gmt 1] UTC"]
 dict for {k v} $sum { puts $fh [list $k $v] }
 close $fh
 puts "[expr {$fails eq {} ? {PASS} : {FAIL}}]: signoff_layout $cell: [dict get $sum area_mm2] mm2\

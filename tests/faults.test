@@ -9,8 +9,16 @@ set faults [holif::faultsuite::load [file join $::CASES faults.tcl]]
 
 puts stderr "faults: simulation faults and their control"
 set simres [holif::faultsuite::run_sim $spec $faults]
+puts stderr "faults: layout faults and their control"
+set layres [holif::faultsuite::run_layout $spec $faults]
 
-foreach r $simres {
+# Every fault of the list must appear in the results (none skipped).
+test fault-list-1 {every listed fault was planted and checked} -body {
+    set seen [lsort -unique [lmap r [concat $simres $layres] {lindex $r 0}]]
+    lmap n [dict keys $faults] { expr {$n in $seen ? [continue] : $n} }
+} -result {}
+
+foreach r [concat $simres $layres] {
     lassign $r name check expect observed caught detail
     puts stderr [format "faults: %-14s %-12s expect %-8s got %-14s %s  (%s)" $name $check $expect $observed [expr {$caught ? "CAUGHT/OK" : "SLIPPED"}] $detail]
     test fault-$name-$check "$name: $check must report $expect" -body [list list $observed $caught] -match glob -result [list * 1]

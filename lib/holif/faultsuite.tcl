@@ -109,3 +109,63 @@ proc holif::faultsuite::value {t check} {
         band_select { return [holif::signoff::band_select $t] }
     }
 }
+
+# Layout faults: the clean layout flow first (the control, and the GDS the
+# GDS faults edit), then each fault planted by flow/plant_fault.tcl and
+# checked by flow/check_fault.tcl, all faults in parallel.
+proc holif::faultsuite::run_layout {spec faults} {
+    set root [holif::tools::root]
+    set bdir [dict get $spec dir]
+    set out {}
+    set rc [catch {exec tclsh [file join $root flow signoff_layout.tcl] $bdir 2>@1} msg]
+    set sumf [file join $root build [dict get $spec block] layout summary.tcl]
+    set sum {}
+    if {[file readable $sumf]} { set h [open $sumf]; set sum [read $h]; close $h }
+    foreach {check key good} {klayout_drc klayout_drc 0 magic_drc magic_drc 0 netgen_lvs netgen_lvs pass klayout_lvs klayout_lvs pass} {
+        set v [expr {[dict exists $sum $key] ? [lindex [dict get $sum $key] 0] : "MISSING"}]
+        lappend out [list control $check $good $v [expr {$v eq $good}] "clean layout"]
+    }
+    set names {}
+    dict for {name f} $faults {
+        if {[lindex [dict get $f plant] 0] eq "layout"} { lappend names $name }
+    }
+    # Plant and check every fault, in parallel (each is one Magic or GDS
+    # edit and a few tool runs).
+    set chans {}
+    foreach name $names {
+        set fault [lindex [dict get $faults $name plant] 1]
+        set od [file join $root build [dict get $spec block] faults layout $name]
+        file delete -force $od
+        set cmd "tclsh [file join $root flow plant_fault.tcl] $bdir $fault $od && tclsh [file join $root flow check_fault.tcl] $bdir $od"
+        dict set chans $name [open |[list sh -c "$cmd; echo EXIT=\$?" 2>@1] r]
+    }
+    dict for {name ch} $chans {
+        set txt [read $ch]; catch {close $ch}
+        set od [file join $root build [dict get $spec block] faults layout $name]
+        set cf [file join $od check.tcl]
+        set res {}; set sig {}
+        if {[file readable $cf]} {
+            set h [open $cf]; set c [read $h]; close $h
+            set res [dict get $c results]; set sig [dict get $c signature]
+        }
+        foreach {check expect} [dict get $faults $name checks] {
+            set tool [dict get {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc} $check]
+            if {![dict exists $res $tool]} {
+                lappend out [list $name $check $expect "not run" 0 [string range [string trim $txt] end-300 end]]
+                continue
+            }
+            lassign [dict get $res $tool] verdict line
+            set detail [expr {[dict exists $sig $tool] ? [dict get $sig $tool] : $line}]
+            switch -- $expect {
+                fail     { set caught [expr {$verdict eq "fail"}]; set obs $verdict }
+                property {
+                    set caught [expr {$verdict eq "fail" && [string match -nocase "*property*" "$line $detail"]}]
+                    set obs [expr {$caught ? "property" : $verdict}]
+                }
+                default  { error "holif: fault '$name': unknown expectation '$expect'" }
+            }
+            lappend out [list $name $check $expect $obs $caught $detail]
+        }
+    }
+    return $out
+}

@@ -15,14 +15,96 @@ Every step is a Tcl script, runs from the repo root, writes only under
 | all sign-off steps for a cell | `tclsh flow/run_cell.tcl <layout.tcl> <cell> <schematic.spice>` |
 | every subckt of a netlist | `tclsh flow/run_block.tcl <layout.tcl> <schematic.spice> [cell ...]` |
 | flow self-test (clean cell passes, planted faults fail) | `tclsh flow/testcell/selftest.tcl` |
+| **block sign-off, one entry** | `tclsh flow/signoff_layout.tcl <block_dir> [-jobs N]` |
+| extraction vs hand capacitance | `tclsh flow/testcell/pex_check.tcl` |
+| plant a layout fault | `tclsh flow/plant_fault.tcl <block_dir> <fault> <outdir>` |
+| DRC/LVS of a faulted layout | `tclsh flow/check_fault.tcl <block_dir> <outdir>` |
 
 Downconverter: `tclsh flow/run_block.tcl blocks/downconverter/layout/build.tcl blocks/downconverter/downconverter.spice`
 
-Layout style (`flow/lib/layout.tcl`): parts of a subckt in one row, one Metal2
-track per net above them, straight Metal3 risers from every terminal, port
-risers to the top edge labelled with the port name. Children are placed like
-devices, so hierarchy needs no extra router. Sizes (w, l, ng) are read from the
-netlist at build time.
+Layout style (`flow/lib/layout.tcl`): parts of a subckt in rows; above each
+row a channel with one Metal2 track per net of that row; straight Metal3 risers
+from every terminal to its track; right of all rows a column of vertical Metal3
+spines, one per port and per net that spans rows, which the row tracks reach;
+port spines end at the top edge, labelled with the port name. Children are
+placed like devices, so hierarchy needs no extra router. Sizes (w, l, ng, m)
+are read from the netlist at build time.
+
+- Rows: `set ::holif::lay::rows(<cell>) {{bottom row insts} {next row} ...}` in
+  the block's build.tcl (no entry: one row, `order(<cell>)` left to right).
+  Instances named nowhere join the last row, so netlist edits never break the
+  build. A row is built parked far above, measured, then moved into place
+  (cells unexpanded: an expanded `select area` would copy their paint flat).
+  `HOLIF-ROW` lines in magic.log give each row's width and height.
+- `m=N` on any device draws N copies side by side (`<inst>_1..N`); netgen and
+  KLayout both merge them (KLayout writes one element with m=N), and the CDL
+  passes m on R and C elements. Device counts (rppd checks) weight m.
+  Checked by the self-test (flow/testcell/mtest.*) and on the downconverter
+  with its two large PPF caps split into m=2 of <= 30 um: all checks pass.
+- Downconverter floorplan: 4 rows (RF/LO1 inputs, switch, bias; first mixers
+  with IF1 couplers; second-stage cores around the shared load; LO2 couplers
+  beside the PPF folded one section per row). 633.6 x 344.9 um = 0.219 mm2,
+  aspect 1.84 (was 3073 x 103 um). I and Q halves mirror around the row centre.
+  Not done: dummies, common-centroid interdigitation of pairs.
+- `HOLIF_BUILD=<dir under build/>` moves every step's output tree
+  (`<dir>/<cell>/<step>/`); plant_fault/check_fault use it.
+
+### signoff_layout.tcl
+
+`tclsh flow/signoff_layout.tcl blocks/downconverter [-jobs N]` reads
+`spec.tcl` (`netlist`, `subckt`) and `layout/build.tcl`, runs build + Magic
+drc(full), gds_post, KLayout DRC, netgen LVS, KLayout LVS, PEX c and rc,
+render, and ngspice `op` loads of the schematic and both PEX netlists
+(`set num_threads=1`, kit .spiceinit beside the deck, mos_tt/res_typ/cap_typ,
+vdd 1.2 V, 100 uA from vdd into iref, LO and RF pins 0 V, s1 1.2 V, s2 0).
+Steps overlap up to `-jobs` (default nproc, min 2): PEX rebuilds the layout
+in its own Magic sessions so it starts with the build; DRC, both LVS and render
+wait for gds_post. Writes `build/<cell>/layout/summary.tcl`, a dict: area_mm2,
+bbox_um, aspect, magic_drc (+ magic_drc_rules: error areas per rule from
+`drc listall why`, which can exceed the count), klayout_drc (+ per rule from
+the lyrdb), netgen_lvs / klayout_lvs pass|fail (+ _reason), rppd_expected,
+rppd_extracted {magic klayout}, pex_c, pex_rc (+ _check: one `.subckt <cell>`
+with the schematic's ports in the schematic's order, only kit X devices plus
+C/R), op_*_ivdd_mA, png, elapsed_s per step, wall_s, result, failed. Exit 1 if
+any check fails, including a PEX supply current more than 5 % off the
+schematic's. Measured (2 jobs, downconverter): wall 58 s; build 13.5,
+gds_post 0.2, KLayout DRC 44, netgen 0.2, KLayout LVS 8, PEX c 5.7, PEX rc 8.5,
+render 2.4, op 0.4/1.8/3.6 s. Currently fails only on Magic Slt.c (cap_cmim
+> 30 um in ppf_section1/2); with those caps split into m=2 it passes.
+
+### testcell/pex_check.tcl
+
+Draws (flow/testcell/pexcap.tcl) a 20 x 10 um Metal2 plate over bare substrate
+and two 50 x 1 um Metal2 lines 0.5 um apart, extracts them in Magic (coupling
+on), and compares with hand values computed from the coefficients it reads
+from `libs.tech/magic/ihp-sg13g2-extract.tech`: `defaultareacap allm2 metal2
+18.180` aF/um2, `defaultperimeter allm2 metal2 34.798` aF/um (plate: 18.18*200
++ 34.798*60 = 5.724 fF) and `defaultsidewall allm2 metal2 40.981 -0.033`
+(coupling 40.981*50/(0.5-0.033) = 4.388 fF). Tolerance 3 %. Measured: plate
+5.724 fF (0.00 %), coupling 4.360 fF (-0.64 %). The lines' substrate C (2.92 fF,
+fringe shielded by the neighbour) is printed as information only.
+
+### plant_fault.tcl / check_fault.tcl
+
+`plant_fault.tcl <block_dir> <fault> <outdir>` (outdir under build/) lays the
+faulted block out as its own build tree; `check_fault.tcl <block_dir> <outdir>`
+runs KLayout DRC, KLayout LVS and (for Magic faults) netgen LVS on it in
+parallel, prints each outcome and the tools' signatures, writes
+`<outdir>/check.tcl` and exits 1 when any check fails (the fault is caught).
+Magic faults are parameters of the layout library (`holif::lay::FAULT`, empty
+in real builds); GDS faults edit the clean post-processed GDS
+(`flow/py/gds_fault.py`), so run signoff_layout first.
+
+| fault | planted as | caught by | signature |
+| --- | --- | --- | --- |
+| open_drain | no via2 on the drain stubs of XMS1 in mixer_rf | netgen, KLayout LVS | netgen `Final result: Netlists do not match.`, ms2..4 `(no matching instance)`, nets ms1/D2.. unmatched; KLayout mixer_rf NoMatch, device MS1 Mismatch |
+| short_iq | Metal4 strap + via3 between the ifip and ifqp pin spines (DRC clean) | netgen, KLayout LVS | netgen `Top level cell failed pin matching`, nets 50 vs 51, `ifqp / ifip **Mismatch**`; KLayout net `ifip,ifqp` Mismatch, ports ifip/ifqp missing |
+| via_removed | GDS: the one Via2 between the ifip spine and its track deleted | KLayout LVS | cross-reference all Match but top port ifip missing from the extraction; the deck's strict port mode fails (`Netlists don't match`); DRC clean |
+| spacing_cut | GDS: Metal2 bar 0.10 um above the top track | KLayout DRC | `M2.b=1`; LVS matches (floating metal) |
+| missized_gm | XMGP/XMGN of mixer_rf drawn 1.2x wide | netgen (property error), KLayout LVS | netgen `Netlists match uniquely with property errors`, `w circuit1: 1.92e-05 circuit2: 1.6e-05 (delta=18.2%, cutoff=1%)`; KLayout mixer_rf NoMatch |
+
+netgen is not run on the GDS faults (it would need a Magic re-extraction of a
+GDS, which loses the rppd contact-bar hint).
 
 Measured quirks handled in the scripts (Magic 8.3.629):
 - In one session, `gds write` or a DRC run makes the rppd device vanish from a
