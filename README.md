@@ -46,6 +46,36 @@ tcllib is not used; no package named in the brief was missing.
 | `reports/` | short committed reports and their PNGs |
 | `build/` | everything generated (decks, logs, waveforms, GDS): git-ignored |
 
+## What the sign-off runs
+
+`tclsh bin/holif signoff` (what `make signoff` calls) does, in one invocation:
+
+1. checks the tools and the kit;
+2. draws the layout and runs both DRC decks, both LVS tools and the
+   parasitic extraction (`flow/signoff_layout.tcl`, see `flow/README.md`);
+3. runs every bench at every corner of the form on the schematic and, as a
+   second set of columns (`typ-post`, ...), on the extracted netlist:
+   gain/IRR/I-Q balance/current and band selection (`benches/tone.sp`),
+   IIP3 and P1dB (two-tone and single-tone transients on the same bench),
+   SSB NF (`benches/noise_static.sp` plus source noise in a transient),
+   and the mismatch Monte Carlo with fixed seeds;
+4. writes the datasheet (limit in force, the brief's limit, value per corner,
+   worst, margin, verdict, the paper's figure for comparison) with plots,
+   and exits non-zero if any row or layout check fails.
+
+Forms: `short` (typical, slow, fast; 20-sample Monte Carlo; what CI runs)
+and `full` (all seven corners of `lib/holif/corners.tcl`; 200 samples).
+
+## Tests
+
+`make test` runs `tests/all.tcl`: unit tests of the hand analysis
+(`irr.test`, checked against closed forms derived apart), the spec table and
+datasheet (`spec.test`), the runner on real SG13G2 decks (`runner.test`),
+deck writing and bad input (`bench.test`), milestone 1 on the real block
+(`milestone1.test`: band selection, hand analysis against simulation), the
+planted-fault suite (`faults.test`, list in `tests/cases/faults.tcl`) and
+the short sign-off (`signoff.test`).
+
 ## The command line
 
     tclsh bin/holif check                       # tools and kit
