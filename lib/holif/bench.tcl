@@ -188,9 +188,15 @@ proc holif::bench::write {path text} {
     return $path
 }
 
-# Build-folder location for a run.
+# Build-folder location for a run.  Each invocation of the kit gets its own
+# folder (time and process id), so two sign-offs running at once never
+# share a deck or a log.
 proc holif::bench::rundir {spec args} {
-    file join [holif::tools::root] build [dict get $spec block] {*}$args
+    variable session
+    if {![info exists session]} {
+        set session [clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]
+    }
+    file join [holif::tools::root] build [dict get $spec block] runs $session {*}$args
 }
 
 # The "tone" bench: returns the deck path written under dir.

@@ -160,7 +160,8 @@ proc holif::measure::ip_levels {form} {
     if {$form eq "full"} {
         return [dict create twotone {-40 -35 -30 -25 -20 -15} single {-40 -25 -20 -15 -10 -5 0}]
     }
-    return [dict create twotone {-35 -30} single {-40 -15 -10 -5}]
+    # One two-tone level (the slope check needs the full form's sweep).
+    return [dict create twotone {-30} single {-40 -15 -10}]
 }
 
 proc holif::measure::ip_jobs {spec corner form args} {
@@ -323,8 +324,9 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
             set id $corner[dict get $opts tag]/mc$seed/$band
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
             variable settle
-            set p [dict merge [dict create tsettle [dict get $settle short]] [dict get $opts extra] [dict create band $band tones $tones meas $bins \
-                mismatch 1 seed $seed title "MC seed $seed"]]
+            # extra last: a fault (mismatch 0) must be able to override.
+            set p [dict merge [dict create tsettle [dict get $settle short] band $band tones $tones meas $bins \
+                mismatch 1 seed $seed title "MC seed $seed"] [dict get $opts extra]]
             set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $band]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
             dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]] seed $seed]

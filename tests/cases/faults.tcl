@@ -17,9 +17,12 @@ lo1_reversed {
     checks {band_select fail}
 }
 gm_missized {
-    what   "RF transconductor width 20 % small in the schematic (moves the gain)"
+    what   "RF transconductor (mixer_rf XMGP) width 20 % small in the schematic"
     plant  {schematic resize mixer_rf XMGP w 0.8}
-    checks {gain_moved 0.3}
+    # The degenerated stage moves little: 0.14 dB seen; the bench repeats
+    # to 0.001 dB, so 0.05 dB is a move and not noise.  The same mis-size
+    # in the layout is caught by LVS as a property error (missized_gm_layout).
+    checks {gain_moved 0.05}
 }
 mc_nospread {
     what   "Monte Carlo without the mismatch sections"
