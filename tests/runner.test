@@ -50,4 +50,12 @@ test runner-7 {missing PDK_ROOT is a clear error} -body {
     list $rc $msg
 } -match glob -result {1 *ihp-sg13g2*does not exist*}
 
+test runner-8 {a job is reported when it ends, not when its batch ends (slots refill)} -body {
+    set t0 [clock milliseconds]
+    set r [holif::runner::run [list [job slow slow_tran.sp] [job f1 rppd_op.sp] [job f2 rppd_op.sp] [job f3 rppd_op.sp]] 2]
+    set order $holif::runner::order
+    # The slow deck holds one slot; the three fast ones pass through the other.
+    list [lindex $order end] [lsort [lrange $order 0 2]]
+} -result {slow {f1 f2 f3}}
+
 testsDone

@@ -50,6 +50,9 @@ proc holif::datasheet::table {spec meas corners {extra_cols {}}} {
                 continue
             }
             if {[dict exists $meas $row $c]} { set v [dict get $meas $row $c] } else { set v MISSING }
+            # "n/r": the form does not run this bench in this column (the
+            # short form's post-layout columns); shown, never judged.
+            if {$v eq "n/r"} { lappend cells n/r; continue }
             lappend vals $v
             lappend cells [fmt $v]
         }

@@ -7,6 +7,7 @@ package provide holif::runner 0.1
 
 namespace eval holif::runner {
     variable state
+    variable order {}
     variable quiet 0
 }
 
@@ -46,50 +47,67 @@ proc holif::runner::run {jobs {nmax ""}} {
     set state(errors) {}
     set state(t0) [clock milliseconds]
     set state(nmax) $nmax
+    set state(active) [dict create]
+    set state(order) {}
     if {$state(total) == 0} { return {} }
     _fill
-    while {$state(running) > 0} { vwait ::holif::runner::state(tick) }
+    while {$state(running) > 0} {
+        after 250 { ::holif::runner::_poll }
+        vwait ::holif::runner::state(tick)
+    }
+    variable order $state(order)
     if {[llength $state(errors)]} {
         error "holif: [llength $state(errors)] of $state(total) simulation(s) failed:\n[join $state(errors) \n]"
     }
     return $state(results)
 }
 
+# Jobs run as detached shells that write their exit code to a file; the
+# runner polls those files.  (Pipes to many children at once held each
+# other's ends open here, so a finished job was only seen when its whole
+# batch had finished.)
 proc holif::runner::_fill {} {
     variable state
     while {$state(running) < $state(nmax) && [llength $state(queue)]} {
         set state(queue) [lassign $state(queue) job]
         lassign $job id deck
         set dir [file dirname [file normalize $deck]]
-        set log [file join $dir [file rootname [file tail $deck]].log]
-        set cmd [list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $dir [file tail $deck] $log]
-        set fh [open |[list {*}$cmd 2>@1] r]
-        fconfigure $fh -blocking 0
+        set base [file rootname [file tail $deck]]
+        set log [file join $dir $base.log]
+        set rcf [file join $dir $base.rc]
+        file delete $rcf $log
+        exec sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.tmp" && mv "$4.tmp" "$4"} \
+            sh $dir [file tail $deck] $log $rcf </dev/null >/dev/null 2>/dev/null &
         set state(start,$id) [clock milliseconds]
-        fileevent $fh readable [list ::holif::runner::_done $fh $id $deck $log]
+        dict set state(active) $id [list $deck $log $rcf]
         incr state(running)
     }
 }
 
-proc holif::runner::_done {fh id deck log} {
+proc holif::runner::_poll {} {
+    variable state
+    dict for {id d} $state(active) {
+        lassign $d deck log rcf
+        if {![file exists $rcf]} continue
+        set h [open $rcf]; set rc [string trim [read $h]]; close $h
+        dict unset state(active) $id
+        _done $id $deck $log $rc
+    }
+    _fill
+    set state(tick) 1
+}
+
+proc holif::runner::_done {id deck log rc} {
     variable state
     variable quiet
-    read $fh
-    if {![eof $fh]} return
-    fconfigure $fh -blocking 1
-    set rc 0
-    if {[catch {close $fh} msg opts]} {
-        set rc 1
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] }
-    }
     incr state(running) -1
     incr state(done)
+    lappend state(order) $id
     set dt [expr {([clock milliseconds] - $state(start,$id))/1000.0}]
     if {[catch {parse $log} res]} {
         lappend state(errors) "  $id: $res (deck $deck, log $log)"
         set tag FAILED
-    } elseif {$rc != 0} {
+    } elseif {$rc ne "0"} {
         lappend state(errors) "  $id: ngspice exited with $rc (deck $deck, log $log)"
         set tag FAILED
     } else {
@@ -100,8 +118,6 @@ proc holif::runner::_done {fh id deck log} {
         set el [expr {([clock milliseconds] - $state(t0))/1000.0}]
         puts stderr [format "  \[%d/%d\] %-40s %-6s %6.1f s  (elapsed %.0f s)" $state(done) $state(total) $id $tag $dt $el]
     }
-    _fill
-    set state(tick) 1
 }
 
 # Parse a log: HOLIF lines into a dict; errors for known failure signatures.

@@ -13,9 +13,11 @@ namespace eval holif::signoff {}
 
 proc holif::signoff::defaults {form} {
     if {$form eq "full"} {
-        return [dict create form full corners [holif::corners::names full] mc_n 200 mc_seed 1000 benches {tone ip noise mc}]
+        return [dict create form full corners [holif::corners::names full] mc_n 200 mc_seed 1000 benches {tone ip noise mc} post_benches {tone ip noise}]
     }
-    dict create form short corners [holif::corners::names short] mc_n 20 mc_seed 1000 benches {tone ip noise mc}
+    # The short form's post-layout columns run gain/IRR/current and NF; the
+    # extraction adds C and R, which move those, not the large-signal figures.
+    dict create form short corners [holif::corners::names short] mc_n 20 mc_seed 1000 benches {tone ip noise mc} post_benches {tone noise}
 }
 
 proc holif::signoff::say {msg} { puts stderr "holif: $msg" }
@@ -33,8 +35,10 @@ proc holif::signoff::simulate {spec opts {views {}}} {
             holif::corners::get $corner
             set col $corner$sfx
             lappend cols $col
+            set benches [dict get $opts benches]
+            if {$sfx ne "" && [dict exists $opts post_benches]} { set benches [dict get $opts post_benches] }
             foreach {bench proc} {tone irr_jobs ip ip_jobs noise noise_jobs} {
-                if {$bench ni [dict get $opts benches]} continue
+                if {$bench ni $benches} continue
                 # The floor run measures the leakage of the wanted tones on
                 # the image bins; once per view, at the first corner.
                 set extra [list tag $sfx]
@@ -129,6 +133,10 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
             dict set meas iq_phase_err $corner [holif::datasheet::worst max $pe]
             dict set meas band_select $corner [band_select $t]
         }
+        if {![dict exists $fig $corner ip] && [string match *-post $corner]} {
+            foreach r {iip3 p1db} { dict set meas $r $corner n/r }
+        }
+        if {![dict exists $fig $corner noise] && [string match *-post $corner]} { dict set meas nf $corner n/r }
         if {[dict exists $fig $corner ip]} {
             set ip [dict get $fig $corner ip]
             dict set meas iip3 $corner [holif::datasheet::worst min [lmap b {low high} {dict get $ip $b iip3}]]
