@@ -43,6 +43,9 @@ if {@RC@} {
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice hierarchy off
+# Fingers of one device come out as parallel devices: merging them back
+# keeps the post-layout netlist as fast to simulate as the schematic.
+ext2spice merge aggressive
 ext2spice subcircuit top on
 ext2spice -o @RAW@
 puts "HOLIF-DONE"
