@@ -101,7 +101,7 @@ proc holif::report::milestone1 {spec out_md} {
             [f1 [dict get $r hand]] [f1 [dict get $r raw]] [dict get $r base] [expr {$r in $cmp ? "yes" : "no"}]]
     }
     append md "\n## Plots\n\n"
-    foreach p $plots { append md "![[file rootname [file tail $p]]]([file tail $p])\n\n" }
+    foreach p $plots { append md "!\[[file rootname [file tail $p]]\]([file tail $p])\n\n" }
     set h [open $out_md w]; puts -nonewline $h $md; close $h
     dict create worst $worst compared [llength $cmp] fails $fails rows $rows
 }
