@@ -16,13 +16,13 @@ XMPD vpb vpb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1
 * keeps them saturated under the IF2 swing
 XMNP2 vpb2 iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 XMPD2 vpb2 vpb2 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 m=1
-* 1/8 replica of the RF transconductor (2u finger, 8x degeneration) at 150 uA
+* 1/8 replica of the RF transconductor (2u finger, 8x degeneration: 560 ohm vs 70 ohm) at 150 uA
 XMP1 vg1 vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 m=1
 XMR1 vg1 vg1 sr1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XRR1 sr1 vss vss rppd w=1u l=2.83u
-* 1/4 replica of the IF transconductor at 100 uA
+XRR1 sr1 vss vss rppd w=1u l=1.90u
+* 1/4 replica of the IF transconductor (4u vs 16u, 800 ohm vs 200 ohm) at 100 uA
 XMP2 vg2 vpb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1
-XMR2 vg2 vg2 sr2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMR2 vg2 vg2 sr2 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 XRR2 sr2 vss vss rppd w=1u l=2.83u
 * LO common-mode levels: switch replica diode on a resistor, so the LO DC
 * tracks the switch threshold while leaving Vds for the transconductor
@@ -55,15 +55,15 @@ XR1 out vb vss rppd w=1u l=38.4u
 
 * ---------------------------------------------------------------------------
 * First-stage Gilbert cell: pseudo-differential (no tail, saves headroom),
-* degenerated for IIP3. The PMOS bleeders take ~40 % of the transconductor DC
+* degenerated for IIP3 (70 ohm rppd, 8u wide for matching). The PMOS bleeders take ~40 % of the transconductor DC
 * so the 900 ohm load drops only ~0.5 V; the load is kept this small because
 * the IF1 node pole must stay above ~3 GHz (larger R gave no more gain).
 * ---------------------------------------------------------------------------
 .subckt mixer_rf vdd vss vpb gp gn lop lon outp outn
 XMGP xp gp sp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 XMGN xn gn sn vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-XRSP sp vss vss rppd w=4u l=1.28u
-XRSN sn vss vss rppd w=4u l=1.28u
+XRSP sp vss vss rppd w=8u l=1.90u
+XRSN sn vss vss rppd w=8u l=1.90u
 XMBP xp vpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 m=1
 XMBN xn vpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 m=1
 XMS1 outp lop xp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
@@ -76,13 +76,15 @@ XRLN vdd outn vss rppd w=4u l=13.66u
 
 * ---------------------------------------------------------------------------
 * Second-stage Gilbert core without load (loads are shared by two cores to sum
-* currents in the double-quadrature combination).
+* currents in the double-quadrature combination). Gm 16u/0.13 (2x the first
+* design's W at the same current: more gm, half the Vth-mismatch variance),
+* 200 ohm rppd degeneration 4u wide.
 * ---------------------------------------------------------------------------
 .subckt mixer_if vdd vss gp gn lop lon outp outn
-XMGP xp gp sp vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-XMGN xn gn sn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-XRSP sp vss vss rppd w=2u l=1.28u
-XRSN sn vss vss rppd w=2u l=1.28u
+XMGP xp gp sp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XMGN xn gn sn vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XRSP sp vss vss rppd w=4u l=2.82u
+XRSN sn vss vss rppd w=4u l=2.82u
 XMS1 outp lop xp vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMS2 outn lon xp vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMS3 outn lop xn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
@@ -121,10 +123,10 @@ XR1 ip oip vss rppd w=2u l=34.54u
 XR2 qp oqp vss rppd w=2u l=34.54u
 XR3 in oin vss rppd w=2u l=34.54u
 XR4 qn oqn vss rppd w=2u l=34.54u
-XC1 qp oip cap_cmim w=40.98u l=40.98u
-XC2 in oqp cap_cmim w=40.98u l=40.98u
-XC3 qn oin cap_cmim w=40.98u l=40.98u
-XC4 ip oqn cap_cmim w=40.98u l=40.98u
+XC1 qp oip cap_cmim w=28.95u l=28.95u m=2
+XC2 in oqp cap_cmim w=28.95u l=28.95u m=2
+XC3 qn oin cap_cmim w=28.95u l=28.95u m=2
+XC4 ip oqn cap_cmim w=28.95u l=28.95u m=2
 .ends ppf_section1
 
 .subckt ppf_section2 vss ip qp in qn oip oqp oin oqn
@@ -132,10 +134,10 @@ XR1 ip oip vss rppd w=2u l=40.34u
 XR2 qp oqp vss rppd w=2u l=40.34u
 XR3 in oin vss rppd w=2u l=40.34u
 XR4 qn oqn vss rppd w=2u l=40.34u
-XC1 qp oip cap_cmim w=30.97u l=30.97u
-XC2 in oqp cap_cmim w=30.97u l=30.97u
-XC3 qn oin cap_cmim w=30.97u l=30.97u
-XC4 ip oqn cap_cmim w=30.97u l=30.97u
+XC1 qp oip cap_cmim w=21.87u l=21.87u m=2
+XC2 in oqp cap_cmim w=21.87u l=21.87u m=2
+XC3 qn oin cap_cmim w=21.87u l=21.87u m=2
+XC4 ip oqn cap_cmim w=21.87u l=21.87u m=2
 .ends ppf_section2
 
 .subckt ppf_section3 vss ip qp in qn oip oqp oin oqn
@@ -160,7 +162,8 @@ XC3 qn oin cap_cmim w=18.43u l=18.43u
 XC4 ip oqn cap_cmim w=18.43u l=18.43u
 .ends ppf_section4
 
-* four sections, poles ~14, 21, 31, 46 MHz; R 4.5k -> 6.75k
+* four sections, poles ~14, 21, 31, 46 MHz; R 4.5k -> 6.75k.  Caps above 30 um
+* (sections 1, 2) are two parallel instances (m=2) so layout can draw them.
 .subckt ppf vss ip qp in qn oip oqp oin oqn
 X1 vss ip qp in qn n1ip n1qp n1in n1qn ppf_section1
 X2 vss n1ip n1qp n1in n1qn n2ip n2qp n2in n2qn ppf_section2
@@ -171,11 +174,12 @@ X4 vss n3ip n3qp n3in n3qn oip oqp oin oqn ppf_section4
 * Shared IF2 loads (two mixer_if cores sum into each pair). PMOS sources at
 * the 30 MHz output carry most of the DC, so the resistor can be large while
 * the switches still carry the full transconductor current (no starving).
+* 3.0 k (was 2.5 k) for gain at the slow corner.
 .subckt if2_load vdd vss vpb oip oin oqp oqn
-XR1 vdd oip vss rppd w=2u l=19.07u
-XR2 vdd oin vss rppd w=2u l=19.07u
-XR3 vdd oqp vss rppd w=2u l=19.07u
-XR4 vdd oqn vss rppd w=2u l=19.07u
+XR1 vdd oip vss rppd w=2u l=22.94u
+XR2 vdd oin vss rppd w=2u l=22.94u
+XR3 vdd oqp vss rppd w=2u l=22.94u
+XR4 vdd oqn vss rppd w=2u l=22.94u
 XMB1 oip vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
 XMB2 oin vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
 XMB3 oqp vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1

@@ -30,6 +30,18 @@ port spines end at the top edge, labelled with the port name. Children are
 placed like devices, so hierarchy needs no extra router. Sizes (w, l, ng, m)
 are read from the netlist at build time.
 
+Shielding: signal tracks and spines never sit next to each other. In every
+channel the supplies come lowest (vss first), then each signal track is
+followed by a vss shield track that runs the full row into the spine column;
+in the spine column each signal spine is followed by a vss shield spine
+(one more left of the first). Shield tracks and spines meet at every crossing
+through via2. Signal tracks run only over the span of their terminals and
+spine. Supply nets are vdd, vss, gnd (`holif::lay::quiet`); the shield net is
+vss (`holif::lay::shield_net`). Effect on the downconverter C-only PEX: the
+largest routing coupling between two signal nets went from 184 fF (IF2
+outputs c2qn/c2qp; LO1 I to Q 95 fF) to 4.9 fF (inside the PPF); LO1 I to Q
+is 1.3 fF. Area 0.22 -> 0.31 mm2.
+
 - Rows: `set ::holif::lay::rows(<cell>) {{bottom row insts} {next row} ...}` in
   the block's build.tcl (no entry: one row, `order(<cell>)` left to right).
   Instances named nowhere join the last row, so netlist edits never break the
