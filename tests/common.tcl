@@ -15,3 +15,6 @@ proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 # Each file ends with testsDone (tcltest's cleanupTests, which reports to
 # all.tcl when run from it).
 proc testsDone {} { cleanupTests }
+# Progress of simulations to stdout (see holif::runner::chan).
+package require holif::runner
+set holif::runner::chan stdout

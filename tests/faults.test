@@ -7,9 +7,9 @@ package require holif::faultsuite
 set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
 set faults [holif::faultsuite::load [file join $::CASES faults.tcl]]
 
-puts stderr "faults: simulation faults and their control"
+puts stdout "faults: simulation faults and their control"
 set simres [holif::faultsuite::run_sim $spec $faults]
-puts stderr "faults: layout faults and their control"
+puts stdout "faults: layout faults and their control"
 set layres [holif::faultsuite::run_layout $spec $faults]
 
 # Every fault of the list must appear in the results (none skipped).
@@ -20,7 +20,7 @@ test fault-list-1 {every listed fault was planted and checked} -body {
 
 foreach r [concat $simres $layres] {
     lassign $r name check expect observed caught detail
-    puts stderr [format "faults: %-14s %-12s expect %-8s got %-14s %s  (%s)" $name $check $expect $observed [expr {$caught ? "CAUGHT/OK" : "SLIPPED"}] $detail]
+    puts stdout [format "faults: %-14s %-12s expect %-8s got %-14s %s  (%s)" $name $check $expect $observed [expr {$caught ? "CAUGHT/OK" : "SLIPPED"}] $detail]
     test fault-$name-$check "$name: $check must report $expect" -body [list list $observed $caught] -match glob -result [list * 1]
 }
 

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set out [file join $::ROOT build downconverter signoff datasheet.md]
 file delete $out
-set rc [catch {exec tclsh [file join $::ROOT bin holif] signoff --form short >@ stdout 2>@ stderr} msg]
+set rc [catch {exec tclsh [file join $::ROOT bin holif] signoff --form short >@ stdout 2>@ stdout} msg]
 
 test signoff-1 {the short sign-off writes its datasheet with every row of the table} -body {
     set h [open $out]; set md [read $h]; close $h
@@ -17,7 +17,7 @@ test signoff-1 {the short sign-off writes its datasheet with every row of the ta
 # once the design meets every row at every corner (issue 4 still open: see
 # its note); until then set HOLIF_REQUIRE_SIGNOFF=1 to make it gate.
 testConstraint signoffRequired [expr {[info exists ::env(HOLIF_REQUIRE_SIGNOFF)] && $::env(HOLIF_REQUIRE_SIGNOFF)}]
-puts stderr "signoff: datasheet check exit code $rc"
+puts stdout "signoff: datasheet check exit code $rc"
 
 test signoff-2 {every row passes at typical, slow and fast (the datasheet check exits 0)} -constraints signoffRequired -body {
     list $rc [expr {$rc ? $msg : ""}]

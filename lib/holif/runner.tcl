@@ -8,6 +8,9 @@ package provide holif::runner 0.1
 namespace eval holif::runner {
     variable state
     variable order {}
+    # Progress goes to stderr; the tests send it to stdout (tcltest counts
+    # anything a test file writes to stderr as a file error).
+    variable chan stderr
     variable quiet 0
 }
 
@@ -116,7 +119,8 @@ proc holif::runner::_done {id deck log rc} {
     }
     if {!$quiet} {
         set el [expr {([clock milliseconds] - $state(t0))/1000.0}]
-        puts stderr [format "  \[%d/%d\] %-40s %-6s %6.1f s  (elapsed %.0f s)" $state(done) $state(total) $id $tag $dt $el]
+        variable chan
+        puts $chan [format "  \[%d/%d\] %-40s %-6s %6.1f s  (elapsed %.0f s)" $state(done) $state(total) $id $tag $dt $el]
     }
 }
 

@@ -20,7 +20,7 @@ proc holif::signoff::defaults {form} {
     dict create form short corners [holif::corners::names short] mc_n 20 mc_seed 1000 benches {tone ip noise mc} post_benches {tone noise}
 }
 
-proc holif::signoff::say {msg} { puts stderr "holif: $msg" }
+proc holif::signoff::say {msg} { puts $::holif::runner::chan "holif: $msg" }
 
 # Run every bench; returns a dict of figures per column plus MC.  views:
 # list of {suffix spec}: the schematic ("" suffix) and, after layout, the
@@ -281,7 +281,7 @@ proc holif::signoff::layout {spec} {
     file delete $sum
     if {![file readable $script]} { say "layout flow $script missing"; return [dict create error "layout flow missing"] }
     say "layout: draw, DRC (Magic, KLayout), LVS (netgen, KLayout), extraction"
-    set rc [catch {exec tclsh $script [dict get $spec dir] >@ stderr 2>@ stderr} msg]
+    set rc [catch {exec tclsh $script [dict get $spec dir] >@ $::holif::runner::chan 2>@ $::holif::runner::chan} msg]
     if {![file readable $sum]} { return [dict create error "layout flow wrote no summary ($msg)"] }
     set h [open $sum]; set d [read $h]; close $h
     if {$rc} { dict set d error "layout flow reported failure" }

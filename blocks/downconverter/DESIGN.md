@@ -1,6 +1,8 @@
 # Downconverter design notes (downconverter.spice)
 
-Status: first full design, typical corner only (tt, 27 C, 1.2 V). No corner or Monte Carlo runs yet.
+Status: second pass (matching, corners, layout-ready caps). Measured with the kit's own short sign-off
+(typ/slow/fast, 8-sample mismatch MC). Gain, IRR, band selection, NF and current pass at all three corners;
+**IIP3 and the MC yield do not pass** (see "Sign-off figures" and "Open issues" at the end).
 
 ## Topology
 - `bias`: iref = **100 uA** (the bench sources it from vdd into `iref`). An NMOS diode feeds a PMOS master (`vpb`, plus a second
@@ -9,19 +11,19 @@ Status: first full design, typical corner only (tt, 27 C, 1.2 V). No corner or M
   is a switch-replica diode sitting on an rppd resistor, so it follows the switch Vth.
 - Couplers: RF uses 1 pF cmim with a 5 k rppd to vg1. LO uses 0.5 pF with 5 k to vlo. IF1 into stage 2 uses 0.3 pF with 10 k to vg2.
   The RF input impedance is high, so the gate sees about Voc (+5.5 dB relative to the available voltage Voc/2).
-- `mixer_rf` (x2, I and Q): a tail-less pseudo-differential Gilbert cell. Gm = 16u/0.13u (ng=8) with 100 ohm rppd degeneration,
+- `mixer_rf` (x2, I and Q): a tail-less pseudo-differential Gilbert cell. Gm = 16u/0.13u (ng=8) with 70 ohm rppd degeneration (was 100 ohm, see second pass),
   about 0.95 mA per side. Switches are 16u/0.13u. PMOS bleeders (32u/0.5u) take about 0.4 mA per side, and the load is 900 ohm rppd.
   The IF1 pole limits the load: at 1000-1100 ohm there was no more gain.
 - `lo1_polarity_switch`: 4 transmission gates (NMOS 4u, PMOS 8u) on the Q path. (S1,S2)=(H,L) passes Q straight (2.4 GHz band).
   (L,H) swaps Q p/n (5.7 GHz band). The I path has the same TG pair, one tied on and one tied off, so delay and loading match.
-- `mixer_if` (x4): degenerated Gm of 8u with 200 ohm (about 0.33 mA per side), switches 6u. It has no load of its own.
+- `mixer_if` (x4): degenerated Gm of 16u (was 8u) with 200 ohm (about 0.33 mA per side), switches 6u. It has no load of its own.
   Double quadrature: I2 = I1*LO2I + Q1*LO2Q, Q2 = Q1*LO2I - I1*LO2Q. The cores sum in current mode on the shared loads.
-- `if2_load`: 2.5 k rppd plus a PMOS source (120u/0.5u, biased from the low-density `vpb2`) on each IF2 node.
+- `if2_load`: 3.0 k rppd (was 2.5 k) plus a PMOS source (120u/0.5u, biased from the low-density `vpb2`) on each IF2 node.
   The sources carry most of the DC. Because of this, the switches are not starved, which matters: bleeding at the stage-2
   switch sources starved them and clipped (IM3). The low Vdsat keeps the sources saturated under the IF2 swing.
 - `ppf`: 4 sections, phase order ip, qp, in, qn. Each output takes R from its own phase and C from the next phase.
   - R, with impedance rising along the chain: 4.5 k, 5.25 k, 6.0 k, 6.75 k (rppd, w=2u).
-  - C: 2.53, 1.44, 0.86, 0.51 pF (cmim).
+  - C: 2.53, 1.44, 0.86, 0.51 pF (cmim; the first two as m=2 instances of <= 30 um).
   - Poles: 14, 21, 31 and 46 MHz.
   - Ideal-element IRR is at least 57 dB over 15-45 MHz.
   - Transimpedance: scaling the sections up from 3 k to 4.5 k, and the load from 2 k to 2.5 k, gained about 4 dB.
@@ -39,7 +41,7 @@ Hand numbers:
   - `ip3.py`: two-tone test at 30 and 35 MHz IF, -25 dBm per tone; IIP3 = Pin + (Pfund - Pim3)/2.
 - Small-signal tests use Voc = 20 mV.
 
-## Measured, typical (tt, 27 C, 1.2 V)
+## Measured, typical (tt, 27 C, 1.2 V) -- first design, own bench (superseded by the sign-off figures at the end)
 - Supply current is 7.0 mA from vdd plus 0.1 mA iref, **7.1 mA** in total (DC operating point, `opfinal.sp`).
   Under LO drive the average current was not measured.
 
@@ -76,3 +78,92 @@ Hand numbers:
   The common mode holds, but at ss with 1.08 V the IF2 PMOS sources have only about 0.25 V of Vsd (near triode), and the
   stage-2 Gm drain is low. Expect lower gain there. A possible fix is a higher vlo2 or a slightly smaller PMOS source ratio.
 - Not yet simulated: AC/transient corners, Monte Carlo mismatch, NF.
+
+
+## Second pass: changes and reasons
+
+| where | first design | now | why |
+|---|---|---|---|
+| `mixer_rf` XRSP/XRSN | rppd 4u x 1.28u (100 ohm) | rppd **8u x 1.90u (70 ohm)** | gain at the slow corner (+~0.9 dB); 4x the area of the old 100 ohm part for matching |
+| `bias` XRR1 (vg1 replica) | 1u x 2.83u (800 ohm) | 1u x **1.90u (560 ohm)** | keeps the 8x replica ratio to the 70 ohm degeneration, so the stage-1 current is unchanged |
+| `mixer_if` XMGP/XMGN | 8u/0.13u ng=4 | **16u/0.13u ng=8** | same current, higher gm/Id: +~0.5 dB at slow; half the Vth-mismatch variance |
+| `bias` XMR2 (vg2 replica) | 2u/0.13u | **4u/0.13u ng=2** | stays a 1/4 replica of the new Gm2 |
+| `mixer_if` XRSP/XRSN | rppd 2u x 1.28u | rppd **4u x 2.82u** (200 ohm) | 4x area, same value (matching) |
+| `if2_load` XR1-4 | rppd 2u x 19.07u (2.5 k) | rppd 2u x **22.94u (3.0 k)** | gain at slow (+~0.4 dB). Output CM 0.71/0.75/0.74 V at typ/slow/fast (DC op) |
+| `ppf_section1` XC1-4 | cmim 40.98u square | **28.95u square, m=2** | cap_cmim w, l <= 30 um for layout (TopMetal1 slot rule); same area within 0.1 % (perimeter corrected) |
+| `ppf_section2` XC1-4 | cmim 30.97u square | **21.87u square, m=2** | same reason |
+
+Everything else, all subckt names, instance names (ppf_section1 XR1, mixer_rf XMGP) and pins are unchanged.
+All cap_cmim instances are now <= 28.95 um; the smallest rppd width is 1 um.
+
+DC operating points with the new netlist (`build/exp/mkop.sh`, LOs at DC):
+
+| corner | vdd current | stage-1 IF1 CM | stage-1 Gm drain | stage-2 Gm drain | IF2 CM |
+|---|---|---|---|---|---|
+| typ | 7.09 mA | 0.69 V | 0.37 V | 0.36 V | 0.71 V |
+| slow | 5.82 mA | 0.67 V | 0.31 V | 0.28 V | 0.75 V |
+| fast | 8.09 mA | 0.77 V | 0.43 V | 0.42 V | 0.74 V |
+
+## Sign-off figures (kit, `holif signoff --form short --layout no --mc 8 --corners typ,slow,fast`)
+
+Worst over both bands and the bench's IF points. Datasheet: `build/design2/ds.md`; figures in
+`build/downconverter/signoff/figures.tcl`.
+
+| row | limit | typ | slow | fast | verdict |
+|---|---|---|---|---|---|
+| current (mA) | <= 12 | 7.46 | 6.24 | 8.43 | pass |
+| gain (dB) | >= 5 | 6.76 | 5.80 | 7.96 | pass (0.8 dB margin at slow, 5.7 GHz band, 45 MHz) |
+| IRR1 (dB) | >= 35 | 53.8 | 54.6 | 53.4 | pass |
+| IRR2 (dB) | >= 35 | 56.5 | 56.5 | 52.3 | pass |
+| band selection (dB) | >= 35 | 59.9 | 61.1 | 59.0 | pass |
+| IIP3 (dBm) | >= -5 | -6.8 | -5.4 | -8.7 | **FAIL** (2.4 GHz band worst; 5.7 GHz band -5.0/-4.2/-7.3) |
+| P1dB (dBm) | info | -21.7 | -14.5 | -27.8 | |
+| SSB NF (dB) | <= 20 | 17.0 | 18.7 | 14.7 | pass |
+| MC yield (worst IRR >= 30 dB) | >= 90 % | 50 % (4/8), mean 29.2 dB, sigma 6.2 dB, worst 18.2 dB | | | **FAIL** |
+
+Note: the kit's datasheet writer stopped on this run with `expected floating-point number but got ""`
+(lib/holif/signoff.tcl, per-corner detail: IRR entries of slow/fast have no floor, only the first corner
+runs the floor). `build/design2/ds.md` was written from the same figures by `build/exp/ds.tcl`, which fills
+the slow/fast floors with the typical floor (what irr_figures says the sign-off intends) and then calls the
+kit's own rows/datasheet procedures.
+
+## What limits the Monte Carlo IRR (measured, `build/exp/`)
+
+Runs with the kit's tone/MC plan, at tmax 20 ps for speed (seeds 1..6, not the sign-off's 1000..1007):
+
+| netlist, mismatch enabled in | worst IRR per seed |
+|---|---|
+| first design, everything | 22.7, 28.9, 29.1, 26.7, 22.1, 28.9 (mean 26.4 dB) |
+| only the LO1 polarity switch TGs | 49.6, 49.1 |
+| only `mixer_rf` | 54.4, 41.4 |
+| only `mixer_if` | 23.3, 20.6 |
+| only PPF, IF2 load, couplers, bias | 42.5, 52.1 |
+| only `mixer_if` Gm / switches / degeneration (seed 1) | 47.5 / **25.2** / 52.3 |
+| only `mixer_if` switches, seed 1, RF at -62 dBm instead of -50 | 13.6 (12 dB worse: the image-bin content does not scale with the input) |
+| only `mixer_if` switches, seed 1, tsettle 560 ns instead of 160 ns | **53.7** |
+
+So the MC "IRR" of this block is set by a start-up transient, not by image rejection: the stage-2 switch
+Vth mismatch gives a differential DC offset at the IF2 nodes that is different with the LO at rest (the
+operating point the transient starts from) and with the LO running. The step goes into the polyphase,
+whose slowest mode is about 90 ns (passive test `build/exp/step2.sp`: a 10 uA differential step still has
+21 % left at 160 ns and 8 % at 250 ns, independent of the filter's impedance level). The decaying offset
+inside the 200 ns window leaks into the 15-45 MHz bins (most at the lowest IF point). With the window moved
+to 560 ns the same sample reads 53.7 dB instead of 25.2 dB.
+
+Sizing helps only slowly: stage-2 switches 12u/0.26u gave worst IRR 30.9/35.0 dB (seeds 1/2, vs 22.7/28.9),
+16u/0.35u gave 33.6/37.2 dB, but both lost 1-1.5 dB of gain at the slow corner (switch capacitance at the
+1.62 GHz IF1), which the gain row cannot afford. Those switch sizes are not in the netlist.
+
+## Open issues
+
+1. **MC yield (50 %)**: limited by the start-up transient above. Either the bench settles longer (or subtracts
+   a per-sample no-RF run on the image bins, as the typical floor run does), which is a bench/kit decision, or
+   the design needs an offset-free IF2 DC path or a faster polyphase DC mode. Not solved by sizing within the gain margin.
+2. **IIP3 -8.7 dBm at fast** (-6.8 typ): the second stage's input sets it (P1dB -28 dBm at fast). This pass traded
+   IIP3 for slow-corner gain (less stage-1 degeneration, wider Gm2, larger load); the gain spread from slow to fast is
+   ~2.2 dB and IIP3 follows it. Needs a Gm2 with more linear range (more degeneration with more current, the current
+   budget has 3.5 mA left) or a gain-controlled/constant-gm bias so fast does not run hotter.
+3. Slow gain margin 0.8 dB (aim 1 dB).
+4. The bias PMOS mirrors feeding the replicas (XMP1-XMP4, 0.5 um L from `vpb`) are near triode at ss/1.08 V.
+   Moving them to the low-density `vpb2` reference raised the currents but pushed the stage-1 switches
+   towards triode (IF1 CM 0.58 V at slow) and lost gain, so it was not kept.
