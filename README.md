@@ -88,6 +88,29 @@ deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
 
+## Status (2026-12-16)
+
+- Kit foundation, benches, hand analysis, runner, datasheet writer: working
+  and tested.
+- The downconverter meets its rows at typical on the schematic; the slow and
+  fast corners, the 20-sample Monte Carlo yield and the post-layout columns
+  are measured by every short sign-off and not all pass yet (see the latest
+  `blocks/downconverter/datasheet.md` and the issue notes).  The datasheet
+  check always prints the verdict; `HOLIF_REQUIRE_SIGNOFF=1` makes it gate
+  the tests, which it will by default once the design passes.
+- Layout: DRC clean in both decks, LVS clean in netgen and KLayout, 0.66 mm2;
+  the extracted netlist still loses about 20 dB of gain (LO1 and RF net
+  capacitance to ground): open.
+- The planted-fault suite catches all nine listed faults and passes its
+  clean control.
+
+## Run times
+
+| what | this machine (8 cores, shared) | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `make test` (CI) | see the CI note: about 35-45 min with other jobs on the machine | not measured yet |
+| `make signoff FORM=full` | not run yet (about 600 simulations) | not measured |
+
 ## References
 
 The reference papers are in `../shared/reference/` (see its `INDEX.md`);
