@@ -245,7 +245,7 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
                 set t [dict get $fig $c tone $band]
                 append md "| $band | gain (dB) at IF | [join [lmap e [dict get $t gain] {format "%g MHz: %.2f" [expr {[lindex $e 0]/1e6}] [lindex $e 1]}] {, }] |\n"
                 foreach n {irr1 irr2} {
-                    append md "| $band | [string toupper $n] (dB) at IF \[floor\] | [join [lmap e [dict get $t $n] {format "%g MHz: %.1f \[%.0f\]" [expr {[lindex $e 0]/1e6}] [lindex $e 1] [lindex $e 2]}] {, }] |\n"
+                    append md "| $band | [string toupper $n] (dB) at IF \[floor\] | [join [lmap e [dict get $t $n] {format "%g MHz: %.1f \[%s\]" [expr {[lindex $e 0]/1e6}] [lindex $e 1] [expr {[lindex $e 2] eq "" ? "floor of the first corner" : [format %.0f [lindex $e 2]]}]}] {, }] |\n"
                 }
                 lassign [dict get $t iq 30e6] ge ph
                 append md [format "| %s | I/Q at 30 MHz | Q/I %.3f dB, %.2f deg |\n" $band $ge $ph]

@@ -167,3 +167,18 @@ Sizing helps only slowly: stage-2 switches 12u/0.26u gave worst IRR 30.9/35.0 dB
 4. The bias PMOS mirrors feeding the replicas (XMP1-XMP4, 0.5 um L from `vpb`) are near triode at ss/1.08 V.
    Moving them to the low-density `vpb2` reference raised the currents but pushed the stage-1 switches
    towards triode (IF1 CM 0.58 V at slow) and lost gain, so it was not kept.
+
+### Where the IIP3 went (fast corner, 2.4 GHz band, kit two-tone bench, `build/exp/drive_ip.tcl`)
+
+| netlist | IIP3 | P1dB |
+|---|---|---|
+| first design | -4.7 dBm | -14.6 dBm |
+| this netlist | -8.7 dBm | -27.8 dBm |
+| this netlist, IF2 load back to 2.5 k | -6.6 dBm | -21.1 dBm |
+| this netlist, stage-1 degeneration back to 100 ohm | -7.6 dBm | -23.9 dBm |
+| this netlist, Gm2 back to 8u | -8.2 dBm | -26.4 dBm |
+
+The three gain changes each cost IIP3 at fast, the 3 k load most. Even the first design had only 0.3 dB of IIP3
+margin at fast while failing gain at slow: the slow-to-fast gain spread (~2.2 dB here) is the underlying problem.
+Next step: a bias that holds the gain flat over corners (e.g. Gm2 current from a gm-constant reference, or a
+load/bleeder ratio that tracks), then spend the recovered fast-corner IIP3 on linearity.
