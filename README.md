@@ -92,10 +92,10 @@ reported with its deck's path and never turns into a number.
 
 - Kit foundation, benches, hand analysis, runner, datasheet writer: working
   and tested.
-- The downconverter meets its rows at typical on the schematic; the slow and
-  fast corners, the 20-sample Monte Carlo yield and the post-layout columns
-  are measured by every short sign-off and not all pass yet (see the latest
-  `blocks/downconverter/datasheet.md` and the issue notes).  The datasheet
+- The downconverter (schematic) passes current, gain, IRR1, IRR2, band
+  selection and NF at typical, slow and fast; IIP3 (-5.4 to -8.7 dBm) and the
+  Monte Carlo yield (50 % of 8 samples, read through a start-up transient the
+  bench still has to remove) fail: see `blocks/downconverter/datasheet.md`.  The datasheet
   check always prints the verdict; `HOLIF_REQUIRE_SIGNOFF=1` makes it gate
   the tests, which it will by default once the design passes.
 - Layout: DRC clean in both decks, LVS clean in netgen and KLayout, 0.66 mm2;
