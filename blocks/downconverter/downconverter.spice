@@ -40,9 +40,11 @@ XC1 in out cap_cmim w=25.8u l=25.8u
 XR1 out vb vss rppd w=1u l=19.07u
 .ends rf_coupler
 
-* AC coupling + bias feed for LO inputs (0.5 pF, 5 kohm)
+* AC coupling + bias feed for LO inputs (1 pF, 5 kohm): 1 pF against the
+* ~100-150 fF that the switch, its wiring and the mixer gates put on the
+* coupled node after layout (0.5 pF lost 2 dB of LO there)
 .subckt lo_coupler in out vb vss
-XC1 in out cap_cmim w=18.2u l=18.2u
+XC1 in out cap_cmim w=25.8u l=25.8u
 XR1 out vb vss rppd w=1u l=19.07u
 .ends lo_coupler
 
@@ -92,25 +94,30 @@ XMS4 outp lon xn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 .ends mixer_if
 
 * ---------------------------------------------------------------------------
-* Transmission gate; n gate and p gate driven by complementary controls
+* LO1 pass switch: one PMOS. The LO1 common mode sits near 1.04 V (vlo1, a
+* switch replica), where an NMOS with its gate at vdd has 0.16 V of Vgs and
+* only adds junction capacitance; the transmission gate of the first design
+* lost its NMOS half for nothing. On: gate at 0 V (Vsg ~1 V); off: gate at
+* vdd (Vsg <= 0.13 V at the LO peak). 16u so that Ron (~150 ohm) against
+* the mixer gate and its ~100 fF of wiring keeps the pole near 6 GHz.
 * ---------------------------------------------------------------------------
-.subckt tgate a b ng pg vdd vss
-XMN a ng b vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMP a pg b vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
-.ends tgate
+.subckt lo_pass a b pg vdd
+XMP a pg b vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+.ends lo_pass
 
 * LO1 polarity switch. (S1,S2)=(H,L): Q straight -> 2.4 GHz band;
-* (L,H): Q p/n swapped -> 5.7 GHz band. The I path has the same TG pair
-* (one tied on, one tied off) so I and Q see equal delay and loading.
+* (L,H): Q p/n swapped -> 5.7 GHz band (a pass switch is on with its gate
+* low). The I path has the same pair (one tied on, one tied off) so I and Q
+* see equal delay and loading.
 .subckt lo1_polarity_switch vdd vss s1 s2 aip ain aqp aqn gip gin gqp gqn
-XTQ1 aqp gqp s1 s2 vdd vss tgate
-XTQ2 aqn gqn s1 s2 vdd vss tgate
-XTQ3 aqn gqp s2 s1 vdd vss tgate
-XTQ4 aqp gqn s2 s1 vdd vss tgate
-XTI1 aip gip vdd vss vdd vss tgate
-XTI2 ain gin vdd vss vdd vss tgate
-XTI3 ain gip vss vdd vdd vss tgate
-XTI4 aip gin vss vdd vdd vss tgate
+XTQ1 aqp gqp s2 vdd lo_pass
+XTQ2 aqn gqn s2 vdd lo_pass
+XTQ3 aqn gqp s1 vdd lo_pass
+XTQ4 aqp gqn s1 vdd lo_pass
+XTI1 aip gip vss vdd lo_pass
+XTI2 ain gin vss vdd lo_pass
+XTI3 ain gip vdd vdd lo_pass
+XTI4 aip gin vdd vdd lo_pass
 .ends lo1_polarity_switch
 
 * ---------------------------------------------------------------------------

@@ -154,11 +154,44 @@ proc holif::lay::place_device {inst nodes model params x0} {
             move to [g [expr {$cx - $hw}]]um [g [expr {$::holif::lay::YOFF - $hh}]]um
             lassign $nodes d gn s b
             set terms {}
+            set strap [expr {$nf >= 2 && $wf >= 1.5}]
+            set dterm {}; set sterm {}
             for {set k 0} {$k <= $nf} {incr k} {
                 set x [expr {$cx + ($k - $nf/2.0) * $p}]
-                # generator's full_metal stub already carries via1/metal2
-                if {!($k % 2 == 0 && [fault open_drain $inst] ne {})} { sq via2 $x 0 0.2 }
-                lappend terms [list [expr {$k % 2 ? $s : $d}] $x 0]
+                set isd [expr {$k % 2 == 0}]
+                set opened [expr {$isd && [fault open_drain $inst] ne {}}]
+                if {!$strap} {
+                    # generator's full_metal stub already carries via1/metal2
+                    if {!$opened} { sq via2 $x 0 0.2 }
+                    lappend terms [list [expr {$isd ? $d : $s}] $x 0]
+                    continue
+                }
+                # Fingers strapped on Metal4 inside the device, drains above
+                # the centre line and sources below, and one Metal3 riser per
+                # net: a riser per finger put neighbouring drain and source
+                # risers side by side at the contact pitch all the way up to
+                # the channel (15-30 fF drain-source coupling per switch
+                # pair after extraction).  via2 and via3 sit apart on the
+                # finger: Magic keeps one contact type per spot.
+                set sg [expr {$isd ? 1.0 : -1.0}]
+                set y2 [expr {$sg*0.3}]; set y3 [expr {$sg*0.75}]
+                if {!$opened} { sq via2 $x $y2 0.2 }
+                # 0.26 wide for Metal3 min area (M3.d), 0.05 endcaps (M3.c1)
+                rect metal3 [expr {$x-0.13}] [expr {$y2-$sg*0.15}] [expr {$x+0.13}] [expr {$y3+$sg*0.15}]
+                sq via3 $x $y3 0.2
+                if {$isd} { lappend dterm $x } else { lappend sterm $x }
+            }
+            if {$strap} {
+                foreach xs [list $dterm $sterm] sg {1.0 -1.0} net [list $d $s] {
+                    set y3 [expr {$sg*0.75}]
+                    # at least 0.6 long: one finger alone is below M4 min area
+                    set xa [expr {min([lindex $xs 0]-0.15, [lindex $xs end]-0.3)}]
+                    set xb [expr {max([lindex $xs end]+0.15, [lindex $xs 0]+0.3)}]
+                    rect metal4 $xa [expr {$y3-0.15}] $xb [expr {$y3+0.15}]
+                    # the riser leaves from the middle finger of the net
+                    set xm [lindex $xs [expr {[llength $xs]/2}]]
+                    lappend terms [list $net $xm [expr {$y3 - 0.25*$sg}]]
+                }
             }
             # gate: extend the top gate bar (Metal2) past the ring
             set yg [expr {$wf/2.0 + 0.22}]
@@ -366,6 +399,16 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         set sh [shield_net $ports]
         set sup {}; set sig {}
         foreach n $nets { if {[quiet $n]} { lappend sup $n } else { lappend sig $n } }
+        # Nets with many terminals (finger drains and sources) take the
+        # lowest signal tracks: neighbouring finger risers of different nets
+        # run side by side at the contact pitch up to the lower of their two
+        # tracks, and that run set 30-45 fF drain-source coupling in the
+        # mixer cells when the internal nets sat at the top of the channel.
+        set cnt [dict create]
+        foreach t $t2 { dict incr cnt [lindex $t 0] }
+        # (lsort is a stable merge sort: equal counts keep netlist order)
+        set sig [lsort -command [list apply {{cnt a b} {
+            expr {[dict get $cnt $b] - [dict get $cnt $a]}}} $cnt] $sig]
         if {$sh ne {}} { set sup [linsert [lsearch -all -inline -not -exact $sup $sh] 0 $sh] }
         set yb [expr {$yc + $top + 1.5}]
         set yt {}; set shy {}; set y $yb
@@ -425,6 +468,13 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
             set xa [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.6)}]
             set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
             rect metal2 $xa [expr {$y - $TRACK_W/2}] $xb [expr {$y + $TRACK_W/2}]
+            # internal nets carry their netlist name (not a port), so the
+            # extracted netlist names a node as the schematic does and a
+            # post-layout probe finds it across layout changes
+            if {$n ni $ports} {
+                box values [g [expr {$xa+0.05}]]um [g [expr {$y-0.1}]]um [g [expr {$xa+0.25}]]um [g [expr {$y+0.1}]]um
+                label $n FreeSans 0.1 0 0 0 c metal2
+            }
         }
         foreach t $terms {
             lassign $t n tx ty

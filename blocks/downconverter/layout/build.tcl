@@ -11,18 +11,19 @@ holif::lay::read_netlist [file join [file dirname $here] downconverter.spice]
 set ::holif::lay::order(mixer_rf) {xmbp xmgp xrsp xrlp xms1 xms2 xms3 xms4 xrln xrsn xmgn xmbn}
 set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn xmbn}
 
-# Folded cells (rows bottom first) so the block is near square instead of one
-# 3 mm row. The top follows the signal: bias, RF and LO1 inputs; the first
-# mixers with their IF1 couplers; the second stage around its shared loads;
-# the LO2 couplers beside the PPF (folded to one section per row, the
-# tallest part). Row widths are printed as HOLIF-ROW lines in magic.log.
-# I and Q halves mirror each other around the centre of their row.
-set ::holif::lay::rows(ppf) {{x1} {x2} {x3} {x4}}
+# Floorplan by frequency. Every net above 1 GHz stays inside one row, in
+# signal order, so its track spans only its own terminals: LO1 couplers,
+# polarity switch, RF couplers, first mixers, IF1 couplers, second-stage
+# cores, LO2 couplers, IF2 loads. A net that spans rows runs to the spine
+# column right of all rows; in the first (four-row) floorplan that put
+# 120-240 fF on the LO1, IF1 and LO2 gate nets and cost ~20 dB of gain after
+# extraction. Only DC and 30 MHz nets (bias, IF2 into the PPF) change rows.
+# I and Q halves mirror each other around the centre of their groups.
+set ::holif::lay::rows(ppf) {{x1 x2} {x3 x4}}
 set ::holif::lay::rows(downconverter) {
-    {xcrp xcrn xc1ip xc1in xsw xc1qp xc1qn xbias}
-    {xcii xcin xm1i xm1q xcqp xcqn}
-    {xm2a xm2d xload xm2c xm2b}
-    {xc2ip xc2in xc2qp xc2qn xppf}
+    {xbias xppf}
+    {xc1ip xc1in xc1qp xc1qn xsw xcrp xcrn xm1i xm1q xcii xcin xcqp xcqn
+     xm2a xm2d xm2c xm2b xc2ip xc2in xc2qp xc2qn xload}
 }
 
 proc holif::lay::build {cell} {
