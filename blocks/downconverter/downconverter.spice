@@ -34,9 +34,11 @@ XMR4 vlo2 vlo2 sr4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XRR4 sr4 vss vss rppd w=1u l=46u
 .ends bias
 
-* AC coupling + bias feed for the RF inputs (1 pF: ~28 ohm at 5.7 GHz)
+* AC coupling + bias feed for the RF inputs (2 pF: ~14 ohm at 5.7 GHz).
+* The gate node carries two Gm gates and ~150 fF of wiring after layout;
+* 1 pF lost 2.3 dB of RF there, 2 pF loses about half of that.
 .subckt rf_coupler in out vb vss
-XC1 in out cap_cmim w=25.8u l=25.8u
+XC1 in out cap_cmim w=25.8u l=25.8u m=2
 XR1 out vb vss rppd w=1u l=19.07u
 .ends rf_coupler
 
@@ -48,10 +50,12 @@ XC1 in out cap_cmim w=25.8u l=25.8u
 XR1 out vb vss rppd w=1u l=19.07u
 .ends lo_coupler
 
-* AC coupling of IF1 (1.65 GHz) into the second stage; small so the
-* first-stage load pole stays above 3 GHz
+* AC coupling of IF1 (1.65 GHz) into the second stage (1 pF). The coupled
+* node carries the Gm2 gates and ~70 fF of wiring after layout: 0.3 pF
+* divided the IF1 signal by 0.77 there, 1 pF by 0.93, for ~10 fF more on
+* the first-stage output.
 .subckt if1_coupler in out vb vss
-XC1 in out cap_cmim w=14.1u l=14.1u
+XC1 in out cap_cmim w=25.8u l=25.8u
 XR1 out vb vss rppd w=1u l=38.4u
 .ends if1_coupler
 
@@ -105,19 +109,17 @@ XMS4 outp lon xn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMP a pg b vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
 .ends lo_pass
 
-* LO1 polarity switch. (S1,S2)=(H,L): Q straight -> 2.4 GHz band;
-* (L,H): Q p/n swapped -> 5.7 GHz band (a pass switch is on with its gate
-* low). The I path has the same pair (one tied on, one tied off) so I and Q
-* see equal delay and loading.
-.subckt lo1_polarity_switch vdd vss s1 s2 aip ain aqp aqn gip gin gqp gqn
-XTQ1 aqp gqp s2 vdd lo_pass
-XTQ2 aqn gqn s2 vdd lo_pass
-XTQ3 aqn gqp s1 vdd lo_pass
-XTQ4 aqp gqn s1 vdd lo_pass
-XTI1 aip gip vss vdd lo_pass
-XTI2 ain gin vss vdd lo_pass
-XTI3 ain gip vdd vdd lo_pass
-XTI4 aip gin vdd vdd lo_pass
+* LO1 polarity switch, one half per LO1 phase pair, each placed beside its
+* own first mixer so that I and Q see identical cells and wiring.  A pass
+* switch is on with its gate low: sa low passes a p/n straight, sx low
+* crosses them.  Q half: (S1,S2)=(H,L) straight -> 2.4 GHz band, (L,H)
+* crossed -> 5.7 GHz band.  I half: sa tied low, sx tied high (always
+* straight), so I and Q see equal delay and loading.
+.subckt lo1_polarity_switch vdd sa sx ap an gp gn
+XT1 ap gp sa vdd lo_pass
+XT2 an gn sa vdd lo_pass
+XT3 an gp sx vdd lo_pass
+XT4 ap gn sx vdd lo_pass
 .ends lo1_polarity_switch
 
 * ---------------------------------------------------------------------------
@@ -204,7 +206,8 @@ XC1IP lo1ip a1ip vlo1 vss lo_coupler
 XC1IN lo1in a1in vlo1 vss lo_coupler
 XC1QP lo1qp a1qp vlo1 vss lo_coupler
 XC1QN lo1qn a1qn vlo1 vss lo_coupler
-XSW vdd vss s1 s2 a1ip a1in a1qp a1qn g1ip g1in g1qp g1qn lo1_polarity_switch
+XSWI vdd vss vdd a1ip a1in g1ip g1in lo1_polarity_switch
+XSWQ vdd s2 s1 a1qp a1qn g1qp g1qn lo1_polarity_switch
 XM1I vdd vss vpb grfp grfn g1ip g1in i1p i1n mixer_rf
 XM1Q vdd vss vpb grfp grfn g1qp g1qn q1p q1n mixer_rf
 * IF1 into the second stage

@@ -11,19 +11,25 @@ holif::lay::read_netlist [file join [file dirname $here] downconverter.spice]
 set ::holif::lay::order(mixer_rf) {xmbp xmgp xrsp xrlp xms1 xms2 xms3 xms4 xrln xrsn xmgn xmbn}
 set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn xmbn}
 
-# Floorplan by frequency. Every net above 1 GHz stays inside one row, in
-# signal order, so its track spans only its own terminals: LO1 couplers,
-# polarity switch, RF couplers, first mixers, IF1 couplers, second-stage
-# cores, LO2 couplers, IF2 loads. A net that spans rows runs to the spine
-# column right of all rows; in the first (four-row) floorplan that put
-# 120-240 fF on the LO1, IF1 and LO2 gate nets and cost ~20 dB of gain after
-# extraction. Only DC and 30 MHz nets (bias, IF2 into the PPF) change rows.
-# I and Q halves mirror each other around the centre of their groups.
+# Floorplan by frequency. Every net above 1 GHz stays inside one row, so
+# its track spans only its own terminals; cell pins sit on each cell's right
+# edge, so a net from cell A to the next cell B spans B's width only. The
+# chain runs left to right in signal order, one identical group per LO1
+# phase: LO1 couplers, polarity-switch half, first mixer, IF1 couplers, the
+# two second-stage cores that this phase drives. LO1 and IF1 nets of I and
+# Q are therefore drawn alike (their wiring capacitance sets LO1 phase
+# balance through the pass-switch resistance). The RF couplers lead, the
+# LO2 couplers and the IF2 loads close the row. In the first (four-row)
+# floorplan the LO1, IF1 and LO2 nets ran to a spine column and carried
+# 120-240 fF, ~20 dB of gain lost after extraction. Only DC and 30 MHz
+# nets (bias, IF2 into the PPF) change rows.
 set ::holif::lay::rows(ppf) {{x1 x2} {x3 x4}}
 set ::holif::lay::rows(downconverter) {
     {xbias xppf}
-    {xc1ip xc1in xc1qp xc1qn xsw xcrp xcrn xm1i xm1q xcii xcin xcqp xcqn
-     xm2a xm2d xm2c xm2b xc2ip xc2in xc2qp xc2qn xload}
+    {xcrp xcrn
+     xc1ip xc1in xswi xm1i xcii xcin xm2a xm2d
+     xc1qp xc1qn xswq xm1q xcqp xcqn xm2c xm2b
+     xc2ip xc2in xc2qp xc2qn xload}
 }
 
 proc holif::lay::build {cell} {
