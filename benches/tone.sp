@@ -5,7 +5,11 @@
 * source and the output load live here, outside the block.
 * Sampling is coherent: every tone and bin is a multiple of 1/window, the
 * transient settles for {{TSETTLE}} s before a {{TWIN}} s window, and the
-* window is linearised to a {{TSTEP}} s grid before a rectangular DFT.
+* window is linearised to a {{TSTEP}} s grid.  Each bin is read by a
+* rectangular DFT, or (detrend > 0) by a least-squares fit of every measured
+* bin plus a low-order polynomial: the start-up offset step that decays
+* through the polyphase's slow mode is a bench artefact (on silicon the LO
+* runs continuously) and must not read as image.
 * Block {{SUBCKT}}, corner {{CORNER}}, {{TITLE}}
 {{LIBS}}
 .include {{NETLIST}}

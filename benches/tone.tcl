@@ -6,6 +6,12 @@
 # waveforms of the window to wave.txt beside the deck.  loN_amp_db scales
 # both I and Q of one LO (drive sensitivity); the spec's conditions
 # (alo, iref, cload, ...) override these defaults.
+# detrend: 0 reads each bin with the plain rectangular DFT; d >= 1 fits the
+# measured bins jointly with Legendre polynomials of order 0..d over the
+# window (holif::bench::dft_lines), so a slowly decaying start-up offset
+# does not leak into the bins.  Every bin carrying a tone must be in meas.
+# Order 4: a 90 ns decay over the 200 ns window leaks about -20 dB into the
+# lowest bins with the plain DFT, -60 dB at order 3, -82 dB at order 4.
 alo 0.4
 rlo 50
 flo1 4.05e9
@@ -33,4 +39,5 @@ title {}
 src_noise 0
 noise_nt 10e-12
 wave 0
+detrend 4
 tramp 100e-9

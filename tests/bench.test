@@ -2,6 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require holif::bench
 package require holif::spec
+package require holif::measure
 
 set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
 proc with_netlist {case} {
@@ -55,5 +56,154 @@ test bench-9 {the deck applies LO errors to Q, the band to s1/s2, and the corner
 test bench-10 {mismatch without a seed is refused (draws must be reproducible)} -body {
     holif::bench::tone_deck $spec typ {meas 30e6 mismatch 1} [scratch bench/s]
 } -returnCodes error -match glob -result {*needs a seed*}
+
+test bench-11 {detrend must be 0 (plain DFT) or a polynomial order} -body {
+    holif::bench::tone_deck $spec typ {meas 30e6 detrend -1} [scratch bench/d]
+} -returnCodes error -match glob -result {*detrend '-1'*}
+
+test bench-12 {the tone deck carries the least-squares phasor at the bench's default order, the plain DFT at 0} -body {
+    set p [holif::bench::params tone {}]
+    set order [dict get $p detrend]
+    set dl [holif::bench::tone_deck $spec typ {meas {15e6 30e6}} [scratch bench/l]]
+    set dp [holif::bench::tone_deck $spec typ {meas {15e6 30e6} detrend 0} [scratch bench/p0]]
+    set h [open $dl]; set tl [read $h]; close $h
+    set h [open $dp]; set tp [read $h]; close $h
+    set npts [expr {int(round([dict get $p twin]/[dict get $p tstep]))}]
+    set nbins [llength [holif::bench::model_bins {15e6 30e6} $npts [dict get $p tstep]]]
+    set ntone [regexp -all -line {^let b\d+ = (cos|sin)\(} $tl]
+    set npoly [expr {[regexp -all -line {^let b\d+ = } $tl] - $ntone}]
+    list [expr {$order >= 1}] [expr {$ntone == 2*$nbins}] [expr {$npoly == $order + 1}] [expr {$nbins == 2}] \
+        [regexp {let lu = } $tp] [regexp -all -line {^echo HOLIF dft_v[iq]_} $tl] [regexp -all -line {^echo HOLIF dft_v[iq]_} $tp]
+} -result {1 1 1 1 0 4 4}
+
+# Synthetic checks of the phasor estimator itself: a dummy circuit gives the
+# tone bench's time grid (same tran, linearize and window), the data vectors
+# are written from time in closed form, so every expected phasor is known.
+namespace eval synth {
+    variable freqs {15e6 20e6 25e6 30e6 35e6 40e6 45e6}
+    variable t0 160e-9
+    variable tstep 0.1e-9
+    variable npts 2000
+    # On-grid tones {f amplitude phase_rad}: vi = sum a cos(wt + ph).
+    variable tones {{15e6 1e-3 0.4} {20e6 2e-5 -2.0} {30e6 1e-2 0.3} {45e6 3e-4 1.9}}
+}
+proc synth::expr_of {extra} {
+    variable tones
+    set terms [lmap t $tones { lassign $t f a ph; format "%g*cos(2*pi*%g*time+%g)" $a $f $ph }]
+    join [concat $terms [list $extra]] " + "
+}
+proc synth::deck {name order extra {meas ""}} {
+    variable freqs; variable t0; variable tstep; variable npts
+    if {$meas eq ""} { set meas $freqs }
+    set dir [scratch bench/synth/$name]
+    set lines [holif::bench::dft_lines {vi} $meas $npts $order $t0 $tstep]
+    set t "synthetic window\nV1 a 0 0\nR1 a 0 1k\n.control\nset num_threads=1\n"
+    append t "tran $tstep [expr {$t0 + $npts*$tstep}] $t0 $tstep\nlinearize v(a)\n"
+    append t "let vi = [expr_of $extra]\n$lines\necho HOLIF_DONE\n.endc\n.end\n"
+    list $name [holif::bench::write [file join $dir synth.sp] $t]
+}
+# Largest phasor error over the bins against the known tones (V).
+proc synth::error {res {meas ""}} {
+    variable freqs; variable tones
+    if {$meas eq ""} { set meas $freqs }
+    set worst 0.0
+    foreach f $meas {
+        set want {0.0 0.0}
+        foreach t $tones {
+            lassign $t ft a ph
+            # x = re cos(wt) - im sin(wt)  =>  re = a cos(ph), im = a sin(ph)
+            if {$ft == $f} { set want [list [expr {$a*cos($ph)}] [expr {$a*sin($ph)}]] }
+        }
+        lassign [dict get $res dft_vi_[format %g $f]] re im
+        set e [expr {hypot($re - [lindex $want 0], $im - [lindex $want 1])}]
+        set worst [expr {max($worst, $e)}]
+    }
+    return $worst
+}
+
+test bench-13 {least-squares phasor: on-grid tones exact, with and without a cubic drift; the plain DFT is not} -body {
+    set order [dict get [holif::bench::params tone {}] detrend]
+    # A cubic over the window, 5 mV at its ends: inside the fit's model for
+    # any order >= 3, so the tones must come back to the print precision.
+    set cubic "5e-3*((time-260e-9)/100e-9)^3 + 2e-3*(time-260e-9)/100e-9 + 1e-3"
+    set r [holif::runner::run [list [synth::deck clean $order 0] [synth::deck cubic $order $cubic] \
+        [synth::deck cubic0 0 $cubic]] 3]
+    # Echo prints six digits: 1e-7 V is ~1e-5 of the largest tone.
+    set e1 [synth::error [dict get $r clean]]; set e2 [synth::error [dict get $r cubic]]
+    set e0 [synth::error [dict get $r cubic0]]
+    puts "  synthetic: tones alone err [format %.2g $e1] V, with cubic [format %.2g $e2] V, plain DFT with cubic [format %.2g $e0] V"
+    list [expr {$order >= 3}] [expr {$e1 < 1e-7}] [expr {$e2 < 1e-7}] [expr {$e0 > 1e-5}]
+} -result {1 1 1 1}
+
+test bench-14 {least-squares phasor removes a decaying exponential the plain DFT leaks into the bins} -body {
+    set order [dict get [holif::bench::params tone {}] detrend]
+    # The polyphase's slow mode (~90 ns), 10 mV at the window's start: the
+    # rectangular DFT leaks about -20 dB of it into the lowest bins.
+    set step "10e-3*exp(-(time-160e-9)/90e-9)"
+    set r [holif::runner::run [list [synth::deck exp $order $step] [synth::deck exp0 0 $step]] 2]
+    set e [synth::error [dict get $r exp]]; set e0 [synth::error [dict get $r exp0]]
+    puts "  synthetic 90 ns step of 10 mV: leak [format %.3g $e] V with detrend $order, [format %.3g $e0] V plain"
+    # Detrended: more than 50 dB below the step; plain: within 30 dB of it.
+    list [expr {$e < 10e-3*pow(10, -50/20.0)}] [expr {$e0 > 10e-3*pow(10, -30/20.0)}]
+} -result {1 1}
+
+test bench-15 {least-squares phasor: a floor run (tones on measured bins, empty neighbours) reads no leakage} -body {
+    # The floor run's shape: tones on 15/30/45 MHz measured with the empty
+    # image bins between them, plus the drift.  A bin one grid step from a
+    # 10 mV tone must read the drift's residue only.
+    set order [dict get [holif::bench::params tone {}] detrend]
+    set step "10e-3*exp(-(time-160e-9)/90e-9)"
+    set r [holif::runner::run [list [synth::deck floor $order $step]] 1]
+    set e [synth::error [dict get $r floor] {20e6 25e6 35e6 40e6}]
+    puts "  synthetic floor run: leak [format %.3g $e] V into the empty bins (tones up to 10 mV, 10 mV drift)"
+    expr {$e < 10e-3*pow(10, -70/20.0)}
+} -result 1
+
+test bench-16 {every run of the gain/IRR plans measures the IF bin of each of its tones (the fit models only measured bins)} -body {
+    set missing {}
+    foreach band {low high} {
+        foreach form {short full} {
+            foreach r [holif::measure::irr_runs $band $form -50 1] {
+                lassign $r tag tones roles
+                set meas [lmap x $roles {lindex $x 0}]
+                foreach t $tones {
+                    set hit 0
+                    foreach f $meas {
+                        foreach kind {rf im1 im2} {
+                            if {abs([holif::measure::rf_of $kind $band $f] - [lindex $t 0]) < 1.0} { set hit 1 }
+                        }
+                    }
+                    if {!$hit} { lappend missing "$tag:[lindex $t 0]" }
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
+# Real simulation: a Monte Carlo sample whose stage-2 switch offset steps
+# between the LO-at-rest operating point and the running LO.  The fit at
+# the kit's settling time must read what the plain DFT reads once the step
+# has decayed (long settle).
+test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle agrees with a plain DFT at 560 ns} -body {
+    set jobs {}; set metas {}
+    foreach {name extra} {fit {} long {tsettle 560e-9 detrend 0}} {
+        lassign [holif::measure::mc_jobs $spec typ 1 1000 tag -$name extra $extra] j m
+        foreach job $j {
+            if {[string match */low [lindex $job 0]]} { lappend jobs $job; dict set metas $name [lindex $job 0] [dict get $m [lindex $job 0]] }
+        }
+    }
+    set res [holif::runner::run $jobs 2]
+    set w {}
+    foreach name {fit long} {
+        set f [holif::measure::irr_figures $res [dict get $metas $name]]
+        set x 1e9
+        foreach k {irr1 irr2} { foreach e [dict get $f low $k] { set x [expr {min($x, [lindex $e 1])}] } }
+        lappend w $x
+    }
+    lassign $w fit long
+    puts "  seed 1000 low: worst IRR [format %.2f $fit] dB (fit, settle [dict get $holif::measure::settle short] s) vs [format %.2f $long] dB (plain DFT, 560 ns)"
+    expr {abs($fit - $long) <= 2.0}
+} -result 1
 
 testsDone

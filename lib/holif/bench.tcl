@@ -96,9 +96,56 @@ proc holif::bench::rf_lines {tones rsrc {noise_na 0} {noise_nt 10e-12} {tramp 50
     join $L \n
 }
 
-# DFT lines: complex amplitude of each named vector at each frequency,
-# over the (linearised, coherent) window of npts points.
-proc holif::bench::dft_lines {vecs freqs npts} {
+# Phasor lines: complex amplitude of each named vector at each frequency,
+# over the (linearised, coherent) window of npts points from t0 at tstep.
+# detrend 0 is the plain rectangular DFT.  detrend d > 0 is a joint least-
+# squares fit of the tones (cos and sin at every bin) together with
+# Legendre polynomials of order 0..d over the window.  Why: the tone bench
+# starts from the LO-at-rest operating point, and a DC offset that differs
+# between that point and the LO-running steady state decays through the
+# polyphase's slow mode (~90 ns) inside the window; its rectangular DFT
+# leaks into the IF bins (about 1/k at k cycles), most into the lowest
+# image bins.  On silicon the LO runs continuously, so that decay is a bench
+# artefact.  Over 200 ns a ~90 ns exponential is within about 1 % of a
+# cubic, so the polynomial absorbs the step while the on-grid tones, which
+# the fit models exactly, are returned unbiased.  A fit rather than a
+# window: a taper would also spread each tone into its neighbours, and the
+# interleaved IRR plan puts the image bins one grid step from the wanted
+# tones.
+# The fit is linear in the data and its design matrix depends only on the
+# time grid, so the inverse Gram matrix is computed here once and the deck
+# only forms inner products: coefficients = G * mean(x * column).  The
+# result is the exact least-squares solution, not an iteration.
+proc holif::bench::dft_lines {vecs freqs npts {detrend 0} {t0 0.0} {tstep 0.0}} {
+    if {![string is integer -strict $detrend] || $detrend < 0} {
+        error "holif: bench tone: detrend '$detrend' (0 for the plain DFT, or a polynomial order >= 1)"
+    }
+    if {$detrend == 0} { return [plain_dft_lines $vecs $freqs $npts] }
+    lsq_lines $vecs $freqs $npts $detrend $t0 $tstep [model_bins $freqs $npts $tstep]
+}
+
+# Tones of the fit: the measured bins (the same frequency written twice,
+# 15e6 and 1.5e7, is one column).  Every bin that carries a tone must be
+# measured: content on an unmodelled bin is orthogonal to the measured bins
+# but not to the polynomials, which would take part of it and hand it on
+# (a floor run therefore measures its wanted bins too).  Not every bin of the
+# grid: the low-order Legendre polynomials lie almost in the span of the
+# first harmonics of the window (the even ones to a few 1e-5 of their norm
+# with 20 bins), so a full-grid model is ill-conditioned (inverse Gram
+# ~1e11) and would tell drift from tone only by the content far above the
+# band, LO spurs included.
+proc holif::bench::model_bins {freqs npts tstep} {
+    set df [expr {1.0/($npts*$tstep)}]
+    set out {}
+    foreach f [lsort -real $freqs] {
+        if {$f < 0.5*$df} { error "holif: bench tone: the least-squares phasor takes no bin at DC ($f Hz): the polynomial holds DC" }
+        if {[llength $out] && abs($f - [lindex $out end]) < 1e-6*$df} continue
+        lappend out $f
+    }
+    return $out
+}
+
+proc holif::bench::plain_dft_lines {vecs freqs npts} {
     variable pi
     set L {}
     set last [expr {$npts-1}]
@@ -115,6 +162,154 @@ proc holif::bench::dft_lines {vecs freqs npts} {
         }
     }
     join $L \n
+}
+
+# Basis of the fit on the grid: a list of columns (each a list of npts
+# values), cos and sin per frequency, then Legendre P0..Pd of u in [-1, 1]
+# (near-orthogonal on a uniform grid, so the Gram matrix stays well
+# conditioned at any order the bench uses).
+proc holif::bench::lsq_basis {freqs npts order t0 tstep} {
+    variable pi
+    set cols {}
+    foreach f $freqs {
+        set w [expr {2.0*$pi*$f}]
+        set c {}; set s {}
+        for {set n 0} {$n < $npts} {incr n} {
+            set t [expr {$t0 + $n*$tstep}]
+            lappend c [expr {cos($w*$t)}]; lappend s [expr {sin($w*$t)}]
+        }
+        lappend cols $c $s
+    }
+    set u {}
+    for {set n 0} {$n < $npts} {incr n} { lappend u [expr {2.0*$n/($npts-1) - 1.0}] }
+    set p0 [lrepeat $npts 1.0]
+    lappend cols $p0
+    set pm $p0; set pk $u
+    for {set k 1} {$k <= $order} {incr k} {
+        lappend cols $pk
+        # (k+1) P(k+1) = (2k+1) u P(k) - k P(k-1)
+        set next [lmap x $u a $pk b $pm { expr {((2*$k+1)*$x*$a - $k*$b)/($k+1.0)} }]
+        set pm $pk; set pk $next
+    }
+    return $cols
+}
+
+proc holif::bench::mean_dot {a b} {
+    set s 0.0
+    foreach x $a y $b { set s [expr {$s + $x*$y}] }
+    expr {$s/[llength $a]}
+}
+
+# Inverse of a square matrix (list of rows), Gauss-Jordan with partial
+# pivoting; a singular basis (e.g. a bin at DC with a polynomial) is an error.
+proc holif::bench::invert {m} {
+    set n [llength $m]
+    set a {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lindex $m $i]
+        for {set j 0} {$j < $n} {incr j} { lappend row [expr {$i == $j ? 1.0 : 0.0}] }
+        lappend a $row
+    }
+    set scale 0.0
+    foreach r $m { foreach x $r { set scale [expr {max($scale, abs($x))}] } }
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set r $c} {$r < $n} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $p $c])} { set p $r }
+        }
+        if {abs([lindex $a $p $c]) <= 1e-12*$scale} { error "holif: least-squares basis is singular (a bin at DC or repeated?)" }
+        if {$p != $c} {
+            set t [lindex $a $p]; lset a $p [lindex $a $c]; lset a $c $t
+        }
+        set piv [lindex $a $c $c]
+        lset a $c [lmap x [lindex $a $c] { expr {$x/$piv} }]
+        set rc [lindex $a $c]
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set k [lindex $a $r $c]
+            if {$k == 0.0} continue
+            lset a $r [lmap x [lindex $a $r] y $rc { expr {$x - $k*$y} }]
+        }
+    }
+    lmap r $a { lrange $r $n end }
+}
+
+# Rows of the inverse Gram matrix that give the tone coefficients; cached,
+# since every deck of a plan shares its grid and bins.
+proc holif::bench::lsq_gain {freqs npts order t0 tstep} {
+    variable lsq_cache
+    set key [list $freqs $npts $order $t0 $tstep]
+    if {[info exists lsq_cache($key)]} { return $lsq_cache($key) }
+    set cols [lsq_basis $freqs $npts $order $t0 $tstep]
+    set gram {}
+    set n [llength $cols]
+    for {set i 0} {$i < $n} {incr i} { lappend gram [lrepeat $n 0.0] }
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j $i} {$j < $n} {incr j} {
+            set g [mean_dot [lindex $cols $i] [lindex $cols $j]]
+            lset gram $i $j $g; lset gram $j $i $g
+        }
+    }
+    set lsq_cache($key) [lrange [invert $gram] 0 [expr {2*[llength $freqs]-1}]]
+}
+
+# Least-squares phasors in ngspice: the basis columns from the window's own
+# time vector, their inner products with the data, then the precomputed
+# rows.  Phasor convention as the plain DFT: x = re cos(wt) - im sin(wt).
+proc holif::bench::lsq_lines {vecs freqs npts order t0 tstep model} {
+    variable pi
+    if {$tstep <= 0} { error "holif: bench tone: the least-squares phasor needs the window's time step" }
+    set G [lsq_gain $model $npts $order $t0 $tstep]
+    set df [expr {1.0/($npts*$tstep)}]
+    set last [expr {$npts-1}]
+    set L {}
+    lappend L "let tw = time\[0,$last\]"
+    foreach v $vecs { lappend L "let w_$v = $v\[0,$last\]" }
+    set names {}
+    set k 0
+    foreach f $model {
+        set w [expr {2.0*$pi*$f}]
+        lappend L "let b$k = cos($w*tw)"; lappend names b$k; incr k
+        lappend L "let b$k = sin($w*tw)"; lappend names b$k; incr k
+    }
+    lappend L "let lu = 2*(tw - tw\[0\])/(tw\[$last\] - tw\[0\]) - 1"
+    lappend L "let b$k = 0*lu + 1"; lappend names b$k; set km $k; incr k
+    lappend L "let b$k = lu"; lappend names b$k; set kp $k; incr k
+    for {set j 1} {$j < $order} {incr j} {
+        lappend L [format "let b%d = (%d*lu*b%d - %d*b%d)/%d" $k [expr {2*$j+1}] $kp $j $km [expr {$j+1}]]
+        lappend names b$k; set km $kp; set kp $k; incr k
+    }
+    foreach v $vecs {
+        foreach b $names { lappend L "let c_${v}_$b = mean(w_$v*$b)" }
+        foreach f $freqs {
+            set i [model_index $model $f $df]
+            lappend L {*}[combo re $v $names [lindex $G [expr {2*$i}]] 1.0]
+            lappend L {*}[combo im $v $names [lindex $G [expr {2*$i+1}]] -1.0]
+            lappend L "echo HOLIF dft_${v}_[format %g $f] \$&re \$&im"
+        }
+    }
+    join $L \n
+}
+
+proc holif::bench::model_index {model f df} {
+    set i 0
+    foreach m $model {
+        if {abs($m - $f) < 1e-6*$df} { return $i }
+        incr i
+    }
+    error "holif: bin $f Hz is not in the least-squares model"
+}
+
+# target = sign * sum(row_k * c_k), a few terms a line to keep lines short.
+proc holif::bench::combo {target v names row sign} {
+    set L [list "let $target = 0"]
+    set terms {}
+    foreach b $names g $row {
+        lappend terms [format "(%.17g)*c_${v}_$b" [expr {$sign*$g}]]
+        if {[llength $terms] == 6} { lappend L "let $target = $target + [join $terms { + }]"; set terms {} }
+    }
+    if {[llength $terms]} { lappend L "let $target = $target + [join $terms { + }]" }
+    return $L
 }
 
 proc holif::bench::fill {template map} {
@@ -265,7 +460,7 @@ proc holif::bench::tone_deck {spec corner user dir} {
     dict set map TSTOP [expr {[dict get $p tsettle] + $twin}]
     dict set map TMAX [dict get $p tmax]
     dict set map NLAST [expr {$npts-1}]
-    dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts]
+    dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts [dict get $p detrend] [dict get $p tsettle] $tstep]
     dict set map WAVE [expr {[dict get $p wave] ? "wrdata wave.txt vi vq" : ""}]
     set deck [file join $dir tone.sp]
     holif::runner::prepare $dir

@@ -45,9 +45,15 @@ namespace eval holif::measure {
         A {15e6 rf 20e6 im1 25e6 im2 30e6 rf 35e6 im2 40e6 im1 45e6 rf}
         B {15e6 im1 20e6 rf 25e6 rf 30e6 im2 35e6 rf 40e6 rf 45e6 im1}
     }
-    # Settling before the window: the tones rise over 100 ns (tramp); the
-    # image bins settle to the leakage floor within about 60 ns more.
-    variable settle {short 160e-9 full 250e-9}
+    # Settling before the window: the tones rise over 100 ns (tramp).  The
+    # bench's least-squares phasor (detrend) takes out the start-up offset
+    # that decays through the polyphase (~90 ns), so what is left to settle
+    # is the tones' own envelope.  Measured (build/mcfix, plan A, order 4):
+    # floor runs at 120 ns read 72-84 dB at typical, 76-83 dB at slow, and
+    # wanted gains within 0.01 dB of a 560 ns window; with the plain DFT the
+    # floors were 54-59 dB at 120 ns and 61-66 dB at 160 ns.  The full form
+    # keeps its longer settle.
+    variable settle {short 120e-9 full 250e-9}
 }
 proc holif::measure::irr_runs {band form pin {floor 1}} {
     variable plans
@@ -64,7 +70,10 @@ proc holif::measure::irr_runs {band form pin {floor 1}} {
             set t [list [rf_of $kind $band $f] $v [expr {72*$k}]]
             lappend tones $t
             lappend roles [list $f $kind]
-            if {$kind eq "rf"} { lappend ftones $t } else { lappend froles [list $f floor] }
+            # The floor run measures its wanted bins too (role "tone", read
+            # by no figure): the least-squares phasor models only measured
+            # bins, and a tone off the model would leak through its drift term.
+            if {$kind eq "rf"} { lappend ftones $t; lappend froles [list $f tone] } else { lappend froles [list $f floor] }
             incr k
         }
         lappend runs [list $band-$pl $tones $roles]
@@ -272,7 +281,10 @@ proc holif::measure::noise_jobs {spec corner form args} {
         dict set meta $id [dict create kind static band $band]
         set id $corner[dict get $opts tag]/$band-ntran
         set dir [holif::bench::rundir $spec noise $corner[dict get $opts tag] $band-tran]
-        set p [dict merge [dict get $opts extra] [dict create band $band tones {} meas $bins \
+        # Plain DFT: the NF sums periodogram power over contiguous bins of
+        # random noise, which the fit's tone model does not describe (its
+        # polynomial would also take part of the noise's own power).
+        set p [dict merge [dict create detrend 0] [dict get $opts extra] [dict create band $band tones {} meas $bins \
             twin $twin src_noise $nf_scale title "SSB NF source noise"]]
         lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
         dict set meta $id [dict create kind tran band $band bins $bins df $df]
