@@ -20,18 +20,22 @@ XMPD2 vpb2 vpb2 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 m=1
 XMP1 vg1 vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 m=1
 XMR1 vg1 vg1 sr1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XRR1 sr1 vss vss rppd w=1u l=1.90u
-* 1/4 replica of the IF transconductor (4u vs 16u, 800 ohm vs 200 ohm) at 100 uA
+* 1/4 replica of the IF transconductor (4u vs 16u, 1 k vs 250 ohm) at 100 uA
 XMP2 vg2 vpb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 m=1
 XMR2 vg2 vg2 sr2 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XRR2 sr2 vss vss rppd w=1u l=2.83u
+XRR2 sr2 vss vss rppd w=1u l=3.60u
 * LO common-mode levels: switch replica diode on a resistor, so the LO DC
-* tracks the switch threshold while leaving Vds for the transconductor
+* tracks the switch threshold. The resistors set how the headroom splits
+* between transconductor and switches: with the first values (44u, 46u)
+* the switches of both stages sat at 0.15-0.18 V of Vds and set the IM3
+* (IIP3 -7.8 dBm typ, -9.6 fast); 15u and 22u move ~0.1-0.15 V to the
+* switches (two-tone sweep of the replica resistors, build/exp/ip*.tcl)
 XMP3 vlo1 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMR3 vlo1 vlo1 sr3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
-XRR3 sr3 vss vss rppd w=1u l=44u
+XRR3 sr3 vss vss rppd w=1u l=15u
 XMP4 vlo2 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMR4 vlo2 vlo2 sr4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XRR4 sr4 vss vss rppd w=1u l=46u
+XRR4 sr4 vss vss rppd w=1u l=22u
 .ends bias
 
 * AC coupling + bias feed for the RF inputs (2 pF: ~14 ohm at 5.7 GHz).
@@ -84,13 +88,13 @@ XRLN vdd outn vss rppd w=4u l=13.66u
 * Second-stage Gilbert core without load (loads are shared by two cores to sum
 * currents in the double-quadrature combination). Gm 16u/0.13 (2x the first
 * design's W at the same current: more gm, half the Vth-mismatch variance),
-* 200 ohm rppd degeneration 4u wide.
+* 250 ohm rppd degeneration 4u wide (was 200: +0.7 dB IIP3 for -0.9 dB gain).
 * ---------------------------------------------------------------------------
 .subckt mixer_if vdd vss gp gn lop lon outp outn
 XMGP xp gp sp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 XMGN xn gn sn vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-XRSP sp vss vss rppd w=4u l=2.82u
-XRSN sn vss vss rppd w=4u l=2.82u
+XRSP sp vss vss rppd w=4u l=3.60u
+XRSN sn vss vss rppd w=4u l=3.60u
 XMS1 outp lop xp vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMS2 outn lon xp vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMS3 outn lop xn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
