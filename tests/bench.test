@@ -185,6 +185,13 @@ test bench-16 {every run of the gain/IRR plans measures the IF bin of each of it
 # between the LO-at-rest operating point and the running LO.  The fit at
 # the kit's settling time must read what the plain DFT reads once the step
 # has decayed (long settle).
+test bench-18 {the short form can leave out the single-tone P1dB sweep; the two-tone runs stay} -body {
+    set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
+    lassign [holif::measure::ip_jobs $spec typ short tag -t18a] j1
+    lassign [holif::measure::ip_jobs $spec slow short tag -t18b single 0] j0
+    list [llength $j1] [llength $j0] [llength [lsearch -all [lmap j $j0 {lindex $j 0}] *-2t*]]
+} -result {8 2 2}
+
 test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle agrees with a plain DFT at 560 ns} -body {
     set jobs {}; set metas {}
     foreach {name extra} {fit {} long {tsettle 560e-9 detrend 0}} {

@@ -173,10 +173,14 @@ proc holif::measure::ip_levels {form} {
     return [dict create twotone {-30} single {-40 -15 -10}]
 }
 
+# single 0 leaves out the single-tone P1dB sweep (the short form sweeps it
+# at its first corner only: P1dB has no limit, and the sweep is 2/3 of the
+# bench's runs).
 proc holif::measure::ip_jobs {spec corner form args} {
-    set opts [dict create bands {low high} extra {} tag ""]
+    set opts [dict create bands {low high} extra {} tag "" single 1]
     foreach {k v} $args { dict set opts $k $v }
     set lv [ip_levels $form]
+    if {![dict get $opts single]} { dict set lv single {} }
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {
         set f1 [rf_of rf $band 25e6]; set f2 [rf_of rf $band 30e6]

@@ -42,7 +42,9 @@ proc holif::signoff::simulate {spec opts {views {}}} {
                 # The floor run measures the leakage of the wanted tones on
                 # the image bins; once per view, at the first corner.
                 set extra [list tag $sfx]
-                if {$bench eq "tone"} { lappend extra floor [expr {$corner eq [lindex [dict get $opts corners] 0]}] }
+                set first [expr {$corner eq [lindex [dict get $opts corners] 0]}]
+                if {$bench eq "tone"} { lappend extra floor $first }
+                if {$bench eq "ip" && $form eq "short"} { lappend extra single $first }
                 lassign [holif::measure::$proc $vspec $corner $form {*}$extra] j m
                 lappend jobs {*}$j
                 dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench $bench corner $col]] }
@@ -149,9 +151,14 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
         if {[dict exists $fig $corner ip]} {
             set ip [dict get $fig $corner ip]
             dict set meas iip3 $corner [holif::datasheet::worst min [lmap b {low high} {dict get $ip $b iip3}]]
-            set p1 [lmap b {low high} {dict get $ip $b p1db}]
-            dict set meas p1db $corner [holif::datasheet::worst min $p1]
-            if {[dict get $meas p1db $corner] eq "MISSING"} { dict set meas p1db $corner [lindex $p1 0] }
+            if {![dict exists $ip low p1db]} {
+                # the short form sweeps P1dB at its first corner only
+                dict set meas p1db $corner n/r
+            } else {
+                set p1 [lmap b {low high} {dict get $ip $b p1db}]
+                dict set meas p1db $corner [holif::datasheet::worst min $p1]
+                if {[dict get $meas p1db $corner] eq "MISSING"} { dict set meas p1db $corner [lindex $p1 0] }
+            }
         }
         if {[dict exists $fig $corner noise]} {
             set n [dict get $fig $corner noise]
@@ -253,7 +260,8 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
             if {[dict exists $fig $c ip $band]} {
                 set ip [dict get $fig $c ip $band]
                 append md [format "| %s | IIP3 / IM3 slope / P1dB | %.1f dBm / %s dB/dB / %s dBm |\n" $band [dict get $ip iip3] \
-                    [expr {[dict get $ip im3_slope] eq "" ? "-" : [format %.2f [dict get $ip im3_slope]]}] [holif::datasheet::fmt [dict get $ip p1db]]]
+                    [expr {[dict get $ip im3_slope] eq "" ? "-" : [format %.2f [dict get $ip im3_slope]]}] \
+                    [expr {[dict exists $ip p1db] ? [holif::datasheet::fmt [dict get $ip p1db]] : "n/r"}]]
             }
             if {[dict exists $fig $c noise $band]} {
                 set n [dict get $fig $c noise $band]

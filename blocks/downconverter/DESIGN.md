@@ -1,6 +1,9 @@
 # Downconverter design notes (downconverter.spice)
 
-Status: second pass (matching, corners, layout-ready caps). Measured with the kit's own short sign-off
+Status: third pass (session 2: layout parasitics, IIP3, bench transient); the second-pass text below is kept as the record.
+See "Third pass" at the end for what changed and why, and for the post-layout gap that is still open.
+
+Second-pass status: (matching, corners, layout-ready caps). Measured with the kit's own short sign-off
 (typ/slow/fast, 8-sample mismatch MC). Gain, IRR, band selection, NF and current pass at all three corners;
 **IIP3 and the MC yield do not pass** (see "Sign-off figures" and "Open issues" at the end).
 
@@ -182,3 +185,66 @@ The three gain changes each cost IIP3 at fast, the 3 k load most. Even the first
 margin at fast while failing gain at slow: the slow-to-fast gain spread (~2.2 dB here) is the underlying problem.
 Next step: a bias that holds the gain flat over corners (e.g. Gm2 current from a gm-constant reference, or a
 load/bleeder ratio that tracks), then spend the recovered fast-corner IIP3 on linearity.
+
+
+## Third pass (session 2): parasitics, headroom, the Monte Carlo bench
+
+### The Monte Carlo "IRR" was a bench transient: fixed in the bench
+The tone bench now takes each phasor from a joint least-squares fit over the window: the tones
+on every measured bin plus Legendre polynomials up to order 4 (`detrend`, lib/holif/bench.tcl).
+The fit removes the start-up offset that decays through the polyphase filter. It returns
+on-grid tones exactly: clean-run gains agree with the plain DFT within 0.01 dB. Seed 1000
+reads 41.1 dB with the fit at a 120 ns settle and 41.7 dB with the plain DFT at 560 ns; the
+plain DFT at 120 ns read about 15 dB. A 20-sample run (seeds 1000-1019, second-pass netlist)
+gave a 95 % yield, mean 41.4 dB, sigma 5.6 dB, worst 29.1 dB (seed 1008, IRR2). That sample
+reads the same with a long window, so it is real image rejection. Short settle: 160 -> 120 ns.
+
+### Headroom of the switches set the IIP3
+Probing the two-tone run stage by stage (fast corner, -30 dBm per tone) put IM3 at -61 dBc at
+IF1 but -41 dBc at the IF2 node. The stage-2 switches had only 0.155 V of Vds
+(oip 0.67 V, xm2a.xp 0.515 V), and the stage-1 switches 0.18 V. The LO common-mode replicas
+set that split. Shorter replica resistors (LO1 44u -> 15u, LO2 46u -> 22u) move 0.1-0.15 V
+from the transconductors, which had room, to the switches. Gm2 degeneration went from 200 to
+250 ohm.
+
+Two-tone sweep of these knobs (schematic, low band, -30 dBm per tone; gain at -50 dBm):
+
+| netlist | IIP3 typ/fast/slow (dBm) | gain low 30 MHz typ/fast/slow (dB) | gain high 45 MHz slow (dB) |
+|---|---|---|---|
+| second pass + 2 pF RF / 1 pF IF1 couplers | -7.8 / -9.6 / -5.8 | 9.9 / 11.2 / 8.9 | 6.6 |
+| LO2 replica 22u | -5.9 / -5.8 / -5.5 | 10.8 / 12.5 / 8.9 | 6.6 |
+| + LO1 replica 15u, Gm2 250 ohm (this netlist) | -5.0 / -4.7 / -4.8 | 9.4 / 10.9 / 7.5 | 5.5 |
+| LO1 10u, Gm2 250 ohm | -4.5 / -4.2 / -4.5 | 8.6 / 10.0 / 6.9 | 4.9 |
+
+IIP3 and slow-corner gain trade about 1:1 over every knob tried: degeneration, LO
+common modes, Gm1 current (+1 mA gained nothing), and stage-2 switch width (12u was worse).
+This netlist sits on both limits with almost no margin. That is the open design problem, not a
+settled result.
+
+### Layout parasitics (the post-layout gain)
+- The first layout routed every net that spans rows through a spine column at the far right.
+  That put 120-240 fF on the LO1, IF1 and LO2 gate nets and lost about 18 dB after extraction.
+  Now the HF chain sits in one row in signal order, in one group per LO1 phase.
+  The polarity switch is split into two identical halves, one beside each first mixer.
+  MOS fingers are strapped on Metal4 with one riser per net: per-finger risers had put 30-45 fF
+  from drain to source in the mixer cells. Internal nets carry their netlist names, so probes
+  of the extracted netlist find them.
+- The LO1 pass switch is a single PMOS. At the 1.04 V LO1 common mode the NMOS of the old
+  transmission gate was off and only added capacitance.
+- Couplers were sized against the extracted node capacitance: LO 0.5 -> 1 pF, RF 1 -> 2 pF,
+  IF1 0.3 -> 1 pF.
+- What the extracted netlist loses (typical, low band 30 MHz, from `build/exp/iter.tcl` with
+  the capacitors split by kind): extracted devices alone cost -1.1 dB, capacitance to
+  ground -6.4 dB, coupling capacitance -1.5 dB.
+- Stage by stage (probe of both views): RF gate -2.2 dB, LO1 gate swing -3.2 dB (costs
+  about 1 dB of gain), IF1 -3.7 dB through stage 1 (the 900 ohm load with ~65 fF of wiring
+  per node), IF1 coupler -0.6 dB, stage 2 -0.7 dB.
+- HF gate and IF1 nets carry 55-75 fF each. Removing the vss shields, or widening or
+  narrowing the track pitch, changed this by less than 10 %. The floor is in the cells: the
+  mixer_rf output alone carries 30 fF, and each coupler terminal 10-14 fF.
+
+**Open**: post-layout gain is about 1 dB (low band) and -3 dB (high band) at typical,
+against 5 dB required. Closing it takes a lower-impedance IF1 interface, not layout tweaks:
+either a lower first-stage load with the gain moved to the 30 MHz side (stage-2 current plus
+an IF2 common-mode loop), or a DC-coupled stage 2 with its bias taken from the stage-1
+common mode. Both are a fourth pass.
