@@ -53,7 +53,13 @@ namespace eval holif::measure {
     # wanted gains within 0.01 dB of a 560 ns window; with the plain DFT the
     # floors were 54-59 dB at 120 ns and 61-66 dB at 160 ns.  The full form
     # keeps its longer settle.
-    variable settle {short 120e-9 full 250e-9}
+    # Short form 80 ns with a 60 ns onset (build/exp/settle.tcl,
+    # mcsettle.tcl, this netlist): wanted gains within 0.004 dB of the
+    # 120/100 ns setting, floors 69-85 dB, MC seeds 1007/1008 within 1.2 dB
+    # of a plain DFT after 400 ns.  It cuts every short tone and MC run by
+    # an eighth of its length.
+    variable settle {short 80e-9 full 250e-9}
+    variable ramp {short 60e-9 full 100e-9}
 }
 proc holif::measure::irr_runs {band form pin {floor 1}} {
     variable plans
@@ -92,8 +98,8 @@ proc holif::measure::irr_jobs {spec corner form args} {
             lassign $r tag tones roles
             set id $corner[dict get $opts tag]/$tag
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
-            variable settle
-            set p [dict merge [dict create tsettle [dict get $settle $form]] [dict get $opts extra] \
+            variable settle; variable ramp
+            set p [dict merge [dict create tsettle [dict get $settle $form] tramp [dict get $ramp $form]] [dict get $opts extra] \
                 [dict create band $band tones $tones meas $bins title "gain/IRR $tag"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $tag]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
@@ -181,13 +187,18 @@ proc holif::measure::ip_jobs {spec corner form args} {
     foreach {k v} $args { dict set opts $k $v }
     set lv [ip_levels $form]
     if {![dict get $opts single]} { dict set lv single {} }
+    # The short form settles as the tone plans do: two-tone IIP3 at the fast
+    # corner read -4.61/-3.83 dBm at 80 ns against -4.68/-3.86 at 160 ns
+    # (build/exp/ipsettle.tcl).  The full form keeps the bench default.
+    variable settle; variable ramp
+    set st [expr {$form eq "short" ? [dict create tsettle [dict get $settle short] tramp [dict get $ramp short]] : {}}]
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {
         set f1 [rf_of rf $band 25e6]; set f2 [rf_of rf $band 30e6]
         foreach p [dict get $lv twotone] {
             set v [voc $p]
             set id $corner[dict get $opts tag]/$band-2t[string map {- m} $p]
-            set pp [dict merge [dict get $opts extra] [dict create band $band \
+            set pp [dict merge $st [dict get $opts extra] [dict create band $band \
                 tones [list [list $f1 $v 0] [list $f2 $v 45]] meas {20e6 25e6 30e6 35e6} title "two-tone $p dBm"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $band-2t$p]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $pp $dir]]
@@ -196,7 +207,7 @@ proc holif::measure::ip_jobs {spec corner form args} {
         foreach p [dict get $lv single] {
             set v [voc $p]
             set id $corner[dict get $opts tag]/$band-1t[string map {- m} $p]
-            set pp [dict merge [dict get $opts extra] [dict create band $band \
+            set pp [dict merge $st [dict get $opts extra] [dict create band $band \
                 tones [list [list $f2 $v 0]] meas {30e6} title "single tone $p dBm"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $band-1t$p]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $pp $dir]]
@@ -339,9 +350,9 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
             lassign $run tag tones roles
             set id $corner[dict get $opts tag]/mc$seed/$band
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
-            variable settle
+            variable settle; variable ramp
             # extra last: a fault (mismatch 0) must be able to override.
-            set p [dict merge [dict create tsettle [dict get $settle short] band $band tones $tones meas $bins \
+            set p [dict merge [dict create tsettle [dict get $settle short] tramp [dict get $ramp short] band $band tones $tones meas $bins \
                 mismatch 1 seed $seed title "MC seed $seed"] [dict get $opts extra]]
             set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $band]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
