@@ -299,7 +299,12 @@ proc holif::measure::noise_jobs {spec corner form args} {
         # Plain DFT: the NF sums periodogram power over contiguous bins of
         # random noise, which the fit's tone model does not describe (its
         # polynomial would also take part of the noise's own power).
-        set p [dict merge [dict create detrend 0] [dict get $opts extra] [dict create band $band tones {} meas $bins \
+        # The short form samples the source noise every 20 ps (25 GHz wide:
+        # the RF bands, both images and the third-harmonic bands of LO1 fold
+        # in) instead of 10 ps: NF moved 0.02 dB, the run took 30 % less
+        # (build/exp/nt.tcl, typical, both bands).
+        set nt [expr {$form eq "short" ? 20e-12 : 10e-12}]
+        set p [dict merge [dict create detrend 0 noise_nt $nt] [dict get $opts extra] [dict create band $band tones {} meas $bins \
             twin $twin src_noise $nf_scale title "SSB NF source noise"]]
         lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
         dict set meta $id [dict create kind tran band $band bins $bins df $df]
