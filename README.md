@@ -88,28 +88,55 @@ deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
 
-## Status (2026-12-16)
+## Status (2026-12-16, session 2)
 
-- Kit foundation, benches, hand analysis, runner, datasheet writer: working
-  and tested.
-- The downconverter (schematic) passes current, gain, IRR1, IRR2, band
-  selection and NF at typical, slow and fast; IIP3 (-5.4 to -8.7 dBm) and the
-  Monte Carlo yield (50 % of 8 samples, read through a start-up transient the
-  bench still has to remove) fail: see `blocks/downconverter/datasheet.md`.  The datasheet
-  check always prints the verdict; `HOLIF_REQUIRE_SIGNOFF=1` makes it gate
-  the tests, which it will by default once the design passes.
-- Layout: DRC clean in both decks, LVS clean in netgen and KLayout, 0.66 mm2;
-  the extracted netlist still loses about 20 dB of gain (LO1 and RF net
-  capacitance to ground): open.
-- The planted-fault suite catches all nine listed faults and passes its
-  clean control.
+- Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
+  The tone bench takes its phasors from a least-squares fit: the tones plus a drift
+  polynomial. The fit removes the start-up offset that made the Monte Carlo IRR read as low
+  as 15-25 dB.
+- Schematic, third pass (`blocks/downconverter/DESIGN.md`, "Third pass"). Two-tone sweep
+  results:
+  - IIP3: -5.0/-4.7/-4.8 dBm typ/fast/slow, against -7.8/-9.6/-5.8 before. The switches of
+    both stages got their headroom back.
+  - Gain: 9.4/10.9/7.5 dB at 30 MHz (low band) and 5.5 dB at slow, 45 MHz, high band.
+
+  IIP3 and slow-corner gain sit on their limits with almost no margin. The short-form CI
+  datasheet prints every row: `build/downconverter/signoff/datasheet.md`. The committed
+  `blocks/downconverter/datasheet.md` is from the last full run of the kit and is labelled
+  with its form and date.
+- Monte Carlo (20 samples, fit at the short settle): 95 % yield, mean 41 dB, worst 29 dB on
+  the second-pass netlist. The 200-sample full form has not been run.
+- Layout: DRC clean in both decks, LVS clean in netgen and KLayout, 2208 x 438 um =
+  0.97 mm2.
+  - The HF chain now sits in one row in signal order. MOS fingers are strapped on Metal4, and
+    internal nets carry their netlist names.
+  - Post-layout gain went from -14.6 dB to about +1 dB (low band) and -3 dB (high band) at
+    typical. That is still 4-8 dB short of the 5 dB limit.
+  - What the extracted netlist loses is in DESIGN.md: capacitance to ground on the RF, LO1,
+    IF1 and LO2 nets costs about 6 dB, extracted devices 1 dB, coupling 1.5 dB. Closing the
+    gap needs a lower-impedance IF1 interface (fourth pass): open.
+- The planted-fault suite catches all nine listed faults and passes its clean control in the
+  same run (CI log of this session).
 
 ## Run times
 
-| what | this machine (8 cores, shared) | 2 cores (`taskset -c 0,1`) |
+| what | this machine (8 cores) | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make test` (CI) | see the CI note: about 35-45 min with other jobs on the machine | not measured yet |
-| `make signoff FORM=full` | not run yet (about 600 simulations) | not measured |
+| `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX) | 45-70 s | 46 s (inside the CI run) |
+| one short tone run (320 ns -> now 280 ns, reltol 3e-4) | 40-50 s | 40-50 s |
+| `make test`, bench + faults + milestone1 tests | - | 19.5 min (commit 305dd69) |
+| `make test`, short sign-off test (104 simulations at 305dd69) | - | stopped after 42 of 104 in 31 min: the whole CI was on course for about 90 min |
+| `make test` after this session's cuts | see the CI line "CI wall time" | not measured (estimate 60-65 min: still over the 60 min target) |
+| `make signoff FORM=full` | not run (about 600 simulations) | not run |
+
+Cuts made after the 2-core measurement, each checked against the slower setting (numbers in
+the code comments):
+- tone-bench reltol 1e-4 -> 3e-4 (half the run time);
+- short settle 160 -> 80 ns with the least-squares phasor;
+- P1dB swept at the first corner only (no limit; -12 runs);
+- NF source noise sampled every 20 ps instead of 10 ps (-30 %).
+
+What is left for the 2-core target: the 12 NF transients (560 ns each, the longest runs).
 
 ## References
 
