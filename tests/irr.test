@@ -114,4 +114,97 @@ test chain-3 {IRR2 with ideal LOs is the filter's own rejection} -body {
     near [dict get $r irr2] $rej 0.5
 } -result 1
 
+# The RF front end's response (issue 3): the first image of each band is the
+# other band's RF, so a front end that passes 2.41 GHz 1 dB better than
+# 5.69 GHz raises the low band's IRR1 by 1 dB and lowers the high band's.
+test frontend-1 {front-end points interpolate linearly in dB and hold beyond} -body {
+    set pts {{2.41e9 0.5} {5.69e9 -0.5}}
+    list [holif::irr::frontend_db {} 3e9] [holif::irr::frontend_db $pts 2e9] [holif::irr::frontend_db $pts 6e9] \
+        [format %.3f [holif::irr::frontend_db $pts 4.05e9]]
+} -result {0.0 0.5 -0.5 0.000}
+
+test frontend-2 {IRR1 moves by the front end's gain difference between the wanted and the image tone, with opposite signs in the two bands} -body {
+    set p [holif::irr::ppf_new {{3000 3.8e-12} {3500 2.2e-12} {4000 1.3e-12} {4500 0.77e-12}} rs 2000 cl 0.5e-12]
+    # IF 20 MHz: low band RF 2.41 GHz, image 5.69 GHz; high band the reverse.
+    set fe {{2.41e9 0.5} {5.69e9 -0.5}}
+    set h [holif::irr::hartley 0 3]
+    set out {}
+    foreach band {low high} d {1.0 -1.0} {
+        set r [holif::irr::predict $band 20e6 lo1 {0 3} ppf $p frontend $fe]
+        lappend out [near [dict get $r irr1] [expr {$h + $d}] 0.2]
+    }
+    set out
+} -result {1 1}
+
+# The LO1 drive (issue 3): a hard-switched mixer turns an LO amplitude error
+# into a small gain error (k dB/dB) and a conversion phase shift (p deg/dB).
+test drive-1 {drive_lo: k scales the amplitude error, p turns it into phase; no points is the multiplier} -body {
+    set d {{2.4e9 0.1 0.2} {5.7e9 0.3 0.6}}
+    set out [list [holif::irr::drive_lo {} {1.5 2} 3e9]]
+    foreach {lo f} {{2 1} 2.4e9 {2 1} 5.7e9 {1 0} 4.05e9} {
+        lappend out [lmap x [holif::irr::drive_lo $d $lo $f] {format %.3f $x}]
+    }
+    set out
+} -result {{1.5 2} {0.200 1.400} {0.600 2.200} {0.200 0.400}}
+
+test drive-2 {in the chain each tone sees the drive at its own RF: a pure phase sensitivity gives the Hartley figure of p*eps (+theta) from the image's frequency} -body {
+    set p [holif::irr::ppf_new {{3000 3.8e-12} {3500 2.2e-12} {4000 1.3e-12} {4500 0.77e-12}} rs 2000 cl 0.5e-12]
+    # p = 0.2 deg/dB at 2.4 GHz, 0.6 at 5.7: the low band's image (5.7 GHz)
+    # sees 1.2 deg from a 2 dB error, the high band's (2.4 GHz) 0.4 deg.
+    set d {{2.4e9 0.0 0.2} {5.7e9 0.0 0.6}}
+    set lo [dict get [holif::irr::predict low 30e6 lo1 {2 0} ppf $p drive1 $d] irr1]
+    set hi [dict get [holif::irr::predict high 30e6 lo1 {2 0} ppf $p drive1 $d] irr1]
+    set lo3 [dict get [holif::irr::predict low 30e6 lo1 {2 1} ppf $p drive1 $d] irr1]
+    set mult [dict get [holif::irr::predict low 30e6 lo1 {2 0} ppf $p drive1 {{2.4e9 1 0} {5.7e9 1 0}}] irr1]
+    list [near $lo [holif::irr::hartley 0 1.2] 0.2] [near $hi [holif::irr::hartley 0 0.4] 0.2] \
+        [near $lo3 [holif::irr::hartley 0 2.2] 0.2] [near $mult [holif::irr::hartley 2 0] 0.2]
+} -result {1 1 1 1}
+
+# holif::hand builds the two from the gain bench; checked here on figures
+# made up for the purpose (no simulation).
+package require holif::hand
+test hand-frontend-1 {front-end points: each band's wanted gain at the IF, at that band's RF, centred on 0 dB} -body {
+    set base {low {gain {{15e6 11.0} {30e6 9.0} {45e6 7.0}}} high {gain {{15e6 10.0} {30e6 8.0} {45e6 6.0}}}}
+    lmap p [holif::hand::frontend $base 20e6] { list [format %.4g [lindex $p 0]] [format %.3f [lindex $p 1]] }
+} -result {{2.41e+09 0.500} {5.69e+09 -0.500}}
+
+test hand-drive-1 {drive points: gain per dB, and the output phase shift taken to the LO frame (same sign below LO1, opposite above)} -body {
+    set r [expr {acos(-1)/180.0}]
+    set base {low {wanted_ph {30e6 {1.0 0.0}}} high {wanted_ph {30e6 {2.0 0.0}}}}
+    set g [expr {pow(10, -0.1/20)}]
+    set up [list low [list wanted_ph [list 30e6 [list [expr {$g*cos(0.2*$r)}] [expr {$g*sin(0.2*$r)}]]]] \
+        high [list wanted_ph [list 30e6 [list [expr {2*$g*cos(-0.5*$r)}] [expr {2*$g*sin(-0.5*$r)}]]]]]
+    lmap p [holif::hand::drive $base $up] { lmap x $p {format %.4g $x} }
+} -result {{2.4e+09 -0.1 0.2} {5.7e+09 -0.1 0.5}}
+
+test hand-comparable-1 {a point is compared only 10 dB under both the baseline and the floor} -body {
+    set rows {
+        {hand 40 base 70 floor 80}
+        {hand 65 base 70 floor 80}
+        {hand 65 base 90 floor 72}
+        {hand 60 base 90 floor 72}
+        {hand 40 base 70 floor {}}
+        {hand Inf base 70 floor 80}
+    }
+    lmap r [holif::hand::comparable $rows 10.0] { dict get $r hand }
+} -result {40 60 40}
+
+test drive-3 {drive_lo with both sides measured: +-1 dB give the measured changes, other errors the parabola through them} -body {
+    set d {{2.4e9 0.2 0.5 -0.3 -0.4}}
+    set out {}
+    foreach lo {{1 2} {-1 2} {0.5 2} {0 2}} {
+        lappend out [lmap x [holif::irr::drive_lo $d $lo 2.4e9] {format %.4f $x}]
+    }
+    set out
+} -result {{0.2000 2.5000} {-0.3000 1.6000} {0.1125 2.2375} {0.0000 2.0000}}
+
+test hand-drive-2 {drive points with the 1 dB down run: both sides per band, each taken to the LO frame} -body {
+    set r [expr {acos(-1)/180.0}]
+    proc ph {g deg} { list [expr {pow(10, $g/20)*cos($deg*acos(-1)/180)}] [expr {pow(10, $g/20)*sin($deg*acos(-1)/180)}] }
+    set base {low {wanted_ph {30e6 {1.0 0.0}}} high {wanted_ph {30e6 {1.0 0.0}}}}
+    set up [list low [list wanted_ph [list 30e6 [ph 0.26 0.7]]] high [list wanted_ph [list 30e6 [ph 0.22 -1.0]]]]
+    set dn [list low [list wanted_ph [list 30e6 [ph -0.34 -0.5]]] high [list wanted_ph [list 30e6 [ph -0.31 0.9]]]]
+    lmap p [holif::hand::drive $base $up $dn] { lmap x $p {format %.4g $x} }
+} -result {{2.4e+09 0.26 0.7 -0.34 -0.5} {5.7e+09 0.22 1 -0.31 -0.9}}
+
 testsDone

@@ -16,12 +16,13 @@ set lim_irr2 [dict get [holif::spec::row $spec irr2] limit]
 
 
 # LO error points for the hand-analysis check (a subset of the report's).
-set lopts {{lo1 {0 3} lo2 {0 0}} {lo1 {1 0} lo2 {0 0}}}
-puts stdout "milestone1: 10 tone runs at typical (baseline, 2 drive sensitivities, 2 LO error points; both bands)"
+# Both signs of LO1 amplitude error: the drive curve is not straight.
+set lopts {{lo1 {0 3} lo2 {0 0}} {lo1 {1 0} lo2 {0 0}} {lo1 {-1 0} lo2 {0 0}}}
+puts stdout "milestone1: 16 tone runs at typical (baseline with its floor runs, 3 drive sensitivity runs, 3 LO error points; both bands)"
 # The hand comparison's scenarios: baseline "base", drive sensitivities,
 # LO error points.
 set sc [holif::hand::scenarios $spec typ $lopts]
-set fig [holif::measure::irr_scenarios $sc]
+set fig [holif::hand::simulate $sc 3]
 dict set fig ok [dict get $fig base]
 
 proc worst {t name} {
@@ -61,29 +62,31 @@ test ppf-rank-1 {the hand analysis ranks every section's resistor at +-30 % and 
     list [expr {$s1 < $lim_irr2}] [expr {$s1 <= [tcl::mathfunc::min {*}[lmap r $rows {lindex $r 2}]] + 1e-9}]
 } -result {1 1}
 
-# Open (issue 3): with a 3 deg LO1 phase error the simulation reads 33.9 /
-# 33.5 dB in the low band against 31.6 dB predicted (2.3 dB off; the high
-# band agrees within 0.6 dB), so the agreement check does not gate CI until
-# the model explains the low band.  The comparison still runs and prints
-# every point; HOLIF_REQUIRE_HAND=1 makes it gate.
-testConstraint handAgrees [expr {[info exists ::env(HOLIF_REQUIRE_HAND)] && $::env(HOLIF_REQUIRE_HAND)}]
-
+# The model carries the RF front end's response (the first image of each
+# band is the other band's RF) and the LO1 drive curve per band, gain and
+# phase, measured 1 dB up and down (issue 3).  The comparison gates.  Its
+# LO1 amplitude points rest on drive figures of tenths of a dB per dB: if
+# the switches are ever driven hard enough that these fall to hundredths,
+# the transient's numerical resolution sets such points (seen on an earlier
+# netlist, reports/milestone1.md) and this check will say so by failing.
 test hand-0 {the comparison has points to compare (predictions under the baseline) and none further off than 3 dB} -body {
     set rows [holif::hand::rows $spec typ $lopts $fig]
     set cmp [holif::hand::comparable $rows 10.0]
     set worst 0.0
-    foreach r $cmp { set worst [expr {max($worst, abs([dict get $r sim] - [dict get $r hand]))}] }
+    foreach r $cmp {
+        set worst [expr {max($worst, abs([dict get $r sim] - [dict get $r hand]))}]
+        puts stdout [format "milestone1: LO1 %s LO2 %s %s %s %g MHz: sim %.1f hand %.1f dB (baseline %.1f)" [dict get $r lo1] [dict get $r lo2] \
+            [dict get $r band] [dict get $r kind] [expr {[dict get $r f]/1e6}] [dict get $r sim] [dict get $r hand] [dict get $r base]]
+    }
     puts stdout [format "milestone1: %d points compared, worst disagreement %.2f dB" [llength $cmp] $worst]
     list [expr {[llength $cmp] >= 4}] [expr {$worst <= 3.0}]
 } -result {1 1}
 
-test hand-1 {simulated IRR follows the hand analysis for LO errors (within 2 dB, where the prediction is 10 dB under the circuit's own baseline)} -constraints handAgrees -body {
+test hand-1 {simulated IRR follows the hand analysis for LO errors (within 2 dB, where the prediction is 10 dB under the circuit's own baseline and the bench's floor)} -body {
     set rows [holif::hand::rows $spec typ $lopts $fig]
     set cmp [holif::hand::comparable $rows 10.0]
     set bad {}
     foreach r $cmp {
-        puts stdout [format "milestone1: LO1 %s LO2 %s %s %s %g MHz: sim %.1f hand %.1f (k1 %.2f) dB" [dict get $r lo1] [dict get $r lo2] \
-            [dict get $r band] [dict get $r kind] [expr {[dict get $r f]/1e6}] [dict get $r sim] [dict get $r hand] [dict get $r k1]]
         if {abs([dict get $r sim] - [dict get $r hand]) > 2.0} { lappend bad "[dict get $r lo1]/[dict get $r lo2] [dict get $r band] [dict get $r kind] [dict get $r f]" }
     }
     list [expr {[llength $cmp] >= 4}] $bad

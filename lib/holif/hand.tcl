@@ -93,9 +93,29 @@ proc holif::hand::ppf {spec corner {err {}}} {
         cl [dict get $spec conditions cload] err $err
 }
 
-# Predicted IRR1/IRR2 for one band, IF and LO errors.
-proc holif::hand::predict {ppf band fif lo1 lo2} {
-    holif::irr::predict $band $fif lo1 $lo1 lo2 $lo2 ppf $ppf
+# Predicted IRR1/IRR2 for one band, IF and LO errors; fe: front-end
+# response points (holif::irr::frontend_db), {} = flat.
+proc holif::hand::predict {ppf band fif lo1 lo2 {fe {}}} {
+    holif::irr::predict $band $fif lo1 $lo1 lo2 $lo2 ppf $ppf frontend $fe
+}
+
+# The RF front end's response at the two RF frequencies an IRR1 compares at
+# IF f, from the zero-error gain bench: the low band's wanted tone
+# (LO1 - LO2 - f) and the high band's (LO1 + LO2 + f), which is also the low
+# band's first image, and the other way round.  Both tones reach the same
+# IF1 (1.65 GHz) and IF2, so their wanted-gain difference at one IF is the
+# RF input's alone.  Between the two points the response is taken linear in
+# dB: the second image sits only 2f from the wanted tone, where that moves
+# IRR2 by hundredths of a dB.  Centred on 0 dB so the predicted gain keeps
+# its meaning.
+proc holif::hand::frontend {base f} {
+    set pts {}
+    foreach band {low high} {
+        set g [holif::measure::interp [dict get $base $band gain] $f]
+        lappend pts [list [dict get [holif::irr::plan $band $f] rf] $g]
+    }
+    set m [expr {([lindex $pts 0 1] + [lindex $pts 1 1])/2.0}]
+    lmap p $pts { list [lindex $p 0] [expr {[lindex $p 1] - $m}] }
 }
 
 # LO drive sensitivity: a switching mixer is not a multiplier, so an LO
@@ -114,16 +134,47 @@ proc holif::hand::sensitivity {base up} {
 }
 
 # Prediction with the drive sensitivities applied to the amplitude errors.
-proc holif::hand::predict_k {ppf band fif lo1 lo2 k1 k2} {
+proc holif::hand::predict_k {ppf band fif lo1 lo2 k1 k2 {fe {}}} {
     lassign $lo1 e1 p1; lassign $lo2 e2 p2
-    predict $ppf $band $fif [list [expr {$k1*$e1}] $p1] [list [expr {$k2*$e2}] $p2]
+    predict $ppf $band $fif [list [expr {$k1*$e1}] $p1] [list [expr {$k2*$e2}] $p2] $fe
 }
 
-# Scenarios for a comparison: the baseline, the two sensitivity runs and
+# LO1 drive points for holif::irr::drive_lo, from the sensitivity runs
+# (both LO1 amplitudes 1 dB up: up; 1 dB down: down, optional), kept per
+# band and complex: the wanted output phasor at 30 MHz against the
+# baseline's gives the conversion change in dB and degrees at that band's
+# RF frequency.  The first image of each band is the other band's RF, so
+# the two bands' figures are exactly what the two image tones see;
+# averaging them (k1) loses that.  Output phase to LO frame: below LO1 (low
+# band) IF1 = LO1 - RF carries the LO phase with its sign, above LO1 (high
+# band) with the opposite one.
+proc holif::hand::drive {base up {down {}} {f 30e6}} {
+    set pts {}
+    foreach band {low high} s {1 -1} {
+        set p [list [dict get [holif::irr::plan $band $f] rf]]
+        foreach run [expr {$down eq "" ? [list $up] : [list $up $down]}] {
+            set r [holif::cx::div [dict get $run $band wanted_ph $f] [dict get $base $band wanted_ph $f]]
+            lappend p [expr {20.0*log10([holif::cx::abs $r])}] [expr {$s*[holif::cx::arg $r]*180.0/acos(-1.0)}]
+        }
+        lappend pts $p
+    }
+    return $pts
+}
+
+# The hand prediction: the RF front end's response, the per-band LO1 drive
+# and the LO2 drive sensitivity k2 (stage 2 sees every tone at IF1).
+proc holif::hand::predict_full {ppf band fif lo1 lo2 fe drive1 k2} {
+    lassign $lo2 e2 p2
+    holif::irr::predict $band $fif lo1 $lo1 lo2 [list [expr {$k2*$e2}] $p2] ppf $ppf frontend $fe drive1 $drive1
+}
+
+# Scenarios for a comparison: the baseline, the drive sensitivity runs and
 # the LO error points; and the comparison rows from their figures.
 proc holif::hand::scenarios {spec corner points} {
+    # k1m: the LO1 drive curve is not straight, so it is measured on both sides.
     set sc [list [list base $spec $corner short {}] \
-        [list k1 $spec $corner short {lo1_amp_db 1}] [list k2 $spec $corner short {lo2_amp_db 1}]]
+        [list k1 $spec $corner short {lo1_amp_db 1}] [list k1m $spec $corner short {lo1_amp_db -1}] \
+        [list k2 $spec $corner short {lo2_amp_db 1}]]
     set k 0
     foreach p $points {
         lassign [dict get $p lo1] e1 p1; lassign [dict get $p lo2] e2 p2
@@ -137,6 +188,7 @@ proc holif::hand::rows {spec corner points fig} {
     set ppf [ppf $spec $corner]
     set k1 [sensitivity [dict get $fig base] [dict get $fig k1]]
     set k2 [sensitivity [dict get $fig base] [dict get $fig k2]]
+    set drive1 [drive [dict get $fig base] [dict get $fig k1] [dict get $fig k1m]]
     set rows {}; set k 0
     foreach p $points {
         set t [dict get $fig pt$k]
@@ -144,10 +196,17 @@ proc holif::hand::rows {spec corner points fig} {
             foreach name {irr1 irr2} {
                 foreach e [dict get $t $band $name] b [dict get $fig base $band $name] {
                     lassign $e f sim
-                    set hand [dict get [predict_k $ppf $band $f [dict get $p lo1] [dict get $p lo2] $k1 $k2] $name]
-                    set raw [dict get [predict $ppf $band $f [dict get $p lo1] [dict get $p lo2]] $name]
-                    lappend rows [dict create lo1 [dict get $p lo1] lo2 [dict get $p lo2] band $band \
-                        f $f kind $name sim $sim hand $hand raw $raw base [lindex $b 1] k1 $k1 k2 $k2]
+                    set fe [frontend [dict get $fig base] $f]
+                    set lo1 [dict get $p lo1]; set lo2 [dict get $p lo2]
+                    set hand [dict get [predict_full $ppf $band $f $lo1 $lo2 $fe $drive1 $k2] $name]
+                    # The models this one replaced, for the report: the
+                    # previous one (flat front end, one real k1 for both
+                    # bands) and the multiplier (LO amplitude error = gain error).
+                    set prev [dict get [predict_k $ppf $band $f $lo1 $lo2 $k1 $k2] $name]
+                    set raw [dict get [predict $ppf $band $f $lo1 $lo2] $name]
+                    set fed [expr {[lindex $fe 0 1] - [lindex $fe 1 1]}]
+                    lappend rows [dict create lo1 $lo1 lo2 $lo2 band $band f $f kind $name sim $sim hand $hand \
+                        prev $prev raw $raw base [lindex $b 1] floor [lindex $b 2] k1 $k1 k2 $k2 fe_db $fed drive1 $drive1]
                 }
             }
         }
@@ -160,15 +219,49 @@ proc holif::hand::rows {spec corner points fig} {
 # points: list of {lo1 {eps_db ph_deg} lo2 {eps_db ph_deg}}.  The circuit's
 # own imbalance (the zero-error baseline) limits what LO errors alone
 # explain, so a point counts only where the prediction sits well below it.
-proc holif::hand::compare {spec corner points} {
-    rows $spec $corner $points [holif::measure::irr_scenarios [scenarios $spec $corner $points]]
+proc holif::hand::compare {spec corner points {nmax 3}} {
+    rows $spec $corner $points [simulate [scenarios $spec $corner $points] $nmax]
 }
 
-# Rows where the prediction is at least margin dB under the baseline.
+# holif::measure::irr_scenarios with a cap on parallel ngspice jobs (the
+# machine is shared).  The baseline scenario "base" also runs the floor
+# runs, so every compared row can show the floor its baseline sits on.
+proc holif::hand::simulate {scenarios {nmax 3}} {
+    set jobs {}; set metas [dict create]
+    foreach s $scenarios {
+        lassign $s name spec corner form extra
+        lassign [holif::measure::irr_jobs $spec $corner $form extra $extra tag -$name floor [expr {$name eq "base"}]] j m
+        lappend jobs {*}$j
+        dict set metas $name $m
+    }
+    set res [holif::runner::run $jobs $nmax]
+    set out [dict create]
+    dict for {name m} $metas {
+        set fig [holif::measure::irr_figures $res $m]
+        # The wanted output phasors too: the drive's phase sensitivity
+        # needs them (irr_figures keeps magnitudes only).
+        dict for {id mm} $m {
+            foreach r [dict get $mm roles] {
+                lassign $r f kind
+                if {$kind ne "rf"} continue
+                dict set fig [dict get $mm band] wanted_ph $f [holif::measure::phasor [dict get $res $id] vi $f]
+            }
+        }
+        dict set out $name $fig
+    }
+    return $out
+}
+
+# Rows where the prediction is at least margin dB under the baseline, and
+# under the bench's floor where a row has one: the floor's leakage lands on
+# the image bins of every run, and a baseline read near it is a bound on the
+# circuit's own imbalance, not a value.
 proc holif::hand::comparable {rows {margin 10.0}} {
     lmap r $rows {
         set h [dict get $r hand]
-        if {![string is double -strict $h] || $h > [dict get $r base] - $margin} continue
+        set ref [dict get $r base]
+        if {[dict exists $r floor] && [string is double -strict [dict get $r floor]]} { set ref [expr {min($ref, [dict get $r floor])}] }
+        if {![string is double -strict $h] || $h > $ref - $margin} continue
         set r
     }
 }

@@ -210,9 +210,58 @@ proc holif::irr::plan {band fif2 {flo1 4.05e9} {flo2 1.62e9}} {
     dict create rf $rf im1 $im1 im2 $im2
 }
 
+# Front-end gain (dB) at an RF frequency from points {{f_Hz gain_dB} ...},
+# linear in dB between points and held flat beyond them; no points = flat.
+# Why it matters: an IRR compares tones at different RF frequencies.  The
+# first image of one band is the other band's RF (8.1 GHz - RF), so the RF
+# input (coupler, transconductor gate, its drain node) weighs the wanted and
+# the image tone differently before any quadrature error acts on them.
+proc holif::irr::frontend_db {pts f} {
+    if {![llength $pts]} { return 0.0 }
+    set pts [lsort -real -index 0 $pts]
+    lassign [lindex $pts 0] f0 g0
+    if {$f <= $f0} { return $g0 }
+    foreach p [lrange $pts 1 end] {
+        lassign $p f1 g1
+        if {$f <= $f1} { return [expr {$g0 + ($g1-$g0)*($f-$f0)/($f1-$f0)}] }
+        set f0 $f1; set g0 $g1
+    }
+    return $g0
+}
+
+# LO1 Q error as the first mixer's Q half acts on a tone at RF frequency f.
+# A switching mixer is not a multiplier: an LO amplitude error moves its
+# conversion by less than its own size (k dB per dB: 1 for a multiplier,
+# near 0 for hard switching) and also shifts its conversion phase (the
+# switching instant and the RF path's delay move with the drive), both
+# depending on the RF frequency, and not in proportion: the conversion
+# against drive is a curve.  drive: points {{f g+ p+ ?g- p-?} ...}: the
+# conversion change (dB, deg in the LO frame; a positive phase acts like a
+# Q phase lead) for 1 dB more drive and, if given, for 1 dB less; without
+# the second pair the curve is taken straight (g- = -g+, p- = -p+).  An
+# error of e dB then moves gain and phase by the parabola through -1, 0 and
+# +1 dB.  Linear in f between points and held beyond; {} = multiplier.
+proc holif::irr::drive_lo {drive lo f} {
+    lassign $lo eps th
+    if {![llength $drive]} { return [list $eps $th] }
+    set v {}
+    foreach i {1 2 3 4} {
+        lappend v [frontend_db [lmap d $drive {
+            set x [expr {[llength $d] >= 5 ? [lindex $d $i] : ($i <= 2 ? [lindex $d $i] : -[lindex $d [expr {$i-2}]])}]
+            list [lindex $d 0] $x
+        }] $f]
+    }
+    lassign $v gp pp gm pm
+    set g [expr {$eps*($gp - $gm)/2.0 + $eps*$eps*($gp + $gm)/2.0}]
+    set p [expr {$eps*($pp - $pm)/2.0 + $eps*$eps*($pp + $pm)/2.0}]
+    list $g [expr {$th + $p}]
+}
+
 # Predicted IRR1 and IRR2 (dB) for one band and IF2 frequency.
+# frontend: points for frontend_db (the RF input's response); {} = flat.
+# drive1: LO1 drive points for drive_lo; {} = multiplier.
 proc holif::irr::predict {band fif2 args} {
-    set opts [dict create flo1 4.05e9 flo2 1.62e9 band $band lo1 {0 0} lo2 {0 0} ppf {} mix2 {}]
+    set opts [dict create flo1 4.05e9 flo2 1.62e9 band $band lo1 {0 0} lo2 {0 0} ppf {} mix2 {} frontend {} drive1 {}]
     foreach {k v} $args { dict set opts $k $v }
     dict set opts band $band
     set p [plan $band $fif2 [dict get $opts flo1] [dict get $opts flo2]]
@@ -235,8 +284,11 @@ proc holif::irr::predict {band fif2 args} {
         dict set opts ppf $ppf
     }
     set g {}
+    set fe [dict get $opts frontend]
     foreach tone {rf im1 im2} {
-        dict set g $tone [abs [chain_out [dict get $p $tone] $fif2 $opts]]
+        set ft [dict get $p $tone]
+        set o [dict replace $opts lo1 [drive_lo [dict get $opts drive1] [dict get $opts lo1] $ft]]
+        dict set g $tone [expr {[abs [chain_out $ft $fif2 $o]]*[db2g [frontend_db $fe $ft]]}]
     }
     set out [dict create]
     foreach {name tone} {irr1 im1 irr2 im2} {

@@ -10,8 +10,10 @@ namespace eval holif::report {
     variable points {
         {lo1 {1 0}    lo2 {0 0}}
         {lo1 {-1 0}   lo2 {0 0}}
+        {lo1 {0 1}    lo2 {0 0}}
         {lo1 {0 3}    lo2 {0 0}}
         {lo1 {0 -3}   lo2 {0 0}}
+        {lo1 {0 -5}   lo2 {0 0}}
         {lo1 {2 5}    lo2 {0 0}}
         {lo1 {0 0}    lo2 {1 0}}
         {lo1 {0 0}    lo2 {0 5}}
@@ -41,6 +43,39 @@ proc holif::report::wave {spec corner} {
     list $i $q
 }
 
+# gnuplot warns (on stderr, which exec takes as failure) on an empty series.
+proc holif::report::nonempty {series} { lmap x $series { if {![llength [lindex $x 1]]} continue; set x } }
+
+# Per band and IF: simulated IRR with the floor it was read against.
+proc holif::report::irr_detail {t} {
+    set md "| band | quantity | IF (MHz) | simulated (dB) | floor (dB) | floor - simulated (dB) |\n|---|---|---|---|---|---|\n"
+    foreach band {low high} {
+        foreach name {irr1 irr2} {
+            foreach e [dict get $t $band $name] {
+                lassign $e f v fl
+                set flc [expr {$fl eq "" ? "not run" : [format %.1f $fl]}]
+                set ab [expr {$fl eq "" ? "-" : [format %.1f [expr {$fl - $v}]]}]
+                append md [format "| %s | %s | %g | %.1f | %s | %s |\n" $band [string toupper $name] [expr {$f/1e6}] $v $flc $ab]
+            }
+        }
+    }
+    return $md
+}
+
+# Rows of the spec table whose limit in force differs from the brief's.
+proc holif::report::revisions {spec} {
+    set out {}
+    foreach name [holif::spec::rows $spec] {
+        set r [holif::spec::row $spec $name]
+        if {[dict get $r limit] ne [dict get $r brief]} { lappend out [list $name [dict get $r brief] [dict get $r limit] [dict get $r reason]] }
+    }
+    return $out
+}
+
+proc holif::report::rng {l} { format "%.1f to %.1f" [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
+
+proc holif::report::f1 {h} { expr {[string is double -strict $h] && $h < 1e3 ? [format %.1f $h] : $h} }
+
 proc holif::report::milestone1 {spec out_md} {
     variable points
     variable tol
@@ -56,8 +91,24 @@ proc holif::report::milestone1 {spec out_md} {
     holif::signoff::say "milestone 1: hand analysis against simulation ([llength $points] LO error points + baseline, both bands)"
     set rows [holif::hand::compare $spec typ $points]
     set cmp [holif::hand::comparable $rows $margin]
-    set worst 0.0
-    foreach r $cmp { set worst [expr {max($worst, abs([dict get $r sim] - [dict get $r hand]))}] }
+    set worst 0.0; set worst_prev 0.0; set out {}
+    foreach r $cmp {
+        set d [expr {abs([dict get $r sim] - [dict get $r hand])}]
+        set worst [expr {max($worst, $d)}]
+        if {[string is double -strict [dict get $r prev]]} {
+            set worst_prev [expr {max($worst_prev, abs([dict get $r sim] - [dict get $r prev]))}]
+        }
+        if {$d > $tol} { lappend out $r }
+    }
+    # Worst over the points with LO1 phase error only: the quantity of the
+    # low-band disagreement this revision set out to explain.
+    set wph 0.0; set wph_prev 0.0; set nph 0
+    foreach r $cmp {
+        if {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0}} continue
+        incr nph
+        set wph [expr {max($wph, abs([dict get $r sim] - [dict get $r hand]))}]
+        set wph_prev [expr {max($wph_prev, abs([dict get $r sim] - [dict get $r prev]))}]
+    }
     holif::signoff::say "milestone 1: I/Q waveforms"
     lassign [wave $spec typ] wi wq
     set plots {}
@@ -70,37 +121,138 @@ proc holif::report::milestone1 {spec out_md} {
             if {[dict get $r kind] eq "irr1"} { lappend s1 $pt } else { lappend s2 $pt }
         } else { lappend s3 $pt }
     }
-    set series [list [list "IRR1 (compared)" $s1] [list "IRR2 (compared)" $s2] [list "at the circuit's own baseline (not compared)" $s3] \
+    set series [list [list "IRR1 (compared)" $s1] [list "IRR2 (compared)" $s2] [list "near the circuit baseline (not compared)" $s3] \
         [list "sim = hand" {{20 20} {80 80}}]]
+    # A scatter: the measured series as points only (holif::plot draws
+    # lines; an all-gap dash pattern leaves the points), the diagonal as a line.
+    set series [nonempty $series]
+    set ex [list "set pointsize 1.4" "set xrange \[15:80\]" "set yrange \[15:80\]"]
+    for {set i 1} {$i < [llength $series]} {incr i} { lappend ex "set linetype $i dashtype (0.01,1e4)" }
     lappend plots [holif::plot::xy [file join $dir ${b}_hand_vs_sim.png] "IRR: simulation against hand analysis (typical)" \
-        "hand analysis (dB)" "simulation (dB)" $series [list "set style data points" "set xrange \[15:80\]" "set yrange \[15:80\]"]]
+        "hand analysis (dB)" "simulation (dB)" $series $ex]
+    # IRR1 against the LO1 phase error, both bands, at the lowest image IF.
+    set fmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r f}]]
+    set ser {}
+    foreach band {low high} {
+        set sim {}; set hand {}; set prev {}
+        foreach r $rows {
+            if {[dict get $r band] ne $band || [dict get $r kind] ne "irr1" || [dict get $r f] != $fmin} continue
+            if {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0} || [lindex [dict get $r lo1] 1] == 0} continue
+            # Against the magnitude: both signs of one size fall together.
+            set th [expr {abs([lindex [dict get $r lo1] 1])}]
+            lappend sim [list $th [dict get $r sim]]
+            lappend hand [list $th [dict get $r hand]]
+            lappend prev [list $th [dict get $r prev]]
+        }
+        lappend ser [list "$band band, simulated" $sim] [list "$band band, hand" $hand] [list "$band band, previous model (flat front end)" $prev]
+    }
+    lappend plots [holif::plot::xy [file join $dir ${b}_irr1_vs_lo1_phase.png] \
+        [format "IRR1 against LO1 phase error, both signs (typical, IF %g MHz)" [expr {$fmin/1e6}]] "|LO1 phase error| (deg)" "IRR1 (dB)" [nonempty $ser]]
     lappend plots [holif::plot::xy [file join $dir ${b}_iq_wave.png] "I/Q output, 2.40 GHz tone at -40 dBm, low band (IF2 30 MHz)" \
         "time (ns)" "differential output (mV)" [list [list I $wi] [list Q $wq]]]
+    set r0 [lindex $rows 0]
     set md "# Milestone 1: the downconverter at typical, and the hand analysis against simulation\n\n"
     append md "Regenerated by `tclsh bin/holif milestone1` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC "
-    append md "(ngspice, typical corner: mos_tt, res_typ, cap_typ, 27 C, 1.2 V; short bench forms).\n\n"
+    append md "(ngspice, typical corner: mos_tt, res_typ, cap_typ, 27 C, 1.2 V; short bench forms). Every figure below is from this run.\n\n"
     append md "## Figures at typical\n\n$tab\n"
     append md "[expr {[llength $fails] ? "Failing at typical: [join $fails {; }]" : "Every row with a measurement passes at typical."}]\n\n"
     append md "Rows measured by later steps (area from the layout, MC yield from the Monte Carlo) show MISSING here.\n\n"
+    append md "IRR per band and IF with the floor it was read against (the floor run repeats the wanted tones alone; "
+    append md "what it leaves on the image bins is the bench's own leakage, and an IRR near it is a bound, not a result):\n\n"
+    append md [irr_detail [dict get $fig typ tone]]\n
     append md "## Hand analysis against simulation\n\n"
     append md "`holif::irr` predicts IRR1 and IRR2 from the LO errors by following a real RF tone through the single-quadrature "
     append md "LO1 mixer (with the polarity switch), the double-quadrature LO2 mixer and the polyphase filter (nodal analysis with "
-    append md "the netlist's own R and C from the kit's models, driven by the IF2 load resistance and loaded by 0.5 pF). "
-    append md "The circuit has its own imbalance, so a point is compared only where the prediction is at least $margin dB below "
-    append md "the zero-error simulation (the baseline); tolerance $tol dB.\n\n"
-    append md "Compared points: [llength $cmp] of [llength $rows]; worst disagreement [format %.2f $worst] dB "
-    append md "([expr {$worst <= $tol ? "within" : "OUTSIDE"}] tolerance).\n\n"
-    set r0 [lindex $rows 0]
-    append md [format "LO drive sensitivity from the gain bench (wanted gain per dB of LO amplitude): LO1 k1 = %.3f dB/dB, LO2 k2 = %.3f dB/dB. " [dict get $r0 k1] [dict get $r0 k2]]
-    append md "The hand prediction applies k to the amplitude errors; the column 'multiplier model' is the textbook prediction without it (LO amplitude error = gain error), which hard-switching mixers do not follow.\n\n"
-    append md "| LO1 (dB, deg) | LO2 (dB, deg) | band | IF (MHz) | quantity | simulated (dB) | hand (dB) | multiplier model (dB) | baseline (dB) | compared |\n|---|---|---|---|---|---|---|---|---|---|\n"
-    proc f1 {h} { expr {[string is double -strict $h] && $h < 1e3 ? [format %.1f $h] : $h} }
+    append md "the netlist's own R and C from the kit's models, driven by the IF2 load resistance and loaded by the stated load). "
+    append md "Two measured properties of the circuit enter it, both from gain-bench runs without I/Q error (the baseline and the LO1 drive runs), neither from the error points:\n\n"
+    # LO1-phase-only points: the simulated low-minus-high IRR1 at each
+    # error and IF (what the front end predicts as 2 x fe_db), and what is
+    # left common to both bands after the model.
+    set bd {}; set common {}
     foreach r $rows {
-        append md [format "| %s | %s | %s | %g | %s | %.1f | %s | %s | %.1f | %s |\n" [dict get $r lo1] [dict get $r lo2] [dict get $r band] \
-            [expr {[dict get $r f]/1e6}] [string toupper [dict get $r kind]] [dict get $r sim] \
-            [f1 [dict get $r hand]] [f1 [dict get $r raw]] [dict get $r base] [expr {$r in $cmp ? "yes" : "no"}]]
+        if {[dict get $r band] ne "low" || [dict get $r kind] ne "irr1"} continue
+        if {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0} || [lindex [dict get $r lo1] 1] == 0} continue
+        foreach q $rows {
+            if {[dict get $q band] ne "high" || [dict get $q kind] ne "irr1" || [dict get $q lo1] ne [dict get $r lo1] || [dict get $q lo2] ne {0 0} || [dict get $q f] != [dict get $r f]} continue
+            lappend bd [expr {[dict get $r sim] - [dict get $q sim]}]
+            lappend common [expr {([dict get $r sim] - [dict get $r hand] + [dict get $q sim] - [dict get $q hand])/2.0}]
+        }
     }
-    append md "\n## Plots\n\n"
+    append md [format "- **RF front end.** The first image of each band is the other band's RF (8.1 GHz - RF), so IRR1 compares a tone at 2.4 GHz with one at 5.7 GHz. Both reach the same IF1 and IF2, so the difference of the two bands' wanted gains at one IF is the RF input's: %.2f dB in favour of 2.4 GHz at 30 MHz. It raises the low band's IRR1 and lowers the high band's by that much, %.1f dB between the bands; " [dict get $r0 fe_db] [expr {2.0*[dict get $r0 fe_db]}]]
+    if {[llength $bd]} {
+        append md "simulated with an LO1 phase error alone (both signs, every magnitude and image IF): [rng $bd] dB. That band offset, not a scale, was the low-band disagreement of the previous model (flat front end). "
+        append md "What remains is common to both bands: the simulation reads [rng $common] dB more IRR1 than the model, as if the switches saw a little less of the source's phase error; not explained.\n"
+    } else {
+        append md "no LO1-phase-only point was compared in this run.\n"
+    }
+    set dr [dict get $r0 drive1]
+    set dtxt {}
+    foreach d $dr {
+        lassign $d f gp pp gm pm
+        set t [format "%+.3f dB and %+.2f deg for 1 dB more drive" $gp $pp]
+        if {$gm ne ""} { append t [format ", %+.3f dB and %+.2f deg for 1 dB less" $gm $pm] }
+        lappend dtxt "$t at [format %.2f [expr {$f/1e9}]] GHz"
+    }
+    append md "- **LO1 drive.** A switching mixer is not a multiplier (which would move 1 dB per dB of LO amplitude). Raising or lowering both LO1 amplitudes "
+    append md "moves the conversion by [join $dtxt {; }] (phase in the LO frame). "
+    append md "An LO1 amplitude error on Q therefore acts as a gain error plus a phase error, taken from the parabola through those points, and the image of each band "
+    append md [format "sees the figures at its own RF. The previous model used one real, straight sensitivity for both bands (k1 = %.3f dB/dB, their average). LO2: k2 = %.3f dB/dB (stage 2 sees every tone at IF1).\n\n" \
+        [dict get $r0 k1] [dict get $r0 k2]]
+    append md "The circuit has its own imbalance, so a point is compared only where the prediction is at least $margin dB below "
+    append md "the zero-error simulation (the baseline) and below the bench's floor; tolerance $tol dB.\n\n"
+    append md "Compared points: [llength $cmp] of [llength $rows]; worst disagreement [format %.2f $worst] dB "
+    append md "([expr {$worst <= $tol ? "within" : "OUTSIDE"}] tolerance; the previous model: [format %.2f $worst_prev] dB). "
+    append md "Over the $nph compared points with an LO1 phase error alone: [format %.2f $wph] dB (previous model [format %.2f $wph_prev] dB).\n\n"
+    if {[llength $out]} {
+        append md "Outside tolerance ([llength $out] points):\n\n"
+        foreach r $out {
+            append md [format "- LO1 %s, LO2 %s, %s band, %s at %g MHz: simulated %.1f dB, hand %.1f dB\n" [dict get $r lo1] [dict get $r lo2] \
+                [dict get $r band] [string toupper [dict get $r kind]] [expr {[dict get $r f]/1e6}] [dict get $r sim] [dict get $r hand]]
+        }
+        # The explanation below was established for LO1 amplitude errors
+        # (issue 3); any other point outside is left open.
+        set known [lmap r $out { expr {[lindex [dict get $r lo1] 0] != 0 && [dict get $r kind] eq "irr1"} }]
+        if {0 ni $known} {
+            append md "\nWhat these are: IRR1 with an LO1 amplitude error. Known limits of the model there: (1) the image is set by what Q's drive does to the "
+            append md "Q mixer minus what it does to the I mixer (they share the RF input and the LO bias), while a drive run sees only the sum, and the block's pins "
+            append md "give no way to separate the two (a probe of the first-stage outputs on an earlier netlist showed the I mixer moving against the Q mixer); "
+            append md "(2) when the switches are hard-switched the drive figures shrink to hundredths of a dB, the size of the transient's numerical resolution "
+            append md "(on that earlier netlist, reruns at reltol 3e-5, 1e-4 and 3e-4 moved such points by several dB while LO1 phase-error points moved by under 1 dB). "
+        } else {
+            append md "\nNot all of these are LO1 amplitude errors (the case analysed for issue 3): the others are not explained here. "
+        }
+        append md "The hand analysis does not predict these points; tests/milestone1.test (hand-1) fails on such points.\n\n"
+    }
+    append md "| LO1 (dB, deg) | LO2 (dB, deg) | band | IF (MHz) | quantity | simulated (dB) | hand (dB) | sim - hand (dB) | previous model (dB) | multiplier model (dB) | baseline (dB) | floor (dB) | compared |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows {
+        set h [dict get $r hand]
+        set d [expr {[string is double -strict $h] && $h < 1e3 ? [format %+.1f [expr {[dict get $r sim] - $h}]] : "-"}]
+        set fl [dict get $r floor]
+        append md [format "| %s | %s | %s | %g | %s | %.1f | %s | %s | %s | %s | %.1f | %s | %s |\n" [dict get $r lo1] [dict get $r lo2] [dict get $r band] \
+            [expr {[dict get $r f]/1e6}] [string toupper [dict get $r kind]] [dict get $r sim] \
+            [f1 $h] $d [f1 [dict get $r prev]] [f1 [dict get $r raw]] [dict get $r base] \
+            [expr {$fl eq "" ? "-" : [format %.1f $fl]}] [expr {$r in $cmp ? "yes" : "no"}]]
+    }
+    append md "\nColumns: 'hand' is the model above; 'previous model' has a flat front end and one real LO1 drive sensitivity; "
+    append md "'multiplier model' is the textbook one (LO amplitude error = gain error, flat front end).\n\n"
+    append md "## Revision of limits\n\n"
+    set rev [revisions $spec]
+    if {![llength $rev]} {
+        set l1 [dict get [holif::spec::row $spec irr1] limit]
+        set bmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r base}]]
+        set th [expr {2.0*atan(pow(10.0, -$l1/20.0))*180.0/acos(-1.0)}]
+        append md "No limit was revised: every limit in force is the brief's. The hand analysis gives no reason to revise one: "
+        append md [format "the simulated IRR1 and IRR2 at zero LO error are at least %.1f dB (IRR1 limit %s dB), and what brings IRR1 down to its limit is an LO1 phase error of about %.1f deg " $bmin $l1 $th]
+        append md "(Hartley), a property of the LO generation feeding the block, not of the block.\n\n"
+    } else {
+        foreach v $rev {
+            lassign $v name brief lim reason
+            append md "- $name: brief $brief, in force $lim. Reason: $reason\n"
+        }
+        append md "\n"
+    }
+    append md "## Plots\n\n"
     foreach p $plots { append md "!\[[file rootname [file tail $p]]\]([file tail $p])\n\n" }
     set h [open $out_md w]; puts -nonewline $h $md; close $h
     dict create worst $worst compared [llength $cmp] fails $fails rows $rows
