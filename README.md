@@ -90,33 +90,43 @@ reported with its deck's path and never turns into a number.
 
 ## Status (2026-12-16, session 2)
 
-- Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
-  The tone bench takes its phasors from a least-squares fit: the tones plus a drift
-  polynomial. The fit removes the start-up offset that made the Monte Carlo IRR read as low
-  as 15-25 dB.
-- Schematic, third pass (`blocks/downconverter/DESIGN.md`, "Third pass"). Two-tone sweep
-  results:
-  - IIP3: -5.0/-4.7/-4.8 dBm typ/fast/slow, against -7.8/-9.6/-5.8 before. The switches of
-    both stages got their headroom back.
-  - Gain: 9.4/10.9/7.5 dB at 30 MHz (low band) and 5.5 dB at slow, 45 MHz, high band.
+The figures come from `blocks/downconverter/datasheet.md`: the short-form datasheet that
+this session's CI run wrote (09:32 UTC).
 
-  IIP3 and slow-corner gain sit on their limits with almost no margin. The short-form CI
-  datasheet prints every row: `build/downconverter/signoff/datasheet.md`. The committed
-  `blocks/downconverter/datasheet.md` is from the last full run of the kit and is labelled
-  with its form and date.
-- Monte Carlo (20 samples, fit at the short settle): 95 % yield, mean 41 dB, worst 29 dB on
-  the second-pass netlist. The 200-sample full form has not been run.
-- Layout: DRC clean in both decks, LVS clean in netgen and KLayout, 2208 x 438 um =
-  0.97 mm2.
-  - The HF chain now sits in one row in signal order. MOS fingers are strapped on Metal4, and
-    internal nets carry their netlist names.
-  - Post-layout gain went from -14.6 dB to about +1 dB (low band) and -3 dB (high band) at
-    typical. That is still 4-8 dB short of the 5 dB limit.
-  - What the extracted netlist loses is in DESIGN.md: capacitance to ground on the RF, LO1,
-    IF1 and LO2 nets costs about 6 dB, extracted devices 1 dB, coupling 1.5 dB. Closing the
-    gap needs a lower-impedance IF1 interface (fourth pass): open.
+- Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
+  - The tone bench takes its phasors from a least-squares fit: the tones plus a drift
+    polynomial. The fit removes the start-up offset that made the Monte Carlo IRR read as
+    low as 15-25 dB.
+  - Milestone 1's hand model now agrees with simulation within 1.22 dB over 40 points
+    (`reports/milestone1.md`), and that check gates.
+- Schematic, typ/slow/fast (third pass, `blocks/downconverter/DESIGN.md`):
+
+  | row | typ | slow | fast | verdict |
+  |---|---|---|---|---|
+  | current (mA) | 7.05 | 5.99 | 7.85 | pass |
+  | gain (dB) | 7.49 | 5.47 | 8.91 | pass |
+  | IRR1 (dB, floor-limited bounds) | 59.6 | 45.0 | 46.2 | pass |
+  | IRR2 (dB) | 60.2 | 43.4 | 46.1 | pass |
+  | band selection (dB) | 65.1 | 51.8 | 65.7 | pass |
+  | NF (dB) | 16.5 | 18.8 | 14.3 | pass |
+  | IIP3 (dBm) | -5.15 | -2.94 | -4.61 | **FAIL** (0.15 dB short at typical) |
+  | MC yield (20 samples, worst IRR >= 30 dB) | 100 % | | | pass |
+
+  The IIP3 comes from the switches' headroom. It went from -7.8/-9.6 dBm (typ/fast) to
+  these values, and the remaining trade against slow-corner gain is about 1:1.
+- Layout: DRC clean in both decks, LVS clean in netgen and KLayout, 0.97 mm2.
+  - The HF chain now sits in one row in signal order, MOS fingers are strapped on Metal4,
+    and internal nets carry their netlist names.
+  - After extraction the short form reads, typ/slow/fast:
+    - gain -5.9 / -8.7 / -3.8 dB;
+    - IRR1 26.9 / 25.1 / 27.7 dB;
+    - band selection about 26 dB;
+    - NF 27.9 / 31.2 / 24.9 dB.
+  - That fails: the layout parasitics on the RF, LO1 and IF1 nets cost 9-13 dB (breakdown in
+    DESIGN.md). IRR1 after extraction points to an LO1 I/Q imbalance that is not found yet.
+    Closing the gap needs a lower-impedance IF1 interface (a fourth design pass): open.
 - The planted-fault suite catches all nine listed faults and passes its clean control in the
-  same run (CI log of this session).
+  same run.
 
 ## Run times
 
@@ -126,7 +136,7 @@ reported with its deck's path and never turns into a number.
 | one short tone run (320 ns -> now 280 ns, reltol 3e-4) | 40-50 s | 40-50 s |
 | `make test`, bench + faults + milestone1 tests | - | 19.5 min (commit 305dd69) |
 | `make test`, short sign-off test (104 simulations at 305dd69) | - | stopped after 42 of 104 in 31 min: the whole CI was on course for about 90 min |
-| `make test` after this session's cuts | see the CI line "CI wall time" | not measured (estimate 60-65 min: still over the 60 min target) |
+| `make test` after this session's cuts (76 tests) | 39 min (2348 s, with other jobs on the machine) | not measured (estimate 60-65 min: still over the 60 min target) |
 | `make signoff FORM=full` | not run (about 600 simulations) | not run |
 
 Cuts made after the 2-core measurement, each checked against the slower setting (numbers in
