@@ -218,6 +218,12 @@ proc holif::irr::plan {band fif2 {flo1 4.05e9} {flo2 1.62e9}} {
 # the image tone differently before any quadrature error acts on them.
 proc holif::irr::frontend_db {pts f} {
     if {![llength $pts]} { return 0.0 }
+    interp $pts $f
+}
+
+# Linear interpolation over {x y} points, held flat beyond the ends (the
+# benches' gain-over-IF curves use it too).
+proc holif::irr::interp {pts f} {
     set pts [lsort -real -index 0 $pts]
     lassign [lindex $pts 0] f0 g0
     if {$f <= $f0} { return $g0 }

@@ -110,17 +110,7 @@ proc holif::measure::irr_jobs {spec corner form args} {
 }
 
 # Linear interpolation of gain (dB) over IF.
-proc holif::measure::interp {pts f} {
-    set pts [lsort -real -index 0 $pts]
-    lassign [lindex $pts 0] f0 g0
-    if {$f <= $f0} { return $g0 }
-    foreach p [lrange $pts 1 end] {
-        lassign $p f1 g1
-        if {$f <= $f1} { return [expr {$g0 + ($g1-$g0)*($f-$f0)/($f1-$f0)}] }
-        set f0 $f1; set g0 $g1
-    }
-    return $g0
-}
+proc holif::measure::interp {pts f} { holif::irr::interp $pts $f }
 
 # From tone results: per band gains (dB) of each kind at each IF, IRRs,
 # floors, I/Q balance at 30 MHz and the current.
