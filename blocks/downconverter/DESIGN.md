@@ -233,7 +233,7 @@ settled result.
   transmission gate was off and only added capacitance.
 - Couplers were sized against the extracted node capacitance: LO 0.5 -> 1 pF, RF 1 -> 2 pF,
   IF1 0.3 -> 1 pF.
-- What the extracted netlist loses (typical, low band 30 MHz, from `build/exp/iter.tcl` with
+- What the extracted netlist loses (typical, low band 30 MHz, netlist and layout of commit 3f5a6ed, before the IIP3 change; from `build/exp/iter.tcl` with
   the capacitors split by kind): extracted devices alone cost -1.1 dB, capacitance to
   ground -6.4 dB, coupling capacitance -1.5 dB.
 - Stage by stage (probe of both views): RF gate -2.2 dB, LO1 gate swing -3.2 dB (costs
