@@ -31,6 +31,21 @@ namespace eval holif::lay {
     #   missized_gm {cell C insts L scale S} MOS widths of L drawn S times larger
     #   short_iq    {cell C nets {A B}}    Metal4 strap between two port spines
     variable FAULT {}
+    # edgepins(cell): ports pinned at the top edge right above their own
+    # first terminal instead of through a spine in the port column at the
+    # right; by default every signal port whose terminals are all in the top
+    # row. For the block's RF and LO inputs the track to a far spine was
+    # wiring on the source side: 140-220 fF per pin, and unequal for LO1 I
+    # and Q (3.6 deg of LO1 phase error after extraction); inside the cells
+    # it ran every output past the rest of the cell.
+    variable edgepins
+    array set edgepins {}
+    # pinat(cell): dict port -> instance whose terminal carries the edge pin
+    variable pinat
+    array set pinat {}
+    # groups(cell): lists of instances drawn alike (I and Q paths)
+    variable groups
+    array set groups {}
 }
 
 # Parameters of a planted fault that hits instance $inst of the current cell.
@@ -355,6 +370,34 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
     }
     lset rowinsts end [concat [lindex $rowinsts end] [dict values $byname]]
     set rowinsts [lsearch -all -inline -not -exact $rowinsts {}]
+    # Which nets reach which rows is known from the netlist before placement,
+    # so the channel router knows which nets run on to a spine at the right.
+    set nrows0 {}
+    foreach ri $rowinsts {
+        set seen {}
+        foreach i $ri { foreach n [lindex $i 1] { if {$n ni $seen} { lappend seen $n; dict incr nrows0 $n } } }
+    }
+    set lastnets [lsort -unique [concat {*}[lmap i [lindex $rowinsts end] {lindex $i 1}]]]
+    variable edgepins; variable pinat; variable groups
+    if {[info exists edgepins($name)]} {
+        set edge $edgepins($name)
+    } else {
+        # default: every signal port whose terminals all sit in the top row
+        set edge {}
+        foreach p $ports {
+            if {![quiet $p] && [dict exists $nrows0 $p] && [dict get $nrows0 $p] == 1 && $p in $lastnets} {
+                lappend edge $p
+            }
+        }
+    }
+    foreach n $edge {
+        if {$n ni $ports} { error "$name: edge pin $n is not a port" }
+        if {![dict exists $nrows0 $n] || [dict get $nrows0 $n] > 1 || $n ni $lastnets} {
+            error "$name: edge pin $n must be in the top row only"
+        }
+    }
+    set spines [lmap p $ports {expr {$p in $edge ? [continue] : $p}}]
+    dict for {n c} $nrows0 { if {$c > 1 && $n ni $spines} { lappend spines $n } }
     set ybot 0.0; set xmax 0.0
     set rowterms {}; set chan {}; set chanshield {}
     foreach ri $rowinsts {
@@ -373,7 +416,7 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
                 set x [expr {[dict get $part x2] + $GAP}]
                 set top [expr {max($top, [dict get $part top])}]
                 set bot [expr {min($bot, [dict get $part bot])}]
-                lappend terms {*}[dict get $part terms]
+                foreach tt [dict get $part terms] { lappend terms [list {*}[lrange $tt 0 2] $nm] }
             }
         }
         set YOFF 0.0
@@ -386,7 +429,7 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         move s [g [expr {$PARK - $yc}]]um
         select clear
         set t2 {}
-        foreach t $terms { lassign $t n tx ty; lappend t2 [list $n $tx [expr {$ty + $yc}]] }
+        foreach t $terms { lassign $t n tx ty ti; lappend t2 [list $n $tx [expr {$ty + $yc}] $ti] }
         lappend rowterms $t2
         set xmax [expr {max($xmax, $x)}]
         puts "HOLIF-ROW $name [llength $rowterms] width [format %.1f $x] height [format %.1f [expr {$top - $bot}]]"
@@ -414,20 +457,67 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         set yt {}; set shy {}; set y $yb
         foreach n $sup { dict set yt $n $y; set y [expr {$y + $TRACK_PITCH}] }
         if {$sup ne {}} { set y [expr {$y - $TRACK_PITCH + $SIG_PITCH}] }
-        foreach n $sig {
-            dict set yt $n $y; set y [expr {$y + $SIG_PITCH}]
-            if {$sh ne {}} { lappend shy $y; set y [expr {$y + $SIG_PITCH}] }
+        # Signal tracks are packed (left-edge): a net takes the lowest level
+        # whose nets it does not overlap in x. Nets of the I and Q groups of
+        # a row then share levels in the same order, so their risers have
+        # the same length; with one level per net the Q group's nets sat
+        # higher and carried 5-7 fF more (0.35 dB, 1.2 deg of IF1 I/Q
+        # error after extraction). Nets that go on to a spine reach the
+        # right edge.
+        # Matched groups (groups(cell)): a net that reaches into a group
+        # reserves its level over the whole group, so each group of a set
+        # sees the same occupied levels and its own nets land alike.
+        set gext {}
+        if {[info exists groups($name)]} {
+            foreach grp $groups($name) {
+                set gx [lmap t $t2 {expr {[regsub {_[0-9]+$} [lindex $t 3] {}] in $grp ? [lindex $t 1] : [continue]}}]
+                if {$gx ne {}} { lappend gext [list $grp [tcl::mathfunc::min {*}$gx] [tcl::mathfunc::max {*}$gx]] }
+            }
         }
+        set levels {}
+        set step [expr {$sh ne {} ? 2*$SIG_PITCH : $SIG_PITCH}]
+        foreach n $sig {
+            set nt [lsearch -all -inline -index 0 $t2 $n]
+            set xs [lmap t $nt {lindex $t 1}]
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - 1.5}]
+            set xb [expr {$n in $spines ? 1e9 : [tcl::mathfunc::max {*}$xs] + 1.5}]
+            set ins [lsort -unique [lmap t $nt {regsub {_[0-9]+$} [lindex $t 3] {}}]]
+            set touched [lmap g $gext {
+                expr {[llength [lmap i $ins {expr {$i in [lindex $g 0] ? $i : [continue]}}]] ? $g : [continue]}}]
+            # only a net shared by groups is widened; a group's own nets keep their span
+            if {[llength $touched] > 1} {
+                foreach g $touched {
+                    set xa [expr {min($xa, [lindex $g 1] - 1.5)}]
+                    set xb [expr {max($xb, [lindex $g 2] + 1.5)}]
+                }
+            }
+            set k 0
+            foreach lv $levels {
+                set free 1
+                foreach iv $lv { if {$xa < [lindex $iv 1] && [lindex $iv 0] < $xb} { set free 0; break } }
+                if {$free} break
+                incr k
+            }
+            if {$k == [llength $levels]} { lappend levels {} }
+            lset levels $k [concat [lindex $levels $k] [list [list $xa $xb]]]
+            dict set yt $n [expr {$y + $k*$step}]
+        }
+        # each signal level followed by a shield track
+        if {$sh ne {}} {
+            for {set k 0} {$k < [llength $levels]} {incr k} { lappend shy [expr {$y + $k*$step + $SIG_PITCH}] }
+        }
+        set y [expr {$y + [llength $levels]*$step}]
         lappend chan $yt
         lappend chanshield $shy
         set ybot [expr {$y + $ROW_GAP}]
     }
     set ytop [expr {$ybot - $ROW_GAP + 1.0}]
-    # spines: every port, then nets seen in more than one row
+    # the spines decided before placement must be what the rows produced
     set nrows {}
     foreach yt $chan { foreach n [dict keys $yt] { dict incr nrows $n } }
-    set spines $ports
-    dict for {n c} $nrows { if {$c > 1 && $n ni $spines} { lappend spines $n } }
+    dict for {n c} $nrows {
+        if {$c > 1 && $n ni $spines} { error "$name: net $n reaches $c rows but has no spine" }
+    }
     # supply spines first, then each signal spine followed by a shield spine
     set sh [shield_net $ports]
     set sup {}; set sig {}
@@ -505,6 +595,33 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         } else {
             rect metal3 [expr {$sx-$h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$sx+$h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
         }
+    }
+    # edge pins: the riser of one of the net's terminals goes on up to the
+    # top. Of its terminals, the one farthest from the pins placed so far:
+    # two pin risers side by side run the whole channel height together (the
+    # LO1 polarity switch put 12 fF between ap and gp that way, and its
+    # crossed path then lagged the straight one by 14 deg).
+    set placed {}
+    foreach n $edge {
+        set best {}; set bd -1
+        set cand [lsearch -all -inline -index 0 [lindex $rowterms end] $n]
+        if {[info exists pinat($name)] && [dict exists $pinat($name) $n]} {
+            set cand [lsearch -all -inline -index 3 $cand [dict get $pinat($name) $n]]
+        }
+        foreach t $cand {
+            set d 1e9
+            foreach px $placed { set d [expr {min($d, abs([lindex $t 1] - $px))}] }
+            if {$d > $bd} { set bd $d; set best $t }
+        }
+        if {$best eq {}} { error "$name: edge pin $n has no terminal" }
+        lassign $best - tx ty
+        lappend placed $tx
+        set y [dict get [lindex $chan end] $n]
+        rect metal3 [expr {$tx-$h}] [expr {$y-0.15}] [expr {$tx+$h}] $ytop
+        box values [g [expr {$tx-0.1}]]um [g [expr {$ytop-0.3}]]um [g [expr {$tx+0.1}]]um [g $ytop]um
+        label $n FreeSans 0.2 0 0 0 c metal3
+        port make
+        dict set pins $n [list $tx $ytop]
     }
     set f [fault short_iq $name]
     if {$f ne {}} {

@@ -32,6 +32,20 @@ set ::holif::lay::rows(downconverter) {
      xc2ip xc2in xc2qp xc2qn xload}
 }
 
+# LO1 polarity switch: one signal pin per pass device. Pins of the same
+# device would run side by side up the channel; the crossed path (band high)
+# then saw 12 fF more from its opposite LO phase than the straight one and
+# lagged it by 14 deg at the Q mixer gate.
+set ::holif::lay::pinat(lo1_polarity_switch) {ap xt1 an xt2 gp xt3 gn xt4}
+
+# The I and Q groups of the HF row: nets shared by both (RF gate, LO2, IF2)
+# reserve their channel level over each group whole, so both groups' own
+# nets are packed onto the same levels.
+set ::holif::lay::groups(downconverter) {
+    {xc1ip xc1in xswi xm1i xcii xcin xm2a xm2d}
+    {xc1qp xc1qn xswq xm1q xcqp xcqn xm2c xm2b}
+}
+
 proc holif::lay::build {cell} {
     variable subckt; variable cells; variable order
     lassign $subckt($cell) ports insts
