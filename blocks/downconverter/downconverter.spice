@@ -29,10 +29,13 @@ XRR2 sr2 vss vss rppd w=1u l=3.60u
 * between transconductor and switches: with the first values (44u, 46u)
 * the switches of both stages sat at 0.15-0.18 V of Vds and set the IM3
 * (IIP3 -7.8 dBm typ, -9.6 fast); 15u and 22u move ~0.1-0.15 V to the
-* switches (two-tone sweep of the replica resistors, build/exp/ip*.tcl)
+* switches (two-tone sweep of the replica resistors, build/exp/ip*.tcl).
+* LO1 12u (was 15u): IIP3 -5.1 -> -4.9 dBm at typical for -0.3 dB of gain
+* at slow (5.5 -> 5.2 dB, high band 45 MHz); both rows keep ~0.2 dB
+* (build/exp/varip.tcl v6.tcl; 13u gave -5.0 dBm)
 XMP3 vlo1 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMR3 vlo1 vlo1 sr3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
-XRR3 sr3 vss vss rppd w=1u l=15u
+XRR3 sr3 vss vss rppd w=1u l=12u
 XMP4 vlo2 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMR4 vlo2 vlo2 sr4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XRR4 sr4 vss vss rppd w=1u l=22u

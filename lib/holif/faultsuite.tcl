@@ -25,9 +25,13 @@ proc holif::faultsuite::load {file} {
 # Simulation-side faults: plant, simulate, judge.  Returns a list of
 # {name check expected observed caught(0/1) detail}, the control first.
 proc holif::faultsuite::run_sim {spec faults} {
-    set sc [list [list clean $spec typ short {}]]
+    # The spread check needs two samples that differ, not both bands: the
+    # Monte Carlo control and fault run the low band only (the sign-off's
+    # Monte Carlo runs both).  A fault checked on gain alone runs the low
+    # band, where the gain is read.
+    set sc [list [list clean $spec typ short {} {low high}]]
     set mcjobs {}; set mcmeta [dict create]
-    lassign [holif::measure::mc_jobs $spec typ 2 2000 tag -clean] j m
+    lassign [holif::measure::mc_jobs $spec typ 2 2000 tag -clean bands low] j m
     lappend mcjobs {*}$j; dict set mcmeta clean $m
     set simfaults {}
     dict for {name f} $faults {
@@ -45,17 +49,18 @@ proc holif::faultsuite::run_sim {spec faults} {
         }
         lappend simfaults $name
         if {[lindex [dict get $f checks] 0] eq "mc_spread"} {
-            lassign [holif::measure::mc_jobs $fspec typ 2 2000 tag -$name extra $extra] j m
+            lassign [holif::measure::mc_jobs $fspec typ 2 2000 tag -$name extra $extra bands low] j m
             lappend mcjobs {*}$j; dict set mcmeta $name $m
         } else {
-            lappend sc [list $name $fspec typ short $extra]
+            set checks [dict keys [dict get $f checks]]
+            lappend sc [list $name $fspec typ short $extra [expr {$checks eq "gain_moved" ? "low" : "low high"}]]
         }
     }
     # One parallel batch for everything.
     set tjobs {}; set tmeta [dict create]
     foreach s $sc {
-        lassign $s name fs corner form extra
-        lassign [holif::measure::irr_jobs $fs $corner $form extra $extra tag -f$name floor 0] j m
+        lassign $s name fs corner form extra bands
+        lassign [holif::measure::irr_jobs $fs $corner $form extra $extra tag -f$name floor 0 bands $bands] j m
         lappend tjobs {*}$j; dict set tmeta $name $m
     }
     set res [holif::runner::run [concat $tjobs $mcjobs]]

@@ -268,15 +268,27 @@ proc holif::measure::ip_figures {results meta} {
 #          frozen (noise_static bench);
 #   S_ref: 4kT*100 ohm * (G/2)^2, the source's noise in the wanted band
 #          alone, with G the measured conversion gain (vs Voc/2).
-namespace eval holif::measure { variable nf_scale 100.0 }
+namespace eval holif::measure {
+    variable nf_scale 100.0
+    # NF transient window and settle per form. The source-noise part is a
+    # small share of the NF (device noise from .noise dominates: NF 16-18 dB
+    # against a source-only part of 0.5-2.4 dB), so its periodogram need not
+    # be long: at typical, 200 ns / 7 bins after 80 ns gave NF within
+    # 0.11 dB of 400 ns / 13 bins after 160 ns, in half the run time
+    # (100 ns / 3 bins also stayed within 0.11 dB, but its source part
+    # scattered by 8 dB) (build/exp/nfw.tcl).
+    variable nf_twin {short 200e-9 full 1000e-9}
+    variable nf_settle {short 80e-9 full 160e-9}
+}
 proc holif::measure::noise_jobs {spec corner form args} {
     variable nf_scale
     set opts [dict create bands {low high} extra {} tag ""]
     foreach {k v} $args { dict set opts $k $v }
-    set twin [expr {$form eq "full" ? 1000e-9 : 400e-9}]
+    variable nf_twin; variable nf_settle
+    set twin [dict get $nf_twin $form]
     set df [expr {1.0/$twin}]
     set bins {}
-    for {set f 15e6} {$f <= 45e6 + 1} {set f [expr {$f + $df}]} { lappend bins [expr {round($f)}] }
+    for {set f [expr {ceil(15e6/$df - 1e-9)*$df}]} {$f <= 45e6 + 1} {set f [expr {$f + $df}]} { lappend bins [expr {round($f)}] }
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {
         set id $corner[dict get $opts tag]/$band-nstat
@@ -294,7 +306,7 @@ proc holif::measure::noise_jobs {spec corner form args} {
         # in) instead of 10 ps: NF moved 0.02 dB, the run took 30 % less
         # (build/exp/nt.tcl, typical, both bands).
         set nt [expr {$form eq "short" ? 20e-12 : 10e-12}]
-        set p [dict merge [dict create detrend 0 noise_nt $nt] [dict get $opts extra] [dict create band $band tones {} meas $bins \
+        set p [dict merge [dict create detrend 0 noise_nt $nt tsettle [dict get $nf_settle $form] tramp [expr {0.6*[dict get $nf_settle $form]}]] [dict get $opts extra] [dict create band $band tones {} meas $bins \
             twin $twin src_noise $nf_scale title "SSB NF source noise"]]
         lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
         dict set meta $id [dict create kind tran band $band bins $bins df $df]
@@ -335,12 +347,12 @@ proc holif::measure::noise_figures {results meta gains} {
 # Mismatch only (the kit's *_mismatch sections), one fixed seed per sample
 # (setseed N then reset in the deck), both bands, interleaved IRR plan.
 proc holif::measure::mc_jobs {spec corner n seed0 args} {
-    set opts [dict create pin -50 extra {} tag ""]
+    set opts [dict create pin -50 extra {} tag "" bands {low high}]
     foreach {k v} $args { dict set opts $k $v }
     set jobs {}; set meta {}
     for {set i 0} {$i < $n} {incr i} {
         set seed [expr {$seed0 + $i}]
-        foreach band {low high} {
+        foreach band [dict get $opts bands] {
             lassign [irr_runs $band short [dict get $opts pin] 0] run
             lassign $run tag tones roles
             set id $corner[dict get $opts tag]/mc$seed/$band
@@ -371,6 +383,7 @@ proc holif::measure::mc_figures {results meta {threshold 30.0}} {
         set f [irr_figures $rs $sub]
         set w 1e9
         foreach band {low high} {
+            if {![dict exists $f $band]} continue
             foreach name {irr1 irr2} {
                 foreach e [dict get $f $band $name] { set w [expr {min($w, [lindex $e 1])}] }
             }

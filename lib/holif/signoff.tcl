@@ -56,6 +56,9 @@ proc holif::signoff::simulate {spec opts {views {}}} {
         lappend jobs {*}$j
         dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench mc corner typ]] }
     }
+    # Longest first: the NF transients run 1.5-2x a tone run; started last,
+    # they left one core idle at the end of the batch on two cores.
+    set jobs [concat [lsearch -all -inline -glob -index 0 $jobs *-ntran] [lsearch -all -inline -not -glob -index 0 $jobs *-ntran]]
     say "[llength $jobs] simulations on [holif::tools::nproc] cores ($form form, columns [join $cols {, }])"
     set res [holif::runner::run $jobs]
     set fig [dict create]

@@ -12,8 +12,11 @@ set ::holif::lay::order(mixer_rf) {xmbp xmgp xrsp xrlp xms1 xms2 xms3 xms4 xrln 
 set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn xmbn}
 
 # Floorplan by frequency. Every net above 1 GHz stays inside one row, so
-# its track spans only its own terminals; cell pins sit on each cell's right
-# edge, so a net from cell A to the next cell B spans B's width only. The
+# its track spans only its own terminals; a cell's signal pins sit on its
+# top edge above one of their own terminals (the layout library's edge
+# pins), so a net from cell A to the next cell B spans only the part of A
+# and B between those terminals. The block's RF and LO inputs are pinned
+# the same way, right above their couplers. The
 # chain runs left to right in signal order, one identical group per LO1
 # phase: LO1 couplers, polarity-switch half, first mixer, IF1 couplers, the
 # two second-stage cores that this phase drives. LO1 and IF1 nets of I and

@@ -23,15 +23,28 @@ Every step is a Tcl script, runs from the repo root, writes only under
 Downconverter: `tclsh flow/run_block.tcl blocks/downconverter/layout/build.tcl blocks/downconverter/downconverter.spice`
 
 Layout style (`flow/lib/layout.tcl`): parts of a subckt in rows; above each
-row a channel with one Metal2 track per net of that row; straight Metal3 risers
-from every terminal to its track; right of all rows a column of vertical Metal3
-spines, one per port and per net that spans rows, which the row tracks reach;
-port spines end at the top edge, labelled with the port name. Children are
-placed like devices, so hierarchy needs no extra router. Sizes (w, l, ng, m)
-are read from the netlist at build time.
+row a channel of Metal2 tracks; straight Metal3 risers from every terminal to
+its net's track; right of all rows a column of vertical Metal3 spines, one per
+net that spans rows and per port that is not an edge pin, which the row tracks
+reach; port spines end at the top edge, labelled with the port name. Children
+are placed like devices, so hierarchy needs no extra router. Sizes (w, l, ng,
+m) are read from the netlist at build time.
+
+- Edge pins: a signal port whose terminals are all in the top row is pinned
+  on the top edge right above one of its own terminals (the one farthest from
+  the pins placed before it, or the instance named in `pinat(<cell>)`), not
+  through a spine. The downconverter's RF/LO inputs had carried 140-220 fF of
+  track to the spine column, unequal for LO1 I and Q (3.6 deg of LO1 phase
+  error after extraction).
+- Track packing: signal tracks are packed left-edge style, a net taking the
+  lowest level whose nets it does not overlap in x (a net that goes on to a
+  spine reaches the right edge). `groups(<cell>)` names instance groups drawn
+  alike (I and Q): a net shared by groups reserves its level over each group
+  whole, so every group's own nets land on the same levels and their risers
+  have the same length (IF1 I/Q wiring within 0.3 fF after extraction).
 
 Shielding: signal tracks and spines never sit next to each other. In every
-channel the supplies come lowest (vss first), then each signal track is
+channel the supplies come lowest (vss first), then each signal level is
 followed by a vss shield track that runs the full row into the spine column;
 in the spine column each signal spine is followed by a vss shield spine
 (one more left of the first). Shield tracks and spines meet at every crossing
