@@ -170,7 +170,9 @@ proc holif::hand::predict_full {ppf band fif lo1 lo2 fe drive1 k2} {
 
 # Scenarios for a comparison: the baseline, the drive sensitivity runs and
 # the LO error points; and the comparison rows from their figures.
-proc holif::hand::scenarios {spec corner points} {
+# pbands: the bands the LO error points run in (the baseline and the drive
+# runs always take both: each band's first image is the other band's RF).
+proc holif::hand::scenarios {spec corner points {pbands {low high}}} {
     # k1m: the LO1 drive curve is not straight, so it is measured on both sides.
     set sc [list [list base $spec $corner short {}] \
         [list k1 $spec $corner short {lo1_amp_db 1}] [list k1m $spec $corner short {lo1_amp_db -1}] \
@@ -178,7 +180,7 @@ proc holif::hand::scenarios {spec corner points} {
     set k 0
     foreach p $points {
         lassign [dict get $p lo1] e1 p1; lassign [dict get $p lo2] e2 p2
-        lappend sc [list pt$k $spec $corner short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2]]
+        lappend sc [list pt$k $spec $corner short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2] $pbands]
         incr k
     }
     return $sc
@@ -193,6 +195,7 @@ proc holif::hand::rows {spec corner points fig} {
     foreach p $points {
         set t [dict get $fig pt$k]
         foreach band {low high} {
+            if {![dict exists $t $band]} continue
             foreach name {irr1 irr2} {
                 foreach e [dict get $t $band $name] b [dict get $fig base $band $name] {
                     lassign $e f sim
@@ -229,8 +232,9 @@ proc holif::hand::compare {spec corner points {nmax 3}} {
 proc holif::hand::simulate {scenarios {nmax 3}} {
     set jobs {}; set metas [dict create]
     foreach s $scenarios {
-        lassign $s name spec corner form extra
-        lassign [holif::measure::irr_jobs $spec $corner $form extra $extra tag -$name floor [expr {$name eq "base"}]] j m
+        lassign $s name spec corner form extra bands
+        if {$bands eq ""} { set bands {low high} }
+        lassign [holif::measure::irr_jobs $spec $corner $form extra $extra tag -$name floor [expr {$name eq "base"}] bands $bands] j m
         lappend jobs {*}$j
         dict set metas $name $m
     }

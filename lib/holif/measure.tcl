@@ -176,7 +176,13 @@ proc holif::measure::ip_jobs {spec corner form args} {
     set opts [dict create bands {low high} extra {} tag "" single 1]
     foreach {k v} $args { dict set opts $k $v }
     set lv [ip_levels $form]
-    if {![dict get $opts single]} { dict set lv single {} }
+    # single: 1 sweeps P1dB in every band, 0 in none, or a list of bands
+    set sbands [dict get $opts bands]
+    switch -- [dict get $opts single] {
+        1 {}
+        0 { dict set lv single {} }
+        default { set sbands [dict get $opts single] }
+    }
     # The short form settles as the tone plans do: two-tone IIP3 at the fast
     # corner read -4.61/-3.83 dBm at 80 ns against -4.68/-3.86 at 160 ns
     # (build/exp/ipsettle.tcl).  The full form keeps the bench default.
@@ -194,7 +200,7 @@ proc holif::measure::ip_jobs {spec corner form args} {
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $pp $dir]]
             dict set meta $id [dict create kind twotone band $band pin $p voc $v]
         }
-        foreach p [dict get $lv single] {
+        foreach p [expr {$band in $sbands ? [dict get $lv single] : {}}] {
             set v [voc $p]
             set id $corner[dict get $opts tag]/$band-1t[string map {- m} $p]
             set pp [dict merge $st [dict get $opts extra] [dict create band $band \
@@ -347,7 +353,7 @@ proc holif::measure::noise_figures {results meta gains} {
 # Mismatch only (the kit's *_mismatch sections), one fixed seed per sample
 # (setseed N then reset in the deck), both bands, interleaved IRR plan.
 proc holif::measure::mc_jobs {spec corner n seed0 args} {
-    set opts [dict create pin -50 extra {} tag "" bands {low high}]
+    set opts [dict create pin -50 extra {} tag "" bands {low high} tmax 12.5e-12]
     foreach {k v} $args { dict set opts $k $v }
     set jobs {}; set meta {}
     for {set i 0} {$i < $n} {incr i} {
@@ -359,8 +365,13 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
             variable settle; variable ramp
             # extra last: a fault (mismatch 0) must be able to override.
+            # tmax 12.5 ps (bench default 10 ps): at typical the IRRs moved
+            # <= 0.5 dB with floors at 60-80 dB, far above any sample's
+            # worst IRR; the gains 0.02-0.08 dB; the run ~20 % shorter.
+            # Not for the two-tone runs: IIP3 read 0.1-0.2 dB higher
+            # (build/exp/tmax2.tcl).
             set p [dict merge [dict create tsettle [dict get $settle short] tramp [dict get $ramp short] band $band tones $tones meas $bins \
-                mismatch 1 seed $seed title "MC seed $seed"] [dict get $opts extra]]
+                mismatch 1 seed $seed tmax [dict get $opts tmax] title "MC seed $seed"] [dict get $opts extra]]
             set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $band]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
             dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]] seed $seed]

@@ -44,7 +44,13 @@ proc holif::signoff::simulate {spec opts {views {}}} {
                 set extra [list tag $sfx]
                 set first [expr {$corner eq [lindex [dict get $opts corners] 0]}]
                 if {$bench eq "tone"} { lappend extra floor $first }
-                if {$bench eq "ip" && $form eq "short"} { lappend extra single $first }
+                if {$bench eq "ip" && $form eq "short"} { lappend extra single [expr {$first ? "low" : 0}] }
+                # Short form: NF in the high band only, the band with the
+                # lower conversion gain and the higher NF at every corner and
+                # view so far (17.8 against 16.0 dB at typical); the NF
+                # transients are the longest runs of the kit.  The full form
+                # measures both bands.
+                if {$bench eq "noise" && $form eq "short"} { lappend extra bands high }
                 lassign [holif::measure::$proc $vspec $corner $form {*}$extra] j m
                 lappend jobs {*}$j
                 dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench $bench corner $col]] }
@@ -158,14 +164,15 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
                 # the short form sweeps P1dB at its first corner only
                 dict set meas p1db $corner n/r
             } else {
-                set p1 [lmap b {low high} {dict get $ip $b p1db}]
+                set p1 [lmap b {low high} {expr {[dict exists $ip $b p1db] ? [dict get $ip $b p1db] : [continue]}}]
                 dict set meas p1db $corner [holif::datasheet::worst min $p1]
                 if {[dict get $meas p1db $corner] eq "MISSING"} { dict set meas p1db $corner [lindex $p1 0] }
             }
         }
         if {[dict exists $fig $corner noise]} {
             set n [dict get $fig $corner noise]
-            dict set meas nf $corner [holif::datasheet::worst max [lmap b {low high} {dict get $n $b nf}]]
+            # the short form measures NF in the high band only (see simulate)
+            dict set meas nf $corner [holif::datasheet::worst max [lmap b [dict keys $n] {dict get $n $b nf}]]
         }
     }
     if {[dict exists $fig mc]} {

@@ -248,3 +248,54 @@ against 5 dB required. Closing it takes a lower-impedance IF1 interface, not lay
 either a lower first-stage load with the gain moved to the 30 MHz side (stage-2 current plus
 an IF2 common-mode loop), or a DC-coupled stage 2 with its bias taken from the stage-1
 common mode. Both are a fourth pass.
+
+## Session 3: layout symmetry and the IF1 interface (measured, typical)
+
+### What the extraction showed
+A probe of every HF node in both views (`build/exp/probe4.tcl`) found three layout faults that
+cost image rejection and gain; none of them was in the cells:
+- **Pins at the far end.** Every port of the top cell was a spine in the column right of all rows,
+  so the RF and LO inputs ran the whole row to it: 140-220 fF per pin on the source side (the
+  bench's 50/100 ohm), and LO1 I and Q pins of unequal length (201 against 139 fF). That was the
+  3.6 deg LO1 phase error behind the post-layout IRR1 of 27 dB.
+- **Pins of one LO1 pass device side by side.** With the pins on the top edge, the ap and gp pins
+  of one pass device ran up the channel together (12 fF). In the crossed setting (5.7 GHz band) the
+  Q mixer gate then saw its opposite LO phase through that capacitance, and lagged the straight
+  I path by 14 deg.
+- **I and Q nets on different channel levels.** One track level per net put the Q group's
+  nets higher than the I group's: 5-7 fF more per net, 0.35 dB and 1.2 deg of IF1 I/Q error.
+
+Changes in the layout library (flow/README.md): edge pins above a terminal, one signal pin per
+LO1 pass device (`pinat`), left-edge track packing, and matched groups whose shared nets reserve
+their level over each group whole. Results after extraction:
+
+| | before | after |
+|---|---|---|
+| LO1 I/Q phase at the mixer gates, low / high band | 3.6 / 14 deg (edge pins, no `pinat`) | 0.0 / 1.0 deg |
+| IF1 I/Q amplitude | 0.35 dB | 0.02 dB |
+| twin nets (g1ip/g1qp, i1n/q1n, gi1p/gq1p) | up to 7 fF apart | within 0.3 fF |
+| gain, typ, low 30 MHz / high 45 MHz | -1.35 / -5.86 dB | +1.23 / -2.12 dB |
+| gain, slow, low / high | - | -1.12 / -4.93 dB |
+| area | 0.97 mm2 | 0.61 mm2 |
+
+The remaining 1.0 deg in the high band is the crossed path itself: its pass devices sit at other
+positions in the switch cell than the straight ones.
+
+### Where the rest of the gain goes
+Dropping the extracted capacitance of one net group at a time (`build/exp/strip.tcl`,
+typical, gain recovered low / high band): IF1 stage-1 outputs 1.7 / 1.9 dB, IF1 at the stage-2
+gates 1.8 / 1.7 dB, mixer_rf switch-source nodes 0.8 / 1.4 dB, RF gate 0.6 / 0.9 dB, LO1 gates
+0.7 / 0.6 dB, IF2 nodes 0.3 / 0.5 dB, LO1 coupler nodes 0.4 / 0.3 dB, LO2 gates 0.2 / 0.2 dB.
+All wiring together is about 6.5 dB; the rest of the 8-9.6 dB gap comes with the extracted
+devices. The IF1 node (900 ohm against the stage-1 drains, both coupler terminals, the Gm2 gates
+and ~100 fF of wiring) is the largest item. Of the cells alone, the if1_coupler's gate-side
+terminal carries 13.7 fF and the mixer_if gate 4.5 fF.
+
+Tried and rejected: stage-1 switches 8u instead of 16u (less LO1 load): -1.1 dB before and after
+extraction.
+
+**Open (fourth design pass)**: post-layout gain needs about +10 dB at slow. Removing every
+extracted wiring capacitance would recover only about 6.5 dB, so the schematic itself needs gain
+margin that it cannot take from IIP3 (the trade is 1:1). That points to a new IF1 interface: a
+DC-coupled stage 2, with no IF1 coupler and its bias taken from the stage-1 common mode, or a
+lower-impedance stage-1 load with the gain moved to 30 MHz behind a stage-2 linearity fix.
