@@ -33,6 +33,7 @@ tsettle 160e-9
 twin 200e-9
 tstep 0.1e-9
 tmax 10e-12
+reltol 3e-4
 mismatch 0
 seed 0
 title {}

@@ -7,8 +7,8 @@
 # writes <outdir>/check.tcl and exits 1 if any check failed, i.e. the fault was
 # caught, exactly as signoff_layout.tcl would exit on the same layout.
 source [file join [file dirname [file normalize [info script]]] lib common.tcl]
-if {[llength $argv] != 2} { puts stderr "usage: check_fault.tcl <block_dir> <outdir>"; exit 2 }
-lassign $argv bdir outdir
+if {[llength $argv] ni {2 3}} { puts stderr "usage: check_fault.tcl <block_dir> <outdir> ?tools (kdrc klvs netgen)?"; exit 2 }
+lassign $argv bdir outdir only
 set bdir [file normalize $bdir]
 set outdir [file normalize $outdir]
 set spec [holif::slurp [file join $bdir spec.tcl]]
@@ -21,6 +21,12 @@ set ::holif::BUILD $outdir
 if {![file exists [file join $outdir $cell gds $cell.gds]]} { puts "FAIL: check_fault: no faulted GDS in $outdir"; exit 2 }
 set cmds [dict create kdrc [list $flow/klayout_drc.tcl $cell] klvs [list $flow/klayout_lvs.tcl $cell $sch]]
 if {[file exists [file join $outdir $cell magic $cell.spice]]} { dict set cmds netgen [list $flow/netgen_lvs.tcl $cell $sch] }
+# Only the tools asked for (the fault suite asks for the checks that must
+# catch the fault; the full KLayout deck alone takes a minute per fault).
+if {$only ne ""} {
+    foreach t $only { if {$t ni {kdrc klvs netgen}} { puts "FAIL: check_fault: unknown tool '$t' (kdrc klvs netgen)"; exit 2 } }
+    set cmds [dict filter $cmds script {k v} { expr {$k in $only} }]
+}
 set chans {}
 dict for {s c} $cmds { dict set chans $s [open "|tclsh $c 2>@1" r] }
 set res {}; set caught {}

@@ -5,6 +5,11 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 configure -testdir $here {*}$argv
+# One folder per test run for the runner's same-deck reuse
+# (holif::runner::same_run_key): emptied here, so no result outlives the run.
+set ::env(HOLIF_SAME_RUN) [file join [file dirname $here] build same-run]
+file delete -force $::env(HOLIF_SAME_RUN)
+file mkdir $::env(HOLIF_SAME_RUN)
 set ::SUMMARY {0 0 0}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests

@@ -58,4 +58,21 @@ test runner-8 {a job is reported when it ends, not when its batch ends (slots re
     list [lindex $order end] [lsort [lrange $order 0 2]]
 } -result {slow {f1 f2 f3}}
 
+test runner-9 {inside one test run an identical deck takes the earlier log; a changed deck runs} -body {
+    set keep [expr {[info exists ::env(HOLIF_SAME_RUN)] ? $::env(HOLIF_SAME_RUN) : ""}]
+    set ::env(HOLIF_SAME_RUN) [scratch runner/same]
+    file delete -force {*}[glob -nocomplain -dir $::env(HOLIF_SAME_RUN) *.log]
+    set r1 [holif::runner::run [list [job s1 rppd_op.sp]]]
+    set first [info exists holif::runner::state(same,s1)]
+    set r2 [holif::runner::run [list [job s2 rppd_op.sp]]]
+    set second [info exists holif::runner::state(same,s2)]
+    # one character more in the deck: another deck
+    set j3 [job s3 rppd_op.sp]
+    set h [open [lindex $j3 1] a]; puts $h "* changed"; close $h
+    set r3 [holif::runner::run [list $j3]]
+    set third [info exists holif::runner::state(same,s3)]
+    set ::env(HOLIF_SAME_RUN) $keep
+    list $first $second $third [expr {[dict get $r1 s1] eq [dict get $r2 s2]}]
+} -result {0 1 0 1}
+
 testsDone

@@ -459,6 +459,7 @@ proc holif::bench::tone_deck {spec corner user dir} {
     dict set map TWIN $twin
     dict set map TSTOP [expr {[dict get $p tsettle] + $twin}]
     dict set map TMAX [dict get $p tmax]
+    dict set map RELTOL [dict get $p reltol]
     dict set map NLAST [expr {$npts-1}]
     dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts [dict get $p detrend] [dict get $p tsettle] $tstep]
     dict set map WAVE [expr {[dict get $p wave] ? "wrdata wave.txt vi vq" : ""}]

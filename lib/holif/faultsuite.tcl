@@ -31,7 +31,8 @@ proc holif::faultsuite::run_sim {spec faults} {
     # band, where the gain is read.
     set sc [list [list clean $spec typ short {} {low high}]]
     set mcjobs {}; set mcmeta [dict create]
-    lassign [holif::measure::mc_jobs $spec typ 2 2000 tag -clean bands low] j m
+    # seeds 1000-1001: the sign-off's first two samples (the same decks)
+    lassign [holif::measure::mc_jobs $spec typ 2 1000 tag -clean bands low] j m
     lappend mcjobs {*}$j; dict set mcmeta clean $m
     set simfaults {}
     dict for {name f} $faults {
@@ -49,7 +50,7 @@ proc holif::faultsuite::run_sim {spec faults} {
         }
         lappend simfaults $name
         if {[lindex [dict get $f checks] 0] eq "mc_spread"} {
-            lassign [holif::measure::mc_jobs $fspec typ 2 2000 tag -$name extra $extra bands low] j m
+            lassign [holif::measure::mc_jobs $fspec typ 2 1000 tag -$name extra $extra bands low] j m
             lappend mcjobs {*}$j; dict set mcmeta $name $m
         } else {
             set checks [dict keys [dict get $f checks]]
@@ -141,7 +142,8 @@ proc holif::faultsuite::run_layout {spec faults} {
         set fault [lindex [dict get $faults $name plant] 1]
         set od [file join $root build [dict get $spec block] faults layout $name]
         file delete -force $od
-        set cmd "tclsh [file join $root flow plant_fault.tcl] $bdir $fault $od && tclsh [file join $root flow check_fault.tcl] $bdir $od"
+        set tools [lmap {c e} [dict get $faults $name checks] { dict get {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc} $c }]
+        set cmd "tclsh [file join $root flow plant_fault.tcl] $bdir $fault $od && tclsh [file join $root flow check_fault.tcl] $bdir $od '$tools'"
         dict set chans $name [open |[list sh -c "$cmd; echo EXIT=\$?" 2>@1] r]
     }
     dict for {name ch} $chans {

@@ -60,6 +60,13 @@ namespace eval holif::measure {
     # an eighth of its length.
     variable settle {short 80e-9 full 250e-9}
     variable ramp {short 60e-9 full 100e-9}
+    # Maximum step of the gain/IRR runs (plans A/B and the Monte Carlo).
+    # Short form 12.5 ps (bench default 10 ps): at typical, both bands, the
+    # gains read 0.02-0.08 dB lower (the safe side) and the IRRs within
+    # 0.5 dB with floors at 60-80 dB; a run took 57 s instead of 83 s
+    # (build/exp/speed.tcl, tmax2.tcl).  Not for the two-tone runs: IIP3
+    # read 0.1-0.2 dB higher, the unsafe side.
+    variable tone_tmax {short 12.5e-12 full 10e-12}
 }
 proc holif::measure::irr_runs {band form pin {floor 1}} {
     variable plans
@@ -99,7 +106,8 @@ proc holif::measure::irr_jobs {spec corner form args} {
             set id $corner[dict get $opts tag]/$tag
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
             variable settle; variable ramp
-            set p [dict merge [dict create tsettle [dict get $settle $form] tramp [dict get $ramp $form]] [dict get $opts extra] \
+            variable tone_tmax
+            set p [dict merge [dict create tsettle [dict get $settle $form] tramp [dict get $ramp $form] tmax [dict get $tone_tmax $form]] [dict get $opts extra] \
                 [dict create band $band tones $tones meas $bins title "gain/IRR $tag"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $tag]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
@@ -353,7 +361,8 @@ proc holif::measure::noise_figures {results meta gains} {
 # Mismatch only (the kit's *_mismatch sections), one fixed seed per sample
 # (setseed N then reset in the deck), both bands, interleaved IRR plan.
 proc holif::measure::mc_jobs {spec corner n seed0 args} {
-    set opts [dict create pin -50 extra {} tag "" bands {low high} tmax 12.5e-12]
+    variable tone_tmax
+    set opts [dict create pin -50 extra {} tag "" bands {low high} tmax [dict get $tone_tmax short]]
     foreach {k v} $args { dict set opts $k $v }
     set jobs {}; set meta {}
     for {set i 0} {$i < $n} {incr i} {
@@ -365,11 +374,8 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
             variable settle; variable ramp
             # extra last: a fault (mismatch 0) must be able to override.
-            # tmax 12.5 ps (bench default 10 ps): at typical the IRRs moved
-            # <= 0.5 dB with floors at 60-80 dB, far above any sample's
-            # worst IRR; the gains 0.02-0.08 dB; the run ~20 % shorter.
-            # Not for the two-tone runs: IIP3 read 0.1-0.2 dB higher
-            # (build/exp/tmax2.tcl).
+            # tmax as the short form's gain/IRR runs (tone_tmax above), in
+            # both forms: a sample's worst IRR sits 20-40 dB under the floors.
             set p [dict merge [dict create tsettle [dict get $settle short] tramp [dict get $ramp short] band $band tones $tones meas $bins \
                 mismatch 1 seed $seed tmax [dict get $opts tmax] title "MC seed $seed"] [dict get $opts extra]]
             set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $band]

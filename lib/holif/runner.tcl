@@ -69,6 +69,24 @@ proc holif::runner::run {jobs {nmax ""}} {
 # runner polls those files.  (Pipes to many children at once held each
 # other's ends open here, so a finished job was only seen when its whole
 # batch had finished.)
+# Same deck, same numbers: inside one test run (tests/all.tcl sets
+# HOLIF_SAME_RUN to a folder it empties first) a deck whose text and
+# included netlists are byte for byte one already simulated in that run takes
+# that run's log instead of simulating again.  Nothing carries over from one
+# test run to the next.  The fault suite's clean control, milestone 1's
+# baseline and the sign-off's typical runs are the same decks: 8 runs, about
+# 4 minutes of the 2-core CI.
+proc holif::runner::same_run_key {deck} {
+    if {![info exists ::env(HOLIF_SAME_RUN)] || $::env(HOLIF_SAME_RUN) eq ""} { return "" }
+    set h [open $deck]; set text [read $h]; close $h
+    set all $text
+    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+        if {![file readable $inc]} { return "" }
+        set h [open $inc]; append all "\n.INCLUDED $inc\n" [read $h]; close $h
+    }
+    lindex [exec sha256sum << $all] 0
+}
+
 proc holif::runner::_fill {} {
     variable state
     while {$state(running) < $state(nmax) && [llength $state(queue)]} {
@@ -79,9 +97,19 @@ proc holif::runner::_fill {} {
         set log [file join $dir $base.log]
         set rcf [file join $dir $base.rc]
         file delete $rcf $log
+        set key [same_run_key $deck]
+        set state(key,$id) $key
+        set state(start,$id) [clock milliseconds]
+        if {$key ne "" && [file readable [file join $::env(HOLIF_SAME_RUN) $key.log]]} {
+            file copy -force [file join $::env(HOLIF_SAME_RUN) $key.log] $log
+            set h [open $rcf w]; puts $h 0; close $h
+            set state(same,$id) 1
+            dict set state(active) $id [list $deck $log $rcf]
+            incr state(running)
+            continue
+        }
         exec sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.tmp" && mv "$4.tmp" "$4"} \
             sh $dir [file tail $deck] $log $rcf </dev/null >/dev/null 2>/dev/null &
-        set state(start,$id) [clock milliseconds]
         dict set state(active) $id [list $deck $log $rcf]
         incr state(running)
     }
@@ -116,6 +144,11 @@ proc holif::runner::_done {id deck log rc} {
     } else {
         dict set state(results) $id $res
         set tag ok
+        if {[info exists state(same,$id)]} {
+            set tag same
+        } elseif {$state(key,$id) ne ""} {
+            file copy -force $log [file join $::env(HOLIF_SAME_RUN) $state(key,$id).log]
+        }
     }
     if {!$quiet} {
         set el [expr {([clock milliseconds] - $state(t0))/1000.0}]

@@ -88,65 +88,62 @@ deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
 
-## Status (2026-12-16, session 2)
+## Status (2026-12-16, session 3)
 
 The figures come from `blocks/downconverter/datasheet.md`: the short-form datasheet that
-this session's CI run wrote (09:32 UTC).
+this session's 2-core CI run wrote.
 
 - Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
-  - The tone bench takes its phasors from a least-squares fit: the tones plus a drift
-    polynomial. The fit removes the start-up offset that made the Monte Carlo IRR read as
-    low as 15-25 dB.
-  - Milestone 1's hand model now agrees with simulation within 1.22 dB over 40 points
-    (`reports/milestone1.md`), and that check gates.
-- Schematic, typ/slow/fast (third pass, `blocks/downconverter/DESIGN.md`):
+  Milestone 1's hand model agrees with simulation within 1.22 dB over 40 points
+  (`reports/milestone1.md`); the CI check (6 points, low band) agrees within 0.25 dB.
+- Schematic, typ/slow/fast: every row passes, two of them with almost no margin.
 
   | row | typ | slow | fast | verdict |
   |---|---|---|---|---|
-  | current (mA) | 7.05 | 5.99 | 7.85 | pass |
-  | gain (dB) | 7.49 | 5.47 | 8.91 | pass |
-  | IRR1 (dB, floor-limited bounds) | 59.6 | 45.0 | 46.2 | pass |
-  | IRR2 (dB) | 60.2 | 43.4 | 46.1 | pass |
-  | band selection (dB) | 65.1 | 51.8 | 65.7 | pass |
-  | NF (dB) | 16.5 | 18.8 | 14.3 | pass |
-  | IIP3 (dBm) | -5.15 | -2.94 | -4.61 | **FAIL** (0.15 dB short at typical) |
-  | MC yield (20 samples, worst IRR >= 30 dB) | 100 % | | | pass |
+  | current (mA) | 6.97 | 5.93 | 7.75 | pass |
+  | gain (dB, worst of both bands, 15-45 MHz) | 7.10 | 5.19 | 8.49 | pass (0.19 dB margin at slow) |
+  | IRR1 (dB) | 59.6 | 43.5 | 45.6 | pass |
+  | IRR2 (dB) | 60.4 | 42.2 | 45.6 | pass |
+  | band selection (dB) | 65.1 | 50.2 | 65.9 | pass |
+  | NF (dB, high band) | 16.8 | 19.1 | 14.7 | pass |
+  | IIP3 (dBm) | -4.94 | -2.69 | -4.34 | pass (0.06 dB margin at typical) |
+  | MC yield (20 samples, worst IRR >= 30 dB) | 100 % (mean 41.9, sigma 4.1, worst 31.7 dB) | | | pass |
 
-  The IIP3 comes from the switches' headroom. It went from -7.8/-9.6 dBm (typ/fast) to
-  these values, and the remaining trade against slow-corner gain is about 1:1.
-- Layout: DRC clean in both decks, LVS clean in netgen and KLayout, 0.97 mm2.
-  - The HF chain now sits in one row in signal order, MOS fingers are strapped on Metal4,
-    and internal nets carry their netlist names.
-  - After extraction the short form reads, typ/slow/fast:
-    - gain -5.9 / -8.7 / -3.8 dB;
-    - IRR1 26.9 / 25.1 / 27.7 dB;
-    - band selection about 26 dB;
-    - NF 27.9 / 31.2 / 24.9 dB.
-  - That fails: the layout parasitics on the RF, LO1 and IF1 nets cost 9-13 dB (breakdown in
-    DESIGN.md). IRR1 after extraction points to an LO1 I/Q imbalance that is not found yet.
-    Closing the gap needs a lower-impedance IF1 interface (a fourth design pass): open.
+  IIP3 comes from the switches' headroom and trades about 1:1 against the slow-corner gain
+  (DESIGN.md, "Third pass"); the LO1 replica resistor sets the split (15u -> 12u this session).
+- Layout: DRC clean in both decks, LVS clean in netgen and KLayout with pins and sizes,
+  0.61 mm2 (was 0.97). This session's layout library changes (flow/README.md): edge pins
+  above their terminals, packed channel tracks, matched I/Q groups, one pin per LO1 pass
+  device. They removed the LO1 I/Q phase error that the extraction showed (3.6 deg -> 0.0 /
+  1.0 deg low / high band) and 3-4 dB of the gain loss.
+- After extraction (C only), typ/slow/fast:
+  - IRR1 40.3 / 40.7 / 41.4 dB, IRR2 43.5 / 39.1 / 40.9 dB, band selection 41.8 / 42.8 /
+    42.6 dB: pass (IRR1 was 25-28 dB).
+  - gain -2.8 / -5.5 / -0.8 dB and NF 25.2 / 28.2 / 22.6 dB: **FAIL**. All wiring
+    capacitance together is worth about 6.5 dB (DESIGN.md, "Session 3"), so the schematic
+    needs a new IF1 interface (a fourth design pass), not more layout work.
 - The planted-fault suite catches all nine listed faults and passes its clean control in the
   same run.
 
 ## Run times
 
+Measured this session (2026-12-16); one ngspice tone run (280 ns) took 60-80 s on this
+machine's cores, whether 2 or 8 were busy.
+
 | what | this machine (8 cores) | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX) | 45-70 s | 46 s (inside the CI run) |
-| one short tone run (320 ns -> now 280 ns, reltol 3e-4) | 40-50 s | 40-50 s |
-| `make test`, bench + faults + milestone1 tests | - | 19.5 min (commit 305dd69) |
-| `make test`, short sign-off test (104 simulations at 305dd69) | - | stopped after 42 of 104 in 31 min: the whole CI was on course for about 90 min |
-| `make test` after this session's cuts (76 tests) | 39 min (2348 s, with other jobs on the machine) | not measured (estimate 60-65 min: still over the 60 min target) |
-| `make signoff FORM=full` | not run (about 600 simulations) | not run |
+| `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX) | 70-90 s | inside the CI run |
+| `make test` (CI, `.ci/run`) | - | CI_2CORE |
+| short sign-off alone (77 simulations) | 12 min (in a 21 min test run with milestone1 and bench tests) | inside the CI run |
+| Monte Carlo, 200 samples (400 runs) | MC200_TIME (6 cores) | not run |
+| `make signoff FORM=full` (all corners) | not run | not run |
 
-Cuts made after the 2-core measurement, each checked against the slower setting (numbers in
-the code comments):
-- tone-bench reltol 1e-4 -> 3e-4 (half the run time);
-- short settle 160 -> 80 ns with the least-squares phasor;
-- P1dB swept at the first corner only (no limit; -12 runs);
-- NF source noise sampled every 20 ps instead of 10 ps (-30 %).
-
-What is left for the 2-core target: the 12 NF transients (560 ns each, the longest runs).
+Cuts made this session for the 2-core target, each checked against the slower setting
+(numbers in the code comments): NF transient 200 ns after 80 ns (NF within 0.11 dB); short-form
+NF in the high band only (the worse band at every corner so far); P1dB sweep in the low band
+only; Monte Carlo at a 12.5 ps maximum step (IRR within 0.5 dB; not used for IIP3, which moved
+0.1-0.2 dB); longest runs first; the fault suite's Monte Carlo control and its gain-only fault in
+the low band; milestone 1's LO error points in the low band in CI (the report keeps both).
 
 ## References
 

@@ -18,7 +18,7 @@ Every step is a Tcl script, runs from the repo root, writes only under
 | **block sign-off, one entry** | `tclsh flow/signoff_layout.tcl <block_dir> [-jobs N]` |
 | extraction vs hand capacitance | `tclsh flow/testcell/pex_check.tcl` |
 | plant a layout fault | `tclsh flow/plant_fault.tcl <block_dir> <fault> <outdir>` |
-| DRC/LVS of a faulted layout | `tclsh flow/check_fault.tcl <block_dir> <outdir>` |
+| DRC/LVS of a faulted layout | `tclsh flow/check_fault.tcl <block_dir> <outdir> ?tools?` (kdrc klvs netgen; default all) |
 
 Downconverter: `tclsh flow/run_block.tcl blocks/downconverter/layout/build.tcl blocks/downconverter/downconverter.spice`
 
@@ -112,9 +112,10 @@ fringe shielded by the neighbour) is printed as information only.
 ### plant_fault.tcl / check_fault.tcl
 
 `plant_fault.tcl <block_dir> <fault> <outdir>` (outdir under build/) lays the
-faulted block out as its own build tree; `check_fault.tcl <block_dir> <outdir>`
+faulted block out as its own build tree; `check_fault.tcl <block_dir> <outdir> ?tools?`
 runs KLayout DRC, KLayout LVS and (for Magic faults) netgen LVS on it in
-parallel, prints each outcome and the tools' signatures, writes
+parallel (or only the tools named: the fault suite names the checks that must
+catch each fault), prints each outcome and the tools' signatures, writes
 `<outdir>/check.tcl` and exits 1 when any check fails (the fault is caught).
 Magic faults are parameters of the layout library (`holif::lay::FAULT`, empty
 in real builds); GDS faults edit the clean post-processed GDS
