@@ -213,10 +213,13 @@ proc holif::signoff::plots {spec fig corners dir} {
         }
     }
     set b [dict get $spec block]
-    lappend made [holif::plot::xy [file join $dir ${b}_gain.png] "Conversion gain vs IF2" "IF2 (MHz)" "gain (dB)" $gs \
-        [list "set arrow from 15,5 to 45,5 nohead lw 2 lc rgb 'red' dt 2"]]
-    lappend made [holif::plot::xy [file join $dir ${b}_irr.png] "Image rejection vs IF2" "IF2 (MHz)" "IRR (dB)" $irs \
-        [list "set arrow from 15,35 to 45,35 nohead lw 2 lc rgb 'red' dt 2"]]
+    # a run without the tone bench (--benches mc) has no curves to draw
+    if {[llength $gs]} {
+        lappend made [holif::plot::xy [file join $dir ${b}_gain.png] "Conversion gain vs IF2" "IF2 (MHz)" "gain (dB)" $gs \
+            [list "set arrow from 15,5 to 45,5 nohead lw 2 lc rgb 'red' dt 2"]]
+        lappend made [holif::plot::xy [file join $dir ${b}_irr.png] "Image rejection vs IF2" "IF2 (MHz)" "IRR (dB)" $irs \
+            [list "set arrow from 15,35 to 45,35 nohead lw 2 lc rgb 'red' dt 2"]]
+    }
     if {[dict exists $fig mc]} {
         set w [lmap {s d} [dict get $fig mc samples] {dict get $d worst}]
         lappend made [holif::plot::histogram [file join $dir ${b}_mc_irr.png] \
