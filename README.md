@@ -109,6 +109,10 @@ this session's 2-core CI run wrote.
   | IIP3 (dBm) | -4.94 | -2.69 | -4.34 | pass (0.06 dB margin at typical) |
   | MC yield (20 samples, worst IRR >= 30 dB) | 100 % (mean 41.9, sigma 4.1, worst 31.7 dB) | | | pass |
 
+  The full 200-sample Monte Carlo (`reports/montecarlo_200.md`): 200 of 200 samples at or
+  above 30 dB, 95 % lower bound 98.5 %, mean 42.5 dB, sigma 4.05 dB, worst 31.7 dB.
+  The full corner set (sf, fs, both temperatures) has not been run.
+
   IIP3 comes from the switches' headroom and trades about 1:1 against the slow-corner gain
   (DESIGN.md, "Third pass"); the LO1 replica resistor sets the split (15u -> 12u this session).
 - Layout: DRC clean in both decks, LVS clean in netgen and KLayout with pins and sizes,
@@ -135,7 +139,7 @@ machine's cores, whether 2 or 8 were busy.
 | `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX) | 70-90 s | inside the CI run |
 | `make test` (CI, `.ci/run`) | - | CI_2CORE |
 | short sign-off alone (77 simulations) | 12 min (in a 21 min test run with milestone1 and bench tests) | inside the CI run |
-| Monte Carlo, 200 samples (400 runs) | MC200_TIME (6 cores) | not run |
+| Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 73 min on 6 cores | not run (about 3.5 h by the same per-run time) |
 | `make signoff FORM=full` (all corners) | not run | not run |
 
 Cuts made this session for the 2-core target, each checked against the slower setting

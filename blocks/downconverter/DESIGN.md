@@ -1,7 +1,8 @@
 # Downconverter design notes (downconverter.spice)
 
-Status: third pass (session 2: layout parasitics, IIP3, bench transient); the second-pass text below is kept as the record.
-See "Third pass" at the end for what changed and why, and for the post-layout gap that is still open.
+Status: third pass, with the LO1 replica at 12u (session 3), and the session-3 layout fixes; the earlier text below is kept
+as the record. See "Third pass" and "Session 3" at the end for what changed and why, and for the post-layout gain gap
+that is still open.
 
 Second-pass status: (matching, corners, layout-ready caps). Measured with the kit's own short sign-off
 (typ/slow/fast, 8-sample mismatch MC). Gain, IRR, band selection, NF and current pass at all three corners;
