@@ -95,17 +95,17 @@ this session's 2-core CI run wrote.
 
 - Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
   Milestone 1's hand model agrees with simulation within 1.22 dB over 40 points
-  (`reports/milestone1.md`); the CI check (6 points, low band) agrees within 0.25 dB.
+  (`reports/milestone1.md`); the CI check (6 points, low band) agrees within 0.53 dB.
 - Schematic, typ/slow/fast: every row passes, two of them with almost no margin.
 
   | row | typ | slow | fast | verdict |
   |---|---|---|---|---|
   | current (mA) | 6.97 | 5.93 | 7.75 | pass |
-  | gain (dB, worst of both bands, 15-45 MHz) | 7.10 | 5.19 | 8.49 | pass (0.19 dB margin at slow) |
-  | IRR1 (dB) | 59.6 | 43.5 | 45.6 | pass |
-  | IRR2 (dB) | 60.4 | 42.2 | 45.6 | pass |
-  | band selection (dB) | 65.1 | 50.2 | 65.9 | pass |
-  | NF (dB, high band) | 16.8 | 19.1 | 14.7 | pass |
+  | gain (dB, worst of both bands, 15-45 MHz) | 7.02 | 5.09 | 8.42 | pass (0.09 dB margin at slow) |
+  | IRR1 (dB) | 59.6 | 43.4 | 45.4 | pass |
+  | IRR2 (dB) | 60.5 | 42.1 | 45.4 | pass |
+  | band selection (dB) | 65.1 | 50.3 | 65.8 | pass |
+  | NF (dB, high band) | 16.9 | 19.1 | 14.7 | pass |
   | IIP3 (dBm) | -4.94 | -2.69 | -4.34 | pass (0.06 dB margin at typical) |
   | MC yield (20 samples, worst IRR >= 30 dB) | 100 % (mean 41.9, sigma 4.1, worst 31.7 dB) | | | pass |
 
@@ -121,9 +121,9 @@ this session's 2-core CI run wrote.
   device. They removed the LO1 I/Q phase error that the extraction showed (3.6 deg -> 0.0 /
   1.0 deg low / high band) and 3-4 dB of the gain loss.
 - After extraction (C only), typ/slow/fast:
-  - IRR1 40.3 / 40.7 / 41.4 dB, IRR2 43.5 / 39.1 / 40.9 dB, band selection 41.8 / 42.8 /
-    42.6 dB: pass (IRR1 was 25-28 dB).
-  - gain -2.8 / -5.5 / -0.8 dB and NF 25.2 / 28.2 / 22.6 dB: **FAIL**. All wiring
+  - IRR1 40.1 / 40.4 / 41.2 dB, IRR2 43.5 / 39.1 / 40.8 dB, band selection 41.7 / 42.6 /
+    42.5 dB: pass (IRR1 was 25-28 dB).
+  - gain -3.0 / -5.7 / -1.0 dB and NF 25.5 / 28.4 / 22.6 dB: **FAIL**. All wiring
     capacitance together is worth about 6.5 dB (DESIGN.md, "Session 3"), so the schematic
     needs a new IF1 interface (a fourth design pass), not more layout work.
 - The planted-fault suite catches all nine listed faults and passes its clean control in the
@@ -131,14 +131,14 @@ this session's 2-core CI run wrote.
 
 ## Run times
 
-Measured this session (2026-12-16); one ngspice tone run (280 ns) took 60-80 s on this
+Measured this session (2026-12-16); one ngspice tone run (280 ns) took 60-80 s at a 10 ps step (57 s at 12.5 ps) on this
 machine's cores, whether 2 or 8 were busy.
 
 | what | this machine (8 cores) | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
 | `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX) | 70-90 s | inside the CI run |
-| `make test` (CI, `.ci/run`) | - | CI_2CORE |
-| short sign-off alone (77 simulations) | 12 min (in a 21 min test run with milestone1 and bench tests) | inside the CI run |
+| `make test` (CI, `.ci/run`, clean clone of commit d9a123e) | - | **58.2 min** (3493 s; 87 passed, 0 failed, 1 skipped): under the 60 min target, 1.8 min to spare |
+| short sign-off alone (77 simulations, 8 taken from earlier tests of the same run) | 12 min (in a 21 min test run with milestone1 and bench tests, commit 0d394b2) | 41 min of the CI run |
 | Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 73 min on 6 cores | not run (about 3.5 h by the same per-run time) |
 | `make signoff FORM=full` (all corners) | not run | not run |
 
