@@ -111,7 +111,11 @@ this session's 2-core CI run wrote.
 
   The full 200-sample Monte Carlo (`reports/montecarlo_200.md`): 200 of 200 samples at or
   above 30 dB, 95 % lower bound 98.5 %, mean 42.5 dB, sigma 4.05 dB, worst 31.7 dB.
-  The full corner set (sf, fs, both temperatures) has not been run.
+  The other four corners, run once with the short form's settings on the schematic
+  (`holif signoff --form short --corners sf,fs,typ_hot,typ_cold --layout no`), sf / fs /
+  typ_hot / typ_cold: gain 7.25 / 6.89 / 5.50 / 8.17 dB, NF 16.7 / 17.1 / 19.0 / 14.9 dB,
+  IRR and band selection pass, but **IIP3 fails at fs (-5.31 dBm) and typ_cold (-5.74 dBm)**
+  (-4.76 at sf, -4.55 at typ_hot). The full form itself has not been run.
 
   IIP3 comes from the switches' headroom and trades about 1:1 against the slow-corner gain
   (DESIGN.md, "Third pass"); the LO1 replica resistor sets the split (15u -> 12u this session).

@@ -300,3 +300,10 @@ extracted wiring capacitance would recover only about 6.5 dB, so the schematic i
 margin that it cannot take from IIP3 (the trade is 1:1). That points to a new IF1 interface: a
 DC-coupled stage 2, with no IF1 coupler and its bias taken from the stage-1 common mode, or a
 lower-impedance stage-1 load with the gain moved to 30 MHz behind a stage-2 linearity fix.
+
+### The other corners (schematic, short-form settings, session 3)
+`holif signoff --form short --corners sf,fs,typ_hot,typ_cold --layout no`, sf / fs / typ_hot / typ_cold:
+gain 7.25 / 6.89 / 5.50 / 8.17 dB, NF 16.7 / 17.1 / 19.0 / 14.9 dB, current 6.9-7.0 mA, IRR1/IRR2 and band
+selection pass; IIP3 -4.76 / **-5.31** / -4.55 / **-5.74 dBm**: the headroom trade fails at fast NMOS
+and at -40 C, where the switches' Vds shrinks further. The IIP3 margin is the second reason for a
+fourth pass.
