@@ -65,10 +65,6 @@ proc holif::runner::run {jobs {nmax ""}} {
     return $state(results)
 }
 
-# Jobs run as detached shells that write their exit code to a file; the
-# runner polls those files.  (Pipes to many children at once held each
-# other's ends open here, so a finished job was only seen when its whole
-# batch had finished.)
 # Same deck, same numbers: inside one test run (tests/all.tcl sets
 # HOLIF_SAME_RUN to a folder it empties first) a deck whose text and
 # included netlists are byte for byte one already simulated in that run takes
@@ -87,6 +83,10 @@ proc holif::runner::same_run_key {deck} {
     lindex [exec sha256sum << $all] 0
 }
 
+# Jobs run as detached shells that write their exit code to a file; the
+# runner polls those files.  (Pipes to many children at once held each
+# other's ends open here, so a finished job was only seen when its whole
+# batch had finished.)
 proc holif::runner::_fill {} {
     variable state
     while {$state(running) < $state(nmax) && [llength $state(queue)]} {

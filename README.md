@@ -74,7 +74,11 @@ datasheet (`spec.test`), the runner on real SG13G2 decks (`runner.test`),
 deck writing and bad input (`bench.test`), milestone 1 on the real block
 (`milestone1.test`: band selection, hand analysis against simulation), the
 planted-fault suite (`faults.test`, list in `tests/cases/faults.tcl`) and
-the short sign-off (`signoff.test`).
+the short sign-off (`signoff.test`).  Inside one `make test` run, a deck that is byte for
+byte (with its netlists) one already simulated in that run takes that run's log
+(`HOLIF_SAME_RUN`, emptied by `tests/all.tcl` at start; progress lines say `same`): the
+fault suite's control, milestone 1's baseline and the sign-off's typical runs are the same
+decks.
 
 ## The command line
 
