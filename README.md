@@ -145,7 +145,7 @@ machine's cores, whether 2 or 8 were busy.
 | what | this machine (8 cores) | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
 | `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX) | 70-90 s | inside the CI run |
-| `make test` (CI, `.ci/run`, clean clone of commit d9a123e) | - | **58.2 min** (3493 s; 87 passed, 0 failed, 1 skipped): under the 60 min target, 1.8 min to spare |
+| `make test` (CI, `.ci/run`, clean clones) | - | **58.2 min** (3493 s, commit d9a123e) and **55.5 min** (3328 s, commit f10fc00); both 87 passed, 0 failed, 1 skipped: under the 60 min target |
 | short sign-off alone (77 simulations, 8 taken from earlier tests of the same run) | 12 min (in a 21 min test run with milestone1 and bench tests, commit 0d394b2) | 41 min of the CI run |
 | Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 73 min on 6 cores | not run (about 3.5 h by the same per-run time) |
 | `make signoff FORM=full` (all corners) | not run | not run |
