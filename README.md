@@ -117,8 +117,9 @@ this session's 2-core CI run wrote.
   above 30 dB, 95 % lower bound 98.5 %, mean 42.5 dB, sigma 4.05 dB, worst 31.7 dB.
   The other four corners, run once with the short form's settings on the schematic
   (`holif signoff --form short --corners sf,fs,typ_hot,typ_cold --layout no`), sf / fs /
-  typ_hot / typ_cold: gain 7.25 / 6.89 / 5.50 / 8.17 dB, NF 16.7 / 17.1 / 19.0 / 14.9 dB,
-  IRR and band selection pass, but **IIP3 fails at fs (-5.31 dBm) and typ_cold (-5.74 dBm)**
+  typ_hot / typ_cold: gain 7.25 / 6.89 / 5.50 / 8.17 dB, NF 16.7 / 17.1 / 19.0 / 14.9 dB (high band),
+  IRR only as floor-limited lower bounds (>= 50 dB: that run had no floor run of its own)
+  and band selection >= 57 dB pass, but **IIP3 fails at fs (-5.31 dBm) and typ_cold (-5.74 dBm)**
   (-4.76 at sf, -4.55 at typ_hot). The full form itself has not been run.
 
   IIP3 comes from the switches' headroom and trades about 1:1 against the slow-corner gain
