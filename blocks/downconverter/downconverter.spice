@@ -7,7 +7,7 @@
 * block follows the reference; gate biases come from scaled replicas so the
 * signal devices sit at a known current density over corners.
 * ---------------------------------------------------------------------------
-.subckt bias vdd vss iref vpb vpb2 vg1 vg2 vlo1 vlo2
+.subckt bias vdd vss iref vpb vpb2 vg1 vg2 vlo1 vlo2 vcg
 * long L for mirror accuracy, not speed
 XMNREF iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 XMNP vpb iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
@@ -39,6 +39,13 @@ XRR3 sr3 vss vss rppd w=1u l=12u
 XMP4 vlo2 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMR4 vlo2 vlo2 sr4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XRR4 sr4 vss vss rppd w=1u l=22u
+* Gate of the IF2 common-gate devices (if2_load): a 1/4-size PMOS replica
+* (8u against 32u, at 50 uA) hangs under 35u of rppd (~9 k) from vdd, so
+* the folding nodes sit about 0.3 V below vdd at every corner and supply
+* (0.22 V at ss/1.08 V) and the folding sources stay saturated.
+XMNB vcg iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XRB vdd frep vss rppd w=1u l=35u
+XMPR frep vcg vcg vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 .ends bias
 
 * AC coupling + bias feed for the RF inputs (2 pF: ~14 ohm at 5.7 GHz).
@@ -187,24 +194,46 @@ X3 vss n2ip n2qp n2in n2qn n3ip n3qp n3in n3qn ppf_section3
 X4 vss n3ip n3qp n3in n3qn oip oqp oin oqn ppf_section4
 .ends ppf
 
-* Shared IF2 loads (two mixer_if cores sum into each pair). PMOS sources at
-* the 30 MHz output carry most of the DC, so the resistor can be large while
-* the switches still carry the full transconductor current (no starving).
-* 3.0 k (was 2.5 k) for gain at the slow corner.
-.subckt if2_load vdd vss vpb oip oin oqp oqn
-XR1 vdd oip vss rppd w=2u l=22.94u
-XR2 vdd oin vss rppd w=2u l=22.94u
-XR3 vdd oqp vss rppd w=2u l=22.94u
-XR4 vdd oqn vss rppd w=2u l=22.94u
-XMB1 oip vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
-XMB2 oin vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
-XMB3 oqp vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
-XMB4 oqn vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=60 m=1
+* IF2 output stage, shared by two mixer_if cores per node (fourth pass).
+* The cores' switch drains (f*) no longer see the IF2 swing: each is a
+* folding node, held by a PMOS source (vpb2, low density) and a PMOS
+* common-gate device (vcg) that passes the IF2 current on to the output
+* node (o*).  In the third pass the switches sat on the IF2 node itself
+* with 0.15-0.18 V of Vds, and their IM3 set IIP3 (-5.3 dBm at fs, -5.7 at
+* -40 C); here they keep ~0.35 V and swing only the common gate's 1/gm.
+* Output node: rppd to a star node (cm) that is the four phases' average,
+* and an NMOS sink whose gate is that star.  No DC flows in the resistors,
+* so their value sets the differential load alone (7.8 k), and the output
+* common mode is the sink's Vgs at the common-gate current (0.48-0.59 V
+* over corners) rather than a difference of two mirrored currents.
+* 0.5 pF (cmim) on each folding node takes the LO2-rate switching current
+* away from the common gate (fold IM3 -45 against -43 dBc, probe at fast).
+.subckt if2_load vdd vss vpb vcg fip fin fqp fqn oip oin oqp oqn
+XR1 oip cm vss rppd w=2u l=60u
+XR2 oin cm vss rppd w=2u l=60u
+XR3 oqp cm vss rppd w=2u l=60u
+XR4 oqn cm vss rppd w=2u l=60u
+XMB1 fip vpb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=130 m=1
+XMB2 fin vpb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=130 m=1
+XMB3 fqp vpb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=130 m=1
+XMB4 fqn vpb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=130 m=1
+XMC1 oip vcg fip vdd sg13_lv_pmos w=32u l=0.13u ng=16 m=1
+XMC2 oin vcg fin vdd sg13_lv_pmos w=32u l=0.13u ng=16 m=1
+XMC3 oqp vcg fqp vdd sg13_lv_pmos w=32u l=0.13u ng=16 m=1
+XMC4 oqn vcg fqn vdd sg13_lv_pmos w=32u l=0.13u ng=16 m=1
+XMN1 oip cm vss vss sg13_lv_nmos w=32u l=1u ng=16 m=1
+XMN2 oin cm vss vss sg13_lv_nmos w=32u l=1u ng=16 m=1
+XMN3 oqp cm vss vss sg13_lv_nmos w=32u l=1u ng=16 m=1
+XMN4 oqn cm vss vss sg13_lv_nmos w=32u l=1u ng=16 m=1
+XCF1 fip vss cap_cmim w=18u l=18u
+XCF2 fin vss cap_cmim w=18u l=18u
+XCF3 fqp vss cap_cmim w=18u l=18u
+XCF4 fqn vss cap_cmim w=18u l=18u
 .ends if2_load
 
 * ---------------------------------------------------------------------------
 .subckt downconverter vdd vss iref rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn s1 s2 ifip ifin ifqp ifqn
-XBIAS vdd vss iref vpb vpb2 vg1 vg2 vlo1 vlo2 bias
+XBIAS vdd vss iref vpb vpb2 vg1 vg2 vlo1 vlo2 vcg bias
 * RF input, shared by the I and Q first mixers
 XCRP rfp grfp vg1 vss rf_coupler
 XCRN rfn grfn vg1 vss rf_coupler
@@ -227,10 +256,10 @@ XC2IN lo2in l2in vlo2 vss lo_coupler
 XC2QP lo2qp l2qp vlo2 vss lo_coupler
 XC2QN lo2qn l2qn vlo2 vss lo_coupler
 * double quadrature: I2 = I1*LO2I + Q1*LO2Q, Q2 = Q1*LO2I - I1*LO2Q
-XM2A vdd vss gi1p gi1n l2ip l2in oip oin mixer_if
-XM2B vdd vss gq1p gq1n l2qp l2qn oip oin mixer_if
-XM2C vdd vss gq1p gq1n l2ip l2in oqp oqn mixer_if
-XM2D vdd vss gi1p gi1n l2qp l2qn oqn oqp mixer_if
-XLOAD vdd vss vpb2 oip oin oqp oqn if2_load
+XM2A vdd vss gi1p gi1n l2ip l2in fip fin mixer_if
+XM2B vdd vss gq1p gq1n l2qp l2qn fip fin mixer_if
+XM2C vdd vss gq1p gq1n l2ip l2in fqp fqn mixer_if
+XM2D vdd vss gi1p gi1n l2qp l2qn fqn fqp mixer_if
+XLOAD vdd vss vpb2 vcg fip fin fqp fqn oip oin oqp oqn if2_load
 XPPF vss oip oqp oin oqn ifip ifqp ifin ifqn ppf
 .ends downconverter

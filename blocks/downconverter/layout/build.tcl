@@ -22,17 +22,21 @@ set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn 
 # two second-stage cores that this phase drives. LO1 and IF1 nets of I and
 # Q are therefore drawn alike (their wiring capacitance sets LO1 phase
 # balance through the pass-switch resistance). The RF couplers lead, the
-# LO2 couplers and the IF2 loads close the row. In the first (four-row)
+# LO2 couplers close the row. In the first (four-row)
 # floorplan the LO1, IF1 and LO2 nets ran to a spine column and carried
 # 120-240 fF, ~20 dB of gain lost after extraction. Only DC and 30 MHz
-# nets (bias, IF2 into the PPF) change rows.
+# nets (bias, the IF2 folding nodes, IF2 into the PPF) change rows.
 set ::holif::lay::rows(ppf) {{x1 x2} {x3 x4}}
+# The IF2 output stage (fourth pass) carries only 30 MHz and DC between
+# cells, so it sits in the lower row beside the polyphase; its 260u
+# folding sources in one row made the HF row 1 mm longer.
+set ::holif::lay::rows(if2_load) {{xmb1 xmb2} {xmb3 xmb4} {xmc1 xmc2 xmc3 xmc4 xmn1 xmn2 xmn3 xmn4 xcf1 xcf2 xcf3 xcf4} {xr1 xr2 xr3 xr4}}
 set ::holif::lay::rows(downconverter) {
-    {xbias xppf}
+    {xbias xload xppf}
     {xcrp xcrn
      xc1ip xc1in xswi xm1i xcii xcin xm2a xm2d
      xc1qp xc1qn xswq xm1q xcqp xcqn xm2c xm2b
-     xc2ip xc2in xc2qp xc2qn xload}
+     xc2ip xc2in xc2qp xc2qn}
 }
 
 # LO1 polarity switch: one signal pin per pass device. Pins of the same
