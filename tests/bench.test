@@ -192,9 +192,14 @@ test bench-18 {the short form can leave out the single-tone P1dB sweep; the two-
     list [llength $j1] [llength $j0] [llength [lsearch -all [lmap j $j0 {lindex $j 0}] *-2t*]]
 } -result {8 2 2}
 
-test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle agrees with a plain DFT at 560 ns} -body {
+# The plain-DFT reference settles 1 us: with the fourth-pass IF2 stage
+# (7.8 k load, larger mismatch offset step) a plain DFT after 560 ns still
+# read 42.8 dB at 20 MHz where the fit read 49.1 dB after 560 ns and the
+# plain DFT 49.9 dB after 1 us (seed 1000, worst 48.2 / 47.8 dB;
+# build/exp/mcchk.tcl).
+test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle agrees with a plain DFT after 1 us} -body {
     set jobs {}; set metas {}
-    foreach {name extra} {fit {} long {tsettle 560e-9 detrend 0}} {
+    foreach {name extra} {fit {} long {tsettle 1000e-9 detrend 0}} {
         lassign [holif::measure::mc_jobs $spec typ 1 1000 tag -$name extra $extra] j m
         foreach job $j {
             if {[string match */low [lindex $job 0]]} { lappend jobs $job; dict set metas $name [lindex $job 0] [dict get $m [lindex $job 0]] }
@@ -209,7 +214,7 @@ test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle 
         lappend w $x
     }
     lassign $w fit long
-    puts "  seed 1000 low: worst IRR [format %.2f $fit] dB (fit, settle [dict get $holif::measure::settle short] s) vs [format %.2f $long] dB (plain DFT, 560 ns)"
+    puts "  seed 1000 low: worst IRR [format %.2f $fit] dB (fit, settle [dict get $holif::measure::settle short] s) vs [format %.2f $long] dB (plain DFT, 1 us)"
     expr {abs($fit - $long) <= 2.0}
 } -result 1
 

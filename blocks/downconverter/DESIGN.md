@@ -307,3 +307,56 @@ gain 7.25 / 6.89 / 5.50 / 8.17 dB, NF 16.7 / 17.1 / 19.0 / 14.9 dB, current 6.9-
 selection pass; IIP3 -4.76 / **-5.31** / -4.55 / **-5.74 dBm**: the headroom trade fails at fast NMOS
 and at -40 C, where the switches' Vds shrinks further. The IIP3 margin is the second reason for a
 fourth pass.
+
+## Fourth pass (session 4): a folded IF2 output stage
+
+### What limited IIP3, measured
+A probe of the fast-corner two-tone run (low band, -30 dBm per tone) read the IM3 of every
+stage from the saved waveforms (DFT of each differential node at its own tone frequencies):
+IF1 -59.5 dBc, stage-2 transconductor drains -63 dBc, IF2 node -48.5 dBc. The distortion
+was made at the stage-2 switches, whose drains were the IF2 node itself: 0.15-0.18 V of Vds,
+less at fast NMOS and at -40 C, where IIP3 failed (-5.31 dBm at fs, -5.74 dBm at typ_cold).
+
+### The change (`if2_load`, `bias`)
+- The four mixer_if cores now drive folding nodes (`fip fin fqp fqn`): a PMOS source
+  (260u/0.5u from the low-density `vpb2`, ~0.85 mA) and a PMOS common-gate device
+  (32u/0.13u) that hands the IF2 current to the output node. The switch drains sit near
+  0.9 V (0.86 V at ss/1.08 V) and swing only the common gate's 1/gm.
+- The common-gate bias `vcg` is a 1/4 PMOS replica (8u, 50 uA) under 35u of rppd from vdd,
+  so the folding nodes track vdd and the sources keep ~0.22 V or more of Vsd at ss/1.08 V.
+- Output node: 7.8 k rppd from each phase to a star node `cm` (the average of the four
+  phases, quiet for the balanced signal) and a 32u/1u NMOS sink whose gate is that star.
+  No DC flows in the resistors; the output common mode is the sink's Vgs (0.48-0.59 V)
+  instead of the difference of two mirrored currents, which the third pass depended on.
+- 0.5 pF cmim on each folding node: the switches' LO2-rate current no longer passes through
+  the common gate (fold IM3 -45 against -43 dBc in the probe).
+
+### Variants tried (schematic, kit short-form benches, `build/exp/`)
+
+| variant | gain typ/slow/fast (dB) | IIP3 typ/slow/fast (dBm) | note |
+|---|---|---|---|
+| third pass | 7.02 / 5.09 / 8.42 | -4.94 / -2.69 / -4.34 | fs -5.31, typ_cold -5.74 |
+| fold, 16u/0.13 CG, 5.2 k, fold at 0.97 V | 7.11 / 3.59 / 8.85 | -3.08 / -0.23 / -4.80 | sources in triode at ss |
+| fold at 0.82 V (replica resistor 55u) | 7.87 / 4.71 / 9.34 | -3.12 / -1.64 / -4.13 | |
+| + LO2 common mode up (XRR4 40u) | 8.11 / 5.10 / 9.57 | -3.34 / -1.45 / -5.46 | worse at fast |
+| + 7.8 k load | 8.52 / 5.30 / 10.03 | -3.14 / -1.72 / -4.15 | load not the IIP3 limit |
+| 12 k load, polyphase at 13 k flat | 8.79 / 4.20 / 10.72 | -5.16 / -5.20 / -5.17 | see below |
+| as above, 64u/3u sinks | 9.48 / 4.53 / 11.49 | -6.51 / -7.36 / -5.90 | |
+| 7.8 k, 0.37 mA CG (16u), fold caps | 7.63 / 2.73 / 9.49 | -2.45 / -0.03 / -2.95 | CG Vsg too large at ss |
+| **this netlist** (32u CG, replica 35u) | **8.72 / 5.71 / 10.13** | **-2.74 / -3.24 / -2.85** | all 7 corners below |
+
+This netlist at the four other corners (sf / fs / typ_hot / typ_cold): gain 8.93 / 8.59 /
+7.27 / 9.77 dB, IIP3 -3.30 / -2.25 / -2.16 / -3.89 dBm, IRR1 >= 47.5 dB, IRR2 >= 48.1 dB.
+
+A higher-impedance polyphase (13 k flat, 0.87-0.27 pF) with a 12 k load was worth +5.9 dB
+of transimpedance in an ideal-element model (`build/exp/ppf/opt.py`), but in the circuit it
+gave +0.3 dB: the output node then swings 150 mV per tone, the sinks' and common gates'
+output resistance shunts the load, and IIP3 fell to -5.2 dBm with P1dB at -24 dBm. The
+passive polyphase needs its input node to swing 3-4x the output, so gain taken at the
+output node costs the node's linearity; that is the limit of a buffer-less passive IF2.
+
+### What the pass does not fix
+The post-layout gain. The HF-side losses of the extraction (RF gate, LO1 drive, IF1 node:
+about 10 dB together, "Session 3") are unchanged by an IF2-side stage. Closing them needs a
+lower-capacitance IF1 interface or gain after the polyphase (an output buffer, which the
+1.08 V supply leaves no headroom for at the output common mode this stage sets).
