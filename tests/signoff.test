@@ -13,15 +13,35 @@ test signoff-1 {the short sign-off writes its datasheet with every row of the ta
     lmap r [holif::spec::rows $spec] { expr {[regexp "\\| $r \\|" $md] ? [continue] : $r} }
 } -result {}
 
-# The verdict is always printed and written in the datasheet.  It gates CI
-# once the design meets every row at every corner (issue 4 still open: see
-# its note); until then set HOLIF_REQUIRE_SIGNOFF=1 to make it gate.
-testConstraint signoffRequired [expr {[info exists ::env(HOLIF_REQUIRE_SIGNOFF)] && $::env(HOLIF_REQUIRE_SIGNOFF)}]
+# Verdicts per view (build/downconverter/signoff/verdicts.tcl): the layout
+# checks gate outright; the schematic and extracted views fail exactly the
+# rows of the known-fail list (tests/cases/known_fails.tcl), so a new
+# failure, or a listed one that went away, turns the test red.
 puts stdout "signoff: datasheet check exit code $rc"
+proc view_fails {view} {
+    set h [open [file join $::ROOT build downconverter signoff verdicts.tcl]]; set v [read $h]; close $h
+    dict get $v $view fails
+}
+set h [open [file join $::CASES known_fails.tcl]]; set known [regsub -all -line {^\s*#.*$} [read $h] {}]; close $h
+proc against_known {view known} {
+    set got [lsort -unique [lmap f [view_fails $view] {lindex [split $f :] 0}]]
+    set want [expr {[dict exists $known $view] ? [dict get $known $view] : {}}]
+    foreach r $got { if {![dict exists $want $r]} { puts stdout "signoff: unexpected fail ($view): $r" } }
+    foreach r [dict keys $want] { if {$r ni $got} { puts stdout "signoff: unexpected pass ($view): $r; take it off tests/cases/known_fails.tcl" } }
+    set got
+}
 
-test signoff-2 {every row passes at typical, slow and fast (the datasheet check exits 0)} -constraints signoffRequired -body {
-    list $rc [expr {$rc ? $msg : ""}]
-} -result {0 {}}
+test signoff-2 {the schematic at typical, slow and fast fails exactly the known-fail rows} -body {
+    against_known schematic $known
+} -result [lsort [dict keys [dict get $known schematic]]]
+
+test signoff-6 {DRC and LVS pass on the layout} -body {
+    view_fails layout
+} -result {}
+
+test signoff-7 {the extracted view fails exactly the known-fail rows} -body {
+    against_known extracted $known
+} -result [lsort [dict keys [dict get $known extracted]]]
 
 test signoff-4 {the exit code agrees with the datasheet's own result line} -body {
     set h [open $out]; set md [read $h]; close $h

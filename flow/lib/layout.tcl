@@ -327,6 +327,21 @@ proc holif::lay::shield_net {ports} {
     return {}
 }
 
+# Build cell $cell and, first, every subckt it instantiates that is not
+# built yet, with the order()/rows() the block script set for each.
+proc holif::lay::build {cell} {
+    variable subckt; variable cells; variable order; variable rows
+    lassign $subckt($cell) ports insts
+    foreach i $insts {
+        set m [lindex $i 2]
+        if {[info exists subckt($m)] && ![info exists cells($m)]} { build $m }
+    }
+    set o {}; set r {}
+    if {[info exists order($cell)]} { set o $order($cell) }
+    if {[info exists rows($cell)]} { set r $rows($cell) }
+    build_cell $cell $o $r
+}
+
 # Build cell $name from its subckt.
 # order: optional list of instance names, left to right (matching pairs side
 # by side). rows: optional list of such lists, bottom row first, to fold a

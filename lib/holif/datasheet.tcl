@@ -62,6 +62,13 @@ proc holif::datasheet::table {spec meas corners {extra_cols {}}} {
         set w [worst $dir $vals]
         set verdict pass
         set margin -
+        if {![llength $vals]} {
+            # No column of this table is one where the row is judged (a
+            # row checked at typ, in a table of post-layout columns only).
+            lappend cells - - - [dict get $r paper]
+            append md "| [join $cells { | }] |\n"
+            continue
+        }
         if {$w eq "MISSING"} {
             if {$lim eq "" && [llength [lsearch -all -exact $vals MISSING]] == 0} {
                 set verdict info

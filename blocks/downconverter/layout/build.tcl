@@ -53,17 +53,4 @@ set ::holif::lay::groups(downconverter) {
     {xc1qp xc1qn xswq xm1q xcqp xcqn xm2c xm2b}
 }
 
-proc holif::lay::build {cell} {
-    variable subckt; variable cells; variable order
-    lassign $subckt($cell) ports insts
-    foreach i $insts {
-        set m [lindex $i 2]
-        if {[info exists subckt($m)] && ![info exists cells($m)]} { build $m }
-    }
-    variable rows
-    set o {}; set r {}
-    if {[info exists order($cell)]} { set o $order($cell) }
-    if {[info exists rows($cell)]} { set r $rows($cell) }
-    build_cell $cell $o $r
-}
 holif::lay::build $::CELL

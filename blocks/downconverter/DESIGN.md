@@ -1,8 +1,9 @@
 # Downconverter design notes (downconverter.spice)
 
-Status: third pass, with the LO1 replica at 12u (session 3), and the session-3 layout fixes; the earlier text below is kept
-as the record. See "Third pass" and "Session 3" at the end for what changed and why, and for the post-layout gain gap
-that is still open.
+Status: fourth pass (folded IF2 output stage, session 4) with the session-3 layout; the earlier text below is kept
+as the record. See "Third pass", "Session 3", "Fourth pass" and "Fifth pass" at the end for what changed and why, and
+for the post-layout gain gap that is still open. The fifth pass (a current-mode cascade) was explored and not adopted;
+its netlist and layout script are in `explore/current_mode/`.
 
 Second-pass status: (matching, corners, layout-ready caps). Measured with the kit's own short sign-off
 (typ/slow/fast, 8-sample mismatch MC). Gain, IRR, band selection, NF and current pass at all three corners;
@@ -360,3 +361,83 @@ The post-layout gain. The HF-side losses of the extraction (RF gate, LO1 drive, 
 about 10 dB together, "Session 3") are unchanged by an IF2-side stage. Closing them needs a
 lower-capacitance IF1 interface or gain after the polyphase (an output buffer, which the
 1.08 V supply leaves no headroom for at the output common mode this stage sets).
+
+### NF of the fourth pass (measured in session 4, not fixed)
+The fourth pass was signed off by the previous try on gain and IIP3 only. The short sign-off of this
+session (CI run, typ/slow/fast) measures its SSB NF at 18.65 / **21.24** / 16.51 dB (high band): it
+fails at slow, where the gain is lowest and the devices hottest (the third pass read 16.9 / 19.1 /
+14.7 dB). A `.noise` breakdown of the static bench at slow (contributions to the IF2 I output):
+folding sources XMB1-4 ~37 %, the last polyphase section's series resistors (XR1, XR3 of section 4)
+~30 %, the output sinks ~10 %, the stage-2 switches ~15 %. Variants tried (schematic, kit benches;
+`build/exp/f/`):
+
+| variant | gain slow (dB) | NF slow / typ_hot (dB) | IIP3 worst (dBm, corner) |
+|---|---|---|---|
+| fourth pass | 5.71 | 21.24 / - | -3.89 (typ_cold, previous try) |
+| folding sources 68u from vpb (higher density, 0.85 mA) | 6.00 | 20.12 / - | -3.42 (slow only run) |
+| + sinks 16u/1u | 6.00 | 19.98 / 19.20 | **-6.36 (fast)**, -5.45 (typ_cold) |
+| + last polyphase section 4.5 k / 0.77 pF | 5.61 | 19.96 / - | -3.42 (slow only run) |
+| folding sources 68u with 100 ohm degeneration | 5.50-5.94 | 19.5-19.8 / - | **-5.1 to -5.2 (slow)** |
+| folding sources 86u from vpb (1.08 mA) | **4.83** | 21.18 / - | -3.86 |
+| 68u sources, sinks 16u, common gates 64u | 6.67 | 19.77 / - | **-6.50 (fast)**, -5.36 (typ_cold) |
+| common gates 64u alone | 6.59 | 20.96 / 20.46 | -4.23 (slow) |
+
+Every change that lowered the output noise at slow either cost IIP3 at the fast and cold corners
+(less common-gate current, or more gain where the output node already swings most) or pushed the
+folding sources into triode at 1.08 V. The netlist stays the fourth pass; NF at slow is a known
+failure of the schematic (tests/cases/known_fails.tcl) until a bias that flattens the gain over
+temperature (the fast/cold corners run 4.5 dB above slow) frees the trade.
+
+## Fifth pass (session 4): a current-mode cascade, explored and not adopted
+
+### The idea
+Sessions 3 and 4 put most of the post-layout loss on the 1.65 GHz IF1 node (a 900 ohm load with the
+wiring of the IF1 couplers and the stage-2 gates). A current-mode cascade has no IF1 voltage node:
+each first mixer is two identical halves (Gm pair + NMOS LO1 quad) whose IF1 currents go straight
+into the sources of a PMOS LO2 quad; a PMOS source on each IF1 node supplies the stage-1 current
+plus the quad's bias (I_q), and the quads' drains sum in current on the IF2 nodes (NMOS sinks whose
+gate is the star of the load resistors). The LO2 quad is PMOS because an NMOS quad stacked on the
+first stage would need its LO2 common mode near 1.15 V, above the 1.08 V slow-corner supply.
+Netlist: `explore/current_mode/downconverter.spice` (variant "pb" below); layout:
+`explore/current_mode/layout/build.tcl`. To run it: copy `spec.tcl` and that netlist into a folder
+under build/ and give that folder as `--block` (and as the block folder of flow/signoff_layout.tcl,
+with the layout script in its `layout/`).
+
+### Schematic, kit benches (short-form settings; gain = worst of both bands over 15-45 MHz)
+
+| variant | gain typ / slow / fast (dB) | IIP3 typ / slow / fast (dBm) | current typ (mA) |
+|---|---|---|---|
+| first sizing (Gm 12u, 0.57 mA per side) | 3.56 / -0.29 / 5.65 | - | 8.19 |
+| Gm 24u (gm/Id 5 -> ~9 at 0.72 mA), sink 96u/1u, quad 32u | 5.73 / 2.81 / - | -3.88 / -5.05 / -2.94 | 8.32 |
+| + X node 0.12 V higher, LO1 common mode up (quad Vsd 0.17 -> 0.29 V at slow) | 5.62 / 3.45 / 6.43 | - | 9.07 |
+| + polyphase 9-12 k, load 2 x 15.6 k ("pb") | 6.80 / - / - | - | 9.07 |
+| + load 2 x 31 k | 7.27 / - / - | -5.52 / -8.57 / -8.55 | 9.07 |
+
+Raising the IF2 transimpedance buys gain only with IIP3, as in the fourth pass: the IF2 node then
+swings the PMOS quads' drains. A stage-by-stage probe (typical, low band, 30 MHz, phasors per
+volt of available source voltage; `build/exp/cm/probe.tcl` on a copy with 0 V probes) put the
+losses at: gate 0.92 Voc, Gm 3.6 mS differential, stage-1 commutation 84 % of 2/pi, and the IF1
+node: only 60 % of the IF1 current enters the PMOS quad (437 ohm input against ~150 fF on the node:
+quad gates and sources, the PMOS source's drain, the LO1 switch drains). More I_q or a narrower quad
+did not help (-0.4 to -1.8 dB): the Gm current is the stronger lever, and the 12 mA budget (fast
+corner ~10 % above typical) leaves little of it.
+
+### After layout (variant pb)
+The layout library drew it unchanged in style (one HF row, couplers, groups per LO1 phase); two
+netlist changes were needed for the flow: mixer_rf lost its unused vdd port (netgen sees a
+disconnected port) and mixer_if gained vss (the rppd substrate terminal belongs on vss; a cell
+without vss gets vdd shields, which met the parent's vss shields). DRC 0 in both decks, LVS clean in
+both tools, 0.511 mm2. After C extraction, typical: gain 5.47 / 1.54 / -0.93 dB (low band, 15 / 30 /
+45 MHz) and 3.94 / -0.01 / -2.50 dB (high band), against 12.50 / 9.32 / 7.53 and 11.64 / 8.46 / 6.66
+on the schematic; slow -6.0 dB worst; IRR2 34.8 dB (fail). The IF1 node no longer costs much, but
+the IF2 nodes do: each of oip/oin/oqp/oqn sums two quads, one in the I group and one in the Q group of
+the row, so it spans half the 1.6 mm row and carries 435-544 fF (unequal, hence IRR2). At 45 MHz that
+is ~7 k against a 7.8-15.6 k load.
+
+### Conclusion
+Both topologies lose 7-10 dB to the wiring of this floorplan: whichever node carries the signal
+between the groups of the one-row layout (IF1 in the fourth pass, IF2 here) is hundreds of um long.
+The current-mode cascade is no better after layout and worse in IIP3, so the signed-off netlist stays
+the fourth pass. Closing the post-layout gap needs a compact 2-D floorplan: HF nets of tens of um,
+which the layout library cannot draw yet (nets between rows go through a spine column at the right
+edge, so every HF net has to stay inside one row).
