@@ -55,6 +55,10 @@ largest routing coupling between two signal nets went from 184 fF (IF2
 outputs c2qn/c2qp; LO1 I to Q 95 fF) to 4.9 fF (inside the PPF); LO1 I to Q
 is 1.3 fF. Area 0.22 -> 0.31 mm2.
 
+- A block's layout script reads its netlist (`holif::lay::read_netlist`), sets
+  `order`, `rows`, `pinat` and `groups` for the cells that need them, and ends
+  with `holif::lay::build $::CELL`, which builds every subckt below the cell
+  first (children before parents) with the same style.
 - Rows: `set ::holif::lay::rows(<cell>) {{bottom row insts} {next row} ...}` in
   the block's build.tcl (no entry: one row, `order(<cell>)` left to right).
   Instances named nowhere join the last row, so netlist edits never break the
