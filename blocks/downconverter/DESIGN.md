@@ -388,6 +388,17 @@ folding sources into triode at 1.08 V. The netlist stays the fourth pass; NF at 
 failure of the schematic (tests/cases/known_fails.tcl) until a bias that flattens the gain over
 temperature (the fast/cold corners run 4.5 dB above slow) frees the trade.
 
+### Post-layout IRR1 of the fourth pass (measured in session 4)
+After extraction IRR1 reads 43.9-46.2 dB in the low band but 33.9-37.0 dB in the high band (slow
+worst), flat over IF: a constant I/Q error. LO1 at the first-mixer gates of the extracted netlist,
+LOs alone (`build/exp/lo1/lo1.tcl`): Q-I phase 89.99 / 90.07 deg (typ / slow) in the low band but
+88.92 / 88.69 deg in the high band; amplitudes within 0.03 dB; at the coupler outputs (a1*) the error
+is 0.14-0.20 deg in both bands. The crossed path of the polarity switch (XT3/XT4, used by Q in the
+high band) adds 1.1-1.3 deg that the straight path (XT1/XT2, used by I in both bands) does not: the
+"1.0 deg" that session 3 left open. 1.3 deg alone limits IRR1 to ~39 dB; the rest of the gap is the
+IF1 path. A fix has to make the crossed path's wiring equal to the straight one's inside the switch
+cell (the band can be chosen by crossing I instead of Q, but one path is always crossed).
+
 ## Fifth pass (session 4): a current-mode cascade, explored and not adopted
 
 ### The idea
