@@ -398,6 +398,10 @@ high band) adds 1.1-1.3 deg that the straight path (XT1/XT2, used by I in both b
 "1.0 deg" that session 3 left open. 1.3 deg alone limits IRR1 to ~39 dB; the rest of the gap is the
 IF1 path. A fix has to make the crossed path's wiring equal to the straight one's inside the switch
 cell (the band can be chosen by crossing I instead of Q, but one path is always crossed).
+The extracted coupling shows where: each gate node couples ~7 fF to both coupler outputs (the
+pass devices' finger and strap wiring), and the opposite-phase coupling that a node sees is
+7.10 / 6.68 fF (g1qp / g1qn) when the straight devices drive it but 7.55 / 7.94 fF when the crossed
+ones do; the I half, always straight, sees 7.10 / 6.68 fF.
 
 ## Fifth pass (session 4): a current-mode cascade, explored and not adopted
 
