@@ -402,6 +402,12 @@ The extracted coupling shows where: each gate node couples ~7 fF to both coupler
 pass devices' finger and strap wiring), and the opposite-phase coupling that a node sees is
 7.10 / 6.68 fF (g1qp / g1qn) when the straight devices drive it but 7.55 / 7.94 fF when the crossed
 ones do; the I half, always straight, sees 7.10 / 6.68 fF.
+Tried in layout only (`build/exp/sw/`, C extraction, LOs alone, typ): the device order inside the
+switch cell moves the high-band error by at most 0.2 deg (12 orders); the choice of which device
+carries each edge pin sets its sign (pins on the straight devices' inputs: -0.9 to -1.1 deg; pins on
+the crossed devices' inputs: +0.7 to +1.0 deg); different pin choices for the I and Q halves put
+2.2 deg between their straight paths. A symmetric switch (each pass device split in two, the
+straight and crossed halves mirrored about every pin) is the next thing to try.
 
 ## Fifth pass (session 4): a current-mode cascade, explored and not adopted
 
