@@ -110,9 +110,12 @@ fail after extraction. `tests/cases/known_fails.tcl` lists exactly these rows wi
 issue and reason; CI goes red on any other failure, and on any of these that starts to pass.
 
 - Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
-  Milestone 1's hand model agrees with simulation within 1.22 dB over 40 points
-  (`reports/milestone1.md`, third-pass netlist); the CI check on the current netlist
-  (6 points, low band) agrees within 0.56 dB.
+  Milestone 1's hand model against simulation on the current netlist
+  (`reports/milestone1.md`, regenerated this session, 623 s on 8 cores): 40 points compared,
+  39 within the 2 dB tolerance, worst 2.13 dB at one LO1 amplitude-and-phase point (2 dB / 5 deg,
+  low band, IRR1 at 40 MHz: simulated 21.0, hand 23.1 dB), a known limit of the model that the
+  report explains; the third-pass netlist read 1.22 dB. The CI check (6 LO1 phase-error points,
+  low band) agrees within 0.56 dB.
 - Schematic (fourth pass: folded IF2 output stage, DESIGN.md), short-form settings, all seven
   corners (typ/slow/fast from the CI run; sf/fs/typ_hot/typ_cold from
   `holif signoff --form short --corners sf,fs,typ_hot,typ_cold --benches tone,ip,noise --layout no`):
