@@ -395,8 +395,8 @@ LOs alone (`build/exp/lo1/lo1.tcl`): Q-I phase 89.99 / 90.07 deg (typ / slow) in
 88.92 / 88.69 deg in the high band; amplitudes within 0.03 dB; at the coupler outputs (a1*) the error
 is 0.14-0.20 deg in both bands. The crossed path of the polarity switch (XT3/XT4, used by Q in the
 high band) adds 1.1-1.3 deg that the straight path (XT1/XT2, used by I in both bands) does not: the
-"1.0 deg" that session 3 left open. 1.3 deg alone limits IRR1 to ~39 dB; the rest of the gap is the
-IF1 path. A fix has to make the crossed path's wiring equal to the straight one's inside the switch
+"1.0 deg" that session 3 left open. 1.3 deg alone limits IRR1 to ~39 dB; where the rest of the gap (to 33.9 dB) comes from is not
+measured yet (the IF1 and stage-2 paths of the high band are the candidates). A fix has to make the crossed path's wiring equal to the straight one's inside the switch
 cell (the band can be chosen by crossing I instead of Q, but one path is always crossed).
 The extracted coupling shows where: each gate node couples ~7 fF to both coupler outputs (the
 pass devices' finger and strap wiring), and the opposite-phase coupling that a node sees is
