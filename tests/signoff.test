@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set out [file join $::ROOT build downconverter signoff datasheet.md]
-file delete $out
+# nothing from an earlier run may stand in for this one
+file delete $out [file join $::ROOT build downconverter signoff verdicts.tcl]
 set rc [catch {exec tclsh [file join $::ROOT bin holif] signoff --form short >@ stdout 2>@ stdout} msg]
 
 test signoff-1 {the short sign-off writes its datasheet with every row of the table} -body {
@@ -18,30 +19,31 @@ test signoff-1 {the short sign-off writes its datasheet with every row of the ta
 # rows of the known-fail list (tests/cases/known_fails.tcl), so a new
 # failure, or a listed one that went away, turns the test red.
 puts stdout "signoff: datasheet check exit code $rc"
-proc view_fails {view} {
-    set h [open [file join $::ROOT build downconverter signoff verdicts.tcl]]; set v [read $h]; close $h
-    dict get $v $view fails
+package require holif::signoff
+# a sign-off that wrote no verdicts leaves views empty: the tests below then fail
+set views {}
+if {[catch {set h [open [file join $::ROOT build downconverter signoff verdicts.tcl]]; set views [read $h]; close $h} err]} {
+    puts stdout "signoff: no verdicts from this run: $err"
 }
-set h [open [file join $::CASES known_fails.tcl]]; set known [regsub -all -line {^\s*#.*$} [read $h] {}]; close $h
-proc against_known {view known} {
-    set got [lsort -unique [lmap f [view_fails $view] {lindex [split $f :] 0}]]
-    set want [expr {[dict exists $known $view] ? [dict get $known $view] : {}}]
-    foreach r $got { if {![dict exists $want $r]} { puts stdout "signoff: unexpected fail ($view): $r" } }
-    foreach r [dict keys $want] { if {$r ni $got} { puts stdout "signoff: unexpected pass ($view): $r; take it off tests/cases/known_fails.tcl" } }
-    set got
+set known [holif::signoff::read_known [file join $::CASES known_fails.tcl]]
+proc against_known {view} {
+    lassign [holif::signoff::against_known $::views $::known $view] got ufail upass
+    foreach r $ufail { puts stdout "signoff: unexpected fail ($view): $r" }
+    foreach r $upass { puts stdout "signoff: unexpected pass ($view): $r; take it off tests/cases/known_fails.tcl" }
+    list $ufail $upass
 }
 
 test signoff-2 {the schematic at typical, slow and fast fails exactly the known-fail rows} -body {
-    against_known schematic $known
-} -result [lsort [dict keys [dict get $known schematic]]]
+    against_known schematic
+} -result {{} {}}
 
 test signoff-6 {DRC and LVS pass on the layout} -body {
-    view_fails layout
+    dict get $views layout fails
 } -result {}
 
 test signoff-7 {the extracted view fails exactly the known-fail rows} -body {
-    against_known extracted $known
-} -result [lsort [dict keys [dict get $known extracted]]]
+    against_known extracted
+} -result {{} {}}
 
 test signoff-4 {the exit code agrees with the datasheet's own result line} -body {
     set h [open $out]; set md [read $h]; close $h

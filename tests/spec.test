@@ -67,4 +67,37 @@ test datasheet-4 {a row checked only at typical ignores other corners} -body {
     list [regexp {\| supply \|[^\n]*\| 1.20 \| \(1.08\) \|} $md] [llength [lsearch -all -glob $fails supply:*]]
 } -result {1 0}
 
+# The per-view verdicts and the known-fail comparison that tests/signoff.test
+# applies to the real sign-off, on made-up figures.
+package require holif::signoff
+set vmeas [dict create gain {typ 8.7 slow 5.7 typ-post -0.9 slow-post -4.6} nf {typ 18 slow 21 typ-post 26 slow-post 30} \
+    irr1 {typ 52 slow 50 typ-post 35.4 slow-post 33.9}]
+set vviews [holif::signoff::verdicts $spec $vmeas {typ slow typ-post slow-post} {}]
+
+test verdict-1 {each view is judged on its own columns} -body {
+    # rows left out of the made-up figures fail as missing in both views
+    lmap v {schematic extracted} {
+        lsort [lmap f [dict get $vviews $v fails] {set r [lindex [split $f :] 0]; expr {$r in {gain nf irr1} ? $r : [continue]}}]
+    }
+} -result {nf {gain irr1 nf}}
+
+test verdict-2 {a failure that the known-fail list does not name is unexpected} -body {
+    set known {schematic {nf {issue 4}} extracted {gain {issue 5} nf {issue 5} irr1 {issue 5}}}
+    set views [dict create schematic {fails {{nf: worst 21 dB} {gain: worst 4 dB}}}]
+    lrange [holif::signoff::against_known $views $known schematic] 1 2
+} -result {gain {}}
+
+test verdict-3 {a listed row that passes is an unexpected pass} -body {
+    set known {extracted {gain {issue 5} nf {issue 5} irr1 {issue 5}}}
+    set views [dict create extracted {fails {{gain: worst -4 dB} {nf: worst 30 dB}}}]
+    lrange [holif::signoff::against_known $views $known extracted] 1 2
+} -result {{} irr1}
+
+test verdict-4 {the committed known-fail list reads as a dict with an issue per row} -body {
+    set k [holif::signoff::read_known [file join $::CASES known_fails.tcl]]
+    set bad {}
+    dict for {v rows} $k { dict for {r d} $rows { if {![string is integer -strict [dict get $d issue]] || [dict get $d reason] eq ""} { lappend bad $v/$r } } }
+    list [lsort [dict keys $k]] $bad
+} -result {{extracted schematic} {}}
+
 testsDone

@@ -326,6 +326,24 @@ proc holif::signoff::verdicts {spec meas corners lfails} {
     return $out
 }
 
+# Compare the failing rows of one view with a known-fail list (a dict
+# view -> row -> {issue N reason ...}, as tests/cases/known_fails.tcl).
+# Returns {got unexpected_fails unexpected_passes}: rows that fail, failing
+# rows the list does not name, and listed rows that no longer fail.
+proc holif::signoff::against_known {views known view} {
+    set got [lsort -unique [lmap f [dict get $views $view fails] {lindex [split $f :] 0}]]
+    set want [expr {[dict exists $known $view] ? [dict get $known $view] : {}}]
+    set ufail [lmap r $got { expr {[dict exists $want $r] ? [continue] : $r} }]
+    set upass [lmap r [lsort [dict keys $want]] { expr {$r in $got ? [continue] : $r} }]
+    list $got $ufail $upass
+}
+
+# A known-fail list file: Tcl dict text with # comment lines.
+proc holif::signoff::read_known {file} {
+    set h [open $file]; set t [read $h]; close $h
+    regsub -all -line {^\s*#.*$} $t {}
+}
+
 # Run the layout flow of a block (flow/signoff_layout.tcl): draw, both DRCs,
 # both LVS, extraction, render.  Returns its summary dict ({} when the flow
 # could not run, which the datasheet reports as a failure).
