@@ -83,7 +83,9 @@ LVS failure, and on any row whose verdict in the schematic or extracted view
 differs from `tests/cases/known_fails.tcl`: a failure not listed there, or a
 listed one that passes, turns CI red.  The list names the issue that owns
 each known failure and the measured reason; the datasheet still prints every
-failure and `holif signoff` still exits non-zero on it.  Inside one `make test` run, a deck that is byte for
+failure and `holif signoff` still exits non-zero on it.  The comparison
+itself (`holif::signoff::against_known`) is unit-tested in `spec.test` on
+made-up verdicts, including both ways it must go red.  Inside one `make test` run, a deck that is byte for
 byte (with its netlists) one already simulated in that run takes that run's log
 (`HOLIF_SAME_RUN`, emptied by `tests/all.tcl` at start; progress lines say `same`): the
 fault suite's control, milestone 1's baseline and the sign-off's typical runs are the same
