@@ -116,11 +116,13 @@ XMS4 outp lon xn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 * switch replica), where an NMOS with its gate at vdd has 0.16 V of Vgs and
 * only adds junction capacitance; the transmission gate of the first design
 * lost its NMOS half for nothing. On: gate at 0 V (Vsg ~1 V); off: gate at
-* vdd (Vsg <= 0.13 V at the LO peak). 16u so that Ron (~150 ohm) against
-* the mixer gate and its ~100 fF of wiring keeps the pole near 6 GHz.
+* vdd (Vsg <= 0.13 V at the LO peak). 8u: each path has two of them in
+* parallel (two switch cells per LO1 phase pair, below), 16u in all, so that
+* Ron (~150 ohm) against the mixer gate and its ~100 fF of wiring keeps the
+* pole near 6 GHz.
 * ---------------------------------------------------------------------------
 .subckt lo_pass a b pg vdd
-XMP a pg b vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+XMP a pg b vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 .ends lo_pass
 
 * LO1 polarity switch, one half per LO1 phase pair, each placed beside its
@@ -135,6 +137,21 @@ XT2 an gn sa vdd lo_pass
 XT3 an gp sx vdd lo_pass
 XT4 ap gn sx vdd lo_pass
 .ends lo1_polarity_switch
+
+* The same cell again under its own name, so that the layout can pin it
+* differently (layout/build.tcl, pinat).  Each LO1 phase pair drives one
+* lo1_polarity_switch and one lo1_polarity_switch_b in parallel.  After
+* extraction the crossed path of a single cell lagged or led the straight
+* one by about 1 deg depending on which pass device carried each edge pin
+* (1.1-1.3 deg of LO1 I/Q error in the high band, IRR1 33.9 dB at slow);
+* with one cell of each pinning in parallel the errors cancel to 0.1-0.3 deg
+* and IRR1 after extraction reads 39-46 dB (DESIGN.md, session 4).
+.subckt lo1_polarity_switch_b vdd sa sx ap an gp gn
+XT1 ap gp sa vdd lo_pass
+XT2 an gn sa vdd lo_pass
+XT3 an gp sx vdd lo_pass
+XT4 ap gn sx vdd lo_pass
+.ends lo1_polarity_switch_b
 
 * ---------------------------------------------------------------------------
 * Polyphase sections. Phase order ip, qp, in, qn (Q lags I for the wanted
@@ -243,7 +260,9 @@ XC1IN lo1in a1in vlo1 vss lo_coupler
 XC1QP lo1qp a1qp vlo1 vss lo_coupler
 XC1QN lo1qn a1qn vlo1 vss lo_coupler
 XSWI vdd vss vdd a1ip a1in g1ip g1in lo1_polarity_switch
+XSWIB vdd vss vdd a1ip a1in g1ip g1in lo1_polarity_switch_b
 XSWQ vdd s2 s1 a1qp a1qn g1qp g1qn lo1_polarity_switch
+XSWQB vdd s2 s1 a1qp a1qn g1qp g1qn lo1_polarity_switch_b
 XM1I vdd vss vpb grfp grfn g1ip g1in i1p i1n mixer_rf
 XM1Q vdd vss vpb grfp grfn g1qp g1qn q1p q1n mixer_rf
 * IF1 into the second stage

@@ -9,5 +9,4 @@ schematic {
 extracted {
     gain {issue 5 reason "post-layout gain 8-10 dB below the schematic: wiring capacitance of the one-row floorplan on the RF, LO1 and IF1 nets (DESIGN.md, Session 3 and Fifth pass)"}
     nf   {issue 5 reason "follows the post-layout gain: the same output noise over 8-10 dB less gain"}
-    irr1 {issue 5 reason "33.9 dB at slow after extraction: residual LO1 I/Q phase error of the crossed (high band) path in the polarity-switch layout"}
 }

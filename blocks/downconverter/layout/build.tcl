@@ -34,8 +34,8 @@ set ::holif::lay::rows(if2_load) {{xmb1 xmb2} {xmb3 xmb4} {xmc1 xmc2 xmc3 xmc4 x
 set ::holif::lay::rows(downconverter) {
     {xbias xload xppf}
     {xcrp xcrn
-     xc1ip xc1in xswi xm1i xcii xcin xm2a xm2d
-     xc1qp xc1qn xswq xm1q xcqp xcqn xm2c xm2b
+     xc1ip xc1in xswi xswib xm1i xcii xcin xm2a xm2d
+     xc1qp xc1qn xswq xswqb xm1q xcqp xcqn xm2c xm2b
      xc2ip xc2in xc2qp xc2qn}
 }
 
@@ -44,13 +44,19 @@ set ::holif::lay::rows(downconverter) {
 # then saw 12 fF more from its opposite LO phase than the straight one and
 # lagged it by 14 deg at the Q mixer gate.
 set ::holif::lay::pinat(lo1_polarity_switch) {ap xt1 an xt2 gp xt3 gn xt4}
+# Its twin cell, in parallel with it, has the other pinning (inputs on the
+# crossed devices, outputs on the straight ones): alone, each pinning left
+# the crossed path about 1 deg off the straight one, in opposite directions
+# (-1.1 and +0.9 deg at the Q mixer gates after extraction); the pair reads
+# 0.1-0.3 deg (build/exp/sw/, DESIGN.md session 4).
+set ::holif::lay::pinat(lo1_polarity_switch_b) {ap xt4 an xt3 gp xt1 gn xt2}
 
 # The I and Q groups of the HF row: nets shared by both (RF gate, LO2, IF2)
 # reserve their channel level over each group whole, so both groups' own
 # nets are packed onto the same levels.
 set ::holif::lay::groups(downconverter) {
-    {xc1ip xc1in xswi xm1i xcii xcin xm2a xm2d}
-    {xc1qp xc1qn xswq xm1q xcqp xcqn xm2c xm2b}
+    {xc1ip xc1in xswi xswib xm1i xcii xcin xm2a xm2d}
+    {xc1qp xc1qn xswq xswqb xm1q xcqp xcqn xm2c xm2b}
 }
 
 holif::lay::build $::CELL

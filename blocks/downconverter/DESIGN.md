@@ -406,8 +406,16 @@ Tried in layout only (`build/exp/sw/`, C extraction, LOs alone, typ): the device
 switch cell moves the high-band error by at most 0.2 deg (12 orders); the choice of which device
 carries each edge pin sets its sign (pins on the straight devices' inputs: -0.9 to -1.1 deg; pins on
 the crossed devices' inputs: +0.7 to +1.0 deg); different pin choices for the I and Q halves put
-2.2 deg between their straight paths. A symmetric switch (each pass device split in two, the
-straight and crossed halves mirrored about every pin) is the next thing to try.
+2.2 deg between their straight paths.
+
+**Fix (adopted):** each LO1 phase pair now drives two switch cells in parallel, one of each pinning
+(`lo1_polarity_switch` and its twin `lo1_polarity_switch_b`, pass devices 8u instead of 16u, so
+each path is 16u as before). The two opposite errors cancel: LO1 I/Q phase at the mixer gates
+after extraction 90.10 / 90.23 deg (typ / slow, low band) and 89.86 / 89.73 deg (high band);
+amplitudes within 0.01 dB. After extraction IRR1 reads 41.6-45.5 dB at typical and 39.0-41.8 dB at
+slow (was 33.9 dB), IRR2 is unchanged (39.1-48.5 dB). The cost: the longer LO1 wiring lowers the LO1
+swing at the gates by 0.9 dB and the post-layout gain by about 0.5 dB; the area grows to 0.547 mm2.
+The schematic is electrically the same (two 8u devices for one 16u).
 
 ## Fifth pass (session 4): a current-mode cascade, explored and not adopted
 
