@@ -106,9 +106,9 @@ reported with its deck's path and never turns into a number.
 ## Status (2026-12-16, session 4)
 
 The short-form figures come from `blocks/downconverter/datasheet.md`, which this session's
-2-core CI run wrote (commit 104cfb0, the fourth-pass netlist). The block does **not** meet
-its specification yet: NF fails on the schematic at the hot corners, and gain, NF and IRR1
-fail after extraction. `tests/cases/known_fails.tcl` lists exactly these rows with their
+last CI run wrote (commit 67cd630: the fourth-pass netlist with the split polarity switch).
+The block does **not** meet its specification yet: NF fails on the schematic at the hot
+corners, and gain and NF fail after extraction. `tests/cases/known_fails.tcl` lists exactly these rows with their
 issue and reason; CI goes red on any other failure, and on any of these that starts to pass.
 
 - Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
@@ -119,18 +119,19 @@ issue and reason; CI goes red on any other failure, and on any of these that sta
   report explains; the third-pass netlist read 1.22 dB. The CI check (6 LO1 phase-error points,
   low band) agrees within 0.56 dB.
 - Schematic (fourth pass: folded IF2 output stage, DESIGN.md), short-form settings, all seven
-  corners (typ/slow/fast from the CI run; sf/fs/typ_hot/typ_cold from
-  `holif signoff --form short --corners sf,fs,typ_hot,typ_cold --benches tone,ip,noise --layout no`):
+  corners (typ/slow/fast from the last CI run; sf/fs/typ_hot/typ_cold from
+  `holif signoff --form short --corners sf,fs,typ_hot,typ_cold --benches tone,ip,noise --layout no`
+  on commit 104cfb0, before the pass devices were split into two halves: the same nominal circuit):
 
   | row | typ | slow | fast | sf | fs | typ_hot | typ_cold | verdict |
   |---|---|---|---|---|---|---|---|---|
-  | current (mA) | 8.55 | 7.51 | 9.30 | 8.54 | 8.57 | 8.55 | 8.53 | pass |
-  | gain (dB, worst of both bands, 15-45 MHz) | 8.72 | 5.71 | 10.13 | 8.93 | 8.59 | 7.27 | 9.77 | pass |
-  | IRR1 (dB) | 52.9 | 50.8 | 50.8 | 47.5 | 49.1 | 49.1 | 49.1 | pass |
-  | IRR2 (dB) | 49.9 | 48.9 | 50.0 | 48.1 | 48.2 | 48.2 | 48.2 | pass |
-  | band selection (dB) | 59.5 | 51.6 | 63.5 | 54.0 | 58.5 | 59.2 | 58.4 | pass |
-  | IIP3 (dBm) | -2.74 | -3.24 | -2.85 | -3.30 | -2.25 | -2.16 | -3.89 | pass |
-  | NF (dB, high band) | 18.64 | **21.24** | 16.54 | 18.47 | 18.73 | **20.45** | 16.83 | **FAIL** at slow and typ_hot |
+  | current (mA) | 8.55 | 7.50 | 9.30 | 8.54 | 8.57 | 8.55 | 8.53 | pass |
+  | gain (dB, worst of both bands, 15-45 MHz) | 8.70 | 5.69 | 10.12 | 8.93 | 8.59 | 7.27 | 9.77 | pass |
+  | IRR1 (dB) | 52.8 | 44.8 | 50.3 | 47.5 | 49.1 | 49.1 | 49.1 | pass |
+  | IRR2 (dB) | 49.9 | 44.1 | 49.6 | 48.1 | 48.2 | 48.2 | 48.2 | pass |
+  | band selection (dB) | 59.4 | 51.6 | 64.1 | 54.0 | 58.5 | 59.2 | 58.4 | pass |
+  | IIP3 (dBm) | -2.71 | -3.22 | -2.84 | -3.30 | -2.25 | -2.16 | -3.89 | pass |
+  | NF (dB, high band) | 18.67 | **21.25** | 16.55 | 18.47 | 18.73 | **20.45** | 16.83 | **FAIL** at slow and typ_hot |
 
   IRR at the four extra corners is judged against the floor of that run's first corner (sf).
   NF: the output stage (folding sources, last polyphase section, sinks) sets the noise, and
@@ -141,11 +142,14 @@ issue and reason; CI goes red on any other failure, and on any of these that sta
   The CI's 20-sample run: 20/20, mean 43.8 dB, sigma 3.7 dB, worst 36.9 dB.
 - Layout: DRC clean in both decks (KLayout full deck with extra rules, no density; Magic
   drc(full)), LVS clean in netgen and KLayout with pins and sizes, all 55 rppd extracted,
-  0.515 mm2 (1516 x 340 um).
-- After extraction (C only), typ / slow / fast: gain -0.85 / -4.57 / 1.19 dB, NF 26.6 / 30.0 /
-  23.9 dB, IRR1 35.4 / **33.9** / 36.7 dB: **FAIL**; IRR2 41.1 / 39.3 / 43.5 dB and band
-  selection 37.0 / 36.1 / 38.1 dB pass. The gain lost to wiring is 8-10 dB (DESIGN.md,
-  "Session 3").
+  0.547 mm2 (1583 x 346 um).
+- After extraction (C only), typ / slow / fast: gain -1.37 / -5.08 / 0.72 dB and NF 27.0 /
+  30.5 / 24.3 dB: **FAIL**, the gain lost to wiring is 8-10 dB (DESIGN.md, "Session 3");
+  IRR1 41.6 / 39.0 / 43.5 dB, IRR2 40.9 / 39.1 / 43.2 dB, band selection 40.0 / 36.9 / 42.2 dB:
+  pass. IRR1 read 35.4 / 33.9 / 36.7 dB before this session split each polarity-switch half
+  into two parallel cells with opposite edge-pin choices: the crossed LO1 path of one cell was
+  1.1-1.3 deg off the straight one, the pair is within 0.3 deg (DESIGN.md, "Post-layout IRR1";
+  it costs about 0.5 dB of post-layout gain and 0.03 mm2).
 - Fifth pass, explored and not adopted (DESIGN.md, "Fifth pass"; `blocks/downconverter/explore/`):
   a current-mode cascade without an IF1 voltage node. Schematic gain up to 6.8 dB typical;
   drawn DRC/LVS clean, but it lost 7-9 dB after extraction as well (its IF2 nodes span the
@@ -166,7 +170,7 @@ A short-form tone run takes 35-65 s, a two-tone run 50-60 s, a short NF transien
 | what | 8 cores | 2 cores |
 |---|---|---|
 | `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX c and rc) | 50-60 s | inside the CI run |
-| `make test` (CI, `.ci/run`, clean clones) | **20.1 min** (1208 s, commit 00b7c83: 87 passed, 0 failed, 1 skipped) | **49.5 min** (2968 s, commit 104cfb0: 90 passed, 0 failed, 0 skipped; the other 6 cores ran the 200-sample Monte Carlo meanwhile) |
+| `make test` (CI, `.ci/run`, clean clones) | **20.1 min** (1208 s, commit 00b7c83: 87 passed, 0 failed, 1 skipped); 22.5 min (1351 s, commit 67cd630: 94 passed, 0 failed, 0 skipped; a leftover run shared the cores for its first 10 min) | **49.5 min** (2968 s, commit 104cfb0: 90 passed, 0 failed, 0 skipped; the other 6 cores ran the 200-sample Monte Carlo meanwhile) |
 | short sign-off alone (77 simulations, some taken from earlier tests of the same run) | 9.5 min (570 s) | 34 min (2043 s) |
 | the four other corners, short settings, tone + two-tone + NF (29 runs) | - | 12.7 min (764 s) |
 | Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 67 min on 6 cores | not run (about 3.3 h by the same per-run time) |
