@@ -133,7 +133,10 @@ issue and reason; CI goes red on any other failure, and on any of these that sta
   | IIP3 (dBm) | -2.71 | -3.22 | -2.84 | -3.30 | -2.25 | -2.16 | -3.89 | pass |
   | NF (dB, high band) | 18.67 | **21.25** | 16.55 | 18.47 | 18.73 | **20.45** | 16.83 | **FAIL** at slow and typ_hot |
 
-  IRR at the four extra corners is judged against the floor of that run's first corner (sf).
+  The schematic IRRs are lower bounds: they sit within 6 dB of the bench's own floor (the
+  wanted tones' leakage into the image bins), so the datasheet judges min(IRR, floor) - 6 dB;
+  at the four extra corners against the floor of that run's first corner (sf). The extracted
+  view's IRRs are read 8-21 dB below its floors (56-63 dB at typical), so they are results.
   NF: the output stage (folding sources, last polyphase section, sinks) sets the noise, and
   every variant that lowered it cost IIP3 at the fast/cold corners or gain at slow (DESIGN.md,
   "NF of the fourth pass").
