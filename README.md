@@ -136,7 +136,7 @@ issue and reason; CI goes red on any other failure, and on any of these that sta
   The schematic IRRs are lower bounds: they sit within 6 dB of the bench's own floor (the
   wanted tones' leakage into the image bins), so the datasheet judges min(IRR, floor) - 6 dB;
   at the four extra corners against the floor of that run's first corner (sf). The extracted
-  view's IRRs are read 8-21 dB below its floors (56-63 dB at typical), so they are results.
+  view's IRRs are read 7.5-21 dB below its floors (56-63 dB at typical), so they are results.
   NF: the output stage (folding sources, last polyphase section, sinks) sets the noise, and
   every variant that lowered it cost IIP3 at the fast/cold corners or gain at slow (DESIGN.md,
   "NF of the fourth pass").
