@@ -140,7 +140,7 @@ issue and reason; CI goes red on any other failure, and on any of these that sta
   NF: the output stage (folding sources, last polyphase section, sinks) sets the noise, and
   every variant that lowered it cost IIP3 at the fast/cold corners or gain at slow (DESIGN.md,
   "NF of the fourth pass").
-- Monte Carlo, 200 samples (`reports/montecarlo_200.md`, current netlist): 200/200 at or above
+- Monte Carlo, 200 samples (`reports/montecarlo_200.md`, on 104cfb0, before the pass devices were split): 200/200 at or above
   30 dB, yield 100 %, 95 % lower bound 98.5 %, mean 42.9 dB, sigma 4.1 dB, worst 32.9 dB.
   The CI's 20-sample run: 20/20, mean 43.8 dB, sigma 3.7 dB, worst 36.9 dB.
 - Layout: DRC clean in both decks (KLayout full deck with extra rules, no density; Magic
