@@ -173,7 +173,7 @@ A short-form tone run takes 35-65 s, a two-tone run 50-60 s, a short NF transien
 | what | 8 cores | 2 cores |
 |---|---|---|
 | `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX c and rc) | 50-60 s | inside the CI run |
-| `make test` (CI, `.ci/run`, clean clones) | **20.1 min** (1208 s, commit 00b7c83: 87 passed, 0 failed, 1 skipped); 22.5 min (1351 s, commit 67cd630: 94 passed, 0 failed, 0 skipped; a leftover run shared the cores for its first 10 min) | **49.5 min** (2968 s, commit 104cfb0: 90 passed, 0 failed, 0 skipped; the other 6 cores ran the 200-sample Monte Carlo meanwhile) |
+| `make test` (CI, `.ci/run`, clean clones) | **20.1 min** (1208 s, commit 00b7c83: 87 passed, 0 failed, 1 skipped); 22.5 min (1351 s, commit 67cd630: 94 passed, 0 failed, 0 skipped; a leftover run shared the cores for its first 10 min) | **44.0 min** (2638 s, commit 91e54a0, the final code: 94 passed, 0 failed, 0 skipped) and 49.5 min (2968 s, commit 104cfb0: 90 passed); both while the other 6 cores ran a 200-sample Monte Carlo |
 | short sign-off alone (77 simulations, some taken from earlier tests of the same run) | 9.5 min (570 s) | 34 min (2043 s) |
 | the four other corners, short settings, tone + two-tone + NF (29 runs) | - | 12.7 min (764 s) |
 | Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 67 min on 6 cores | not run (about 3.3 h by the same per-run time) |
