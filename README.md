@@ -140,8 +140,8 @@ issue and reason; CI goes red on any other failure, and on any of these that sta
   NF: the output stage (folding sources, last polyphase section, sinks) sets the noise, and
   every variant that lowered it cost IIP3 at the fast/cold corners or gain at slow (DESIGN.md,
   "NF of the fourth pass").
-- Monte Carlo, 200 samples (`reports/montecarlo_200.md`, on 104cfb0, before the pass devices were split): 200/200 at or above
-  30 dB, yield 100 %, 95 % lower bound 98.5 %, mean 42.9 dB, sigma 4.1 dB, worst 32.9 dB.
+- Monte Carlo, 200 samples (`reports/montecarlo_200.md`, final netlist): 200/200 at or above
+  30 dB, yield 100 %, 95 % lower bound 98.5 %, mean 43.75 dB, sigma 3.84 dB, worst 34.15 dB.
   The CI's 20-sample run: 20/20, mean 43.8 dB, sigma 3.7 dB, worst 36.9 dB.
 - Layout: DRC clean in both decks (KLayout full deck with extra rules, no density; Magic
   drc(full)), LVS clean in netgen and KLayout with pins and sizes, all 55 rppd extracted,
@@ -176,7 +176,7 @@ A short-form tone run takes 35-65 s, a two-tone run 50-60 s, a short NF transien
 | `make test` (CI, `.ci/run`, clean clones) | **20.1 min** (1208 s, commit 00b7c83: 87 passed, 0 failed, 1 skipped); 22.5 min (1351 s, commit 67cd630: 94 passed, 0 failed, 0 skipped; a leftover run shared the cores for its first 10 min) | **44.0 min** (2638 s, commit 91e54a0, the final code: 94 passed, 0 failed, 0 skipped) and 49.5 min (2968 s, commit 104cfb0: 90 passed); both while the other 6 cores ran a 200-sample Monte Carlo |
 | short sign-off alone (77 simulations, some taken from earlier tests of the same run) | 9.5 min (570 s) | 34 min (2043 s) |
 | the four other corners, short settings, tone + two-tone + NF (29 runs) | - | 12.7 min (764 s) |
-| Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 67 min on 6 cores | not run (about 3.3 h by the same per-run time) |
+| Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 57 min and 67 min on 6 cores (two runs, the other 2 cores busy with a CI run) | not run (about 3.3 h by the same per-run time) |
 | `make signoff FORM=full` (748 simulations) | not run end to end (see Status) | not run |
 
 Cuts made in session 3 for the 2-core target, each checked against the slower setting
