@@ -373,7 +373,7 @@ folding sources XMB1-4 ~37 %, the last polyphase section's series resistors (XR1
 
 | variant | gain slow (dB) | NF slow / typ_hot (dB) | IIP3 worst (dBm, corner) |
 |---|---|---|---|
-| fourth pass | 5.71 | 21.24 / - | -3.89 (typ_cold, previous try) |
+| fourth pass | 5.71 | 21.24 / 20.45 | -3.89 (typ_cold, this session's run on 104cfb0) |
 | folding sources 68u from vpb (higher density, 0.85 mA) | 6.00 | 20.12 / - | -3.42 (slow only run) |
 | + sinks 16u/1u | 6.00 | 19.98 / 19.20 | **-6.36 (fast)**, -5.45 (typ_cold) |
 | + last polyphase section 4.5 k / 0.77 pF | 5.61 | 19.96 / - | -3.42 (slow only run) |
