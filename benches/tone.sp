@@ -43,13 +43,16 @@ Cifqn ifqn 0 {{CLOAD}}
 set num_threads=1
 {{SEED}}
 save v(ifip) v(ifin) v(ifqp) v(ifqn) vvdd#branch
-tran {{TSTEP}} {{TSTOP}} {{TSETTLE}} {{TMAX}}
+* Bound by count: every point is kept from t = 0 so 'stop after' counts
+* every accepted time point; a run past it is a failed run.
+stop after {{MAXPTS}}
+tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
 linearize v(ifip) v(ifin) v(ifqp) v(ifqn) vvdd#branch
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
-let idd = -mean(i(vvdd)[0,{{NLAST}}])
+* the window: points {{K0}} to {{KLAST}} ({{TSETTLE}} s on)
+let idd = -mean(i(vvdd)[{{K0}},{{KLAST}}])
 echo HOLIF idd $&idd
-echo HOLIF iref {{IREF}}
 {{DFT}}
 {{WAVE}}
 echo HOLIF_DONE

@@ -5,7 +5,8 @@
 # and, when the fault went through Magic, netgen LVS on its extraction. Prints
 # each tool's outcome and its signature (rules hit; netgen's complaint lines),
 # writes <outdir>/check.tcl and exits 1 if any check failed, i.e. the fault was
-# caught, exactly as signoff_layout.tcl would exit on the same layout.
+# caught, exactly as signoff_layout.tcl would exit on the same layout; 2 when a
+# tool wrote no verdict (a crash or a missing report is no catch).
 source [file join [file dirname [file normalize [info script]]] lib common.tcl]
 if {[llength $argv] ni {2 3}} { puts stderr "usage: check_fault.tcl <block_dir> <outdir> ?tools (kdrc klvs netgen)?"; exit 2 }
 lassign $argv bdir outdir only
@@ -27,21 +28,42 @@ if {$only ne ""} {
     foreach t $only { if {$t ni {kdrc klvs netgen}} { puts "FAIL: check_fault: unknown tool '$t' (kdrc klvs netgen)"; exit 2 } }
     set cmds [dict filter $cmds script {k v} { expr {$k in $only} }]
 }
+# Did a tool judge the layout?  Only a report with a verdict counts: a tool
+# that crashed or wrote nothing failed to check, which is not a catch.
+proc judged {s} {
+    set d [file join $::outdir $::cell]
+    switch -- $s {
+        kdrc   { return [file exists [file join $d kdrc counts.txt]] }
+        netgen {
+            set f [file join $d netgen lvs.txt]
+            return [expr {[file exists $f] && [regexp {Final result:} [holif::slurp $f]]}]
+        }
+        klvs {
+            foreach f [glob -nocomplain -dir [file join $d klvs] *.log] {
+                if {[regexp {Netlists match|Netlists don't match} [holif::slurp $f]]} { return 1 }
+            }
+            return 0
+        }
+    }
+    return 0
+}
 set chans {}
 dict for {s c} $cmds { dict set chans $s [open "|tclsh $c 2>@1" r] }
-set res {}; set caught {}
+set res {}; set caught {}; set errors {}
 dict for {s ch} $chans {
     set txt [string trim [read $ch]]
     set ok [expr {![catch {close $ch}]}]
     set line [lindex [split $txt \n] end]
-    dict set res $s [list [expr {$ok ? "pass" : "fail"}] $line]
-    if {!$ok} { lappend caught $s }
+    set verdict [expr {![judged $s] ? "error" : ($ok ? "pass" : "fail")}]
+    dict set res $s [list $verdict $line]
+    if {$verdict eq "fail"} { lappend caught $s }
+    if {$verdict eq "error"} { lappend errors $s }
     puts $line
 }
 # signatures from the tools' reports
 set sig {}
 set f [file join $outdir $cell kdrc counts.txt]
-if {[file exists $f]} { dict set sig kdrc [string map {\n " "} [string trim [holif::slurp $f]]] }
+if {[file exists $f]} { dict set sig kdrc [split [string trim [holif::slurp $f]] \n] }
 set f [file join $outdir $cell netgen lvs.txt]
 if {[file exists $f]} {
     set l {}
@@ -74,6 +96,11 @@ puts $fh [list fault $fault]
 puts $fh [list results $res]
 puts $fh [list signature $sig]
 puts $fh [list caught_by $caught]
+puts $fh [list errors $errors]
 close $fh
+if {$errors ne {}} {
+    puts "ERROR: check_fault $fault: [join $errors {, }] wrote no verdict (caught by [expr {$caught eq {} ? {nothing} : [join $caught {, }]}])"
+    exit 2
+}
 puts "[expr {$caught eq {} ? {PASS} : {FAIL}}]: check_fault $fault: caught by [expr {$caught eq {} ? {nothing} : [join $caught {, }]}]"
 exit [expr {$caught ne {}}]

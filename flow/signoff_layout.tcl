@@ -210,23 +210,8 @@ foreach mode {c rc} {
     set f [file join $B $cell pex ${cell}_$mode.spice]
     dict set sum pex_$mode $f
     if {[verdict pex_$mode] ne "pass" || ![file exists $f]} { lappend fails pex_$mode; continue }
-    set bad {}; set nsub 0
-    foreach l [split [holif::slurp $f] \n] {
-        set t [regexp -all -inline {\S+} $l]
-        if {$t eq {} || [string index [lindex $t 0] 0] eq "*"} continue
-        set k [string tolower [string index [lindex $t 0] 0]]
-        if {[string match -nocase .subckt* [lindex $t 0]]} {
-            incr nsub
-            if {[lrange $t 1 end] ne [list $cell {*}$sports]} { lappend bad "header {[lrange $t 1 end]}" }
-        } elseif {[string match -nocase .ends* [lindex $t 0]]} {
-        } elseif {$k eq "x"} {
-            set model ""
-            foreach tok [lrange $t 1 end] { if {[string first = $tok] < 0} { set model $tok } }
-            if {$model ni {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}} { lappend bad "device $model" }
-        } elseif {$k ni {c r}} { lappend bad "element [lindex $t 0]" }
-    }
-    if {$nsub != 1} { lappend bad "$nsub subckts" }
-    dict set sum pex_${mode}_check [expr {$bad eq {} ? "pass" : "fail: [lrange [lsort -unique $bad] 0 5]"}]
+    set bad [holif::pex_netlist_problems [holif::slurp $f] $cell $sports]
+    dict set sum pex_${mode}_check [expr {$bad eq {} ? "pass" : "fail: [lrange $bad 0 5]"}]
     if {$bad ne {}} { lappend fails pex_${mode}_check }
 }
 # bias current of schematic and PEX netlists; the PEX must stay within 5 %
@@ -238,7 +223,7 @@ foreach s {op_sch op_c op_rc} {
 }
 foreach s {op_c op_rc} {
     set a [dict get $sum op_sch_ivdd_mA]; set b [dict get $sum ${s}_ivdd_mA]
-    if {$a ne "" && $b ne "" && abs($b - $a) > 0.05 * abs($a)} { lappend fails "$s: $b mA vs schematic $a mA" }
+    if {$a ne "" && $b ne "" && ![holif::current_within $b $a]} { lappend fails "$s: $b mA vs schematic $a mA" }
 }
 set png [file join $B $cell render $cell.png]
 dict set sum png $png

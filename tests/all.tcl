@@ -17,5 +17,11 @@ proc ::tcltest::cleanupTestsHook {} {
 }
 set bad [runAllTests]
 lassign $::SUMMARY p f s
+# A file that stops with an error runs none of its remaining tests; tcltest
+# counts no failure for it, so it counts here as one.
+if {$bad && $f == 0} {
+    puts "holif: a test file stopped with an error (see 'Test file error' above): counted as 1 failure"
+    set f 1
+}
 puts "$p passed, $f failed, $s skipped"
 exit [expr {($bad || $f > 0) ? 1 : 0}]

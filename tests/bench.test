@@ -98,7 +98,7 @@ proc synth::deck {name order extra {meas ""}} {
     set dir [scratch bench/synth/$name]
     set lines [holif::bench::dft_lines {vi} $meas $npts $order $t0 $tstep]
     set t "synthetic window\nV1 a 0 0\nR1 a 0 1k\n.control\nset num_threads=1\n"
-    append t "tran $tstep [expr {$t0 + $npts*$tstep}] $t0 $tstep\nlinearize v(a)\n"
+    append t "stop after [expr {2*$npts}]\ntran $tstep [expr {$t0 + $npts*$tstep}] $t0 $tstep\nlinearize v(a)\n"
     append t "let vi = [expr_of $extra]\n$lines\necho HOLIF_DONE\n.endc\n.end\n"
     list $name [holif::bench::write [file join $dir synth.sp] $t]
 }
@@ -217,5 +217,24 @@ test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle 
     puts "  seed 1000 low: worst IRR [format %.2f $fit] dB (fit, settle [dict get $holif::measure::settle short] s) vs [format %.2f $long] dB (plain DFT, 1 us)"
     expr {abs($fit - $long) <= 2.0}
 } -result 1
+
+test bench-19 {the tone deck bounds its transient by a count and keeps the window at its settle (points from t = 0)} -body {
+    set d [holif::bench::tone_deck $spec typ {meas 30e6 tsettle 80e-9 tramp 60e-9 tmax 12.5e-12} [scratch bench/b]]
+    set h [open $d]; set t [read $h]; close $h
+    # 280 ns at 12.5 ps: 22 400 points; the bound is four times that plus 1000
+    list [regexp -line {^stop after 90600$} $t] [regexp -line {^tran 0.1e-9 \S+ 0 12.5e-12$} $t] \
+         [regexp {mean\(i\(vvdd\)\[800,2799\]\)} $t] [regexp {let tw = time\[800,2799\]} $t]
+} -result {1 1 1 1}
+
+test bench-20 {source noise (trnoise) needs a seed; the NF runs carry one per band} -body {
+    set e [catch {holif::bench::tone_deck $spec typ {meas 30e6 src_noise 100} [scratch bench/n]} msg]
+    lassign [holif::measure::noise_jobs $spec typ short bands {low high} tag -t20] jobs
+    set seeds {}
+    foreach j $jobs {
+        if {![string match *ntran [lindex $j 0]]} continue
+        lappend seeds [holif::runner::trnoise_seed [lindex $j 1]]
+    }
+    list $e [string match "*needs a seed*" $msg] $seeds
+} -result {1 1 {1001 1002}}
 
 testsDone

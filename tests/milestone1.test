@@ -88,7 +88,7 @@ test hand-1 {simulated IRR follows the hand analysis for LO errors (within 2 dB,
     set cmp [holif::hand::comparable $rows 10.0]
     set bad {}
     foreach r $cmp {
-        if {abs([dict get $r sim] - [dict get $r hand]) > 2.0} { lappend bad "[dict get $r lo1]/[dict get $r lo2] [dict get $r band] [dict get $r kind] [dict get $r f]" }
+        if {![holif::hand::agrees [dict get $r sim] [dict get $r hand]]} { lappend bad "[dict get $r lo1]/[dict get $r lo2] [dict get $r band] [dict get $r kind] [dict get $r f]" }
     }
     list [expr {[llength $cmp] >= 4}] $bad
 } -result {1 {}}

@@ -50,13 +50,29 @@ test runner-7 {missing PDK_ROOT is a clear error} -body {
     list $rc $msg
 } -match glob -result {1 *ihp-sg13g2*does not exist*}
 
-test runner-8 {a job is reported when it ends, not when its batch ends (slots refill)} -body {
-    set t0 [clock milliseconds]
-    set r [holif::runner::run [list [job slow slow_tran.sp] [job f1 rppd_op.sp] [job f2 rppd_op.sp] [job f3 rppd_op.sp]] 2]
-    set order $holif::runner::order
-    # The slow deck holds one slot; the three fast ones pass through the other.
-    list [lindex $order end] [lsort [lrange $order 0 2]]
-} -result {slow {f1 f2 f3}}
+# Slots refill as runs end, shown without timing: the "slow" deck waits
+# (at most 2000 polls of 50 ms) until the three fast decks have each left a
+# marker, and notes whether all three had.  With two slots the fast decks
+# can only all run if the runner refills the second slot while the slow
+# deck still holds the first; a batch-at-a-time runner would leave the
+# markers missing.
+test runner-8 {a slot is refilled as soon as its run ends (three fast runs pass one slot while a slow one holds the other)} -body {
+    set m [scratch runner/marks]
+    set h [open $m/wait.sh w]
+    puts $h "i=0\nwhile \[ \$i -lt 2000 \] && ! { \[ -f $m/f1 \] && \[ -f $m/f2 \] && \[ -f $m/f3 \]; }; do sleep 0.05; i=\$((i+1)); done"
+    puts $h "\[ -f $m/f1 \] && \[ -f $m/f2 \] && \[ -f $m/f3 \] && touch $m/seen"
+    close $h
+    set jobs {}
+    foreach name {slow f1 f2 f3} {
+        lassign [job $name rppd_op.sp] id deck
+        set h [open $deck]; set t [read $h]; close $h
+        set cmd [expr {$name eq "slow" ? "shell sh $m/wait.sh" : "shell touch $m/$name"}]
+        set h [open $deck w]; puts -nonewline $h [string map [list "echo HOLIF_DONE" "$cmd\necho HOLIF_DONE"] $t]; close $h
+        lappend jobs [list $id $deck]
+    }
+    set r [holif::runner::run $jobs 2]
+    list [file exists $m/seen] [lsort [dict keys $r]]
+} -result {1 {f1 f2 f3 slow}}
 
 test runner-9 {inside one test run an identical deck takes the earlier log; a changed deck runs} -body {
     set keep [expr {[info exists ::env(HOLIF_SAME_RUN)] ? $::env(HOLIF_SAME_RUN) : ""}]
@@ -74,5 +90,33 @@ test runner-9 {inside one test run an identical deck takes the earlier log; a ch
     set ::env(HOLIF_SAME_RUN) $keep
     list $first $second $third [expr {[dict get $r1 s1] eq [dict get $r2 s2]}]
 } -result {0 1 0 1}
+
+test runner-10 {a transient past its bound of accepted time points is a failed run naming its deck} -body {
+    holif::runner::run [list [job bound bound_tran.sp]]
+} -returnCodes error -match glob -result {*bound:*bound reached*bound_tran.sp*}
+
+test runner-11 {a transient without a bound is refused before any run} -body {
+    holif::runner::run [list [job unb unbounded_tran.sp]]
+} -returnCodes error -match glob -result {*unbounded_tran.sp*without a bound*}
+
+proc seeded {name seed} {
+    lassign [job $name trnoise_rc.sp] id deck
+    set h [open $deck]; set t [read $h]; close $h
+    set h [open $deck w]; puts -nonewline $h [string map [list "setseed 1000" "setseed $seed"] $t]; close $h
+    list $id $deck
+}
+
+test runner-12 {trnoise repeats for the same seed and differs for another} -body {
+    set r [holif::runner::run [list [seeded n1 1000] [seeded n2 1000] [seeded n3 1001]]]
+    set a [dict get $r n1 ms]; set b [dict get $r n2 ms]; set c [dict get $r n3 ms]
+    list [expr {$a == $b}] [expr {$a != $c}] [expr {$a > 0}]
+} -result {1 1 1}
+
+test runner-13 {a deck with trnoise and no seed is refused} -body {
+    lassign [job ns trnoise_rc.sp] id deck
+    set h [open $deck]; set t [read $h]; close $h
+    set h [open $deck w]; puts -nonewline $h [string map [list "setseed 1000" ""] $t]; close $h
+    holif::runner::run [list [list $id $deck]]
+} -returnCodes error -match glob -result {*trnoise sources without a seed*}
 
 testsDone

@@ -1,46 +1,229 @@
-# The specification table and the datasheet's verdicts.
+# The specification table and its gates: the limits, directions and corners
+# against the brief's copy (tests/cases/brief.tcl), a case just past every
+# limit on each side, and the datasheet's verdicts.  Pure logic: no
+# simulation (the corners' model check is tests/corners.test).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require holif::spec
+package require holif::corners
 package require holif::datasheet
+package require holif::measure
+package require holif::signoff
+package require holif::hand
+package require holif::unmet
 
-set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
+set specfile [file join $::ROOT blocks downconverter spec.tcl]
+set spec [holif::spec::load $specfile]
+set brief [holif::unmet::read_table [file join $::CASES brief.tcl]]
 
-test spec-1 {every row of the brief is in the table} -body {
-    set need {supply current area gain irr1 irr2 band_select mc_yield iip3 nf}
-    lmap r $need { expr {$r in [holif::spec::rows $spec] ? [continue] : $r} }
-} -result {}
-
-test spec-2 {limits in force equal the brief's or carry a written reason} -body {
-    set bad {}
-    foreach r [holif::spec::rows $spec] {
-        set row [holif::spec::row $spec $r]
-        if {[dict get $row limit] ne [dict get $row brief] && [string trim [dict get $row reason]] eq ""} { lappend bad $r }
+# ------------------------------------------------ the tables against the brief
+# Differences between a spec and the brief's rows: a list of "row: why".
+proc rows_against_brief {spec brief} {
+    set out {}
+    dict for {name b} [dict get $brief rows] {
+        if {![dict exists $spec rows $name]} { lappend out "$name: missing"; continue }
+        set r [dict get $spec rows $name]
+        if {[dict get $r dir] ne [dict get $b dir]} { lappend out "$name: direction [dict get $r dir], brief [dict get $b dir]" }
+        foreach f {limit brief} {
+            if {![holif::spec::same_limit [dict get $r $f] [dict get $b limit]]} { lappend out "$name: $f column [dict get $r $f] against the brief's [dict get $b limit]" }
+        }
+        if {[dict get $r unit] ne [dict get $b unit]} { lappend out "$name: unit [dict get $r unit], brief [dict get $b unit]" }
+        if {[dict exists $b sample_min]} {
+            if {![dict exists $r sample_min] || [dict get $r sample_min] != [dict get $b sample_min]} {
+                lappend out "$name: sample_min [expr {[dict exists $r sample_min] ? [dict get $r sample_min] : {none}}], brief [dict get $b sample_min]"
+            }
+        }
     }
-    set bad
+    dict for {name r} [dict get $spec rows] {
+        if {[dict exists $brief rows $name]} continue
+        if {$name ni [dict get $brief unlimited] || [dict get $r limit] ne ""} { lappend out "$name: a limit the brief does not have" }
+    }
+    return $out
+}
+
+# Differences between a corner set (dict name -> {mos res cap vdd temp short})
+# and the brief's corners.
+proc corners_against_brief {set brief} {
+    set out {}
+    dict for {name b} [dict get $brief corners] {
+        if {![dict exists $set $name]} { lappend out "$name: missing"; continue }
+        set c [dict get $set $name]
+        foreach k {mos res cap} { if {[dict get $c $k] ne [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], brief [dict get $b $k]" } }
+        foreach k {vdd temp} { if {[dict get $c $k] != [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], brief [dict get $b $k]" } }
+        if {[dict get $c short] != ([dict get $b form] eq "short")} { lappend out "$name: short-form flag [dict get $c short], brief [dict get $b form]" }
+    }
+    foreach name [dict keys $set] { if {![dict exists $brief corners $name]} { lappend out "$name: not a corner of the brief" } }
+    return $out
+}
+
+test brief-1 {every limit, direction and unit of the spec is the brief's} -body {
+    rows_against_brief $spec $brief
 } -result {}
 
-test spec-3 {brief's figures as written in the brief} -body {
-    lmap r {supply current area gain irr1 irr2 mc_yield iip3 nf} { dict get [holif::spec::row $spec $r] brief }
-} -result {1.2 12 1.0 5 35 35 90 -5 20}
+test brief-2 {the corner set (MOS, R and C sections, supply, temperature, form) is the brief's} -body {
+    corners_against_brief $holif::corners::set $brief
+} -result {}
 
-test spec-4 {a revision without a reason is refused at load} -body {
+# The comparisons go red on each way of easing the table (issue 12's list).
+proc mutate_row {spec row args} { dict set spec rows $row [dict merge [dict get $spec rows $row] [dict create {*}$args]]; set spec }
+test brief-3 {the comparison turns red on a moved limit, a flipped direction or a narrower supply range} -body {
+    lmap m {{current limit 13 brief 13} {iip3 dir max limit -10 brief -10} {irr2 limit 25 brief 25} {supply limit {1.1 1.3} brief {1.1 1.3}}
+            {mc_yield sample_min 25} {p1db limit -20 brief -20} {gain unit dBm}} {
+        expr {[llength [rows_against_brief [mutate_row $spec {*}$m] $brief]] > 0}
+    }
+} -result {1 1 1 1 1 1 1}
+
+test brief-4 {the comparison turns red on a corner paired with the other RC section, or moved in supply or temperature} -body {
+    set s $holif::corners::set
+    set a [dict replace $s slow [dict replace [dict get $s slow] cap cap_bcs]]
+    set b [dict replace $s fast [dict replace [dict get $s fast] res res_wcs cap cap_wcs vdd 1.2 temp 85]]
+    set c [dict replace $s typ_hot [dict replace [dict get $s typ_hot] temp 70]]
+    set d [dict replace $s sf [dict replace [dict get $s sf] short 1]]
+    lmap x [list $a $b $c $d [dict remove $s fs]] { expr {[llength [corners_against_brief $x $brief]] > 0} }
+} -result {1 1 1 1 1}
+
+test spec-load-1 {a limit that differs from the brief's, even with a written reason, is refused at load} -body {
     set d [scratch spec]
-    set h [open [file join $::ROOT blocks downconverter spec.tcl]]; set t [read $h]; close $h
-    set t [string map {"brief 5    limit 5 " "brief 5    limit 3 "} $t]
+    set h [open $specfile]; set t [read $h]; close $h
+    set t [string map [list "dir min brief 35   limit 35   bench tone       cond \"15-45 MHz IF, both bands\"   paper \{44" \
+        "dir min brief 35   limit 25   reason eased bench tone       cond \"15-45 MHz IF, both bands\"   paper \{44"] $t]
+    if {![string match "*limit 25   reason eased*" $t]} { error "mutation not applied" }
     set h [open $d/spec.tcl w]; puts $h $t; close $h
     holif::spec::load $d/spec.tcl
-} -returnCodes error -match glob -result {*row 'gain' revises*without a written reason*}
+} -returnCodes error -match glob -result {*row 'irr2'*a limit never changes*}
 
-test spec-5 {verdicts: min, max and missing} -body {
-    list [holif::spec::verdict $spec gain 5.0] [holif::spec::verdict $spec gain 4.99] \
-         [holif::spec::verdict $spec nf 19] [holif::spec::verdict $spec nf 21] \
-         [holif::spec::verdict $spec current MISSING] [holif::spec::verdict $spec p1db -12]
-} -result {pass fail pass fail fail info}
+test spec-load-2 {a limit moved together with its brief column is refused too (the brief column is not the brief)} -body {
+    set d [scratch spec2]
+    set h [open $specfile]; set t [read $h]; close $h
+    set t [string map [list "dir max brief 12   limit 12 " "dir max brief 13   limit 13 "] $t]
+    if {![string match "*brief 13   limit 13 *" $t]} { error "mutation not applied" }
+    set h [open $d/spec.tcl w]; puts $h $t; close $h
+    set s [holif::spec::load $d/spec.tcl]
+    rows_against_brief $s $brief
+} -result {{current: limit column 13 against the brief's 12} {current: brief column 13 against the brief's 12}}
 
-test spec-6 {margins carry sign and unit of the row} -body {
-    list [holif::spec::margin $spec gain 8.5] [holif::spec::margin $spec nf 14] [holif::spec::margin $spec current 9]
-} -result {3.5 6 3}
+# ------------------------------------------------------- just past each limit
+# For every row with a limit: at the limit passes, 0.01 of its unit past it
+# fails, on each side the row has; a missing value fails.  Returns the cases
+# that came out wrong (empty when every gate holds).
+proc just_past {spec} {
+    set bad {}
+    foreach row [holif::spec::rows $spec] {
+        set r [holif::spec::row $spec $row]
+        set lim [dict get $r limit]
+        if {$lim eq ""} continue
+        set cases {}
+        switch -- [dict get $r dir] {
+            min   { lappend cases $lim pass [expr {$lim - 0.01}] fail [expr {$lim + 0.01}] pass }
+            max   { lappend cases $lim pass [expr {$lim + 0.01}] fail [expr {$lim - 0.01}] pass }
+            eq    { lappend cases $lim pass [expr {$lim + 0.01}] fail [expr {$lim - 0.01}] fail }
+            range {
+                lassign $lim lo hi
+                lappend cases $lim pass [list [expr {$lo + 0.01}] $hi] fail [list $lo [expr {$hi - 0.01}]] fail \
+                    [list [expr {$lo - 0.01}] [expr {$hi + 0.01}]] pass
+            }
+        }
+        lappend cases MISSING fail "" fail
+        foreach {v want} $cases {
+            set got [holif::spec::verdict $spec $row $v]
+            if {$got ne $want} { lappend bad "$row $v: $got, want $want" }
+        }
+    }
+    return $bad
+}
 
+test gate-1 {every row: at the limit passes, 0.01 past it fails, on each side; a missing value fails} -body {
+    just_past $spec
+} -result {}
+
+# An eq row (no row of this block has one; the kind is there for others).
+test gate-2 {an eq row fails 0.01 off on either side and passes at its value} -body {
+    set s [dict create rows [dict create vref [dict create unit V dir eq brief 0.6 limit 0.6 bench x cond x paper -]]]
+    lmap v {0.6 0.61 0.59 MISSING} { holif::spec::verdict $s vref $v }
+} -result {pass fail fail fail}
+
+test gate-3 {the just-past cases turn red when the verdict takes a tolerance (the mutation 'widen the supply's tolerance by 0.2 V')} -body {
+    rename holif::spec::verdict holif::spec::verdict_kept
+    proc holif::spec::verdict {spec name value} {
+        set d [dict get [holif::spec::row $spec $name] dir]
+        if {![holif::spec::numeric $d $value]} { return fail }
+        set m [holif::spec::margin $spec $name $value]
+        if {$m eq ""} { return info }
+        expr {$m >= -0.2 ? "pass" : "fail"}
+    }
+    set n [llength [just_past $spec]]
+    rename holif::spec::verdict {}
+    rename holif::spec::verdict_kept holif::spec::verdict
+    expr {$n > 0}
+} -result 1
+
+test gate-4 {the datasheet judges cells as the spec does: just past fails in the table, at the limit passes} -body {
+    set meas [dict create gain {typ 5 slow 4.99} nf {typ 20 slow 20.01} current {typ 12 slow 12.01} iip3 {typ -5 slow -5.01}]
+    set cells [holif::datasheet::cells $spec $meas {typ slow}]
+    lmap r {gain nf current iip3} { list [dict get $cells $r typ verdict] [dict get $cells $r slow verdict] }
+} -result {{pass fail} {pass fail} {pass fail} {pass fail}}
+
+# The supply row: the range of the columns' supplies over which every other
+# row passes.
+set sg [dict replace $spec rows [dict filter [dict get $spec rows] key supply gain]]
+proc supply_meas {fail_at} {
+    set meas [dict create supply {typ 1.2 slow 1.08 fast 1.32}]
+    foreach c {typ slow fast} { dict set meas gain $c [expr {$c eq $fail_at ? 4.99 : 5.0}] }
+    return $meas
+}
+test gate-5 {supply: passes when every other row passes at 1.08, 1.2 and 1.32 V; fails at the column where one does not} -body {
+    set out {}
+    foreach f {none slow fast} {
+        lassign [holif::datasheet::table $sg [supply_meas $f] {typ slow fast}] md fails cells
+        lappend out [list [dict get $cells supply slow verdict] [dict get $cells supply fast verdict] [llength [lsearch -all -glob $fails supply:*]]]
+    }
+    set out
+} -result {{pass pass 0} {fail pass 1} {pass fail 1}}
+
+test gate-6 {supply: columns that do not reach 1.08 and 1.32 V fail the row (the range is covered, not assumed)} -body {
+    set meas [dict create supply {typ 1.2 hi 1.32} gain {typ 6 hi 6}]
+    lassign [holif::datasheet::table $sg $meas {typ hi}] md fails
+    lsearch -inline -glob $fails supply:*
+} -match glob -result {supply: worst 1.20 to 1.32 V against 1.08 to 1.32}
+
+# ------------------------------------------------------------- Monte Carlo
+set smin [holif::spec::field $spec mc_yield sample_min]
+test gate-7 {Monte Carlo: a sample at the per-sample threshold counts, 0.01 dB under it does not} -body {
+    list [lindex [holif::measure::yield [list $smin] $smin] 1] [lindex [holif::measure::yield [list [expr {$smin - 0.01}]] $smin] 1] $smin
+} -result {1 0 30}
+
+test gate-8 {Monte Carlo: 90 % yield passes, one sample fewer fails (20 and 200 samples)} -body {
+    set out {}
+    foreach {n k} {20 18 20 17 200 180 200 179} {
+        set w [concat [lrepeat $k $smin] [lrepeat [expr {$n - $k}] [expr {$smin - 0.01}]]]
+        lassign [holif::measure::yield $w $smin] - pass y
+        lappend out [holif::spec::verdict $spec mc_yield $y]
+    }
+    set out
+} -result {pass fail pass fail}
+
+test gate-9 {Monte Carlo figures take the threshold given (the spec's), not one of their own} -body {
+    info args holif::measure::mc_figures
+} -result {results meta threshold}
+
+# ------------------------------------------------------------- other rules
+test gate-10 {IRR floor rule: a reading floor_margin under its floor is a value, 0.01 dB closer is a bound} -body {
+    set m $holif::signoff::floor_margin
+    list $m [holif::signoff::judged_irr [expr {60.0 - $m}] 60.0] [holif::signoff::judged_irr [expr {60.0 - $m + 0.01}] 60.0] \
+         [holif::signoff::judged_irr 70.0 60.0] [lindex [holif::signoff::judged_irr 40.0 ""] 0]
+} -result {6.0 {54.0 0} {48.01 1} {54.0 1} FLOOR}
+
+test gate-11 {hand against simulation: 2.00 dB apart agrees, 2.01 dB does not} -body {
+    list $holif::hand::tolerance [holif::hand::agrees 40.0 42.0] [holif::hand::agrees 40.0 42.01] [holif::hand::agrees 42.01 40.0]
+} -result {2.0 1 0 0}
+
+test gate-12 {the supply current is the vdd source's current (which holds iref), counted once} -body {
+    # made-up results of one tone run: idd 8 mA, the bench's iref 0.1 mA
+    set res [dict create r [dict create idd 8e-3 iref 1e-4 dft_vi_3e+07 {0.01 0} dft_vq_3e+07 {0 0.01}]]
+    set meta [dict create r [dict create band low voc 0.002 roles {{30e6 rf}}]]
+    format %.6f [dict get [holif::measure::irr_figures $res $meta] current_mA]
+} -result 8.000000
+
+# ------------------------------------------------------------- the datasheet
 test datasheet-1 {a missing measurement fails the row, it is never blank} -body {
     set meas [dict create gain {typ 9.1 slow 7.0} nf {typ 15}]
     lassign [holif::datasheet::table $spec $meas {typ slow}] md fails
@@ -61,43 +244,28 @@ test datasheet-3 {paper figures are printed but never judged} -body {
     list [regexp {\| irr1 \|[^\n]*\| 36.00 \| 1.00 \| pass \| 40/39 / 45/44 \|} $md] [llength [lsearch -all -glob $fails irr1:*]]
 } -result {1 0}
 
-test datasheet-4 {a row checked only at typical ignores other corners} -body {
-    set meas [dict create supply {typ 1.2 slow 1.08}]
+test datasheet-4 {a row judged only at typical (area) ignores the other columns} -body {
+    set meas [dict create area {typ 0.5 slow 3.0}]
     lassign [holif::datasheet::table $spec $meas {typ slow}] md fails
-    list [regexp {\| supply \|[^\n]*\| 1.20 \| \(1.08\) \|} $md] [llength [lsearch -all -glob $fails supply:*]]
+    list [regexp {\| area \|[^\n]*\| 0.50 \| \(3.00\) \|} $md] [llength [lsearch -all -glob $fails area:*]]
 } -result {1 0}
 
-# The per-view verdicts and the known-fail comparison that tests/signoff.test
-# applies to the real sign-off, on made-up figures.
-package require holif::signoff
+test datasheet-5 {a column the form does not run (n/r) is shown, not judged, and reported as unmeasured} -body {
+    set meas [dict create iip3 {typ -3 typ-post n/r}]
+    set cells [holif::datasheet::cells $spec $meas {typ typ-post}]
+    list [dict get $cells iip3 typ verdict] [dict get $cells iip3 typ-post verdict]
+} -result {pass n/r}
+
+# The per-view verdicts on made-up figures.
 set vmeas [dict create gain {typ 8.7 slow 5.7 typ-post -0.9 slow-post -4.6} nf {typ 18 slow 21 typ-post 26 slow-post 30} \
     irr1 {typ 52 slow 50 typ-post 35.4 slow-post 33.9}]
 set vviews [holif::signoff::verdicts $spec $vmeas {typ slow typ-post slow-post} {}]
 
-test verdict-1 {each view is judged on its own columns} -body {
-    # rows left out of the made-up figures fail as missing in both views
-    lmap v {schematic extracted} {
-        lsort [lmap f [dict get $vviews $v fails] {set r [lindex [split $f :] 0]; expr {$r in {gain nf irr1} ? $r : [continue]}}]
-    }
-} -result {nf {gain irr1 nf}}
-
-test verdict-2 {a failure that the known-fail list does not name is unexpected} -body {
-    set known {schematic {nf {issue 4}} extracted {gain {issue 5} nf {issue 5} irr1 {issue 5}}}
-    set views [dict create schematic {fails {{nf: worst 21 dB} {gain: worst 4 dB}}}]
-    lrange [holif::signoff::against_known $views $known schematic] 1 2
-} -result {gain {}}
-
-test verdict-3 {a listed row that passes is an unexpected pass} -body {
-    set known {extracted {gain {issue 5} nf {issue 5} irr1 {issue 5}}}
-    set views [dict create extracted {fails {{gain: worst -4 dB} {nf: worst 30 dB}}}]
-    lrange [holif::signoff::against_known $views $known extracted] 1 2
-} -result {{} irr1}
-
-test verdict-4 {the committed known-fail list reads as a dict with an issue per row} -body {
-    set k [holif::signoff::read_known [file join $::CASES known_fails.tcl]]
-    set bad {}
-    dict for {v rows} $k { dict for {r d} $rows { if {![string is integer -strict [dict get $d issue]] || [dict get $d reason] eq ""} { lappend bad $v/$r } } }
-    list [lsort [dict keys $k]] $bad
-} -result {{extracted schematic} {}}
+test verdict-1 {each view is judged on its own columns, cell by cell} -body {
+    list [lsort [lmap f [dict get $vviews schematic fails] {set r [lindex [split $f :] 0]; expr {$r in {gain nf irr1} ? $r : [continue]}}]] \
+         [lsort [lmap f [dict get $vviews extracted fails] {set r [lindex [split $f :] 0]; expr {$r in {gain nf irr1} ? $r : [continue]}}]] \
+         [dict get $vviews schematic cells nf slow verdict] [dict get $vviews extracted cells irr1 typ-post verdict] \
+         [dict get $vviews extracted cells irr1 slow-post verdict]
+} -result {nf {gain irr1 nf} fail pass fail}
 
 testsDone

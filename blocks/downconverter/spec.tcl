@@ -1,11 +1,11 @@
 # Specification of the Weaver-Hartley downconverter: the block's contract.
 # Read by holif::spec::load. One row per requirement; every row stays.
-# Fields: name unit dir (min|max|eq) brief (the brief's limit) limit (in force)
-#         reason (written reason for a revision, empty while limit == brief)
+# Fields: name unit dir (min|max|eq|range) brief (the brief's limit) limit (in
+#         force: always the brief's, holif::spec::load refuses any other)
 #         bench, cond (what measures it and where) paper (CKT1/CKT2 of the
 #         journal's Table 1: comparison only, never a pass mark).
-# A limit may be revised once, at milestone 1, from the hand analysis, with
-# the reason written here and the brief's figure kept.
+# tests/spec.test holds every limit, direction and the corner set to the
+# brief's copy in tests/cases/brief.tcl.
 
 block downconverter
 netlist downconverter.spice
@@ -53,24 +53,24 @@ definitions {
     ip    "IIP3 and P1dB in dBm of available source power (P = Voc^2/(8*100 ohm), Voc peak), two tones at IF2 25 and 30 MHz for IIP3, one tone at 30 MHz for P1dB."
     nf    "SSB noise figure referred to the 100 ohm differential source at 290 K: output noise at IF2 over the output noise due to the source in the desired band alone."
     lo    "LO drive: each of the 8 LO pins from a sine through 50 ohm, 0 V DC, 0.4 V peak single-ended (p and n in antiphase); I = cos, Q = sin; errors are applied to the Q source (amplitude in dB, phase in degrees)."
-    current "Supply current: everything drawn from vdd plus the reference current into iref."
+    current "Supply current: everything drawn from the vdd source, the reference current into iref included (the bench draws iref from vdd, so it is counted once)."
     band  "Band selection: with (s1,s2) = (H,L) the 2.4 GHz band is wanted, with (L,H) the 5.7 GHz band; the other band's tone (the first image) must be below the wanted by at least the IRR1 limit."
 }
 
 rows {
-    supply      {unit V   dir eq  brief 1.2  limit 1.2  reason "" bench condition  cond "typical; corners run at 1.2 V +-10 %" at typ paper {3 / 4}}
-    current     {unit mA  dir max brief 12   limit 12   reason "" bench tone       cond "typ, LO running, both bands" paper {-}}
-    area        {unit mm2 dir max brief 1.0  limit 1.0  reason "" bench layout     cond "bounding box of the drawn block" at typ paper {2.48 / 2.38}}
-    gain        {unit dB  dir min brief 5    limit 5    reason "" bench tone       cond "IF 15, 30, 45 MHz, both bands" paper {5/4 / 11/10}}
-    irr1        {unit dB  dir min brief 35   limit 35   reason "" bench tone       cond "15-45 MHz IF, both bands"   paper {40/39 / 45/44}}
-    irr2        {unit dB  dir min brief 35   limit 35   reason "" bench tone       cond "15-45 MHz IF, both bands"   paper {44/46 / 50/48}}
-    band_select {unit dB  dir min brief 35   limit 35   reason "" bench tone       cond "other band's tone, both switch states" paper {-}}
-    mc_yield    {unit %   dir min brief 90   limit 90   reason "" bench mc         cond "worst IRR1/IRR2 >= 30 dB, mismatch MC at typical" at typ paper {-}}
-    iip3        {unit dBm dir min brief -5   limit -5   reason "" bench twotone    cond "tones at IF 25/30 MHz, both bands" paper {2/6 / -3/-2}}
-    p1db        {unit dBm dir min brief ""   limit ""   reason "" bench twotone    cond "IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
-    nf          {unit dB  dir max brief 20   limit 20   reason "" bench noise      cond "SSB, IF 30 MHz, both bands" paper {20/20 / 19/18}}
-    iq_gain_err {unit dB  dir max brief ""   limit ""   reason "" bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.46 / 0.1}}
-    iq_phase_err {unit deg dir max brief ""  limit ""   reason "" bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.62 / 0.7}}
+    supply      {unit V   dir range brief {1.08 1.32} limit {1.08 1.32} bench corners cond "1.2 V +-10 %: the supply range over which every other row passes (the corners' supplies)" paper {3 / 4}}
+    current     {unit mA  dir max brief 12   limit 12   bench tone       cond "typ, LO running, both bands" paper {-}}
+    area        {unit mm2 dir max brief 1.0  limit 1.0  bench layout     cond "bounding box of the drawn block" at typ paper {2.48 / 2.38}}
+    gain        {unit dB  dir min brief 5    limit 5    bench tone       cond "IF 15, 30, 45 MHz, both bands" paper {5/4 / 11/10}}
+    irr1        {unit dB  dir min brief 35   limit 35   bench tone       cond "15-45 MHz IF, both bands"   paper {40/39 / 45/44}}
+    irr2        {unit dB  dir min brief 35   limit 35   bench tone       cond "15-45 MHz IF, both bands"   paper {44/46 / 50/48}}
+    band_select {unit dB  dir min brief 35   limit 35   bench tone       cond "other band's tone, both switch states" paper {-}}
+    mc_yield    {unit %   dir min brief 90   limit 90   sample_min 30 bench mc     cond "worst IRR1/IRR2 >= sample_min (dB) per sample, mismatch MC at typical" at typ paper {-}}
+    iip3        {unit dBm dir min brief -5   limit -5   bench twotone    cond "tones at IF 25/30 MHz, both bands" paper {2/6 / -3/-2}}
+    p1db        {unit dBm dir min brief ""   limit ""   bench twotone    cond "IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
+    nf          {unit dB  dir max brief 20   limit 20   bench noise      cond "SSB, IF 30 MHz, both bands" paper {20/20 / 19/18}}
+    iq_gain_err {unit dB  dir max brief ""   limit ""   bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.46 / 0.1}}
+    iq_phase_err {unit deg dir max brief ""  limit ""   bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.62 / 0.7}}
 }
 
 # Where the hand analysis finds the polyphase filter and the mixer load

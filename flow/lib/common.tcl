@@ -80,3 +80,41 @@ proc holif::_count {d model top} {
     }
     return $n
 }
+
+# A post-layout netlist the benches can call in place of the schematic: one
+# .subckt <cell> with the schematic's ports in the schematic's order, only
+# the kit's devices (X) and the extractor's R and C.  Returns the problems
+# found (empty: the netlist passes).
+proc holif::pex_netlist_problems {text cell ports} {
+    regsub -all {\n\+} $text { } text
+    set bad {}; set nsub 0
+    foreach l [split $text \n] {
+        set t [regexp -all -inline {\S+} $l]
+        if {$t eq {} || [string index [lindex $t 0] 0] eq "*"} continue
+        set k [string tolower [string index [lindex $t 0] 0]]
+        if {[string match -nocase .subckt* [lindex $t 0]]} {
+            incr nsub
+            if {[string tolower [lrange $t 1 end]] ne [string tolower [list $cell {*}$ports]]} { lappend bad "header {[lrange $t 1 end]}" }
+        } elseif {[string match -nocase .ends* [lindex $t 0]]} {
+        } elseif {$k eq "x"} {
+            set model ""
+            foreach tok [lrange $t 1 end] { if {[string first = $tok] < 0} { set model $tok } }
+            if {$model ni {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}} { lappend bad "device $model" }
+        } elseif {$k ni {c r}} { lappend bad "element [lindex $t 0]" }
+    }
+    if {$nsub != 1} { lappend bad "$nsub subckts" }
+    lsort -unique $bad
+}
+
+# The extracted netlists must draw the schematic's supply current within
+# 5 %: a dropped or shorted bias branch moves it more.
+namespace eval holif { variable current_tol 0.05 }
+proc holif::current_within {got want} {
+    expr {abs($got - $want) <= $::holif::current_tol * abs($want) + 1e-12}
+}
+
+# A relative error within a tolerance (flow/testcell/pex_check.tcl).
+proc holif::within_tol {got want tol} {
+    expr {$want != 0 && abs($got - $want) <= $tol * abs($want) + 1e-12}
+}
+

@@ -75,7 +75,7 @@ set bad 0
 proc cmp {what ext hand} {
     global TOL bad
     set err [expr {$hand == 0 ? 1.0 : ($ext - $hand) / $hand}]
-    set ok [expr {abs($err) <= $TOL}]
+    set ok [holif::within_tol $ext $hand $TOL]
     if {!$ok} { incr bad }
     puts [format "%-4s %-34s extracted %8.4f fF  hand %8.4f fF  error %+6.2f %% (tol %.0f %%)" \
         [expr {$ok ? "ok" : "BAD"}] $what $ext $hand [expr {100*$err}] [expr {100*$TOL}]]

@@ -116,12 +116,14 @@ proc holif::bench::rf_lines {tones rsrc {noise_na 0} {noise_nt 10e-12} {tramp 50
 # time grid, so the inverse Gram matrix is computed here once and the deck
 # only forms inner products: coefficients = G * mean(x * column).  The
 # result is the exact least-squares solution, not an iteration.
-proc holif::bench::dft_lines {vecs freqs npts {detrend 0} {t0 0.0} {tstep 0.0}} {
+# k0: index of the window's first point in the linearised vectors (the
+# tone deck keeps every point from t = 0, so the window starts at t0/tstep).
+proc holif::bench::dft_lines {vecs freqs npts {detrend 0} {t0 0.0} {tstep 0.0} {k0 0}} {
     if {![string is integer -strict $detrend] || $detrend < 0} {
         error "holif: bench tone: detrend '$detrend' (0 for the plain DFT, or a polynomial order >= 1)"
     }
-    if {$detrend == 0} { return [plain_dft_lines $vecs $freqs $npts] }
-    lsq_lines $vecs $freqs $npts $detrend $t0 $tstep [model_bins $freqs $npts $tstep]
+    if {$detrend == 0} { return [plain_dft_lines $vecs $freqs $npts $k0] }
+    lsq_lines $vecs $freqs $npts $detrend $t0 $tstep [model_bins $freqs $npts $tstep] $k0
 }
 
 # Tones of the fit: the measured bins (the same frequency written twice,
@@ -145,13 +147,13 @@ proc holif::bench::model_bins {freqs npts tstep} {
     return $out
 }
 
-proc holif::bench::plain_dft_lines {vecs freqs npts} {
+proc holif::bench::plain_dft_lines {vecs freqs npts {k0 0}} {
     variable pi
     set L {}
-    set last [expr {$npts-1}]
-    lappend L "let tw = time\[0,$last\]"
+    set last [expr {$k0 + $npts-1}]
+    lappend L "let tw = time\[$k0,$last\]"
     foreach v $vecs {
-        lappend L "let w_$v = $v\[0,$last\]"
+        lappend L "let w_$v = $v\[$k0,$last\]"
     }
     foreach f $freqs {
         set w [expr {2.0*$pi*$f}]
@@ -256,15 +258,16 @@ proc holif::bench::lsq_gain {freqs npts order t0 tstep} {
 # Least-squares phasors in ngspice: the basis columns from the window's own
 # time vector, their inner products with the data, then the precomputed
 # rows.  Phasor convention as the plain DFT: x = re cos(wt) - im sin(wt).
-proc holif::bench::lsq_lines {vecs freqs npts order t0 tstep model} {
+proc holif::bench::lsq_lines {vecs freqs npts order t0 tstep model {k0 0}} {
     variable pi
     if {$tstep <= 0} { error "holif: bench tone: the least-squares phasor needs the window's time step" }
     set G [lsq_gain $model $npts $order $t0 $tstep]
     set df [expr {1.0/($npts*$tstep)}]
+    set kl [expr {$k0 + $npts-1}]
     set last [expr {$npts-1}]
     set L {}
-    lappend L "let tw = time\[0,$last\]"
-    foreach v $vecs { lappend L "let w_$v = $v\[0,$last\]" }
+    lappend L "let tw = time\[$k0,$kl\]"
+    foreach v $vecs { lappend L "let w_$v = $v\[$k0,$kl\]" }
     set names {}
     set k 0
     foreach f $model {
@@ -394,6 +397,16 @@ proc holif::bench::rundir {spec args} {
     file join [holif::tools::root] build [dict get $spec block] runs $session {*}$args
 }
 
+# The bound of a transient (holif::runner::check_bound): accepted time
+# points allowed, bound_factor times the count the maximum step sets.  A
+# tone run takes about 1.0 times that count (a two-tone run at slow: 28 005
+# points for 280 ns at 10 ps), so a run past it is stuck in small steps.
+namespace eval holif::bench { variable bound_factor 4 }
+proc holif::bench::bound {tstop tmax} {
+    variable bound_factor
+    expr {int(ceil($bound_factor*$tstop/$tmax)) + 1000}
+}
+
 # The "tone" bench: returns the deck path written under dir.
 proc holif::bench::tone_deck {spec corner user dir} {
     set p [params tone [dict merge [conditions $spec tone] $user]]
@@ -430,6 +443,11 @@ proc holif::bench::tone_deck {spec corner user dir} {
     if {[dict get $p mismatch]} {
         if {$seed <= 0} { error "holif: bench tone: mismatch needs a seed > 0" }
         set seedline "setseed $seed\nreset"
+    } elseif {[dict get $p src_noise] > 0} {
+        # trnoise draws: the runner runs the deck as process $seed (see
+        # holif::runner::trnoise_seed)
+        if {$seed < 2} { error "holif: bench tone: source noise (trnoise) needs a seed >= 2" }
+        set seedline "setseed $seed"
     }
     set a1 [expr {[dict get $p alo]*pow(10.0, [dict get $p lo1_amp_db]/20.0)}]
     set a2 [expr {[dict get $p alo]*pow(10.0, [dict get $p lo2_amp_db]/20.0)}]
@@ -454,14 +472,19 @@ proc holif::bench::tone_deck {spec corner user dir} {
     dict set map LO_SOURCES $lo
     dict set map CLOAD [dict get $p cload]
     dict set map SEED $seedline
+    set tstop [expr {[dict get $p tsettle] + $twin}]
+    set k0 [expr {int(round([dict get $p tsettle]/$tstep))}]
+    if {abs($k0*$tstep - [dict get $p tsettle]) > 1e-6*$tstep} { error "holif: bench tone: tsettle is not a whole number of tstep" }
     dict set map TSTEP $tstep
     dict set map TSETTLE [dict get $p tsettle]
     dict set map TWIN $twin
-    dict set map TSTOP [expr {[dict get $p tsettle] + $twin}]
+    dict set map TSTOP $tstop
     dict set map TMAX [dict get $p tmax]
     dict set map RELTOL [dict get $p reltol]
-    dict set map NLAST [expr {$npts-1}]
-    dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts [dict get $p detrend] [dict get $p tsettle] $tstep]
+    dict set map MAXPTS [bound $tstop [dict get $p tmax]]
+    dict set map K0 $k0
+    dict set map KLAST [expr {$k0 + $npts-1}]
+    dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts [dict get $p detrend] [dict get $p tsettle] $tstep $k0]
     dict set map WAVE [expr {[dict get $p wave] ? "wrdata wave.txt vi vq" : ""}]
     set deck [file join $dir tone.sp]
     holif::runner::prepare $dir

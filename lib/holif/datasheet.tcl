@@ -7,6 +7,9 @@ namespace eval holif::datasheet {}
 
 proc holif::datasheet::fmt {v} {
     if {[string is double -strict $v]} { return [format %.2f $v] }
+    if {[llength $v] == 2 && [string is double -strict [lindex $v 0]] && [string is double -strict [lindex $v 1]]} {
+        return [format "%.2f to %.2f" {*}$v]
+    }
     return $v
 }
 
@@ -22,13 +25,66 @@ proc holif::datasheet::worst {dir vals} {
             foreach n $nums { if {abs($n) > abs($w)} { set w $n } }
             set w
         }
+        range { list [tcl::mathfunc::min {*}$nums] [tcl::mathfunc::max {*}$nums] }
     }
 }
 
-# meas: dict row -> corner -> value (already the worst over bands and IFs
-# at that corner).  corners: the corners that ran, typical first.
-# Returns {markdown failures} where failures lists "row@corner: why".
+# A row judged per column over the other rows (the supply range: a column's
+# supply counts only where every other row passes).
+proc holif::datasheet::over_rows {spec row} {
+    expr {[holif::spec::field $spec $row bench] eq "corners"}
+}
+
+# The verdict of every cell.  meas: dict row -> column -> value (already the
+# worst over bands and IFs in that column).  Returns dict row -> column ->
+# {value V verdict pass|fail|info|n/r|skip why W}: skip where the row is
+# judged elsewhere (a row checked only at typ), n/r where the form does not
+# run the bench in that column (shown, never judged).
+proc holif::datasheet::cells {spec meas corners} {
+    set out [dict create]
+    set later {}
+    foreach row [holif::spec::rows $spec] {
+        if {[over_rows $spec $row]} { lappend later $row; continue }
+        set r [holif::spec::row $spec $row]
+        set at [expr {[dict exists $r at] ? [dict get $r at] : "all"}]
+        foreach c $corners {
+            set v [expr {[dict exists $meas $row $c] ? [dict get $meas $row $c] : "MISSING"}]
+            if {$at ne "all" && $c ni $at} {
+                set cell [dict create value [expr {$v eq "MISSING" ? "·" : $v}] verdict skip why ""]
+            } elseif {$v eq "n/r"} {
+                set cell [dict create value n/r verdict n/r why "not run in this column"]
+            } elseif {[dict get $r limit] eq ""} {
+                set cell [dict create value $v verdict [expr {$v eq "MISSING" ? "fail" : "info"}] why [expr {$v eq "MISSING" ? "missing" : ""}]]
+            } else {
+                set vd [holif::spec::verdict $spec $row $v]
+                set why [expr {$vd eq "fail" ? ([holif::spec::numeric [dict get $r dir] $v] ? "[fmt $v] against [holif::spec::limit_text $spec $row]" : "missing or not numeric ($v)") : ""}]
+                set cell [dict create value $v verdict $vd why $why]
+            }
+            dict set out $row $c $cell
+        }
+    }
+    set others [dict keys $out]
+    foreach row $later {
+        foreach c $corners {
+            set v [expr {[dict exists $meas $row $c] ? [dict get $meas $row $c] : "MISSING"}]
+            set bad [lmap o $others { expr {[dict get $out $o $c verdict] eq "fail" ? $o : [continue]} }]
+            if {![string is double -strict $v]} {
+                set cell [dict create value $v verdict fail why "missing supply ($v)"]
+            } elseif {[llength $bad]} {
+                set cell [dict create value $v verdict fail why "rows fail at $v V: [join $bad {, }]"]
+            } else {
+                set cell [dict create value $v verdict pass why ""]
+            }
+            dict set out $row $c $cell
+        }
+    }
+    return $out
+}
+
+# meas: dict row -> corner -> value.  corners: the columns, typical first.
+# Returns {markdown failures cells}; failures lists "row: why".
 proc holif::datasheet::table {spec meas corners {extra_cols {}}} {
+    set cells [cells $spec $meas $corners]
     set fails {}
     set hdr [list Requirement Unit "Limit in force" "Brief's limit"]
     foreach c $corners { lappend hdr $c }
@@ -38,68 +94,53 @@ proc holif::datasheet::table {spec meas corners {extra_cols {}}} {
     foreach row [holif::spec::rows $spec] {
         set r [holif::spec::row $spec $row]
         set dir [dict get $r dir]
-        set lim [dict get $r limit]
-        set vals {}
-        set cells [list $row [dict get $r unit] [expr {$lim eq "" ? "(none)" : "[string map {min >= max <= eq =} $dir] $lim"}] \
-            [expr {[dict get $r brief] eq "" ? "(none)" : [dict get $r brief]}]]
-        set at [expr {[dict exists $r at] ? [dict get $r at] : "all"}]
+        set unit [dict get $r unit]
+        set out [list $row $unit [holif::spec::limit_text $spec $row] \
+            [expr {[dict get $r brief] eq "" ? "(none)" : [fmt [dict get $r brief]]}]]
+        set vals {}; set bad {}
         foreach c $corners {
-            if {$at ne "all" && $c ni $at} {
-                # Checked only where the row says (a condition, not a figure).
-                if {[dict exists $meas $row $c]} { lappend cells "([fmt [dict get $meas $row $c]])" } else { lappend cells "·" }
-                continue
+            set cell [dict get $cells $row $c]
+            set v [dict get $cell value]
+            switch -- [dict get $cell verdict] {
+                skip { lappend out [expr {$v eq "·" ? $v : "([fmt $v])"}] }
+                n/r  { lappend out n/r }
+                fail { lappend out "[fmt $v] FAIL"; lappend vals $v; lappend bad "$c: [dict get $cell why]" }
+                default { lappend out [fmt $v]; lappend vals $v }
             }
-            if {[dict exists $meas $row $c]} { set v [dict get $meas $row $c] } else { set v MISSING }
-            # "n/r": the form does not run this bench in this column (the
-            # short form's post-layout columns); shown, never judged.
-            if {$v eq "n/r"} { lappend cells n/r; continue }
-            lappend vals $v
-            lappend cells [fmt $v]
         }
         foreach {name col} $extra_cols {
-            if {[dict exists $col $row]} { lappend cells [fmt [dict get $col $row]] } else { lappend cells - }
+            lappend out [expr {[dict exists $col $row] ? [fmt [dict get $col $row]] : "-"}]
         }
-        set w [worst $dir $vals]
-        set verdict pass
-        set margin -
         if {![llength $vals]} {
-            # No column of this table is one where the row is judged (a
-            # row checked at typ, in a table of post-layout columns only).
-            lappend cells - - - [dict get $r paper]
-            append md "| [join $cells { | }] |\n"
+            # No column of this table is one where the row is judged (a row
+            # checked at typ, in a table of post-layout columns only).
+            lappend out - - - [dict get $r paper]
+            append md "| [join $out { | }] |\n"
             continue
         }
-        if {$w eq "MISSING"} {
-            if {$lim eq "" && [llength [lsearch -all -exact $vals MISSING]] == 0} {
-                set verdict info
-            } else {
-                set verdict FAIL
-                lappend fails "$row: measurement missing or not numeric ([join $vals {, }])"
-            }
+        set w [worst $dir $vals]
+        set margin -
+        if {[dict get $r limit] eq ""} {
+            set verdict [expr {[llength $bad] ? "FAIL" : "info"}]
+            if {[llength $bad]} { lappend fails "$row: measurement missing or not numeric ([join $vals {, }])" }
+        } elseif {[over_rows $spec $row] && [llength $bad]} {
+            set verdict FAIL
+            lappend fails "$row: [join $bad {; }]"
+        } elseif {$w eq "MISSING"} {
+            set verdict FAIL
+            lappend fails "$row: measurement missing or not numeric ([join $vals {, }])"
         } else {
             set verdict [holif::spec::verdict $spec $row $w]
-            if {$verdict ne "info"} { set margin [fmt [holif::spec::margin $spec $row $w]] }
+            set margin [fmt [holif::spec::margin $spec $row $w]]
             if {$verdict eq "fail"} {
                 set verdict FAIL
-                lappend fails "$row: worst [fmt $w] [dict get $r unit] against [string map {min >= max <= eq =} $dir] $lim"
+                lappend fails "$row: worst [fmt $w] $unit against [holif::spec::limit_text $spec $row]"
             }
         }
-        lappend cells [fmt $w] $margin $verdict [dict get $r paper]
-        append md "| [join $cells { | }] |\n"
+        lappend out [fmt $w] $margin $verdict [dict get $r paper]
+        append md "| [join $out { | }] |\n"
     }
-    list $md $fails
-}
-
-proc holif::datasheet::revisions {spec} {
-    set md ""
-    foreach row [holif::spec::rows $spec] {
-        set r [holif::spec::row $spec $row]
-        if {[dict get $r limit] ne [dict get $r brief]} {
-            append md "- **$row**: limit [dict get $r limit] in force, brief's figure [dict get $r brief]. Reason: [dict get $r reason]\n"
-        }
-    }
-    if {$md eq ""} { set md "- none: every limit in force is the brief's.\n" }
-    return $md
+    list $md $fails $cells
 }
 
 proc holif::datasheet::definitions {spec} {

@@ -1,16 +1,24 @@
 # The planted-fault suite: reads the fault list, plants every fault in a
 # copy, runs the checks that must catch it, and runs the same checks on the
-# clean design (the control).  A fault that slips through any of its checks,
-# or a control that fails one, is reported by name.
+# clean design (the control).  Each check's outcome is one of
+#   caught   the check failed with the signature the list expects
+#   slipped  the check passed on the faulted design
+#   error    the check could not judge (a crash, no report, a failed run) or
+#            failed with another signature: an error of the suite, not a catch
+# (control checks: pass or fail).
 package require holif::spec
 package require holif::measure
 package require holif::fault
 package require holif::signoff
 package provide holif::faultsuite 0.1
 
-namespace eval holif::faultsuite {}
+namespace eval holif::faultsuite {
+    variable sim_checks {irr2 band_select gain_moved mc_spread}
+    variable layout_checks {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc}
+}
 
 proc holif::faultsuite::load {file} {
+    variable sim_checks; variable layout_checks
     set h [open $file]; set t [read $h]; close $h
     set body {}
     foreach line [split $t \n] { if {![regexp {^\s*#} $line]} { append body $line \n } }
@@ -18,12 +26,26 @@ proc holif::faultsuite::load {file} {
         foreach k {what plant checks} {
             if {![dict exists $f $k]} { error "holif: fault '$name' lacks '$k'" }
         }
+        dict for {check e} [dict get $f checks] {
+            if {$check ni $sim_checks && ![dict exists $layout_checks $check]} { error "holif: fault '$name': unknown check '$check'" }
+            if {[llength $e] != 2} { error "holif: fault '$name': check '$check' needs {expect signature}" }
+        }
     }
     return $body
 }
 
+# The outcome of a check against its expectation.  verdict: pass | fail |
+# error (the check could not judge); sig: what it reported.
+proc holif::faultsuite::outcome {expect pattern verdict sig} {
+    if {$verdict eq "error"} { return error }
+    if {$verdict eq "pass"} { return slipped }
+    if {$expect eq "property" && ![string match -nocase "*property*" $sig]} { return error }
+    expr {[string match $pattern $sig] ? "caught" : "error"}
+}
+
 # Simulation-side faults: plant, simulate, judge.  Returns a list of
-# {name check expected observed caught(0/1) detail}, the control first.
+# {name check expected observed outcome detail}, the control first.  A
+# simulation that fails makes every check that needed it an error.
 proc holif::faultsuite::run_sim {spec faults} {
     # The spread check needs two samples that differ, not both bands: the
     # Monte Carlo control and fault run the low band only (the sign-off's
@@ -49,7 +71,7 @@ proc holif::faultsuite::run_sim {spec faults} {
             default { error "holif: fault '$name': unknown plant kind '$kind'" }
         }
         lappend simfaults $name
-        if {[lindex [dict get $f checks] 0] eq "mc_spread"} {
+        if {[dict exists [dict get $f checks] mc_spread]} {
             lassign [holif::measure::mc_jobs $fspec typ 2 1000 tag -$name extra $extra bands low] j m
             lappend mcjobs {*}$j; dict set mcmeta $name $m
         } else {
@@ -57,48 +79,67 @@ proc holif::faultsuite::run_sim {spec faults} {
             lappend sc [list $name $fspec typ short $extra [expr {$checks eq "gain_moved" ? "low" : "low high"}]]
         }
     }
-    # One parallel batch for everything.
+    # One parallel batch for everything; a failed run is an error of every
+    # check that reads it, not a reason to stop the suite.
     set tjobs {}; set tmeta [dict create]
     foreach s $sc {
         lassign $s name fs corner form extra bands
         lassign [holif::measure::irr_jobs $fs $corner $form extra $extra tag -f$name floor 0 bands $bands] j m
         lappend tjobs {*}$j; dict set tmeta $name $m
     }
-    set res [holif::runner::run [concat $tjobs $mcjobs]]
-    set fig [dict create]
-    dict for {name m} $tmeta { dict set fig $name [holif::measure::irr_figures $res $m] }
-    set mcs [dict create]
-    dict for {name m} $mcmeta { dict set mcs $name [holif::measure::mc_figures $res $m] }
+    set runerr ""
+    if {[catch {holif::runner::run [concat $tjobs $mcjobs]} res]} { set runerr $res; set res {} }
+    set fig [dict create]; set mcs [dict create]; set ferr [dict create]
+    dict for {name m} $tmeta {
+        if {[catch {holif::measure::irr_figures $res $m} f]} { dict set ferr $name "no figures: [lindex [split $runerr \n] 0] $f" } else { dict set fig $name $f }
+    }
+    dict for {name m} $mcmeta {
+        if {[catch {holif::measure::mc_figures $res $m [holif::spec::field $spec mc_yield sample_min]} f]} { dict set ferr $name "no figures: [lindex [split $runerr \n] 0] $f" } else { dict set mcs $name $f }
+    }
     set out {}
     # The control: every check the faults use must pass on the clean design.
-    set clean [dict get $fig clean]
     foreach check {irr2 band_select} {
-        set v [value $clean $check]
+        if {![dict exists $fig clean]} { lappend out [list control $check pass error error [dict get $ferr clean]]; continue }
+        set v [value [dict get $fig clean] $check]
         set verdict [holif::spec::verdict $spec $check $v]
-        lappend out [list control $check pass $verdict [expr {$verdict eq "pass"}] [format %.1f $v]]
+        lappend out [list control $check pass $verdict [expr {$verdict eq "pass" ? "pass" : "fail"}] [format %.1f $v]]
     }
-    set ok [expr {![catch {holif::measure::mc_check [dict get $mcs clean]} msg]}]
-    lappend out [list control mc_spread pass [expr {$ok ? "pass" : "fail"}] $ok [expr {$ok ? "sigma [format %.2f [dict get $mcs clean sigma]] dB" : $msg}]]
+    if {![dict exists $mcs clean]} {
+        lappend out [list control mc_spread pass error error [dict get $ferr clean]]
+    } else {
+        set ok [expr {![catch {holif::measure::mc_check [dict get $mcs clean]} msg]}]
+        lappend out [list control mc_spread pass [expr {$ok ? "pass" : "fail"}] [expr {$ok ? "pass" : "fail"}] [expr {$ok ? "sigma [format %.2f [dict get $mcs clean sigma]] dB" : $msg}]]
+    }
     foreach name $simfaults {
         set f [dict get $faults $name]
-        foreach {check expect} [dict get $f checks] {
+        dict for {check e} [dict get $f checks] {
+            lassign $e expect pattern
+            if {[dict exists $ferr $name] || ($check eq "gain_moved" && [dict exists $ferr clean])} {
+                set why [expr {[dict exists $ferr $name] ? [dict get $ferr $name] : [dict get $ferr clean]}]
+                lappend out [list $name $check $expect error error $why]
+                continue
+            }
             switch -- $check {
                 irr2 - band_select {
                     set v [value [dict get $fig $name] $check]
                     set verdict [holif::spec::verdict $spec $check $v]
-                    lappend out [list $name $check $expect $verdict [expr {$verdict eq $expect}] [format "%.1f dB (clean %.1f)" $v [value $clean $check]]]
+                    set sig [format "%s %.1f dB against %s" $check $v [holif::spec::limit_text $spec $check]]
+                    lappend out [list $name $check $expect $verdict [outcome $expect $pattern $verdict $sig] $sig]
                 }
                 gain_moved {
-                    set g0 [lindex [lsearch -inline -index 0 -real [dict get $clean low gain] 30e6] 1]
+                    set g0 [lindex [lsearch -inline -index 0 -real [dict get $fig clean low gain] 30e6] 1]
                     set g1 [lindex [lsearch -inline -index 0 -real [dict get $fig $name low gain] 30e6] 1]
                     set d [expr {abs($g1 - $g0)}]
-                    lappend out [list $name gain "moved > $expect dB" [format "moved %.2f dB" $d] [expr {$d > $expect}] [format "%.2f -> %.2f dB" $g0 $g1]]
+                    set sig [format "gain moved %.2f dB" $d]
+                    set verdict [expr {$d > $expect ? "fail" : "pass"}]
+                    lappend out [list $name gain_moved "> $expect dB" $verdict [outcome fail $pattern $verdict $sig] [format "%s (%.2f -> %.2f dB)" $sig $g0 $g1]]
                 }
                 mc_spread {
-                    set caught [catch {holif::measure::mc_check [dict get $mcs $name]} msg]
-                    lappend out [list $name mc_spread $expect [expr {$caught ? "fail" : "pass"}] $caught [expr {$caught ? $msg : "spread seen"}]]
+                    set bad [catch {holif::measure::mc_check [dict get $mcs $name]} msg]
+                    set verdict [expr {$bad ? "fail" : "pass"}]
+                    set sig [expr {$bad ? $msg : "spread seen"}]
+                    lappend out [list $name mc_spread $expect $verdict [outcome $expect $pattern $verdict $sig] $sig]
                 }
-                default { error "holif: fault '$name': unknown check '$check'" }
             }
         }
     }
@@ -120,6 +161,7 @@ proc holif::faultsuite::value {t check} {
 # GDS faults edit), then each fault planted by flow/plant_fault.tcl and
 # checked by flow/check_fault.tcl, all faults in parallel.
 proc holif::faultsuite::run_layout {spec faults} {
+    variable layout_checks
     set root [holif::tools::root]
     set bdir [dict get $spec dir]
     set out {}
@@ -128,8 +170,14 @@ proc holif::faultsuite::run_layout {spec faults} {
     set sum {}
     if {[file readable $sumf]} { set h [open $sumf]; set sum [read $h]; close $h }
     foreach {check key good} {klayout_drc klayout_drc 0 magic_drc magic_drc 0 netgen_lvs netgen_lvs pass klayout_lvs klayout_lvs pass} {
-        set v [expr {[dict exists $sum $key] ? [lindex [dict get $sum $key] 0] : "MISSING"}]
-        lappend out [list control $check $good $v [expr {$v eq $good}] "clean layout"]
+        if {![dict exists $sum $key]} {
+            lappend out [list control $check $good MISSING error "clean layout flow wrote no $key ([string range $msg end-200 end])"]
+            continue
+        }
+        set v [lindex [dict get $sum $key] 0]
+        # -1: the tool wrote no report
+        set o [expr {$v eq $good ? "pass" : ($v eq "-1" ? "error" : "fail")}]
+        lappend out [list control $check $good $v $o "clean layout"]
     }
     set names {}
     dict for {name f} $faults {
@@ -142,7 +190,7 @@ proc holif::faultsuite::run_layout {spec faults} {
         set fault [lindex [dict get $faults $name plant] 1]
         set od [file join $root build [dict get $spec block] faults layout $name]
         file delete -force $od
-        set tools [lmap {c e} [dict get $faults $name checks] { dict get {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc} $c }]
+        set tools [lmap c [dict keys [dict get $faults $name checks]] { dict get $layout_checks $c }]
         set cmd "tclsh [file join $root flow plant_fault.tcl] $bdir $fault $od && tclsh [file join $root flow check_fault.tcl] $bdir $od '$tools'"
         dict set chans $name [open |[list sh -c "$cmd; echo EXIT=\$?" 2>@1] r]
     }
@@ -155,23 +203,17 @@ proc holif::faultsuite::run_layout {spec faults} {
             set h [open $cf]; set c [read $h]; close $h
             set res [dict get $c results]; set sig [dict get $c signature]
         }
-        foreach {check expect} [dict get $faults $name checks] {
-            set tool [dict get {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc} $check]
+        dict for {check e} [dict get $faults $name checks] {
+            lassign $e expect pattern
+            set tool [dict get $layout_checks $check]
             if {![dict exists $res $tool]} {
-                lappend out [list $name $check $expect "not run" 0 [string range [string trim $txt] end-300 end]]
+                lappend out [list $name $check $expect "not run" error [string range [string trim $txt] end-300 end]]
                 continue
             }
             lassign [dict get $res $tool] verdict line
-            set detail [expr {[dict exists $sig $tool] ? [dict get $sig $tool] : $line}]
-            switch -- $expect {
-                fail     { set caught [expr {$verdict eq "fail"}]; set obs $verdict }
-                property {
-                    set caught [expr {$verdict eq "fail" && [string match -nocase "*property*" "$line $detail"]}]
-                    set obs [expr {$caught ? "property" : $verdict}]
-                }
-                default  { error "holif: fault '$name': unknown expectation '$expect'" }
-            }
-            lappend out [list $name $check $expect $obs $caught $detail]
+            set s [expr {[dict exists $sig $tool] ? [join [dict get $sig $tool] " | "] : ""}]
+            set o [outcome $expect $pattern $verdict $s]
+            lappend out [list $name $check $expect $verdict $o [expr {$s eq "" ? $line : $s}]]
         }
     }
     return $out

@@ -8,7 +8,17 @@ package require holif::runner
 package require holif::measure
 package provide holif::hand 0.1
 
-namespace eval holif::hand {}
+namespace eval holif::hand {
+    # Hand against simulation: a point agrees within this many dB (milestone
+    # 1's gate, tests/milestone1.test and reports/milestone1.md).
+    variable tolerance 2.0
+}
+
+# 1 when a simulated and a hand IRR (dB) agree within the tolerance.
+proc holif::hand::agrees {sim hand} {
+    variable tolerance
+    expr {abs($sim - $hand) <= $tolerance + 1e-9}
+}
 
 # The polyphase sections and load of a block: {sections {{rdev cdev} ...} load rdev}
 # with rdev/cdev = {w l} in metres, read from the netlist.

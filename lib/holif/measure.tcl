@@ -130,7 +130,9 @@ proc holif::measure::irr_figures {results meta} {
         set res [dict get $results $id]
         set band [dict get $m band]
         set a [expr {[dict get $m voc]/2.0}]
-        lappend idd [expr {[lindex [dict get $res idd] 0] + [lindex [dict get $res iref] 0]}]
+        # The bench draws iref from vdd (Iiref vdd iref), so the vdd source's
+        # current already holds it: counted once.
+        lappend idd [lindex [dict get $res idd] 0]
         foreach r [dict get $m roles] {
             lassign $r f kind
             set vi [phasor $res vi $f]
@@ -177,6 +179,14 @@ proc holif::measure::ip_levels {form} {
     return [dict create twotone {-30} single {-40 -15 -10}]
 }
 
+# Settle before the two-tone window: the short form's tone settle, the full
+# form's bench default.
+proc holif::measure::ip_settle {form} {
+    variable settle
+    if {$form eq "short"} { return [dict get $settle short] }
+    dict get [holif::bench::params tone {}] tsettle
+}
+
 # single 0 leaves out the single-tone P1dB sweep (the short form sweeps it
 # at its first corner only: P1dB has no limit, and the sweep is 2/3 of the
 # bench's runs).
@@ -194,8 +204,8 @@ proc holif::measure::ip_jobs {spec corner form args} {
     # The short form settles as the tone plans do: two-tone IIP3 at the fast
     # corner read -4.61/-3.83 dBm at 80 ns against -4.68/-3.86 at 160 ns
     # (build/exp/ipsettle.tcl).  The full form keeps the bench default.
-    variable settle; variable ramp
-    set st [expr {$form eq "short" ? [dict create tsettle [dict get $settle short] tramp [dict get $ramp short]] : {}}]
+    variable ramp
+    set st [expr {$form eq "short" ? [dict create tsettle [ip_settle short] tramp [dict get $ramp short]] : {}}]
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {
         set f1 [rf_of rf $band 25e6]; set f2 [rf_of rf $band 30e6]
@@ -320,7 +330,8 @@ proc holif::measure::noise_jobs {spec corner form args} {
         # in) instead of 10 ps: NF moved 0.02 dB, the run took 30 % less
         # (build/exp/nt.tcl, typical, both bands).
         set nt [expr {$form eq "short" ? 20e-12 : 10e-12}]
-        set p [dict merge [dict create detrend 0 noise_nt $nt tsettle [dict get $nf_settle $form] tramp [expr {0.6*[dict get $nf_settle $form]}]] [dict get $opts extra] [dict create band $band tones {} meas $bins \
+        # A fixed seed per band: the same deck draws the same source noise.
+        set p [dict merge [dict create seed [dict get {low 1001 high 1002} $band] detrend 0 noise_nt $nt tsettle [dict get $nf_settle $form] tramp [expr {0.6*[dict get $nf_settle $form]}]] [dict get $opts extra] [dict create band $band tones {} meas $bins \
             twin $twin src_noise $nf_scale title "SSB NF source noise"]]
         lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
         dict set meta $id [dict create kind tran band $band bins $bins df $df]
@@ -387,7 +398,7 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
 }
 
 # Per-sample worst IRR and the yield at a threshold (dB).
-proc holif::measure::mc_figures {results meta {threshold 30.0}} {
+proc holif::measure::mc_figures {results meta threshold} {
     set per [dict create]
     dict for {id m} $meta {
         dict lappend per [dict get $m seed] $id
@@ -408,14 +419,21 @@ proc holif::measure::mc_figures {results meta {threshold 30.0}} {
         lappend worst $w
         dict set samples $seed [dict create worst $w figures $f]
     }
-    set n [llength $worst]
-    set pass [llength [lmap w $worst { expr {$w >= $threshold ? 1 : [continue]} }]]
+    lassign [yield $worst $threshold] n pass
     set mean [expr {[tcl::mathop::+ {*}$worst]/double($n)}]
     set var 0.0
     foreach w $worst { set var [expr {$var + ($w-$mean)*($w-$mean)}] }
     set sigma [expr {$n > 1 ? sqrt($var/($n-1)) : 0.0}]
     dict create n $n pass $pass yield [expr {100.0*$pass/$n}] mean $mean sigma $sigma \
         worst [tcl::mathfunc::min {*}$worst] lcb95 [expr {100.0*[lcb $pass $n]}] samples $samples threshold $threshold
+}
+
+# Samples at or above the per-sample threshold (dB): {n pass yield_%}.
+proc holif::measure::yield {worst threshold} {
+    set n [llength $worst]
+    if {!$n} { error "holif: Monte Carlo yield of no samples" }
+    set pass [llength [lmap w $worst { expr {$w >= $threshold ? 1 : [continue]} }]]
+    list $n $pass [expr {100.0*$pass/$n}]
 }
 
 # The Monte Carlo must really draw: every sample's worst IRR the same

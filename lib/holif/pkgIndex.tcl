@@ -16,6 +16,7 @@ foreach {name file} {
     holif::fault     fault.tcl
     holif::report    report.tcl
     holif::faultsuite faultsuite.tcl
+    holif::unmet     unmet.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

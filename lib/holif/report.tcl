@@ -21,7 +21,6 @@ namespace eval holif::report {
         {lo1 {0 2}    lo2 {0 -2}}
         {lo1 {0.5 -2} lo2 {-1 4}}
     }
-    variable tol 2.0
     variable margin 10.0
 }
 
@@ -62,23 +61,13 @@ proc holif::report::irr_detail {t} {
     return $md
 }
 
-# Rows of the spec table whose limit in force differs from the brief's.
-proc holif::report::revisions {spec} {
-    set out {}
-    foreach name [holif::spec::rows $spec] {
-        set r [holif::spec::row $spec $name]
-        if {[dict get $r limit] ne [dict get $r brief]} { lappend out [list $name [dict get $r brief] [dict get $r limit] [dict get $r reason]] }
-    }
-    return $out
-}
-
 proc holif::report::rng {l} { format "%.1f to %.1f" [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
 
 proc holif::report::f1 {h} { expr {[string is double -strict $h] && $h < 1e3 ? [format %.1f $h] : $h} }
 
 proc holif::report::milestone1 {spec out_md} {
     variable points
-    variable tol
+    set tol $holif::hand::tolerance
     variable margin
     set dir [file dirname $out_md]
     file mkdir $dir
@@ -98,7 +87,7 @@ proc holif::report::milestone1 {spec out_md} {
         if {[string is double -strict [dict get $r prev]]} {
             set worst_prev [expr {max($worst_prev, abs([dict get $r sim] - [dict get $r prev]))}]
         }
-        if {$d > $tol} { lappend out $r }
+        if {![holif::hand::agrees [dict get $r sim] [dict get $r hand]]} { lappend out $r }
     }
     # Worst over the points with LO1 phase error only: the quantity of the
     # low-band disagreement this revision set out to explain.
@@ -237,21 +226,12 @@ proc holif::report::milestone1 {spec out_md} {
     append md "\nColumns: 'hand' is the model above; 'previous model' has a flat front end and one real LO1 drive sensitivity; "
     append md "'multiplier model' is the textbook one (LO amplitude error = gain error, flat front end).\n\n"
     append md "## Revision of limits\n\n"
-    set rev [revisions $spec]
-    if {![llength $rev]} {
-        set l1 [dict get [holif::spec::row $spec irr1] limit]
-        set bmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r base}]]
-        set th [expr {2.0*atan(pow(10.0, -$l1/20.0))*180.0/acos(-1.0)}]
-        append md "No limit was revised: every limit in force is the brief's. The hand analysis gives no reason to revise one: "
-        append md [format "the simulated IRR1 and IRR2 at zero LO error are at least %.1f dB (IRR1 limit %s dB), and what brings IRR1 down to its limit is an LO1 phase error of about %.1f deg " $bmin $l1 $th]
-        append md "(Hartley), a property of the LO generation feeding the block, not of the block.\n\n"
-    } else {
-        foreach v $rev {
-            lassign $v name brief lim reason
-            append md "- $name: brief $brief, in force $lim. Reason: $reason\n"
-        }
-        append md "\n"
-    }
+    set l1 [dict get [holif::spec::row $spec irr1] limit]
+    set bmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r base}]]
+    set th [expr {2.0*atan(pow(10.0, -$l1/20.0))*180.0/acos(-1.0)}]
+    append md "No limit was revised: a limit never changes (holif::spec::load refuses one that differs from the brief's). The hand analysis gives no reason to wish otherwise: "
+    append md [format "the simulated IRR1 and IRR2 at zero LO error are at least %.1f dB (IRR1 limit %s dB), and what brings IRR1 down to its limit is an LO1 phase error of about %.1f deg " $bmin $l1 $th]
+    append md "(Hartley), a property of the LO generation feeding the block, not of the block.\n\n"
     append md "## Plots\n\n"
     foreach p $plots { append md "!\[[file rootname [file tail $p]]\]([file tail $p])\n\n" }
     set h [open $out_md w]; puts -nonewline $h $md; close $h

@@ -40,6 +40,8 @@ proc holif::runner::run {jobs {nmax ""}} {
     foreach j $jobs {
         lassign $j id deck
         if {![file readable $deck]} { error "holif: deck '$deck' for '$id' does not exist" }
+        check_bound $deck
+        if {[trnoise_seed $deck] ne ""} { seed_by_pid_available }
     }
     array unset state
     set state(queue) $jobs
@@ -83,6 +85,58 @@ proc holif::runner::same_run_key {deck} {
     lindex [exec sha256sum << $all] 0
 }
 
+# Every transient is bounded by a count: the deck must set 'stop after N'
+# (N accepted time points, all saved from t = 0) before its 'tran'.  ngspice
+# then interrupts a run that would take more and parse reports it as a
+# failure naming the deck.  op, ac and noise analyses are bounded by
+# ngspice's own iteration limits (itl1, itl2, gmin and source steps).
+proc holif::runner::check_bound {deck} {
+    set h [open $deck]; set t [read $h]; close $h
+    set bound 0
+    foreach line [split $t \n] {
+        if {[regexp -nocase {^\s*stop\s+after\s+(\d+)\s*$} $line -> n] && $n > 0} { set bound 1 }
+        if {[regexp -nocase {^\s*\.?tran\s} $line] && !$bound} {
+            error "holif: deck '$deck' runs a transient without a bound ('stop after N' before its tran)"
+        }
+    }
+}
+
+# ngspice 45 draws trnoise from a Gaussian pool it fills once at start-up,
+# seeded by its process id; 'setseed' and 'rndseed' do not reach it (two
+# identical runs differed).  A deck with trnoise sources therefore names its
+# seed with 'setseed N' (which also seeds the pool's shuffles) and runs as
+# process N of a pid namespace of its own, so the same deck draws the same
+# noise.  Returns N, or "" for a deck without trnoise.
+proc holif::runner::trnoise_seed {deck} {
+    set h [open $deck]; set t [read $h]; close $h
+    set noisy 0; set seed ""
+    foreach line [split $t \n] {
+        if {[regexp {^\s*[*]} $line]} continue
+        if {[regexp -nocase {trnoise\s*\(} $line]} { set noisy 1 }
+        regexp -nocase {^\s*setseed\s+(\d+)\s*$} $line -> seed
+    }
+    if {!$noisy} { return "" }
+    set max 32768
+    catch { set h [open /proc/sys/kernel/pid_max]; set max [string trim [read $h]]; close $h }
+    if {$seed eq "" || $seed < 2 || $seed >= $max} {
+        error "holif: deck '$deck' has trnoise sources without a seed ('setseed N', 2 <= N < $max): its noise would differ on every run"
+    }
+    return $seed
+}
+
+proc holif::runner::seed_by_pid_available {} {
+    variable pidns
+    if {![info exists pidns]} {
+        set pidns [expr {![catch {exec unshare --pid --fork --mount-proc sh -c {echo 9 > /proc/sys/kernel/ns_last_pid && sh -c 'echo $$'}} out]}]
+        if {$pidns && [string trim $out] ne "10"} { set pidns 0 }
+        if {!$pidns} { variable pidns_why $out }
+    }
+    if {!$pidns} {
+        variable pidns_why
+        error "holif: trnoise runs need a fixed seed, which ngspice 45 takes only from its process id, and this machine gives no pid namespace (unshare --pid --fork --mount-proc: $pidns_why)"
+    }
+}
+
 # Jobs run as detached shells that write their exit code to a file; the
 # runner polls those files.  (Pipes to many children at once held each
 # other's ends open here, so a finished job was only seen when its whole
@@ -108,8 +162,15 @@ proc holif::runner::_fill {} {
             incr state(running)
             continue
         }
-        exec sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.tmp" && mv "$4.tmp" "$4"} \
-            sh $dir [file tail $deck] $log $rcf </dev/null >/dev/null 2>/dev/null &
+        set seed [trnoise_seed $deck]
+        if {$seed eq ""} {
+            exec sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.tmp" && mv "$4.tmp" "$4"} \
+                sh $dir [file tail $deck] $log $rcf </dev/null >/dev/null 2>/dev/null &
+        } else {
+            # ngspice is the next process the namespace's shell (pid 1) forks
+            exec unshare --pid --fork --mount-proc sh -c {cd "$1" && echo $(($5 - 1)) > /proc/sys/kernel/ns_last_pid && ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.tmp" && mv "$4.tmp" "$4"} \
+                sh $dir [file tail $deck] $log $rcf $seed </dev/null >/dev/null 2>/dev/null &
+        }
         dict set state(active) $id [list $deck $log $rcf]
         incr state(running)
     }
@@ -153,7 +214,11 @@ proc holif::runner::_done {id deck log rc} {
     if {!$quiet} {
         set el [expr {([clock milliseconds] - $state(t0))/1000.0}]
         variable chan
-        puts $chan [format "  \[%d/%d\] %-40s %-6s %6.1f s  (elapsed %.0f s)" $state(done) $state(total) $id $tag $dt $el]
+        # Left: the runs not finished at the rate seen so far (runs done per
+        # second of this batch), which counts the parallel slots.
+        set left [expr {$state(total) - $state(done)}]
+        set eta [expr {$left ? [format ", about %.0f s left" [expr {$el/$state(done)*$left}]] : ""}]
+        puts $chan [format "  \[%d/%d\] %-40s %-6s %6.1f s  (elapsed %.0f s%s)" $state(done) $state(total) $id $tag $dt $el $eta]
     }
 }
 
@@ -162,6 +227,7 @@ proc holif::runner::parse {log} {
     if {![file readable $log]} { error "no log written" }
     set h [open $log]; set text [read $h]; close $h
     foreach {pat why} {
+        {condition met: stop\s+after\s+\d+} "bound reached: more accepted time points than the deck's 'stop after' allows"
         {singular matrix}           "singular matrix"
         {[Tt]imestep too small}     "timestep too small (no convergence)"
         {simulation\(s\) aborted}   "simulation aborted"

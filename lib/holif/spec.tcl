@@ -1,10 +1,17 @@
 # The specification table: loading, validation and pass/fail against it.
 package provide holif::spec 0.1
 
-namespace eval holif::spec {}
+namespace eval holif::spec {
+    # Row kinds: min, max, eq (a value), range (the value is an interval
+    # {lo hi} that must cover the limit's interval).
+    variable dirs {min max eq range}
+}
 
-# Load a block's spec file (a Tcl-dict-shaped text) and check its shape.
+# Load a block's spec file (a Tcl-dict-shaped text) and check its shape.  A
+# limit in force that differs from the brief's is refused: the brief's
+# limits never change.
 proc holif::spec::load {file} {
+    variable dirs
     if {![file readable $file]} { error "holif::spec: spec file '$file' not found" }
     set f [open $file]; set text [read $f]; close $f
     # Strip comment lines so the rest parses as one dict.
@@ -18,43 +25,97 @@ proc holif::spec::load {file} {
         if {![dict exists $body $key]} { error "holif::spec: '$file' lacks '$key'" }
     }
     dict for {name row} [dict get $body rows] {
-        foreach field {unit dir brief limit reason bench cond paper} {
+        foreach field {unit dir brief limit bench cond paper} {
             if {![dict exists $row $field]} { error "holif::spec: row '$name' lacks '$field'" }
         }
-        if {[dict get $row dir] ni {min max eq}} { error "holif::spec: row '$name' has direction '[dict get $row dir]' (min, max or eq)" }
-        if {[dict get $row limit] ne [dict get $row brief] && [string trim [dict get $row reason]] eq ""} {
-            error "holif::spec: row '$name' revises the brief's limit without a written reason"
+        set dir [dict get $row dir]
+        if {$dir ni $dirs} { error "holif::spec: row '$name' has direction '$dir' ([join $dirs {, }])" }
+        if {[dict exists $row reason]} { error "holif::spec: row '$name' carries a revision reason: a limit never changes" }
+        set lim [dict get $row limit]
+        if {![same_limit $lim [dict get $row brief]]} {
+            error "holif::spec: row '$name' has limit '$lim' in force where the brief's is '[dict get $row brief]': a limit never changes"
+        }
+        if {$lim eq ""} continue
+        if {$dir eq "range"} {
+            if {[llength $lim] != 2 || ![string is double -strict [lindex $lim 0]] || ![string is double -strict [lindex $lim 1]]
+                || [lindex $lim 0] >= [lindex $lim 1]} {
+                error "holif::spec: row '$name' is a range; its limit '$lim' must be {low high}"
+            }
+        } elseif {![string is double -strict $lim]} {
+            error "holif::spec: row '$name' has a non-numeric limit '$lim'"
         }
     }
     dict set body dir [file dirname [file normalize $file]]
     return $body
 }
 
+# Two limits are the same when they are the same numbers (1.0 == 1).
+proc holif::spec::same_limit {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b {
+        if {[string is double -strict $x] && [string is double -strict $y]} {
+            if {$x != $y} { return 0 }
+        } elseif {$x ne $y} { return 0 }
+    }
+    return 1
+}
+
 proc holif::spec::rows {spec} { dict keys [dict get $spec rows] }
 proc holif::spec::row {spec name} { dict get $spec rows $name }
 proc holif::spec::cond {spec name} { dict get $spec conditions $name }
+# A row field with a default.
+proc holif::spec::field {spec name field {default ""}} {
+    set r [row $spec $name]
+    expr {[dict exists $r $field] ? [dict get $r $field] : $default}
+}
 
-# Margin of a value against a row's limit in the row's unit: positive passes.
-# Rows without a limit return "".
+# A measured value for a row's kind: a number, or for a range {lo hi}.
+proc holif::spec::numeric {dir value} {
+    if {$dir eq "range"} {
+        expr {[llength $value] == 2 && [string is double -strict [lindex $value 0]] && [string is double -strict [lindex $value 1]]}
+    } else {
+        string is double -strict $value
+    }
+}
+
+# Margin of a value against a row's limit in the row's unit: >= 0 passes
+# (eq passes only at 0).  Rows without a limit return "".
 proc holif::spec::margin {spec name value} {
     set r [row $spec $name]
     set lim [dict get $r limit]
     if {$lim eq ""} { return "" }
-    if {![string is double -strict $value]} { error "holif::spec: '$name' has no numeric measurement ('$value')" }
-    switch -- [dict get $r dir] {
-        min { expr {$value - $lim} }
-        max { expr {$lim - $value} }
-        eq  { expr {-abs($value - $lim)} }
+    set dir [dict get $r dir]
+    if {![numeric $dir $value]} { error "holif::spec: '$name' has no numeric measurement ('$value')" }
+    switch -- $dir {
+        min   { expr {$value - $lim} }
+        max   { expr {$lim - $value} }
+        eq    { expr {-abs($value - $lim)} }
+        range { expr {min([lindex $lim 0] - [lindex $value 0], [lindex $value 1] - [lindex $lim 1])} }
     }
 }
 
-# pass | fail | info (no limit). A missing or non-numeric measurement fails.
+# pass | fail | info (no limit).  A missing or non-numeric measurement
+# fails.  Margins are compared at 1e-9 of the unit so that a value written
+# at the limit (1.2 against 1.2 after arithmetic) is at it, while 0.01 of the
+# unit past it fails.
 proc holif::spec::verdict {spec name value} {
-    if {![string is double -strict $value]} { return fail }
+    set dir [dict get [row $spec $name] dir]
+    if {![numeric $dir $value]} { return fail }
     set m [margin $spec $name $value]
     if {$m eq ""} { return info }
-    if {[dict get [row $spec $name] dir] eq "eq"} {
-        return [expr {$m > -1e-9 ? "pass" : "fail"}]
+    if {$dir eq "eq"} { return [expr {abs($m) <= 1e-9 ? "pass" : "fail"}] }
+    expr {$m >= -1e-9 ? "pass" : "fail"}
+}
+
+# The limit as a reader sees it: ">= 5", "<= 12", "= 1.2", "1.08 to 1.32".
+proc holif::spec::limit_text {spec name} {
+    set r [row $spec $name]
+    set lim [dict get $r limit]
+    if {$lim eq ""} { return "(none)" }
+    switch -- [dict get $r dir] {
+        min { return ">= $lim" }
+        max { return "<= $lim" }
+        eq  { return "= $lim" }
+        range { return "[lindex $lim 0] to [lindex $lim 1]" }
     }
-    expr {$m >= 0 ? "pass" : "fail"}
 }

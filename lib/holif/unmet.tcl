@@ -1,0 +1,313 @@
+# The one list of what is not met or not built (tests/cases/unmet.tcl):
+# loading, judging each row, and printing it.  A row names the test that
+# judges it ("judge"); a listed row that the judge finds met, and a failing
+# or unmeasured cell that no row lists, are both errors of the list, which
+# the tests turn red.
+#
+# Judges:
+#   cell VIEW ROW CORNER   a cell of the sign-off (row field form: short, from
+#                          this run's verdicts; full, from the committed
+#                          record of the last complete full-form run); met when
+#                          it passes, unmet when it fails or was not measured
+#   fullform               met when a complete full-form record is committed
+#   block NAME             met when blocks/NAME has a spec and a committed
+#                          datasheet whose result is PASS
+#   subckt BLOCK NAME      met when block BLOCK is met and defines NAME
+#   check NAME             a named predicate below (holif::unmet::check_NAME)
+package require holif::tools
+package provide holif::unmet 0.1
+
+namespace eval holif::unmet {
+    variable fields {item view corner best limit issue reason judge}
+    variable kinds {cell fullform block subckt check}
+    # Views of the sign-off and the suffix of their columns.
+    variable suffix {schematic "" extracted -post}
+}
+
+# Dict text with # comment lines, as every table of the kit.
+proc holif::unmet::read_table {file} {
+    if {![file readable $file]} { error "holif: unmet list '$file' not found" }
+    set h [open $file]; set t [read $h]; close $h
+    regsub -all -line {^\s*#.*$} $t {} t
+    if {[catch {dict size $t} n]} { error "holif: unmet list '$file' is not a well-formed table: $n" }
+    return $t
+}
+
+proc holif::unmet::load {file} {
+    variable fields; variable kinds
+    set rows [read_table $file]
+    dict for {id r} $rows {
+        foreach f $fields {
+            if {![dict exists $r $f]} { error "holif: unmet row '$id' lacks '$f'" }
+        }
+        foreach f {item best limit reason} {
+            if {[string trim [dict get $r $f]] eq ""} { error "holif: unmet row '$id' has an empty '$f'" }
+        }
+        set k [lindex [dict get $r judge] 0]
+        if {$k ni $kinds} { error "holif: unmet row '$id' has judge '$k' ([join $kinds {, }])" }
+        if {$k eq "check" && [info commands ::holif::unmet::check_[lindex [dict get $r judge] 1]] eq ""} {
+            error "holif: unmet row '$id' names an unknown check '[lindex [dict get $r judge] 1]'"
+        }
+        if {$k eq "cell"} {
+            lassign [dict get $r judge] - view row corner
+            if {$view ne [dict get $r view] || $corner ne [dict get $r corner]} {
+                error "holif: unmet row '$id': its view/corner differ from its judge"
+            }
+            if {[form $r] ni {short full}} { error "holif: unmet row '$id' has form '[form $r]' (short or full)" }
+        }
+    }
+    return $rows
+}
+
+proc holif::unmet::form {r} { expr {[dict exists $r form] ? [dict get $r form] : "short"} }
+
+# The context the judges read: what this run wrote, where it exists.
+#   verdicts: build/<block>/signoff/verdicts.tcl (the short sign-off's views)
+#   figures:  build/<block>/signoff/figures.tcl
+#   layout:   build/<block>/layout/summary.tcl
+#   full:     blocks/<block>/signoff_full.tcl (committed full-form record)
+proc holif::unmet::context {{block downconverter}} {
+    set root [holif::tools::root]
+    set ctx [dict create root $root block $block]
+    foreach {key f} [list verdicts [file join $root build $block signoff verdicts.tcl] \
+                          figures [file join $root build $block signoff figures.tcl] \
+                          layout [file join $root build $block layout summary.tcl] \
+                          full [file join $root blocks $block signoff_full.tcl]] {
+        if {[file readable $f]} {
+            set h [open $f]; set t [read $h]; close $h
+            regsub -all -line {^\s*#.*$} $t {} t
+            dict set ctx $key $t
+        }
+    }
+    return $ctx
+}
+
+# met | unmet | unknown (the context lacks what the judge reads), with why.
+proc holif::unmet::judge {r ctx} {
+    set j [dict get $r judge]
+    switch -- [lindex $j 0] {
+        cell {
+            lassign $j - view row corner
+            set src [expr {[form $r] eq "full" ? "full" : "verdicts"}]
+            if {![dict exists $ctx $src]} { return [list unknown "no $src in this run"] }
+            set views [dict get $ctx $src]
+            if {$src eq "full"} { set views [dict get $views views] }
+            set cell [cell_of $views $view $row $corner]
+            if {$cell eq ""} { return [list unknown "no cell $view/$row/$corner"] }
+            set v [dict get $cell verdict]
+            return [list [expr {$v in {pass info skip} ? "met" : "unmet"}] "$v [dict get $cell value]"]
+        }
+        fullform {
+            if {[dict exists $ctx full] && [dict exists $ctx full complete] && [dict get $ctx full complete]} {
+                return [list met "complete run of [dict get $ctx full date]"]
+            }
+            return [list unmet "no complete full-form record"]
+        }
+        block {
+            return [block_met [dict get $ctx root] [lindex $j 1]]
+        }
+        subckt {
+            lassign $j - b name
+            lassign [block_met [dict get $ctx root] $b] m why
+            if {$m ne "met"} { return [list unmet $why] }
+            return [subckt_in [dict get $ctx root] $b $name]
+        }
+        check {
+            return [check_[lindex $j 1] $ctx]
+        }
+    }
+}
+
+proc holif::unmet::cell_of {views view row corner} {
+    variable suffix
+    if {![dict exists $suffix $view]} { return "" }
+    set col $corner[dict get $suffix $view]
+    if {![dict exists $views $view cells $row $col]} { return "" }
+    dict get $views $view cells $row $col
+}
+
+proc holif::unmet::block_met {root b} {
+    set d [file join $root blocks $b]
+    if {![file exists [file join $d spec.tcl]]} { return [list unmet "blocks/$b has no spec"] }
+    set ds [file join $d datasheet.md]
+    if {![file readable $ds]} { return [list unmet "blocks/$b has no datasheet"] }
+    set h [open $ds]; set t [read $h]; close $h
+    if {![string match {*\*\*Result: PASS\*\**} $t]} { return [list unmet "blocks/$b datasheet does not pass"] }
+    return [list met "blocks/$b signed off"]
+}
+
+proc holif::unmet::subckt_in {root b name} {
+    foreach f [glob -nocomplain -dir [file join $root blocks $b] *.spice] {
+        set h [open $f]; set t [read $h]; close $h
+        if {[regexp -nocase -line "^\\.subckt\\s+$name\\s" $t]} { return [list met "$name in [file tail $f]"] }
+    }
+    return [list unmet "no subckt $name in blocks/$b"]
+}
+
+# Failing and unmeasured cells of the views (dict view -> {cells ...}):
+# list of {view row corner verdict value}.  Every one must be listed.
+proc holif::unmet::open_cells {views} {
+    variable suffix
+    set out {}
+    dict for {view d} $views {
+        if {![dict exists $suffix $view] || ![dict exists $d cells]} continue
+        set sfx [dict get $suffix $view]
+        dict for {row cols} [dict get $d cells] {
+            dict for {col cell} $cols {
+                set v [dict get $cell verdict]
+                if {$v ni {fail n/r}} continue
+                set corner [expr {$sfx eq "" ? $col : [string range $col 0 end-[string length $sfx]]}]
+                lappend out [list $view $row $corner $v [dict get $cell value]]
+            }
+        }
+    }
+    return $out
+}
+
+# Compare the list's cell rows of one form with the views' open cells.
+# Returns {unlisted listed_met}: open cells no row names ("view/row/corner
+# verdict value"), and ids of cell rows whose cell is met.
+proc holif::unmet::compare_cells {rows views form} {
+    set listed [dict create]
+    dict for {id r} $rows {
+        if {[lindex [dict get $r judge] 0] ne "cell" || [form $r] ne $form} continue
+        lassign [dict get $r judge] - view row corner
+        dict set listed $view/$row/$corner $id
+    }
+    set unlisted {}
+    foreach c [open_cells $views] {
+        lassign $c view row corner v value
+        if {![dict exists $listed $view/$row/$corner]} { lappend unlisted "$view/$row/$corner [expr {$v eq "n/r" ? $v : "$v $value"}]" }
+    }
+    set met {}
+    dict for {key id} $listed {
+        lassign [split $key /] view row corner
+        set cell [cell_of $views $view $row $corner]
+        if {$cell eq "" || [dict get $cell verdict] ni {fail n/r}} { lappend met $id }
+    }
+    list $unlisted $met
+}
+
+# The printed list: a header and one line per row.
+proc holif::unmet::print {rows ctx {chan stdout}} {
+    puts $chan "UNMET ([dict size $rows] rows)"
+    dict for {id r} $rows {
+        lassign [judge $r $ctx] state why
+        set now [expr {$state eq "unknown" ? "" : "; this run: $why"}]
+        set where [expr {[dict get $r view] eq "-" ? "-" : "[dict get $r view]/[dict get $r corner]"}]
+        if {[lindex [dict get $r judge] 0] eq "cell"} { append where " ([form $r] form)" }
+        puts $chan "- [dict get $r item] | $where | best [dict get $r best]$now | limit [dict get $r limit] | issue [dict get $r issue] | [dict get $r reason]"
+    }
+}
+
+# ---------------------------------------------------------------- checks
+# Each returns {met|unmet|unknown why}; unknown when the context lacks what
+# it reads.  They look at what the kit measures or writes, not at intentions.
+
+# Gain referred to the RF pins: the tone figures carry the differential
+# input impedance the pin-referred gain is read with (issue 13).
+proc holif::unmet::check_pin_gain {ctx} {
+    if {![dict exists $ctx figures]} { return {unknown "no figures in this run"} }
+    set f [dict get $ctx figures]
+    foreach band {low high} {
+        if {![dict exists $f typ tone $band zin]} { return [list unmet "no input impedance in the $band band's tone figures"] }
+    }
+    return {met "tone figures carry the input impedance"}
+}
+
+# IRR over the whole band: IRR1 and IRR2 read at 15 and 45 MHz, at five IF
+# points or more, on I and Q, in both bands of every column of this run.
+proc holif::unmet::check_whole_band {ctx} {
+    if {![dict exists $ctx figures]} { return {unknown "no figures in this run"} }
+    set f [dict get $ctx figures]
+    set cols [lmap c [dict keys $f] { expr {[dict exists $f $c tone] ? $c : [continue]} }]
+    if {![llength $cols]} { return {unmet "no tone figures"} }
+    foreach c $cols {
+        foreach band {low high} {
+            foreach k {irr1 irr2 irr1_q irr2_q} {
+                if {![dict exists $f $c tone $band $k]} { return [list unmet "$c $band: no $k"] }
+                set fs [lmap e [dict get $f $c tone $band $k] {expr {round([lindex $e 0]/1e6)}}]
+                if {15 ni $fs || 45 ni $fs || [llength $fs] < 5} { return [list unmet "$c $band $k at [join $fs /] MHz"] }
+            }
+        }
+    }
+    return {met "IRR1/IRR2 at 15..45 MHz on I and Q"}
+}
+
+# IM3 and fundamental slopes of the two-tone runs, checked in every column
+# that measured IIP3 (IM3 3 +- 0.3, fundamental 1 +- 0.1 dB/dB).
+proc holif::unmet::check_im3_slope {ctx} {
+    if {![dict exists $ctx figures]} { return {unknown "no figures in this run"} }
+    set f [dict get $ctx figures]
+    set n 0
+    dict for {c d} $f {
+        if {![dict exists $d ip]} continue
+        dict for {band ip} [dict get $d ip] {
+            incr n
+            foreach {k want tol} {im3_slope 3.0 0.3 fund_slope 1.0 0.1} {
+                if {![dict exists $ip $k] || ![string is double -strict [dict get $ip $k]]} { return [list unmet "$c $band: no $k"] }
+                if {abs([dict get $ip $k] - $want) > $tol} { return [list unmet "$c $band: $k [dict get $ip $k]"] }
+            }
+        }
+    }
+    if {!$n} { return {unmet "no two-tone figures"} }
+    return [list met "$n two-tone sweeps with slopes in range"]
+}
+
+# IIP3 read after a settle proven against 500 ns (issue 13: 300 ns read
+# -5.17 dBm at slow where the 80 ns settle reads -3.22).
+proc holif::unmet::check_iip3_settle {ctx} {
+    package require holif::measure
+    set s [holif::measure::ip_settle short]
+    if {$s >= 300e-9} { return [list met "two-tone settle [expr {$s*1e9}] ns"] }
+    return [list unmet "two-tone settle [expr {$s*1e9}] ns in the short form"]
+}
+
+# The extracted view keeps wire resistance (an RC netlist).
+proc holif::unmet::check_rc_view {ctx} {
+    if {![dict exists $ctx verdicts]} { return {unknown "no verdicts in this run"} }
+    set v [dict get $ctx verdicts]
+    if {![dict exists $v extracted netlist]} { return {unmet "extracted view names no netlist"} }
+    set n [dict get $v extracted netlist]
+    if {[string match *_rc* [file tail $n]]} { return [list met "extracted view from [file tail $n]"] }
+    return [list unmet "extracted view from [file tail $n] (capacitance only)"]
+}
+
+# Layout summary keys written by checks the flow does not have yet.
+proc holif::unmet::summary_key {ctx key test what} {
+    if {![dict exists $ctx layout]} { return {unknown "no layout summary in this run"} }
+    set s [dict get $ctx layout]
+    if {![dict exists $s $key]} { return [list unmet "the layout flow reports no $what"] }
+    set v [dict get $s $key]
+    if {[apply [list v $test] $v]} { return [list met "$what: $v"] }
+    return [list unmet "$what: $v"]
+}
+proc holif::unmet::check_ir_drop {ctx} { summary_key $ctx ir_drop_mV {expr {[string is double -strict $v] && $v <= 12.0}} "supply drop (mV)" }
+proc holif::unmet::check_em {ctx} { summary_key $ctx em_ratio {expr {[string is double -strict $v] && $v <= 1.0}} "electromigration ratio" }
+proc holif::unmet::check_soft_connections {ctx} { summary_key $ctx soft_connections {expr {$v eq "pass"}} "soft-connection check" }
+proc holif::unmet::check_matched_layout {ctx} { summary_key $ctx matched {expr {[llength $v] > 0}} "matched structures" }
+proc holif::unmet::check_wiring_budget {ctx} { summary_key $ctx budget {expr {$v eq "pass"}} "wiring budget check" }
+proc holif::unmet::check_power_grid {ctx} { summary_key $ctx power_grid {expr {$v eq "pass"}} "power grid check" }
+
+# A fault of the suite that plants an open or floating bias reference.
+proc holif::unmet::check_iref_fault {ctx} {
+    set f [file join [dict get $ctx root] tests cases faults.tcl]
+    set h [open $f]; set t [read $h]; close $h
+    regsub -all -line {^\s*#.*$} $t {} t
+    dict for {name d} $t {
+        if {[string match *iref* [dict get $d plant]]} { return [list met "fault $name"] }
+    }
+    return {unmet "no fault plants an open or floating iref"}
+}
+
+# A second method beside the transient bench for a figure: a cross-check
+# registered in holif::xcheck (issue 15).
+proc holif::unmet::check_xcheck {ctx fig} {
+    if {[catch {package require holif::xcheck}]} { return {unmet "no cross-check package"} }
+    if {$fig in [holif::xcheck::figures]} { return [list met "$fig cross-checked"] }
+    return [list unmet "$fig has no cross-check"]
+}
+foreach fig {gain irr1 irr2 band_select iq iip3 p1db nf current area mc_yield} {
+    proc holif::unmet::check_xcheck_$fig {ctx} [list check_xcheck \$ctx $fig]
+}
+unset fig

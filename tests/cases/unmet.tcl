@@ -1,0 +1,317 @@
+# The one list of what is not met or not built.  .ci/run prints it in full
+# at the end of every run ("UNMET (N rows)").  Each row names the judge that
+# decides it (lib/holif/unmet.tcl); a listed row its judge finds met turns CI
+# red (take the row off), and so does a failing or unmeasured cell of the
+# short sign-off that no row lists (tests/signoff.test, tests/unmet.test).
+# The list is empty only when everything the brief asks for is built and met.
+# Fields: item, view and corner ("-" where none), best measured figure (with
+# the run it comes from), limit, owning issue, reason, judge; cell rows also
+# their form (short: this CI run; full: the committed full-form record).
+
+# ------------------------------------------------ short form, schematic view
+nf/schematic/slow {
+    item "SSB NF, high band (the worse)" view schematic corner slow form short
+    best "21.25 dB (CI of 67cd630, 2026-12-16)" limit "<= 20 dB"
+    issue 16 reason "the folded IF2 stage (fold sources, sinks) and the last polyphase section set the output noise; every fourth-pass variant that cut it lost IIP3 at fast/cold or gain at slow (DESIGN.md, NF of the fourth pass)"
+    judge {cell schematic nf slow}
+}
+supply/schematic/slow {
+    item "supply range: every other row at 1.08 V" view schematic corner slow form short
+    best "nf fails at 1.08 V (slow)" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    issue 16 reason "follows the NF at slow"
+    judge {cell schematic supply slow}
+}
+p1db/schematic/slow {
+    item "P1dB" view schematic corner slow form short
+    best "not measured (the short form sweeps P1dB at typical only)" limit "reported in every column (no brief limit)"
+    issue 13 reason "the single-tone sweep runs at the first corner only, to save CI time"
+    judge {cell schematic p1db slow}
+}
+p1db/schematic/fast {
+    item "P1dB" view schematic corner fast form short
+    best "not measured (the short form sweeps P1dB at typical only)" limit "reported in every column (no brief limit)"
+    issue 13 reason "the single-tone sweep runs at the first corner only, to save CI time"
+    judge {cell schematic p1db fast}
+}
+
+# ------------------------------------------------ short form, extracted view
+gain/extracted/typ {
+    item "conversion gain after extraction" view extracted corner typ form short
+    best "-1.37 dB (CI of 67cd630)" limit ">= 5 dB"
+    issue "17, 18" reason "wiring capacitance of the one-row floorplan on the RF, LO1 and IF1 nets costs 8-10 dB (DESIGN.md, Session 3 and Fifth pass)"
+    judge {cell extracted gain typ}
+}
+gain/extracted/slow {
+    item "conversion gain after extraction" view extracted corner slow form short
+    best "-5.08 dB (CI of 67cd630)" limit ">= 5 dB"
+    issue "17, 18" reason "as at typical"
+    judge {cell extracted gain slow}
+}
+gain/extracted/fast {
+    item "conversion gain after extraction" view extracted corner fast form short
+    best "0.72 dB (CI of 67cd630)" limit ">= 5 dB"
+    issue "17, 18" reason "as at typical"
+    judge {cell extracted gain fast}
+}
+nf/extracted/typ {
+    item "SSB NF after extraction" view extracted corner typ form short
+    best "27.0 dB (CI of 67cd630)" limit "<= 20 dB"
+    issue "17, 18" reason "the same output noise over 8-10 dB less gain"
+    judge {cell extracted nf typ}
+}
+nf/extracted/slow {
+    item "SSB NF after extraction" view extracted corner slow form short
+    best "30.5 dB (CI of 67cd630)" limit "<= 20 dB"
+    issue "17, 18" reason "the same output noise over 8-10 dB less gain"
+    judge {cell extracted nf slow}
+}
+nf/extracted/fast {
+    item "SSB NF after extraction" view extracted corner fast form short
+    best "24.3 dB (CI of 67cd630)" limit "<= 20 dB"
+    issue "17, 18" reason "the same output noise over 8-10 dB less gain"
+    judge {cell extracted nf fast}
+}
+supply/extracted/typ {
+    item "supply range after extraction: every other row at 1.2 V" view extracted corner typ form short
+    best "gain and nf fail at 1.2 V" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    issue 18 reason "follows the post-layout gain and NF"
+    judge {cell extracted supply typ}
+}
+supply/extracted/slow {
+    item "supply range after extraction: every other row at 1.08 V" view extracted corner slow form short
+    best "gain and nf fail at 1.08 V" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    issue 18 reason "follows the post-layout gain and NF"
+    judge {cell extracted supply slow}
+}
+supply/extracted/fast {
+    item "supply range after extraction: every other row at 1.32 V" view extracted corner fast form short
+    best "gain and nf fail at 1.32 V" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    issue 18 reason "follows the post-layout gain and NF"
+    judge {cell extracted supply fast}
+}
+iip3/extracted/typ {
+    item "IIP3 after extraction" view extracted corner typ form short
+    best "not measured" limit ">= -5 dBm"
+    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    judge {cell extracted iip3 typ}
+}
+iip3/extracted/slow {
+    item "IIP3 after extraction" view extracted corner slow form short
+    best "not measured" limit ">= -5 dBm"
+    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    judge {cell extracted iip3 slow}
+}
+iip3/extracted/fast {
+    item "IIP3 after extraction" view extracted corner fast form short
+    best "not measured" limit ">= -5 dBm"
+    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    judge {cell extracted iip3 fast}
+}
+p1db/extracted/typ {
+    item "P1dB after extraction" view extracted corner typ form short
+    best "not measured" limit "reported in every column (no brief limit)"
+    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    judge {cell extracted p1db typ}
+}
+p1db/extracted/slow {
+    item "P1dB after extraction" view extracted corner slow form short
+    best "not measured" limit "reported in every column (no brief limit)"
+    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    judge {cell extracted p1db slow}
+}
+p1db/extracted/fast {
+    item "P1dB after extraction" view extracted corner fast form short
+    best "not measured" limit "reported in every column (no brief limit)"
+    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    judge {cell extracted p1db fast}
+}
+
+# ------------------------------------------------ the full form
+fullform {
+    item "full-form sign-off (make signoff: 7 corners on the schematic, typ/slow/fast extracted, 200-sample Monte Carlo)" view - corner -
+    best "never completed end to end; its 200-sample Monte Carlo ran alone (reports/montecarlo_200.md: 200/200 at >= 30 dB); the four extra corners ran with short-form settings on 104cfb0 (README: NF 20.45 dB at typ_hot)" limit "one complete run, its failing cells listed here"
+    issue 19 reason "748 simulations, about 4 h on 8 cores at today's run lengths"
+    judge {fullform}
+}
+
+# ------------------------------------------------ figures not yet read as the brief means them
+pin_gain {
+    item "conversion gain, IIP3 and P1dB referred to the RF pins, with the input impedance" view - corner -
+    best "not measured: gains are read against the available voltage of a 100 ohm source into an unterminated input (issue 13's bench: about 5.6 dB above the pin gain, slow about 0.1 dB)" limit "gain >= 5 dB at the pins"
+    issue 13 reason "the definition the kit was given assumed a matched input"
+    judge {check pin_gain}
+}
+whole_band {
+    item "IRR1 and IRR2 over the whole IF band (15 and 45 MHz included, >= 5 points) on the I and Q outputs" view - corner -
+    best "IRR1 read at 20/40 MHz, IRR2 at 25/35 MHz, on I only (issue 13's bench: IRR2 after extraction at slow 36.9 dB on Q at 45 MHz)" limit ">= 35 dB at every point"
+    issue 13 reason "the short plan interleaves the image bins between the wanted ones"
+    judge {check whole_band}
+}
+iip3_settled {
+    item "IIP3 read after a settle proven against 500 ns" view - corner -
+    best "-5.17 dBm at slow with 300 ns of settling (issue 13's bench); the kit reads -3.22 dBm after 80 ns" limit ">= -5 dBm"
+    issue 13 reason "the short form's two-tone runs settle 80 ns"
+    judge {check iip3_settle}
+}
+im3_slope {
+    item "IM3 and fundamental slopes checked in CI (3 +- 0.3 and 1 +- 0.1 dB/dB)" view - corner -
+    best "not measured: the short form runs one two-tone level" limit "slopes in range at every column"
+    issue 13 reason "one two-tone level per band in the short form"
+    judge {check im3_slope}
+}
+
+# ------------------------------------------------ post-layout view and checks
+rc_view {
+    item "post-layout columns from an extraction that keeps wire resistance" view - corner -
+    best "capacitance-only netlist; Magic's extresist lumps long wires (8.5 ohm where the geometry has 120-289 ohm, issue 14)" limit "RC view proven on a PEX bench of known structures (R within 5 %, C within 10 %)"
+    issue 14 reason "no extraction of wire resistance trusted yet"
+    judge {check rc_view}
+}
+ir_drop {
+    item "supply drop to every device (IR drop)" view - corner -
+    best "not measured (issue 14 estimates ~430 ohm from the supply pin to the IF2 load)" limit "<= 12 mV at every corner"
+    issue "14, 18" reason "no power grid and no RC view"
+    judge {check ir_drop}
+}
+em {
+    item "electromigration on supply and bias wires and vias" view - corner -
+    best "not measured (issue 14: a 0.2 um Metal3 spine carries 7.8 mA against about 0.6 mA)" limit "every DC current within the kit's limit at the hot corner"
+    issue "14, 18" reason "no power grid"
+    judge {check em}
+}
+soft_connections {
+    item "soft-connection check (bulk or tap reaching its supply only through substrate or well)" view - corner -
+    best "not checked: both LVS tools join a bulk to vss through the substrate" limit "no soft connection"
+    issue 14 reason "not built"
+    judge {check soft_connections}
+}
+iref_fault {
+    item "a floating or open bias reference (iref) stops the sign-off with a message naming it" view - corner -
+    best "reads as current 0 mA: pass, plus gain failures" limit "a fault of the suite, caught by its signature"
+    issue 14 reason "no bias sanity check before the benches"
+    judge {check iref_fault}
+}
+matched_layout {
+    item "matched layout structures (interdigitated or common-centroid pairs, dummies)" view - corner -
+    best "none drawn: no pair is interdigitated, no dummies (flow/README.md)" limit "reported by the layout flow"
+    issue "17, 18" reason "the one-row layout library cannot draw them"
+    judge {check matched_layout}
+}
+wiring_budget {
+    item "short, symmetric HF nets held to a written wiring budget" view - corner -
+    best "RF gate 134 fF over ~1 mm, LO2 gates 99-114 fF, I/Q copies 577-629 um apart (issue 17)" limit "every named net within its budget (issue 16's file)"
+    issue "16, 17" reason "no budget file, one-row floorplan"
+    judge {check wiring_budget}
+}
+power_grid {
+    item "a power grid (straps on the upper metals with via arrays, decoupling)" view - corner -
+    best "0.3 um Metal2 tracks, a 0.2 um Metal3 spine, single Via2s" limit "grid checked by IR drop and EM"
+    issue 18 reason "the one-row layout library has no grid"
+    judge {check power_grid}
+}
+
+# ------------------------------------------------ figures checked by a second method
+xcheck/gain {
+    item "conversion gain checked by a second method" view - corner -
+    best "transient bench only (issue 15: HB gain within 0.01 dB of a 2.5 ps transient, not in the kit)" limit "within 0.5 dB of the other method"
+    issue 15 reason "not built"
+    judge {check xcheck_gain}
+}
+xcheck/irr1 {
+    item "IRR1 checked by a second method" view - corner -
+    best "hand model at 6 low-band LO1 phase points (tests/milestone1.test), none at the corners" limit "within 2 dB where below 60 dB"
+    issue 15 reason "the hand model covers LO errors at typical only"
+    judge {check xcheck_irr1}
+}
+xcheck/irr2 {
+    item "IRR2 checked by a second method" view - corner -
+    best "transient bench only" limit "within 2 dB where below 60 dB"
+    issue 15 reason "not built"
+    judge {check xcheck_irr2}
+}
+xcheck/band_select {
+    item "band selection checked by a second method" view - corner -
+    best "transient bench only" limit "same sign, within 2 dB"
+    issue 15 reason "not built"
+    judge {check xcheck_band_select}
+}
+xcheck/iq {
+    item "I/Q gain and phase error checked by a second method (signed: an I/Q swap must show)" view - corner -
+    best "transient bench only; the phase check takes an absolute value" limit "same sign"
+    issue 15 reason "not built"
+    judge {check xcheck_iq}
+}
+xcheck/iip3 {
+    item "IIP3 checked by a second method" view - corner -
+    best "transient bench only" limit "within 1 dB"
+    issue 15 reason "not built"
+    judge {check xcheck_iip3}
+}
+xcheck/p1db {
+    item "P1dB checked by a second method" view - corner -
+    best "transient bench only" limit "within 1 dB"
+    issue 15 reason "not built"
+    judge {check xcheck_p1db}
+}
+xcheck/nf {
+    item "SSB NF checked by a second method" view - corner -
+    best "frozen-LO .noise plus transient source noise only (issue 15: HBNOISE 0.1-0.3 dB above)" limit "within 1 dB"
+    issue 15 reason "not built"
+    judge {check xcheck_nf}
+}
+xcheck/current {
+    item "supply current checked by a second method" view - corner -
+    best "transient bench only (issue 15: HB within 0.06 %)" limit "within 2 %"
+    issue 15 reason "not built"
+    judge {check xcheck_current}
+}
+xcheck/area {
+    item "area checked by a second method (GDS read by KLayout against Magic's box)" view - corner -
+    best "Magic's bounding box only" limit "equal"
+    issue 15 reason "not built"
+    judge {check xcheck_area}
+}
+xcheck/mc_yield {
+    item "Monte Carlo yield, mean, sigma, worst and bound recomputed by a separate routine" view - corner -
+    best "one routine" limit "equal"
+    issue 15 reason "not built"
+    judge {check xcheck_mc_yield}
+}
+
+# ------------------------------------------------ the brief's next release
+lo_generator {
+    item "correlated LO generator, its own specification and sign-off" view - corner -
+    best "not built" limit "its own spec, benches and sign-off"
+    issue "none filed (the brief's next release)" reason "the downconverter is not signed off yet"
+    judge {block lo_generator}
+}
+lo_generator/div2 {
+    item "LO generator cell: static divide-by-2" view - corner -
+    best "not built" limit "signed off with the generator"
+    issue "none filed (the brief's next release)" reason "not started"
+    judge {subckt lo_generator div2}
+}
+lo_generator/doubler {
+    item "LO generator cell: x2 frequency doubler" view - corner -
+    best "not built" limit "signed off with the generator"
+    issue "none filed (the brief's next release)" reason "not started"
+    judge {subckt lo_generator doubler}
+}
+lo_generator/ssb_upconverter {
+    item "LO generator cell: SSB upconverter" view - corner -
+    best "not built" limit "signed off with the generator"
+    issue "none filed (the brief's next release)" reason "not started"
+    judge {subckt lo_generator ssb_upconverter}
+}
+lo_generator/quadrature {
+    item "LO generator cell: LO1 and LO2 quadrature generation" view - corner -
+    best "not built (the benches drive ideal quadrature sources)" limit "signed off with the generator"
+    issue "none filed (the brief's next release)" reason "not started"
+    judge {subckt lo_generator quadrature}
+}
+npn_variant {
+    item "npn13G2 variant of the mixer core on the same benches" view - corner -
+    best "not built" limit "its own block folder, same benches and sign-off"
+    issue "none filed (the brief's next release)" reason "not started"
+    judge {block downconverter_npn}
+}

@@ -1,0 +1,82 @@
+# The one list of what is not met or not built (tests/cases/unmet.tcl): its
+# shape, the judges on made-up verdicts (both ways the list must go red),
+# and every row whose judge needs no sign-off run.  The rows judged on this
+# run's sign-off are held in tests/signoff.test.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require holif::unmet
+
+set listfile [file join $::CASES unmet.tcl]
+set rows [holif::unmet::load $listfile]
+
+test unmet-1 {the list loads: every row has item, view, corner, best, limit, issue, reason and a known judge} -body {
+    dict size $rows
+} -match regexp -result {^[1-9][0-9]*$}
+
+test unmet-2 {a row without a judge, or with an unknown check, is refused} -body {
+    set d [scratch unmet]
+    set h [open $d/a.tcl w]; puts $h {x {item x view - corner - best x limit x issue 1 reason x}}; close $h
+    set h [open $d/b.tcl w]; puts $h {x {item x view - corner - best x limit x issue 1 reason x judge {check nosuch}}}; close $h
+    list [catch {holif::unmet::load $d/a.tcl} m1] $m1 [catch {holif::unmet::load $d/b.tcl} m2] $m2
+} -match glob -result {1 *lacks 'judge'* 1 *unknown check 'nosuch'*}
+
+# Made-up views: gain fails at slow, nf unmeasured after extraction.
+set views {
+    schematic {cells {gain {typ {value 8 verdict pass why {}} slow {value 4.9 verdict fail why x}} nf {typ {value 15 verdict pass why {}} slow {value 18 verdict pass why {}}}}}
+    extracted {cells {gain {typ-post {value 6 verdict pass why {}}} nf {typ-post {value n/r verdict n/r why {}}}}}
+}
+proc cellrow {view row corner} {
+    dict create item x view $view corner $corner form short best x limit x issue 1 reason x judge [list cell $view $row $corner]
+}
+
+test unmet-3 {every failing or unmeasured cell must be listed: a list without them reports both} -body {
+    holif::unmet::compare_cells [dict create] $views short
+} -result {{{schematic/gain/slow fail 4.9} {extracted/nf/typ n/r}} {}}
+
+test unmet-4 {a list that names exactly the open cells matches} -body {
+    set l [dict create a [cellrow schematic gain slow] b [cellrow extracted nf typ]]
+    holif::unmet::compare_cells $l $views short
+} -result {{} {}}
+
+test unmet-5 {a listed cell that passes is reported (take it off the list)} -body {
+    set l [dict create a [cellrow schematic gain slow] b [cellrow extracted nf typ] c [cellrow schematic nf slow]]
+    holif::unmet::compare_cells $l $views short
+} -result {{} c}
+
+test unmet-6 {judges: a passing cell is met, a failing or unmeasured one unmet, one the run lacks unknown} -body {
+    set ctx [dict create root $::ROOT verdicts $views]
+    lmap r [list [cellrow schematic nf slow] [cellrow schematic gain slow] [cellrow extracted nf typ] [cellrow extracted gain fast]] {
+        lindex [holif::unmet::judge $r $ctx] 0
+    }
+} -result {met unmet unmet unknown}
+
+test unmet-7 {judges of blocks and records: a block without a passing datasheet is unmet, a complete full-form record is met} -body {
+    set ctx [dict create root $::ROOT full {complete 1 date 2026-12-17 views {}}]
+    list [lindex [holif::unmet::judge [dict create judge {block downconverter}] $ctx] 0] \
+         [lindex [holif::unmet::judge [dict create judge {block nokit_block}] $ctx] 0] \
+         [lindex [holif::unmet::judge [dict create judge {fullform}] $ctx] 0] \
+         [lindex [holif::unmet::judge [dict create judge {fullform}] [dict create root $::ROOT]] 0]
+} -result {unmet unmet met unmet}
+
+# Every row the repository alone decides (no sign-off output needed) must
+# still be unmet: a row its judge finds met turns this red.
+test unmet-8 {no listed row is met (rows judged without a sign-off run)} -body {
+    set ctx [holif::unmet::context]
+    # this file judges what the repository alone decides; the sign-off's
+    # outputs are tests/signoff.test's
+    foreach k {verdicts figures layout} { dict unset ctx $k }
+    set met {}
+    dict for {id r} $rows {
+        lassign [holif::unmet::judge $r $ctx] state why
+        if {$state eq "met"} { lappend met "$id: $why" }
+    }
+    set met
+} -result {}
+
+test unmet-9 {the printed list has its header and one line per row} -body {
+    set ch [file tempfile tmp]
+    holif::unmet::print $rows [dict create root $::ROOT] $ch
+    seek $ch 0; set lines [split [string trim [read $ch]] \n]; close $ch; file delete $tmp
+    list [lindex $lines 0] [expr {[llength $lines] == [dict size $rows] + 1}] [llength [lsearch -all -glob $lines {- * | * | best * | limit * | issue * | *}]]
+} -result [list "UNMET ([dict size $rows] rows)" 1 [dict size $rows]]
+
+testsDone

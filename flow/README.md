@@ -14,7 +14,7 @@ Every step is a Tcl script, runs from the repo root, writes only under
 | PNG | `tclsh flow/render.tcl <cell> [width]` |
 | all sign-off steps for a cell | `tclsh flow/run_cell.tcl <layout.tcl> <cell> <schematic.spice>` |
 | every subckt of a netlist | `tclsh flow/run_block.tcl <layout.tcl> <schematic.spice> [cell ...]` |
-| flow self-test (clean cell passes, planted faults fail) | `tclsh flow/testcell/selftest.tcl` |
+| flow self-test (clean cell passes; a case just past each gate fails with its signature) | `tclsh tests/all.tcl -file flow.test` (part of `make test`) |
 | **block sign-off, one entry** | `tclsh flow/signoff_layout.tcl <block_dir> [-jobs N]` |
 | extraction vs hand capacitance | `tclsh flow/testcell/pex_check.tcl` |
 | plant a layout fault | `tclsh flow/plant_fault.tcl <block_dir> <fault> <outdir>` |
@@ -68,7 +68,7 @@ is 1.3 fF. Area 0.22 -> 0.31 mm2.
 - `m=N` on any device draws N copies side by side (`<inst>_1..N`); netgen and
   KLayout both merge them (KLayout writes one element with m=N), and the CDL
   passes m on R and C elements. Device counts (rppd checks) weight m.
-  Checked by the self-test (flow/testcell/mtest.*) and on the downconverter
+  Checked by tests/flow.test (flow/testcell/mtest.*) and on the downconverter
   with its two large PPF caps split into m=2 of <= 30 um: all checks pass.
 - Downconverter floorplan: 4 rows (RF/LO1 inputs, switch, bias; first mixers
   with IF1 couplers; second-stage cores around the shared load; LO2 couplers
@@ -120,7 +120,11 @@ faulted block out as its own build tree; `check_fault.tcl <block_dir> <outdir> ?
 runs KLayout DRC, KLayout LVS and (for Magic faults) netgen LVS on it in
 parallel (or only the tools named: the fault suite names the checks that must
 catch each fault), prints each outcome and the tools' signatures, writes
-`<outdir>/check.tcl` and exits 1 when any check fails (the fault is caught).
+`<outdir>/check.tcl` and exits 1 when any check fails (the fault is caught),
+2 when a tool wrote no verdict (no DRC counts, no netgen `Final result`, no
+KLayout LVS outcome): a crash or a missing report is an error of the fault
+suite, never a catch. The suite (`holif::faultsuite`) counts a catch only when
+the tool's report matches the signature `tests/cases/faults.tcl` expects.
 Magic faults are parameters of the layout library (`holif::lay::FAULT`, empty
 in real builds); GDS faults edit the clean post-processed GDS
 (`flow/py/gds_fault.py`), so run signoff_layout first.
