@@ -26,10 +26,11 @@ proc section_deck {kind section} {
     list $kind/$section $f
 }
 
+# The kit's three sections of each, and any other a corner names.
 set jobs {}
 foreach kind {res cap} {
-    set secs [lsort -unique [lmap c [holif::corners::names full] {dict get [holif::corners::get $c] $kind}]]
-    foreach s [lsort -unique [concat $secs ${kind}_typ]] { lappend jobs [section_deck $kind $s] }
+    set secs [lmap c [holif::corners::names full] {dict get [holif::corners::get $c] $kind}]
+    foreach s [lsort -unique [concat $secs ${kind}_typ ${kind}_wcs ${kind}_bcs]] { lappend jobs [section_deck $kind $s] }
 }
 set val [dict create]
 if {[catch {holif::runner::run $jobs} res]} {

@@ -79,4 +79,15 @@ test unmet-9 {the printed list has its header and one line per row} -body {
     list [lindex $lines 0] [expr {[llength $lines] == [dict size $rows] + 1}] [llength [lsearch -all -glob $lines {- * | * | best * | limit * | issue * | *}]]
 } -result [list "UNMET ([dict size $rows] rows)" 1 [dict size $rows]]
 
+# The full form: until a complete run is recorded the list holds it as a
+# row; once one is, its failing and unmeasured cells are listed instead.
+test unmet-10 {the full form is a row until it completes, then its open cells are listed} -body {
+    set ctx [holif::unmet::context]
+    if {![dict exists $ctx full]} {
+        lmap {id r} $rows { expr {[dict get $r judge] eq "fullform" ? $id : [continue]} }
+    } else {
+        holif::unmet::compare_cells $rows [dict get $ctx full views] full
+    }
+} -result [expr {[file exists [file join $::ROOT blocks downconverter signoff_full.tcl]] ? {{} {}} : "fullform"}]
+
 testsDone

@@ -95,7 +95,9 @@ proc holif::unmet::judge {r ctx} {
             set cell [cell_of $views $view $row $corner]
             if {$cell eq ""} { return [list unknown "no cell $view/$row/$corner"] }
             set v [dict get $cell verdict]
-            return [list [expr {$v in {pass info skip} ? "met" : "unmet"}] "$v [dict get $cell value]"]
+            set x [dict get $cell value]
+            if {[string is double -strict $x]} { set x [format %.2f $x] }
+            return [list [expr {$v in {pass info skip} ? "met" : "unmet"}] [expr {$v eq "n/r" ? "not measured" : "$v $x"}]]
         }
         fullform {
             if {[dict exists $ctx full] && [dict exists $ctx full complete] && [dict get $ctx full complete]} {

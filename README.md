@@ -72,24 +72,90 @@ on the schematic, typical/slow/fast on the extracted netlist; 200 samples).
 
 ## Tests
 
-`make test` runs `tests/all.tcl`: unit tests of the hand analysis
-(`irr.test`, checked against closed forms derived apart), the spec table and
-datasheet (`spec.test`), the runner on real SG13G2 decks (`runner.test`),
-deck writing and bad input (`bench.test`), milestone 1 on the real block
-(`milestone1.test`: band selection, hand analysis against simulation), the
-planted-fault suite (`faults.test`, list in `tests/cases/faults.tcl`) and
-the short sign-off (`signoff.test`).  The sign-off test fails on any DRC or
-LVS failure, and on any row whose verdict in the schematic or extracted view
-differs from `tests/cases/known_fails.tcl`: a failure not listed there, or a
-listed one that passes, turns CI red.  The list names the issue that owns
-each known failure and the measured reason; the datasheet still prints every
-failure and `holif signoff` still exits non-zero on it.  The comparison
-itself (`holif::signoff::against_known`) is unit-tested in `spec.test` on
-made-up verdicts, including both ways it must go red.  Inside one `make test` run, a deck that is byte for
-byte (with its netlists) one already simulated in that run takes that run's log
-(`HOLIF_SAME_RUN`, emptied by `tests/all.tcl` at start; progress lines say `same`): the
-fault suite's control, milestone 1's baseline and the sign-off's typical runs are the same
+`make test` runs `tests/all.tcl`, one tclsh per file (a file that stops
+with an error counts as a failure): the hand analysis (`irr.test`, against
+closed forms derived apart), the specification, its gates and the datasheet
+(`spec.test`), the corners against the kit's models (`corners.test`), the
+runner on real SG13G2 decks (`runner.test`), deck writing and bad input
+(`bench.test`), the layout flow's gates on small cells (`flow.test`),
+milestone 1 on the real block (`milestone1.test`), the planted-fault suite
+(`faults.test`, list in `tests/cases/faults.tcl`), the unmet list
+(`unmet.test`) and the short sign-off (`signoff.test`).  Inside one `make
+test` run, a deck that is byte for byte (with its netlists) one already
+simulated in that run takes that run's log (`HOLIF_SAME_RUN`, emptied by
+`tests/all.tcl` at start; progress lines say `same`): the fault suite's
+control, milestone 1's baseline and the sign-off's typical runs are the same
 decks.
+
+### The unmet list
+
+`tests/cases/unmet.tcl` is the one list of what is not met or not built:
+every cell (row, view, corner) of the short sign-off that fails or is not
+measured, the full form until one run of it completes (then its failing
+cells, from the committed `blocks/<block>/signoff_full.tcl` that `make
+signoff` writes), every figure not yet read as the brief means it, every
+layout check and cross-check not yet built, and the brief's next release
+(the LO generator and its cells, the npn13G2 variant).  Each row gives the
+item, view and corner, the best figure measured (with the run it comes
+from), the limit, the owning issue and the reason, and names its judge
+(`lib/holif/unmet.tcl`).  `.ci/run` prints it in full at the end of every
+run, `UNMET (N rows)` just before the `N passed, N failed` line, with this
+run's figure beside each row (`tclsh bin/holif unmet` prints it alone).  A
+failing or unmeasured cell that no row names, and a listed row its judge
+finds met, each turn CI red (`signoff-2`, `signoff-3`, `unmet-8`); the
+datasheet still prints every failure and `holif signoff` still exits
+non-zero on it.  No release is cut while the list holds a row.
+
+### Gates and the cases just past them
+
+Every limit and direction is the brief's: `tests/cases/brief.tcl` is a copy
+of the brief's table and corner set, and `spec.test` holds
+`blocks/downconverter/spec.tcl` and `lib/holif/corners.tcl` to it.
+`holif::spec::load` refuses a limit that differs from its brief column (a
+written reason no longer helps: a limit never changes).  The supply row is
+the range over which every other row passes: a column's supply counts only
+where every other row passes in that column, and the columns must reach
+1.08 and 1.32 V.
+
+| gate | judged in | just-past tests |
+|---|---|---|
+| each row's limit, min and max (every row of the table) | `holif::spec::verdict` | `gate-1` (at the limit passes, 0.01 of the unit past fails, each side; missing fails), `gate-3` (a verdict with a 0.2 tolerance turns `gate-1` red) |
+| eq rows | `holif::spec::verdict` | `gate-2` (0.6 passes, 0.59 and 0.61 fail) |
+| supply range | `holif::datasheet::cells` | `gate-1` ({1.09 1.32} and {1.08 1.31} fail), `gate-5` (a row failing at 1.08 or 1.32 V fails the supply there), `gate-6` (columns not reaching the ends fail) |
+| the datasheet's cells and table | `holif::datasheet::table` | `gate-4`, `datasheet-1..5`, `verdict-1` |
+| limits, directions, units against the brief | `tests/cases/brief.tcl` | `brief-1`, `brief-3` (moved 12 mA, IIP3 as max -10, IRR2 25, supply narrowed, per-sample threshold, a limit on P1dB, a unit), `spec-load-1` (IRR2 25 with a reason refused), `spec-load-2` |
+| corners (MOS, R, C sections, supply, temperature, form) | `tests/cases/brief.tcl` | `brief-2`, `brief-4` (slow with cap_bcs; fast with res_wcs/cap_wcs at 1.2 V, 85 C; a moved temperature; a full-form corner in the short form; a corner dropped) |
+| RC corners move the polyphase poles as named | the kit's models, `corners.test` | `corners-2`, `corners-3` (slow with cap_bcs reads "mixed") |
+| Monte Carlo per-sample threshold (30 dB, `sample_min` in spec.tcl) | `holif::measure::yield` | `gate-7` (30.00 counts, 29.99 does not), `gate-9` |
+| Monte Carlo yield 90 % | the mc_yield row | `gate-8` (18/20 and 180/200 pass, 17/20 and 179/200 fail) |
+| Monte Carlo spread | `holif::measure::mc_check` | fault `mc_nospread`, `signoff-7` |
+| IRR floor rule (a reading within 6 dB of its floor is a bound) | `holif::signoff::judged_irr` | `gate-10` (54.00 under a 60 dB floor is a value, 54.01 a bound) |
+| hand analysis against simulation (2 dB) | `holif::hand::agrees` | `gate-11` (2.00 agrees, 2.01 does not), `hand-1` |
+| supply current counts iref once | `holif::measure::irr_figures` | `gate-12` |
+| Magic drc(full) count 0 | `flow/magic_build.tcl` | `flow-drc-1` (Metal2 0.21 um apart: 0), `flow-drc-2` (0.20 um: M2.b), `flow-drc-3` (Metal1 sliver: M1.a) |
+| KLayout full deck count 0 (lyrdb) | `flow/klayout_drc.tcl` | `flow-drc-1` (0), `flow-drc-2` (exactly 1, M2.b), `flow-drc-3` (1, M1.a) |
+| netgen LVS (Final result, pins, properties within 1 %) | `flow/netgen_lvs.tcl` | `flow-lvs-1` (rppd l 0.98 % off passes, 1.03 % fails, both sides), `flow-lvs-2` (pin mismatch), `flow-m-1` (m=3 against 2) |
+| KLayout LVS (outcome read from its log) | `flow/klayout_lvs.tcl` | `flow-lvs-3`, `flow-m-1` |
+| every rppd in KLayout's extraction | `flow/klayout_lvs.tcl` | `flow-count-1` (0 of 1 without EXTBlock, 1 of 2) |
+| one EXTBlock region per rppd | `flow/gds_post.tcl` | `flow-count-2` (1 region, 2 rppd fails) |
+| post-layout netlist shape | `holif::pex_netlist_problems` | `flow-pex-3` (ports out of order, an ideal source, an unknown device, two subckts) |
+| extracted capacitance against hand values (3 %) | `flow/testcell/pex_check.tcl` | `flow-pex-1`, `flow-pex-2` (3.00 % agrees, 3.01 % does not) |
+| extracted netlists' supply current within 5 % | `holif::current_within` | `flow-op-1` (5.00 % passes, 5.01 % fails) |
+| a fault is caught only by its signature | `holif::faultsuite::outcome` | `fault-outcome-1` (another rule, no report, a pass), `fault-outcome-2`, each fault in `faults.test` |
+| the unmet list (unlisted failure, listed pass) | `holif::unmet` | `unmet-3..8`, `signoff-2`, `signoff-3` |
+| every transient bounded by a count | `holif::runner::check_bound`, `parse` | `runner-10` (past its bound: a failed run naming the deck), `runner-11` (no bound: refused), `bench-19` |
+| trnoise seeded | `holif::runner::trnoise_seed` | `runner-12` (same seed repeats, another differs), `runner-13`, `bench-20` |
+| runs reported as they end | `holif::runner` | `runner-8` (markers, no timing) |
+
+Transient noise: ngspice 45 fills the Gaussian pool of `trnoise` once at
+start-up from its process id; `setseed` and `rndseed` do not reach it (two
+identical runs differed).  A deck with trnoise sources names its seed with
+`setseed N` and the runner starts it as process N of a pid namespace of its
+own (`unshare --pid --fork --mount-proc`, which this kind of machine allows;
+the runner stops with a message where it does not).  Every transient keeps
+its points from t = 0 and sets `stop after N`: N accepted time points, four
+times what the maximum step needs (a tone run takes 1.0 times that), so a
+run stuck in small steps fails with its deck named instead of running on.
 
 ## The command line
 
@@ -108,8 +174,9 @@ reported with its deck's path and never turns into a number.
 The short-form figures come from `blocks/downconverter/datasheet.md`, which this session's
 last CI run wrote (commit 67cd630: the fourth-pass netlist with the split polarity switch).
 The block does **not** meet its specification yet: NF fails on the schematic at the hot
-corners, and gain and NF fail after extraction. `tests/cases/known_fails.tcl` lists exactly these rows with their
-issue and reason; CI goes red on any other failure, and on any of these that starts to pass.
+corners, and gain and NF fail after extraction. `tests/cases/unmet.tcl` lists exactly the failing and
+unmeasured cells with their issue and reason, beside what is not built yet; CI goes red on any other
+failure, and on any listed row that starts to pass.
 
 - Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
   Milestone 1's hand model against simulation on the current netlist

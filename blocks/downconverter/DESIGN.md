@@ -385,7 +385,7 @@ folding sources XMB1-4 ~37 %, the last polyphase section's series resistors (XR1
 Every change that lowered the output noise at slow either cost IIP3 at the fast and cold corners
 (less common-gate current, or more gain where the output node already swings most) or pushed the
 folding sources into triode at 1.08 V. The netlist stays the fourth pass; NF at slow is a known
-failure of the schematic (tests/cases/known_fails.tcl) until a bias that flattens the gain over
+failure of the schematic (listed in tests/cases/unmet.tcl) until a bias that flattens the gain over
 temperature (the fast/cold corners run 4.5 dB above slow) frees the trade.
 
 ### Post-layout IRR1 of the fourth pass (measured in session 4)
