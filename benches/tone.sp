@@ -16,7 +16,7 @@
 .temp {{TEMP}}
 * reltol 3e-4 (was 1e-4): half the run time; against 1e-4 the gains moved
 * by <= 0.015 dB and the floor runs still read 74-80 dB (typical, plan A,
-* both bands, build/exp/rtol.tcl); 1e-3 read the same as 3e-4.
+* both bands, an uncommitted script, not repeatable here); 1e-3 read the same as 3e-4.
 .options method=gear maxord=2 reltol={{RELTOL}} abstol=1e-13 vntol=1e-7
 
 Vvdd vdd 0 {{VDD}}

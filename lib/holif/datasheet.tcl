@@ -83,20 +83,20 @@ proc holif::datasheet::cells {spec meas corners} {
 
 # meas: dict row -> corner -> value.  corners: the columns, typical first.
 # Returns {markdown failures cells}; failures lists "row: why".
-proc holif::datasheet::table {spec meas corners {extra_cols {}}} {
+proc holif::datasheet::table {spec meas corners} {
     set cells [cells $spec $meas $corners]
     set fails {}
     set hdr [list Requirement Unit "Limit in force" "Brief's limit"]
     foreach c $corners { lappend hdr $c }
-    foreach {name _} $extra_cols { lappend hdr $name }
     lappend hdr "Worst" "Margin" "Verdict" "Paper (CKT1 / CKT2), comparison only"
     set md "| [join $hdr { | }] |\n|[string repeat ---| [llength $hdr]]\n"
     foreach row [holif::spec::rows $spec] {
         set r [holif::spec::row $spec $row]
         set dir [dict get $r dir]
         set unit [dict get $r unit]
-        set out [list $row $unit [holif::spec::limit_text $spec $row] \
-            [expr {[dict get $r brief] eq "" ? "(none)" : [fmt [dict get $r brief]]}]]
+        set b [dict get $r brief]
+        if {$b eq ""} { set b "(none)" } elseif {[llength $b] == 2} { set b "[lindex $b 0] to [lindex $b 1]" }
+        set out [list $row $unit [holif::spec::limit_text $spec $row] $b]
         set vals {}; set bad {}
         foreach c $corners {
             set cell [dict get $cells $row $c]
@@ -107,9 +107,6 @@ proc holif::datasheet::table {spec meas corners {extra_cols {}}} {
                 fail { lappend out "[fmt $v] FAIL"; lappend vals $v; lappend bad "$c: [dict get $cell why]" }
                 default { lappend out [fmt $v]; lappend vals $v }
             }
-        }
-        foreach {name col} $extra_cols {
-            lappend out [expr {[dict exists $col $row] ? [fmt [dict get $col $row]] : "-"}]
         }
         if {![llength $vals]} {
             # No column of this table is one where the row is judged (a row

@@ -48,12 +48,12 @@ namespace eval holif::measure {
     # Settling before the window: the tones rise over 100 ns (tramp).  The
     # bench's least-squares phasor (detrend) takes out the start-up offset
     # that decays through the polyphase (~90 ns), so what is left to settle
-    # is the tones' own envelope.  Measured (build/mcfix, plan A, order 4):
+    # is the tones' own envelope.  Measured (an uncommitted script, not repeatable here, plan A, order 4):
     # floor runs at 120 ns read 72-84 dB at typical, 76-83 dB at slow, and
     # wanted gains within 0.01 dB of a 560 ns window; with the plain DFT the
     # floors were 54-59 dB at 120 ns and 61-66 dB at 160 ns.  The full form
     # keeps its longer settle.
-    # Short form 80 ns with a 60 ns onset (build/exp/settle.tcl,
+    # Short form 80 ns with a 60 ns onset (an uncommitted script, not repeatable here,
     # mcsettle.tcl, this netlist): wanted gains within 0.004 dB of the
     # 120/100 ns setting, floors 69-85 dB, MC seeds 1007/1008 within 1.2 dB
     # of a plain DFT after 400 ns.  It cuts every short tone and MC run by
@@ -64,7 +64,7 @@ namespace eval holif::measure {
     # Short form 12.5 ps (bench default 10 ps): at typical, both bands, the
     # gains read 0.02-0.08 dB lower (the safe side) and the IRRs within
     # 0.5 dB with floors at 60-80 dB; a run took 57 s instead of 83 s
-    # (build/exp/speed.tcl, tmax2.tcl).  Not for the two-tone runs: IIP3
+    # (an uncommitted script, not repeatable here).  Not for the two-tone runs: IIP3
     # read 0.1-0.2 dB higher, the unsafe side.
     variable tone_tmax {short 12.5e-12 full 10e-12}
 }
@@ -203,7 +203,7 @@ proc holif::measure::ip_jobs {spec corner form args} {
     }
     # The short form settles as the tone plans do: two-tone IIP3 at the fast
     # corner read -4.61/-3.83 dBm at 80 ns against -4.68/-3.86 at 160 ns
-    # (build/exp/ipsettle.tcl).  The full form keeps the bench default.
+    # (an uncommitted script, not repeatable here).  The full form keeps the bench default.
     variable ramp
     set st [expr {$form eq "short" ? [dict create tsettle [ip_settle short] tramp [dict get $ramp short]] : {}}]
     set jobs {}; set meta {}
@@ -300,7 +300,7 @@ namespace eval holif::measure {
     # be long: at typical, 200 ns / 7 bins after 80 ns gave NF within
     # 0.11 dB of 400 ns / 13 bins after 160 ns, in half the run time
     # (100 ns / 3 bins also stayed within 0.11 dB, but its source part
-    # scattered by 8 dB) (build/exp/nfw.tcl).
+    # scattered by 8 dB) (an uncommitted script, not repeatable here).
     variable nf_twin {short 200e-9 full 1000e-9}
     variable nf_settle {short 80e-9 full 160e-9}
 }
@@ -328,7 +328,7 @@ proc holif::measure::noise_jobs {spec corner form args} {
         # The short form samples the source noise every 20 ps (25 GHz wide:
         # the RF bands, both images and the third-harmonic bands of LO1 fold
         # in) instead of 10 ps: NF moved 0.02 dB, the run took 30 % less
-        # (build/exp/nt.tcl, typical, both bands).
+        # (an uncommitted script, not repeatable here, typical, both bands).
         set nt [expr {$form eq "short" ? 20e-12 : 10e-12}]
         # A fixed seed per band: the same deck draws the same source noise.
         set p [dict merge [dict create seed [dict get {low 1001 high 1002} $band] detrend 0 noise_nt $nt tsettle [dict get $nf_settle $form] tramp [expr {0.6*[dict get $nf_settle $form]}]] [dict get $opts extra] [dict create band $band tones {} meas $bins \

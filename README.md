@@ -169,10 +169,26 @@ deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
 
+## Status (2026-12-17, session 5)
+
+Session 5 built the gates of issue 12: the one unmet list (`tests/cases/unmet.tcl`, 49 rows,
+printed by every CI run), the brief's table and corners as a committed copy the spec and the
+corner set are held to, a case just past every gate (table above), fault catches by signature
+only, bounded and seeded ngspice runs, the supply row as a range, and the supply current with
+iref counted once (it read 0.1 mA high; typ/slow/fast now 8.45 / 7.40 / 9.20 mA).  The block's
+netlist and layout did not change: the figures below are the same circuit's.  Read them with
+the unmet list beside them: the gain is still read against the available voltage of an
+unterminated input (issue 13: about 5.6 dB above the gain at the pins), IIP3 after an 80 ns
+settle (issue 13: -5.17 dBm at slow with 300 ns), and the extracted view has no wire
+resistance (issue 14); each of these is a row of the list.  `tests/mutate.sh` applies each
+way of easing a gate named in issue 12 (and a dozen more) to a copy of the tree and names the
+tests that turn red; every one did.
+
 ## Status (2026-12-16, session 4)
 
-The short-form figures come from `blocks/downconverter/datasheet.md`, which this session's
-last CI run wrote (commit 67cd630: the fourth-pass netlist with the split polarity switch).
+The short-form figures come from the datasheet of that session's last CI run (commit 67cd630:
+the fourth-pass netlist with the split polarity switch); `blocks/downconverter/datasheet.md`
+now comes from session 5's 2-core CI run of the same circuit.
 The block does **not** meet its specification yet: NF fails on the schematic at the hot
 corners, and gain and NF fail after extraction. `tests/cases/unmet.tcl` lists exactly the failing and
 unmeasured cells with their issue and reason, beside what is not built yet; CI goes red on any other

@@ -35,12 +35,12 @@ Second-pass status: (matching, corners, layout-ready caps). Measured with the ki
 
 Hand numbers:
 - rppd is about 258.6 ohm/sq + 68 ohm*um/w.
-- cmim is about 1.50 fF/um^2 + 0.04 fF/um of perimeter. Both were calibrated in `build/design/cal.sp`.
+- cmim is about 1.50 fF/um^2 + 0.04 fF/um of perimeter. Both were calibrated in an uncommitted script, not repeatable here.
 
 ## Bench
 - Bench conventions are as in the brief. ALO = **0.4 V peak** for both LOs.
 - `tran 0.1n 350n 150n 10p`, then `linearize`, then a DFT of a 2000-point (200 ns) window at each tone.
-- Scripts are in `build/design/`:
+- Scripts (not committed, so not repeatable here):
   - `bench.py`: the deck generator.
   - `verify.py`: gives the table below, `verify_tt.txt`.
   - `ip3.py`: two-tone test at 30 and 35 MHz IF, -25 dBm per tone; IIP3 = Pin + (Pfund - Pim3)/2.
@@ -73,7 +73,7 @@ Hand numbers:
 - The IF2 output common mode (0.80 V) is set by the difference between the Gm2 current and the PMOS source current.
   Both are mirrored from iref, but the difference is sensitive, so check it at ss/ff corners first. A weaker PMOS source
   would trade gain for robustness.
-- DC-only corner check (`build/design/run/op_mos_*.sp`):
+- DC-only corner check (an uncommitted script, not repeatable here):
 
   | corner | vdd current | IF1 CM | IF2 CM | stage-2 Gm drain |
   |---|---|---|---|---|
@@ -101,7 +101,7 @@ Hand numbers:
 Everything else, all subckt names, instance names (ppf_section1 XR1, mixer_rf XMGP) and pins are unchanged.
 All cap_cmim instances are now <= 28.95 um; the smallest rppd width is 1 um.
 
-DC operating points with the new netlist (`build/exp/mkop.sh`, LOs at DC):
+DC operating points with the new netlist (an uncommitted script, not repeatable here, LOs at DC):
 
 | corner | vdd current | stage-1 IF1 CM | stage-1 Gm drain | stage-2 Gm drain | IF2 CM |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ DC operating points with the new netlist (`build/exp/mkop.sh`, LOs at DC):
 
 ## Sign-off figures (kit, `holif signoff --form short --layout no --mc 8 --corners typ,slow,fast`)
 
-Worst over both bands and the bench's IF points. Datasheet: `build/design2/ds.md`; figures in
+Worst over both bands and the bench's IF points. Datasheet: not committed (not repeatable here); figures in
 `build/downconverter/signoff/figures.tcl`.
 
 | row | limit | typ | slow | fast | verdict |
@@ -128,11 +128,11 @@ Worst over both bands and the bench's IF points. Datasheet: `build/design2/ds.md
 
 Note: the kit's datasheet writer stopped on this run with `expected floating-point number but got ""`
 (lib/holif/signoff.tcl, per-corner detail: IRR entries of slow/fast have no floor, only the first corner
-runs the floor). `build/design2/ds.md` was written from the same figures by `build/exp/ds.tcl`, which fills
+runs the floor). The datasheet was written from the same figures by an uncommitted script, not repeatable here, which fills
 the slow/fast floors with the typical floor (what irr_figures says the sign-off intends) and then calls the
 kit's own rows/datasheet procedures.
 
-## What limits the Monte Carlo IRR (measured, `build/exp/`)
+## What limits the Monte Carlo IRR (measured, an uncommitted script, not repeatable here)
 
 Runs with the kit's tone/MC plan, at tmax 20 ps for speed (seeds 1..6, not the sign-off's 1000..1007):
 
@@ -150,7 +150,7 @@ Runs with the kit's tone/MC plan, at tmax 20 ps for speed (seeds 1..6, not the s
 So the MC "IRR" of this block is set by a start-up transient, not by image rejection: the stage-2 switch
 Vth mismatch gives a differential DC offset at the IF2 nodes that is different with the LO at rest (the
 operating point the transient starts from) and with the LO running. The step goes into the polyphase,
-whose slowest mode is about 90 ns (passive test `build/exp/step2.sp`: a 10 uA differential step still has
+whose slowest mode is about 90 ns (passive test an uncommitted script, not repeatable here: a 10 uA differential step still has
 21 % left at 160 ns and 8 % at 250 ns, independent of the filter's impedance level). The decaying offset
 inside the 200 ns window leaks into the 15-45 MHz bins (most at the lowest IF point). With the window moved
 to 560 ns the same sample reads 53.7 dB instead of 25.2 dB.
@@ -173,7 +173,7 @@ Sizing helps only slowly: stage-2 switches 12u/0.26u gave worst IRR 30.9/35.0 dB
    Moving them to the low-density `vpb2` reference raised the currents but pushed the stage-1 switches
    towards triode (IF1 CM 0.58 V at slow) and lost gain, so it was not kept.
 
-### Where the IIP3 went (fast corner, 2.4 GHz band, kit two-tone bench, `build/exp/drive_ip.tcl`)
+### Where the IIP3 went (fast corner, 2.4 GHz band, kit two-tone bench, an uncommitted script, not repeatable here)
 
 | netlist | IIP3 | P1dB |
 |---|---|---|
@@ -235,7 +235,7 @@ settled result.
   transmission gate was off and only added capacitance.
 - Couplers were sized against the extracted node capacitance: LO 0.5 -> 1 pF, RF 1 -> 2 pF,
   IF1 0.3 -> 1 pF.
-- What the extracted netlist loses (typical, low band 30 MHz, netlist and layout of commit 3f5a6ed, before the IIP3 change; from `build/exp/iter.tcl` with
+- What the extracted netlist loses (typical, low band 30 MHz, netlist and layout of commit 3f5a6ed, before the IIP3 change; from an uncommitted script, not repeatable here with
   the capacitors split by kind): extracted devices alone cost -1.1 dB, capacitance to
   ground -6.4 dB, coupling capacitance -1.5 dB.
 - Stage by stage (probe of both views): RF gate -2.2 dB, LO1 gate swing -3.2 dB (costs
@@ -254,7 +254,7 @@ common mode. Both are a fourth pass.
 ## Session 3: layout symmetry and the IF1 interface (measured, typical)
 
 ### What the extraction showed
-A probe of every HF node in both views (`build/exp/probe4.tcl`) found three layout faults that
+A probe of every HF node in both views (an uncommitted script, not repeatable here) found three layout faults that
 cost image rejection and gain; none of them was in the cells:
 - **Pins at the far end.** Every port of the top cell was a spine in the column right of all rows,
   so the RF and LO inputs ran the whole row to it: 140-220 fF per pin on the source side (the
@@ -284,7 +284,7 @@ The remaining 1.0 deg in the high band is the crossed path itself: its pass devi
 positions in the switch cell than the straight ones.
 
 ### Where the rest of the gain goes
-Dropping the extracted capacitance of one net group at a time (`build/exp/strip.tcl`,
+Dropping the extracted capacitance of one net group at a time (an uncommitted script, not repeatable here,
 typical, gain recovered low / high band): IF1 stage-1 outputs 1.7 / 1.9 dB, IF1 at the stage-2
 gates 1.8 / 1.7 dB, mixer_rf switch-source nodes 0.8 / 1.4 dB, RF gate 0.6 / 0.9 dB, LO1 gates
 0.7 / 0.6 dB, IF2 nodes 0.3 / 0.5 dB, LO1 coupler nodes 0.4 / 0.3 dB, LO2 gates 0.2 / 0.2 dB.
@@ -332,7 +332,7 @@ less at fast NMOS and at -40 C, where IIP3 failed (-5.31 dBm at fs, -5.74 dBm at
 - 0.5 pF cmim on each folding node: the switches' LO2-rate current no longer passes through
   the common gate (fold IM3 -45 against -43 dBc in the probe).
 
-### Variants tried (schematic, kit short-form benches, `build/exp/`)
+### Variants tried (schematic, kit short-form benches, an uncommitted script, not repeatable here)
 
 | variant | gain typ/slow/fast (dB) | IIP3 typ/slow/fast (dBm) | note |
 |---|---|---|---|
@@ -350,7 +350,7 @@ This netlist at the four other corners (sf / fs / typ_hot / typ_cold): gain 8.93
 7.27 / 9.77 dB, IIP3 -3.30 / -2.25 / -2.16 / -3.89 dBm, IRR1 >= 47.5 dB, IRR2 >= 48.1 dB.
 
 A higher-impedance polyphase (13 k flat, 0.87-0.27 pF) with a 12 k load was worth +5.9 dB
-of transimpedance in an ideal-element model (`build/exp/ppf/opt.py`), but in the circuit it
+of transimpedance in an ideal-element model (an uncommitted script, not repeatable here), but in the circuit it
 gave +0.3 dB: the output node then swings 150 mV per tone, the sinks' and common gates'
 output resistance shunts the load, and IIP3 fell to -5.2 dBm with P1dB at -24 dBm. The
 passive polyphase needs its input node to swing 3-4x the output, so gain taken at the
@@ -369,7 +369,7 @@ fails at slow, where the gain is lowest and the devices hottest (the third pass 
 14.7 dB). A `.noise` breakdown of the static bench at slow (contributions to the IF2 I output):
 folding sources XMB1-4 ~37 %, the last polyphase section's series resistors (XR1, XR3 of section 4)
 ~30 %, the output sinks ~10 %, the stage-2 switches ~15 %. Variants tried (schematic, kit benches;
-`build/exp/f/`):
+an uncommitted script, not repeatable here):
 
 | variant | gain slow (dB) | NF slow / typ_hot (dB) | IIP3 worst (dBm, corner) |
 |---|---|---|---|
@@ -391,7 +391,7 @@ temperature (the fast/cold corners run 4.5 dB above slow) frees the trade.
 ### Post-layout IRR1 of the fourth pass (measured in session 4)
 After extraction IRR1 reads 43.9-46.2 dB in the low band but 33.9-37.0 dB in the high band (slow
 worst), flat over IF: a constant I/Q error. LO1 at the first-mixer gates of the extracted netlist,
-LOs alone (`build/exp/lo1/lo1.tcl`): Q-I phase 89.99 / 90.07 deg (typ / slow) in the low band but
+LOs alone (an uncommitted script, not repeatable here): Q-I phase 89.99 / 90.07 deg (typ / slow) in the low band but
 88.92 / 88.69 deg in the high band; amplitudes within 0.03 dB; at the coupler outputs (a1*) the error
 is 0.14-0.20 deg in both bands. The crossed path of the polarity switch (XT3/XT4, used by Q in the
 high band) adds 1.1-1.3 deg that the straight path (XT1/XT2, used by I in both bands) does not: the
@@ -402,7 +402,7 @@ The extracted coupling shows where: each gate node couples ~7 fF to both coupler
 pass devices' finger and strap wiring), and the opposite-phase coupling that a node sees is
 7.10 / 6.68 fF (g1qp / g1qn) when the straight devices drive it but 7.55 / 7.94 fF when the crossed
 ones do; the I half, always straight, sees 7.10 / 6.68 fF.
-Tried in layout only (`build/exp/sw/`, C extraction, LOs alone, typ): the device order inside the
+Tried in layout only (an uncommitted script, not repeatable here, C extraction, LOs alone, typ): the device order inside the
 switch cell moves the high-band error by at most 0.2 deg (12 orders); the choice of which device
 carries each edge pin sets its sign (pins on the straight devices' inputs: -0.9 to -1.1 deg; pins on
 the crossed devices' inputs: +0.7 to +1.0 deg); different pin choices for the I and Q halves put
@@ -444,7 +444,7 @@ with the layout script in its `layout/`).
 
 Raising the IF2 transimpedance buys gain only with IIP3, as in the fourth pass: the IF2 node then
 swings the PMOS quads' drains. A stage-by-stage probe (typical, low band, 30 MHz, phasors per
-volt of available source voltage; `build/exp/cm/probe.tcl` on a copy with 0 V probes) put the
+volt of available source voltage; an uncommitted script, not repeatable here on a copy with 0 V probes) put the
 losses at: gate 0.92 Voc, Gm 3.6 mS differential, stage-1 commutation 84 % of 2/pi, and the IF1
 node: only 60 % of the IF1 current enters the PMOS quad (437 ohm input against ~150 fF on the node:
 quad gates and sources, the PMOS source's drain, the LO1 switch drains). More I_q or a narrower quad
