@@ -250,7 +250,18 @@ failure, and on any listed row that starts to pass.
 
 ## Run times
 
-Measured this session (2026-12-16) on this machine (8 cores); 2 cores with `taskset -c 0,1`.
+Session 5 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
+
+| commit | cores | wall | result |
+|---|---|---|---|
+| dd85b87 (the gates of issue 12) | 2 (`taskset -c 0,1`; cores 2-7 ran the next line for its first 19 min) | **40.6 min** (2434 s) | 139 passed, 0 failed, 0 skipped |
+| 8e9af9c (final: datasheet and verdict formatting, docs) | 6 (`taskset -c 2-7`, beside the 2-core run) | 19.1 min (1147 s) | 139 passed, 0 failed, 0 skipped |
+| 045a03a (first version of the gates) | 8 | 17.8 min (1070 s) | 138 passed, 0 failed, 0 skipped |
+
+`tests/flow.test` (the flow's gates on small cells) adds about 2 min; `bash tests/mutate.sh`
+(run by hand, 18 mutations) about 10 min on 6 cores.
+
+Measured in session 4 (2026-12-16) on this machine (8 cores); 2 cores with `taskset -c 0,1`.
 A short-form tone run takes 35-65 s, a two-tone run 50-60 s, a short NF transient ~100 s.
 
 | what | 8 cores | 2 cores |
