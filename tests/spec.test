@@ -174,10 +174,11 @@ test gate-5 {supply: passes when every other row passes at 1.08, 1.2 and 1.32 V;
     set out {}
     foreach f {none slow fast} {
         lassign [holif::datasheet::table $sg [supply_meas $f] {typ slow fast}] md fails cells
-        lappend out [list [dict get $cells supply slow verdict] [dict get $cells supply fast verdict] [llength [lsearch -all -glob $fails supply:*]]]
+        regexp {\| supply \|(?:[^|]*\|){6} ([^|]*) \|} $md -> w
+        lappend out [list [dict get $cells supply slow verdict] [dict get $cells supply fast verdict] [llength [lsearch -all -glob $fails supply:*]] [string trim $w]]
     }
     set out
-} -result {{pass pass 0} {fail pass 1} {pass fail 1}}
+} -result {{pass pass 0 {1.08 to 1.32}} {fail pass 1 {1.20 to 1.32}} {pass fail 1 {1.08 to 1.20}}}
 
 test gate-6 {supply: columns that do not reach 1.08 and 1.32 V fail the row (the range is covered, not assumed)} -body {
     set meas [dict create supply {typ 1.2 hi 1.32} gain {typ 6 hi 6}]

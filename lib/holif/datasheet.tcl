@@ -116,6 +116,11 @@ proc holif::datasheet::table {spec meas corners} {
             continue
         }
         set w [worst $dir $vals]
+        if {[over_rows $spec $row]} {
+            # the supplies at which every other row passes, not every column's
+            set ok [lmap c $corners { expr {[dict get $cells $row $c verdict] eq "pass" ? [dict get $cells $row $c value] : [continue]} }]
+            set w [expr {[llength $ok] ? [worst $dir $ok] : "none"}]
+        }
         set margin -
         if {[dict get $r limit] eq ""} {
             set verdict [expr {[llength $bad] ? "FAIL" : "info"}]
