@@ -188,7 +188,7 @@ tests that turn red; every one did.
 
 The short-form figures come from the datasheet of that session's last CI run (commit 67cd630:
 the fourth-pass netlist with the split polarity switch); `blocks/downconverter/datasheet.md`
-now comes from session 5's 2-core CI run of the same circuit.
+now comes from session 5's last CI run (8 cores, commit ddb4432) of the same circuit.
 The block does **not** meet its specification yet: NF fails on the schematic at the hot
 corners, and gain and NF fail after extraction. `tests/cases/unmet.tcl` lists exactly the failing and
 unmeasured cells with their issue and reason, beside what is not built yet; CI goes red on any other
@@ -257,6 +257,7 @@ Session 5 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
 | dd85b87 (the gates of issue 12) | 2 (`taskset -c 0,1`; cores 2-7 ran the next line for its first 19 min) | **40.6 min** (2434 s) | 139 passed, 0 failed, 0 skipped |
 | 8e9af9c (final: datasheet and verdict formatting, docs) | 6 (`taskset -c 2-7`, beside the 2-core run) | 19.1 min (1147 s) | 139 passed, 0 failed, 0 skipped |
 | 045a03a (first version of the gates) | 8 | 17.8 min (1070 s) | 138 passed, 0 failed, 0 skipped |
+| ddb4432 (final: the supply row's worst) | 8 | 16.4 min (987 s) | 139 passed, 0 failed, 0 skipped |
 
 `tests/flow.test` (the flow's gates on small cells) adds about 2 min; `bash tests/mutate.sh`
 (run by hand, 18 mutations) about 10 min on 6 cores.
