@@ -5,7 +5,8 @@
 * source and the output load live here, outside the block.
 * Sampling is coherent: every tone and bin is a multiple of 1/window, the
 * transient settles for {{TSETTLE}} s before a {{TWIN}} s window, and the
-* window is linearised to a {{TSTEP}} s grid.  Each bin is read by a
+* window is linearised to a {{TSTEP}} s grid (a whole fraction of the LOs'
+* common period, so the low-pass below nulls every LO harmonic).  Each bin is read by a
 * rectangular DFT, or (detrend > 0) by a least-squares fit of every measured
 * bin plus a low-order polynomial: the start-up offset step that decays
 * through the polyphase's slow mode is a bench artefact (on silicon the LO
@@ -42,17 +43,26 @@ Cifqn ifqn 0 {{CLOAD}}
 .control
 set num_threads=1
 {{SEED}}
-save v(ifip) v(ifin) v(ifqp) v(ifqn) vvdd#branch
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) vvdd#branch
 * Bound by count: every point is kept from t = 0 so 'stop after' counts
 * every accepted time point; a run past it is a failed run.
 stop after {{MAXPTS}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
-linearize v(ifip) v(ifin) v(ifqp) v(ifqn) vvdd#branch
+linearize v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) vvdd#branch
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
+let vrf = v(rfp) - v(rfn)
+if length(vi) <> {{NLIN}}
+  echo HOLIF_ERROR linearised length differs from {{NLIN}}
+  quit
+end
 * the window: points {{K0}} to {{KLAST}} ({{TSETTLE}} s on)
 let idd = -mean(i(vvdd)[{{K0}},{{KLAST}}])
 echo HOLIF idd $&idd
+* differential RF voltage at the block's pins at each tone
+{{PIN}}
+* low-pass the IF outputs before the fit (LO-rate content)
+{{LPF}}
 {{DFT}}
 {{WAVE}}
 echo HOLIF_DONE

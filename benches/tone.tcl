@@ -12,6 +12,11 @@
 # does not leak into the bins.  Every bin carrying a tone must be in meas.
 # Order 4: a 90 ns decay over the 200 ns window leaks about -20 dB into the
 # lowest bins with the plain DFT, -60 dB at order 3, -82 dB at order 4.
+# tramp_lo: raised-cosine start of the LOs (0: they start at full swing).
+# lpf: passes of a moving average over one period of the LOs' common
+# frequency before the fit (0: none); lpf_len: points per such period,
+# which sets the linearised step when tstep is auto (50: 24.7 ps, so the
+# 5.7 GHz tones at the pins are read well below the grid's Nyquist rate).
 alo 0.4
 rlo 50
 flo1 4.05e9
@@ -31,7 +36,9 @@ cload 0.5e-12
 iref 100e-6
 tsettle 160e-9
 twin 200e-9
-tstep 0.1e-9
+tstep auto
+lpf 2
+lpf_len 50
 tmax 10e-12
 reltol 3e-4
 mismatch 0
@@ -42,3 +49,4 @@ noise_nt 10e-12
 wave 0
 detrend 4
 tramp 100e-9
+tramp_lo 20e-9

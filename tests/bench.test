@@ -68,13 +68,38 @@ test bench-12 {the tone deck carries the least-squares phasor at the bench's def
     set dp [holif::bench::tone_deck $spec typ {meas {15e6 30e6} detrend 0} [scratch bench/p0]]
     set h [open $dl]; set tl [read $h]; close $h
     set h [open $dp]; set tp [read $h]; close $h
-    set npts [expr {int(round([dict get $p twin]/[dict get $p tstep]))}]
-    set nbins [llength [holif::bench::model_bins {15e6 30e6} $npts [dict get $p tstep]]]
+    lassign [holif::bench::grid $p] tstep
+    set npts [expr {int(round([dict get $p twin]/$tstep))}]
+    set nbins [llength [holif::bench::model_bins {15e6 30e6} $npts $tstep]]
     set ntone [regexp -all -line {^let b\d+ = (cos|sin)\(} $tl]
     set npoly [expr {[regexp -all -line {^let b\d+ = } $tl] - $ntone}]
     list [expr {$order >= 1}] [expr {$ntone == 2*$nbins}] [expr {$npoly == $order + 1}] [expr {$nbins == 2}] \
         [regexp {let lu = } $tp] [regexp -all -line {^echo HOLIF dft_v[iq]_} $tl] [regexp -all -line {^echo HOLIF dft_v[iq]_} $tp]
 } -result {1 1 1 1 0 4 4}
+
+test bench-12a {the default grid is a whole fraction of the LOs' common period, and the low-pass spans exactly one period} -body {
+    set p [holif::bench::params tone {}]
+    lassign [holif::bench::grid $p] tstep lpf
+    lassign $lpf len passes
+    # LO1 4.05 GHz and LO2 1.62 GHz share 810 MHz
+    list [format %.6g [expr {1.0/($tstep*$len)}]] $passes \
+        [catch {holif::bench::grid [dict replace $p tstep 0.1e-9]} e] [string match "*not a whole fraction*" $e] \
+        [catch {holif::bench::grid [dict replace $p lpf 0]} e2] [string match "*needs the low-pass*" $e2]
+} -result {8.1e+08 2 1 1 1 1}
+
+test bench-12b {the low-pass nulls every LO harmonic and its correction restores an IF bin} -body {
+    set p [holif::bench::params tone {}]
+    lassign [holif::bench::grid $p] tstep lpf
+    lassign $lpf len passes
+    set out {}
+    foreach f {810e6 1.62e9 4.05e9 8.1e9} {
+        lassign [holif::bench::lpf_response $f $len $passes $tstep] hr hi
+        lappend out [expr {hypot($hr, $hi) < 1e-12}]
+    }
+    # at 45 MHz the two passes keep 0.99 and the phase of their delay
+    lassign [holif::bench::lpf_response 45e6 $len $passes $tstep] hr hi
+    lappend out [format %.4f [expr {hypot($hr, $hi)}]] [format %.4f [expr {-atan2($hi, $hr)/(2*acos(-1)*45e6*$tstep)}]]
+} -result {1 1 1 1 0.9899 49.0000}
 
 # Synthetic checks of the phasor estimator itself: a dummy circuit gives the
 # tone bench's time grid (same tran, linearize and window), the data vectors
@@ -147,6 +172,37 @@ test bench-14 {least-squares phasor removes a decaying exponential the plain DFT
     list [expr {$e < 10e-3*pow(10, -50/20.0)}] [expr {$e0 > 10e-3*pow(10, -30/20.0)}]
 } -result {1 1}
 
+# The low-pass before the fit, on the tone bench's grid: LO-rate content at
+# the outputs (a carrier and its IF sidebands, as LO2 feedthrough) is
+# orthogonal to the IF bins but not to the fit's polynomials.
+proc synth::lpf_deck {name lpf extra} {
+    variable freqs
+    set p [holif::bench::params tone {}]
+    lassign [holif::bench::grid $p] ts l
+    set t0 160e-9
+    set npts [expr {int(round(200e-9/$ts))}]
+    set k0 [expr {int(round($t0/$ts))}]
+    set n [expr {$k0 + $npts + 1}]
+    set dir [scratch bench/synth/$name]
+    set t "synthetic window on the tone grid\nV1 a 0 0\nR1 a 0 1k\n.control\nset num_threads=1\n"
+    append t "stop after [expr {2*$n}]\ntran $ts [expr {($n-1)*$ts}] 0 $ts\nlinearize v(a)\n"
+    append t "let vi = [expr_of $extra]\n"
+    if {$lpf} { append t [join [holif::bench::lpf_lines vi {*}$l $n] \n] \n } else { set l {} }
+    append t [holif::bench::dft_lines {vi} $freqs $npts [dict get $p detrend] $t0 $ts $k0 $l]
+    append t "\necho HOLIF_DONE\n.endc\n.end\n"
+    list $name [holif::bench::write [file join $dir synth.sp] $t]
+}
+
+test bench-15a {the low-pass takes LO-rate content out before the fit: with it the bins read the tones, without it they do not} -body {
+    # 5 mV at LO2 (1.62 GHz) with 2 mV sidebands 30 MHz off, and a 5 mV drift
+    set lo "5e-3*cos(2*pi*1.62e9*time+0.3) + 2e-3*cos(2*pi*1.65e9*time) + 2e-3*cos(2*pi*1.59e9*time+1) + 5e-3*exp(-time/90e-9)"
+    set r [holif::runner::run [list [synth::lpf_deck lpf 1 $lo] [synth::lpf_deck nolpf 0 $lo]] 2]
+    set e [synth::error [dict get $r lpf]]; set e0 [synth::error [dict get $r nolpf]]
+    puts "  synthetic LO-rate content: error [format %.3g $e] V with the low-pass, [format %.3g $e0] V without"
+    # with: 80 dB under the 5 mV carrier; without: within 70 dB of it
+    list [expr {$e < 5e-3*pow(10, -80/20.0)}] [expr {$e0 > 5e-3*pow(10, -70/20.0)}]
+} -result {1 1}
+
 test bench-15 {least-squares phasor: a floor run (tones on measured bins, empty neighbours) reads no leakage} -body {
     # The floor run's shape: tones on 15/30/45 MHz measured with the empty
     # image bins between them, plus the drift.  A bin one grid step from a
@@ -159,11 +215,11 @@ test bench-15 {least-squares phasor: a floor run (tones on measured bins, empty 
     expr {$e < 10e-3*pow(10, -70/20.0)}
 } -result 1
 
-test bench-16 {every run of the gain/IRR plans measures the IF bin of each of its tones (the fit models only measured bins)} -body {
+test bench-16 {every run of the gain/IRR plan measures the IF bin of each of its tones and the empty bins beside the band} -body {
     set missing {}
     foreach band {low high} {
         foreach form {short full} {
-            foreach r [holif::measure::irr_runs $band $form -50 1] {
+            foreach r [holif::measure::irr_runs $band $form -50] {
                 lassign $r tag tones roles
                 set meas [lmap x $roles {lindex $x 0}]
                 foreach t $tones {
@@ -175,55 +231,60 @@ test bench-16 {every run of the gain/IRR plans measures the IF bin of each of it
                     }
                     if {!$hit} { lappend missing "$tag:[lindex $t 0]" }
                 }
+                if {[llength [lsearch -all -index 1 $roles probe]] != 2} { lappend missing "$tag: probes" }
             }
         }
     }
     set missing
 } -result {}
 
+test bench-16a {the plan: five IF points or more with both edges, one run per band and kind; an unknown kind or form is refused} -body {
+    set pts [lmap f [holif::measure::if_points short] {expr {round($f/1e5)/10.0}}]
+    set runs [holif::measure::irr_runs low short -50]
+    list [expr {[llength $pts] >= 5}] [lindex $pts 0] [lindex $pts end] [lmap r $runs {lindex $r 0}] \
+        [catch {holif::measure::irr_runs low short -50 {rf im3}} e] [string match "*unknown tone kind*" $e] \
+        [catch {holif::measure::if_points medium} e] [string match "*unknown form*" $e]
+} -result {1 15.0 45.0 {low-rf low-im1 low-im2} 1 1 1 1}
+
 # Real simulation: a Monte Carlo sample whose stage-2 switch offset steps
 # between the LO-at-rest operating point and the running LO.  The fit at
 # the kit's settling time must read what the plain DFT reads once the step
 # has decayed (long settle).
-test bench-18 {the short form can leave out the single-tone P1dB sweep; the two-tone runs stay} -body {
+test bench-18 {two two-tone levels per band always; the single-tone P1dB levels can be left out} -body {
     set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
     lassign [holif::measure::ip_jobs $spec typ short tag -t18a] j1
     lassign [holif::measure::ip_jobs $spec slow short tag -t18b single 0] j0
     list [llength $j1] [llength $j0] [llength [lsearch -all [lmap j $j0 {lindex $j 0}] *-2t*]]
-} -result {8 2 2}
+} -result {10 4 4}
 
-# The plain-DFT reference settles 1 us: with the fourth-pass IF2 stage
-# (7.8 k load, larger mismatch offset step) a plain DFT after 560 ns still
-# read 42.8 dB at 20 MHz where the fit read 49.1 dB after 560 ns and the
-# plain DFT 49.9 dB after 1 us (seed 1000, worst 48.2 / 47.8 dB;
-# build/exp/mcchk.tcl).
-test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle agrees with a plain DFT after 1 us} -body {
+# The plain-DFT reference settles 500 ns: with the bench's low-pass and the
+# LOs raised from zero, what is left to settle is the tones' own onset, and
+# a 500 ns settle reads the same figures as 600 ns (reports/settle/settle.md).
+test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle agrees with a plain DFT after 500 ns} -body {
     set jobs {}; set metas {}
-    foreach {name extra} {fit {} long {tsettle 1000e-9 detrend 0}} {
-        lassign [holif::measure::mc_jobs $spec typ 1 1000 tag -$name extra $extra] j m
-        foreach job $j {
-            if {[string match */low [lindex $job 0]]} { lappend jobs $job; dict set metas $name [lindex $job 0] [dict get $m [lindex $job 0]] }
-        }
+    foreach {name extra} {fit {} long {tsettle 500e-9 tramp 100e-9 detrend 0}} {
+        lassign [holif::measure::mc_jobs $spec typ 1 1000 tag -$name extra $extra bands low kinds {rf im2}] j m
+        lappend jobs {*}$j
+        dict set metas $name $m
     }
     set res [holif::runner::run $jobs 2]
     set w {}
     foreach name {fit long} {
         set f [holif::measure::irr_figures $res [dict get $metas $name]]
-        set x 1e9
-        foreach k {irr1 irr2} { foreach e [dict get $f low $k] { set x [expr {min($x, [lindex $e 1])}] } }
-        lappend w $x
+        lappend w [tcl::mathfunc::min {*}[lmap e [dict get $f low irr2] {lindex $e 1}]]
     }
     lassign $w fit long
-    puts "  seed 1000 low: worst IRR [format %.2f $fit] dB (fit, settle [dict get $holif::measure::settle short] s) vs [format %.2f $long] dB (plain DFT, 1 us)"
-    expr {abs($fit - $long) <= 2.0}
+    puts "  seed 1000 low: worst IRR2 [format %.2f $fit] dB (fit, settle [dict get $holif::measure::settle short] s) vs [format %.2f $long] dB (plain DFT, 500 ns)"
+    expr {abs($fit - $long) <= 0.5}
 } -result 1
 
 test bench-19 {the tone deck bounds its transient by a count and keeps the window at its settle (points from t = 0)} -body {
     set d [holif::bench::tone_deck $spec typ {meas 30e6 tsettle 80e-9 tramp 60e-9 tmax 12.5e-12} [scratch bench/b]]
     set h [open $d]; set t [read $h]; close $h
-    # 280 ns at 12.5 ps: 22 400 points; the bound is four times that plus 1000
-    list [regexp -line {^stop after 90600$} $t] [regexp -line {^tran 0.1e-9 \S+ 0 12.5e-12$} $t] \
-         [regexp {mean\(i\(vvdd\)\[800,2799\]\)} $t] [regexp {let tw = time\[800,2799\]} $t]
+    # 280 ns at 12.5 ps: 22 400 points; the bound is four times that plus 1000.
+    # The grid is 1/(50 x 810 MHz): the window starts at point 80 ns / 24.69 ps = 3240.
+    list [regexp -line {^stop after 90600$} $t] [regexp -line {^tran 2.469\d*e-11 \S+ 0 12.5e-12$} $t] \
+         [regexp {mean\(i\(vvdd\)\[3240,11339\]\)} $t] [regexp {let tw = time\[3240,11339\]} $t]
 } -result {1 1 1 1}
 
 test bench-20 {source noise (trnoise) needs a seed; the NF runs carry one per band} -body {

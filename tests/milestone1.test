@@ -18,7 +18,7 @@ set lim_irr2 [dict get [holif::spec::row $spec irr2] limit]
 # LO error points for the hand-analysis check (a subset of the report's).
 # Both signs of LO1 amplitude error: the drive curve is not straight.
 set lopts {{lo1 {0 3} lo2 {0 0}} {lo1 {1 0} lo2 {0 0}} {lo1 {-1 0} lo2 {0 0}}}
-puts stdout "milestone1: 13 tone runs at typical (baseline with its floor runs and 3 drive sensitivity runs in both bands; 3 LO error points in the low band)"
+puts stdout "milestone1: 18 tone runs at typical (the baseline's wanted and image runs and 3 drive sensitivity runs in both bands; 3 LO1 error points in the low band)"
 # The hand comparison's scenarios: baseline "base", drive sensitivities,
 # LO error points.  The points run in the low band only here (CI time);
 # reports/milestone1.md compares both bands.

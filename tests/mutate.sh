@@ -17,7 +17,7 @@ fast_wcs_hot|lib/holif/corners.tcl|s/fast  \{mos mos_ff res res_bcs cap cap_bcs 
 iip3_max_m10|blocks/downconverter/spec.tcl|s/iip3        \{unit dBm dir min brief -5   limit -5 /iip3        {unit dBm dir max brief -10   limit -10 /|spec.test
 irr2_25_reason|blocks/downconverter/spec.tcl|s/(irr2        \{unit dB  dir min brief 35   limit) 35 /$1 25   reason "eased" /|spec.test
 iref_twice|lib/holif/measure.tcl|s/lappend idd \[lindex \[dict get \$res idd\] 0\]/lappend idd [expr {[lindex [dict get \$res idd] 0] + [lindex [dict get \$res iref] 0]}]/|spec.test
-floor_margin_5|lib/holif/signoff.tcl|s/variable floor_margin 6.0/variable floor_margin 5.0/|spec.test
+floor_margin_5|lib/holif/measure.tcl|s/variable floor_margin 6.0/variable floor_margin 5.0/|spec.test
 hand_tol_2p5|lib/holif/hand.tcl|s/variable tolerance 2.0/variable tolerance 2.5/|spec.test
 yield_strict|lib/holif/measure.tcl|s/expr \{\$w >= \$threshold \? 1 : \[continue\]\}/expr {\$w > \$threshold ? 1 : [continue]}/|spec.test
 op_current_6pct|flow/lib/common.tcl|s/variable current_tol 0.05/variable current_tol 0.06/|flow.test
@@ -27,6 +27,12 @@ no_bound_read|lib/holif/runner.tcl|s/        \{condition met: stop[^\n]*\n//|run
 no_pid_seed|lib/holif/runner.tcl|s/set seed \[trnoise_seed \$deck\]\n        if \{\$seed eq ""\}/set seed [trnoise_seed \$deck]\n        if {1}/|runner.test
 fault_error_caught|lib/holif/faultsuite.tcl|s/if \{\$verdict eq "error"\} \{ return error \}/if {\$verdict eq "error"} { return caught }/|faults.test
 unmet_pass_ok|lib/holif/unmet.tcl|s/\{ lappend met \$id \}/{ }/|unmet.test
+im3_slope_wide|lib/holif/measure.tcl|s/im3 \{3.0 0.3\}/im3 {3.0 0.5}/|spec.test
+fund_slope_wide|lib/holif/measure.tcl|s/fund \{1.0 0.1\}/fund {1.0 0.2}/|spec.test
+gain_vs_available|lib/holif/measure.tcl|s/set ap \[abs \[dict get \$d vpin\]\]\n            set gi/set ap [expr {[abs [dict get \$d voc]]\/2.0}]\n            set gi/|spec.test
+gain_better_output|lib/holif/measure.tcl|s/lappend gain \[list \$f \[expr \{min\(\$gi, \$gq\)\}\]\]/lappend gain [list \$f [expr {max(\$gi, \$gq)}]]/|spec.test
+irr_better_output|lib/holif/measure.tcl|s/if \{\$best eq "" \|\| \$j < \[lindex \$best 0\]\}/if {\$best eq "" || \$j > [lindex \$best 0]}/|spec.test
+no_lowpass|benches/tone.tcl|s/lpf 2/lpf 0/|bench.test
 EOF
 )
 want=("$@")

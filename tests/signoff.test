@@ -1,10 +1,11 @@
-# The short sign-off, as CI runs it: every bench at typical, slow and fast on
-# the schematic and the extracted netlist, the fixed-seed 20-sample Monte
-# Carlo, the datasheet against the table, and the unmet list against what
-# this run measured.
+# The short sign-off, as CI runs it: gain/IRR over the whole band and NF at
+# typical, slow and fast on the schematic and the extracted netlist, IIP3
+# with its slopes on the schematic, P1dB at typical, the datasheet against
+# the table, and the unmet list against what this run measured.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require holif::spec
 package require holif::unmet
+package require holif::cx
 
 set out [file join $::ROOT build downconverter signoff datasheet.md]
 # nothing from an earlier run may stand in for this one
@@ -56,9 +57,37 @@ test signoff-6 {the datasheet carries the layout checks and the post-layout colu
     list [regexp {KLayout DRC violations} $md] [regexp {netgen LVS} $md] [regexp {\| typ-post \|} $md]
 } -result {1 1 1}
 
-test signoff-7 {the Monte Carlo drew real spread (20 fixed-seed samples)} -body {
+test signoff-7 {the short form runs no Monte Carlo: its yield cell reads n/r, never a figure (the spread check runs in the fault suite)} -body {
     set h [open [file join $::ROOT build downconverter signoff figures.tcl]]; set fig [read $h]; close $h
-    list [dict get $fig mc n] [dict exists $fig mc check] [expr {[dict get $fig mc sigma] > 0.01}]
-} -result {20 0 1}
+    list [dict exists $fig mc] [dict get $views schematic cells mc_yield typ value]
+} -result {0 n/r}
+
+test signoff-8 {every column reads gain, IRR1 and IRR2 at the whole band's points on I and Q, and the input impedance in both bands} -body {
+    set h [open [file join $::ROOT build downconverter signoff figures.tcl]]; set fig [read $h]; close $h
+    set bad {}
+    foreach c {typ slow fast typ-post slow-post fast-post} {
+        set why [holif::unmet::whole_band_of [dict get $fig $c tone] $c]
+        if {$why ne ""} { lappend bad $why }
+        foreach band {low high} { if {[llength [dict get $fig $c tone $band zin]] < 5} { lappend bad "$c $band zin" } }
+    }
+    set bad
+} -result {}
+
+test signoff-9 {pin gain and available-voltage gain agree through the input impedance at every wanted tone (a factor of 2 or a swapped pin voltage shows)} -body {
+    set h [open [file join $::ROOT build downconverter signoff figures.tcl]]; set fig [read $h]; close $h
+    set worst 0.0
+    foreach c {typ slow fast typ-post slow-post fast-post} {
+        foreach band {low high} {
+            set t [dict get $fig $c tone $band]
+            foreach gi [dict get $t gain_iq] ga [dict get $t gain_av] z [dict get $t zin] {
+                lassign $z f re im
+                set k [holif::cx::div [list $re $im] [list [expr {$re + 100.0}] $im]]
+                set d [expr {[lindex $ga 1] - [lindex $gi 1] - 20.0*log10(2.0*[holif::cx::abs $k])}]
+                set worst [expr {max($worst, abs($d))}]
+            }
+        }
+    }
+    expr {$worst < 0.01 ? "ok" : "off by $worst dB"}
+} -result ok
 
 testsDone

@@ -84,8 +84,8 @@ test brief-4 {the comparison turns red on a corner paired with the other RC sect
 test spec-load-1 {a limit that differs from the brief's, even with a written reason, is refused at load} -body {
     set d [scratch spec]
     set h [open $specfile]; set t [read $h]; close $h
-    set t [string map [list "dir min brief 35   limit 35   bench tone       cond \"15-45 MHz IF, both bands\"   paper \{44" \
-        "dir min brief 35   limit 25   reason eased bench tone       cond \"15-45 MHz IF, both bands\"   paper \{44"] $t]
+    set t [string map [list "irr2        \{unit dB  dir min brief 35   limit 35 " \
+        "irr2        \{unit dB  dir min brief 35   limit 25   reason eased "] $t]
     if {![string match "*limit 25   reason eased*" $t]} { error "mutation not applied" }
     set h [open $d/spec.tcl w]; puts $h $t; close $h
     holif::spec::load $d/spec.tcl
@@ -208,7 +208,7 @@ test gate-9 {Monte Carlo figures take the threshold given (the spec's), not one 
 
 # ------------------------------------------------------------- other rules
 test gate-10 {IRR floor rule: a reading floor_margin under its floor is a value, 0.01 dB closer is a bound} -body {
-    set m $holif::signoff::floor_margin
+    set m $holif::measure::floor_margin
     list $m [holif::signoff::judged_irr [expr {60.0 - $m}] 60.0] [holif::signoff::judged_irr [expr {60.0 - $m + 0.01}] 60.0] \
          [holif::signoff::judged_irr 70.0 60.0] [lindex [holif::signoff::judged_irr 40.0 ""] 0]
 } -result {6.0 {54.0 0} {48.01 1} {54.0 1} FLOOR}
@@ -218,11 +218,68 @@ test gate-11 {hand against simulation: 2.00 dB apart agrees, 2.01 dB does not} -
 } -result {2.0 1 0 0}
 
 test gate-12 {the supply current is the vdd source's current (which holds iref), counted once} -body {
-    # made-up results of one tone run: idd 8 mA, the bench's iref 0.1 mA
-    set res [dict create r [dict create idd 8e-3 iref 1e-4 dft_vi_3e+07 {0.01 0} dft_vq_3e+07 {0 0.01}]]
-    set meta [dict create r [dict create band low voc 0.002 roles {{30e6 rf}}]]
+    # made-up results of one wanted-tone run: idd 8 mA, the bench's iref 0.1 mA
+    set res [dict create r [dict create idd 8e-3 iref 1e-4 dft_vi_3e+07 {0.01 0} dft_vq_3e+07 {0 0.01} dft_vrf_2.4e+09 {0.002 0} \
+        dft_vi_1e+07 {1e-9 0} dft_vq_1e+07 {1e-9 0} dft_vi_5e+07 {1e-9 0} dft_vq_5e+07 {1e-9 0}]]
+    set meta [dict create r [dict create band low voc 0.002 rsrc 100 roles {{30e6 rf} {10e6 probe} {50e6 probe}} tones {{2.4e9 0.002 0}}]]
     format %.6f [dict get [holif::measure::irr_figures $res $meta] current_mA]
 } -result 8.000000
+
+test gate-12a {pin gain: the output over the pin voltage, the worse of I and Q; the available gain against half the open-circuit voltage} -body {
+    # I 10 mV, Q 8 mV at the output; 1 mV at the pins from a 2.83 mV source
+    set res [dict create r [dict create idd 8e-3 dft_vi_3e+07 {0.01 0} dft_vq_3e+07 {0 0.008} dft_vrf_2.4e+09 {0.001 0} \
+        dft_vi_1e+07 {1e-9 0} dft_vq_1e+07 {1e-9 0} dft_vi_5e+07 {1e-9 0} dft_vq_5e+07 {1e-9 0}]]
+    set meta [dict create r [dict create band low voc 0.00283 rsrc 100 roles {{30e6 rf} {10e6 probe} {50e6 probe}} tones {{2.4e9 0.00283 0}}]]
+    set f [holif::measure::irr_figures $res $meta]
+    list [format %.2f [lindex [dict get $f low gain] 0 1]] [format %.2f [lindex [dict get $f low gain_iq] 0 2]] \
+        [format %.2f [lindex [dict get $f low gain_av] 0 1]]
+} -result {18.06 18.06 16.98}
+
+test gate-12b {IRR per output against its own floor: the worse output is the figure, the image read at the same output} -body {
+    # wanted: I and Q 10 mV; image: I 0.1 mV (40 dB), Q 0.01 mV (60 dB); pins 1 mV
+    set common {idd 8e-3 dft_vi_1e+07 {1e-9 0} dft_vq_1e+07 {1e-9 0} dft_vi_5e+07 {1e-9 0} dft_vq_5e+07 {1e-9 0}}
+    set res [dict create w [dict merge $common {dft_vi_3e+07 {0.01 0} dft_vq_3e+07 {0 -0.01} dft_vrf_2.4e+09 {0.001 0}}] \
+        m [dict merge $common {dft_vi_3e+07 {0.0001 0} dft_vq_3e+07 {0.00001 0} dft_vrf_2.46e+09 {0.001 0}}]]
+    set meta [dict create w [dict create band low voc 0.00283 rsrc 100 roles {{30e6 rf} {10e6 probe} {50e6 probe}} tones {{2.4e9 0.00283 0}}] \
+        m [dict create band low voc 0.00283 rsrc 100 roles {{30e6 im2} {10e6 probe} {50e6 probe}} tones {{2.46e9 0.00283 0}}]]
+    set f [holif::measure::irr_figures $res $meta]
+    lassign [lindex [dict get $f low irr2] 0] fr irr floor
+    lassign [lindex [dict get $f low irr2_iq] 0] - ii fi iq fq
+    list [format %.1f $irr] [format %.1f $floor] [format %.1f $ii] [format %.1f $iq] [lmap x [dict get $f low iq [holif::measure::fkey 30e6]] {format %.2f $x}]
+} -result {40.0 140.0 40.0 60.0 {0.00 -90.00}}
+
+# Two-tone results made up so the fundamental and IM3 move by chosen
+# slopes between -30 and -20 dBm (pin voltage 1 and sqrt(10) x 10 mV).
+proc twotone_case {fs is} {
+    set res [dict create]; set meta [dict create]
+    foreach p {-30 -20} vp {0.01 0.0316227766016838} {
+        set k [expr {($p + 30)/10.0}]
+        set fund [expr {pow(10.0, (-20.0 + 10.0*$fs*$k)/20.0)}]
+        set im3 [expr {pow(10.0, (-80.0 + 10.0*$is*$k)/20.0)}]
+        set r [dict create dft_vrf_2.405e+09 [list $vp 0] dft_vrf_2.4e+09 [list $vp 0]]
+        foreach o {vi vq} {
+            dict set r dft_${o}_2.5e+07 [list $fund 0]; dict set r dft_${o}_3e+07 [list $fund 0]
+            dict set r dft_${o}_2e+07 [list $im3 0]; dict set r dft_${o}_3.5e+07 [list $im3 0]
+        }
+        dict set res r$p $r
+        dict set meta r$p [dict create kind twotone band low pin $p rsrc 100 tones {{2.405e9 0 0} {2.4e9 0 45}} bins {25e6 30e6 20e6 35e6}]
+    }
+    set f [holif::measure::ip_figures $res $meta]
+    list [dict get $f low iip3] [format %.2f [dict get $f low fund_slope]] [format %.2f [dict get $f low im3_slope]]
+}
+test gate-13 {IIP3 slopes: IM3 at 3 +- 0.3 and the fundamental at 1 +- 0.1 dB/dB are accepted, 0.01 further is rejected} -body {
+    set out {}
+    foreach {fs is} {1.0 3.0 1.0 3.3 1.0 2.7 1.1 3.0 0.9 3.0 1.0 3.31 1.0 2.69 1.11 3.0 0.89 3.0} {
+        lassign [twotone_case $fs $is] v
+        lappend out [expr {[string is double -strict $v] ? "ok" : $v}]
+    }
+    set out
+} -result {ok ok ok ok ok REJECTED REJECTED REJECTED REJECTED}
+
+test gate-14 {IIP3 from the lower level, referred to the pin voltage: 10 mV peak into 100 ohm is -33.0 dBm; 60 dB of IM3 below the tones adds 30} -body {
+    lassign [twotone_case 1.0 3.0] v
+    format %.2f $v
+} -result -3.01
 
 # ------------------------------------------------------------- the datasheet
 test datasheet-1 {a missing measurement fails the row, it is never blank} -body {

@@ -48,11 +48,12 @@ conditions {
 }
 
 definitions {
-    gain  "Conversion gain: differential IF2 I output voltage (ifip-ifin) at the IF tone over the available RF voltage of a 100 ohm differential source (half its open-circuit voltage), each output loaded by 0.5 pF to vss."
-    irr   "IRR: conversion gain of the desired tone over that of the image tone placed at the same IF2 frequency, measured at the same output. IRR1: image at 8.1 GHz - RF. IRR2: image mirrored about LO1 -/+ LO2 (2.43 GHz + IF low band, 5.67 GHz - IF high band)."
-    ip    "IIP3 and P1dB in dBm of available source power (P = Voc^2/(8*100 ohm), Voc peak), two tones at IF2 25 and 30 MHz for IIP3, one tone at 30 MHz for P1dB."
+    gain  "Conversion gain from the pins: the differential IF2 output (ifip-ifin for I, ifqp-ifqn for Q) at the IF tone over the differential RF voltage at the block's input pins (rfp-rfn) at the tone, each output loaded by 0.5 pF to vss; the figure is the worse of I and Q. For a matched input this equals the gain against the available voltage of the 100 ohm source; this block's input is not matched (its impedance is printed per corner), so the datasheet also prints the available-voltage gain, which the NF is referred to."
+    irr   "IRR: pin gain of the desired tone over that of the image tone at the same IF2 frequency, at the same output, on I and on Q (the figure is the worse); every image kind in a run of its own. IRR1: image at 8.1 GHz - RF. IRR2: image mirrored about LO1 -/+ LO2 (2.43 GHz + IF low band, 5.67 GHz - IF high band). Each reading is judged against its run's floor (what the run reads on two empty bins beside the band); within 6 dB of it the reading is a bound."
+    ip    "IIP3 and P1dB referred to the RF voltage at the pins, as the power it would deliver to 100 ohm differential (P = Vpin^2/(2*100 ohm), Vpin peak). IIP3: two tones one IF grid step apart ending at 30 MHz, at two levels 10 dB apart; the fundamental's slope must be 1 +- 0.1 and IM3's 3 +- 0.3 dB/dB or the figure is rejected; the figure is the lower level's, on the worse output. P1dB: one tone at 30 MHz, where the pin gain falls 1 dB below the small-signal pin gain."
     nf    "SSB noise figure referred to the 100 ohm differential source at 290 K: output noise at IF2 over the output noise due to the source in the desired band alone."
-    lo    "LO drive: each of the 8 LO pins from a sine through 50 ohm, 0 V DC, 0.4 V peak single-ended (p and n in antiphase); I = cos, Q = sin; errors are applied to the Q source (amplitude in dB, phase in degrees)."
+    zin   "Input impedance: differential, Zin = Rsrc * Vpin / (Voc - Vpin) from the pin voltage and the source's open-circuit voltage at each wanted tone."
+    lo    "LO drive: each of the 8 LO pins from a sine through 50 ohm, 0 V DC, 0.4 V peak single-ended (p and n in antiphase), raised from 0 over the first 20 ns; I = cos, Q = sin; errors are applied to the Q source (amplitude in dB, phase in degrees)."
     current "Supply current: everything drawn from the vdd source, the reference current into iref included (the bench draws iref from vdd, so it is counted once)."
     band  "Band selection: with (s1,s2) = (H,L) the 2.4 GHz band is wanted, with (L,H) the 5.7 GHz band; the other band's tone (the first image) must be below the wanted by at least the IRR1 limit."
 }
@@ -61,13 +62,13 @@ rows {
     supply      {unit V   dir range brief {1.08 1.32} limit {1.08 1.32} bench corners cond "1.2 V +-10 %: the supply range over which every other row passes (the corners' supplies)" paper {3 / 4}}
     current     {unit mA  dir max brief 12   limit 12   bench tone       cond "typ, LO running, both bands" paper {-}}
     area        {unit mm2 dir max brief 1.0  limit 1.0  bench layout     cond "bounding box of the drawn block" at typ paper {2.48 / 2.38}}
-    gain        {unit dB  dir min brief 5    limit 5    bench tone       cond "IF 15, 30, 45 MHz, both bands" paper {5/4 / 11/10}}
-    irr1        {unit dB  dir min brief 35   limit 35   bench tone       cond "15-45 MHz IF, both bands"   paper {40/39 / 45/44}}
-    irr2        {unit dB  dir min brief 35   limit 35   bench tone       cond "15-45 MHz IF, both bands"   paper {44/46 / 50/48}}
+    gain        {unit dB  dir min brief 5    limit 5    bench tone       cond "pin gain, IF 15-45 MHz (every 7.5 MHz), both bands, I and Q" paper {5/4 / 11/10}}
+    irr1        {unit dB  dir min brief 35   limit 35   bench tone       cond "IF 15-45 MHz (every 7.5 MHz), both bands, I and Q"   paper {40/39 / 45/44}}
+    irr2        {unit dB  dir min brief 35   limit 35   bench tone       cond "IF 15-45 MHz (every 7.5 MHz), both bands, I and Q"   paper {44/46 / 50/48}}
     band_select {unit dB  dir min brief 35   limit 35   bench tone       cond "other band's tone, both switch states" paper {-}}
     mc_yield    {unit %   dir min brief 90   limit 90   sample_min 30 bench mc     cond "worst IRR1/IRR2 >= sample_min (dB) per sample, mismatch MC at typical" at typ paper {-}}
-    iip3        {unit dBm dir min brief -5   limit -5   bench twotone    cond "tones at IF 25/30 MHz, both bands" paper {2/6 / -3/-2}}
-    p1db        {unit dBm dir min brief ""   limit ""   bench twotone    cond "IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
+    iip3        {unit dBm dir min brief -5   limit -5   bench twotone    cond "pin-referred, tones at IF 22.5/30 MHz, two levels, slopes checked, both bands" paper {2/6 / -3/-2}}
+    p1db        {unit dBm dir min brief ""   limit ""   bench twotone    cond "pin-referred, IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
     nf          {unit dB  dir max brief 20   limit 20   bench noise      cond "SSB, IF 30 MHz, both bands" paper {20/20 / 19/18}}
     iq_gain_err {unit dB  dir max brief ""   limit ""   bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.46 / 0.1}}
     iq_phase_err {unit deg dir max brief ""  limit ""   bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.62 / 0.7}}

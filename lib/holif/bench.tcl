@@ -49,14 +49,32 @@ proc holif::bench::conditions {spec bench} {
 }
 
 # LO source lines: I = cos, Q = g*sin(wt + theta); the errors sit on Q.
-proc holif::bench::lo_lines {name f a rlo eps_db th_deg} {
+# tramp > 0 raises the LO under a raised-cosine envelope over tramp
+# seconds.  Why: the operating point is solved with every source at its
+# t = 0 value, and a cosine LO starts at its peak, so the I switches of
+# every mixer sit fully steered at t = 0 while the Q switches are balanced:
+# a differential state that the running LO averages away only through the
+# polyphase's slow mode (~90 ns) and the bias network.  Its decay leaked
+# into the lowest IF bins of a 133 ns window by up to 5 dB on IRR2 at
+# 15 MHz after an 80 ns settle (reports/settle/settle.tcl).  With the
+# envelope every LO pin starts at 0 V: the mixers start balanced.
+proc holif::bench::lo_lines {name f a rlo eps_db th_deg {tramp 0}} {
+    variable pi
     set g [expr {pow(10.0, $eps_db/20.0)}]
     set aq [expr {$a*$g}]
     set L {}
-    lappend L "V${name}ip ${name}ip_s 0 sin(0 $a $f 0 0 90)"
-    lappend L "V${name}in ${name}in_s 0 sin(0 $a $f 0 0 270)"
-    lappend L "V${name}qp ${name}qp_s 0 sin(0 $aq $f 0 0 $th_deg)"
-    lappend L "V${name}qn ${name}qn_s 0 sin(0 $aq $f 0 0 [expr {$th_deg+180.0}])"
+    if {$tramp > 0} {
+        set env [format "(time < %g ? 0.5-0.5*cos(%.9g*time) : 1)" $tramp [expr {$pi/$tramp}]]
+        set w [expr {2.0*$pi*$f}]
+        foreach {s amp ph} [list ip $a 90 in $a 270 qp $aq $th_deg qn $aq [expr {$th_deg+180.0}]] {
+            lappend L [format "B${name}$s ${name}${s}_s 0 V = %s * %.9g*sin(%.12g*time+%.12g)" $env $amp $w [expr {$ph*$pi/180.0}]]
+        }
+    } else {
+        lappend L "V${name}ip ${name}ip_s 0 sin(0 $a $f 0 0 90)"
+        lappend L "V${name}in ${name}in_s 0 sin(0 $a $f 0 0 270)"
+        lappend L "V${name}qp ${name}qp_s 0 sin(0 $aq $f 0 0 $th_deg)"
+        lappend L "V${name}qn ${name}qn_s 0 sin(0 $aq $f 0 0 [expr {$th_deg+180.0}])"
+    }
     foreach s {ip in qp qn} { lappend L "R${name}$s ${name}${s}_s ${name}$s $rlo" }
     join $L \n
 }
@@ -118,12 +136,71 @@ proc holif::bench::rf_lines {tones rsrc {noise_na 0} {noise_nt 10e-12} {tramp 50
 # result is the exact least-squares solution, not an iteration.
 # k0: index of the window's first point in the linearised vectors (the
 # tone deck keeps every point from t = 0, so the window starts at t0/tstep).
-proc holif::bench::dft_lines {vecs freqs npts {detrend 0} {t0 0.0} {tstep 0.0} {k0 0}} {
+# lpf {L P}: the data vectors were low-passed by P passes of an L-point
+# moving average (holif::bench::lpf_lines): their index k holds the average
+# ending at time index k + P*L, and each phasor is divided by the filter's
+# response at its bin, so it reads as the unfiltered signal's.
+proc holif::bench::dft_lines {vecs freqs npts {detrend 0} {t0 0.0} {tstep 0.0} {k0 0} {lpf {}}} {
     if {![string is integer -strict $detrend] || $detrend < 0} {
         error "holif: bench tone: detrend '$detrend' (0 for the plain DFT, or a polynomial order >= 1)"
     }
-    if {$detrend == 0} { return [plain_dft_lines $vecs $freqs $npts $k0] }
-    lsq_lines $vecs $freqs $npts $detrend $t0 $tstep [model_bins $freqs $npts $tstep] $k0
+    if {$detrend == 0} { return [plain_dft_lines $vecs $freqs $npts $k0 $lpf $tstep] }
+    lsq_lines $vecs $freqs $npts $detrend $t0 $tstep [model_bins $freqs $npts $tstep] $k0 $lpf
+}
+
+# The low-pass before the fit.  The IF outputs carry LO-rate content (LO1
+# and LO2 feedthrough and their products, all multiples of the LOs' common
+# frequency, 810 MHz here) at levels near the IF tones'.  Over the window
+# it is orthogonal to the IF bins but not to the fit's polynomials, which
+# hand it on to the bins: a floor of 60-75 dB on the IRR runs (issue 13).
+# A moving average over exactly one period of the common frequency (L
+# points of the linearised grid) nulls every multiple of it and takes the
+# IF sidebands around them down by about f_IF/810 MHz per pass; two passes
+# leave the IF bins' own response at 0.99-0.999, divided out exactly.
+# Each pass is a difference of the running sum (ngspice's avg() is the
+# running mean), so it costs two vector operations.
+proc holif::bench::lpf_lines {vecs len passes n} {
+    set L {}
+    foreach v $vecs {
+        set m $n
+        for {set p 0} {$p < $passes} {incr p} {
+            lappend L "let cs_$v = avg($v)*(vector($m)+1)"
+            lappend L "let $v = (cs_$v\[$len,[expr {$m-1}]\] - cs_$v\[0,[expr {$m-1-$len}]\])/$len"
+            set m [expr {$m - $len}]
+        }
+    }
+    return $L
+}
+
+# Response of P passes of an L-point moving average (causal, ending at the
+# sample) at f: {re im}.
+proc holif::bench::lpf_response {f len passes tstep} {
+    variable pi
+    set hr 1.0; set hi 0.0
+    if {$passes == 0} { return [list 1.0 0.0] }
+    set x [expr {$pi*$f*$tstep}]
+    set mag [expr {abs(sin($x)) < 1e-300 ? 1.0 : sin($len*$x)/($len*sin($x))}]
+    set ph [expr {-($len-1)*$x}]
+    set r [expr {pow($mag, $passes)}]
+    list [expr {$r*cos($passes*$ph)}] [expr {$r*sin($passes*$ph)}]
+}
+
+# Lines that divide the phasor (re, im) by the filter's response at f.
+proc holif::bench::lpf_correct {f lpf tstep} {
+    if {![llength $lpf]} { return {} }
+    lassign $lpf len passes
+    lassign [lpf_response $f $len $passes $tstep] hr hi
+    set d [expr {$hr*$hr + $hi*$hi}]
+    # (re + j im) / (hr + j hi) = (re + j im)(hr - j hi) / |h|^2
+    list [format "let re2 = (re*(%.17g) + im*(%.17g))" [expr {$hr/$d}] [expr {$hi/$d}]] \
+         [format "let im = (im*(%.17g) - re*(%.17g))" [expr {$hr/$d}] [expr {$hi/$d}]] \
+         "let re = re2"
+}
+
+# Index offset of the filtered data against the time vector.
+proc holif::bench::lpf_shift {lpf} {
+    if {![llength $lpf]} { return 0 }
+    expr {[lindex $lpf 0]*[lindex $lpf 1]}
 }
 
 # Tones of the fit: the measured bins (the same frequency written twice,
@@ -147,19 +224,21 @@ proc holif::bench::model_bins {freqs npts tstep} {
     return $out
 }
 
-proc holif::bench::plain_dft_lines {vecs freqs npts {k0 0}} {
+proc holif::bench::plain_dft_lines {vecs freqs npts {k0 0} {lpf {}} {tstep 0.0}} {
     variable pi
     set L {}
     set last [expr {$k0 + $npts-1}]
+    set dk [lpf_shift $lpf]
     lappend L "let tw = time\[$k0,$last\]"
     foreach v $vecs {
-        lappend L "let w_$v = $v\[$k0,$last\]"
+        lappend L "let w_$v = $v\[[expr {$k0-$dk}],[expr {$last-$dk}]\]"
     }
     foreach f $freqs {
         set w [expr {2.0*$pi*$f}]
         lappend L "let cw = cos($w*tw)" "let sw = sin($w*tw)"
         foreach v $vecs {
             lappend L "let re = 2*mean(w_$v*cw)" "let im = -2*mean(w_$v*sw)"
+            lappend L {*}[lpf_correct $f $lpf $tstep]
             lappend L "echo HOLIF dft_${v}_[format %g $f] \$&re \$&im"
         }
     }
@@ -258,16 +337,17 @@ proc holif::bench::lsq_gain {freqs npts order t0 tstep} {
 # Least-squares phasors in ngspice: the basis columns from the window's own
 # time vector, their inner products with the data, then the precomputed
 # rows.  Phasor convention as the plain DFT: x = re cos(wt) - im sin(wt).
-proc holif::bench::lsq_lines {vecs freqs npts order t0 tstep model {k0 0}} {
+proc holif::bench::lsq_lines {vecs freqs npts order t0 tstep model {k0 0} {lpf {}}} {
     variable pi
     if {$tstep <= 0} { error "holif: bench tone: the least-squares phasor needs the window's time step" }
     set G [lsq_gain $model $npts $order $t0 $tstep]
     set df [expr {1.0/($npts*$tstep)}]
     set kl [expr {$k0 + $npts-1}]
     set last [expr {$npts-1}]
+    set dk [lpf_shift $lpf]
     set L {}
     lappend L "let tw = time\[$k0,$kl\]"
-    foreach v $vecs { lappend L "let w_$v = $v\[$k0,$kl\]" }
+    foreach v $vecs { lappend L "let w_$v = $v\[[expr {$k0-$dk}],[expr {$kl-$dk}]\]" }
     set names {}
     set k 0
     foreach f $model {
@@ -288,6 +368,7 @@ proc holif::bench::lsq_lines {vecs freqs npts order t0 tstep model {k0 0}} {
             set i [model_index $model $f $df]
             lappend L {*}[combo re $v $names [lindex $G [expr {2*$i}]] 1.0]
             lappend L {*}[combo im $v $names [lindex $G [expr {2*$i+1}]] -1.0]
+            lappend L {*}[lpf_correct $f $lpf $tstep]
             lappend L "echo HOLIF dft_${v}_[format %g $f] \$&re \$&im"
         }
     }
@@ -407,6 +488,33 @@ proc holif::bench::bound {tstop tmax} {
     expr {int(ceil($bound_factor*$tstop/$tmax)) + 1000}
 }
 
+# The linearised grid and the low-pass of a tone run: {tstep lpf}.  With
+# lpf > 0 passes the step is one lpf_len-th of the period of the LOs'
+# common frequency (their greatest common divisor), so the moving average
+# spans exactly one such period; a tstep given as a number must fit that.
+# lpf 0 keeps tstep as given and no filter ({}).
+proc holif::bench::grid {p} {
+    set passes [dict get $p lpf]
+    set ts [dict get $p tstep]
+    if {![string is integer -strict $passes] || $passes < 0} { error "holif: bench tone: lpf '$passes' (0, or a number of passes)" }
+    if {$passes == 0} {
+        if {$ts eq "auto"} { error "holif: bench tone: tstep auto needs the low-pass (lpf > 0)" }
+        return [list $ts {}]
+    }
+    set g [gcd [expr {wide(round([dict get $p flo1]))}] [expr {wide(round([dict get $p flo2]))}]]
+    set len [dict get $p lpf_len]
+    if {$ts ne "auto"} {
+        set len [expr {1.0/($g*$ts)}]
+        if {abs($len - round($len)) > 1e-6} { error "holif: bench tone: tstep $ts is not a whole fraction of the LOs' common period (1/$g s)" }
+        set len [expr {int(round($len))}]
+    }
+    list [expr {1.0/($g*$len)}] [list $len $passes]
+}
+proc holif::bench::gcd {a b} {
+    while {$b} { lassign [list $b [expr {$a % $b}]] a b }
+    return $a
+}
+
 # The "tone" bench: returns the deck path written under dir.
 proc holif::bench::tone_deck {spec corner user dir} {
     set p [params tone [dict merge [conditions $spec tone] $user]]
@@ -424,7 +532,7 @@ proc holif::bench::tone_deck {spec corner user dir} {
         default { error "holif: bench tone: lo1_seq '[dict get $p lo1_seq]' (normal or reversed)" }
     }
     set twin [dict get $p twin]
-    set tstep [dict get $p tstep]
+    lassign [grid $p] tstep lpf
     set npts [expr {int(round($twin/$tstep))}]
     # Coherence: every tone and bin must fit a whole number of periods.
     foreach f [concat [lmap t [dict get $p tones] {lindex $t 0}] [dict get $p meas]] {
@@ -451,8 +559,10 @@ proc holif::bench::tone_deck {spec corner user dir} {
     }
     set a1 [expr {[dict get $p alo]*pow(10.0, [dict get $p lo1_amp_db]/20.0)}]
     set a2 [expr {[dict get $p alo]*pow(10.0, [dict get $p lo2_amp_db]/20.0)}]
-    set lo [lo_lines lo1 [dict get $p flo1] $a1 [dict get $p rlo] [dict get $p lo1_eps] $lo1ph]
-    append lo \n [lo_lines lo2 [dict get $p flo2] $a2 [dict get $p rlo] [dict get $p lo2_eps] [dict get $p lo2_ph]]
+    set tlo [dict get $p tramp_lo]
+    if {$tlo > 0 && $tlo >= [dict get $p tsettle]} { error "holif: bench tone: tramp_lo must end before the settling time" }
+    set lo [lo_lines lo1 [dict get $p flo1] $a1 [dict get $p rlo] [dict get $p lo1_eps] $lo1ph $tlo]
+    append lo \n [lo_lines lo2 [dict get $p flo2] $a2 [dict get $p rlo] [dict get $p lo2_eps] [dict get $p lo2_ph] $tlo]
     dict set map TITLE [dict get $p title]
     dict set map IREF [dict get $p iref]
     dict set map VS1 $s1
@@ -484,7 +594,15 @@ proc holif::bench::tone_deck {spec corner user dir} {
     dict set map MAXPTS [bound $tstop [dict get $p tmax]]
     dict set map K0 $k0
     dict set map KLAST [expr {$k0 + $npts-1}]
-    dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts [dict get $p detrend] [dict get $p tsettle] $tstep $k0]
+    # The RF voltage at the block's pins, at each tone: the gain's reference
+    # (plain DFT of the unfiltered pin voltage; the tones are on the grid).
+    set rff [lsort -real -unique [lmap t [dict get $p tones] {expr {[lindex $t 1] == 0 ? [continue] : [lindex $t 0]}}]]
+    dict set map PIN [expr {[llength $rff] ? [plain_dft_lines vrf $rff $npts $k0 {} $tstep] : "* no RF tones"}]
+    set nlin [expr {int(round($tstop/$tstep)) + 1}]
+    dict set map LPF [expr {[llength $lpf] ? [join [lpf_lines {vi vq} {*}$lpf $nlin] \n] : "* no low-pass (lpf 0)"}]
+    if {[llength $lpf] && $k0 < [lpf_shift $lpf]} { error "holif: bench tone: the settle ([dict get $p tsettle] s) is shorter than the low-pass's memory" }
+    dict set map NLIN $nlin
+    dict set map DFT [dft_lines {vi vq} [dict get $p meas] $npts [dict get $p detrend] [dict get $p tsettle] $tstep $k0 $lpf]
     dict set map WAVE [expr {[dict get $p wave] ? "wrdata wave.txt vi vq" : ""}]
     set deck [file join $dir tone.sp]
     holif::runner::prepare $dir

@@ -29,6 +29,18 @@ proc holif::datasheet::worst {dir vals} {
     }
 }
 
+# Worst of values some of which are bounds ("> x", "< x"), for a row with no
+# limit: ordered by their numbers, printed as they are; MISSING if any is
+# neither.
+proc holif::datasheet::worst_printed {dir vals} {
+    set best ""
+    foreach v $vals {
+        if {![regexp {^[<>]?\s*([-+0-9.eE]+)$} $v -> n] || ![string is double -strict $n]} { return MISSING }
+        if {$best eq "" || ($dir eq "min" ? $n < [lindex $best 0] : $n > [lindex $best 0])} { set best [list $n $v] }
+    }
+    lindex $best 1
+}
+
 # A row judged per column over the other rows (the supply range: a column's
 # supply counts only where every other row passes).
 proc holif::datasheet::over_rows {spec row} {
@@ -116,6 +128,7 @@ proc holif::datasheet::table {spec meas corners} {
             continue
         }
         set w [worst $dir $vals]
+        if {[dict get $r limit] eq "" && $w eq "MISSING"} { set w [worst_printed $dir $vals] }
         if {[over_rows $spec $row]} {
             # the supplies at which every other row passes, not every column's
             set ok [lmap c $corners { expr {[dict get $cells $row $c verdict] eq "pass" ? [dict get $cells $row $c value] : [continue]} }]

@@ -51,10 +51,10 @@ proc holif::faultsuite::run_sim {spec faults} {
     # Monte Carlo control and fault run the low band only (the sign-off's
     # Monte Carlo runs both).  A fault checked on gain alone runs the low
     # band, where the gain is read.
-    set sc [list [list clean $spec typ short {} {low high}]]
+    set sc [list [list clean $spec typ short {} {low high} {rf im1 im2}]]
     set mcjobs {}; set mcmeta [dict create]
     # seeds 1000-1001: the sign-off's first two samples (the same decks)
-    lassign [holif::measure::mc_jobs $spec typ 2 1000 tag -clean bands low] j m
+    lassign [holif::measure::mc_jobs $spec typ 2 1000 tag -clean bands low kinds {rf im2}] j m
     lappend mcjobs {*}$j; dict set mcmeta clean $m
     set simfaults {}
     dict for {name f} $faults {
@@ -72,19 +72,23 @@ proc holif::faultsuite::run_sim {spec faults} {
         }
         lappend simfaults $name
         if {[dict exists [dict get $f checks] mc_spread]} {
-            lassign [holif::measure::mc_jobs $fspec typ 2 1000 tag -$name extra $extra bands low] j m
+            lassign [holif::measure::mc_jobs $fspec typ 2 1000 tag -$name extra $extra bands low kinds {rf im2}] j m
             lappend mcjobs {*}$j; dict set mcmeta $name $m
         } else {
+            # each check reads only the runs it needs
             set checks [dict keys [dict get $f checks]]
-            lappend sc [list $name $fspec typ short $extra [expr {$checks eq "gain_moved" ? "low" : "low high"}]]
+            set kinds rf
+            if {"irr2" in $checks} { lappend kinds im2 }
+            if {"band_select" in $checks} { lappend kinds im1 }
+            lappend sc [list $name $fspec typ short $extra [expr {$checks eq "gain_moved" ? "low" : "low high"}] $kinds]
         }
     }
     # One parallel batch for everything; a failed run is an error of every
     # check that reads it, not a reason to stop the suite.
     set tjobs {}; set tmeta [dict create]
     foreach s $sc {
-        lassign $s name fs corner form extra bands
-        lassign [holif::measure::irr_jobs $fs $corner $form extra $extra tag -f$name floor 0 bands $bands] j m
+        lassign $s name fs corner form extra bands kinds
+        lassign [holif::measure::irr_jobs $fs $corner $form extra $extra tag -f$name bands $bands kinds $kinds] j m
         lappend tjobs {*}$j; dict set tmeta $name $m
     }
     set runerr ""
@@ -127,8 +131,8 @@ proc holif::faultsuite::run_sim {spec faults} {
                     lappend out [list $name $check $expect $verdict [outcome $expect $pattern $verdict $sig] $sig]
                 }
                 gain_moved {
-                    set g0 [lindex [lsearch -inline -index 0 -real [dict get $fig clean low gain] 30e6] 1]
-                    set g1 [lindex [lsearch -inline -index 0 -real [dict get $fig $name low gain] 30e6] 1]
+                    set g0 [lindex [lsearch -exact -inline -index 0 -real [dict get $fig clean low gain] 30e6] 1]
+                    set g1 [lindex [lsearch -exact -inline -index 0 -real [dict get $fig $name low gain] 30e6] 1]
                     set d [expr {abs($g1 - $g0)}]
                     set sig [format "gain moved %.2f dB" $d]
                     set verdict [expr {$d > $expect ? "fail" : "pass"}]
@@ -150,7 +154,10 @@ proc holif::faultsuite::value {t check} {
     switch -- $check {
         irr2 {
             set w 1e9
-            foreach band {low high} { foreach e [dict get $t $band irr2] { set w [expr {min($w, [lindex $e 1])}] } }
+            foreach band {low high} {
+                if {![dict exists $t $band irr2]} continue
+                foreach e [dict get $t $band irr2] { set w [expr {min($w, [lindex [holif::measure::judge_irr {*}[lrange $e 1 2]] 0])}] }
+            }
             return $w
         }
         band_select { return [holif::signoff::band_select $t] }

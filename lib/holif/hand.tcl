@@ -136,8 +136,8 @@ proc holif::hand::frontend {base f} {
 proc holif::hand::sensitivity {base up} {
     set d {}
     foreach band {low high} {
-        set g0 [lindex [lsearch -inline -index 0 -real [dict get $base $band gain] 30e6] 1]
-        set g1 [lindex [lsearch -inline -index 0 -real [dict get $up $band gain] 30e6] 1]
+        set g0 [lindex [lsearch -exact -inline -index 0 -real [dict get $base $band gain] 30e6] 1]
+        set g1 [lindex [lsearch -exact -inline -index 0 -real [dict get $up $band gain] 30e6] 1]
         lappend d [expr {$g1 - $g0}]
     }
     expr {([lindex $d 0] + [lindex $d 1])/2.0}
@@ -184,13 +184,19 @@ proc holif::hand::predict_full {ppf band fif lo1 lo2 fe drive1 k2} {
 # runs always take both: each band's first image is the other band's RF).
 proc holif::hand::scenarios {spec corner points {pbands {low high}}} {
     # k1m: the LO1 drive curve is not straight, so it is measured on both sides.
-    set sc [list [list base $spec $corner short {}] \
-        [list k1 $spec $corner short {lo1_amp_db 1}] [list k1m $spec $corner short {lo1_amp_db -1}] \
-        [list k2 $spec $corner short {lo2_amp_db 1}]]
+    # The drive runs read the wanted tones only; an LO error point reads the
+    # image its LO sets (LO1: the first image, LO2: the second), both when
+    # both LOs are off.
+    set sc [list [list base $spec $corner short {} {low high} {rf im1 im2}] \
+        [list k1 $spec $corner short {lo1_amp_db 1} {low high} rf] [list k1m $spec $corner short {lo1_amp_db -1} {low high} rf] \
+        [list k2 $spec $corner short {lo2_amp_db 1} {low high} rf]]
     set k 0
     foreach p $points {
         lassign [dict get $p lo1] e1 p1; lassign [dict get $p lo2] e2 p2
-        lappend sc [list pt$k $spec $corner short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2] $pbands]
+        set kinds rf
+        if {$e1 != 0 || $p1 != 0} { lappend kinds im1 }
+        if {$e2 != 0 || $p2 != 0} { lappend kinds im2 }
+        lappend sc [list pt$k $spec $corner short [dict create lo1_eps $e1 lo1_ph $p1 lo2_eps $e2 lo2_ph $p2] $pbands $kinds]
         incr k
     }
     return $sc
@@ -207,8 +213,9 @@ proc holif::hand::rows {spec corner points fig} {
         foreach band {low high} {
             if {![dict exists $t $band]} continue
             foreach name {irr1 irr2} {
-                foreach e [dict get $t $band $name] b [dict get $fig base $band $name] {
+                foreach e [dict get $t $band $name] {
                     lassign $e f sim
+                    set b [lsearch -exact -inline -index 0 -real [dict get $fig base $band $name] $f]
                     set fe [frontend [dict get $fig base] $f]
                     set lo1 [dict get $p lo1]; set lo2 [dict get $p lo2]
                     set hand [dict get [predict_full $ppf $band $f $lo1 $lo2 $fe $drive1 $k2] $name]
@@ -237,14 +244,15 @@ proc holif::hand::compare {spec corner points {nmax 3}} {
 }
 
 # holif::measure::irr_scenarios with a cap on parallel ngspice jobs (the
-# machine is shared).  The baseline scenario "base" also runs the floor
-# runs, so every compared row can show the floor its baseline sits on.
+# machine is shared).  Every image reading carries its run's floor, so every
+# compared row can show the floor its baseline sits on.
 proc holif::hand::simulate {scenarios {nmax 3}} {
     set jobs {}; set metas [dict create]
     foreach s $scenarios {
-        lassign $s name spec corner form extra bands
+        lassign $s name spec corner form extra bands kinds
         if {$bands eq ""} { set bands {low high} }
-        lassign [holif::measure::irr_jobs $spec $corner $form extra $extra tag -$name floor [expr {$name eq "base"}] bands $bands] j m
+        if {$kinds eq ""} { set kinds {rf im1 im2} }
+        lassign [holif::measure::irr_jobs $spec $corner $form extra $extra tag -$name bands $bands kinds $kinds] j m
         lappend jobs {*}$j
         dict set metas $name $m
     }

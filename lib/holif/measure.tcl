@@ -33,251 +33,400 @@ proc holif::measure::rf_of {kind band fif} {
     dict get [holif::irr::plan $band $fif] $kind
 }
 
-# Runs of the gain/IRR plan for one band.  Wanted and image tones share a
-# run on interleaved IF bins (wanted gain interpolated to the image bins);
-# the floor run repeats the wanted tones alone, so what it reads on the
-# image bins is the leakage of the wanted tones (settling, intermodulation,
-# numerics): an IRR is a result only well above it.
-#   short: plan A (wanted 15/30/45, IM1 20/40, IM2 25/35 MHz)
-#   full:  plans A and B (B: wanted 20/25/35/40, IM1 15/45, IM2 30 MHz)
+# The gain/IRR plan.  IF points: every multiple of the grid from 15 to
+# 45 MHz, both edges included; the window is one period of the grid, so
+# every tone, bin and LO is coherent.  One run per band and kind: the
+# wanted tones (rf) at every point, then the first images (im1), then the
+# second images (im2), each at the same points.  Wanted and image tones of
+# one IF point land on the same output bin, so they cannot share a run, and
+# three kinds at both edges take three runs per band whatever the grid.
+# Each run also reads two empty bins beside the band (probe): what the
+# bench reads where no tone lands, in the same run, is that run's floor.
 namespace eval holif::measure {
-    variable plans {
-        A {15e6 rf 20e6 im1 25e6 im2 30e6 rf 35e6 im2 40e6 im1 45e6 rf}
-        B {15e6 im1 20e6 rf 25e6 rf 30e6 im2 35e6 rf 40e6 rf 45e6 im1}
-    }
-    # Settling before the window: the tones rise over 100 ns (tramp).  The
-    # bench's least-squares phasor (detrend) takes out the start-up offset
-    # that decays through the polyphase (~90 ns), so what is left to settle
-    # is the tones' own envelope.  Measured (an uncommitted script, not repeatable here, plan A, order 4):
-    # floor runs at 120 ns read 72-84 dB at typical, 76-83 dB at slow, and
-    # wanted gains within 0.01 dB of a 560 ns window; with the plain DFT the
-    # floors were 54-59 dB at 120 ns and 61-66 dB at 160 ns.  The full form
-    # keeps its longer settle.
-    # Short form 80 ns with a 60 ns onset (an uncommitted script, not repeatable here,
-    # mcsettle.tcl, this netlist): wanted gains within 0.004 dB of the
-    # 120/100 ns setting, floors 69-85 dB, MC seeds 1007/1008 within 1.2 dB
-    # of a plain DFT after 400 ns.  It cuts every short tone and MC run by
-    # an eighth of its length.
-    variable settle {short 80e-9 full 250e-9}
-    variable ramp {short 60e-9 full 100e-9}
-    # Maximum step of the gain/IRR runs (plans A/B and the Monte Carlo).
-    # Short form 12.5 ps (bench default 10 ps): at typical, both bands, the
-    # gains read 0.02-0.08 dB lower (the safe side) and the IRRs within
-    # 0.5 dB with floors at 60-80 dB; a run took 57 s instead of 83 s
-    # (an uncommitted script, not repeatable here).  Not for the two-tone runs: IIP3
-    # read 0.1-0.2 dB higher, the unsafe side.
+    variable if_lo 15e6
+    variable if_hi 45e6
+    variable grid {short 5e6 full 5e6}
+    variable kinds {rf im1 im2}
+    # Settling before the window: the tones rise under a raised cosine
+    # over ramp, the LOs over the bench's tramp_lo.  The ramp matters more
+    # than the settle: an onset that is short against the IF period excites
+    # the polyphase and the IF stage, whose decay leaks into the IF bins
+    # (two-tone runs at typical read a floor 60 dBc under the tones after
+    # 80 ns with a 60 ns onset, 85-95 dBc after 120 ns with a 100 ns onset;
+    # reports/settle/settle.tcl compares every figure with a 500 ns settle).
+    variable settle {short 120e-9 full 250e-9}
+    variable ramp {short 100e-9 full 200e-9}
+    # Maximum step of the gain/IRR runs (and the Monte Carlo).
     variable tone_tmax {short 12.5e-12 full 10e-12}
 }
-proc holif::measure::irr_runs {band form pin {floor 1}} {
-    variable plans
+proc holif::measure::form_check {form} {
+    if {$form ni {short full}} { error "holif: unknown form '$form' (short or full)" }
+}
+proc holif::measure::if_grid {form} {
+    variable grid
+    form_check $form
+    dict get $grid $form
+}
+proc holif::measure::if_points {form} {
+    variable if_lo; variable if_hi
+    set g [if_grid $form]
+    set out {}
+    for {set k 0} {$if_lo + $k*$g <= $if_hi*(1+1e-9)} {incr k} { lappend out [expr {$if_lo + $k*$g}] }
+    return $out
+}
+# Empty bins: one grid step outside each band edge.
+proc holif::measure::probe_bins {form} {
+    variable if_lo; variable if_hi
+    set g [if_grid $form]
+    list [expr {$if_lo - $g}] [expr {$if_hi + $g}]
+}
+
+# Runs for one band: {tag tones roles}, roles {f kind} per measured bin
+# (kind rf|im1|im2 for a tone's bin, probe for an empty one).
+proc holif::measure::irr_runs {band form pin {kinds {rf im1 im2}}} {
     set v [voc $pin]
-    switch -- $form {
-        short { set use A }
-        full  { set use {A B} }
-        default { error "holif: unknown form '$form' (short or full)" }
-    }
     set runs {}
-    foreach pl $use {
-        set tones {}; set roles {}; set ftones {}; set froles {}; set k 0
-        foreach {f kind} [dict get $plans $pl] {
-            set t [list [rf_of $kind $band $f] $v [expr {72*$k}]]
-            lappend tones $t
+    foreach kind $kinds {
+        if {$kind ni {rf im1 im2}} { error "holif: unknown tone kind '$kind' (rf, im1 or im2)" }
+        set tones {}; set roles {}; set k 0
+        foreach f [if_points $form] {
+            # phases spread so the tones' peaks do not add
+            lappend tones [list [rf_of $kind $band $f] $v [expr {72*$k}]]
             lappend roles [list $f $kind]
-            # The floor run measures its wanted bins too (role "tone", read
-            # by no figure): the least-squares phasor models only measured
-            # bins, and a tone off the model would leak through its drift term.
-            if {$kind eq "rf"} { lappend ftones $t; lappend froles [list $f tone] } else { lappend froles [list $f floor] }
             incr k
         }
-        lappend runs [list $band-$pl $tones $roles]
-        if {$floor} { lappend runs [list $band-${pl}floor $ftones $froles] }
+        foreach f [probe_bins $form] { lappend roles [list $f probe] }
+        lappend runs [list $band-$kind $tones $roles]
     }
     return $runs
 }
 
 # Build the tone-bench jobs for a corner; returns {jobs meta}.
 proc holif::measure::irr_jobs {spec corner form args} {
-    set opts [dict create pin -50 bands {low high} extra {} tag "" floor 1]
-    foreach {k v} $args { dict set opts $k $v }
+    variable settle; variable ramp; variable tone_tmax; variable kinds
+    set opts [dict create pin -50 bands {low high} extra {} tag "" kinds $kinds]
+    foreach {k v} $args {
+        if {![dict exists $opts $k]} { error "holif: irr_jobs has no option '$k'" }
+        dict set opts $k $v
+    }
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {
-        foreach r [irr_runs $band $form [dict get $opts pin] [dict get $opts floor]] {
+        foreach r [irr_runs $band $form [dict get $opts pin] [dict get $opts kinds]] {
             lassign $r tag tones roles
             set id $corner[dict get $opts tag]/$tag
             set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
-            variable settle; variable ramp
-            variable tone_tmax
-            set p [dict merge [dict create tsettle [dict get $settle $form] tramp [dict get $ramp $form] tmax [dict get $tone_tmax $form]] [dict get $opts extra] \
+            set p [dict merge [dict create tsettle [dict get $settle $form] tramp [dict get $ramp $form] tmax [dict get $tone_tmax $form] \
+                twin [expr {1.0/[if_grid $form]}]] [dict get $opts extra] \
                 [dict create band $band tones $tones meas $bins title "gain/IRR $tag"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $tag]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
-            dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]]]
+            dict set meta $id [dict create band $band roles $roles tones $tones voc [voc [dict get $opts pin]] \
+                rsrc [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc]]
         }
     }
     list $jobs $meta
 }
 
+# A run's floor at an IF point: its empty bins' readings (column col of
+# {f |vi| |vq|}), interpolated in dB between the bins below and above the
+# band.  What leaks into a bin (the start-up drift the fit does not model,
+# numerical noise) falls with frequency, so the bin below the band reads
+# the most and sets the floor of the lowest points.
+proc holif::measure::probe_at {probes col f} {
+    if {![llength $probes]} { error "holif: the run has no empty bins to read its floor from" }
+    set pts [lsort -real -index 0 [lmap p $probes {list [lindex $p 0] [db [lindex $p $col]]}]]
+    expr {pow(10.0, [holif::irr::interp $pts $f]/20.0)}
+}
+
+# The key of an IF frequency in a figure dict (30e6 and 3e7 are one key).
+proc holif::measure::fkey {f} { expr {double($f)} }
+
 # Linear interpolation of gain (dB) over IF.
 proc holif::measure::interp {pts f} { holif::irr::interp $pts $f }
 
-# From tone results: per band gains (dB) of each kind at each IF, IRRs,
-# floors, I/Q balance at 30 MHz and the current.
+# The source's open-circuit voltage phasor of a tone {f voc ph}: the bench
+# drives voc*sin(wt + ph) differentially; phasor convention
+# x = re cos(wt) - im sin(wt).
+proc holif::measure::voc_phasor {tone} {
+    lassign $tone f v ph
+    set r [expr {$ph*acos(-1)/180.0}]
+    list [expr {$v*sin($r)}] [expr {-$v*cos($r)}]
+}
+
+# Input impedance from the pin voltage and the source: Vpin = Voc Z/(Z+Rs).
+proc holif::measure::zin {vpin voc rs} {
+    mul [list $rs 0.0] [div $vpin [sub $voc $vpin]]
+}
+
+# A reading against its floor (both in dB, the floor as the IRR the bench
+# would read for no image at all): {value 0} or, within floor_margin of it,
+# the lower bound {min(reading, floor) - floor_margin 1}.  No floor: FLOOR.
+namespace eval holif::measure { variable floor_margin 6.0 }
+proc holif::measure::judge_irr {irr floor} {
+    variable floor_margin
+    if {$floor eq ""} { return {FLOOR 0} }
+    if {$irr > $floor - $floor_margin + 1e-9} { return [list [expr {min($irr, $floor) - $floor_margin}] 1] }
+    list $irr 0
+}
+
+# From tone results, per band:
+#   gain      {f dB}: the worse output's gain from the pins (IF2 output over
+#             the differential RF voltage at the block's pins)
+#   gain_iq   {f dB_I dB_Q}; gain_av {f dB}: I output over the available
+#             voltage (Voc/2) of the source, what the NF is referred to
+#   irr1/irr2 {f irr floor}: the output whose judged reading is the worse
+#   irr1_iq/irr2_iq {f irrI floorI irrQ floorQ}
+#   zin       {f_rf re im} at every wanted tone; iq {f {Q/I dB, deg}}
+# and current_mA.  The floor of a point is the IRR the bench would read if
+# the image run's output held only what its empty bins hold there
+# (holif::measure::probe_at).
 proc holif::measure::irr_figures {results meta} {
-    set g [dict create]
+    set raw [dict create]
     set out [dict create]
     set idd {}
     dict for {id m} $meta {
         set res [dict get $results $id]
         set band [dict get $m band]
-        set a [expr {[dict get $m voc]/2.0}]
         # The bench draws iref from vdd (Iiref vdd iref), so the vdd source's
         # current already holds it: counted once.
         lappend idd [lindex [dict get $res idd] 0]
+        set probes {}
         foreach r [dict get $m roles] {
             lassign $r f kind
-            set vi [phasor $res vi $f]
-            set vq [phasor $res vq $f]
-            dict set g $band $kind $f [db [expr {[abs $vi]/$a}]]
-            if {$kind eq "rf"} {
-                set ratio [div $vq $vi]
-                dict set out $band iq $f [list [db [abs $ratio]] [expr {[arg $ratio]*180.0/acos(-1)}]]
-            }
+            if {$kind ne "probe"} continue
+            lappend probes [list $f [abs [phasor $res vi $f]] [abs [phasor $res vq $f]]]
+        }
+        foreach r [dict get $m roles] t [dict get $m tones] {
+            lassign $r f kind
+            if {$kind eq "probe"} continue
+            set vpin [phasor $res vrf [lindex $t 0]]
+            dict set raw $band $kind $f [dict create vi [phasor $res vi $f] vq [phasor $res vq $f] vpin $vpin \
+                voc [voc_phasor $t] rf [lindex $t 0] probe_i [probe_at $probes 1 $f] probe_q [probe_at $probes 2 $f] rsrc [dict get $m rsrc]]
         }
     }
     dict set out current_mA [expr {1e3*[tcl::mathfunc::max {*}$idd]}]
-    dict for {band kinds} $g {
-        set wanted {}
-        dict for {f gg} [dict get $kinds rf] { lappend wanted [list $f $gg] }
-        dict set out $band gain $wanted
+    dict for {band kinds} $raw {
+        if {![dict exists $kinds rf]} { error "holif: band $band has no wanted-tone run" }
+        set gain {}; set giq {}; set gav {}; set z {}
+        dict for {f d} [dict get $kinds rf] {
+            set ap [abs [dict get $d vpin]]
+            set gi [db [expr {[abs [dict get $d vi]]/$ap}]]
+            set gq [db [expr {[abs [dict get $d vq]]/$ap}]]
+            lappend gain [list $f [expr {min($gi, $gq)}]]
+            lappend giq [list $f $gi $gq]
+            lappend gav [list $f [db [expr {[abs [dict get $d vi]]/([abs [dict get $d voc]]/2.0)}]]]
+            lappend z [list [dict get $d rf] {*}[zin [dict get $d vpin] [dict get $d voc] [dict get $d rsrc]]]
+            set ratio [div [dict get $d vq] [dict get $d vi]]
+            dict set out $band iq [fkey $f] [list [db [abs $ratio]] [expr {[arg $ratio]*180.0/acos(-1)}]]
+        }
+        dict set out $band gain $gain
+        dict set out $band gain_iq $giq
+        dict set out $band gain_av $gav
+        dict set out $band zin $z
         foreach {name kind} {irr1 im1 irr2 im2} {
-            set l {}
+            set l {}; set liq {}
             if {[dict exists $kinds $kind]} {
-                dict for {f gi} [dict get $kinds $kind] {
-                    set gw [interp $wanted $f]
-                    # Without a floor run here the floor is unknown: "" (the
-                    # sign-off takes the typical run's floor, the
-                    # simulator's, which does not move with the corner).
-                    set fl ""
-                    if {[dict exists $kinds floor $f]} { set fl [dict get $kinds floor $f] }
-                    lappend l [list $f [expr {$gw - $gi}] [expr {$fl eq "" ? "" : $gw - $fl}]]
+                dict for {f d} [dict get $kinds $kind] {
+                    if {![dict exists $kinds rf $f]} continue
+                    set w [dict get $kinds rf $f]
+                    set ap [abs [dict get $d vpin]]
+                    set row [list $f]
+                    set best ""
+                    foreach {o p} {vi probe_i vq probe_q} {
+                        set gw [db [expr {[abs [dict get $w $o]]/[abs [dict get $w vpin]]}]]
+                        set irr [expr {$gw - [db [expr {[abs [dict get $d $o]]/$ap}]]}]
+                        set fl [expr {$gw - [db [expr {[dict get $d $p]/$ap}]]}]
+                        lappend row $irr $fl
+                        set j [lindex [judge_irr $irr $fl] 0]
+                        if {$best eq "" || $j < [lindex $best 0]} { set best [list $j $irr $fl] }
+                    }
+                    lappend l [list $f [lindex $best 1] [lindex $best 2]]
+                    lappend liq $row
                 }
             }
             dict set out $band $name $l
+            dict set out $band ${name}_iq $liq
         }
     }
     return $out
 }
 
 # ------------------------------------------------------------ linearity
-# Two tones at IF2 25 and 30 MHz (IM3 at 20 and 35 MHz, on the grid) over a
-# power sweep for IIP3; one tone at 30 MHz over a sweep for P1dB.
+# IIP3: two tones one grid step apart ending at 30 MHz (22.5/30 MHz on the
+# short grid, 25/30 on the full), IM3 one step below and above them; two
+# levels 10 dB apart, so the fundamental's slope (1) and IM3's (3) are read
+# and checked.  P1dB: one tone at 30 MHz at two levels, its pin gain
+# against the small-signal pin gain at 30 MHz of the wanted-tone run of the
+# same column and band.  Levels are the source's available power per tone
+# (dBm); every figure is referred to the measured pin voltage.
+namespace eval holif::measure {
+    # Two-tone levels: at typical IM3 grows 3.00 dB/dB from -40 to -25 dBm
+    # and 3.0 from -30 to -20 dBm once settled; at -35 dBm and below it sits
+    # within 10-20 dB of what the bench reads on empty bins, so the lower
+    # level is -30 dBm.
+    variable ip_levels {twotone {-30 -20} single {-15 -10 -5}}
+    # Settle of the two-tone and single-tone runs (reports/settle/settle.tcl
+    # compares them with 500 ns at slow and fast).
+    variable ip_settle {short 120e-9 full 250e-9}
+    # Slope tolerances: a figure outside them is rejected, not reported.
+    variable slope_tol {fund {1.0 0.1} im3 {3.0 0.3}}
+}
 proc holif::measure::ip_levels {form} {
-    if {$form eq "full"} {
-        return [dict create twotone {-40 -35 -30 -25 -20 -15} single {-40 -25 -20 -15 -10 -5 0}]
-    }
-    # One two-tone level (the slope check needs the full form's sweep).
-    return [dict create twotone {-30} single {-40 -15 -10}]
+    variable ip_levels
+    form_check $form
+    return $ip_levels
 }
-
-# Settle before the two-tone window: the short form's tone settle, the full
-# form's bench default.
 proc holif::measure::ip_settle {form} {
-    variable settle
-    if {$form eq "short"} { return [dict get $settle short] }
-    dict get [holif::bench::params tone {}] tsettle
+    variable ip_settle
+    form_check $form
+    dict get $ip_settle $form
+}
+# Two-tone bins: {tone1 tone2 im3_low im3_high}.
+proc holif::measure::twotone_bins {form} {
+    set g [if_grid $form]
+    set f2 30e6
+    set f1 [expr {$f2 - $g}]
+    list $f1 $f2 [expr {$f1 - $g}] [expr {$f2 + $g}]
 }
 
-# single 0 leaves out the single-tone P1dB sweep (the short form sweeps it
-# at its first corner only: P1dB has no limit, and the sweep is 2/3 of the
-# bench's runs).
+# single: 1 sweeps P1dB in every band of the run, 0 in none, or a list of bands.
 proc holif::measure::ip_jobs {spec corner form args} {
+    variable ramp; variable tone_tmax
     set opts [dict create bands {low high} extra {} tag "" single 1]
-    foreach {k v} $args { dict set opts $k $v }
+    foreach {k v} $args {
+        if {![dict exists $opts $k]} { error "holif: ip_jobs has no option '$k'" }
+        dict set opts $k $v
+    }
     set lv [ip_levels $form]
-    # single: 1 sweeps P1dB in every band, 0 in none, or a list of bands
     set sbands [dict get $opts bands]
     switch -- [dict get $opts single] {
         1 {}
-        0 { dict set lv single {} }
+        0 { set sbands {} }
         default { set sbands [dict get $opts single] }
     }
-    # The short form settles as the tone plans do: two-tone IIP3 at the fast
-    # corner read -4.61/-3.83 dBm at 80 ns against -4.68/-3.86 at 160 ns
-    # (an uncommitted script, not repeatable here).  The full form keeps the bench default.
-    variable ramp
-    set st [expr {$form eq "short" ? [dict create tsettle [ip_settle short] tramp [dict get $ramp short]] : {}}]
+    lassign [twotone_bins $form] f1 f2 i1 i2
+    set probes [probe_bins $form]
+    # IIP3 reads +-0.1 to 0.2 dB with the step: the two-tone runs keep the
+    # finer step of the full form in both forms.
+    set st [dict create tsettle [ip_settle $form] tramp [expr {min([dict get $ramp $form], [ip_settle $form] - 20e-9)}] tmax [dict get $tone_tmax full] twin [expr {1.0/[if_grid $form]}]]
+    set rs [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc]
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {
-        set f1 [rf_of rf $band 25e6]; set f2 [rf_of rf $band 30e6]
+        set r1 [rf_of rf $band $f1]; set r2 [rf_of rf $band $f2]
         foreach p [dict get $lv twotone] {
             set v [voc $p]
             set id $corner[dict get $opts tag]/$band-2t[string map {- m} $p]
+            set tones [list [list $r1 $v 0] [list $r2 $v 45]]
             set pp [dict merge $st [dict get $opts extra] [dict create band $band \
-                tones [list [list $f1 $v 0] [list $f2 $v 45]] meas {20e6 25e6 30e6 35e6} title "two-tone $p dBm"]]
+                tones $tones meas [lsort -real [concat $f1 $f2 $i1 $i2 $probes]] title "two-tone $p dBm"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $band-2t$p]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $pp $dir]]
-            dict set meta $id [dict create kind twotone band $band pin $p voc $v]
+            dict set meta $id [dict create kind twotone band $band pin $p voc $v tones $tones bins [list $f1 $f2 $i1 $i2] rsrc $rs]
         }
-        foreach p [expr {$band in $sbands ? [dict get $lv single] : {}}] {
+        if {$band ni $sbands} continue
+        foreach p [dict get $lv single] {
             set v [voc $p]
             set id $corner[dict get $opts tag]/$band-1t[string map {- m} $p]
+            set tones [list [list $r2 $v 0]]
             set pp [dict merge $st [dict get $opts extra] [dict create band $band \
-                tones [list [list $f2 $v 0]] meas {30e6} title "single tone $p dBm"]]
+                tones $tones meas [lsort -real [concat $f2 $probes]] title "single tone $p dBm"]]
             set dir [holif::bench::rundir $spec tone $corner[dict get $opts tag] $band-1t$p]
             lappend jobs [list $id [holif::bench::tone_deck $spec $corner $pp $dir]]
-            dict set meta $id [dict create kind single band $band pin $p voc $v]
+            dict set meta $id [dict create kind single band $band pin $p voc $v tones $tones bins [list $f2] rsrc $rs]
         }
     }
     list $jobs $meta
 }
 
-# IIP3 (dBm) per band from the lowest two-tone level, with the IM3 slope
-# between the two lowest levels (3 dB/dB expected); P1dB (dBm) by
-# interpolating where gain falls 1 dB below the lowest-level gain.
-proc holif::measure::ip_figures {results meta} {
+# Power a differential pin voltage (peak phasor) would deliver to rsrc (dBm).
+proc holif::measure::pin_dbm {vpin {r 100.0}} {
+    set a [abs $vpin]
+    expr {10.0*log10($a*$a/(2.0*$r)/1e-3)}
+}
+
+# Per band: IIP3 (dBm, pin-referred) from the lower level, the slopes of
+# the fundamental and of IM3 between the two levels, each output's reading;
+# the worse output's IIP3 is the figure, "REJECTED" where a slope is out of
+# its tolerance.  P1dB (dBm at the pins) where the pin gain at 30 MHz falls
+# 1 dB below the small-signal pin gain ss (dict band -> {dB_I dB_Q} at 30
+# MHz), by linear interpolation in pin power; ">P" if it is not reached.
+proc holif::measure::ip_figures {results meta {ss {}}} {
+    variable slope_tol
     set out [dict create]
     set tt [dict create]; set st [dict create]
     dict for {id m} $meta {
         set res [dict get $results $id]
         set band [dict get $m band]; set p [dict get $m pin]
-        set a [expr {[dict get $m voc]/2.0}]
+        set rs [dict get $m rsrc]
+        set tones [dict get $m tones]
+        set pp [expr {([pin_dbm [phasor $res vrf [lindex $tones 0 0]] $rs] + [pin_dbm [phasor $res vrf [lindex $tones end 0]] $rs])/2.0}]
         if {[dict get $m kind] eq "twotone"} {
-            set fund [expr {([db [abs [phasor $res vi 25e6]]] + [db [abs [phasor $res vi 30e6]]])/2.0}]
-            set im3 [expr {([db [abs [phasor $res vi 20e6]]] + [db [abs [phasor $res vi 35e6]]])/2.0}]
-            dict set tt $band $p [list $fund $im3]
-        } else {
-            dict set st $band $p [db [expr {[abs [phasor $res vi 30e6]]/$a}]]
-        }
-    }
-    dict for {band levels} $tt {
-        set ps [lsort -real [dict keys $levels]]
-        lassign [dict get $levels [lindex $ps 0]] f0 i0
-        set iip3 [expr {[lindex $ps 0] + ($f0 - $i0)/2.0}]
-        set slope ""
-        if {[llength $ps] > 1} {
-            lassign [dict get $levels [lindex $ps 1]] f1 i1
-            set slope [expr {($i1 - $i0)/([lindex $ps 1] - [lindex $ps 0])}]
-        }
-        dict set out $band iip3 $iip3
-        dict set out $band im3_slope $slope
-        dict set out $band twotone $levels
-    }
-    dict for {band levels} $st {
-        set ps [lsort -real [dict keys $levels]]
-        set g0 [dict get $levels [lindex $ps 0]]
-        set p1 ""
-        set prev [lindex $ps 0]
-        foreach p [lrange $ps 1 end] {
-            set gp [dict get $levels $prev]; set g [dict get $levels $p]
-            if {$g <= $g0 - 1.0} {
-                set p1 [expr {$prev + ($p-$prev)*(($g0-1.0)-$gp)/($g-$gp)}]
-                break
+            lassign [dict get $m bins] f1 f2 i1 i2
+            foreach o {vi vq} {
+                set fund [expr {([db [abs [phasor $res $o $f1]]] + [db [abs [phasor $res $o $f2]]])/2.0}]
+                set im3 [expr {([db [abs [phasor $res $o $i1]]] + [db [abs [phasor $res $o $i2]]])/2.0}]
+                dict set tt $band $o $p [list $pp $fund $im3]
             }
-            set prev $p
+        } else {
+            set f2 [lindex [dict get $m bins] 0]
+            set vp [abs [phasor $res vrf [lindex $tones 0 0]]]
+            foreach o {vi vq} {
+                dict set st $band $o $p [list $pp [db [expr {[abs [phasor $res $o $f2]]/$vp}]]]
+            }
         }
-        if {$p1 eq ""} { set p1 [format ">%g" [lindex $ps end]] }
-        dict set out $band p1db $p1
-        dict set out $band single $levels
+    }
+    lassign [dict get $slope_tol fund] fs0 fst
+    lassign [dict get $slope_tol im3] is0 ist
+    dict for {band outs} $tt {
+        set worst ""
+        dict for {o levels} $outs {
+            set ps [lsort -real [dict keys $levels]]
+            if {[llength $ps] < 2} { error "holif: IIP3 in the $band band needs two two-tone levels (got [llength $ps])" }
+            lassign [dict get $levels [lindex $ps 0]] p0 f0 i0
+            lassign [dict get $levels [lindex $ps end]] p1 f1 i1
+            set iip3 [expr {$p0 + ($f0 - $i0)/2.0}]
+            set fs [expr {($f1 - $f0)/($p1 - $p0)}]
+            set is [expr {($i1 - $i0)/($p1 - $p0)}]
+            set ok [expr {abs($fs - $fs0) <= $fst + 1e-9 && abs($is - $is0) <= $ist + 1e-9}]
+            dict set out $band ip_$o [dict create iip3 $iip3 iip3_high [expr {$p1 + ($f1 - $i1)/2.0}] fund_slope $fs im3_slope $is ok $ok levels $levels]
+            if {$worst eq "" || $iip3 < [lindex $worst 0]} { set worst [list $iip3 $fs $is $ok] }
+        }
+        lassign $worst iip3 fs is
+        set allok [expr {[dict get $out $band ip_vi ok] && [dict get $out $band ip_vq ok]}]
+        dict set out $band iip3 [expr {$allok ? $iip3 : "REJECTED"}]
+        dict set out $band iip3_value $iip3
+        dict set out $band fund_slope $fs
+        dict set out $band im3_slope $is
+    }
+    dict for {band outs} $st {
+        set worst ""
+        dict for {o levels} $outs {
+            if {![dict exists $ss $band]} { error "holif: P1dB in the $band band needs the small-signal gain at 30 MHz of the same column" }
+            set g0 [lindex [dict get $ss $band] [expr {$o eq "vi" ? 0 : 1}]]
+            set pts {}
+            foreach p [lsort -real [dict keys $levels]] {
+                lassign [dict get $levels $p] pp g
+                lappend pts [list $pp [expr {$g0 - $g}]]
+            }
+            # (pin power, compression) from the lower level upwards; a first
+            # level already past 1 dB gives only a bound
+            set p1 ""
+            if {[lindex $pts 0 1] >= 1.0} { set p1 [format "<%.2f" [lindex $pts 0 0]]; set pts {} }
+            set prev [list -100.0 0.0]
+            foreach pt $pts {
+                lassign $prev pa ca; lassign $pt pb cb
+                if {$cb >= 1.0} {
+                    set p1 [expr {$pa + ($pb - $pa)*(1.0 - $ca)/($cb - $ca)}]
+                    break
+                }
+                set prev $pt
+            }
+            if {$p1 eq ""} { set p1 [format ">%.2f" [lindex [dict get $levels [lindex [lsort -real [dict keys $levels]] end]] 0]] }
+            dict set out $band p1db_$o [dict create p1db $p1 comp $pts]
+            set v [expr {[string is double -strict $p1] ? $p1 : 1e9}]
+            if {$worst eq "" || $v < [lindex $worst 0]} { set worst [list $v $p1] }
+        }
+        dict set out $band p1db [lindex $worst 1]
     }
     return $out
 }
@@ -331,7 +480,9 @@ proc holif::measure::noise_jobs {spec corner form args} {
         # (an uncommitted script, not repeatable here, typical, both bands).
         set nt [expr {$form eq "short" ? 20e-12 : 10e-12}]
         # A fixed seed per band: the same deck draws the same source noise.
-        set p [dict merge [dict create seed [dict get {low 1001 high 1002} $band] detrend 0 noise_nt $nt tsettle [dict get $nf_settle $form] tramp [expr {0.6*[dict get $nf_settle $form]}]] [dict get $opts extra] [dict create band $band tones {} meas $bins \
+        # The plain DFT on the 0.1 ns grid it was checked on (no low-pass:
+        # the periodogram sums power over contiguous bins).
+        set p [dict merge [dict create seed [dict get {low 1001 high 1002} $band] detrend 0 lpf 0 tstep 0.1e-9 noise_nt $nt tsettle [dict get $nf_settle $form] tramp [expr {0.6*[dict get $nf_settle $form]}]] [dict get $opts extra] [dict create band $band tones {} meas $bins \
             twin $twin src_noise $nf_scale title "SSB NF source noise"]]
         lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
         dict set meta $id [dict create kind tran band $band bins $bins df $df]
@@ -339,7 +490,8 @@ proc holif::measure::noise_jobs {spec corner form args} {
     list $jobs $meta
 }
 
-# gains: dict band -> conversion gain at 30 MHz (dB).
+# gains: dict band -> available-voltage conversion gain at 30 MHz (dB,
+# output over half the source's open-circuit voltage).
 proc holif::measure::noise_figures {results meta gains} {
     variable nf_scale
     set k 1.380649e-23
@@ -370,34 +522,41 @@ proc holif::measure::noise_figures {results meta gains} {
 
 # ---------------------------------------------------------------- Monte Carlo
 # Mismatch only (the kit's *_mismatch sections), one fixed seed per sample
-# (setseed N then reset in the deck), both bands, interleaved IRR plan.
+# (setseed N then reset in the deck), both bands, the same three runs per
+# band as the short form's columns: every sample reads gain, IRR1 and IRR2
+# at every IF point on I and Q, each against its own run's floor.
 proc holif::measure::mc_jobs {spec corner n seed0 args} {
-    variable tone_tmax
-    set opts [dict create pin -50 extra {} tag "" bands {low high} tmax [dict get $tone_tmax short]]
-    foreach {k v} $args { dict set opts $k $v }
+    variable tone_tmax; variable settle; variable ramp
+    variable kinds
+    set opts [dict create pin -50 extra {} tag "" bands {low high} tmax [dict get $tone_tmax short] form short kinds $kinds]
+    foreach {k v} $args {
+        if {![dict exists $opts $k]} { error "holif: mc_jobs has no option '$k'" }
+        dict set opts $k $v
+    }
+    set form [dict get $opts form]
+    set rs [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc]
     set jobs {}; set meta {}
     for {set i 0} {$i < $n} {incr i} {
         set seed [expr {$seed0 + $i}]
         foreach band [dict get $opts bands] {
-            lassign [irr_runs $band short [dict get $opts pin] 0] run
-            lassign $run tag tones roles
-            set id $corner[dict get $opts tag]/mc$seed/$band
-            set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
-            variable settle; variable ramp
-            # extra last: a fault (mismatch 0) must be able to override.
-            # tmax as the short form's gain/IRR runs (tone_tmax above), in
-            # both forms: a sample's worst IRR sits 20-40 dB under the floors.
-            set p [dict merge [dict create tsettle [dict get $settle short] tramp [dict get $ramp short] band $band tones $tones meas $bins \
-                mismatch 1 seed $seed tmax [dict get $opts tmax] title "MC seed $seed"] [dict get $opts extra]]
-            set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $band]
-            lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
-            dict set meta $id [dict create band $band roles $roles voc [voc [dict get $opts pin]] seed $seed]
+            foreach run [irr_runs $band $form [dict get $opts pin] [dict get $opts kinds]] {
+                lassign $run tag tones roles
+                set id $corner[dict get $opts tag]/mc$seed/$tag
+                set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
+                # extra last: a fault (mismatch 0) must be able to override.
+                set p [dict merge [dict create tsettle [dict get $settle $form] tramp [dict get $ramp $form] twin [expr {1.0/[if_grid $form]}] \
+                    band $band tones $tones meas $bins mismatch 1 seed $seed tmax [dict get $opts tmax] title "MC seed $seed"] [dict get $opts extra]]
+                set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $tag]
+                lappend jobs [list $id [holif::bench::tone_deck $spec $corner $p $dir]]
+                dict set meta $id [dict create band $band roles $roles tones $tones voc [voc [dict get $opts pin]] seed $seed rsrc $rs]
+            }
         }
     }
     list $jobs $meta
 }
 
-# Per-sample worst IRR and the yield at a threshold (dB).
+# Per-sample worst IRR (each reading judged against its floor) and the
+# yield at a threshold (dB).
 proc holif::measure::mc_figures {results meta threshold} {
     set per [dict create]
     dict for {id m} $meta {
@@ -413,7 +572,10 @@ proc holif::measure::mc_figures {results meta threshold} {
         foreach band {low high} {
             if {![dict exists $f $band]} continue
             foreach name {irr1 irr2} {
-                foreach e [dict get $f $band $name] { set w [expr {min($w, [lindex $e 1])}] }
+                foreach e [dict get $f $band $name] {
+                    lassign $e fr irr fl
+                    set w [expr {min($w, [lindex [judge_irr $irr $fl] 0])}]
+                }
             }
         }
         lappend worst $w
@@ -472,11 +634,11 @@ proc holif::measure::binom {n j p} {
 
 # Several tone-plan scenarios in one parallel run.  scenarios: list of
 # {name spec corner form extra}; returns dict name -> irr_figures.
-proc holif::measure::irr_scenarios {scenarios {floor 0}} {
+proc holif::measure::irr_scenarios {scenarios} {
     set jobs {}; set metas [dict create]
     foreach s $scenarios {
         lassign $s name spec corner form extra
-        lassign [irr_jobs $spec $corner $form extra $extra tag -$name floor $floor] j m
+        lassign [irr_jobs $spec $corner $form extra $extra tag -$name] j m
         lappend jobs {*}$j
         dict set metas $name $m
     }

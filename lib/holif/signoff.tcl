@@ -18,9 +18,15 @@ proc holif::signoff::defaults {form} {
         return [dict create form full corners [holif::corners::names full] post_corners [holif::corners::names short] \
             mc_n 200 mc_seed 1000 benches {tone ip noise mc} post_benches {tone ip noise}]
     }
-    # The short form's post-layout columns run gain/IRR/current and NF; the
-    # extraction adds C and R, which move those, not the large-signal figures.
-    dict create form short corners [holif::corners::names short] mc_n 20 mc_seed 1000 benches {tone ip noise mc} post_benches {tone noise}
+    # The short form is what CI runs on two cores within the brief's hour:
+    # gain/IRR over the whole band and NF in every column, IIP3 with both
+    # slopes on the schematic, P1dB at typical.  A run of the tone bench
+    # costs about 61 s of one core (320 ns at a 12.5 ps step); the whole of
+    # issue 13 in every column with the 20-sample Monte Carlo is about 210
+    # runs, 3.6 h of one core.  What the short form leaves out the full form
+    # runs, and tests/cases/unmet.tcl lists as not measured.
+    dict create form short corners [holif::corners::names short] mc_n 0 mc_seed 1000 benches {tone ip noise} post_benches {tone noise} \
+        p1db_at {typ low}
 }
 
 # The corners a view runs at: the extracted view ("-post") at post_corners
@@ -50,12 +56,12 @@ proc holif::signoff::simulate {spec opts {views {}}} {
             if {$sfx ne "" && [dict exists $opts post_benches]} { set benches [dict get $opts post_benches] }
             foreach {bench proc} {tone irr_jobs ip ip_jobs noise noise_jobs} {
                 if {$bench ni $benches} continue
-                # The floor run measures the leakage of the wanted tones on
-                # the image bins; once per view, at the first corner.
                 set extra [list tag $sfx]
-                set first [expr {$corner eq [lindex $vcorners 0]}]
-                if {$bench eq "tone"} { lappend extra floor $first }
-                if {$bench eq "ip" && $form eq "short"} { lappend extra single [expr {$first ? "low" : 0}] }
+                # P1dB where the form asks for it ({corner band} pairs), every band elsewhere
+                if {$bench eq "ip" && [dict exists $opts p1db_at]} {
+                    set sb [lmap {c b} [dict get $opts p1db_at] {expr {$c eq $corner ? $b : [continue]}}]
+                    lappend extra single [expr {[llength $sb] ? $sb : 0}]
+                }
                 # Short form: NF in the high band only, the band with the
                 # lower conversion gain and the higher NF at every corner and
                 # view so far (17.8 against 16.0 dB at typical); the NF
@@ -85,12 +91,22 @@ proc holif::signoff::simulate {spec opts {views {}}} {
             if {![dict size $sub]} continue
             switch $bench {
                 tone  { dict set fig $corner tone [holif::measure::irr_figures $res $sub] }
-                ip    { dict set fig $corner ip [holif::measure::ip_figures $res $sub] }
+                ip    {
+                    # P1dB against the small-signal pin gain of the same column
+                    set ss [dict create]
+                    foreach band {low high} {
+                        if {![dict exists $fig $corner tone $band]} continue
+                        dict set ss $band [lrange [lsearch -exact -inline -index 0 -real [dict get $fig $corner tone $band gain_iq] 30e6] 1 2]
+                    }
+                    dict set fig $corner ip [holif::measure::ip_figures $res $sub $ss]
+                }
                 noise {
+                    # the NF is referred to the source: its gain is the
+                    # available-voltage gain, not the pin gain
                     set g [dict create]
                     foreach band {low high} {
                         if {![dict exists $fig $corner tone $band]} continue
-                        dict set g $band [lindex [lsearch -inline -index 0 -real [dict get $fig $corner tone $band gain] 30e6] 1]
+                        dict set g $band [lindex [lsearch -exact -inline -index 0 -real [dict get $fig $corner tone $band gain_av] 30e6] 1]
                     }
                     dict set fig $corner noise [holif::measure::noise_figures $res $sub $g]
                 }
@@ -113,19 +129,6 @@ proc holif::signoff::simulate {spec opts {views {}}} {
 proc holif::signoff::rows {spec fig corners {layout {}}} {
     variable bounds [dict create]
     set meas [dict create]
-    # Floors per band and IF from the corner that ran the floor runs.
-    set floors [dict create]
-    foreach corner $corners {
-        if {![dict exists $fig $corner tone]} continue
-        foreach band {low high} {
-            foreach name {irr1 irr2} {
-                foreach e [dict get $fig $corner tone $band $name] {
-                    lassign $e f irr floor
-                    if {$floor ne ""} { dict set floors $band,$name,$f [expr {$floor}] }
-                }
-            }
-        }
-    }
     foreach corner $corners {
         if {![dict exists $fig $corner]} continue
         set c [holif::corners::get [lindex [split $corner -] 0]]
@@ -139,13 +142,12 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
                 foreach {name var} {irr1 i1 irr2 i2} {
                     foreach e [dict get $t $band $name] {
                         lassign $e f irr floor
-                        if {$floor eq "" && [dict exists $floors $band,$name,$f]} { set floor [dict get $floors $band,$name,$f] }
                         lassign [judged_irr $irr $floor] v bound
                         lappend $var $v
                         if {$bound} { dict lappend ::holif::signoff::bounds $corner $name }
                     }
                 }
-                lassign [dict get $t $band iq 30e6] gerr ph
+                lassign [dict get $t $band iq [holif::measure::fkey 30e6]] gerr ph
                 lappend ge [expr {abs($gerr)}]
                 lappend pe [expr {abs(abs($ph) - 90.0)}]
             }
@@ -162,14 +164,16 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
         if {![dict exists $fig $corner noise] && [string match *-post $corner]} { dict set meas nf $corner n/r }
         if {[dict exists $fig $corner ip]} {
             set ip [dict get $fig $corner ip]
-            dict set meas iip3 $corner [holif::datasheet::worst min [lmap b {low high} {dict get $ip $b iip3}]]
-            if {![dict exists $ip low p1db]} {
-                # the short form sweeps P1dB at its first corner only
+            # a band whose slopes fall outside their tolerance rejects the column
+            set v [lmap b {low high} {expr {[dict exists $ip $b iip3] ? [dict get $ip $b iip3] : "MISSING"}}]
+            set bad [lsearch -inline -not -regexp $v {^[-+0-9.eE]+$}]
+            dict set meas iip3 $corner [expr {$bad ne "" ? $bad : [holif::datasheet::worst min $v]}]
+            set p1 [lmap b {low high} {expr {[dict exists $ip $b p1db] ? [dict get $ip $b p1db] : [continue]}}]
+            if {![llength $p1]} {
                 dict set meas p1db $corner n/r
             } else {
-                set p1 [lmap b {low high} {expr {[dict exists $ip $b p1db] ? [dict get $ip $b p1db] : [continue]}}]
-                dict set meas p1db $corner [holif::datasheet::worst min $p1]
-                if {[dict get $meas p1db $corner] eq "MISSING"} { dict set meas p1db $corner [lindex $p1 0] }
+                set nums [lmap x $p1 {expr {[string is double -strict $x] ? $x : [continue]}}]
+                dict set meas p1db $corner [expr {[llength $nums] ? [holif::datasheet::worst min $nums] : [lindex $p1 0]}]
             }
         }
         if {[dict exists $fig $corner noise]} {
@@ -181,23 +185,19 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
     if {[dict exists $fig mc]} {
         # A Monte Carlo without spread is no yield figure.
         dict set meas mc_yield typ [expr {[dict exists $fig mc check] ? "NO-SPREAD" : [dict get $fig mc yield]}]
+    } elseif {"typ" in $corners} {
+        # the form ran no Monte Carlo (the short form leaves it to the full one)
+        dict set meas mc_yield typ n/r
     }
     if {[dict exists $layout area_mm2]} { dict set meas area typ [dict get $layout area_mm2] }
     return $meas
 }
 
-# The IRR a datasheet judges, and whether it is a bound.  An IRR whose
-# floor is unknown is no result.  One within floor_margin of the floor (the
-# wanted tones' own leakage into the image bin) is known only as a lower
-# bound: the image is at most leakage + reading, so IRR >= min(IRR, floor) -
-# floor_margin; the bound is judged.
-namespace eval holif::signoff { variable floor_margin 6.0 }
-proc holif::signoff::judged_irr {irr floor} {
-    variable floor_margin
-    if {$floor eq ""} { return {FLOOR 0} }
-    if {$irr > $floor - $floor_margin + 1e-9} { return [list [expr {min($irr, $floor) - $floor_margin}] 1] }
-    list $irr 0
-}
+# The IRR a datasheet judges, and whether it is a bound: a reading within
+# floor_margin of its floor (what its run reads where no tone lands) is
+# known only as the lower bound min(IRR, floor) - floor_margin; an IRR whose
+# floor is unknown is no result (holif::measure::judge_irr).
+proc holif::signoff::judged_irr {irr floor} { holif::measure::judge_irr $irr $floor }
 
 # Band selection: a band's own tone with the switch on that band, over the
 # same tone with the switch on the other band (where it is that band's IM1).
@@ -260,8 +260,8 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     append md $tab
     variable bounds
     if {[info exists bounds] && [dict size $bounds]} {
-        variable floor_margin
-        append md "\nFloor-limited IRR (the image reading sits within $floor_margin dB of the wanted tones' own leakage into the image bin, so the value judged is the lower bound min(IRR, floor) - $floor_margin dB): "
+        set floor_margin $::holif::measure::floor_margin
+        append md "\nFloor-limited IRR (the image reading sits within $floor_margin dB of its run's floor, what the run reads on its empty bins, so the value judged is the lower bound min(IRR, floor) - $floor_margin dB): "
         append md "[join [lmap {c n} $bounds {format "%s: %s" $c [join [lsort -unique $n] {, }]}] {; }].\n"
     }
     append md "\n**Result: [expr {[llength $fails] ? "FAIL ([llength $fails] rows)" : "PASS"}]**\n"
@@ -272,6 +272,7 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
         set vf [dict get $views $v fails]
         append md "| $v | [join [dict get $views $v columns] {, }] | [expr {[llength $vf] ? "FAIL: [join $vf {; }]" : "pass"}] |\n"
     }
+    append md "\n## Input impedance (differential, at the pins)\n\nThe gain is read from the pins; the input is not matched, so the available-voltage gain (against half the 100 ohm source's open-circuit voltage) differs from it by 20 log(2 |Zin/(Zin+100)|) (the last columns). The NF is referred to the 100 ohm source.\n\n[zin_table $fig $corners]"
     append md "\n## Layout sign-off\n\n$lmd"
     append md "\n## Limits\n\nEvery limit in force is the brief's: holif::spec::load refuses a table whose limit differs from its brief column, and tests/spec.test holds both to the brief's copy in tests/cases/brief.tcl.\n"
     if {[dict exists $fig mc]} {
@@ -283,24 +284,43 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
             [dict get $m pass] [dict get $m yield] [dict get $m lcb95] [dict get $m mean] [dict get $m sigma] [dict get $m worst]]
     }
     append md "\n## Per-corner detail\n\n"
+    append md "Gains are from the block's pins (pin gain, I and Q); the available-voltage gain (I, against half the source's open-circuit voltage) is what the NF is referred to. "
+    append md "Each IRR is printed for I and Q with its floor in brackets; a reading within $::holif::measure::floor_margin dB of its floor is printed as the bound it gives (> x). "
+    append md "IIP3 and P1dB are referred to the power the pin voltage would deliver to [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc] ohm differential.\n\n"
     foreach c $corners {
         if {![dict exists $fig $c]} continue
         append md "### $c\n\n| band | quantity | values |\n|---|---|---|\n"
         foreach band {low high} {
-            if {[dict exists $fig $c tone]} {
+            if {[dict exists $fig $c tone $band]} {
                 set t [dict get $fig $c tone $band]
-                append md "| $band | gain (dB) at IF | [join [lmap e [dict get $t gain] {format "%g MHz: %.2f" [expr {[lindex $e 0]/1e6}] [lindex $e 1]}] {, }] |\n"
+                append md "| $band | pin gain I / Q (dB) at IF | [join [lmap e [dict get $t gain_iq] {format "%g MHz: %.2f / %.2f" [expr {[lindex $e 0]/1e6}] [lindex $e 1] [lindex $e 2]}] {, }] |\n"
+                append md "| $band | available-voltage gain I (dB) | [join [lmap e [dict get $t gain_av] {format "%g MHz: %.2f" [expr {[lindex $e 0]/1e6}] [lindex $e 1]}] {, }] |\n"
                 foreach n {irr1 irr2} {
-                    append md "| $band | [string toupper $n] (dB) at IF \[floor\] | [join [lmap e [dict get $t $n] {format "%g MHz: %.1f \[%s\]" [expr {[lindex $e 0]/1e6}] [lindex $e 1] [expr {[lindex $e 2] eq "" ? "floor of the first corner" : [format %.0f [lindex $e 2]]}]}] {, }] |\n"
+                    append md "| $band | [string toupper $n] I / Q (dB) \[floor\] | [join [lmap e [dict get $t ${n}_iq] {irr_cell $e}] {, }] |\n"
                 }
-                lassign [dict get $t iq 30e6] ge ph
+                append md "| $band | input impedance (differential) | [zin_text [zin_at [dict get $fig $c tone] $band]] |\n"
+                lassign [dict get $t iq [holif::measure::fkey 30e6]] ge ph
                 append md [format "| %s | I/Q at 30 MHz | Q/I %.3f dB, %.2f deg |\n" $band $ge $ph]
             }
             if {[dict exists $fig $c ip $band]} {
                 set ip [dict get $fig $c ip $band]
-                append md [format "| %s | IIP3 / IM3 slope / P1dB | %.1f dBm / %s dB/dB / %s dBm |\n" $band [dict get $ip iip3] \
-                    [expr {[dict get $ip im3_slope] eq "" ? "-" : [format %.2f [dict get $ip im3_slope]]}] \
-                    [expr {[dict exists $ip p1db] ? [holif::datasheet::fmt [dict get $ip p1db]] : "n/r"}]]
+                if {[dict exists $ip iip3]} {
+                    foreach o {vi vq} {
+                        set d [dict get $ip ip_$o]
+                        set lv [dict get $d levels]
+                        set ps [lsort -real [dict keys $lv]]
+                        append md [format "| %s | IIP3 %s (levels %s dBm available) | %.2f dBm (%.2f from the upper level); fundamental slope %.2f, IM3 slope %.2f dB/dB%s |\n" \
+                            $band [expr {$o eq "vi" ? "I" : "Q"}] [join $ps /] [dict get $d iip3] [dict get $d iip3_high] \
+                            [dict get $d fund_slope] [dict get $d im3_slope] [expr {[dict get $d ok] ? "" : " REJECTED"}]]
+                    }
+                }
+                if {[dict exists $ip p1db]} {
+                    foreach o {vi vq} {
+                        set d [dict get $ip p1db_$o]
+                        append md [format "| %s | P1dB %s | %s dBm (compression %s) |\n" $band [expr {$o eq "vi" ? "I" : "Q"}] \
+                            [holif::datasheet::fmt [dict get $d p1db]] [join [lmap e [dict get $d comp] {format "%.2f dB at %.1f dBm" [lindex $e 1] [lindex $e 0]}] {, }]]
+                    }
+                }
             }
             if {[dict exists $fig $c noise $band]} {
                 set n [dict get $fig $c noise $band]
@@ -315,6 +335,48 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     }
     append md "## Definitions\n\n[holif::datasheet::definitions $spec]"
     list $md $fails $views
+}
+
+# One IRR point of the detail table: "f MHz: I / Q [floors]", a reading
+# within the floor margin printed as the bound it gives.
+proc holif::signoff::irr_cell {e} {
+    lassign $e f ii fi iq fq
+    set txt {}
+    foreach {v fl} [list $ii $fi $iq $fq] {
+        lassign [judged_irr $v $fl] j b
+        lappend txt [expr {$b ? [format "> %.1f" $j] : [format %.1f $v]}]
+    }
+    format "%g MHz: %s \[%.0f / %.0f\]" [expr {$f/1e6}] [join $txt " / "] $fi $fq
+}
+
+# The input impedance at the band's wanted tone of IF 30 MHz (2.4 GHz in
+# the low band, 5.7 GHz in the high band): {f re im}.
+proc holif::signoff::zin_at {t band} {
+    set f [dict get [holif::irr::plan $band 30e6] rf]
+    lsearch -exact -inline -index 0 -real [dict get $t $band zin] $f
+}
+
+# The input impedance of every column at 2.4 and 5.7 GHz (markdown table).
+proc holif::signoff::zin_table {fig corners} {
+    set md "| column | 2.4 GHz | 5.7 GHz | available - pin gain, 2.4 GHz (dB) | available - pin gain, 5.7 GHz (dB) |\n|---|---|---|---|---|\n"
+    foreach c $corners {
+        if {![dict exists $fig $c tone]} continue
+        set t [dict get $fig $c tone]
+        set z [lmap b {low high} {zin_at $t $b}]
+        set d [lmap e $z {
+            lassign $e f re im
+            set k [holif::cx::div [list $re $im] [list [expr {$re + 100.0}] $im]]
+            format %.2f [expr {20.0*log10(2.0*[holif::cx::abs $k])}]
+        }]
+        append md "| $c | [join [lmap e $z {lindex [split [zin_text $e] :] 1}] { | }] | [join $d { | }] |\n"
+    }
+    return $md
+}
+
+# Differential input impedance: "f GHz: R + jX ohm".
+proc holif::signoff::zin_text {e} {
+    lassign $e f re im
+    format "%.4g GHz: %.0f %s j%.0f ohm" [expr {$f/1e9}] $re [expr {$im < 0 ? "-" : "+"}] [expr {abs($im)}]
 }
 
 # Failures and cells per view: {schematic {columns C fails F cells X}

@@ -207,33 +207,52 @@ proc holif::unmet::print {rows ctx {chan stdout}} {
 # it reads.  They look at what the kit measures or writes, not at intentions.
 
 # Gain referred to the RF pins: the tone figures carry the differential
-# input impedance the pin-referred gain is read with (issue 13).
+# input impedance and the pin gain beside the available-voltage gain, and
+# the linearity figures their pin-referred compression (issue 13).
 proc holif::unmet::check_pin_gain {ctx} {
     if {![dict exists $ctx figures]} { return {unknown "no figures in this run"} }
     set f [dict get $ctx figures]
     foreach band {low high} {
-        if {![dict exists $f typ tone $band zin]} { return [list unmet "no input impedance in the $band band's tone figures"] }
+        foreach k {zin gain_iq gain_av} {
+            if {![dict exists $f typ tone $band $k]} { return [list unmet "no $k in the $band band's tone figures"] }
+        }
+        if {![dict exists $f typ ip $band p1db_vi comp]} { return [list unmet "no pin-referred P1dB in the $band band"] }
     }
-    return {met "tone figures carry the input impedance"}
+    return {met "tone figures carry the input impedance, pin and available gains; linearity is pin-referred"}
 }
 
-# IRR over the whole band: IRR1 and IRR2 read at 15 and 45 MHz, at five IF
-# points or more, on I and Q, in both bands of every column of this run.
+# The whole band: gain, IRR1 and IRR2 at five IF points or more with both
+# edges (15 and 45 MHz), on I and Q, in both bands of every column of this
+# run and of every Monte Carlo sample.
+proc holif::unmet::whole_band_of {t where} {
+    foreach band {low high} {
+        foreach k {gain_iq irr1_iq irr2_iq} {
+            if {![dict exists $t $band $k]} { return "$where $band: no $k" }
+            set rows [dict get $t $band $k]
+            set fs [lmap e $rows {expr {round([lindex $e 0]/1e5)/10.0}}]
+            if {15.0 ni $fs || 45.0 ni $fs || [llength $fs] < 5} { return "$where $band $k at [join $fs /] MHz" }
+            foreach e $rows {
+                if {[llength $e] != ($k eq "gain_iq" ? 3 : 5)} { return "$where $band $k: not on both outputs" }
+            }
+        }
+    }
+    return ""
+}
 proc holif::unmet::check_whole_band {ctx} {
     if {![dict exists $ctx figures]} { return {unknown "no figures in this run"} }
     set f [dict get $ctx figures]
     set cols [lmap c [dict keys $f] { expr {[dict exists $f $c tone] ? $c : [continue]} }]
     if {![llength $cols]} { return {unmet "no tone figures"} }
     foreach c $cols {
-        foreach band {low high} {
-            foreach k {irr1 irr2 irr1_q irr2_q} {
-                if {![dict exists $f $c tone $band $k]} { return [list unmet "$c $band: no $k"] }
-                set fs [lmap e [dict get $f $c tone $band $k] {expr {round([lindex $e 0]/1e6)}}]
-                if {15 ni $fs || 45 ni $fs || [llength $fs] < 5} { return [list unmet "$c $band $k at [join $fs /] MHz"] }
-            }
-        }
+        set why [whole_band_of [dict get $f $c tone] $c]
+        if {$why ne ""} { return [list unmet $why] }
     }
-    return {met "IRR1/IRR2 at 15..45 MHz on I and Q"}
+    if {![dict exists $f mc samples]} { return {unmet "no Monte Carlo samples"} }
+    dict for {seed d} [dict get $f mc samples] {
+        set why [whole_band_of [dict get $d figures] "MC seed $seed"]
+        if {$why ne ""} { return [list unmet $why] }
+    }
+    return [list met "gain, IRR1, IRR2 at 15..45 MHz on I and Q in [llength $cols] columns and [dict size [dict get $f mc samples]] samples"]
 }
 
 # IM3 and fundamental slopes of the two-tone runs, checked in every column
@@ -248,7 +267,7 @@ proc holif::unmet::check_im3_slope {ctx} {
             incr n
             foreach {k want tol} {im3_slope 3.0 0.3 fund_slope 1.0 0.1} {
                 if {![dict exists $ip $k] || ![string is double -strict [dict get $ip $k]]} { return [list unmet "$c $band: no $k"] }
-                if {abs([dict get $ip $k] - $want) > $tol} { return [list unmet "$c $band: $k [dict get $ip $k]"] }
+                if {abs([dict get $ip $k] - $want) > $tol} { return [list unmet "$c $band: $k [format %.2f [dict get $ip $k]]"] }
             }
         }
     }
@@ -256,13 +275,34 @@ proc holif::unmet::check_im3_slope {ctx} {
     return [list met "$n two-tone sweeps with slopes in range"]
 }
 
-# IIP3 read after a settle proven against 500 ns (issue 13: 300 ns read
-# -5.17 dBm at slow where the 80 ns settle reads -3.22).
+# Settles proven against 500 ns by the committed script
+# reports/settle/settle.tcl (its settle_result.tcl): at slow and fast the
+# short form's figures within 0.1 dB and IM3 within 0.1 dB; at slow the
+# full form's figures within 0.2 dB; both recorded with the settles the kit
+# uses now (a result for other settles proves nothing).
 proc holif::unmet::check_iip3_settle {ctx} {
     package require holif::measure
-    set s [holif::measure::ip_settle short]
-    if {$s >= 300e-9} { return [list met "two-tone settle [expr {$s*1e9}] ns"] }
-    return [list unmet "two-tone settle [expr {$s*1e9}] ns in the short form"]
+    set file [file join [dict get $ctx root] reports settle settle_result.tcl]
+    if {![file readable $file]} { return {unmet "no committed settle proof (reports/settle/settle_result.tcl)"} }
+    set h [open $file]; set r [read $h]; close $h
+    regsub -all -line {^\s*#.*$} $r {} r
+    foreach {form corners lim} {short {slow fast} 0.1 full {slow} 0.2} {
+        if {![dict exists $r $form]} { return [list unmet "no $form-form result"] }
+        set d [dict get $r $form]
+        foreach {k now} [list settle [dict get $holif::measure::settle $form] ip_settle [holif::measure::ip_settle $form] window [expr {1.0/[holif::measure::if_grid $form]}]] {
+            if {![dict exists $d $k] || abs([dict get $d $k] - $now) > 1e-12} { return [list unmet "$form form: the proof's $k differs from the kit's"] }
+        }
+        foreach c $corners {
+            if {![dict exists $d $c]} { return [list unmet "$form form: no $c result"] }
+            if {[dict exists $d $c nonnumeric]} { return [list unmet "$form form at $c: a figure was a bound or rejected"] }
+            foreach {cls l} [list figure $lim im3 0.1] {
+                if {![dict exists $d $c $cls] || [dict get $d $c $cls] > $l + 1e-9} {
+                    return [list unmet "$form form at $c: $cls moved [expr {[dict exists $d $c $cls] ? [format %.2f [dict get $d $c $cls]] : "?"}] dB against 500 ns (limit $l)"]
+                }
+            }
+        }
+    }
+    return {met "settles proven against 500 ns (reports/settle/settle.md)"}
 }
 
 # The extracted view keeps wire resistance (an RC netlist).
@@ -309,7 +349,7 @@ proc holif::unmet::check_xcheck {ctx fig} {
     if {$fig in [holif::xcheck::figures]} { return [list met "$fig cross-checked"] }
     return [list unmet "$fig has no cross-check"]
 }
-foreach fig {gain irr1 irr2 band_select iq iip3 p1db nf current area mc_yield} {
+foreach fig {gain irr1 irr2 band_select iq iip3 p1db nf current area mc_yield zin} {
     proc holif::unmet::check_xcheck_$fig {ctx} [list check_xcheck \$ctx $fig]
 }
 unset fig

@@ -9,71 +9,107 @@
 # their form (short: this CI run; full: the committed full-form record).
 
 # ------------------------------------------------ short form, schematic view
+gain/schematic/typ {
+    item "conversion gain from the pins (worst of both bands, 15-45 MHz, I and Q)" view schematic corner typ form short
+    best "3.09 dB (holif signoff --form short, session 6; 8.70 dB when read against the source's available voltage)" limit ">= 5 dB"
+    issue 16 reason "read at the pins (issue 13) the gain lost the 5.6-5.9 dB the unterminated input had added: the block was sized against the available-voltage reading"
+    judge {cell schematic gain typ}
+}
+gain/schematic/slow {
+    item "conversion gain from the pins (worst of both bands, 15-45 MHz, I and Q)" view schematic corner slow form short
+    best "0.06 dB (holif signoff --form short, session 6)" limit ">= 5 dB"
+    issue 16 reason "as at typical"
+    judge {cell schematic gain slow}
+}
+gain/schematic/fast {
+    item "conversion gain from the pins (worst of both bands, 15-45 MHz, I and Q)" view schematic corner fast form short
+    best "4.47 dB (holif signoff --form short, session 6)" limit ">= 5 dB"
+    issue 16 reason "as at typical"
+    judge {cell schematic gain fast}
+}
 nf/schematic/slow {
     item "SSB NF, high band (the worse)" view schematic corner slow form short
-    best "21.25 dB (CI of 67cd630, 2026-12-16)" limit "<= 20 dB"
+    best "21.27 dB (holif signoff --form short, session 6)" limit "<= 20 dB"
     issue 16 reason "the folded IF2 stage (fold sources, sinks) and the last polyphase section set the output noise; every fourth-pass variant that cut it lost IIP3 at fast/cold or gain at slow (DESIGN.md, NF of the fourth pass)"
     judge {cell schematic nf slow}
 }
+supply/schematic/typ {
+    item "supply range: every other row at 1.2 V" view schematic corner typ form short
+    best "gain fails at 1.2 V (typ)" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    issue 16 reason "follows the pin gain"
+    judge {cell schematic supply typ}
+}
 supply/schematic/slow {
     item "supply range: every other row at 1.08 V" view schematic corner slow form short
-    best "nf fails at 1.08 V (slow)" limit "every row passes at 1.08, 1.2 and 1.32 V"
-    issue 16 reason "follows the NF at slow"
+    best "gain and nf fail at 1.08 V (slow)" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    issue 16 reason "follows the pin gain and the NF at slow"
     judge {cell schematic supply slow}
+}
+supply/schematic/fast {
+    item "supply range: every other row at 1.32 V" view schematic corner fast form short
+    best "gain fails at 1.32 V (fast)" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    issue 16 reason "follows the pin gain"
+    judge {cell schematic supply fast}
 }
 p1db/schematic/slow {
     item "P1dB" view schematic corner slow form short
-    best "not measured (the short form sweeps P1dB at typical only)" limit "reported in every column (no brief limit)"
-    issue 13 reason "the single-tone sweep runs at the first corner only, to save CI time"
+    best "-8.13 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit "reported in every column (no brief limit)"
+    issue 13 reason "CI time: the short form sweeps P1dB at typical only (three single-tone runs of 75 s of one core each per band and column; the full form sweeps every column)"
     judge {cell schematic p1db slow}
 }
 p1db/schematic/fast {
     item "P1dB" view schematic corner fast form short
-    best "not measured (the short form sweeps P1dB at typical only)" limit "reported in every column (no brief limit)"
-    issue 13 reason "the single-tone sweep runs at the first corner only, to save CI time"
+    best "-7.84 dBm at the pins (the same run); not in the short form" limit "reported in every column (no brief limit)"
+    issue 13 reason "CI time, as at slow"
     judge {cell schematic p1db fast}
+}
+mc_yield/schematic/typ {
+    item "Monte Carlo IRR yield (mismatch, worst IRR1/IRR2 of both bands over 15-45 MHz on I and Q >= 30 dB)" view schematic corner typ form short
+    best "4/4 samples >= 30 dB, worst 39.42 dB, every sample read at every IF point (holif signoff --form short --mc 4, session 6); reports/montecarlo_200.md: 200/200 on the earlier interleaved plan" limit ">= 90 % of at least 20 samples"
+    issue 13 reason "CI time: a sample now takes six runs (three kinds, two bands) of 58 s of one core; 20 samples are 1.9 h of one core, more than the CI hour on two cores holds beside the columns; the full form runs 200"
+    judge {cell schematic mc_yield typ}
 }
 
 # ------------------------------------------------ short form, extracted view
 gain/extracted/typ {
     item "conversion gain after extraction" view extracted corner typ form short
-    best "-1.37 dB (CI of 67cd630)" limit ">= 5 dB"
+    best "-6.47 dB from the pins (holif signoff --form short, session 6; -1.37 dB against the available voltage, CI of 67cd630)" limit ">= 5 dB"
     issue "17, 18" reason "wiring capacitance of the one-row floorplan on the RF, LO1 and IF1 nets costs 8-10 dB (DESIGN.md, Session 3 and Fifth pass)"
     judge {cell extracted gain typ}
 }
 gain/extracted/slow {
     item "conversion gain after extraction" view extracted corner slow form short
-    best "-5.08 dB (CI of 67cd630)" limit ">= 5 dB"
+    best "-10.17 dB from the pins (session 6)" limit ">= 5 dB"
     issue "17, 18" reason "as at typical"
     judge {cell extracted gain slow}
 }
 gain/extracted/fast {
     item "conversion gain after extraction" view extracted corner fast form short
-    best "0.72 dB (CI of 67cd630)" limit ">= 5 dB"
+    best "-4.37 dB from the pins (session 6)" limit ">= 5 dB"
     issue "17, 18" reason "as at typical"
     judge {cell extracted gain fast}
 }
 nf/extracted/typ {
     item "SSB NF after extraction" view extracted corner typ form short
-    best "27.0 dB (CI of 67cd630)" limit "<= 20 dB"
+    best "27.05 dB (session 6)" limit "<= 20 dB"
     issue "17, 18" reason "the same output noise over 8-10 dB less gain"
     judge {cell extracted nf typ}
 }
 nf/extracted/slow {
     item "SSB NF after extraction" view extracted corner slow form short
-    best "30.5 dB (CI of 67cd630)" limit "<= 20 dB"
+    best "30.46 dB (session 6)" limit "<= 20 dB"
     issue "17, 18" reason "the same output noise over 8-10 dB less gain"
     judge {cell extracted nf slow}
 }
 nf/extracted/fast {
     item "SSB NF after extraction" view extracted corner fast form short
-    best "24.3 dB (CI of 67cd630)" limit "<= 20 dB"
+    best "24.32 dB (session 6)" limit "<= 20 dB"
     issue "17, 18" reason "the same output noise over 8-10 dB less gain"
     judge {cell extracted nf fast}
 }
 supply/extracted/typ {
     item "supply range after extraction: every other row at 1.2 V" view extracted corner typ form short
-    best "gain and nf fail at 1.2 V" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    best "gain and nf fail at 1.2 V (session 6)" limit "every row passes at 1.08, 1.2 and 1.32 V"
     issue 18 reason "follows the post-layout gain and NF"
     judge {cell extracted supply typ}
 }
@@ -91,38 +127,38 @@ supply/extracted/fast {
 }
 iip3/extracted/typ {
     item "IIP3 after extraction" view extracted corner typ form short
-    best "not measured" limit ">= -5 dBm"
-    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    best "5.37 dBm at the pins, slopes in range (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit ">= -5 dBm"
+    issue 13 reason "CI time: two two-tone levels in two bands are four runs of 75 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
     judge {cell extracted iip3 typ}
 }
 iip3/extracted/slow {
     item "IIP3 after extraction" view extracted corner slow form short
-    best "not measured" limit ">= -5 dBm"
-    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    best "4.88 dBm at the pins, slopes in range (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit ">= -5 dBm"
+    issue 13 reason "CI time: two two-tone levels in two bands are four runs of 75 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
     judge {cell extracted iip3 slow}
 }
 iip3/extracted/fast {
     item "IIP3 after extraction" view extracted corner fast form short
-    best "not measured" limit ">= -5 dBm"
-    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    best "5.18 dBm at the pins, slopes in range (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit ">= -5 dBm"
+    issue 13 reason "CI time: two two-tone levels in two bands are four runs of 75 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
     judge {cell extracted iip3 fast}
 }
 p1db/extracted/typ {
     item "P1dB after extraction" view extracted corner typ form short
-    best "not measured" limit "reported in every column (no brief limit)"
-    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level, session 6); not in the short form" limit "reported in every column (no brief limit)"
+    issue 13 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db typ}
 }
 p1db/extracted/slow {
     item "P1dB after extraction" view extracted corner slow form short
-    best "not measured" limit "reported in every column (no brief limit)"
-    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level, session 6); not in the short form" limit "reported in every column (no brief limit)"
+    issue 13 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db slow}
 }
 p1db/extracted/fast {
     item "P1dB after extraction" view extracted corner fast form short
-    best "not measured" limit "reported in every column (no brief limit)"
-    issue 13 reason "the short form's extracted columns run gain/IRR and NF only (post_benches)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level, session 6); not in the short form" limit "reported in every column (no brief limit)"
+    issue 13 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db fast}
 }
 
@@ -135,29 +171,17 @@ fullform {
 }
 
 # ------------------------------------------------ figures not yet read as the brief means them
-pin_gain {
-    item "conversion gain, IIP3 and P1dB referred to the RF pins, with the input impedance" view - corner -
-    best "not measured: gains are read against the available voltage of a 100 ohm source into an unterminated input (issue 13's bench: about 5.6 dB above the pin gain, slow about 0.1 dB)" limit "gain >= 5 dB at the pins"
-    issue 13 reason "the definition the kit was given assumed a matched input"
-    judge {check pin_gain}
-}
 whole_band {
-    item "IRR1 and IRR2 over the whole IF band (15 and 45 MHz included, >= 5 points) on the I and Q outputs" view - corner -
-    best "IRR1 read at 20/40 MHz, IRR2 at 25/35 MHz, on I only (issue 13's bench: IRR2 after extraction at slow 36.9 dB on Q at 45 MHz)" limit ">= 35 dB at every point"
-    issue 13 reason "the short plan interleaves the image bins between the wanted ones"
+    item "gain, IRR1 and IRR2 over the whole IF band (15 and 45 MHz included, >= 5 points) on I and Q in every column and every Monte Carlo sample" view - corner -
+    best "every column of the short form reads 15, 20, ..., 45 MHz on I and Q (session 6); the short form runs no Monte Carlo" limit "every column and every sample"
+    issue 13 reason "CI time: the Monte Carlo is left to the full form (see mc_yield)"
     judge {check whole_band}
 }
 iip3_settled {
-    item "IIP3 read after a settle proven against 500 ns" view - corner -
-    best "-5.17 dBm at slow with 300 ns of settling (issue 13's bench); the kit reads -3.22 dBm after 80 ns" limit ">= -5 dBm"
-    issue 13 reason "the short form's two-tone runs settle 80 ns"
+    item "settles proven against 500 ns at slow and fast (figures and IM3 within 0.1 dB, the full form within 0.2 dB at slow)" view - corner -
+    best "at typical the two-tone IM3 after 120 ns (100 ns onset) is within 0.1 dB of 500 ns at -30 dBm; not yet run at slow and fast" limit "reports/settle/settle.tcl's result, for the settles the kit uses"
+    issue 13 reason "the proof script (reports/settle/settle.tcl) has not run on these settles yet"
     judge {check iip3_settle}
-}
-im3_slope {
-    item "IM3 and fundamental slopes checked in CI (3 +- 0.3 and 1 +- 0.1 dB/dB)" view - corner -
-    best "not measured: the short form runs one two-tone level" limit "slopes in range at every column"
-    issue 13 reason "one two-tone level per band in the short form"
-    judge {check im3_slope}
 }
 
 # ------------------------------------------------ post-layout view and checks
@@ -264,6 +288,12 @@ xcheck/current {
     best "transient bench only (issue 15: HB within 0.06 %)" limit "within 2 %"
     issue 15 reason "not built"
     judge {check xcheck_current}
+}
+xcheck/zin {
+    item "input impedance checked by a second method (a small-signal analysis of the input with the LOs held)" view - corner -
+    best "read from the pin voltage of the tone runs only (typ: 852 - j2218 ohm at 2.4 GHz, 400 - j875 ohm at 5.7 GHz)" limit "within 10 %"
+    issue 15 reason "not built"
+    judge {check xcheck_zin}
 }
 xcheck/area {
     item "area checked by a second method (GDS read by KLayout against Magic's box)" view - corner -

@@ -56,19 +56,55 @@ tcllib is not used; no package named in the brief was missing.
    parasitic extraction (`flow/signoff_layout.tcl`, see `flow/README.md`);
 3. runs every bench at every corner of the form on the schematic and, as a
    second set of columns (`typ-post`, ...), on the extracted netlist:
-   gain/IRR/I-Q balance/current and band selection (`benches/tone.sp`),
-   IIP3 and P1dB (two-tone and single-tone transients on the same bench),
-   SSB NF (`benches/noise_static.sp` plus source noise in a transient),
-   and the mismatch Monte Carlo with fixed seeds;
+   gain, IRR1/IRR2, I/Q balance, input impedance, current and band selection
+   (`benches/tone.sp`), IIP3 with both slopes and P1dB (two-tone and
+   single-tone transients on the same bench), SSB NF
+   (`benches/noise_static.sp` plus source noise in a transient), and the
+   mismatch Monte Carlo with fixed seeds;
 4. writes the datasheet (limit in force, the brief's limit, value per corner,
    worst, margin, verdict, the paper's figure for comparison) with plots and
    a verdict per view (schematic columns, extracted columns, DRC/LVS; also in
    `build/<block>/signoff/verdicts.tcl`), and exits non-zero if any row or
    layout check fails in any view.
 
-Forms: `short` (typical, slow, fast, schematic and extracted; 20-sample Monte
-Carlo; what CI runs) and `full` (all seven corners of `lib/holif/corners.tcl`
-on the schematic, typical/slow/fast on the extracted netlist; 200 samples).
+How the figures are read (issue 13):
+
+- **Gain at the pins**: the differential IF2 output over the differential RF
+  voltage at the block's pins (`rfp-rfn`, read by a DFT of the pin voltage at
+  each tone), on I and on Q, the worse being the figure.  The input is not
+  matched (about 852 - j2218 ohm at 2.4 GHz and 400 - j875 ohm at 5.7 GHz at
+  typical), so the gain against the source's available voltage reads about
+  5.6-5.9 dB higher; the datasheet prints the input impedance per column and
+  the available-voltage gain, which is what the NF is referred to.  IIP3 and
+  P1dB are referred to the pin voltage, as the power it would deliver to
+  100 ohm differential.
+- **The whole band**: gain, IRR1 and IRR2 at 15, 20, ..., 45 MHz (a 200 ns
+  window), both bands, on I and Q.  A wanted tone and an image tone of one IF
+  land on the same output bin, so each kind (wanted, first image, second
+  image) has a run of its own: three runs per band.
+- **Floors**: every run also reads two empty bins (10 and 50 MHz); the floor
+  of an IRR point is the IRR that run would read if its output held only
+  what the empty bins hold there (interpolated in dB between them).  A
+  reading within 6 dB of its floor is printed and judged as the bound it
+  gives (`> x`).  Before the fit the outputs are low-passed by two moving
+  averages over one period of the LOs' common frequency (810 MHz), which
+  null every LO harmonic: the least-squares fit's polynomials no longer hand
+  LO-rate content to the IF bins.
+- **Settling**: the LOs rise from zero over 20 ns (the operating point is
+  solved with every source at its t = 0 value, and a cosine LO starting at
+  its peak left the I switches steered); the tones rise under a raised
+  cosine of 100 ns and the window opens at 120 ns.  Two-tone runs at -30 and
+  -20 dBm: the fundamental's slope must be 1 +- 0.1 and IM3's 3 +- 0.3
+  dB/dB, or the IIP3 is rejected.  `reports/settle/settle.tcl` compares
+  every figure with a 500 ns settle at slow and fast.
+
+Forms: `short` (what CI runs within the brief's hour on two cores: typical,
+slow and fast, schematic and extracted; gain/IRR over the whole band and NF
+in every column, IIP3 with both slopes on the schematic, P1dB at typical;
+no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
+the schematic, typical/slow/fast on the extracted netlist, every bench in
+every column; 200 samples, each read at every IF point on I and Q).  What
+the short form leaves out is listed in the unmet list.
 
 ## Tests
 
@@ -168,6 +204,28 @@ Every ngspice run goes to `build/<block>/<bench>/<corner>/<run>/` with its
 deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
+
+## Status (2026-12-17, session 6)
+
+Session 6 took issue 13: the figures are read as a designer reads them (see "How the figures
+are read").  The circuit did not change; what the datasheet says about it did:
+
+- The gain is now read from the block's pins.  It fails in every column: 3.09 / 0.06 / 4.47 dB
+  at typ / slow / fast on the schematic, -6.47 / -10.17 / -4.37 dB after extraction.  The old
+  reading was 5.6-5.9 dB higher because the input is not matched (the datasheet prints its
+  impedance per column).
+- IIP3, settled and with both slopes checked, passes on the schematic: 2.38 / 0.86 / 2.72 dBm at
+  the pins (about 5.7 dB lower against the available power).
+- Gain, IRR1 and IRR2 are read at seven IF points from 15 to 45 MHz on I and Q, three runs per band
+  (one per tone kind), each point against its own run's floor.  IRR2 is lowest at 45 MHz: 43.5 dB
+  at slow, 36.9 dB after extraction at slow.
+- Not done (issue 13 stays open, blocked on CI time): the issue asks for every bench in every
+  column and a 20-sample Monte Carlo read at every IF point on I and Q, within the CI hour on two
+  cores.  One tone run costs 58-75 s of one core (320 ns of a ~100-transistor mixer chain at a
+  12.5 ps step); all of it is about 210 runs, 3.6 h of one core, 1.8 h on two.  The short form
+  keeps every column's gain/IRR over the whole band and NF, IIP3 with its slopes on the schematic
+  and P1dB at typical; IIP3 and P1dB after extraction and the Monte Carlo run in the full form
+  only and are rows of the unmet list.
 
 ## Status (2026-12-17, session 5)
 

@@ -470,3 +470,25 @@ The current-mode cascade is no better after layout and worse in IIP3, so the sig
 the fourth pass. Closing the post-layout gap needs a compact 2-D floorplan: HF nets of tens of um,
 which the layout library cannot draw yet (nets between rows go through a spine column at the right
 edge, so every HF net has to stay inside one row).
+
+## Session 6: the figures read as issue 13 asks (no circuit change)
+
+The netlist and the layout did not change; the benches did (README, "How the figures are read").
+What moved, on the same circuit (`holif signoff --form short`, session 6, against the session-5 datasheet):
+
+- **Gain from the pins.** The input is not matched: at typical about 852 - j2218 ohm at 2.4 GHz and
+  400 - j875 ohm at 5.7 GHz (differential), so the gates see 0.96-0.98 of the source's open-circuit
+  voltage and the old reading (against half of it) was 5.6-5.9 dB above the gain from the pins.  The
+  worst pin gain is 3.09 / 0.06 / 4.47 dB at typ / slow / fast and -6.47 / -10.17 / -4.37 dB after
+  extraction: the gain row fails in every column.  The block was sized to a reading that flattered it
+  by the input's mismatch; a design pass that either matches the input (and adds S11 as a row) or
+  finds about 5 dB of real gain belongs to issue 16.
+- **IIP3**, referred to the pin voltage as power into 100 ohm, settled (LOs raised from zero, tones
+  over 100 ns, window at 120 ns) and checked for its slopes: 2.38 / 0.86 / 2.72 dBm at typ / slow /
+  fast, fundamental slopes 0.93-0.99, IM3 slopes 2.90-3.02.  Against the available power the same
+  runs read about 5.7 dB lower (slow: about -4.8 dBm); the settled figure issue 13 measured at slow
+  (-5.17 dBm against the available power, 300 ns) agrees with that within 0.4 dB.
+- **IRR over the whole band, I and Q**: IRR2 is lowest at the upper edge; at slow it reads 43.5 dB
+  at 45 MHz in the low band, and after extraction at slow 36.9 dB on Q at 45 MHz (issue 13's own
+  bench read the same 36.9 dB).  IRR1 on the schematic sits near the bench's floor (80-100 dB,
+  printed as bounds); after extraction 39.7-43 dB.
