@@ -33,6 +33,7 @@ gain_vs_available|lib/holif/measure.tcl|s/set ap \[abs \[dict get \$d vpin\]\]\n
 gain_better_output|lib/holif/measure.tcl|s/lappend gain \[list \$f \[expr \{min\(\$gi, \$gq\)\}\]\]/lappend gain [list \$f [expr {max(\$gi, \$gq)}]]/|spec.test
 irr_better_output|lib/holif/measure.tcl|s/if \{\$best eq "" \|\| \$j < \[lindex \$best 0\]\}/if {\$best eq "" || \$j > [lindex \$best 0]}/|spec.test
 no_lowpass|benches/tone.tcl|s/lpf 2/lpf 0/|bench.test
+floor_reach_15|lib/holif/signoff.tcl|s/variable floor_reach 20.0/variable floor_reach 15.0/|spec.test
 EOF
 )
 want=("$@")

@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require holif::spec
 package require holif::unmet
 package require holif::cx
+package require holif::signoff
 
 set out [file join $::ROOT build downconverter signoff datasheet.md]
 # nothing from an earlier run may stand in for this one
@@ -89,5 +90,11 @@ test signoff-9 {pin gain and available-voltage gain agree through the input impe
     }
     expr {$worst < 0.01 ? "ok" : "off by $worst dB"}
 } -result ok
+
+test signoff-10 {every IRR point's floor reaches 20 dB past the limit in every column (the bench resolves what it judges)} -body {
+    set h [open [file join $::ROOT build downconverter signoff figures.tcl]]; set fig [read $h]; close $h
+    set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
+    holif::signoff::floors_short $spec $fig {typ slow fast typ-post slow-post fast-post}
+} -result {}
 
 testsDone

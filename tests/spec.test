@@ -281,6 +281,13 @@ test gate-14 {IIP3 from the lower level, referred to the pin voltage: 10 mV peak
     format %.2f $v
 } -result -3.01
 
+test gate-15 {floors must reach 20 dB past the IRR limit: 55.00 dB over a 35 dB limit passes, 54.99 is reported} -body {
+    set fig [dict create typ [dict create tone [dict create \
+        low [dict create irr1_iq {{15e6 60 55.0 60 70}} irr2_iq {{45e6 60 80 60 54.99}}] \
+        high [dict create irr1_iq {} irr2_iq {}]]]]
+    list $holif::signoff::floor_reach [holif::signoff::floors_short $spec $fig typ]
+} -result {20.0 {{typ low irr2 45 MHz Q 54.99}}}
+
 # ------------------------------------------------------------- the datasheet
 test datasheet-1 {a missing measurement fails the row, it is never blank} -body {
     set meas [dict create gain {typ 9.1 slow 7.0} nf {typ 15}]

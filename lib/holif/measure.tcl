@@ -264,17 +264,21 @@ namespace eval holif::measure {
     # and 3.0 from -30 to -20 dBm once settled; at -35 dBm and below it sits
     # within 10-20 dB of what the bench reads on empty bins, so the lower
     # level is -30 dBm.
-    variable ip_levels {twotone {-30 -20} single {-15 -10 -5}}
-    # Settle of the two-tone and single-tone runs (reports/settle/settle.tcl
-    # compares them with 500 ns at slow and fast).
-    variable ip_settle {short 120e-9 full 250e-9}
+    # P1dB: at typical -15/-10 dBm bracket it (0.6 and 2.0 dB of
+    # compression); after extraction the gain is lower and it needs -5 dBm.
+    variable ip_levels {short {twotone {-30 -20} single {-15 -10}} full {twotone {-30 -20} single {-15 -10 -5}}}
+    # Settle of the two-tone and single-tone runs, their tones rising over
+    # all but the last 20 ns of it.  reports/settle/settle.tcl compares them
+    # with 500 ns at slow and fast: after 120 ns IM3 at -30 dBm still read
+    # 0.25-0.5 dB low at slow, after 250 ns 0.12 dB at -20 dBm.
+    variable ip_settle {short 200e-9 full 300e-9}
     # Slope tolerances: a figure outside them is rejected, not reported.
     variable slope_tol {fund {1.0 0.1} im3 {3.0 0.3}}
 }
 proc holif::measure::ip_levels {form} {
     variable ip_levels
     form_check $form
-    return $ip_levels
+    dict get $ip_levels $form
 }
 proc holif::measure::ip_settle {form} {
     variable ip_settle
@@ -308,7 +312,7 @@ proc holif::measure::ip_jobs {spec corner form args} {
     set probes [probe_bins $form]
     # IIP3 reads +-0.1 to 0.2 dB with the step: the two-tone runs keep the
     # finer step of the full form in both forms.
-    set st [dict create tsettle [ip_settle $form] tramp [expr {min([dict get $ramp $form], [ip_settle $form] - 20e-9)}] tmax [dict get $tone_tmax full] twin [expr {1.0/[if_grid $form]}]]
+    set st [dict create tsettle [ip_settle $form] tramp [expr {[ip_settle $form] - 20e-9}] tmax [dict get $tone_tmax full] twin [expr {1.0/[if_grid $form]}]]
     set rs [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc]
     set jobs {}; set meta {}
     foreach band [dict get $opts bands] {

@@ -156,7 +156,9 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
             dict set meas irr2 $corner [holif::datasheet::worst min $i2]
             dict set meas iq_gain_err $corner [holif::datasheet::worst max $ge]
             dict set meas iq_phase_err $corner [holif::datasheet::worst max $pe]
-            dict set meas band_select $corner [band_select $t]
+            lassign [band_select_judged $t] bs bound
+            dict set meas band_select $corner $bs
+            if {$bound} { dict lappend ::holif::signoff::bounds $corner band_select }
         }
         if {![dict exists $fig $corner ip] && [string match *-post $corner]} {
             foreach r {iip3 p1db} { dict set meas $r $corner n/r }
@@ -200,20 +202,24 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
 proc holif::signoff::judged_irr {irr floor} { holif::measure::judge_irr $irr $floor }
 
 # Band selection: a band's own tone with the switch on that band, over the
-# same tone with the switch on the other band (where it is that band's IM1).
-proc holif::signoff::band_select {t} {
+# same tone with the switch on the other band (where it is that band's IM1),
+# with each IRR1 as judged against its floor: {worst bound}, bound 1 where
+# the worst point rests on a floor-limited IRR1 (then a lower bound).
+proc holif::signoff::band_select_judged {t} {
     set out {}
     foreach {b o} {low high high low} {
         set gw [dict get $t $b gain]
         foreach e [dict get $t $o irr1] {
-            lassign $e f irr
+            lassign $e f irr floor
+            lassign [judged_irr $irr $floor] v bound
             # gain of b's tone under o's switch = o's wanted gain - o's IRR1
-            set go [expr {[holif::measure::interp [dict get $t $o gain] $f] - $irr}]
-            lappend out [expr {[holif::measure::interp $gw $f] - $go}]
+            set go [expr {[holif::measure::interp [dict get $t $o gain] $f] - $v}]
+            lappend out [list [expr {[holif::measure::interp $gw $f] - $go}] $bound]
         }
     }
-    holif::datasheet::worst min $out
+    lindex [lsort -real -index 0 $out] 0
 }
+proc holif::signoff::band_select {t} { lindex [band_select_judged $t] 0 }
 
 proc holif::signoff::plots {spec fig corners dir} {
     set made {}
@@ -261,7 +267,7 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     variable bounds
     if {[info exists bounds] && [dict size $bounds]} {
         set floor_margin $::holif::measure::floor_margin
-        append md "\nFloor-limited IRR (the image reading sits within $floor_margin dB of its run's floor, what the run reads on its empty bins, so the value judged is the lower bound min(IRR, floor) - $floor_margin dB): "
+        append md "\nFloor-limited IRR (the image reading sits within $floor_margin dB of its run's floor, what the run reads on its empty bins, so the value judged is the lower bound min(IRR, floor) - $floor_margin dB; a band selection resting on such an IRR1 is a bound too): "
         append md "[join [lmap {c n} $bounds {format "%s: %s" $c [join [lsort -unique $n] {, }]}] {; }].\n"
     }
     append md "\n**Result: [expr {[llength $fails] ? "FAIL ([llength $fails] rows)" : "PASS"}]**\n"
@@ -335,6 +341,31 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     }
     append md "## Definitions\n\n[holif::datasheet::definitions $spec]"
     list $md $fails $views
+}
+
+# IRR points whose floor is not at least floor_reach dB above the row's
+# limit (issue 13: the bench must reach 20 dB below the limit, or a reading
+# near the limit could be the bench's own leakage): list of "column band
+# row f output floor".
+namespace eval holif::signoff { variable floor_reach 20.0 }
+proc holif::signoff::floors_short {spec fig corners} {
+    variable floor_reach
+    set out {}
+    foreach c $corners {
+        if {![dict exists $fig $c tone]} continue
+        foreach band {low high} {
+            foreach name {irr1 irr2} {
+                set need [expr {[dict get [holif::spec::row $spec $name] limit] + $floor_reach}]
+                foreach e [dict get $fig $c tone $band ${name}_iq] {
+                    lassign $e f ii fi iq fq
+                    foreach o {I Q} fl [list $fi $fq] {
+                        if {$fl < $need - 1e-9} { lappend out [format "%s %s %s %g MHz %s %.2f" $c $band $name [expr {$f/1e6}] $o $fl] }
+                    }
+                }
+            }
+        }
+    }
+    return $out
 }
 
 # One IRR point of the detail table: "f MHz: I / Q [floors]", a reading

@@ -67,7 +67,7 @@ proc quantities {spec corner fig} {
     set q [dict create]
     foreach r {gain irr1 irr2 iip3 p1db band_select} {
         set v [dict get $meas $r $corner]
-        # a floor-limited IRR is the bound it gives: "> x"
+        # a floor-limited IRR (or band selection) is the bound it gives: "> x"
         if {$r in $b} { set v [format "> %.2f" $v] }
         dict set q $r $v
     }
@@ -95,7 +95,7 @@ foreach form $forms {
     foreach corner [lmap fc $cases {lassign [split $fc :] f c; expr {$f eq $form ? $c : [continue]}}] {
         set a [quantities $spec $corner [figures $res [dict get $metas $form,$corner,form]]]
         set b [quantities $spec $corner [figures $res [dict get $metas $form,$corner,ref]]]
-        append md "\n## $form form at $corner (settle [expr {[dict get $holif::measure::settle $form]*1e9}] ns, two-tone [expr {[holif::measure::ip_settle $form]*1e9}] ns, window [format %.1f [expr {1e9/[holif::measure::if_grid $form]}]] ns)\n\n"
+        append md [format "\n## %s form at %s (settle %.0f ns, two-tone %.0f ns, window %.0f ns)\n\n" $form $corner [expr {[dict get $holif::measure::settle $form]*1e9}] [expr {[holif::measure::ip_settle $form]*1e9}] [expr {1e9/[holif::measure::if_grid $form]}]]
         append md "| quantity | form | [expr {$ref*1e9}] ns | difference |\n|---|---|---|---|\n"
         set worst [dict create]
         dict for {k va} $a {
@@ -105,10 +105,13 @@ foreach form $forms {
                 append md [format "| %s | %.2f | %.2f | %+.2f |\n" $k $va $vb $d]
                 set cls [expr {[string match *slope* $k] ? "slope" : ([string match *IM3* $k] ? "im3" : "figure")}]
                 if {![dict exists $worst $cls] || abs($d) > [dict get $worst $cls]} { dict set worst $cls [expr {abs($d)}] }
-            } elseif {[regexp {^> ([-0-9.]+)$} $va -> bv] && ([string is double -strict $vb] || [regexp {^> ([-0-9.]+)$} $vb -> vb])} {
+            } elseif {[regexp {^> ([-0-9.]+)$} $va -> bv] && [regexp {^> ([-0-9.]+)$} $vb]} {
+                # two lower bounds (each on its own run's floor) do not contradict
+                append md "| $k | $va | $vb | both bounds |\n"
+            } elseif {[regexp {^> ([-0-9.]+)$} $va -> bv] && [string is double -strict $vb]} {
                 # a bound holds when it sits under the reference's reading
                 set ok [expr {$bv <= $vb + 0.1}]
-                append md "| $k | $va | $vb | [expr {$ok ? "bound holds" : "BOUND ABOVE"}] |\n"
+                append md [format "| %s | %s | %.2f | %s |\n" $k $va $vb [expr {$ok ? "bound holds" : "BOUND ABOVE"}]]
                 if {!$ok} { dict set worst nonnumeric 1 }
             } else {
                 append md "| $k | $va | $vb | - |\n"
