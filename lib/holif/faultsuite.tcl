@@ -53,7 +53,7 @@ proc holif::faultsuite::run_sim {spec faults} {
     # band, where the gain is read.
     set sc [list [list clean $spec typ short {} {low high} {rf im1 im2}]]
     set mcjobs {}; set mcmeta [dict create]
-    # seeds 1000-1001: the sign-off's first two samples (the same decks)
+    # seeds 1000-1001 (seed 1000's runs are bench-17's decks)
     lassign [holif::measure::mc_jobs $spec typ 2 1000 tag -clean bands low kinds {rf im2}] j m
     lappend mcjobs {*}$j; dict set mcmeta clean $m
     set simfaults {}
@@ -80,7 +80,8 @@ proc holif::faultsuite::run_sim {spec faults} {
             set kinds rf
             if {"irr2" in $checks} { lappend kinds im2 }
             if {"band_select" in $checks} { lappend kinds im1 }
-            lappend sc [list $name $fspec typ short $extra [expr {$checks eq "gain_moved" ? "low" : "low high"}] $kinds]
+            # band selection reads both bands; a gain move or an IRR2 the low one
+            lappend sc [list $name $fspec typ short $extra [expr {"band_select" in $checks ? "low high" : "low"}] $kinds]
         }
     }
     # One parallel batch for everything; a failed run is an error of every

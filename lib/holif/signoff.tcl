@@ -19,13 +19,14 @@ proc holif::signoff::defaults {form} {
             mc_n 200 mc_seed 1000 benches {tone ip noise mc} post_benches {tone ip noise}]
     }
     # The short form is what CI runs on two cores within the brief's hour:
-    # gain/IRR over the whole band and NF in every column, IIP3 with both
-    # slopes on the schematic, P1dB at typical.  A run of the tone bench
-    # costs about 61 s of one core (320 ns at a 12.5 ps step); the whole of
+    # gain/IRR over the whole band in every column, NF and IIP3 with both
+    # slopes on the schematic, P1dB at typical.  One core runs a gain/IRR
+    # run in about 64 s (320 ns at a 12.5 ps step), a two-tone run in about
+    # 96 s (400 ns at 10 ps), an NF transient in about 150 s; the whole of
     # issue 13 in every column with the 20-sample Monte Carlo is about 210
     # runs, 3.6 h of one core.  What the short form leaves out the full form
     # runs, and tests/cases/unmet.tcl lists as not measured.
-    dict create form short corners [holif::corners::names short] mc_n 0 mc_seed 1000 benches {tone ip noise} post_benches {tone noise} \
+    dict create form short corners [holif::corners::names short] mc_n 0 mc_seed 1000 benches {tone ip noise} post_benches {tone} \
         p1db_at {typ low}
 }
 

@@ -23,8 +23,9 @@ ppf_r30 {
 lo1_reversed {
     what   "LO1 quadrature sequence reversed at the bench"
     plant  {bench lo1_seq reversed}
-    # the other band's tone comes through: band selection negative
-    checks {band_select {fail {band_select -* dB against >= 35}}}
+    # the wanted tone now lands as the first image: its gain falls by about
+    # the IRR1 (80-100 dB on the schematic), far past any sizing change
+    checks {gain_moved {40 {gain moved * dB}}}
 }
 gm_missized {
     what   "RF transconductor (mixer_rf XMGP) width 20 % small in the schematic"

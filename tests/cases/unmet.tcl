@@ -91,37 +91,37 @@ gain/extracted/fast {
 }
 nf/extracted/typ {
     item "SSB NF after extraction" view extracted corner typ form short
-    best "27.05 dB (session 6)" limit "<= 20 dB"
-    issue "17, 18" reason "the same output noise over 8-10 dB less gain"
+    best "27.05 dB (holif signoff --form short with NF after extraction, session 6); not in the short form" limit "<= 20 dB"
+    issue "17, 18" reason "fails by 4-10 dB in every run that measured it (the same output noise over 8-10 dB less gain, issues 17, 18); CI time: the short form leaves the three extracted NF transients (150 s of one core each) to the full form"
     judge {cell extracted nf typ}
 }
 nf/extracted/slow {
     item "SSB NF after extraction" view extracted corner slow form short
-    best "30.46 dB (session 6)" limit "<= 20 dB"
-    issue "17, 18" reason "the same output noise over 8-10 dB less gain"
+    best "30.46 dB (holif signoff --form short with NF after extraction, session 6); not in the short form" limit "<= 20 dB"
+    issue "17, 18" reason "fails by 4-10 dB in every run that measured it (the same output noise over 8-10 dB less gain, issues 17, 18); CI time: the short form leaves the three extracted NF transients (150 s of one core each) to the full form"
     judge {cell extracted nf slow}
 }
 nf/extracted/fast {
     item "SSB NF after extraction" view extracted corner fast form short
-    best "24.32 dB (session 6)" limit "<= 20 dB"
-    issue "17, 18" reason "the same output noise over 8-10 dB less gain"
+    best "24.32 dB (holif signoff --form short with NF after extraction, session 6); not in the short form" limit "<= 20 dB"
+    issue "17, 18" reason "fails by 4-10 dB in every run that measured it (the same output noise over 8-10 dB less gain, issues 17, 18); CI time: the short form leaves the three extracted NF transients (150 s of one core each) to the full form"
     judge {cell extracted nf fast}
 }
 supply/extracted/typ {
     item "supply range after extraction: every other row at 1.2 V" view extracted corner typ form short
-    best "gain and nf fail at 1.2 V (session 6)" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    best "gain fails at 1.2 V (session 6); nf not measured in the short form" limit "every row passes at 1.08, 1.2 and 1.32 V"
     issue 18 reason "follows the post-layout gain and NF"
     judge {cell extracted supply typ}
 }
 supply/extracted/slow {
     item "supply range after extraction: every other row at 1.08 V" view extracted corner slow form short
-    best "gain and nf fail at 1.08 V" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    best "gain fails at 1.08 V (session 6); nf not measured in the short form" limit "every row passes at 1.08, 1.2 and 1.32 V"
     issue 18 reason "follows the post-layout gain and NF"
     judge {cell extracted supply slow}
 }
 supply/extracted/fast {
     item "supply range after extraction: every other row at 1.32 V" view extracted corner fast form short
-    best "gain and nf fail at 1.32 V" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    best "gain fails at 1.32 V (session 6); nf not measured in the short form" limit "every row passes at 1.08, 1.2 and 1.32 V"
     issue 18 reason "follows the post-layout gain and NF"
     judge {cell extracted supply fast}
 }

@@ -99,9 +99,9 @@ How the figures are read (issue 13):
   every figure with a 500 ns settle at slow and fast.
 
 Forms: `short` (what CI runs within the brief's hour on two cores: typical,
-slow and fast, schematic and extracted; gain/IRR over the whole band and NF
-in every column, IIP3 with both slopes on the schematic, P1dB at typical;
-no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
+slow and fast, schematic and extracted; gain/IRR over the whole band in
+every column, NF and IIP3 with both slopes on the schematic, P1dB at
+typical; no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
 the schematic, typical/slow/fast on the extracted netlist, every bench in
 every column; 200 samples, each read at every IF point on I and Q).  What
 the short form leaves out is listed in the unmet list.
@@ -223,9 +223,9 @@ are read").  The circuit did not change; what the datasheet says about it did:
   column and a 20-sample Monte Carlo read at every IF point on I and Q, within the CI hour on two
   cores.  One tone run costs 58-75 s of one core (320 ns of a ~100-transistor mixer chain at a
   12.5 ps step); all of it is about 210 runs, 3.6 h of one core, 1.8 h on two.  The short form
-  keeps every column's gain/IRR over the whole band and NF, IIP3 with its slopes on the schematic
-  and P1dB at typical; IIP3 and P1dB after extraction and the Monte Carlo run in the full form
-  only and are rows of the unmet list.
+  keeps every column's gain/IRR over the whole band, NF and IIP3 with its slopes on the schematic
+  and P1dB at typical; NF, IIP3 and P1dB after extraction, P1dB at slow and fast, and the Monte
+  Carlo run in the full form only and are rows of the unmet list.
 
 ## Status (2026-12-17, session 5)
 
