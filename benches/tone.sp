@@ -61,10 +61,11 @@ let idd = -mean(i(vvdd)[{{K0}},{{KLAST}}])
 echo HOLIF idd $&idd
 * differential RF voltage at the block's pins at each tone
 {{PIN}}
+* the output waveforms (wave 1), before the low-pass
+{{WAVE}}
 * low-pass the IF outputs before the fit (LO-rate content)
 {{LPF}}
 {{DFT}}
-{{WAVE}}
 echo HOLIF_DONE
 .endc
 .end

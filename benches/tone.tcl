@@ -3,7 +3,7 @@
 # band low|high sets (s1,s2) = (H,L)|(L,H); lo1_seq reversed flips LO1 Q at
 # the bench (a reversed LO1 sequence); seed > 0 with mismatch 1 draws the
 # kit's mismatch sections reproducibly.  wave 1 writes the I/Q output
-# waveforms of the window to wave.txt beside the deck.  loN_amp_db scales
+# waveforms of the run (before the low-pass) to wave.txt beside the deck.  loN_amp_db scales
 # both I and Q of one LO (drive sensitivity); the spec's conditions
 # (alo, iref, cload, ...) override these defaults.
 # detrend: 0 reads each bin with the plain rectangular DFT; d >= 1 fits the

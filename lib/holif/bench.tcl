@@ -54,10 +54,9 @@ proc holif::bench::conditions {spec bench} {
 # t = 0 value, and a cosine LO starts at its peak, so the I switches of
 # every mixer sit fully steered at t = 0 while the Q switches are balanced:
 # a differential state that the running LO averages away only through the
-# polyphase's slow mode (~90 ns) and the bias network.  Its decay leaked
-# into the lowest IF bins of a 133 ns window by up to 5 dB on IRR2 at
-# 15 MHz after an 80 ns settle (reports/settle/settle.tcl).  With the
-# envelope every LO pin starts at 0 V: the mixers start balanced.
+# polyphase's slow mode (~90 ns) and the bias network, and whose decay leaks
+# into the lowest IF bins.  With the envelope every LO pin starts at 0 V:
+# the mixers start balanced.
 proc holif::bench::lo_lines {name f a rlo eps_db th_deg {tramp 0}} {
     variable pi
     set g [expr {pow(10.0, $eps_db/20.0)}]

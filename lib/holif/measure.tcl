@@ -48,12 +48,13 @@ namespace eval holif::measure {
     variable grid {short 5e6 full 5e6}
     variable kinds {rf im1 im2}
     # Settling before the window: the tones rise under a raised cosine
-    # over ramp, the LOs over the bench's tramp_lo.  The ramp matters more
-    # than the settle: an onset that is short against the IF period excites
-    # the polyphase and the IF stage, whose decay leaks into the IF bins
-    # (two-tone runs at typical read a floor 60 dBc under the tones after
-    # 80 ns with a 60 ns onset, 85-95 dBc after 120 ns with a 100 ns onset;
-    # reports/settle/settle.tcl compares every figure with a 500 ns settle).
+    # over ramp, the LOs over the bench's tramp_lo.  The ramp matters as much
+    # as the settle: an onset short against the IF period excites the
+    # polyphase and the IF stage, whose decay leaks into the IF bins (a
+    # two-tone run at typical read its empty bins 58-64 dB under the tones
+    # after 80 ns with a 60 ns onset, about 87 dB under after 120 ns with a
+    # 100 ns onset: reports/settle/levels.tcl --settle 80e-9 --ramp 60e-9).
+    # reports/settle/settle.tcl compares every figure with a 500 ns settle.
     variable settle {short 120e-9 full 250e-9}
     variable ramp {short 100e-9 full 200e-9}
     # Maximum step of the gain/IRR runs (and the Monte Carlo).
@@ -260,18 +261,20 @@ proc holif::measure::irr_figures {results meta} {
 # same column and band.  Levels are the source's available power per tone
 # (dBm); every figure is referred to the measured pin voltage.
 namespace eval holif::measure {
-    # Two-tone levels: at typical IM3 grows 3.00 dB/dB from -40 to -25 dBm
-    # and 3.0 from -30 to -20 dBm once settled; at -35 dBm and below it sits
-    # within 10-20 dB of what the bench reads on empty bins, so the lower
-    # level is -30 dBm.
+    # Two-tone levels: at typical, settled 300 ns, IM3 grows 3.00 dB/dB from
+    # -40 to -25 dBm; after 80 ns with a 60 ns onset it sat within 10-20 dB
+    # of what the run read on its empty bins at -35 dBm and below
+    # (reports/settle/levels.tcl), so the lower level is -30 dBm.
     # P1dB: at typical -15/-10 dBm bracket it (0.6 and 2.0 dB of
     # compression); after extraction the gain is lower and it needs -5 dBm.
     variable ip_levels {short {twotone {-30 -20} single {-15 -10}} full {twotone {-30 -20} single {-15 -10 -5}}}
     # Settle of the two-tone and single-tone runs, their tones rising over
     # all but the last 20 ns of it.  reports/settle/settle.tcl compares them
     # with 500 ns at slow and fast: after 120 ns IM3 at -30 dBm still read
-    # 0.25-0.5 dB low at slow, after 250 ns 0.12 dB at -20 dBm.
-    variable ip_settle {short 200e-9 full 300e-9}
+    # 0.25-0.5 dB low at slow; after 200 ns IM3 at -20 dBm moved 0.12 dB at
+    # slow and 0.27 dB at fast, after 250 ns 0.12 dB at slow, after 300 ns
+    # 0.01 dB (the IIP3 itself, from -30 dBm, within 0.03 dB from 200 ns on).
+    variable ip_settle {short 300e-9 full 300e-9}
     # Slope tolerances: a figure outside them is rejected, not reported.
     variable slope_tol {fund {1.0 0.1} im3 {3.0 0.3}}
 }

@@ -146,8 +146,8 @@ proc holif::report::milestone1 {spec out_md} {
     append md "## Figures at typical\n\n$tab\n"
     append md "[expr {[llength $fails] ? "Failing at typical: [join $fails {; }]" : "Every row with a measurement passes at typical."}]\n\n"
     append md "Rows measured by later steps (area from the layout, MC yield from the Monte Carlo) show MISSING here.\n\n"
-    append md "IRR per band and IF with the floor it was read against (the floor run repeats the wanted tones alone; "
-    append md "what it leaves on the image bins is the bench's own leakage, and an IRR near it is a bound, not a result):\n\n"
+    append md "IRR per band and IF with the floor it was read against (what the image run itself reads on its empty bins beside the band, "
+    append md "interpolated to the point: the bench's own leakage; an IRR near it is a bound, not a result):\n\n"
     append md [irr_detail [dict get $fig typ tone]]\n
     append md "## Hand analysis against simulation\n\n"
     append md "`holif::irr` predicts IRR1 and IRR2 from the LO errors by following a real RF tone through the single-quadrature "

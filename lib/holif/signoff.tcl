@@ -22,7 +22,7 @@ proc holif::signoff::defaults {form} {
     # gain/IRR over the whole band in every column, NF and IIP3 with both
     # slopes on the schematic, P1dB at typical.  One core runs a gain/IRR
     # run in about 64 s (320 ns at a 12.5 ps step), a two-tone run in about
-    # 96 s (400 ns at 10 ps), an NF transient in about 150 s; the whole of
+    # 120 s (500 ns at 10 ps), an NF transient in about 150 s; the whole of
     # issue 13 in every column with the 20-sample Monte Carlo is about 210
     # runs, 3.6 h of one core.  What the short form leaves out the full form
     # runs, and tests/cases/unmet.tcl lists as not measured.
