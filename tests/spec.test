@@ -288,6 +288,25 @@ test gate-15 {floors must reach 20 dB past the IRR limit: 55.00 dB over a 35 dB 
     list $holif::signoff::floor_reach [holif::signoff::floors_short $spec $fig typ]
 } -result {20.0 {{typ low irr2 45 MHz Q 54.99}}}
 
+# Single-tone results made up so the pin gain at 30 MHz falls by chosen
+# compressions (dB) at pin voltages 10, 20 and 40 mV (-33.0, -27.0 and
+# -20.9 dBm into 100 ohm); small-signal pin gain 6 dB on I and Q.
+proc p1db_case {comps} {
+    set res [dict create]; set meta [dict create]
+    foreach p {-15 -10 -5} vp {0.01 0.02 0.04} c $comps {
+        set g [expr {pow(10.0, (6.0 - $c)/20.0)}]
+        dict set res r$p [dict create dft_vrf_2.4e+09 [list $vp 0] dft_vi_3e+07 [list [expr {$g*$vp}] 0] dft_vq_3e+07 [list 0 [expr {$g*$vp}]]]
+        dict set meta r$p [dict create kind single band low pin $p rsrc 100 tones {{2.4e9 0 0}} bins {30e6}]
+    }
+    dict get [holif::measure::ip_figures $res $meta [dict create low {6.0 6.0}]] low p1db
+}
+test gate-16 {P1dB from the pins: 1 dB of compression at a level is that level; between levels it is interpolated; not reached or passed at the first level gives a bound} -body {
+    lmap c {{0.2 1.0 2.0} {0.5 1.5 3.0} {0.1 0.3 0.99} {1.2 2 3}} {
+        set v [p1db_case $c]
+        if {[string is double -strict $v]} { format %.2f $v } else { set v }
+    }
+} -result {-26.99 -30.00 >-20.97 <-33.01}
+
 # ------------------------------------------------------------- the datasheet
 test datasheet-1 {a missing measurement fails the row, it is never blank} -body {
     set meas [dict create gain {typ 9.1 slow 7.0} nf {typ 15}]

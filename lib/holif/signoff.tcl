@@ -20,14 +20,14 @@ proc holif::signoff::defaults {form} {
     }
     # The short form is what CI runs on two cores within the brief's hour:
     # gain/IRR over the whole band in every column, NF and IIP3 with both
-    # slopes on the schematic, P1dB at typical.  One core runs a gain/IRR
+    # slopes on the schematic.  One core runs a gain/IRR
     # run in about 64 s (320 ns at a 12.5 ps step), a two-tone run in about
     # 120 s (500 ns at 10 ps), an NF transient in about 150 s; the whole of
     # issue 13 in every column with the 20-sample Monte Carlo is about 210
     # runs, 3.6 h of one core.  What the short form leaves out the full form
     # runs, and tests/cases/unmet.tcl lists as not measured.
     dict create form short corners [holif::corners::names short] mc_n 0 mc_seed 1000 benches {tone ip noise} post_benches {tone} \
-        p1db_at {typ low}
+        p1db_at {}
 }
 
 # The corners a view runs at: the extracted view ("-post") at post_corners
@@ -143,9 +143,7 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
                 foreach {name var} {irr1 i1 irr2 i2} {
                     foreach e [dict get $t $band $name] {
                         lassign $e f irr floor
-                        lassign [judged_irr $irr $floor] v bound
-                        lappend $var $v
-                        if {$bound} { dict lappend ::holif::signoff::bounds $corner $name }
+                        lappend $var [judged_irr $irr $floor]
                     }
                 }
                 lassign [dict get $t $band iq [holif::measure::fkey 30e6]] gerr ph
@@ -153,8 +151,12 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
                 lappend pe [expr {abs(abs($ph) - 90.0)}]
             }
             dict set meas gain $corner [holif::datasheet::worst min $g]
-            dict set meas irr1 $corner [holif::datasheet::worst min $i1]
-            dict set meas irr2 $corner [holif::datasheet::worst min $i2]
+            # the row's figure is its worst point; a bound only where that point is one
+            foreach {name var} {irr1 i1 irr2 i2} {
+                set w [lindex [lsort -real -index 0 [set $var]] 0]
+                dict set meas $name $corner [holif::datasheet::worst min [list [lindex $w 0]]]
+                if {[lindex $w 1]} { dict lappend ::holif::signoff::bounds $corner $name }
+            }
             dict set meas iq_gain_err $corner [holif::datasheet::worst max $ge]
             dict set meas iq_phase_err $corner [holif::datasheet::worst max $pe]
             lassign [band_select_judged $t] bs bound

@@ -51,10 +51,16 @@ supply/schematic/fast {
     issue 16 reason "follows the pin gain"
     judge {cell schematic supply fast}
 }
+p1db/schematic/typ {
+    item "P1dB" view schematic corner typ form short
+    best "-7.62 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit "reported in every column (no brief limit)"
+    issue 13 reason "CI time: the short form's two-core hour holds the IIP3 runs (500 ns at 10 ps, about 120 s of one core each) but not the single-tone sweep; the full form sweeps every column"
+    judge {cell schematic p1db typ}
+}
 p1db/schematic/slow {
     item "P1dB" view schematic corner slow form short
     best "-8.13 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit "reported in every column (no brief limit)"
-    issue 13 reason "CI time: the short form sweeps P1dB at typical only (three single-tone runs of 75 s of one core each per band and column; the full form sweeps every column)"
+    issue 13 reason "CI time, as at typical"
     judge {cell schematic p1db slow}
 }
 p1db/schematic/fast {
@@ -128,19 +134,19 @@ supply/extracted/fast {
 iip3/extracted/typ {
     item "IIP3 after extraction" view extracted corner typ form short
     best "5.37 dBm at the pins, slopes in range (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit ">= -5 dBm"
-    issue 13 reason "CI time: two two-tone levels in two bands are four runs of 75 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
+    issue 13 reason "CI time: two two-tone levels in two bands are four runs of about 120 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
     judge {cell extracted iip3 typ}
 }
 iip3/extracted/slow {
     item "IIP3 after extraction" view extracted corner slow form short
     best "4.88 dBm at the pins, slopes in range (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit ">= -5 dBm"
-    issue 13 reason "CI time: two two-tone levels in two bands are four runs of 75 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
+    issue 13 reason "CI time: two two-tone levels in two bands are four runs of about 120 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
     judge {cell extracted iip3 slow}
 }
 iip3/extracted/fast {
     item "IIP3 after extraction" view extracted corner fast form short
     best "5.18 dBm at the pins, slopes in range (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit ">= -5 dBm"
-    issue 13 reason "CI time: two two-tone levels in two bands are four runs of 75 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
+    issue 13 reason "CI time: two two-tone levels in two bands are four runs of about 120 s of one core per column; the extracted columns' twelve do not fit the CI hour on two cores beside the rest (the full form runs them)"
     judge {cell extracted iip3 fast}
 }
 p1db/extracted/typ {
@@ -176,12 +182,6 @@ whole_band {
     best "every column of the short form reads 15, 20, ..., 45 MHz on I and Q (session 6); the short form runs no Monte Carlo" limit "every column and every sample"
     issue 13 reason "CI time: the Monte Carlo is left to the full form (see mc_yield)"
     judge {check whole_band}
-}
-iip3_settled {
-    item "settles proven against 500 ns at slow and fast (figures and IM3 within 0.1 dB, the full form within 0.2 dB at slow)" view - corner -
-    best "at typical the two-tone IM3 after 120 ns (100 ns onset) is within 0.1 dB of 500 ns at -30 dBm; not yet run at slow and fast" limit "reports/settle/settle.tcl's result, for the settles the kit uses"
-    issue 13 reason "the proof script (reports/settle/settle.tcl) has not run on these settles yet"
-    judge {check iip3_settle}
 }
 
 # ------------------------------------------------ post-layout view and checks

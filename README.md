@@ -93,15 +93,17 @@ How the figures are read (issue 13):
 - **Settling**: the LOs rise from zero over 20 ns (the operating point is
   solved with every source at its t = 0 value, and a cosine LO starting at
   its peak left the I switches steered); the tones rise under a raised
-  cosine of 100 ns and the window opens at 120 ns.  Two-tone runs at -30 and
+  cosine of 100 ns and the window opens at 120 ns (two-tone and single-tone
+  runs: 300 ns, the tones rising over 280 ns).  Two-tone runs at -30 and
   -20 dBm: the fundamental's slope must be 1 +- 0.1 and IM3's 3 +- 0.3
   dB/dB, or the IIP3 is rejected.  `reports/settle/settle.tcl` compares
-  every figure with a 500 ns settle at slow and fast.
+  every figure with a 500 ns settle at slow and fast (`reports/settle/settle.md`);
+  `reports/settle/levels.tcl` sweeps the two-tone level.
 
 Forms: `short` (what CI runs within the brief's hour on two cores: typical,
 slow and fast, schematic and extracted; gain/IRR over the whole band in
-every column, NF and IIP3 with both slopes on the schematic, P1dB at
-typical; no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
+every column, NF and IIP3 with both slopes on the schematic; no P1dB and
+no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
 the schematic, typical/slow/fast on the extracted netlist, every bench in
 every column; 200 samples, each read at every IF point on I and Q).  What
 the short form leaves out is listed in the unmet list.
@@ -223,9 +225,9 @@ are read").  The circuit did not change; what the datasheet says about it did:
   column and a 20-sample Monte Carlo read at every IF point on I and Q, within the CI hour on two
   cores.  One tone run costs 58-75 s of one core (320 ns of a ~100-transistor mixer chain at a
   12.5 ps step); all of it is about 210 runs, 3.6 h of one core, 1.8 h on two.  The short form
-  keeps every column's gain/IRR over the whole band, NF and IIP3 with its slopes on the schematic
-  and P1dB at typical; NF, IIP3 and P1dB after extraction, P1dB at slow and fast, and the Monte
-  Carlo run in the full form only and are rows of the unmet list.
+  keeps every column's gain/IRR over the whole band, and NF and IIP3 with its slopes on the
+  schematic; NF, IIP3 and P1dB after extraction, P1dB on the schematic, and the Monte Carlo run
+  in the full form only and are rows of the unmet list.
 
 ## Status (2026-12-17, session 5)
 
