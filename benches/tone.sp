@@ -1,7 +1,7 @@
 * HOLIF bench "tone": RF tones in, complex IF2 out.
-* Measures conversion gain, IRR (wanted and image tones in separate runs
-* or on interleaved bins), I/Q balance, two-tone intermodulation and the
-* supply current.  The block is driven only through its pins; every ideal
+* Measures conversion gain from the pins (the RF voltage at rfp-rfn is read
+* at every tone), IRR (wanted and image tones in runs of their own), I/Q
+* balance, two-tone intermodulation and the supply current.  The block is driven only through its pins; every ideal
 * source and the output load live here, outside the block.
 * Sampling is coherent: every tone and bin is a multiple of 1/window, the
 * transient settles for {{TSETTLE}} s before a {{TWIN}} s window, and the
@@ -16,8 +16,8 @@
 .include {{NETLIST}}
 .temp {{TEMP}}
 * reltol 3e-4 (was 1e-4): half the run time; against 1e-4 the gains moved
-* by <= 0.015 dB and the floor runs still read 74-80 dB (typical, plan A,
-* both bands, an uncommitted script, not repeatable here); 1e-3 read the same as 3e-4.
+* by <= 0.015 dB (an uncommitted script of session 3, not repeatable here);
+* 1e-3 read the same as 3e-4.
 .options method=gear maxord=2 reltol={{RELTOL}} abstol=1e-13 vntol=1e-7
 
 Vvdd vdd 0 {{VDD}}

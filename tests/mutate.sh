@@ -31,7 +31,7 @@ im3_slope_wide|lib/holif/measure.tcl|s/im3 \{3.0 0.3\}/im3 {3.0 0.5}/|spec.test
 fund_slope_wide|lib/holif/measure.tcl|s/fund \{1.0 0.1\}/fund {1.0 0.2}/|spec.test
 gain_vs_available|lib/holif/measure.tcl|s/set ap \[abs \[dict get \$d vpin\]\]\n            set gi/set ap [expr {[abs [dict get \$d voc]]\/2.0}]\n            set gi/|spec.test
 gain_better_output|lib/holif/measure.tcl|s/lappend gain \[list \$f \[expr \{min\(\$gi, \$gq\)\}\]\]/lappend gain [list \$f [expr {max(\$gi, \$gq)}]]/|spec.test
-irr_better_output|lib/holif/measure.tcl|s/if \{\$best eq "" \|\| \$j < \[lindex \$best 0\]\}/if {\$best eq "" || \$j > [lindex \$best 0]}/|spec.test
+irr_better_output|lib/holif/measure.tcl|s/\$j < \[lindex \$best 0\]\}/\$j > [lindex \$best 0]}/|spec.test
 no_lowpass|benches/tone.tcl|s/lpf 2/lpf 0/|bench.test
 floor_reach_15|lib/holif/signoff.tcl|s/variable floor_reach 20.0/variable floor_reach 15.0/|spec.test
 EOF

@@ -127,8 +127,7 @@ proc holif::bench::rf_lines {tones rsrc {noise_na 0} {noise_nt 10e-12} {tramp 50
 # cubic, so the polynomial absorbs the step while the on-grid tones, which
 # the fit models exactly, are returned unbiased.  A fit rather than a
 # window: a taper would also spread each tone into its neighbours, and the
-# interleaved IRR plan puts the image bins one grid step from the wanted
-# tones.
+# runs read empty bins one grid step from the tones.
 # The fit is linear in the data and its design matrix depends only on the
 # time grid, so the inverse Gram matrix is computed here once and the deck
 # only forms inner products: coefficients = G * mean(x * column).  The
@@ -206,7 +205,7 @@ proc holif::bench::lpf_shift {lpf} {
 # 15e6 and 1.5e7, is one column).  Every bin that carries a tone must be
 # measured: content on an unmodelled bin is orthogonal to the measured bins
 # but not to the polynomials, which would take part of it and hand it on
-# (a floor run therefore measures its wanted bins too).  Not every bin of the
+# (every run therefore measures the bins of all its tones).  Not every bin of the
 # grid: the low-order Legendre polynomials lie almost in the span of the
 # first harmonics of the window (the even ones to a few 1e-5 of their norm
 # with 20 bins), so a full-grid model is ill-conditioned (inverse Gram

@@ -163,7 +163,7 @@ proc holif::hand::drive {base up {down {}} {f 30e6}} {
     foreach band {low high} s {1 -1} {
         set p [list [dict get [holif::irr::plan $band $f] rf]]
         foreach run [expr {$down eq "" ? [list $up] : [list $up $down]}] {
-            set r [holif::cx::div [dict get $run $band wanted_ph [holif::measure::fkey $f]] [dict get $base $band wanted_ph [holif::measure::fkey $f]]]
+            set r [holif::cx::div [holif::measure::at_f [dict get $run $band wanted_ph] $f] [holif::measure::at_f [dict get $base $band wanted_ph] $f]]
             lappend p [expr {20.0*log10([holif::cx::abs $r])}] [expr {$s*[holif::cx::arg $r]*180.0/acos(-1.0)}]
         }
         lappend pts $p

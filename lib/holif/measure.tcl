@@ -141,6 +141,12 @@ proc holif::measure::probe_at {probes col f} {
 
 # The key of an IF frequency in a figure dict (30e6 and 3e7 are one key).
 proc holif::measure::fkey {f} { expr {double($f)} }
+# The value at IF frequency f in a dict keyed by frequency, whatever the
+# keys' spelling (30e6, 3e7, 30000000.0).
+proc holif::measure::at_f {d f} {
+    dict for {k v} $d { if {abs($k - $f) <= 1e-6*abs($f)} { return $v } }
+    error "holif: no entry at [format %g $f] Hz (keys [dict keys $d])"
+}
 
 # Linear interpolation of gain (dB) over IF.
 proc holif::measure::interp {pts f} { holif::irr::interp $pts $f }

@@ -146,7 +146,7 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
                         lappend $var [judged_irr $irr $floor]
                     }
                 }
-                lassign [dict get $t $band iq [holif::measure::fkey 30e6]] gerr ph
+                lassign [holif::measure::at_f [dict get $t $band iq] 30e6] gerr ph
                 lappend ge [expr {abs($gerr)}]
                 lappend pe [expr {abs(abs($ph) - 90.0)}]
             }
@@ -308,7 +308,7 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
                     append md "| $band | [string toupper $n] I / Q (dB) \[floor\] | [join [lmap e [dict get $t ${n}_iq] {irr_cell $e}] {, }] |\n"
                 }
                 append md "| $band | input impedance (differential) | [zin_text [zin_at [dict get $fig $c tone] $band]] |\n"
-                lassign [dict get $t iq [holif::measure::fkey 30e6]] ge ph
+                lassign [holif::measure::at_f [dict get $t iq] 30e6] ge ph
                 append md [format "| %s | I/Q at 30 MHz | Q/I %.3f dB, %.2f deg |\n" $band $ge $ph]
             }
             if {[dict exists $fig $c ip $band]} {
