@@ -19,15 +19,16 @@ proc holif::signoff::defaults {form} {
             mc_n 200 mc_seed 1000 benches {tone ip noise mc} post_benches {tone ip noise}]
     }
     # The short form is what CI runs on two cores within the brief's hour:
-    # gain/IRR over the whole band in every column, NF and IIP3 with both
-    # slopes on the schematic.  One core runs a gain/IRR
+    # gain/IRR over the whole band in every column, NF on the schematic, and
+    # IIP3 with both slopes at slow, its worst corner (0.73 dBm at slow
+    # against 2.7 at typical and fast, reports/settle/settle.md).  One core runs a gain/IRR
     # run in about 64 s (320 ns at a 12.5 ps step), a two-tone run in about
     # 120 s (500 ns at 10 ps), an NF transient in about 150 s; the whole of
     # issue 13 in every column with the 20-sample Monte Carlo is about 210
     # runs, 3.6 h of one core.  What the short form leaves out the full form
     # runs, and tests/cases/unmet.tcl lists as not measured.
     dict create form short corners [holif::corners::names short] mc_n 0 mc_seed 1000 benches {tone ip noise} post_benches {tone} \
-        p1db_at {}
+        p1db_at {} ip_at {slow}
 }
 
 # The corners a view runs at: the extracted view ("-post") at post_corners
@@ -57,6 +58,8 @@ proc holif::signoff::simulate {spec opts {views {}}} {
             if {$sfx ne "" && [dict exists $opts post_benches]} { set benches [dict get $opts post_benches] }
             foreach {bench proc} {tone irr_jobs ip ip_jobs noise noise_jobs} {
                 if {$bench ni $benches} continue
+                # the linearity runs only at the corners the form names
+                if {$bench eq "ip" && [dict exists $opts ip_at] && $corner ni [dict get $opts ip_at]} continue
                 set extra [list tag $sfx]
                 # P1dB where the form asks for it ({corner band} pairs), every band elsewhere
                 if {$bench eq "ip" && [dict exists $opts p1db_at]} {
@@ -163,7 +166,7 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
             dict set meas band_select $corner $bs
             if {$bound} { dict lappend ::holif::signoff::bounds $corner band_select }
         }
-        if {![dict exists $fig $corner ip] && [string match *-post $corner]} {
+        if {![dict exists $fig $corner ip]} {
             foreach r {iip3 p1db} { dict set meas $r $corner n/r }
         }
         if {![dict exists $fig $corner noise] && [string match *-post $corner]} { dict set meas nf $corner n/r }

@@ -51,6 +51,18 @@ supply/schematic/fast {
     issue 16 reason "follows the pin gain"
     judge {cell schematic supply fast}
 }
+iip3/schematic/typ {
+    item "IIP3 (two levels, both slopes, both bands)" view schematic corner typ form short
+    best "2.3 dBm at the pins, slopes in range (holif signoff --form short, session 6, two-tone settle 200 ns)" limit ">= -5 dBm"
+    issue 13 reason "CI time: a two-tone run (500 ns at 10 ps) takes about 150 s of one core, four per column; the short form runs them at slow, IIP3's worst corner, and leaves typical and fast to the full form"
+    judge {cell schematic iip3 typ}
+}
+iip3/schematic/fast {
+    item "IIP3 (two levels, both slopes, both bands)" view schematic corner fast form short
+    best "2.71 dBm at the pins, slopes in range (reports/settle/settle.md, short form at fast)" limit ">= -5 dBm"
+    issue 13 reason "CI time, as at typical"
+    judge {cell schematic iip3 fast}
+}
 p1db/schematic/typ {
     item "P1dB" view schematic corner typ form short
     best "-7.62 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, session 6); not in the short form" limit "reported in every column (no brief limit)"

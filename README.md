@@ -310,6 +310,18 @@ failure, and on any listed row that starts to pass.
 
 ## Run times
 
+Session 6 (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`taskset -c 0,1`):
+
+| commit | what else ran | wall | result |
+|---|---|---|---|
+| 2e80c9d (issue 13, final code) | nothing | **CI4_WALL** | CI4_RESULT |
+| 7cb9eb3 (two-tone settle 200 ns, P1dB at typical) | the settle proof on the other 6 cores | 63.8 min (3825 s) | 150 passed, 2 failed (the hand analysis's frequency keys, fixed in 2e80c9d) |
+
+One core runs a gain/IRR run (320 ns at 12.5 ps) in 58-65 s, a two-tone run (500 ns at 10 ps)
+in about 120 s, an NF transient in about 150 s.  `tclsh reports/settle/settle.tcl` (88 runs) took
+36 min on 6 cores; `tclsh bin/holif signoff --form short` 10.9 min on 8 cores (session 6's first
+short form, with P1dB at typical).
+
 Session 5 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
 
 | commit | cores | wall | result |
