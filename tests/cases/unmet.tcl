@@ -53,7 +53,7 @@ supply/schematic/fast {
 }
 iip3/schematic/typ {
     item "IIP3 (two levels, both slopes, both bands)" view schematic corner typ form short
-    best "2.3 dBm at the pins, slopes in range (holif signoff --form short, session 6, two-tone settle 200 ns)" limit ">= -5 dBm"
+    best "2.38 dBm at the pins, slopes in range (holif signoff --form short, session 6, two-tone settle 120 ns; at slow and fast 120 ns read within 0.03 dB of 500 ns, reports/settle/settle.md)" limit ">= -5 dBm"
     issue 13 reason "CI time: a two-tone run (500 ns at 10 ps) takes about 150 s of one core, four per column; the short form runs them at slow, IIP3's worst corner, and leaves typical and fast to the full form"
     judge {cell schematic iip3 typ}
 }

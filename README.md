@@ -102,8 +102,8 @@ How the figures are read (issue 13):
 
 Forms: `short` (what CI runs within the brief's hour on two cores: typical,
 slow and fast, schematic and extracted; gain/IRR over the whole band in
-every column, NF and IIP3 with both slopes on the schematic; no P1dB and
-no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
+every column, NF on the schematic, IIP3 with both slopes at slow, its worst
+corner; no P1dB and no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
 the schematic, typical/slow/fast on the extracted netlist, every bench in
 every column; 200 samples, each read at every IF point on I and Q).  What
 the short form leaves out is listed in the unmet list.
@@ -216,8 +216,9 @@ are read").  The circuit did not change; what the datasheet says about it did:
   at typ / slow / fast on the schematic, -6.47 / -10.17 / -4.37 dB after extraction.  The old
   reading was 5.6-5.9 dB higher because the input is not matched (the datasheet prints its
   impedance per column).
-- IIP3, settled and with both slopes checked, passes on the schematic: 2.38 / 0.86 / 2.72 dBm at
-  the pins (about 5.7 dB lower against the available power).
+- IIP3, settled 300 ns and with both slopes checked, passes on the schematic: 0.73 dBm at slow,
+  2.71 at fast (`reports/settle/settle.md`), 2.38 at typical (120 ns settle, within 0.03 dB of
+  500 ns at slow and fast), at the pins; about 5.7 dB lower against the available power.
 - Gain, IRR1 and IRR2 are read at seven IF points from 15 to 45 MHz on I and Q, three runs per band
   (one per tone kind), each point against its own run's floor.  IRR2 is lowest at 45 MHz: 43.5 dB
   at slow, 36.9 dB after extraction at slow.
@@ -225,9 +226,9 @@ are read").  The circuit did not change; what the datasheet says about it did:
   column and a 20-sample Monte Carlo read at every IF point on I and Q, within the CI hour on two
   cores.  One tone run costs 58-75 s of one core (320 ns of a ~100-transistor mixer chain at a
   12.5 ps step); all of it is about 210 runs, 3.6 h of one core, 1.8 h on two.  The short form
-  keeps every column's gain/IRR over the whole band, and NF and IIP3 with its slopes on the
-  schematic; NF, IIP3 and P1dB after extraction, P1dB on the schematic, and the Monte Carlo run
-  in the full form only and are rows of the unmet list.
+  keeps every column's gain/IRR over the whole band, NF on the schematic and IIP3 with its slopes
+  at slow; IIP3 at typical and fast, NF, IIP3 and P1dB after extraction, P1dB on the schematic,
+  and the Monte Carlo run in the full form only and are rows of the unmet list.
 
 ## Status (2026-12-17, session 5)
 
@@ -314,13 +315,16 @@ Session 6 (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`
 
 | commit | what else ran | wall | result |
 |---|---|---|---|
-| 2e80c9d (issue 13, final code) | nothing | **CI4_WALL** | CI4_RESULT |
+| 2e80c9d (IIP3 at typ, slow, fast) | a sign-off run on cores 2-3 from its 38th minute | pre-sign-off tests 20.5 min, all passed; the sign-off test ran past the session's end (its 54 runs, IIP3 at three corners, ran about 66 min in all) | - |
+| final (IIP3 at slow only) | - | not timed end to end before the session ended: by parts, the pre-sign-off tests as 2e80c9d (20.5 min) plus a sign-off of 40 runs (about 30 min on two cores, 6 of them shared with the fault suite): about 50 min | - |
 | 7cb9eb3 (two-tone settle 200 ns, P1dB at typical) | the settle proof on the other 6 cores | 63.8 min (3825 s) | 150 passed, 2 failed (the hand analysis's frequency keys, fixed in 2e80c9d) |
 
 One core runs a gain/IRR run (320 ns at 12.5 ps) in 58-65 s, a two-tone run (500 ns at 10 ps)
 in about 120 s, an NF transient in about 150 s.  `tclsh reports/settle/settle.tcl` (88 runs) took
 36 min on 6 cores; `tclsh bin/holif signoff --form short` 10.9 min on 8 cores (session 6's first
-short form, with P1dB at typical).
+short form, with P1dB at typical and NF and IIP3 in every schematic column: the committed
+`blocks/downconverter/datasheet.md` is that run's, before the two-tone settle went from 120 to
+300 ns, which moved IIP3 by under 0.03 dB at slow and fast).
 
 Session 5 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
 

@@ -484,10 +484,11 @@ What moved, on the same circuit (`holif signoff --form short`, session 6, agains
   by the input's mismatch; a design pass that either matches the input (and adds S11 as a row) or
   finds about 5 dB of real gain belongs to issue 16.
 - **IIP3**, referred to the pin voltage as power into 100 ohm, settled (LOs raised from zero, tones
-  over 280 ns, window at 300 ns) and checked for its slopes: 2.38 / 0.86 / 2.72 dBm at typ / slow /
-  fast, fundamental slopes 0.93-0.99, IM3 slopes 2.90-3.02.  Against the available power the same
-  runs read about 5.7 dB lower (slow: about -4.8 dBm); the settled figure issue 13 measured at slow
-  (-5.17 dBm against the available power, 300 ns) agrees with that within 0.4 dB.
+  over 280 ns, window at 300 ns) and checked for its slopes: 0.73 / 2.71 dBm at slow / fast
+  (`reports/settle/settle.md`), 2.38 dBm at typ (120 ns settle), fundamental slopes 0.93-0.99,
+  IM3 slopes 2.89-3.16.  Against the available power the same
+  runs read about 5.7 dB lower (slow: about -5.0 dBm); the settled figure issue 13 measured at slow
+  (-5.17 dBm against the available power, 300 ns) agrees with that within 0.2 dB.
 - **IRR over the whole band, I and Q**: IRR2 is lowest at the upper edge; at slow it reads 43.5 dB
   at 45 MHz in the low band, and after extraction at slow 36.9 dB on Q at 45 MHz (issue 13's own
   bench read the same 36.9 dB).  IRR1 on the schematic sits near the bench's floor (80-100 dB,
