@@ -315,8 +315,8 @@ Session 6 (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`
 
 | commit | what else ran | wall | result |
 |---|---|---|---|
-| 2e80c9d (IIP3 at typ, slow, fast) | a sign-off run on cores 2-3 from its 38th minute | pre-sign-off tests 20.5 min, all passed; the sign-off test ran past the session's end (its 54 runs, IIP3 at three corners, ran about 66 min in all) | - |
-| final (IIP3 at slow only) | - | not timed end to end before the session ended: by parts, the pre-sign-off tests as 2e80c9d (20.5 min) plus a sign-off of 40 runs (about 30 min on two cores, 6 of them shared with the fault suite): about 50 min | - |
+| 2e80c9d (IIP3 at typ, slow, fast) | a sign-off run on cores 2-3 from its 38th minute | 66.0 min (3958 s): over the hour | 153 passed, 0 failed, 0 skipped |
+| final (IIP3 at slow only) | - | not timed end to end before the session ended: 2e80c9d less its eight two-tone runs at typical and fast (about 150 s of one core each), about 56 min | - |
 | 7cb9eb3 (two-tone settle 200 ns, P1dB at typical) | the settle proof on the other 6 cores | 63.8 min (3825 s) | 150 passed, 2 failed (the hand analysis's frequency keys, fixed in 2e80c9d) |
 
 One core runs a gain/IRR run (320 ns at 12.5 ps) in 58-65 s, a two-tone run (500 ns at 10 ps)
