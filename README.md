@@ -316,7 +316,7 @@ Session 6 (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`
 | commit | what else ran | wall | result |
 |---|---|---|---|
 | 2e80c9d (IIP3 at typ, slow, fast) | a sign-off run on cores 2-3 from its 38th minute | 66.0 min (3958 s): over the hour | 153 passed, 0 failed, 0 skipped |
-| final (IIP3 at slow only) | - | not timed end to end before the session ended: 2e80c9d less its eight two-tone runs at typical and fast (about 150 s of one core each), about 56 min | - |
+| final (IIP3 at slow only) | - | not timed end to end before the session ended; by parts: the tests before the sign-off as 2e80c9d (20.5 min) and `tests/signoff.test` alone 32.9 min (1971 s, 10 passed, 0 failed, with the 6 runs CI shares with the fault suite), about 50 min | - |
 | 7cb9eb3 (two-tone settle 200 ns, P1dB at typical) | the settle proof on the other 6 cores | 63.8 min (3825 s) | 150 passed, 2 failed (the hand analysis's frequency keys, fixed in 2e80c9d) |
 
 One core runs a gain/IRR run (320 ns at 12.5 ps) in 58-65 s, a two-tone run (500 ns at 10 ps)
