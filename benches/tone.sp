@@ -18,7 +18,7 @@
 * reltol 3e-4 (was 1e-4): half the run time; against 1e-4 the gains moved
 * by <= 0.015 dB (an uncommitted script of session 3, not repeatable here);
 * 1e-3 read the same as 3e-4.
-.options method=gear maxord=2 reltol={{RELTOL}} abstol=1e-13 vntol=1e-7
+.options {{SOLVER}} method=gear maxord=2 reltol={{RELTOL}} abstol=1e-13 vntol=1e-7
 
 Vvdd vdd 0 {{VDD}}
 Iiref vdd iref {{IREF}}

@@ -13,6 +13,7 @@
 # Order 4: a 90 ns decay over the 200 ns window leaks about -20 dB into the
 # lowest bins with the plain DFT, -60 dB at order 3, -82 dB at order 4.
 # tramp_lo: raised-cosine start of the LOs (0: they start at full swing).
+# solver: sparse (ngspice's default) or klu.
 # lpf: passes of a moving average over one period of the LOs' common
 # frequency before the fit (0: none); lpf_len: points per such period,
 # which sets the linearised step when tstep is auto (50: 24.7 ps, so the
@@ -50,3 +51,4 @@ wave 0
 detrend 4
 tramp 100e-9
 tramp_lo 20e-9
+solver sparse

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# DRC and LVS of a faulted layout made by flow/plant_fault.tcl.
-#   tclsh flow/check_fault.tcl <block_dir> <outdir>
+# DRC, LVS and the soft-connection check of a faulted layout made by
+# flow/plant_fault.tcl.
+#   tclsh flow/check_fault.tcl <block_dir> <outdir> ?tools (kdrc klvs netgen soft)?
 # Runs, in parallel, KLayout DRC and KLayout LVS on <outdir>/<cell>/gds/<cell>.gds
 # and, when the fault went through Magic, netgen LVS on its extraction. Prints
 # each tool's outcome and its signature (rules hit; netgen's complaint lines),
@@ -8,7 +9,7 @@
 # caught, exactly as signoff_layout.tcl would exit on the same layout; 2 when a
 # tool wrote no verdict (a crash or a missing report is no catch).
 source [file join [file dirname [file normalize [info script]]] lib common.tcl]
-if {[llength $argv] ni {2 3}} { puts stderr "usage: check_fault.tcl <block_dir> <outdir> ?tools (kdrc klvs netgen)?"; exit 2 }
+if {[llength $argv] ni {2 3}} { puts stderr "usage: check_fault.tcl <block_dir> <outdir> ?tools (kdrc klvs netgen soft)?"; exit 2 }
 lassign $argv bdir outdir only
 set bdir [file normalize $bdir]
 set outdir [file normalize $outdir]
@@ -24,8 +25,12 @@ set cmds [dict create kdrc [list $flow/klayout_drc.tcl $cell] klvs [list $flow/k
 if {[file exists [file join $outdir $cell magic $cell.spice]]} { dict set cmds netgen [list $flow/netgen_lvs.tcl $cell $sch] }
 # Only the tools asked for (the fault suite asks for the checks that must
 # catch the fault; the full KLayout deck alone takes a minute per fault).
+# soft: the soft-connection check (flow/soft_check.tcl) reads KLayout LVS's
+# database, so it runs after the others, with klvs among them.
+set soft 0
 if {$only ne ""} {
-    foreach t $only { if {$t ni {kdrc klvs netgen}} { puts "FAIL: check_fault: unknown tool '$t' (kdrc klvs netgen)"; exit 2 } }
+    foreach t $only { if {$t ni {kdrc klvs netgen soft}} { puts "FAIL: check_fault: unknown tool '$t' (kdrc klvs netgen soft)"; exit 2 } }
+    if {"soft" in $only} { set soft 1; lappend only klvs }
     set cmds [dict filter $cmds script {k v} { expr {$k in $only} }]
 }
 # Did a tool judge the layout?  Only a report with a verdict counts: a tool
@@ -44,6 +49,7 @@ proc judged {s} {
             }
             return 0
         }
+        soft { return [file exists [file join $d soft soft.txt]] }
     }
     return 0
 }
@@ -58,6 +64,16 @@ dict for {s ch} $chans {
     dict set res $s [list $verdict $line]
     if {$verdict eq "fail"} { lappend caught $s }
     if {$verdict eq "error"} { lappend errors $s }
+    puts $line
+}
+if {$soft} {
+    file delete -force [file join $outdir $cell soft]
+    set ok [expr {![catch {exec tclsh $flow/soft_check.tcl $cell $sch 2>@1} txt]}]
+    set line [lindex [split [string trim $txt] \n] end]
+    set verdict [expr {![judged soft] ? "error" : ($ok ? "pass" : "fail")}]
+    dict set res soft [list $verdict $line]
+    if {$verdict eq "fail"} { lappend caught soft }
+    if {$verdict eq "error"} { lappend errors soft }
     puts $line
 }
 # signatures from the tools' reports
@@ -89,6 +105,8 @@ if {$f ne ""} {
     }
     dict set sig klvs $l
 }
+set f [file join $outdir $cell soft soft.txt]
+if {[file exists $f]} { dict set sig soft [split [string trim [holif::slurp $f]] \n] }
 dict for {k v} $sig { puts "  signature $k: $v" }
 set fault [lindex [split [holif::slurp [file join $outdir fault.txt]] \n] 0]
 set fh [open [file join $outdir check.tcl] w]

@@ -1,6 +1,11 @@
 #!/usr/bin/env tclsh
-# Magic parasitic extraction of a flattened cell, for the ngspice benches.
-#   tclsh flow/pex.tcl <layout_script.tcl> <cell> [c|rc]     (default c)
+# Magic capacitance extraction of a flattened cell: the C-only view, and the
+# capacitance the RC view (flow/rcx.tcl) spreads over its wire resistance.
+#   tclsh flow/pex.tcl <layout_script.tcl> <cell> [c]
+# Magic's own resistance extraction (extresist) is not used: on the
+# downconverter it lumped a 0.3 um x ~1 mm Metal2 track (about 290 ohm) to
+# 8.5 ohm; flow/rcx.tcl extracts R with KLayout and is held to hand values
+# by flow/testcell/rc_check.tcl.
 # Output build/<cell>/pex/<cell>_<mode>.spice: one .subckt <cell> with the
 # same ports as the schematic. The layout is rebuilt in a fresh session
 # (reloading a saved .mag loses the rppd contact-bar hint) and flattened.
@@ -10,16 +15,16 @@
 source [file join [file dirname [file normalize [info script]]] lib common.tcl]
 
 proc holif::pex {script cell {mode c}} {
+    if {$mode ne "c"} { holif::outcome FAIL "pex $cell: mode '$mode': Magic extracts capacitance only here (c); the RC view is flow/rcx.tcl" }
     set dir [holif::stepdir $cell pex]
-    # c and rc may run at once: each Magic session writes .mag/.ext in its own place
+    # its own Magic session, writing .mag/.ext in its own place
     set wdir [file join $dir work_$mode]
     file mkdir $wdir
     set flat ${cell}_flat
     set raw [file join $dir ${cell}_${mode}_raw.spice]
     set drv [file join $dir driver_$mode.tcl]
-    set rc [expr {$mode eq "rc"}]
     holif::spit $drv [string map [list @LIB@ [file join $::holif::FLOW lib layout.tcl] \
-        @SCRIPT@ [file normalize $script] @CELL@ $cell @DIR@ $wdir @FLAT@ $flat @RAW@ $raw @RC@ $rc] {
+        @SCRIPT@ [file normalize $script] @CELL@ $cell @DIR@ $wdir @FLAT@ $flat @RAW@ $raw] {
 set ::CELL @CELL@
 cd @DIR@
 source @LIB@
@@ -31,15 +36,7 @@ load @FLAT@
 select top cell
 extract do capacitance
 extract do coupling
-if {@RC@} { extract do resistance }
 extract all
-if {@RC@} {
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
-    extresist all
-    ext2spice extresist on
-}
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice hierarchy off

@@ -7,6 +7,8 @@
 #   open_drain   Magic: drain risers of switch XMS1 in mixer_rf left without via2
 #   short_iq     Magic: Metal4 strap between the ifip and ifqp pin spines (top)
 #   missized_gm  Magic: RF transconductors XMGP/XMGN of mixer_rf drawn 20 % wider
+#   tap_floating Magic: guard ring (substrate tap) of XMGP in mixer_if left unconnected
+#   vss_via_removed Magic: the via2 joining IF mixer XM2A's vss pin to the top vss track left out
 #   via_removed  GDS:   the Via2 joining the ifip pin spine to its track deleted
 #   spacing_cut  GDS:   a Metal2 bar 0.10 um above the top Metal2 track (M2.b 0.21)
 # Magic faults are parameters of the layout library (holif::lay::FAULT), so the
@@ -26,7 +28,9 @@ file mkdir $outdir
 set magic_faults [dict create \
     open_drain  [list open_drain [dict create cell mixer_rf inst xms1]] \
     short_iq    [list short_iq [dict create cell $cell nets {ifip ifqp}]] \
-    missized_gm [list missized_gm [dict create cell mixer_rf insts {xmgp xmgn} scale 1.2]]]
+    missized_gm [list missized_gm [dict create cell mixer_rf insts {xmgp xmgn} scale 1.2]] \
+    tap_floating [list tap_floating [dict create cell mixer_if inst xmgp]] \
+    vss_via_removed [list net_via_removed [dict create cell $cell inst xm2a net vss]]]
 set gds_faults [dict create via_removed {via_removed ifip} spacing_cut {spacing_cut 0.10}]
 set env(HOLIF_BUILD) $outdir
 if {[dict exists $magic_faults $fault]} {
@@ -50,7 +54,7 @@ if {[dict exists $magic_faults $fault]} {
     }
     set what "GDS edit of $src: $out"
 } else {
-    puts "FAIL: plant_fault: unknown fault '$fault' (open_drain short_iq missized_gm via_removed spacing_cut)"; exit 2
+    puts "FAIL: plant_fault: unknown fault '$fault' (open_drain short_iq missized_gm tap_floating vss_via_removed via_removed spacing_cut)"; exit 2
 }
 holif::spit [file join $outdir fault.txt] "$fault\n$what\n"
 puts "PASS: plant_fault $fault: $what -> $outdir"

@@ -5,11 +5,14 @@
 # Steps (each the flow's own script, run as a child process):
 #   build (Magic build + drc(full) + GDS + LVS extraction), gds_post,
 #   kdrc (KLayout full deck, deep, extra rules, no density), netgen, klvs,
-#   pex_c, pex_rc (Magic flat PEX), render, and ngspice 'op' loads of the
-#   schematic and both PEX netlists (op_sch, op_c, op_rc).
+#   pex_c (Magic flat C extraction), rcx (the RC view that keeps wire
+#   resistance, and the soft-connection check, from KLayout LVS and pex_c),
+#   irem (IR drop and EM of the R view at every corner), render, and ngspice
+#   'op' loads of the schematic and both post-layout netlists (op_sch,
+#   op_c, op_rc).
 # Independent steps overlap, at most -jobs at a time (default: nproc, at
-# least 2): the two PEX runs rebuild the layout in their own Magic sessions,
-# so they start with the build; DRC, both LVS and render wait for gds_post.
+# least 2): the PEX run rebuilds the layout in its own Magic session, so it
+# starts with the build; DRC, both LVS and render wait for gds_post.
 # Writes build/<cell>/layout/summary.tcl (a Tcl dict) and exits 1 if any
 # check fails.
 source [file join [file dirname [file normalize [info script]]] lib common.tcl]
@@ -96,7 +99,8 @@ set steps {}
 proc step {name deps args} { dict set ::steps $name [list $deps $args] }
 step build  {}         $flow/magic_build.tcl $script $cell
 step pex_c  {}         $flow/pex.tcl $script $cell c $sch
-step pex_rc {}         $flow/pex.tcl $script $cell rc $sch
+step rcx    {pex_c klvs} $flow/rcx.tcl $cell $sch
+step irem   {rcx}      $flow/irem.tcl $cell $sch
 step op_sch {}         $self --op sch $sch $cell $sch
 step gds_post {build}  $flow/gds_post.tcl $cell
 step netgen {build}    $flow/netgen_lvs.tcl $cell $sch
@@ -105,10 +109,10 @@ step klvs   {gds_post} $flow/klayout_lvs.tcl $cell $sch
 step render {gds_post} $flow/render.tcl $cell
 set pexdir [file join $::holif::BUILD $cell pex]
 step op_c   {pex_c}    $self --op c [file join $pexdir ${cell}_c.spice] $cell $sch
-step op_rc  {pex_rc}   $self --op rc [file join $pexdir ${cell}_rc.spice] $cell $sch
+step op_rc  {rcx}      $self --op rc [file join $pexdir ${cell}_rc.spice] $cell $sch
 
 # ---- scheduler: start what is ready, longest steps first ----
-set prio {build pex_rc pex_c op_sch gds_post kdrc klvs netgen render op_c op_rc}
+set prio {build pex_c op_sch gds_post kdrc klvs netgen rcx irem render op_c op_rc}
 set state {}; set result {}; set elapsed {}; set lines {}
 foreach s [dict keys $steps] { dict set state $s wait }
 proc ready {s} {
@@ -206,10 +210,10 @@ dict for {k v} $got { if {$v != [dict get $sum rppd_expected]} { lappend fails r
 # PEX netlists: ports in schematic order, only kit devices plus R and C
 regexp -nocase "\\n\\.subckt\\s+$cell\\s+(\[^\\n\]*)" "\n[holif::slurp $sch]" -> sports
 set sports [string tolower [string trim $sports]]
-foreach mode {c rc} {
+foreach {mode stepname} {c pex_c rc rcx} {
     set f [file join $B $cell pex ${cell}_$mode.spice]
     dict set sum pex_$mode $f
-    if {[verdict pex_$mode] ne "pass" || ![file exists $f]} { lappend fails pex_$mode; continue }
+    if {[verdict $stepname] ne "pass" || ![file exists $f]} { lappend fails $stepname; continue }
     set bad [holif::pex_netlist_problems [holif::slurp $f] $cell $sports]
     dict set sum pex_${mode}_check [expr {$bad eq {} ? "pass" : "fail: [lrange $bad 0 5]"}]
     if {$bad ne {}} { lappend fails pex_${mode}_check }
@@ -221,10 +225,43 @@ foreach s {op_sch op_c op_rc} {
     dict set sum ${s}_ivdd_mA $ma
     if {$ma eq ""} { lappend fails $s }
 }
-foreach s {op_c op_rc} {
-    set a [dict get $sum op_sch_ivdd_mA]; set b [dict get $sum ${s}_ivdd_mA]
-    if {$a ne "" && $b ne "" && ![holif::current_within $b $a]} { lappend fails "$s: $b mA vs schematic $a mA" }
-}
+# the C view adds no DC path: its supply current must be the schematic's.
+# The RC view's differs by what its wiring drops (reported, judged as IR drop)
+set a [dict get $sum op_sch_ivdd_mA]; set b [dict get $sum op_c_ivdd_mA]
+if {$a ne "" && $b ne "" && ![holif::current_within $b $a]} { lappend fails "op_c: $b mA vs schematic $a mA" }
+# RC view: its summary, the soft-connection check, IR drop and EM
+set unmet {}
+set f [file join $B $cell pex rcx_map.tcl]
+if {[file exists $f]} {
+    set rs [holif::slurp $f]
+    regsub -all -line {^#.*$} $rs {} rs
+    dict set sum rcx [dict remove $rs soft]
+    set soft [dict get $rs soft]
+    dict set sum soft_connections [expr {[llength $soft] ? "fail" : "pass"}]
+    dict set sum soft_list [lmap i $soft {
+        format "%s: net %s piece %s in cell %s%s at (%s, %s) um, %s tap row(s), devices %s" [dict get $i kind] [dict get $i net] \
+            [dict get $i piece] [dict get $i cell] [expr {[llength [dict get $i insts]] ? " ([join [dict get $i insts] {, }])" : ""}] \
+            [dict get $i x] [dict get $i y] [dict get $i taps] [expr {[llength [dict get $i devices]] ? [join [dict get $i devices] {, }] : "none"}]
+    }]
+    if {[llength $soft]} { lappend fails soft_connections }
+} else { dict set sum soft_connections missing; lappend fails soft_connections }
+set f [file join $B $cell irem irem.tcl]
+if {[verdict irem] eq "pass" && [file exists $f]} {
+    set d [holif::slurp $f]
+    regsub -all -line {^#.*$} $d {} d
+    set w [dict get $d worst]
+    dict set sum ir_drop_mV [format %.2f [dict get $w ir_mV]]
+    dict set sum ir_drop_at "[dict get $w ir_net] at [dict get $w ir_corner], [join [dict get $w ir_devices] {, }] (node [dict get $w ir_node])"
+    dict set sum em_ratio [format %.2f [dict get $w em]]
+    set e [dict get $w em_at]
+    dict set sum em_at "[dict get $e net] [dict get $e layer] ([dict get $e kind][expr {[dict exists $e w_um] ? [format {, %.2f um wide} [dict get $e w_um]] : ""}][expr {[dict exists $e cuts] ? ", [dict get $e cuts] cut(s)" : ""}]) at ([join [dict get $e at] {, }]) um, [format %.2f [dict get $e I_mA]] mA against [format %.2f [dict get $e limit_mA]] mA, [dict get $w em_corner]"
+    dict set sum irem [dict remove $d worst limits]
+    dict set sum ir_limit_mV [dict get $d limits ir_mV]
+    dict set sum em_limit [dict get $d limits em]
+    if {[dict get $w ir_mV] > [dict get $d limits ir_mV]} { lappend unmet "IR drop [dict get $sum ir_drop_mV] mV > [dict get $d limits ir_mV]" }
+    if {[dict get $w em] > [dict get $d limits em]} { lappend unmet "EM ratio [dict get $sum em_ratio] > [dict get $d limits em]" }
+} else { lappend fails irem }
+dict set sum figures_unmet $unmet
 set png [file join $B $cell render $cell.png]
 dict set sum png $png
 if {[verdict render] ne "pass"} { lappend fails render }
@@ -241,6 +278,7 @@ dict for {k v} $sum { puts $fh [list $k $v] }
 close $fh
 puts "[expr {$fails eq {} ? {PASS} : {FAIL}}]: signoff_layout $cell: [dict get $sum area_mm2] mm2\
     [join [dict get $sum bbox_um] { x }] um, magic drc $mdrc, klayout drc $kdrc,\
-    netgen [verdict netgen], klayout lvs [verdict klvs], wall ${wall} s;\
-    failed: [expr {$fails eq {} ? {none} : [join $fails {, }]}] -> [file join $out summary.tcl]"
+    netgen [verdict netgen], klayout lvs [verdict klvs], soft connections [dict get $sum soft_connections],\
+    wall ${wall} s; failed: [expr {$fails eq {} ? {none} : [join $fails {, }]}];\
+    figures not met: [expr {$unmet eq {} ? {none} : [join $unmet {, }]}] -> [file join $out summary.tcl]"
 exit [expr {$fails ne {}}]

@@ -43,7 +43,7 @@ test flow-1 {the clean test cell passes every step} -body {
                             netgen [list $FLOW/netgen_lvs.tcl testcell $sch] \
                             klvs [list $FLOW/klayout_lvs.tcl testcell $sch] \
                             pex_c [list $FLOW/pex.tcl $TC/testcell.tcl testcell c $sch] \
-                            pex_rc [list $FLOW/pex.tcl $TC/testcell.tcl testcell rc $sch] \
+                            rcx [list $FLOW/rcx.tcl testcell $sch] \
                             render [list $FLOW/render.tcl testcell 800]] {
         lassign [step testcell {*}$s] v line
         if {$v ne "PASS"} { lappend out "$label: $line" }
@@ -158,5 +158,78 @@ test flow-pex-3 {a post-layout netlist passes only as one subckt with the schema
 test flow-op-1 {the extracted netlists' supply current: 5.00 % off the schematic's passes, 5.01 % fails} -body {
     list [holif::current_within 8.4 8.0] [holif::current_within 7.6 8.0] [holif::current_within 8.4008 8.0] [holif::current_within 7.5992 8.0]
 } -result {1 1 0 0}
+
+# ---------------------------------------------------------------- RC view
+# flow/rcx.tcl (KLayout R, Magic C) on known structures against hand
+# values; flow/testcell/rc_check.tcl holds each to R and EM within 5 % and C
+# within 10 %, and checks that a value 1 % past its tolerance fails.
+test flow-rcx-1 {known structures: R, C and EM ratio within tolerance of the hand values, 1 % past each tolerance fails} -body {
+    lassign [step rcbench $TC/rc_check.tcl] v line
+    set f [file join [tree rcbench] rcbench rc_check result.tcl]
+    set bad {}
+    if {[file exists $f]} {
+        set h [open $f]; set t [read $h]; close $h
+        regsub -all -line {^#.*$} $t {} t
+        foreach k {R,line R,chain R,snake R,over R,pair C,over C,pair EM,line EM,chain EM,snake EM,over} {
+            if {![dict exists $t $k]} { lappend bad "$k missing"; continue }
+            dict with t $k {
+                if {!$ok || !$past_hi_fails || !$past_lo_fails} { lappend bad $k }
+            }
+        }
+    } else { lappend bad "no result" }
+    list $v $bad
+} -result {PASS {}}
+
+test flow-rcx-2 {the wiring data (sheet and cut resistance, current limits) are the kit's process specification tables} -body {
+    set pdf [file join $::holif::PDK libs.doc doc SG13G2_os_process_spec.pdf]
+    set names {RSNRSIL RSMET1 RSMET2 RSMET3 RSMET4 RSMET5 RSTM1 RSTM2 RCM1NSD RCM1NPLY RVIA1 RVIA2 RVIA3 RVIA4 RTV1 RTV2
+               JMAXM1 IMAXM1 JMAXM2 IMAXM2 JMAXM3 IMAXM3 JMAXM4 IMAXM4 JMAXM5 IMAXM5 JMAXM6 JMAXM7 JMAXCNT JMAXVIA1 JMAXVIA2 JMAXVIA3 JMAXVIA4 JMAXTVIA1 JMAXTVIA2}
+    set pv [dict create]
+    foreach l [split [exec $::holif::KPY $FLOW/py/specpdf.py $pdf {*}$names] \n] { dict set pv [lindex $l 0] [lrange $l 1 end] }
+    set h [open $FLOW/tech/sg13g2_wires.txt]; set w [read $h]; close $h
+    set ours [dict create]
+    foreach l [split $w \n] {
+        set t [regexp -all -inline {\S+} $l]
+        switch -- [lindex $t 0] {
+            conductor { dict set ours [lindex $t 1] [lrange $t 3 5] }
+            cut { dict set ours [lindex $t 1] [list [lindex $t 5] [lindex $t 7]] }
+            diffcont { dict set ours diffcont [list [lindex $t 3] [lindex $t 5]] }
+        }
+    }
+    # target of a sheet (mohm/sq -> ohm/sq) or cut resistance, and the limits
+    proc tgt {pv n {scale 1.0}} { expr {[lindex [dict get $pv $n] 1] * $scale} }
+    set bad {}
+    foreach {ours_key spec_key scale} {poly RSNRSIL 1.0 metal1 RSMET1 0.001 metal2 RSMET2 0.001 metal3 RSMET3 0.001 metal4 RSMET4 0.001
+                                      metal5 RSMET5 0.001 topmetal1 RSTM1 0.001 topmetal2 RSTM2 0.001} {
+        if {abs([lindex [dict get $ours $ours_key] 0] - [tgt $pv $spec_key $scale]) > 1e-9} { lappend bad "$ours_key rs" }
+    }
+    foreach {k j i} {metal1 JMAXM1 IMAXM1 metal2 JMAXM2 IMAXM2 metal3 JMAXM3 IMAXM3 metal4 JMAXM4 IMAXM4 metal5 JMAXM5 IMAXM5} {
+        lassign [dict get $ours $k] - jmax wn
+        if {$jmax != [dict get $pv $j]} { lappend bad "$k jmax" }
+        # the narrow lines' fixed current is JMAX at the narrow range's top width
+        if {abs($jmax * $wn - [dict get $pv $i]) > 1e-9} { lappend bad "$k imax" }
+    }
+    foreach {k j} {topmetal1 JMAXM6 topmetal2 JMAXM7} { if {[lindex [dict get $ours $k] 1] != [dict get $pv $j]} { lappend bad "$k jmax" } }
+    foreach {k r i} {cont RCM1NPLY JMAXCNT via1 RVIA1 JMAXVIA1 via2 RVIA2 JMAXVIA2 via3 RVIA3 JMAXVIA3 via4 RVIA4 JMAXVIA4
+                     topvia1 RTV1 JMAXTVIA1 topvia2 RTV2 JMAXTVIA2 diffcont RCM1NSD JMAXCNT} {
+        lassign [dict get $ours $k] rc im
+        if {$rc != [tgt $pv $r]} { lappend bad "$k r" }
+        if {$im != [dict get $pv $i]} { lappend bad "$k imax" }
+    }
+    set bad
+} -result {}
+
+test flow-irem-1 {IR drop and EM limits are the issue's (12 mV, ratio 1); just past each the judge fails, just inside it passes} -body {
+    package require holif::unmet
+    set h [open $FLOW/irem.tcl]; set t [read $h]; close $h
+    regexp {set ::holif::IR_LIMIT_MV ([0-9.]+)} $t -> il
+    regexp {set ::holif::EM_LIMIT ([0-9.]+)} $t -> el
+    set out [list $il $el]
+    foreach {ir em} {11.99 0.99 12.01 1.01} {
+        set ctx [dict create layout [dict create ir_drop_mV $ir ir_limit_mV $il em_ratio $em em_limit $el]]
+        lappend out [lindex [holif::unmet::check_ir_drop $ctx] 0] [lindex [holif::unmet::check_em $ctx] 0]
+    }
+    set out
+} -result {12.0 1.0 met met unmet unmet}
 
 testsDone

@@ -119,4 +119,20 @@ test runner-13 {a deck with trnoise and no seed is refused} -body {
     holif::runner::run [list [list $id $deck]]
 } -returnCodes error -match glob -result {*trnoise sources without a seed*}
 
+test runner-11 {a singular pivot the operating point's gmin stepping solved passes (transient or op deck); one unsolved, or in the transient, fails} -body {
+    set d [scratch runner-11]
+    set out {}
+    foreach txt [list \
+        "Warning: singular matrix:  check node a\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\nHOLIF x 1\nHOLIF_DONE" \
+        "Warning: singular matrix:  check node a\nInitial Transient Solution\nHOLIF x 1\nHOLIF_DONE" \
+        "Note: Dynamic gmin stepping completed\nInitial Transient Solution\nWarning: singular matrix\nHOLIF_DONE" \
+        "Warning: singular matrix: a\nNote: Dynamic gmin stepping completed\nWarning: singular matrix: b\nInitial Transient Solution\nHOLIF_DONE" \
+        "Warning: singular matrix: a\nNote: Dynamic gmin stepping completed\nHOLIF i 1\nHOLIF_DONE" \
+        "Warning: singular matrix: a\nHOLIF i 1\nHOLIF_DONE"] {
+        set h [open $d/x.log w]; puts $h $txt; close $h
+        lappend out [catch {holif::runner::parse $d/x.log}]
+    }
+    set out
+} -result {0 1 1 1 0 1}
+
 testsDone

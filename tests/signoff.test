@@ -63,10 +63,14 @@ test signoff-7 {the short form runs no Monte Carlo: its yield cell reads n/r, ne
     list [dict exists $fig mc] [dict get $views schematic cells mc_yield typ value]
 } -result {0 n/r}
 
-test signoff-8 {every column reads gain, IRR1 and IRR2 at the whole band's points on I and Q, and the input impedance in both bands} -body {
+# The short form simulates typical, slow and fast on the schematic and slow
+# on the RC view (typical and fast after extraction are n/r columns).
+set simcols {typ slow fast slow-post}
+
+test signoff-8 {every simulated column reads gain, IRR1 and IRR2 at the whole band's points on I and Q, and the input impedance in both bands} -body {
     set h [open [file join $::ROOT build downconverter signoff figures.tcl]]; set fig [read $h]; close $h
     set bad {}
-    foreach c {typ slow fast typ-post slow-post fast-post} {
+    foreach c $simcols {
         set why [holif::unmet::whole_band_of [dict get $fig $c tone] $c]
         if {$why ne ""} { lappend bad $why }
         foreach band {low high} { if {[llength [dict get $fig $c tone $band zin]] < 5} { lappend bad "$c $band zin" } }
@@ -77,7 +81,7 @@ test signoff-8 {every column reads gain, IRR1 and IRR2 at the whole band's point
 test signoff-9 {pin gain and available-voltage gain agree through the input impedance at every wanted tone (a factor of 2 or a swapped pin voltage shows)} -body {
     set h [open [file join $::ROOT build downconverter signoff figures.tcl]]; set fig [read $h]; close $h
     set worst 0.0
-    foreach c {typ slow fast typ-post slow-post fast-post} {
+    foreach c $simcols {
         foreach band {low high} {
             set t [dict get $fig $c tone $band]
             foreach gi [dict get $t gain_iq] ga [dict get $t gain_av] z [dict get $t zin] {
@@ -91,10 +95,12 @@ test signoff-9 {pin gain and available-voltage gain agree through the input impe
     expr {$worst < 0.01 ? "ok" : "off by $worst dB"}
 } -result ok
 
-test signoff-10 {every IRR point's floor reaches 20 dB past the limit in every column (the bench resolves what it judges)} -body {
+test signoff-10 {every IRR point's floor reaches 20 dB past the limit in every schematic column (the bench resolves what it judges)} -body {
     set h [open [file join $::ROOT build downconverter signoff figures.tcl]]; set fig [read $h]; close $h
     set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
-    holif::signoff::floors_short $spec $fig {typ slow fast typ-post slow-post fast-post}
+    # after extraction the block can have no gain left to resolve an IRR
+    # with: the extracted columns are judged by the unmet row post_floors
+    holif::signoff::floors_short $spec $fig {typ slow fast}
 } -result {}
 
 testsDone

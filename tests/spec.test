@@ -352,4 +352,34 @@ test verdict-1 {each view is judged on its own columns, cell by cell} -body {
          [dict get $vviews extracted cells irr1 slow-post verdict]
 } -result {nf {gain irr1 nf} fail pass fail}
 
+
+# Bias sanity (holif::bias): each branch's band and the supply minimum are
+# gates; a current just past either edge of a band fails, just inside
+# passes, and the reference branch out of band is the stop that names the pin.
+test gate-bias-1 {bias bands: just inside passes, just past either edge fails; supply just below its minimum fails} -body {
+    package require holif::bias
+    set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
+    set b [dict get $spec bias]
+    # every branch at its band's centre, the supply at 2x its minimum
+    set res [dict create ivdd [expr {2e-3 * [dict get $b supply_min]}]]
+    dict for {n d} [dict get $b branches] { lassign [dict get $d band] lo hi; dict set res i_$n [expr {($lo + $hi) / 2 * 1e-6}] }
+    set out [llength [dict get [holif::bias::judge $spec $res] fails]]
+    lassign [dict get $b branches vg1 band] lo hi
+    foreach ua [list [expr {$lo * 1.001}] [expr {$hi * 0.999}] [expr {$lo * 0.999}] [expr {$hi * 1.001}]] {
+        set r $res; dict set r i_vg1 [expr {$ua * 1e-6}]
+        lappend out [llength [dict get [holif::bias::judge $spec $r] fails]]
+    }
+    set r $res; dict set r ivdd [expr {0.999e-3 * [dict get $b supply_min]}]
+    lappend out [llength [dict get [holif::bias::judge $spec $r] fails]]
+    # the reference out of band: the stop names the pin and the branch
+    set r $res; dict set r i_[dict get $b ref] 0.0
+    set j [holif::bias::judge $spec $r]
+    lappend out [dict get $j ref_ok] [string match "*pin iref: the reference mirror*" [holif::bias::stop_message $spec typ $j]]
+} -result {0 0 0 1 1 1 0 1}
+
+test gate-bias-2 {every bias band holds the schematic's spread over the seven corners widened by 30 % (reports/bias/bias.md)} -body {
+    set h [open [file join $::ROOT reports bias bias.md]]; set t [read $h]; close $h
+    list [regexp -all {\| yes \|} $t] [regexp -all {\| NO \|} $t]
+} -result {15 0}
+
 testsDone

@@ -90,4 +90,17 @@ test unmet-10 {the full form is a row until it completes, then its open cells ar
     }
 } -result [expr {[file exists [file join $::ROOT blocks downconverter signoff_full.tcl]] ? {{} {}} : "fullform"}]
 
+test unmet-11 {a column row covers a column left unsimulated (its cells n/r) and turns red once the column is simulated} -body {
+    # fast-post listed by column only: its n/r cells are covered, a failing
+    # cell there is not; a simulated column makes the row met
+    set v {extracted {cells {gain {fast-post {value n/r verdict n/r why {}}} irr1 {fast-post {value n/r verdict n/r why {}}}}}}
+    set col [dict create item x view extracted corner fast form short best x limit x issue 1 reason x judge {column extracted fast}]
+    set r [dict create colrow $col]
+    set out [list [holif::unmet::compare_cells $r $v short]]
+    dict set v extracted cells gain fast-post {value 2 verdict fail why x}
+    dict set v extracted cells irr1 fast-post {value 40 verdict pass why {}}
+    lappend out [holif::unmet::compare_cells $r $v short]
+    lappend out [lindex [holif::unmet::judge $col [dict create verdicts {extracted {cells {gain {fast-post {value n/r verdict n/r why {}}}}}}]] 0]
+} -result {{{} {}} {{{extracted/gain/fast fail 2}} colrow} unmet}
+
 testsDone

@@ -77,3 +77,32 @@ rows {
 # Where the hand analysis finds the polyphase filter and the mixer load
 # that drives it (names only; the numbers live in the netlist).
 hand {ppf ppf load if2_load}
+
+# Bias sanity, checked by an operating point (bench "bias") at every corner
+# of every view before any other bench: each branch's drain current within
+# its band (uA, the same band at every corner), the supply current above
+# supply_min (mA).  The reference branch carries the current into iref: out
+# of band there, the sign-off stops and names the pin.  Bands: the
+# schematic's spread over the seven corners (reports/bias/bias.md, written by
+# tclsh reports/bias/bias.tcl) widened by 30 % each way.
+bias {
+    pin iref
+    ref ref
+    supply_min 4.8
+    branches {
+        ref    {dev xbias.xmnref type nmos what "reference mirror, fed by iref" band {70 130}}
+        vpb    {dev xbias.xmpd   type pmos what "PMOS bias diode (vpb)" band {60 135}}
+        vpb2   {dev xbias.xmpd2  type pmos what "IF2 source bias diode (vpb2)" band {65 140}}
+        vg1    {dev xbias.xmr1   type nmos what "RF transconductor replica (vg1)" band {79 200}}
+        vg2    {dev xbias.xmr2   type nmos what "IF transconductor replica (vg2)" band {55 135}}
+        vlo1   {dev xbias.xmr3   type nmos what "LO1 level replica (vlo1)" band {28 67}}
+        vlo2   {dev xbias.xmr4   type nmos what "LO2 level replica (vlo2)" band {24 66}}
+        vcg    {dev xbias.xmpr   type pmos what "IF2 common-gate replica (vcg)" band {23 63}}
+        rf_i   {dev xm1i.xmbp    type pmos what "RF stage I, source of the + side" band {250 555}}
+        rf_q   {dev xm1q.xmbp    type pmos what "RF stage Q, source of the + side" band {250 555}}
+        if_a   {dev xm2a.xmgp    type nmos what "IF stage A, transconductor + side" band {180 455}}
+        if_d   {dev xm2d.xmgp    type nmos what "IF stage D, transconductor + side" band {180 455}}
+        load_i {dev xload.xmb1   type pmos what "IF2 folding source, I +" band {660 1460}}
+        load_q {dev xload.xmb3   type pmos what "IF2 folding source, Q +" band {660 1460}}
+    }
+}

@@ -30,6 +30,8 @@ namespace eval holif::lay {
     #   open_drain  {cell C inst I}        drain risers of I not connected
     #   missized_gm {cell C insts L scale S} MOS widths of L drawn S times larger
     #   short_iq    {cell C nets {A B}}    Metal4 strap between two port spines
+    #   tap_floating {cell C inst I}       guard ring of MOS I left without its bulk riser
+    #   net_via_removed {cell C inst I net N} the via2 joining I's terminal on N to its track left out
     variable FAULT {}
     # edgepins(cell): ports pinned at the top edge right above their own
     # first terminal instead of through a spine in the port column at the
@@ -217,9 +219,12 @@ proc holif::lay::place_device {inst nodes model params x0} {
             rect metal2 [expr {$xe - 0.1}] [expr {-$yg-0.1}] [expr {$cx+$xg+0.15}] [expr {-$yg+0.1}]
             sq via2 [expr {$cx+$xg}] $yg 0.2
             lappend terms [list $gn [expr {$cx+$xg}] $yg]
-            # bulk: on the left side of the guard ring
-            set t [m1_to_m3 [expr {$cx - $rx}] 0]
-            lappend terms [list $b {*}$t]
+            # bulk: on the left side of the guard ring (a planted
+            # tap_floating fault leaves the ring without it)
+            if {[fault tap_floating $inst] eq {}} {
+                set t [m1_to_m3 [expr {$cx - $rx}] 0]
+                lappend terms [list $b {*}$t]
+            }
             return [list x1 $x0 x2 [expr {$cx + $right}] top $hh bot [expr {-$hh}] terms $terms]
         }
         rppd {
@@ -582,9 +587,12 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
             }
         }
         foreach t $terms {
-            lassign $t n tx ty
+            lassign $t n tx ty ti
             set y [dict get $yt $n]
             rect metal3 [expr {$tx-$h}] [expr {$ty-0.15}] [expr {$tx+$h}] [expr {$y+0.15}]
+            # a planted net_via_removed fault leaves this one riser off its track
+            set f [fault net_via_removed $ti]
+            if {$f ne {} && [dict get $f net] eq $n} continue
             sq via2 $tx $y 0.2
         }
     }

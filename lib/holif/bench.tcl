@@ -422,6 +422,15 @@ proc holif::bench::common {spec corner mismatch} {
         CORNER $corner
 }
 
+# The band-select pins (s1, s2) for a band: (H, L) for low, (L, H) for high.
+proc holif::bench::band_switch {band vdd bench} {
+    switch -- $band {
+        low  { return [list $vdd 0] }
+        high { return [list 0 $vdd] }
+        default { error "holif: bench $bench: band '$band' (low or high)" }
+    }
+}
+
 # Bench nodes for the block's pins, in port order: the ground pin is the
 # bench's node 0, every other pin a node of its own name.
 proc holif::bench::pin_nodes {spec} {
@@ -518,11 +527,7 @@ proc holif::bench::tone_deck {spec corner user dir} {
     set p [params tone [dict merge [conditions $spec tone] $user]]
     set map [common $spec $corner [dict get $p mismatch]]
     set vdd [dict get $map VDD]
-    switch -- [dict get $p band] {
-        low  { set s1 $vdd; set s2 0 }
-        high { set s1 0; set s2 $vdd }
-        default { error "holif: bench tone: band '[dict get $p band]' (low or high)" }
-    }
+    lassign [band_switch [dict get $p band] $vdd tone] s1 s2
     set lo1ph [dict get $p lo1_ph]
     switch -- [dict get $p lo1_seq] {
         normal {}
@@ -589,6 +594,16 @@ proc holif::bench::tone_deck {spec corner user dir} {
     dict set map TSTOP $tstop
     dict set map TMAX [dict get $p tmax]
     dict set map RELTOL [dict get $p reltol]
+    # ngspice's default solver unless asked: KLU runs the unreduced RC view
+    # of reports/rcx/reduction.tcl several times faster (its factorisation
+    # dominates there); on the reduced view it warns of a singular pivot in
+    # the operating point, recovered by gmin stepping, which the runner
+    # counts as a failure
+    switch -- [dict get $p solver] {
+        klu { dict set map SOLVER klu }
+        sparse { dict set map SOLVER "" }
+        default { error "holif: bench tone: solver '[dict get $p solver]' (sparse or klu)" }
+    }
     dict set map MAXPTS [bound $tstop [dict get $p tmax]]
     dict set map K0 $k0
     dict set map KLAST [expr {$k0 + $npts-1}]
@@ -608,15 +623,44 @@ proc holif::bench::tone_deck {spec corner user dir} {
 }
 
 # The "noise_static" bench: LO pins at the DC levels of one instant.
+# The DC operating point with a probe per bias branch of the block's spec
+# (bias {branches {name {dev PATH ...}}}): HOLIF i_<name> is the drain
+# current of the device at PATH (xbias.xmnref: instance XMNREF of XBIAS),
+# positive into the drain for an nmos and out of it for a pmos.
+proc holif::bench::bias_deck {spec corner user dir} {
+    set p [params bias [dict merge [conditions $spec bias] $user]]
+    set map [common $spec $corner [dict get $p mismatch]]
+    set vdd [dict get $map VDD]
+    lassign [band_switch [dict get $p band] $vdd bias] s1 s2
+    switch -- [dict get $p iref_mode] {
+        source { dict set map IREF_SOURCE "Iiref vdd iref [dict get $p iref]" }
+        open   { dict set map IREF_SOURCE "* iref left open (a planted fault)" }
+        default { error "holif: bench bias: iref_mode '[dict get $p iref_mode]' (source or open)" }
+    }
+    set L {}
+    foreach lo {lo1 lo2} { foreach x {ip in qp qn} { lappend L "V$lo$x $lo$x 0 0" } }
+    set probes {}
+    if {![dict exists $spec bias branches]} { error "holif: bench bias: block [dict get $spec block] states no bias branches" }
+    dict for {name b} [dict get $spec bias branches] {
+        set dev [string tolower [dict get $b dev]]
+        set model [expr {[dict get $b type] eq "pmos" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        lappend probes "let i_$name = abs(@n.xdut.$dev.n$model\[ids\])" "echo HOLIF i_$name \$&i_$name"
+    }
+    dict set map TITLE [dict get $p title]
+    dict set map VS1 $s1
+    dict set map VS2 $s2
+    dict set map LO_SOURCES [join $L \n]
+    dict set map PROBES [join $probes \n]
+    set deck [file join $dir bias.sp]
+    holif::runner::prepare $dir
+    write $deck [fill [file join [dir] bias.sp] $map]
+}
+
 proc holif::bench::noise_static_deck {spec corner user dir} {
     set p [params noise_static [dict merge [conditions $spec noise_static] $user]]
     set map [common $spec $corner [dict get $p mismatch]]
     set vdd [dict get $map VDD]
-    switch -- [dict get $p band] {
-        low  { set s1 $vdd; set s2 0 }
-        high { set s1 0; set s2 $vdd }
-        default { error "holif: bench noise_static: band '[dict get $p band]' (low or high)" }
-    }
+    lassign [band_switch [dict get $p band] $vdd noise_static] s1 s2
     variable pi
     set ph [expr {[dict get $p lo_phase]*$pi/180.0}]
     set a [dict get $p alo]

@@ -10,11 +10,12 @@ package require holif::spec
 package require holif::measure
 package require holif::fault
 package require holif::signoff
+package require holif::bias
 package provide holif::faultsuite 0.1
 
 namespace eval holif::faultsuite {
-    variable sim_checks {irr2 band_select gain_moved mc_spread}
-    variable layout_checks {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc}
+    variable sim_checks {irr2 band_select gain_moved mc_spread bias_stop}
+    variable layout_checks {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc soft_connections soft}
 }
 
 proc holif::faultsuite::load {file} {
@@ -56,22 +57,28 @@ proc holif::faultsuite::run_sim {spec faults} {
     # seeds 1000-1001 (seed 1000's runs are bench-17's decks)
     lassign [holif::measure::mc_jobs $spec typ 2 1000 tag -clean bands low kinds {rf im2}] j m
     lappend mcjobs {*}$j; dict set mcmeta clean $m
-    set simfaults {}
+    set simfaults {}; set biasfaults [dict create clean [list $spec {}]]
     dict for {name f} $faults {
         lassign [dict get $f plant] kind
         set fspec $spec; set extra {}
         switch -- $kind {
             schematic {
                 lassign [dict get $f plant] - op sub inst par fac
-                if {$op ne "resize"} { error "holif: fault '$name': unknown schematic plant '$op'" }
-                set fspec [holif::fault::resize $spec $name $sub $inst $par $fac]
+                switch -- $op {
+                    resize { set fspec [holif::fault::resize $spec $name $sub $inst $par $fac] }
+                    open   { set fspec [holif::fault::open_node $spec $name $sub $inst $par] }
+                    default { error "holif: fault '$name': unknown schematic plant '$op'" }
+                }
             }
             bench { set extra [lrange [dict get $f plant] 1 end] }
             layout continue
             default { error "holif: fault '$name': unknown plant kind '$kind'" }
         }
         lappend simfaults $name
-        if {[dict exists [dict get $f checks] mc_spread]} {
+        if {[dict keys [dict get $f checks]] eq "bias_stop"} {
+            # the bias check alone: one operating point, no tone runs
+            dict set biasfaults $name [list $fspec $extra]
+        } elseif {[dict exists [dict get $f checks] mc_spread]} {
             lassign [holif::measure::mc_jobs $fspec typ 2 1000 tag -$name extra $extra bands low kinds {rf im2}] j m
             lappend mcjobs {*}$j; dict set mcmeta $name $m
         } else {
@@ -92,9 +99,25 @@ proc holif::faultsuite::run_sim {spec faults} {
         lassign [holif::measure::irr_jobs $fs $corner $form extra $extra tag -f$name bands $bands kinds $kinds] j m
         lappend tjobs {*}$j; dict set tmeta $name $m
     }
+    set bjobs {}; set bmeta [dict create]
+    dict for {name b} $biasfaults {
+        lassign $b fs extra
+        lassign [holif::bias::jobs $fs typ tag -f$name extra $extra] j m
+        lappend bjobs {*}$j; dict set bmeta $name [list [lindex $j 0 0] $fs]
+    }
     set runerr ""
-    if {[catch {holif::runner::run [concat $tjobs $mcjobs]} res]} { set runerr $res; set res {} }
+    if {[catch {holif::runner::run [concat $tjobs $mcjobs $bjobs]} res]} { set runerr $res; set res {} }
     set fig [dict create]; set mcs [dict create]; set ferr [dict create]
+    # the bias check as the sign-off applies it (holif::signoff::check_bias)
+    set bias [dict create]
+    dict for {name b} $bmeta {
+        lassign $b id fs
+        if {![dict exists $res $id]} { dict set ferr $name "no bias run: [lindex [split $runerr \n] 0]"; continue }
+        if {[catch {holif::bias::judge $fs [dict get $res $id]} j]} { dict set ferr $name "bias: $j"; continue }
+        set msg [expr {[dict get $j ref_ok] ? ([llength [dict get $j fails]] ? "bias check at typ: [join [dict get $j fails] {; }]" : "")
+                                             : [holif::bias::stop_message $fs typ $j]}]
+        dict set bias $name $msg
+    }
     dict for {name m} $tmeta {
         if {[catch {holif::measure::irr_figures $res $m} f]} { dict set ferr $name "no figures: [lindex [split $runerr \n] 0] $f" } else { dict set fig $name $f }
     }
@@ -108,6 +131,12 @@ proc holif::faultsuite::run_sim {spec faults} {
         set v [value [dict get $fig clean] $check]
         set verdict [holif::spec::verdict $spec $check $v]
         lappend out [list control $check pass $verdict [expr {$verdict eq "pass" ? "pass" : "fail"}] [format %.1f $v]]
+    }
+    if {![dict exists $bias clean]} {
+        lappend out [list control bias_stop pass error error [expr {[dict exists $ferr clean] ? [dict get $ferr clean] : "no bias run"}]]
+    } else {
+        set m [dict get $bias clean]
+        lappend out [list control bias_stop pass [expr {$m eq "" ? "pass" : "fail"}] [expr {$m eq "" ? "pass" : "fail"}] [expr {$m eq "" ? "every branch in band" : $m}]]
     }
     if {![dict exists $mcs clean]} {
         lappend out [list control mc_spread pass error error [dict get $ferr clean]]
@@ -138,6 +167,11 @@ proc holif::faultsuite::run_sim {spec faults} {
                     set sig [format "gain moved %.2f dB" $d]
                     set verdict [expr {$d > $expect ? "fail" : "pass"}]
                     lappend out [list $name gain_moved "> $expect dB" $verdict [outcome fail $pattern $verdict $sig] [format "%s (%.2f -> %.2f dB)" $sig $g0 $g1]]
+                }
+                bias_stop {
+                    set msg [dict get $bias $name]
+                    set verdict [expr {$msg eq "" ? "pass" : "fail"}]
+                    lappend out [list $name bias_stop $expect $verdict [outcome $expect $pattern $verdict $msg] [expr {$msg eq "" ? "every branch in band" : $msg}]]
                 }
                 mc_spread {
                     set bad [catch {holif::measure::mc_check [dict get $mcs $name]} msg]
@@ -177,7 +211,7 @@ proc holif::faultsuite::run_layout {spec faults} {
     set sumf [file join $root build [dict get $spec block] layout summary.tcl]
     set sum {}
     if {[file readable $sumf]} { set h [open $sumf]; set sum [read $h]; close $h }
-    foreach {check key good} {klayout_drc klayout_drc 0 magic_drc magic_drc 0 netgen_lvs netgen_lvs pass klayout_lvs klayout_lvs pass} {
+    foreach {check key good} {klayout_drc klayout_drc 0 magic_drc magic_drc 0 netgen_lvs netgen_lvs pass klayout_lvs klayout_lvs pass soft_connections soft_connections pass} {
         if {![dict exists $sum $key]} {
             lappend out [list control $check $good MISSING error "clean layout flow wrote no $key ([string range $msg end-200 end])"]
             continue

@@ -17,6 +17,7 @@ foreach {name file} {
     holif::report    report.tcl
     holif::faultsuite faultsuite.tcl
     holif::unmet     unmet.tcl
+    holif::bias      bias.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

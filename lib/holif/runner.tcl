@@ -54,6 +54,7 @@ proc holif::runner::run {jobs {nmax ""}} {
     set state(nmax) $nmax
     set state(active) [dict create]
     set state(order) {}
+    variable times [dict create]
     if {$state(total) == 0} { return {} }
     _fill
     while {$state(running) > 0} {
@@ -196,6 +197,16 @@ proc holif::runner::_done {id deck log rc} {
     incr state(done)
     lappend state(order) $id
     set dt [expr {([clock milliseconds] - $state(start,$id))/1000.0}]
+    # wall time of each run of the last batch (holif::runner::times): a
+    # report's cost figures come from here
+    variable times
+    set same [info exists state(same,$id)]
+    if {$same} {
+        # a run taken from the cache reports the time the run it reuses took
+        set tf [file join $::env(HOLIF_SAME_RUN) $state(key,$id).s]
+        if {[file readable $tf]} { set h [open $tf]; set dt [string trim [read $h]]; close $h }
+    }
+    dict set times $id [list $dt $same]
     if {[catch {parse $log} res]} {
         lappend state(errors) "  $id: $res (deck $deck, log $log)"
         set tag FAILED
@@ -209,6 +220,7 @@ proc holif::runner::_done {id deck log rc} {
             set tag same
         } elseif {$state(key,$id) ne ""} {
             file copy -force $log [file join $::env(HOLIF_SAME_RUN) $state(key,$id).log]
+            set h [open [file join $::env(HOLIF_SAME_RUN) $state(key,$id).s] w]; puts $h $dt; close $h
         }
     }
     if {!$quiet} {
@@ -226,6 +238,17 @@ proc holif::runner::_done {id deck log rc} {
 proc holif::runner::parse {log} {
     if {![file readable $log]} { error "no log written" }
     set h [open $log]; set text [read $h]; close $h
+    # A singular pivot in the operating point that gmin stepping then
+    # solved (an RC view's operating point, more often with KLU) leaves a
+    # converged operating point; one in the transient, or one left
+    # unsolved, is a failure.
+    set op [string first "Initial Transient Solution" $text]
+    set op [expr {$op > 0 ? $op : [string length $text]}]
+    set head [string range $text 0 $op]
+    set last [string last "singular matrix" $head]
+    if {$last >= 0 && [string first "gmin stepping completed" $head $last] > $last} {
+        set text "[regsub -all {singular matrix} $head {singular pivot (solved by gmin stepping)}][string range $text [expr {$op + 1}] end]"
+    }
     foreach {pat why} {
         {condition met: stop\s+after\s+\d+} "bound reached: more accepted time points than the deck's 'stop after' allows"
         {singular matrix}           "singular matrix"

@@ -7,6 +7,7 @@ package require holif::measure
 package require holif::hand
 package require holif::datasheet
 package require holif::plot
+package require holif::bias
 package provide holif::signoff 0.1
 
 namespace eval holif::signoff {}
@@ -27,8 +28,14 @@ proc holif::signoff::defaults {form} {
     # issue 13 in every column with the 20-sample Monte Carlo is about 210
     # runs, 3.6 h of one core.  What the short form leaves out the full form
     # runs, and tests/cases/unmet.tcl lists as not measured.
+    # After extraction the short form runs slow only (post_sim): an RC-view
+    # run costs about twice a schematic one on today's layout (342 against
+    # 154 s a run on shared cores, reports/rcx/reduction.md), and typical
+    # and fast after extraction would take CI past the hour.  Their columns stay in
+    # the datasheet as n/r, listed in tests/cases/unmet.tcl; the full form
+    # (and holif signoff --post-corners typ,slow,fast) runs them.
     dict create form short corners [holif::corners::names short] mc_n 0 mc_seed 1000 benches {tone ip noise} post_benches {tone} \
-        p1db_at {} ip_at {slow}
+        p1db_at {} ip_at {slow} post_corners [holif::corners::names short] post_sim {slow}
 }
 
 # The corners a view runs at: the extracted view ("-post") at post_corners
@@ -36,6 +43,13 @@ proc holif::signoff::defaults {form} {
 proc holif::signoff::post_corners {opts sfx} {
     if {$sfx ne "" && [dict exists $opts post_corners]} { return [dict get $opts post_corners] }
     dict get $opts corners
+}
+# The columns of a view that are simulated: post_sim narrows the extracted
+# view's (the others stay in the datasheet as n/r).
+proc holif::signoff::sim_corners {opts sfx} {
+    set cs [post_corners $opts $sfx]
+    if {$sfx eq "" || ![dict exists $opts post_sim]} { return $cs }
+    lmap c $cs { expr {$c in [dict get $opts post_sim] ? $c : [continue]} }
 }
 
 proc holif::signoff::say {msg} { puts $::holif::runner::chan "holif: $msg" }
@@ -46,10 +60,11 @@ proc holif::signoff::say {msg} { puts $::holif::runner::chan "holif: $msg" }
 proc holif::signoff::simulate {spec opts {views {}}} {
     if {![llength $views]} { set views [list "" $spec] }
     set form [dict get $opts form]
+    set bias [check_bias $views $opts]
     set jobs {}; set meta [dict create]
     set cols {}
     foreach {sfx vspec} $views {
-        set vcorners [post_corners $opts $sfx]
+        set vcorners [sim_corners $opts $sfx]
         foreach corner $vcorners {
             holif::corners::get $corner
             set col $corner$sfx
@@ -89,6 +104,7 @@ proc holif::signoff::simulate {spec opts {views {}}} {
     say "[llength $jobs] simulations on [holif::tools::nproc] cores ($form form, columns [join $cols {, }])"
     set res [holif::runner::run $jobs]
     set fig [dict create]
+    dict for {col j} $bias { dict set fig $col bias $j }
     foreach corner $cols {
         foreach bench {tone ip noise} {
             set sub [dict filter $meta script {id m} { expr {[dict get $m corner] eq $corner && [dict get $m bench] eq $bench} }]
@@ -129,12 +145,48 @@ proc holif::signoff::simulate {spec opts {views {}}} {
     return $fig
 }
 
+# Bias sanity before any bench (holif::bias): one operating point per
+# column.  A dead reference stops the sign-off in any view; any branch out
+# of band stops it on the schematic, where the bands come from.  After
+# extraction an out-of-band branch is the layout's failure: reported in the
+# datasheet and the extracted view's verdict, and the benches still run.
+proc holif::signoff::check_bias {views opts} {
+    set jobs {}; set meta [dict create]
+    foreach {sfx vspec} $views {
+        if {![dict exists $vspec bias]} continue
+        foreach corner [sim_corners $opts $sfx] {
+            lassign [holif::bias::jobs $vspec $corner tag $sfx] j m
+            lappend jobs {*}$j
+            dict for {id mm} $m { dict set meta $id [dict create col $corner$sfx sfx $sfx spec $vspec] }
+        }
+    }
+    if {![llength $jobs]} { return {} }
+    say "bias check: [llength $jobs] operating points"
+    set res [holif::runner::run $jobs]
+    set out [dict create]
+    dict for {id m} $meta {
+        set j [holif::bias::judge [dict get $m spec] [dict get $res $id]]
+        set col [dict get $m col]
+        if {![dict get $j ref_ok]} { error "holif: [holif::bias::stop_message [dict get $m spec] $col $j]" }
+        if {[dict get $m sfx] eq "" && [llength [dict get $j fails]]} {
+            error "holif: bias check at $col: [join [dict get $j fails] {; }]"
+        }
+        if {[llength [dict get $j fails]]} { say "bias check at $col: [llength [dict get $j fails]] branch(es) out of band" }
+        dict set out $col $j
+    }
+    return $out
+}
+
 # Worst values per row and corner from the figures.
 proc holif::signoff::rows {spec fig corners {layout {}}} {
     variable bounds [dict create]
     set meas [dict create]
     foreach corner $corners {
-        if {![dict exists $fig $corner]} continue
+        if {![dict exists $fig $corner] || ![dict exists $fig $corner tone]} {
+            # a column the form lists but does not simulate
+            foreach r [holif::spec::rows $spec] { dict set meas $r $corner n/r }
+            continue
+        }
         set c [holif::corners::get [lindex [split $corner -] 0]]
         dict set meas supply $corner [dict get $c vdd]
         if {[dict exists $fig $corner tone]} {
@@ -259,13 +311,25 @@ proc holif::signoff::plots {spec fig corners dir} {
 proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     set corners [expr {[dict exists $opts columns] ? [dict get $opts columns] : [dict get $opts corners]}]
     lassign [holif::datasheet::table $spec $meas $corners] tab fails
-    lassign [layout_section $layout] lmd lfails
-    lappend fails {*}$lfails
+    lassign [layout_section $layout] lmd lfails lfigs
+    lappend fails {*}$lfails {*}$lfigs
     # The same table judged per view: the schematic columns and the
     # extracted ones, so a reader (and the tests) see which view fails.
     set views [verdicts $spec $meas $corners $lfails [expr {[dict exists $opts post_netlist] ? [dict get $opts post_netlist] : ""}]]
+    # a view's bias out of band is that view's failure (the schematic's
+    # stops the sign-off before it gets here)
+    foreach c $corners {
+        if {![dict exists $fig $c bias fails] || ![llength [dict get $fig $c bias fails]]} continue
+        set v [expr {[string match *-post $c] ? "extracted" : "schematic"}]
+        if {![dict exists $views $v]} continue
+        set n [llength [dict get $fig $c bias fails]]
+        set f "bias at $c: $n out of band ([join [lrange [dict get $fig $c bias fails] 0 2] {; }])"
+        dict set views $v fails [concat [dict get $views $v fails] [list $f]]
+        dict set views $v cells bias $c [dict create value "$n out of band" verdict fail why $f]
+        lappend fails $f
+    }
     set md "# Datasheet: [dict get $spec block]\n\n"
-    append md "Generated by `tclsh bin/holif signoff --form [dict get $opts form]` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC. "
+    append md "Generated by `[expr {[dict exists $opts cmdline] ? [dict get $opts cmdline] : "tclsh bin/holif signoff --form [dict get $opts form]"}]` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC. "
     append md "Tools: [join [lmap {k v} $versions {list "$k $v"}] {, }].\n\n"
     append md "Form: **[dict get $opts form]**; corners: [join [lmap c [dict get $opts corners] {set d [holif::corners::get $c]; format "%s (%s/%s/%s, %s V, %s C)" $c [dict get $d mos] [dict get $d res] [dict get $d cap] [dict get $d vdd] [dict get $d temp]}] {; }].\n\n"
     append md "## Specification and measured values\n\nEach corner column is the worst over both bands and over the IF points of the bench. The paper's figures are printed for comparison only, never as pass marks.\n\n"
@@ -285,6 +349,9 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
         append md "| $v | [join [dict get $views $v columns] {, }] | [expr {[llength $vf] ? "FAIL: [join $vf {; }]" : "pass"}] |\n"
     }
     append md "\n## Input impedance (differential, at the pins)\n\nThe gain is read from the pins; the input is not matched, so the available-voltage gain (against half the 100 ohm source's open-circuit voltage) differs from it by 20 log(2 |Zin/(Zin+100)|) (the last columns). The NF is referred to the 100 ohm source.\n\n[zin_table $fig $corners]"
+    append md "\n## Bias operating point\n\nDrain current of each bias branch (uA) and the supply current, from an operating point at every column before the benches (bench bias; LO and RF pins at 0 V). A schematic column out of band stops the sign-off; after extraction it is the layout's failure.\n\n"
+    set bcols [lmap c $corners {expr {[dict exists $fig $c bias] ? $c : [continue]}}]
+    append md [expr {[llength $bcols] ? [holif::bias::table $spec [dict filter [dict map {c d} $fig {expr {[dict exists $d bias] ? [dict get $d bias] : {}}}] script {c d} {expr {$d ne {}}}] $bcols] : "- not run\n"}]
     append md "\n## Layout sign-off\n\n$lmd"
     append md "\n## Limits\n\nEvery limit in force is the brief's: holif::spec::load refuses a table whose limit differs from its brief column, and tests/spec.test holds both to the brief's copy in tests/cases/brief.tcl.\n"
     if {[dict exists $fig mc]} {
@@ -474,6 +541,54 @@ proc holif::signoff::layout_section {layout} {
     foreach k {bbox_um area_mm2 rppd_expected rppd_extracted} {
         if {[dict exists $layout $k]} { append md "| $k | [dict get $layout $k] |\n" }
     }
+    # soft connections: a bulk or tap that reaches its supply only through
+    # the substrate or a well (both LVS tools join them that way)
+    if {[dict exists $layout soft_connections]} {
+        set v [dict get $layout soft_connections]
+        append md "| soft connections (bulk or tap joined only through substrate or well) | $v[expr {$v eq "pass" ? "" : " FAIL"}] |\n"
+        if {$v ne "pass"} { lappend fails "layout: soft connections: [join [dict get $layout soft_list] {; }]" }
+    } else {
+        append md "| soft connections | MISSING |\n"; lappend fails "layout: soft-connection check missing"
+    }
     if {[dict exists $layout error]} { append md "| flow | [dict get $layout error] |\n"; lappend fails "layout: [dict get $layout error]" }
-    list $md $fails
+    # the RC view and what its operating points show: figures of the block,
+    # judged here and listed in tests/cases/unmet.tcl while they fail
+    set figs {}
+    if {[dict exists $layout rcx]} {
+        set r [dict get $layout rcx]
+        append md "\nRC view (flow/rcx.tcl: KLayout R per net with the kit's sheet and cut resistances, Magic's C spread on the R nodes; proven on flow/testcell/rc_check.tcl): "
+        append md "[dict get $r devices] devices, [dict get $r nets] wiring nets; the benches' view [dict get $r views reduced R] R and [dict get $r views reduced C] C "
+        append md "(resistors below [dict get $r rmin] ohm merged, [dict get $r rmin_supply] ohm on vdd and vss, wire nodes of up to [dict get $r maxdeg] neighbours eliminated, couplings below [dict get $r cmin_fF] fF to ground; reports/rcx/reduction.md), "
+        append md "[format %.1f [dict get $r cap_placed_fF]] fF placed of Magic's [format %.1f [dict get $r cap_magic_fF]] fF ([format %.1f [dict get $r cap_rppd_body_fF]] fF on poly-resistor bodies, inside the device model).\n"
+    }
+    if {[dict exists $layout ir_drop_mV]} {
+        append md "\n| figure (R view, every corner) | worst | limit | where | verdict |\n|---|---|---|---|---|\n"
+        set ir [dict get $layout ir_drop_mV]; set em [dict get $layout em_ratio]
+        set il [dict get $layout ir_limit_mV]; set el [dict get $layout em_limit]
+        set irv [expr {$ir <= $il ? "pass" : "FAIL"}]; set emv [expr {$em <= $el ? "pass" : "FAIL"}]
+        append md "| IR drop from the vdd and vss pins to a device terminal | $ir mV | $il mV (1 % of 1.2 V) | [dict get $layout ir_drop_at] | $irv |\n"
+        append md "| electromigration: DC current over the kit's limit (process spec table 2.15, 105 C) | $em | $el | [dict get $layout em_at] | $emv |\n"
+        if {$irv eq "FAIL"} { lappend figs "layout: IR drop $ir mV against $il mV ([dict get $layout ir_drop_at])" }
+        if {$emv eq "FAIL"} { lappend figs "layout: EM ratio $em against $el ([dict get $layout em_at])" }
+        if {[dict exists $layout irem]} {
+            set ir [dict get $layout irem]
+            set cs [dict keys $ir]
+            append md "\nSupply drop of each cell (mV from the vdd pin / to the vss pin, worst device of the cell), supply current (mA) of the R view:\n\n| cell |"
+            foreach c $cs { append md " $c |" }
+            append md "\n|---|[string repeat ---| [llength $cs]]\n"
+            foreach cell [lsort [dict keys [dict get $ir [lindex $cs 0] cells]]] {
+                append md "| $cell |"
+                foreach c $cs {
+                    if {![dict exists $ir $c cells $cell]} { append md " - |"; continue }
+                    set d [dict get $ir $c cells $cell]
+                    append md [format " %.1f / %.1f |" [dict get $d vdd_mV] [dict get $d vss_mV]]
+                }
+                append md \n
+            }
+            append md "| supply current (mA) |"
+            foreach c $cs { append md " [expr {[dict exists $ir $c ivdd_mA] ? [dict get $ir $c ivdd_mA] : "-"}] |" }
+            append md \n
+        }
+    }
+    list $md $fails $figs
 }

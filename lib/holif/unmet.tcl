@@ -9,6 +9,9 @@
 #                          this run's verdicts; full, from the committed
 #                          record of the last complete full-form run); met when
 #                          it passes, unmet when it fails or was not measured
+#   column VIEW CORNER     every cell of one column of the short sign-off: a
+#                          column the form lists but does not simulate (its
+#                          cells are n/r); met when the column was simulated
 #   fullform               met when a complete full-form record is committed
 #   block NAME             met when blocks/NAME has a spec and a committed
 #                          datasheet whose result is PASS
@@ -19,7 +22,7 @@ package provide holif::unmet 0.1
 
 namespace eval holif::unmet {
     variable fields {item view corner best limit issue reason judge}
-    variable kinds {cell fullform block subckt check}
+    variable kinds {cell column fullform block subckt check}
     # Views of the sign-off and the suffix of their columns.
     variable suffix {schematic "" extracted -post}
 }
@@ -47,6 +50,12 @@ proc holif::unmet::load {file} {
         if {$k ni $kinds} { error "holif: unmet row '$id' has judge '$k' ([join $kinds {, }])" }
         if {$k eq "check" && [info commands ::holif::unmet::check_[lindex [dict get $r judge] 1]] eq ""} {
             error "holif: unmet row '$id' names an unknown check '[lindex [dict get $r judge] 1]'"
+        }
+        if {$k eq "column"} {
+            lassign [dict get $r judge] - view corner
+            if {$view ne [dict get $r view] || $corner ne [dict get $r corner]} {
+                error "holif: unmet row '$id': its view/corner differ from its judge"
+            }
         }
         if {$k eq "cell"} {
             lassign [dict get $r judge] - view row corner
@@ -99,6 +108,18 @@ proc holif::unmet::judge {r ctx} {
             if {[string is double -strict $x]} { set x [format %.2f $x] }
             return [list [expr {$v in {pass info skip} ? "met" : "unmet"}] [expr {$v eq "n/r" ? "not measured" : "$v $x"}]]
         }
+        column {
+            # every cell of one column: met when the column was simulated
+            # and none of its cells is n/r
+            lassign $j - view corner
+            if {![dict exists $ctx verdicts]} { return [list unknown "no verdicts in this run"] }
+            set views [dict get $ctx verdicts]
+            if {![column_in $views $view $corner]} { return [list unmet "no column $view/$corner in this run"] }
+            set cells [lmap c [open_cells $views] { expr {[lindex $c 0] eq $view && [lindex $c 2] eq $corner ? $c : [continue]} }]
+            set nr [lmap c $cells { expr {[lindex $c 3] eq "n/r" ? [lindex $c 1] : [continue]} }]
+            if {[llength $nr]} { return [list unmet "not measured: [join $nr {, }]"] }
+            return [list met "column $view/$corner simulated"]
+        }
         fullform {
             if {[dict exists $ctx full] && [dict exists $ctx full complete] && [dict get $ctx full complete]} {
                 return [list met "complete run of [dict get $ctx full date]"]
@@ -148,6 +169,15 @@ proc holif::unmet::subckt_in {root b name} {
 
 # Failing and unmeasured cells of the views (dict view -> {cells ...}):
 # list of {view row corner verdict value}.  Every one must be listed.
+# Does a view hold a column for the corner (any row's cell)?
+proc holif::unmet::column_in {views view corner} {
+    variable suffix
+    if {![dict exists $suffix $view] || ![dict exists $views $view cells]} { return 0 }
+    set col $corner[dict get $suffix $view]
+    dict for {row cols} [dict get $views $view cells] { if {[dict exists $cols $col]} { return 1 } }
+    return 0
+}
+
 proc holif::unmet::open_cells {views} {
     variable suffix
     set out {}
@@ -170,15 +200,25 @@ proc holif::unmet::open_cells {views} {
 # Returns {unlisted listed_met}: open cells no row names ("view/row/corner
 # verdict value"), and ids of cell rows whose cell is met.
 proc holif::unmet::compare_cells {rows views form} {
-    set listed [dict create]
+    set listed [dict create]; set columns [dict create]
     dict for {id r} $rows {
-        if {[lindex [dict get $r judge] 0] ne "cell" || [form $r] ne $form} continue
-        lassign [dict get $r judge] - view row corner
-        dict set listed $view/$row/$corner $id
+        if {[form $r] ne $form} continue
+        switch -- [lindex [dict get $r judge] 0] {
+            cell {
+                lassign [dict get $r judge] - view row corner
+                dict set listed $view/$row/$corner $id
+            }
+            column {
+                lassign [dict get $r judge] - view corner
+                dict set columns $view/$corner $id
+            }
+        }
     }
     set unlisted {}
     foreach c [open_cells $views] {
         lassign $c view row corner v value
+        # a column not simulated in this form is one listed row, its cells n/r
+        if {$v eq "n/r" && [dict exists $columns $view/$corner]} continue
         if {![dict exists $listed $view/$row/$corner]} { lappend unlisted "$view/$row/$corner [expr {$v eq "n/r" ? $v : "$v $value"}]" }
     }
     set met {}
@@ -186,6 +226,11 @@ proc holif::unmet::compare_cells {rows views form} {
         lassign [split $key /] view row corner
         set cell [cell_of $views $view $row $corner]
         if {$cell eq "" || [dict get $cell verdict] ni {fail n/r}} { lappend met $id }
+    }
+    dict for {key id} $columns {
+        lassign [split $key /] view corner
+        set nr [lmap c [open_cells $views] { expr {"[lindex $c 0]/[lindex $c 2]" eq $key && [lindex $c 3] eq "n/r" ? $c : [continue]} }]
+        if {[column_in $views $view $corner] && ![llength $nr]} { lappend met $id }
     }
     list $unlisted $met
 }
@@ -305,17 +350,8 @@ proc holif::unmet::check_iip3_settle {ctx} {
     return {met "settles proven against 500 ns (reports/settle/settle.md)"}
 }
 
-# The extracted view keeps wire resistance (an RC netlist).
-proc holif::unmet::check_rc_view {ctx} {
-    if {![dict exists $ctx verdicts]} { return {unknown "no verdicts in this run"} }
-    set v [dict get $ctx verdicts]
-    if {![dict exists $v extracted netlist]} { return {unmet "extracted view names no netlist"} }
-    set n [dict get $v extracted netlist]
-    if {[string match *_rc* [file tail $n]]} { return [list met "extracted view from [file tail $n]"] }
-    return [list unmet "extracted view from [file tail $n] (capacitance only)"]
-}
-
-# Layout summary keys written by checks the flow does not have yet.
+# Layout summary keys (flow/signoff_layout.tcl); the IR-drop and EM limits
+# come with the figures (flow/irem.tcl states them once).
 proc holif::unmet::summary_key {ctx key test what} {
     if {![dict exists $ctx layout]} { return {unknown "no layout summary in this run"} }
     set s [dict get $ctx layout]
@@ -324,22 +360,45 @@ proc holif::unmet::summary_key {ctx key test what} {
     if {[apply [list v $test] $v]} { return [list met "$what: $v"] }
     return [list unmet "$what: $v"]
 }
-proc holif::unmet::check_ir_drop {ctx} { summary_key $ctx ir_drop_mV {expr {[string is double -strict $v] && $v <= 12.0}} "supply drop (mV)" }
-proc holif::unmet::check_em {ctx} { summary_key $ctx em_ratio {expr {[string is double -strict $v] && $v <= 1.0}} "electromigration ratio" }
-proc holif::unmet::check_soft_connections {ctx} { summary_key $ctx soft_connections {expr {$v eq "pass"}} "soft-connection check" }
+proc holif::unmet::check_ir_drop {ctx} {
+    set lim [expr {[dict exists $ctx layout ir_limit_mV] ? [dict get $ctx layout ir_limit_mV] : "none"}]
+    summary_key $ctx ir_drop_mV [list expr "\[string is double -strict \$v\] && \[string is double -strict $lim\] && \$v <= $lim"] "supply drop (mV, limit $lim)"
+}
+proc holif::unmet::check_em {ctx} {
+    set lim [expr {[dict exists $ctx layout em_limit] ? [dict get $ctx layout em_limit] : "none"}]
+    summary_key $ctx em_ratio [list expr "\[string is double -strict \$v\] && \[string is double -strict $lim\] && \$v <= $lim"] "electromigration ratio (limit $lim)"
+}
 proc holif::unmet::check_matched_layout {ctx} { summary_key $ctx matched {expr {[llength $v] > 0}} "matched structures" }
 proc holif::unmet::check_wiring_budget {ctx} { summary_key $ctx budget {expr {$v eq "pass"}} "wiring budget check" }
 proc holif::unmet::check_power_grid {ctx} { summary_key $ctx power_grid {expr {$v eq "pass"}} "power grid check" }
 
-# A fault of the suite that plants an open or floating bias reference.
-proc holif::unmet::check_iref_fault {ctx} {
-    set f [file join [dict get $ctx root] tests cases faults.tcl]
+# The reduced RC view the benches run moves no figure by more than 0.1 dB
+# against the unreduced one (reports/rcx/reduction.tcl, committed result).
+proc holif::unmet::check_rc_reduction {ctx} {
+    set f [file join [dict get $ctx root] reports rcx reduction_result.tcl]
+    if {![file readable $f]} { return {unmet "no reduction proof (reports/rcx/reduction.tcl)"} }
     set h [open $f]; set t [read $h]; close $h
-    regsub -all -line {^\s*#.*$} $t {} t
-    dict for {name d} $t {
-        if {[string match *iref* [dict get $d plant]]} { return [list met "fault $name"] }
-    }
-    return {unmet "no fault plants an open or floating iref"}
+    regsub -all -line {^#.*$} $t {} t
+    set d [string trim $t]
+    set w [dict get $d worst_db kit]
+    if {abs($w) <= 0.1} { return [list met "the kit's reduction moves no figure by more than 0.1 dB (worst [format %+.3f $w] dB)"] }
+    return [list unmet "the kit's reduction moves [dict get $d worst_at kit] by [format %+.2f $w] dB"]
+}
+
+# The bench resolves the IRR it judges after extraction: every IRR point's
+# floor 20 dB past the limit in every extracted column this run simulated.
+proc holif::unmet::check_post_floors {ctx} {
+    if {![dict exists $ctx figures]} { return {unknown "no figures in this run"} }
+    package require holif::signoff
+    set fig [dict get $ctx figures]
+    set cols [lmap c [dict keys $fig] { expr {[string match *-post $c] && [dict exists $fig $c tone] ? $c : [continue]} }]
+    if {![llength $cols]} { return {unknown "no extracted column simulated"} }
+    set root [dict get $ctx root]
+    set spec [holif::spec::load [file join $root blocks downconverter spec.tcl]]
+    set bad [holif::signoff::floors_short $spec $fig $cols]
+    if {![llength $bad]} { return [list met "floors reach 20 dB past the limit in [join $cols {, }]"] }
+    set worst [lindex [lsort -real -index end $bad] 0]
+    return [list unmet "[llength $bad] IRR points below reach, worst [lrange $worst 0 end-1] at [lindex $worst end] dB"]
 }
 
 # A second method beside the transient bench for a figure: a cross-check
@@ -349,7 +408,7 @@ proc holif::unmet::check_xcheck {ctx fig} {
     if {$fig in [holif::xcheck::figures]} { return [list met "$fig cross-checked"] }
     return [list unmet "$fig has no cross-check"]
 }
-foreach fig {gain irr1 irr2 band_select iq iip3 p1db nf current area mc_yield zin} {
+foreach fig {gain irr1 irr2 band_select iq iip3 p1db nf current area mc_yield zin ir_em} {
     proc holif::unmet::check_xcheck_$fig {ctx} [list check_xcheck \$ctx $fig]
 }
 unset fig

@@ -6,12 +6,8 @@
 #   tclsh reports/settle/levels.tcl ?--corner typ? ?--band low? ?--levels -40,-35,-30,-25,-20?
 #                                   ?--settle 300e-9? ?--ramp 280e-9?
 set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
-lappend auto_path [file join $root lib]
-package require holif::spec
-package require holif::measure
-package require holif::runner
-package require holif::cx
+source [file join [file dirname $here] common.tcl]
+require spec measure runner cx
 
 set o [dict create corner typ band low levels {-40 -35 -30 -25 -20} settle 300e-9 ramp 280e-9]
 foreach {k v} $argv {

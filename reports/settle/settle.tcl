@@ -9,12 +9,8 @@
 # What issue 13 asks: the short form at slow and fast, the full form at slow.
 #   tclsh reports/settle/settle.tcl ?--cases short:slow,short:fast,full:slow?
 set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
-lappend auto_path [file join $root lib]
-package require holif::spec
-package require holif::measure
-package require holif::signoff
-package require holif::runner
+source [file join [file dirname $here] common.tcl]
+require spec measure signoff runner
 
 set cases {short:slow short:fast full:slow}
 foreach {k v} $argv {

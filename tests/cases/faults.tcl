@@ -10,6 +10,10 @@
 #   irr2 | band_select     fail, glob on "<row> <value> dB against <limit>"
 #   gain_moved             a move in dB that must be exceeded, glob on "gain moved <d> dB"
 #   mc_spread              fail, glob on the Monte Carlo check's message
+#   bias_stop              fail, glob on the message of the bias check that
+#                          stops the sign-off (holif::bias, before any bench)
+#   soft_connections       fail, glob on flow/soft_check.tcl's pieces joined
+#                          by " | " (kind, net, piece, cell, instance)
 #   netgen_lvs | klayout_lvs | klayout_drc
 #                          fail (or property for netgen), glob on the tool's
 #                          report lines joined by " | " (netgen's complaint
@@ -71,4 +75,25 @@ missized_gm_layout {
     what   "RF transconductor drawn 20 % wider than the netlist"
     plant  {layout missized_gm}
     checks {netgen_lvs {property {*property errors*mgp/sg13_lv_nmos*w circuit1: 1.92e-05*circuit2: 1.6e-05*}}}
+}
+iref_open {
+    what   "the reference current left open: nothing drives the iref pin"
+    plant  {bench iref_mode open}
+    checks {bias_stop {fail {*pin iref: the reference mirror*carries 0.00 uA*open or floating*}}}
+}
+iref_cut {
+    what   "the iref pin cut from the reference mirror inside the block (XMNREF drain and gate)"
+    plant  {schematic open bias XMNREF iref}
+    checks {bias_stop {fail {*pin iref: the reference mirror*carries 0.00 uA*open or floating*}}}
+}
+tap_floating {
+    what   "a cell's substrate tap left unconnected (guard ring of XMGP in mixer_if)"
+    plant  {layout tap_floating}
+    # both LVS tools pass it: they join the bulk to vss through the substrate
+    checks {soft_connections {fail {*island: net vss piece vss~* in cell mixer_if at*}}}
+}
+vss_via_removed {
+    what   "the via joining one cell's vss to the block's vss removed (IF mixer XM2A)"
+    plant  {layout vss_via_removed}
+    checks {soft_connections {fail {island: net vss piece vss~2 in cell mixer_if (xm2a) at*}}}
 }

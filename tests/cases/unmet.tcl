@@ -89,23 +89,65 @@ mc_yield/schematic/typ {
 }
 
 # ------------------------------------------------ short form, extracted view
+extracted/typ {
+    item "every row after extraction at typical (RC view)" view extracted corner typ form short
+    best "not simulated in the short form; see the committed datasheet (holif signoff --form short --post-corners typ,slow,fast)" limit "every row of the table"
+    issue 14 reason "CI time: an RC-view run takes about twice a schematic one on today's layout (reports/rcx/reduction.md); the short form runs slow only after extraction, the full form all three"
+    judge {column extracted typ}
+}
+extracted/fast {
+    item "every row after extraction at fast (RC view)" view extracted corner fast form short
+    best "not simulated in the short form; see the committed datasheet (holif signoff --form short --post-corners typ,slow,fast)" limit "every row of the table"
+    issue 14 reason "CI time: as at typical"
+    judge {column extracted fast}
+}
 gain/extracted/typ {
     item "conversion gain after extraction" view extracted corner typ form short
-    best "-6.47 dB from the pins (holif signoff --form short, session 6; -1.37 dB against the available voltage, CI of 67cd630)" limit ">= 5 dB"
+    best "-116.74 dB from the pins on the RC view (holif signoff --form short --post-corners typ,slow,fast, session 7: the block starved by the supply wiring's IR drop); -6.47 dB on the capacitance-only view (session 6)" limit ">= 5 dB"
     issue "17, 18" reason "wiring capacitance of the one-row floorplan on the RF, LO1 and IF1 nets costs 8-10 dB (DESIGN.md, Session 3 and Fifth pass)"
     judge {cell extracted gain typ}
 }
 gain/extracted/slow {
     item "conversion gain after extraction" view extracted corner slow form short
-    best "-10.17 dB from the pins (session 6)" limit ">= 5 dB"
+    best "-121.84 dB from the pins on the RC view (session 7); -10.17 dB on the capacitance-only view (session 6)" limit ">= 5 dB"
     issue "17, 18" reason "as at typical"
     judge {cell extracted gain slow}
 }
 gain/extracted/fast {
     item "conversion gain after extraction" view extracted corner fast form short
-    best "-4.37 dB from the pins (session 6)" limit ">= 5 dB"
+    best "-122.91 dB from the pins on the RC view (session 7); -4.37 dB on the capacitance-only view (session 6)" limit ">= 5 dB"
     issue "17, 18" reason "as at typical"
     judge {cell extracted gain fast}
+}
+irr1/extracted/slow {
+    item "IRR1 after extraction (RC view)" view extracted corner slow form short
+    best "no figure: at slow the RC view has no gain left (about -120 dB from the pins), so every IRR point sits on its run's floor (about 0 dB) and reads as a bound near -19 dB (holif signoff --form short, session 7)" limit ">= 35 dB"
+    issue "17, 18" reason "the supply wiring drops 300-500 mV (IR drop row): every bias branch falls out of band"
+    judge {cell extracted irr1 slow}
+}
+irr2/extracted/slow {
+    item "IRR2 after extraction (RC view)" view extracted corner slow form short
+    best "no figure: as IRR1 (bound near -18 dB, session 7)" limit ">= 35 dB"
+    issue "17, 18" reason "as IRR1"
+    judge {cell extracted irr2 slow}
+}
+band_select/extracted/slow {
+    item "band selection after extraction (RC view)" view extracted corner slow form short
+    best "no figure: rests on IRR1 (bound near -19 dB, session 7)" limit ">= 35 dB"
+    issue "17, 18" reason "as IRR1"
+    judge {cell extracted band_select slow}
+}
+bias/extracted/slow {
+    item "bias branches after extraction (RC view), each within its band" view extracted corner slow form short
+    best "14 of 14 branches out of band besides the reference: replicas at 12-40 % of the schematic's, supply 1.27 mA against >= 4.8 mA (session 7)" limit "every branch within its band (spec.tcl, bias)"
+    issue "17, 18" reason "the supply wiring's IR drop"
+    judge {cell extracted bias slow}
+}
+post_floors {
+    item "the bench resolves IRR after extraction (every point's floor 20 dB past the limit)" view - corner -
+    best "floors near 0 dB at slow after extraction: the block has no gain to read an image against (session 7)" limit "floor 20 dB past the limit at every IRR point"
+    issue "17, 18" reason "follows the post-layout gain"
+    judge {check post_floors}
 }
 nf/extracted/typ {
     item "SSB NF after extraction" view extracted corner typ form short
@@ -197,35 +239,23 @@ whole_band {
 }
 
 # ------------------------------------------------ post-layout view and checks
-rc_view {
-    item "post-layout columns from an extraction that keeps wire resistance" view - corner -
-    best "capacitance-only netlist; Magic's extresist lumps long wires (8.5 ohm where the geometry has 120-289 ohm, issue 14)" limit "RC view proven on a PEX bench of known structures (R within 5 %, C within 10 %)"
-    issue 14 reason "no extraction of wire resistance trusted yet"
-    judge {check rc_view}
+rc_reduction {
+    item "the reduced RC view moves no figure by more than 0.1 dB against the unreduced one (typical)" view - corner -
+    best "not shown: after extraction the block has no gain (best pin gain -77.5 dB at typical), its readings sit near the bench's floor and move by up to 17 dB with the kit's reduction, 3.9 dB with resistors merged only below 1 ohm everywhere (2.4 times the run time); reports/rcx/reduction.md" limit "<= 0.1 dB at every IF point, both bands, I and Q"
+    issue 18 reason "a proof needs a block that works after layout; the reduction stays the cheaper one so the short form keeps its slow column after extraction within the CI hour"
+    judge {check rc_reduction}
 }
 ir_drop {
     item "supply drop to every device (IR drop)" view - corner -
-    best "not measured (issue 14 estimates ~430 ohm from the supply pin to the IF2 load)" limit "<= 12 mV at every corner"
-    issue "14, 18" reason "no power grid and no RC view"
+    best "511 mV at fast from the vdd pin to the IF2 folding source xload.xmb1; 415 mV at typ; vss 254 mV at typ (R view of today's layout, flow/irem.tcl; the block then draws 1.54 mA against 7.92 mA in the schematic)" limit "<= 12 mV at every corner"
+    issue 18 reason "no power grid: 0.3 um Metal2 tracks, 0.2 um Metal3 spines and single Via2s carry the supply over 1.5 mm"
     judge {check ir_drop}
 }
 em {
     item "electromigration on supply and bias wires and vias" view - corner -
-    best "not measured (issue 14: a 0.2 um Metal3 spine carries 7.8 mA against about 0.6 mA)" limit "every DC current within the kit's limit at the hot corner"
-    issue "14, 18" reason "no power grid"
+    best "3.85 at fast: a single vss Via2 carrying 1.54 mA against 0.4 mA (R view of today's starved layout; at the schematic's 7.9 mA it would be about 5 times worse)" limit "every DC current within the kit's limit (process spec table 2.15, at 105 C, above every corner's temperature)"
+    issue 18 reason "no power grid"
     judge {check em}
-}
-soft_connections {
-    item "soft-connection check (bulk or tap reaching its supply only through substrate or well)" view - corner -
-    best "not checked: both LVS tools join a bulk to vss through the substrate" limit "no soft connection"
-    issue 14 reason "not built"
-    judge {check soft_connections}
-}
-iref_fault {
-    item "a floating or open bias reference (iref) stops the sign-off with a message naming it" view - corner -
-    best "reads as current 0 mA: pass, plus gain failures" limit "a fault of the suite, caught by its signature"
-    issue 14 reason "no bias sanity check before the benches"
-    judge {check iref_fault}
 }
 matched_layout {
     item "matched layout structures (interdigitated or common-centroid pairs, dummies)" view - corner -
@@ -300,6 +330,12 @@ xcheck/current {
     best "transient bench only (issue 15: HB within 0.06 %)" limit "within 2 %"
     issue 15 reason "not built"
     judge {check xcheck_current}
+}
+xcheck/ir_em {
+    item "IR drop and EM ratio checked by a second method" view - corner -
+    best "the extraction and the EM arithmetic are held to hand values on known structures (flow/testcell/rc_check.tcl); the block's own figures have no second calculation" limit "within a factor of 1.2 of the other method"
+    issue 15 reason "not built"
+    judge {check xcheck_ir_em}
 }
 xcheck/zin {
     item "input impedance checked by a second method (a small-signal analysis of the input with the LOs held)" view - corner -

@@ -1,0 +1,34 @@
+#!/usr/bin/env tclsh
+# Bias branches of the schematic over every corner: the spread the spec's
+# bias bands come from (blocks/downconverter/spec.tcl, section bias: the
+# schematic's minimum and maximum over the seven corners, widened by 30 %).
+# Writes bias.md beside this script and exits 1 if a stated band does not
+# hold the corners' spread widened that way.
+#   tclsh reports/bias/bias.tcl
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] common.tcl]
+require spec corners runner bias
+set spec [holif::spec::load [file join $root blocks downconverter spec.tcl]]
+set corners [holif::corners::names full]
+set jobs {}
+foreach c $corners {
+    lassign [holif::bias::jobs $spec $c tag -report] j m
+    lappend jobs {*}$j
+}
+set res [holif::runner::run $jobs]
+set md "# Bias branches over the corners (schematic)\n\nWritten by `tclsh reports/bias/bias.tcl` ([clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]). Drain currents in uA from the bench bias (operating point, LO and RF pins at 0 V); the band each branch must hold at every corner is the spec's.\n\n"
+append md "| branch | [join $corners { | }] | min | max | 0.7 min - 1.3 max | band in the spec | holds |\n|---|[string repeat ---| [expr {[llength $corners] + 5}]]\n"
+set bad 0
+dict for {name b} [dict get $spec bias branches] {
+    set v [lmap c $corners { expr {[dict get $res $c-report/bias i_$name] * 1e6} }]
+    set lo [tcl::mathfunc::min {*}$v]; set hi [tcl::mathfunc::max {*}$v]
+    lassign [dict get $b band] blo bhi
+    set ok [expr {$blo <= 0.7 * $lo + 1e-9 && $bhi >= 1.3 * $hi - 1e-9 && $blo >= 0.6 * $lo && $bhi <= 1.4 * $hi}]
+    if {!$ok} { incr bad }
+    append md "| $name ([dict get $b what]) | [join [lmap x $v {format %.1f $x}] { | }] | [format %.1f $lo] | [format %.1f $hi] | [format %.1f-%.1f [expr {0.7*$lo}] [expr {1.3*$hi}]] | $blo-$bhi | [expr {$ok ? "yes" : "NO"}] |\n"
+}
+set ma [lmap c $corners { expr {[dict get $res $c-report/bias ivdd] * 1e3} }]
+append md "| supply current (mA) | [join [lmap x $ma {format %.3f $x}] { | }] | [format %.3f [tcl::mathfunc::min {*}$ma]] | [format %.3f [tcl::mathfunc::max {*}$ma]] | > [format %.2f [expr {0.7*[tcl::mathfunc::min {*}$ma]}]] | > [dict get $spec bias supply_min] | [expr {[dict get $spec bias supply_min] <= 0.7*[tcl::mathfunc::min {*}$ma] + 0.01 ? "yes" : "NO"}] |\n"
+set h [open [file join $here bias.md] w]; puts -nonewline $h $md; close $h
+puts "bias: [dict size [dict get $spec bias branches]] branches, $bad band(s) off the corners' spread -> [file join $here bias.md]"
+exit [expr {$bad > 0}]

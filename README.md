@@ -42,9 +42,9 @@ tcllib is not used; no package named in the brief was missing.
 | `benches/` | generic ngspice bench templates (`*.sp`, plain SPICE with a `.control` section) and their parameter tables (`*.tcl`) |
 | `blocks/<name>/` | a block: netlist, specification (`spec.tcl`), layout scripts, datasheet, design notes (`DESIGN.md`) |
 | `blocks/<name>/explore/` | design variants that were explored and not adopted (netlist + layout script), kept runnable as the record of `DESIGN.md` |
-| `flow/` | layout flow steps (DRC, LVS, extraction) |
+| `flow/` | layout flow steps (DRC, LVS, extraction, RC view, IR drop and EM, soft connections); `flow/py/` their KLayout Python; `flow/tech/` the process's wiring data (sheet and cut resistance, current limits) |
 | `tests/` | tcltest files; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
-| `reports/` | short committed reports and their PNGs |
+| `reports/` | short committed reports, their PNGs and the scripts that write them (`reports/settle/`, `reports/rcx/`, `reports/bias/`) |
 | `build/` | everything generated (decks, logs, waveforms, GDS): git-ignored |
 
 ## What the sign-off runs
@@ -52,16 +52,24 @@ tcllib is not used; no package named in the brief was missing.
 `tclsh bin/holif signoff` (what `make signoff` calls) does, in one invocation:
 
 1. checks the tools and the kit;
-2. draws the layout and runs both DRC decks, both LVS tools and the
-   parasitic extraction (`flow/signoff_layout.tcl`, see `flow/README.md`);
-3. runs every bench at every corner of the form on the schematic and, as a
-   second set of columns (`typ-post`, ...), on the extracted netlist:
+2. draws the layout and runs both DRC decks, both LVS tools, the
+   soft-connection check, the RC extraction that keeps wire resistance, and
+   IR drop and electromigration at every corner (`flow/signoff_layout.tcl`,
+   see `flow/README.md`);
+3. checks the bias (bench `bias`): an operating point per column reads the
+   supply current and every bias branch the block's spec names against its
+   band; a dead reference (iref open or floating) stops the sign-off with a
+   message naming the pin and the branch, any schematic branch out of band
+   stops it too, and after extraction an out-of-band branch is the layout's
+   failure (datasheet section "Bias operating point");
+4. runs every bench at every corner of the form on the schematic and, as a
+   second set of columns (`typ-post`, ...), on the RC view of the layout:
    gain, IRR1/IRR2, I/Q balance, input impedance, current and band selection
    (`benches/tone.sp`), IIP3 with both slopes and P1dB (two-tone and
    single-tone transients on the same bench), SSB NF
    (`benches/noise_static.sp` plus source noise in a transient), and the
    mismatch Monte Carlo with fixed seeds;
-4. writes the datasheet (limit in force, the brief's limit, value per corner,
+5. writes the datasheet (limit in force, the brief's limit, value per corner,
    worst, margin, verdict, the paper's figure for comparison) with plots and
    a verdict per view (schematic columns, extracted columns, DRC/LVS; also in
    `build/<block>/signoff/verdicts.tcl`), and exits non-zero if any row or
@@ -101,12 +109,24 @@ How the figures are read (issue 13):
   `reports/settle/levels.tcl` sweeps the two-tone level.
 
 Forms: `short` (what CI runs within the brief's hour on two cores: typical,
-slow and fast, schematic and extracted; gain/IRR over the whole band in
-every column, NF on the schematic, IIP3 with both slopes at slow, its worst
-corner; no P1dB and no Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
-the schematic, typical/slow/fast on the extracted netlist, every bench in
-every column; 200 samples, each read at every IF point on I and Q).  What
-the short form leaves out is listed in the unmet list.
+slow and fast on the schematic, slow on the RC view (typical and fast after
+extraction are columns of n/r; `--post-corners typ,slow,fast` runs them);
+gain/IRR over the whole band in every simulated column, NF on the
+schematic, IIP3 with both slopes at slow, its worst corner; no P1dB and no
+Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
+the schematic, typical/slow/fast on the RC view, every bench in every
+column; 200 samples, each read at every IF point on I and Q).  What the
+short form leaves out is listed in the unmet list.
+
+The post-layout view is the RC netlist of `flow/rcx.tcl`: devices from the
+kit's KLayout LVS, each net's wire resistance from KLayout's R extractor
+with the process specification's sheet and cut resistances, Magic's
+capacitance spread over the resistor nodes (`flow/README.md`, "The RC
+view").  Magic's own `extresist` lumped long wires (8.5 ohm for a track of
+about 290 ohm) and is not used.  `flow/testcell/rc_check.tcl` holds the
+view to hand values on known structures (R and EM within 5 %, C within 10 %);
+`reports/rcx/reduction.tcl` compares the reduced view the benches run with
+the unreduced one.
 
 ## Tests
 
@@ -201,11 +221,40 @@ run stuck in small steps fails with its deck named instead of running on.
     tclsh bin/holif hand                        # hand analysis of the block's IRR
     tclsh bin/holif bench tone --corner slow band=high meas=30e6 tones={{5.7e9 0.002 0}}
     tclsh bin/holif signoff --form short --corners typ,slow --mc 20
+    tclsh bin/holif signoff --form short --post-corners typ,slow,fast   # the committed datasheet
 
 Every ngspice run goes to `build/<block>/<bench>/<corner>/<run>/` with its
 deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
+
+## Status (2026-12-17, session 7)
+
+Session 7 took issue 14: a post-layout view that keeps wire resistance, with IR-drop, EM,
+soft-connection and bias checks.  The circuit and the layout did not change; what the sign-off
+says about the layout did:
+
+- **The RC view** (`flow/rcx.tcl`): KLayout's R extractor per net with the process
+  specification's sheet and cut resistances, devices and names from the kit's KLayout LVS,
+  Magic's capacitance spread over the resistor nodes.  On known structures it reads R and the EM
+  ratio within 0.3 % (a meander 2.1 %, against 0.56 square a corner) and C within 4.4 % of hand
+  values (`flow/testcell/rc_check.tcl`, in CI with cases just past each tolerance).  It replaces
+  the capacitance-only netlist in the post-layout columns.  Magic's `extresist` had read 8.5 ohm
+  for the RF track the new view reads 193 and 362 ohm (coupler plate to the I and Q gates).
+- **IR drop and EM** (`flow/irem.tcl`, every corner): the supply wiring drops up to 511 mV from
+  the vdd pin (IF2 folding sources, fast) and 300 mV to vss; the block draws 1.54 mA instead of
+  7.92 mA.  Worst EM ratio 3.85 (a single vss Via2, 1.54 mA against 0.4 mA).  Both are rows of
+  the unmet list; the datasheet prints them with their location and each cell's drop.
+- **Bias sanity** (bench `bias`, before any bench): each of 14 bias branches against a band
+  from the schematic's corner spread (`reports/bias/bias.md`); an open or floating iref stops the
+  sign-off naming the pin and the reference mirror (faults `iref_open`, `iref_cut`).  After
+  extraction at slow every branch but the reference is out of band.
+- **Soft connections**: a device bulk or tap joined to its supply only through the substrate or a
+  well is reported with its cell; the planted `tap_floating` and `vss_via_removed` pass Magic DRC
+  and both LVS tools and are caught by the check (`flow/soft_check.tcl`, fault suite).
+- **After extraction** the block has no gain left at slow (about -120 dB from the pins): IRR1,
+  IRR2 and band selection read on their floors.  The short form simulates the RC view at slow only
+  (CI time); typical and fast are in the committed datasheet (`--post-corners typ,slow,fast`).
 
 ## Status (2026-12-17, session 6)
 

@@ -10,13 +10,17 @@ Every step is a Tcl script, runs from the repo root, writes only under
 | KLayout DRC (deep, extra rules, `--no_density`) | `tclsh flow/klayout_drc.tcl <cell> [gds]` |
 | netgen LVS | `tclsh flow/netgen_lvs.tcl <cell> <schematic.spice>` |
 | KLayout LVS (CDL made from the schematic) | `tclsh flow/klayout_lvs.tcl <cell> <schematic.spice> [gds]` |
-| Magic PEX, flat, `c` or `rc` | `tclsh flow/pex.tcl <layout.tcl> <cell> c\|rc [schematic.spice]` |
+| Magic capacitance extraction, flat | `tclsh flow/pex.tcl <layout.tcl> <cell> c [schematic.spice]` |
+| RC view that keeps wire resistance (KLayout R + Magic C), soft-connection check | `tclsh flow/rcx.tcl <cell> <schematic.spice>` |
+| IR drop and EM of the R view at every corner | `tclsh flow/irem.tcl <cell> <schematic.spice> [corner ...]` |
+| soft-connection check alone (no C; the fault suite's) | `tclsh flow/soft_check.tcl <cell> <schematic.spice>` |
 | PNG | `tclsh flow/render.tcl <cell> [width]` |
 | all sign-off steps for a cell | `tclsh flow/run_cell.tcl <layout.tcl> <cell> <schematic.spice>` |
 | every subckt of a netlist | `tclsh flow/run_block.tcl <layout.tcl> <schematic.spice> [cell ...]` |
 | flow self-test (clean cell passes; a case just past each gate fails with its signature) | `tclsh tests/all.tcl -file flow.test` (part of `make test`) |
 | **block sign-off, one entry** | `tclsh flow/signoff_layout.tcl <block_dir> [-jobs N]` |
 | extraction vs hand capacitance | `tclsh flow/testcell/pex_check.tcl` |
+| RC view vs hand R, C and EM ratio (known structures) | `tclsh flow/testcell/rc_check.tcl` |
 | plant a layout fault | `tclsh flow/plant_fault.tcl <block_dir> <fault> <outdir>` |
 | DRC/LVS of a faulted layout | `tclsh flow/check_fault.tcl <block_dir> <outdir> ?tools?` (kdrc klvs netgen; default all) |
 
@@ -82,8 +86,9 @@ is 1.3 fF. Area 0.22 -> 0.31 mm2.
 
 `tclsh flow/signoff_layout.tcl blocks/downconverter [-jobs N]` reads
 `spec.tcl` (`netlist`, `subckt`) and `layout/build.tcl`, runs build + Magic
-drc(full), gds_post, KLayout DRC, netgen LVS, KLayout LVS, PEX c and rc,
-render, and ngspice `op` loads of the schematic and both PEX netlists
+drc(full), gds_post, KLayout DRC, netgen LVS, KLayout LVS, PEX c, rcx (the
+RC view and the soft-connection check), irem (IR drop and EM at the seven
+corners), render, and ngspice `op` loads of the schematic and both PEX netlists
 (`set num_threads=1`, kit .spiceinit beside the deck, mos_tt/res_typ/cap_typ,
 vdd 1.2 V, 100 uA from vdd into iref, LO and RF pins 0 V, s1 1.2 V, s2 0).
 Steps overlap up to `-jobs` (default nproc, min 2): PEX rebuilds the layout
@@ -94,9 +99,14 @@ bbox_um, aspect, magic_drc (+ magic_drc_rules: error areas per rule from
 the lyrdb), netgen_lvs / klayout_lvs pass|fail (+ _reason), rppd_expected,
 rppd_extracted {magic klayout}, pex_c, pex_rc (+ _check: one `.subckt <cell>`
 with the schematic's ports in the schematic's order, only kit X devices plus
-C/R), op_*_ivdd_mA, png, elapsed_s per step, wall_s, result, failed. Exit 1 if
-any check fails, including a PEX supply current more than 5 % off the
-schematic's. Measured (2 jobs, downconverter): wall 58 s; build 13.5,
+C/R), op_*_ivdd_mA, rcx (the RC view's summary), soft_connections pass|fail
+(+ soft_list), ir_drop_mV (+ ir_drop_at, ir_limit_mV), em_ratio (+ em_at,
+em_limit), irem (per corner: supply current, worst drops, each cell's vdd and
+vss drop), figures_unmet, png, elapsed_s per step, wall_s, result, failed.
+Exit 1 if any check fails, including a C-view supply current more than 5 %
+off the schematic's and any soft connection.  IR drop and EM are figures of
+the block: the outcome line names them when they are not met, the sign-off
+judges them and tests/cases/unmet.tcl lists them. Measured (2 jobs, downconverter): wall 58 s; build 13.5,
 gds_post 0.2, KLayout DRC 44, netgen 0.2, KLayout LVS 8, PEX c 5.7, PEX rc 8.5,
 render 2.4, op 0.4/1.8/3.6 s. Currently fails only on Magic Slt.c (cap_cmim
 > 30 um in ppf_section1/2); with those caps split into m=2 it passes.
@@ -149,3 +159,57 @@ Measured quirks handled in the scripts (Magic 8.3.629):
 - Generator MOS with full-coverage S/D vias at l=0.5 violate M2.b: viasrc/viadrn 70.
 - Magic's Slt.c (TopMetal1 wider than 30 um needs slots) fires on cap_cmim
   larger than 30 um (the generator's own limit); the KLayout deck does not check it.
+
+### The RC view (rcx.tcl, py/rcx.py)
+
+Magic's `extresist` is not used: on the downconverter it lumped the 0.3 um x
+~1 mm Metal2 track from the RF coupler to the first mixers (about 290 ohm by
+sheet resistance x squares) to 8.5 ohm, 13.6 ohm with tolerance 0.01 and
+simplify off.  `py/rcx.py` instead:
+
+- takes devices, their terminal geometry and net names from the kit's
+  KLayout LVS database (the devices LVS matched, with the schematic's
+  instance names and sizes);
+- builds its own connectivity of poly (resistor bodies removed), Contact,
+  Metal1..TopMetal2 and their cuts from the GDS, and extracts each net's
+  resistance with KLayout's R extractor (`klayout.pex`, square counting) from
+  `tech/sg13g2_wires.txt`: the process spec's sheet and cut resistances
+  (tables 2.7, 2.13, 2.14) and current limits (2.15), checked against the
+  PDF by tests/flow.test (`py/specpdf.py` reads its tables);
+- ports: each row of source/drain contacts (17 ohm a cut, to the terminal),
+  the gate poly over each channel, each poly-resistor contact row, the MIM
+  plates, the pin labels; a bulk joins the nearest tap row of its net;
+- spreads Magic's flat capacitance (pex c) over each net's R nodes in
+  proportion to the wire each node stands for; a coupling sits where the two
+  nets come closest, a ground capacitor at the nearest vss node;
+- writes three views: `<cell>_r.spice` (every resistor, no C: IR drop and
+  EM), `<cell>_rcfull.spice` (unreduced RC) and `<cell>_rc.spice` (the
+  benches' RC view: resistors below 1 ohm, 10 ohm on vdd/vss, merged; plain
+  wire nodes of up to 4 neighbours eliminated (star-mesh, exact with no C on
+  them); each bulk joined to its tap; couplings below 0.05 fF to ground).
+  `reports/rcx/reduction.tcl` compares the benches' figures on the reduced
+  and unreduced views;
+- soft connections: a net of the LVS netlist whose devices and taps sit on
+  more than one piece of wiring is joined only through the substrate or a
+  well; each extra piece (and a tap whose wiring reaches no pin) is reported
+  with its cell.
+
+`testcell/rc_check.tcl` draws known structures (a Metal2 line 1 mm x 0.3 um,
+a Metal2/Metal3 chain with 19 Via2s, a Metal1 meander, a line over a Metal1
+plane, two parallel lines) and holds the RC view to hand values: R and the
+EM ratio at 1 mA within 5 %, C within 10 %, each with cases 1 % past the
+tolerance that must fail.  Measured: line 293.2 ohm (hand 293.2), chain
+199.8 (200.3), meander 78.4 (76.8 with 0.56 square a corner), line over
+plane 12.73 fF (13.32), pair 15.18 fF (15.35); EM ratios exact.
+
+`irem.tcl` runs an operating point of the R view at each corner (the benches'
+pins and supply) and `py/irem.py` reads the worst drop from the vdd and vss
+pins to a device terminal (limit 12 mV), each cell's drop, and every wire's
+and cut's DC current against its limit (ratio limit 1; the table's 105 C
+limits hold at the hottest corner, 85 C).
+
+Soft-connection faults (plant_fault.tcl): `tap_floating` leaves the guard
+ring of XMGP in mixer_if without its bulk riser; `vss_via_removed` leaves out
+the via2 joining XM2A's vss pin to the top track.  Both pass Magic DRC and
+both LVS tools (the substrate joins them to vss); `soft_check.tcl` names
+the cell: `island: net vss piece vss~2 in cell mixer_if (xm2a)`.

@@ -493,3 +493,29 @@ What moved, on the same circuit (`holif signoff --form short`, session 6, agains
   at 45 MHz in the low band, and after extraction at slow 36.9 dB on Q at 45 MHz (issue 13's own
   bench read the same 36.9 dB).  IRR1 on the schematic sits near the bench's floor (80-100 dB,
   printed as bounds); after extraction 39.7-43 dB.
+
+## Session 7: after layout with the wire resistance kept (issue 14; no circuit change)
+
+The post-layout columns now come from the RC view of `flow/rcx.tcl` (KLayout's R extractor per net
+with the process specification's sheet and cut resistances, Magic's capacitance spread over the
+resistor nodes), held to hand values on known structures by `flow/testcell/rc_check.tcl`.  Magic's
+`extresist` had read 8.5 ohm where the geometry has about 290 ohm and is no longer used.
+
+What the wiring of today's one-row layout does to the block (`tclsh flow/signoff_layout.tcl
+blocks/downconverter`, `build/downconverter/layout/summary.tcl`):
+
+- **The supply.**  From the vdd pin to the IF2 folding sources (xload) the R view drops 415 mV at
+  typical and 511 mV at fast; to the bias block 374 mV; vss rises by up to 300 mV at the RF
+  mixers.  The block draws 1.54 mA at typical instead of the schematic's 7.92 mA, and at slow every
+  bias branch but the reference itself falls out of its band (the datasheet's "Bias operating
+  point": replica currents at 12-40 % of their schematic values).  The limit is 12 mV.
+- **Electromigration.**  Even starved, one vss Via2 carries 1.54 mA at fast against 0.4 mA (ratio
+  3.85); at the schematic's current the 0.2 um Metal3 spines and single Via2s would be about five
+  times past their limits.
+- **The signal.**  The RF track from the coupler plate to the I and Q transconductor gates is
+  193 and 362 ohm (the extractor's network); at slow after extraction the block has no gain left
+  (about -120 dB from the pins), so IRR1, IRR2 and band selection read negative.
+
+None of this is fixed by sizing: the layout needs a power grid on the upper metals with via arrays
+and HF nets of tens of um (issues 17 and 18).  The wiring budget of issue 16 must hold the supply
+resistance to a few ohm per cell (12 mV at a few mA).
