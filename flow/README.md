@@ -106,7 +106,9 @@ vss drop), figures_unmet, png, elapsed_s per step, wall_s, result, failed.
 Exit 1 if any check fails, including a C-view supply current more than 5 %
 off the schematic's and any soft connection.  IR drop and EM are figures of
 the block: the outcome line names them when they are not met, the sign-off
-judges them and tests/cases/unmet.tcl lists them. Measured (2 jobs, downconverter): wall 58 s; build 13.5,
+judges them and tests/cases/unmet.tcl lists them.  Measured in session 7 (8 cores,
+shared with simulations): wall 146-151 s, of which rcx 15-17 s and irem (seven
+operating points of 12 063 resistors) 21 s. Measured (2 jobs, downconverter): wall 58 s; build 13.5,
 gds_post 0.2, KLayout DRC 44, netgen 0.2, KLayout LVS 8, PEX c 5.7, PEX rc 8.5,
 render 2.4, op 0.4/1.8/3.6 s. Currently fails only on Magic Slt.c (cap_cmim
 > 30 um in ppf_section1/2); with those caps split into m=2 it passes.
