@@ -98,9 +98,12 @@ proc holif::signoff::simulate {spec opts {views {}}} {
         lappend jobs {*}$j
         dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench mc corner typ]] }
     }
-    # Longest first: the NF transients run 1.5-2x a tone run; started last,
-    # they left one core idle at the end of the batch on two cores.
-    set jobs [concat [lsearch -all -inline -glob -index 0 $jobs *-ntran] [lsearch -all -inline -not -glob -index 0 $jobs *-ntran]]
+    # Longest first: the NF transients run 1.5-2x a tone run and an RC-view
+    # run about 2x (reports/rcx/reduction.md); started last, they left one
+    # core idle at the end of the batch on two cores.
+    set post [lsearch -all -inline -glob -index 0 $jobs *-post/*]
+    set ntran [lmap j [lsearch -all -inline -glob -index 0 $jobs *-ntran] { expr {$j in $post ? [continue] : $j} }]
+    set jobs [concat $post $ntran [lmap j $jobs { expr {$j in $post || $j in $ntran ? [continue] : $j} }]]
     say "[llength $jobs] simulations on [holif::tools::nproc] cores ($form form, columns [join $cols {, }])"
     set res [holif::runner::run $jobs]
     set fig [dict create]

@@ -139,7 +139,7 @@ band_select/extracted/slow {
 }
 bias/extracted/slow {
     item "bias branches after extraction (RC view), each within its band" view extracted corner slow form short
-    best "14 of 14 branches out of band besides the reference: replicas at 12-40 % of the schematic's, supply 1.27 mA against >= 4.8 mA (session 7)" limit "every branch within its band (spec.tcl, bias)"
+    best "every branch but the reference out of band (13 of 13; replicas at 12-40 % of the schematic's currents) and the supply current 1.26 mA against >= 4.8 mA (holif signoff --form short --post-corners typ,slow,fast, session 7)" limit "every branch within its band (spec.tcl, bias)"
     issue "17, 18" reason "the supply wiring's IR drop"
     judge {cell extracted bias slow}
 }

@@ -360,6 +360,17 @@ failure, and on any listed row that starts to pass.
 
 ## Run times
 
+Session 7 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
+
+| commit | cores | wall | result |
+|---|---|---|---|
+| c0a5ffd (the RC view, IR drop and EM, soft connections, bias check; slow only after extraction in the short form) | 2 (`taskset -c 0,1`, nothing else running) | **51.8 min** (3109 s) | 167 passed, 0 failed, 0 skipped |
+| b61312e (the same code) | 8 | 20.6 min (1238 s) | 167 passed, 0 failed, 0 skipped |
+
+On two cores an RC-view gain/IRR run took 183-190 s against 55-75 s for a schematic one.  The
+final commit adds documentation, the unmet list's wording and the sign-off's job order (the
+RC-view runs start first with the NF transients).
+
 Session 6 (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`taskset -c 0,1`):
 
 | commit | what else ran | wall | result |
