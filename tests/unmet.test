@@ -103,4 +103,18 @@ test unmet-11 {a column row covers a column left unsimulated (its cells n/r) and
     lappend out [lindex [holif::unmet::judge $col [dict create verdicts {extracted {cells {gain {fast-post {value n/r verdict n/r why {}}}}}}]] 0]
 } -result {{{} {}} {{{extracted/gain/fast fail 2}} colrow} unmet}
 
+test unmet-12 {the reduction proof's judge: 0.1 dB passes, just past it fails, either sign} -body {
+    set d [scratch unmet12]
+    file mkdir $d/reports/rcx
+    set out {}
+    foreach w {0.1 -0.1 0.1001 -0.1001} {
+        set h [open $d/reports/rcx/reduction_result.tcl w]
+        puts $h "# made up"
+        puts $h [list corner typ worst_db [list kit $w] worst_at [list kit "low 30 MHz gain I"]]
+        close $h
+        lappend out [lindex [holif::unmet::check_rc_reduction [dict create root $d]] 0]
+    }
+    set out
+} -result {met met unmet unmet}
+
 testsDone
