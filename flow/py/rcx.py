@@ -469,10 +469,13 @@ def main():
     rext = pex.RNetExtractor(dbu)
 
     def imax_wire(lay, w):
+        """The table's current limit for a wire of width w; a segment too
+        short to infer its width from (nodes under 0.05 um apart) gets the
+        narrowest line's limit, which errs on the safe side."""
         c = cond[lay]
-        if c['jmax'] is None or w is None:
+        if c['jmax'] is None:
             return None
-        return c['jmax'] * max(w, c['wnarrow'] or 0.0)
+        return c['jmax'] * max(w if w is not None else 0.0, c['wnarrow'] or 0.0)
 
     def stack(lo, hi):
         i, j = order_c.index(lo), order_c.index(hi)
