@@ -1,8 +1,7 @@
 # Parameters of the "tone" bench and their defaults.
 # tones: list of {freq_Hz voc_peak_V phase_deg}; meas: DFT bins (Hz).
-# band low|high sets (s1,s2) = (H,L)|(L,H); lo1_seq reversed flips LO1 Q at
-# the bench (a reversed LO1 sequence); seed > 0 with mismatch 1 draws the
-# kit's mismatch sections reproducibly.  wave 1 writes the I/Q output
+# band low|high sets (s1,s2) = (H,L)|(L,H); seed > 0 with mismatch 1 draws
+# the kit's mismatch sections reproducibly.  wave 1 writes the I/Q output
 # waveforms of the run (before the low-pass) to wave.txt beside the deck.  loN_amp_db scales
 # both I and Q of one LO (drive sensitivity); the spec's conditions
 # (alo, iref, cload, ...) override these defaults.
@@ -28,7 +27,6 @@ lo2_eps 0
 lo2_ph 0
 lo1_amp_db 0
 lo2_amp_db 0
-lo1_seq normal
 band low
 tones {}
 meas {}

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Soft-connection check of a layout on its own (the fault suite's check):
+# Soft-connection check of a layout on its own (without the capacitance
+# extraction that signoff_layout.tcl runs beside it):
 #   tclsh flow/soft_check.tcl <cell> <schematic.spice>
 # Reads the kit's KLayout LVS database of build/<cell>/klvs (run
 # klayout_lvs.tcl first) and the post-processed GDS, and runs flow/py/rcx.py

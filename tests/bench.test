@@ -306,19 +306,18 @@ test bench-20 {source noise (trnoise) needs a seed; the NF runs carry one per ba
     list $e [string match "*needs a seed*" $msg] $seeds
 } -result {1 1 {1001 1002}}
 
-test bench-20 {bias deck: a probe per branch of the spec, the reference source or none (iref open), unknown modes refused; the tone solver option} -body {
+test bench-20 {bias deck: a probe per branch of the spec, the reference source, an unknown parameter refused; the tone solver option} -body {
     set d [holif::bench::bias_deck $spec typ {} [scratch bench/bias1]]
     set h [open $d]; set t [read $h]; close $h
     set n [regexp -all {let i_\w+ = abs\(@n\.xdut\.} $t]
     set src [regexp -line {^Iiref vdd iref 100e-6$} $t]
-    set d2 [holif::bench::bias_deck $spec typ {iref_mode open} [scratch bench/bias2]]
-    set h [open $d2]; set t2 [read $h]; close $h
-    set open [expr {![regexp {Iiref} $t2]}]
-    set bad [catch {holif::bench::bias_deck $spec typ {iref_mode nope} [scratch bench/bias3]} e]
+    # the bias bench has no switch to leave iref open: the fault suite
+    # plants that as a patch (tests/cases/faults/iref_open.patch)
+    set bad [catch {holif::bench::bias_deck $spec typ {iref_mode open} [scratch bench/bias3]} e]
     set k [holif::bench::tone_deck $spec typ {meas 30e6 solver klu} [scratch bench/klu]]
     set h [open $k]; set tk [read $h]; close $h
     set badsolver [catch {holif::bench::tone_deck $spec typ {meas 30e6 solver nope} [scratch bench/klu2]}]
-    list [expr {$n == [dict size [dict get $spec bias branches]]}] $src $open $bad [regexp {\.options klu method=gear} $tk] $badsolver
+    list [expr {$n == [dict size [dict get $spec bias branches]]}] $src $bad [string match "*iref_mode*" $e] [regexp {\.options klu method=gear} $tk] $badsolver
 } -result {1 1 1 1 1 1}
 
 testsDone

@@ -76,7 +76,7 @@ test flow-drc-2 {Metal2 0.20 um apart: Magic names M2.b, KLayout counts exactly 
 } -match glob -result {FAIL M2.b FAIL {*: 1 violations: M2.b=1}}
 
 test flow-drc-3 {a 0.10 um Metal1 sliver beside the test cell fails both decks with M1.a} -body {
-    lassign [step sliver $FLOW/magic_build.tcl $TC/plant_m1.tcl testcell] v1 l1
+    lassign [step sliver $FLOW/magic_build.tcl [file join $::ROOT tests cases flow sliver.tcl] testcell] v1 l1
     set rules [holif::slurp [file join [tree sliver] testcell magic drc.txt]]
     lassign [step sliver $FLOW/klayout_drc.tcl testcell [file join [tree sliver] testcell magic testcell.gds]] v2 l2
     list $v1 [regexp {\(M1\.a\)} $rules] $v2 $l2

@@ -25,7 +25,7 @@ no_refill|lib/holif/runner.tcl|s/        _done \$id \$deck \$log \$rc\n    \}\n 
 no_bound_check|lib/holif/runner.tcl|s/        check_bound \$deck\n//|runner.test
 no_bound_read|lib/holif/runner.tcl|s/        \{condition met: stop[^\n]*\n//|runner.test
 no_pid_seed|lib/holif/runner.tcl|s/set seed \[trnoise_seed \$deck\]\n        if \{\$seed eq ""\}/set seed [trnoise_seed \$deck]\n        if {1}/|runner.test
-fault_error_caught|lib/holif/faultsuite.tcl|s/if \{\$verdict eq "error"\} \{ return error \}/if {\$verdict eq "error"} { return caught }/|faults.test
+fault_error_caught|tests/faults/suite.tcl|s/if \{\$verdict eq "error"\} \{ return error \}/if {\$verdict eq "error"} { return caught }/|faults.test
 unmet_pass_ok|lib/holif/unmet.tcl|s/\{ lappend met \$id \}/{ }/|unmet.test
 im3_slope_wide|lib/holif/measure.tcl|s/im3 \{3.0 0.3\}/im3 {3.0 0.5}/|spec.test
 fund_slope_wide|lib/holif/measure.tcl|s/fund \{1.0 0.1\}/fund {1.0 0.2}/|spec.test

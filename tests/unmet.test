@@ -49,6 +49,17 @@ test unmet-6 {judges: a passing cell is met, a failing or unmeasured one unmet, 
     }
 } -result {met unmet unmet unknown}
 
+# The fault judge: a fault of the suite that a check no longer catches is
+# listed with judge {fault NAME CHECK}; made-up suite results.
+test unmet-6b {fault judge: caught or passed is met (take the row off), slipped or an error unmet, a fault the suite did not run unknown} -body {
+    set f {a/netgen_lvs {fail fail caught x} b/netgen_lvs {pass pass passed x} c/klayout_lvs {fail pass slipped x} d/soft_connections {fail error error x}}
+    set ctx [dict create root $::ROOT faults $f]
+    set r [lmap {n c} {a netgen_lvs b netgen_lvs c klayout_lvs d soft_connections e netgen_lvs} {
+        lindex [holif::unmet::judge [dict create judge [list fault $n $c]] $ctx] 0
+    }]
+    lappend r [lindex [holif::unmet::judge [dict create judge {fault a netgen_lvs}] [dict create root $::ROOT]] 0]
+} -result {met met unmet unmet unknown unknown}
+
 test unmet-7 {judges of blocks and records: a block without a passing datasheet is unmet, a complete full-form record is met} -body {
     set ctx [dict create root $::ROOT full {complete 1 date 2026-12-17 views {}}]
     list [lindex [holif::unmet::judge [dict create judge {block downconverter}] $ctx] 0] \

@@ -3,8 +3,9 @@ namespace eval holif {
     variable FLOW [file dirname [file dirname [file normalize [info script]]]]
     variable ROOT [file dirname $FLOW]
     variable BUILD [file join $ROOT build]
-    # a planted fault builds and checks in its own tree (flow/plant_fault.tcl),
-    # which must stay inside build/ so nothing generated lands in the sources
+    # HOLIF_BUILD moves every step's output tree (the flow's own tests build
+    # in trees of their own); it must stay inside build/ so nothing
+    # generated lands in the sources
     if {[info exists ::env(HOLIF_BUILD)]} {
         set BUILD [file normalize $::env(HOLIF_BUILD)]
         if {[string first [file join $ROOT build]/ $BUILD/] != 0} {

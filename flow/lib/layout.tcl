@@ -25,14 +25,6 @@ namespace eval holif::lay {
     variable PARK 20000.0
     variable YOFF 0.0       ;# y of the row being built; rect adds it
     variable CUR ""         ;# cell being built
-    # Planted layout faults (flow/plant_fault.tcl sets this before the block
-    # script; empty for every real build): dict kind -> parameters
-    #   open_drain  {cell C inst I}        drain risers of I not connected
-    #   missized_gm {cell C insts L scale S} MOS widths of L drawn S times larger
-    #   short_iq    {cell C nets {A B}}    Metal4 strap between two port spines
-    #   tap_floating {cell C inst I}       guard ring of MOS I left without its bulk riser
-    #   net_via_removed {cell C inst I net N} the via2 joining I's terminal on N to its track left out
-    variable FAULT {}
     # edgepins(cell): ports pinned at the top edge right above their own
     # first terminal instead of through a spine in the port column at the
     # right; by default every signal port whose terminals are all in the top
@@ -48,17 +40,6 @@ namespace eval holif::lay {
     # groups(cell): lists of instances drawn alike (I and Q paths)
     variable groups
     array set groups {}
-}
-
-# Parameters of a planted fault that hits instance $inst of the current cell.
-proc holif::lay::fault {kind inst} {
-    variable FAULT; variable CUR
-    if {![dict exists $FAULT $kind]} { return {} }
-    set f [dict get $FAULT $kind]
-    if {[dict get $f cell] ne $CUR} { return {} }
-    if {[dict exists $f inst] && [dict get $f inst] ne $inst} { return {} }
-    if {[dict exists $f insts] && $inst ni [dict get $f insts]} { return {} }
-    return $f
 }
 
 proc holif::lay::g {v} {
@@ -148,8 +129,6 @@ proc holif::lay::place_device {inst nodes model params x0} {
     switch -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             set wt [dict get $params w]; set l [dict get $params l]
-            set f [fault missized_gm $inst]
-            if {$f ne {}} { set wt [expr {$wt * [dict get $f scale]}] }
             set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
             set wf [g [expr {$wt / $nf}]]
             box values 0 0 0 0
@@ -176,10 +155,9 @@ proc holif::lay::place_device {inst nodes model params x0} {
             for {set k 0} {$k <= $nf} {incr k} {
                 set x [expr {$cx + ($k - $nf/2.0) * $p}]
                 set isd [expr {$k % 2 == 0}]
-                set opened [expr {$isd && [fault open_drain $inst] ne {}}]
                 if {!$strap} {
                     # generator's full_metal stub already carries via1/metal2
-                    if {!$opened} { sq via2 $x 0 0.2 }
+                    sq via2 $x 0 0.2
                     lappend terms [list [expr {$isd ? $d : $s}] $x 0]
                     continue
                 }
@@ -192,7 +170,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
                 # finger: Magic keeps one contact type per spot.
                 set sg [expr {$isd ? 1.0 : -1.0}]
                 set y2 [expr {$sg*0.3}]; set y3 [expr {$sg*0.75}]
-                if {!$opened} { sq via2 $x $y2 0.2 }
+                sq via2 $x $y2 0.2
                 # 0.26 wide for Metal3 min area (M3.d), 0.05 endcaps (M3.c1)
                 rect metal3 [expr {$x-0.13}] [expr {$y2-$sg*0.15}] [expr {$x+0.13}] [expr {$y3+$sg*0.15}]
                 sq via3 $x $y3 0.2
@@ -219,12 +197,9 @@ proc holif::lay::place_device {inst nodes model params x0} {
             rect metal2 [expr {$xe - 0.1}] [expr {-$yg-0.1}] [expr {$cx+$xg+0.15}] [expr {-$yg+0.1}]
             sq via2 [expr {$cx+$xg}] $yg 0.2
             lappend terms [list $gn [expr {$cx+$xg}] $yg]
-            # bulk: on the left side of the guard ring (a planted
-            # tap_floating fault leaves the ring without it)
-            if {[fault tap_floating $inst] eq {}} {
-                set t [m1_to_m3 [expr {$cx - $rx}] 0]
-                lappend terms [list $b {*}$t]
-            }
+            # bulk: on the left side of the guard ring
+            set t [m1_to_m3 [expr {$cx - $rx}] 0]
+            lappend terms [list $b {*}$t]
             return [list x1 $x0 x2 [expr {$cx + $right}] top $hh bot [expr {-$hh}] terms $terms]
         }
         rppd {
@@ -590,9 +565,6 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
             lassign $t n tx ty ti
             set y [dict get $yt $n]
             rect metal3 [expr {$tx-$h}] [expr {$ty-0.15}] [expr {$tx+$h}] [expr {$y+0.15}]
-            # a planted net_via_removed fault leaves this one riser off its track
-            set f [fault net_via_removed $ti]
-            if {$f ne {} && [dict get $f net] eq $n} continue
             sq via2 $tx $y 0.2
         }
     }
@@ -645,19 +617,6 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         label $n FreeSans 0.2 0 0 0 c metal3
         port make
         dict set pins $n [list $tx $ytop]
-    }
-    set f [fault short_iq $name]
-    if {$f ne {}} {
-        # DRC-clean strap: Metal3 pads on both spines, via3, Metal4 across
-        lassign [dict get $f nets] na nb
-        set ys [expr {$ytop - 0.8}]
-        foreach n [list $na $nb] {
-            sq metal3 [dict get $spx $n] $ys 0.4
-            sq via3 [dict get $spx $n] $ys 0.2
-        }
-        set xa [expr {min([dict get $spx $na], [dict get $spx $nb])}]
-        set xb [expr {max([dict get $spx $na], [dict get $spx $nb])}]
-        rect metal4 [expr {$xa - 0.2}] [expr {$ys - 0.2}] [expr {$xb + 0.2}] [expr {$ys + 0.2}]
     }
     select top cell
     lassign [box values] bx1 by1 bx2 by2

@@ -225,7 +225,7 @@ def main():
     for a in ('lvsdb', 'gds', 'top', 'tech', 'sch', 'out', 'rview', 'map'):
         ap.add_argument('--' + a, required=True)
     # Magic's flat C extraction; without it the views carry no capacitance
-    # (the soft-connection check of a planted fault needs none)
+    # (the soft-connection check alone, flow/soft_check.tcl, needs none)
     ap.add_argument('--ext', default='')
     ap.add_argument('--cnet', default='')
     ap.add_argument('--full', default='')

@@ -529,11 +529,6 @@ proc holif::bench::tone_deck {spec corner user dir} {
     set vdd [dict get $map VDD]
     lassign [band_switch [dict get $p band] $vdd tone] s1 s2
     set lo1ph [dict get $p lo1_ph]
-    switch -- [dict get $p lo1_seq] {
-        normal {}
-        reversed { set lo1ph [expr {$lo1ph + 180.0}] }
-        default { error "holif: bench tone: lo1_seq '[dict get $p lo1_seq]' (normal or reversed)" }
-    }
     set twin [dict get $p twin]
     lassign [grid $p] tstep lpf
     set npts [expr {int(round($twin/$tstep))}]
@@ -632,11 +627,7 @@ proc holif::bench::bias_deck {spec corner user dir} {
     set map [common $spec $corner [dict get $p mismatch]]
     set vdd [dict get $map VDD]
     lassign [band_switch [dict get $p band] $vdd bias] s1 s2
-    switch -- [dict get $p iref_mode] {
-        source { dict set map IREF_SOURCE "Iiref vdd iref [dict get $p iref]" }
-        open   { dict set map IREF_SOURCE "* iref left open (a planted fault)" }
-        default { error "holif: bench bias: iref_mode '[dict get $p iref_mode]' (source or open)" }
-    }
+    dict set map IREF_SOURCE "Iiref vdd iref [dict get $p iref]"
     set L {}
     foreach lo {lo1 lo2} { foreach x {ip in qp qn} { lappend L "V$lo$x $lo$x 0 0" } }
     set probes {}

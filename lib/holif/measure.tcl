@@ -556,7 +556,7 @@ proc holif::measure::mc_jobs {spec corner n seed0 args} {
                 lassign $run tag tones roles
                 set id $corner[dict get $opts tag]/mc$seed/$tag
                 set bins [lsort -real -unique [lmap x $roles {lindex $x 0}]]
-                # extra last: a fault (mismatch 0) must be able to override.
+                # extra last: a caller's bench parameters win
                 set p [dict merge [dict create tsettle [dict get $settle $form] tramp [dict get $ramp $form] twin [expr {1.0/[if_grid $form]}] \
                     band $band tones $tones meas $bins mismatch 1 seed $seed tmax [dict get $opts tmax] title "MC seed $seed"] [dict get $opts extra]]
                 set dir [holif::bench::rundir $spec mc $corner[dict get $opts tag] seed$seed $tag]

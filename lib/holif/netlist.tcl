@@ -1,6 +1,6 @@
 # A small reader of hand-written SPICE netlists: subcircuits, their ports
-# and instances with parameters.  Enough for the hand analysis and the
-# fault planting; not a SPICE parser.
+# and instances with parameters.  Enough for the hand analysis; not a
+# SPICE parser.
 package provide holif::netlist 0.1
 
 namespace eval holif::netlist {}

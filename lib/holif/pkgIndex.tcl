@@ -13,9 +13,7 @@ foreach {name file} {
     holif::netlist   netlist.tcl
     holif::hand      hand.tcl
     holif::signoff   signoff.tcl
-    holif::fault     fault.tcl
     holif::report    report.tcl
-    holif::faultsuite faultsuite.tcl
     holif::unmet     unmet.tcl
     holif::bias      bias.tcl
 } {

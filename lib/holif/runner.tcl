@@ -72,9 +72,9 @@ proc holif::runner::run {jobs {nmax ""}} {
 # HOLIF_SAME_RUN to a folder it empties first) a deck whose text and
 # included netlists are byte for byte one already simulated in that run takes
 # that run's log instead of simulating again.  Nothing carries over from one
-# test run to the next.  The fault suite's clean control, milestone 1's
-# baseline and the sign-off's typical runs are the same decks: 8 runs, about
-# 4 minutes of the 2-core CI.
+# test run to the next.  Several test files simulate the same typical
+# decks (milestone 1's baseline and the sign-off's typical runs among
+# them): 8 runs, about 4 minutes of the 2-core CI.
 proc holif::runner::same_run_key {deck} {
     if {![info exists ::env(HOLIF_SAME_RUN)] || $::env(HOLIF_SAME_RUN) eq ""} { return "" }
     set h [open $deck]; set text [read $h]; close $h

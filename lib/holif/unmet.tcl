@@ -17,12 +17,17 @@
 #                          datasheet whose result is PASS
 #   subckt BLOCK NAME      met when block BLOCK is met and defines NAME
 #   check NAME             a named predicate below (holif::unmet::check_NAME)
+#   fault NAME CHECK       a fault of tests/cases/faults.tcl that CHECK no
+#                          longer catches (build/<block>/faults/results.tcl,
+#                          written by tests/faults.test): met when this run
+#                          caught it (or passed a case just inside a
+#                          tolerance), unmet when it slipped or erred
 package require holif::tools
 package provide holif::unmet 0.1
 
 namespace eval holif::unmet {
     variable fields {item view corner best limit issue reason judge}
-    variable kinds {cell column fullform block subckt check}
+    variable kinds {cell column fullform block subckt check fault}
     # Views of the sign-off and the suffix of their columns.
     variable suffix {schematic "" extracted -post}
 }
@@ -81,6 +86,7 @@ proc holif::unmet::context {{block downconverter}} {
     foreach {key f} [list verdicts [file join $root build $block signoff verdicts.tcl] \
                           figures [file join $root build $block signoff figures.tcl] \
                           layout [file join $root build $block layout summary.tcl] \
+                          faults [file join $root build $block faults results.tcl] \
                           full [file join $root blocks $block signoff_full.tcl]] {
         if {[file readable $f]} {
             set h [open $f]; set t [read $h]; close $h
@@ -137,6 +143,13 @@ proc holif::unmet::judge {r ctx} {
         }
         check {
             return [check_[lindex $j 1] $ctx]
+        }
+        fault {
+            lassign $j - name check
+            if {![dict exists $ctx faults]} { return [list unknown "the fault suite wrote no results in this run"] }
+            if {![dict exists $ctx faults $name/$check]} { return [list unknown "the fault suite did not run $name/$check"] }
+            lassign [dict get $ctx faults $name/$check] expect observed outcome detail
+            return [list [expr {$outcome in {caught passed} ? "met" : "unmet"}] "$outcome: $detail"]
         }
     }
 }

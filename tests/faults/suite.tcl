@@ -1,0 +1,212 @@
+# The planted-fault suite (sourced by tests/faults.test).  Every fault of
+# tests/cases/faults.tcl is a patch under tests/cases/faults/: the suite
+# copies the tree under build/<block>/faults/<name>/tree, applies the patch
+# there with git apply, and runs the checks the list names in that copy
+# with the copy's own code (tests/faults/sim.tcl for simulations,
+# tests/faults/layout.tcl for layouts).  The clean control runs the same
+# checks in the product's own tree in the same run and must pass them all.
+# Each check's outcome is one of
+#   caught   the check failed with the signature the list expects
+#   passed   the check passed where the list expects a pass (a case just
+#            inside a tolerance)
+#   slipped  the check passed on the faulted design
+#   error    the check could not judge (a patch that does not apply, a
+#            crash, no report, a failed run) or gave another signature or
+#            verdict: an error of the suite, never a catch
+# (control checks: pass or fail).
+package require holif::tools
+package require holif::runner
+
+namespace eval faultsuite {
+    variable sim_checks {irr2 band_select gain_moved mc_spread bias_stop iq_sequence}
+    # check -> the tool of tests/faults/layout.tcl that runs it
+    variable layout_checks {netgen_lvs netgen klayout_lvs klvs klayout_drc kdrc soft_connections soft magic_drc mdrc interface iface}
+    variable block downconverter
+}
+
+proc faultsuite::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc faultsuite::spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+
+# The fault list, checked: every entry names a patch that exists, how it
+# runs (sim, layout rebuild, layout clean) and for each check an
+# expectation (fail, property or pass) and a signature.
+proc faultsuite::load {file} {
+    variable sim_checks; variable layout_checks
+    set t [slurp $file]
+    regsub -all -line {^\s*#.*$} $t {} body
+    if {[catch {dict size $body}]} { error "holif: fault list '$file' is not a well-formed table" }
+    set dir [file join [file dirname $file] faults]
+    dict for {name f} $body {
+        foreach k {what patch run checks} {
+            if {![dict exists $f $k]} { error "holif: fault '$name' lacks '$k'" }
+        }
+        set p [file join $dir [dict get $f patch]]
+        if {![file readable $p]} { error "holif: fault '$name': patch [dict get $f patch] is missing from $dir" }
+        set run [dict get $f run]
+        if {$run ni {sim {layout rebuild} {layout clean}}} { error "holif: fault '$name': run '$run' (sim, {layout rebuild} or {layout clean})" }
+        dict for {check e} [dict get $f checks] {
+            set known [expr {$run eq "sim" ? $check in $sim_checks : [dict exists $layout_checks $check]}]
+            if {!$known} { error "holif: fault '$name': unknown check '$check' for a $run fault" }
+            if {[llength $e] != 2} { error "holif: fault '$name': check '$check' needs {expect signature}" }
+        }
+    }
+    return $body
+}
+
+# The first lines of a patch must say that it is a deliberate test bug.
+proc faultsuite::patch_header {file} {
+    set head [lindex [split [slurp $file] \n] 0]
+    string match "# DELIBERATE TEST BUG*" $head
+}
+
+# The outcome of a check against its expectation.  verdict: pass | fail |
+# error (the check could not judge); sig: what it reported.
+proc faultsuite::outcome {expect pattern verdict sig} {
+    if {$verdict eq "error"} { return error }
+    if {$expect eq "pass"} {
+        if {$verdict ne "pass"} { return error }
+        return [expr {[string match $pattern $sig] ? "passed" : "error"}]
+    }
+    if {$verdict eq "pass"} { return slipped }
+    if {$expect eq "property" && ![string match -nocase "*property*" $sig]} { return error }
+    expr {[string match $pattern $sig] ? "caught" : "error"}
+}
+
+# A copy of the tree (every file git tracks or would track, as it is in
+# the work tree) with one patch applied.  Returns {ok tree} or {error why}.
+proc faultsuite::copy_tree {name patch} {
+    variable block
+    set root [holif::tools::root]
+    set base [file join $root build $block faults $name]
+    set tree [file join $base tree]
+    file delete -force $base
+    file mkdir $tree
+    if {[catch {exec sh -c {cd "$1" && git ls-files -co --exclude-standard -z | tar --null -cf - -T - | tar -xf - -C "$2"} sh $root $tree} msg]} {
+        return [list error "the tree could not be copied: $msg"]
+    }
+    if {![file exists [file join $tree tests faults sim.tcl]]} { return [list error "the copy lacks tests/faults (git ls-files gave no tree)"] }
+    # git must not find the product's repository above the copy: the
+    # patch applies to the copy's files alone
+    set env [list GIT_CEILING_DIRECTORIES=$base]
+    if {[catch {exec env {*}$env sh -c {cd "$1" && git apply --check "$2" && git apply "$2"} sh $tree $patch 2>@1} msg]} {
+        return [list error "patch [file tail $patch] does not apply: [string trim $msg]"]
+    }
+    list ok $tree
+}
+
+# Simulation faults and the control: one parallel batch of every tree's
+# runs, then each tree judges its own.  Returns a list of
+# {name check expect verdict outcome detail}, the control's first.
+proc faultsuite::run_sim {faults trees} {
+    variable block
+    set root [holif::tools::root]
+    set names [dict keys [dict filter $faults script {n f} { expr {[dict get $f run] eq "sim"} }]]
+    # the control runs every check a fault uses, expecting a pass
+    set cchecks [dict create]
+    foreach n $names { dict for {c e} [dict get $faults $n checks] { dict set cchecks $c {pass *} } }
+    set work [dict create control [list $root $cchecks]]
+    set out {}
+    foreach n $names {
+        lassign [dict get $trees $n] st tree
+        if {$st ne "ok"} {
+            dict for {c e} [dict get $faults $n checks] { lappend out [list $n $c [lindex $e 0] error error $tree] }
+            continue
+        }
+        dict set work $n [list $tree [dict get $faults $n checks]]
+    }
+    set jobs {}; set jerr [dict create]
+    dict for {n w} $work {
+        lassign $w tree checks
+        set d [file join $tree build $block faults-sim $n]
+        file delete -force $d; file mkdir $d
+        if {[catch {exec tclsh [file join $tree tests faults sim.tcl] jobs $block $n $checks [file join $d jobs.tcl] 2>@1} msg]} {
+            dict set jerr $n "the runs could not be written: [string range $msg 0 400]"; continue
+        }
+        lappend jobs {*}[dict get [slurp [file join $d jobs.tcl]] jobs]
+    }
+    # A failed run is an error of every check that reads it, not a reason
+    # to stop the suite: the runs that worked are kept.
+    lassign [holif::runner::run_partial $jobs] res failed
+    dict for {n w} $work {
+        lassign $w tree checks
+        set d [file join $tree build $block faults-sim $n]
+        if {[dict exists $jerr $n]} { set verdicts [dict map {c e} $checks { list error "" [dict get $jerr $n] }] } else {
+            set ids [lmap j [dict get [slurp [file join $d jobs.tcl]] jobs] { lindex $j 0 }]
+            spit [file join $d results.tcl] [list values [dict filter $res key {*}$ids] failed [dict filter $failed key {*}$ids]]
+            set ctl [expr {$n eq "control" ? "" : [file join $root build $block faults-sim control judged.tcl]}]
+            if {[catch {exec tclsh [file join $tree tests faults sim.tcl] judge $block $n $checks [file join $d results.tcl] $ctl [file join $d judged.tcl] 2>@1} msg]} {
+                set verdicts [dict map {c e} $checks { list error "" "the judge stopped: [string range $msg 0 400]" }]
+            } else {
+                set verdicts [dict get [slurp [file join $d judged.tcl]] checks]
+            }
+        }
+        dict for {c e} $checks {
+            lassign $e expect pattern
+            lassign [dict get $verdicts $c] verdict sig detail
+            if {$n eq "control"} {
+                lappend out [list control $c pass $verdict [expr {$verdict eq "pass" ? "pass" : ($verdict eq "error" ? "error" : "fail")}] $detail]
+            } else {
+                lappend out [list $n $c $expect $verdict [outcome $expect $pattern $verdict $sig] $detail]
+            }
+        }
+    }
+    lsort -index 0 -command {apply {{a b} { expr {$a eq "control" ? -1 : ($b eq "control" ? 1 : [string compare $a $b])} }}} $out
+}
+
+# Layout faults: the product's layout flow first (the control, and the
+# Magic output that the "layout clean" faults start from), then every
+# fault's copy in parallel.
+proc faultsuite::run_layout {faults trees} {
+    variable block; variable layout_checks
+    set root [holif::tools::root]
+    set out {}
+    set rc [catch {exec env -u HOLIF_BUILD tclsh [file join $root flow signoff_layout.tcl] [file join $root blocks $block] 2>@1} msg]
+    set sumf [file join $root build $block layout summary.tcl]
+    set sum {}
+    if {[file readable $sumf]} { set sum [slurp $sumf] }
+    foreach {check key good} {klayout_drc klayout_drc 0 magic_drc magic_drc 0 netgen_lvs netgen_lvs pass klayout_lvs klayout_lvs pass soft_connections soft_connections pass} {
+        if {![dict exists $sum $key]} {
+            lappend out [list control $check $good MISSING error "clean layout flow wrote no $key ([string range $msg end-200 end])"]
+            continue
+        }
+        set v [lindex [dict get $sum $key] 0]
+        # -1: the tool wrote no report
+        set o [expr {$v eq $good ? "pass" : ($v eq "-1" ? "error" : "fail")}]
+        lappend out [list control $check $good $v $o "clean layout"]
+    }
+    set chans {}
+    dict for {name f} $faults {
+        lassign [dict get $f run] kind mode
+        if {$kind ne "layout"} continue
+        lassign [dict get $trees $name] st tree
+        if {$st ne "ok"} {
+            dict for {c e} [dict get $f checks] { lappend out [list $name $c [lindex $e 0] error error $tree] }
+            continue
+        }
+        set tools [lmap c [dict keys [dict get $f checks]] { dict get $layout_checks $c }]
+        set cmd [list env -u HOLIF_BUILD tclsh [file join $tree tests faults layout.tcl] $block $mode [file join $root build] $tools]
+        dict set chans $name [list [open |[concat $cmd [list 2>@1]] r] $tree]
+    }
+    dict for {name c} $chans {
+        lassign $c ch tree
+        set txt [read $ch]; catch {close $ch}
+        set cf [file join $tree build $block faultcheck check.tcl]
+        set res {}; set sig {}; set err "no check record ([string range [string trim $txt] end-300 end])"
+        if {[file readable $cf]} {
+            set r [slurp $cf]
+            set res [dict get $r results]; set sig [dict get $r signature]; set err [dict get $r error]
+        }
+        dict for {check e} [dict get $faults $name checks] {
+            lassign $e expect pattern
+            set tool [dict get $layout_checks $check]
+            if {![dict exists $res $tool]} {
+                lappend out [list $name $check $expect "not run" error $err]
+                continue
+            }
+            lassign [dict get $res $tool] verdict line
+            set s [expr {[dict exists $sig $tool] ? [join [dict get $sig $tool] " | "] : ""}]
+            lappend out [list $name $check $expect $verdict [outcome $expect $pattern $verdict $s] [expr {$s eq "" ? $line : $s}]]
+        }
+    }
+    return $out
+}

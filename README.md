@@ -137,7 +137,7 @@ closed forms derived apart), the specification, its gates and the datasheet
 runner on real SG13G2 decks (`runner.test`), deck writing and bad input
 (`bench.test`), the layout flow's gates on small cells (`flow.test`),
 milestone 1 on the real block (`milestone1.test`), the planted-fault suite
-(`faults.test`, list in `tests/cases/faults.tcl`), the unmet list
+(`faults.test`: each fault a patch applied to a copy of the tree, list in `tests/cases/faults.tcl`, see `tests/faults/README.md`), the unmet list
 (`unmet.test`) and the short sign-off (`signoff.test`).  Inside one `make
 test` run, a deck that is byte for byte (with its netlists) one already
 simulated in that run takes that run's log (`HOLIF_SAME_RUN`, emptied by
@@ -199,7 +199,10 @@ where every other row passes in that column, and the columns must reach
 | post-layout netlist shape | `holif::pex_netlist_problems` | `flow-pex-3` (ports out of order, an ideal source, an unknown device, two subckts) |
 | extracted capacitance against hand values (3 %) | `flow/testcell/pex_check.tcl` | `flow-pex-1`, `flow-pex-2` (3.00 % agrees, 3.01 % does not) |
 | extracted netlists' supply current within 5 % | `holif::current_within` | `flow-op-1` (5.00 % passes, 5.01 % fails) |
-| a fault is caught only by its signature | `holif::faultsuite::outcome` | `fault-outcome-1` (another rule, no report, a pass), `fault-outcome-2`, each fault in `faults.test` |
+| a fault is caught only by its signature | `faultsuite::outcome` (`tests/faults/suite.tcl`) | `fault-outcome-1` (another rule, no report, a pass; an expected pass that fails), `fault-outcome-2`, each fault in `faults.test` |
+| a fault is a patch applied to a copy; one that no longer applies is an error | `faultsuite::copy_tree` | `fault-patch-1` (every patch says it is a deliberate test bug), `fault-patch-2` (a stale patch) |
+| no product file carries a fault switch | `faults.test` | `fault-product-1`, `fault-product-2` (the scan finds the old switch and a fault's name, nothing in a plain line) |
+| a fault a check no longer catches is listed | `holif::unmet` judge `fault` | `unmet-6b` (caught or passed: met; slipped or error: unmet; not run: unknown) |
 | the unmet list (unlisted failure, listed pass) | `holif::unmet` | `unmet-3..8`, `signoff-2`, `signoff-3` |
 | every transient bounded by a count | `holif::runner::check_bound`, `parse` | `runner-10` (past its bound: a failed run naming the deck), `runner-11` (no bound: refused), `bench-19` |
 | trnoise seeded | `holif::runner::trnoise_seed` | `runner-12` (same seed repeats, another differs), `runner-13`, `bench-20` |

@@ -13,7 +13,7 @@ Every step is a Tcl script, runs from the repo root, writes only under
 | Magic capacitance extraction, flat | `tclsh flow/pex.tcl <layout.tcl> <cell> c [schematic.spice]` |
 | RC view that keeps wire resistance (KLayout R + Magic C), soft-connection check | `tclsh flow/rcx.tcl <cell> <schematic.spice>` |
 | IR drop and EM of the R view at every corner | `tclsh flow/irem.tcl <cell> <schematic.spice> [corner ...]` |
-| soft-connection check alone (no C; the fault suite's) | `tclsh flow/soft_check.tcl <cell> <schematic.spice>` |
+| soft-connection check alone (no C) | `tclsh flow/soft_check.tcl <cell> <schematic.spice>` |
 | PNG | `tclsh flow/render.tcl <cell> [width]` |
 | all sign-off steps for a cell | `tclsh flow/run_cell.tcl <layout.tcl> <cell> <schematic.spice>` |
 | every subckt of a netlist | `tclsh flow/run_block.tcl <layout.tcl> <schematic.spice> [cell ...]` |
@@ -21,8 +21,6 @@ Every step is a Tcl script, runs from the repo root, writes only under
 | **block sign-off, one entry** | `tclsh flow/signoff_layout.tcl <block_dir> [-jobs N]` |
 | extraction vs hand capacitance | `tclsh flow/testcell/pex_check.tcl` |
 | RC view vs hand R, C and EM ratio (known structures) | `tclsh flow/testcell/rc_check.tcl` |
-| plant a layout fault | `tclsh flow/plant_fault.tcl <block_dir> <fault> <outdir>` |
-| DRC/LVS of a faulted layout | `tclsh flow/check_fault.tcl <block_dir> <outdir> ?tools?` (kdrc klvs netgen; default all) |
 
 Downconverter: `tclsh flow/run_block.tcl blocks/downconverter/layout/build.tcl blocks/downconverter/downconverter.spice`
 
@@ -74,13 +72,16 @@ is 1.3 fF. Area 0.22 -> 0.31 mm2.
   passes m on R and C elements. Device counts (rppd checks) weight m.
   Checked by tests/flow.test (flow/testcell/mtest.*) and on the downconverter
   with its two large PPF caps split into m=2 of <= 30 um: all checks pass.
-- Downconverter floorplan: 4 rows (RF/LO1 inputs, switch, bias; first mixers
-  with IF1 couplers; second-stage cores around the shared load; LO2 couplers
-  beside the PPF folded one section per row). 633.6 x 344.9 um = 0.219 mm2,
-  aspect 1.84 (was 3073 x 103 um). I and Q halves mirror around the row centre.
-  Not done: dummies, common-centroid interdigitation of pairs.
+- Downconverter floorplan (blocks/downconverter/layout/build.tcl): two rows,
+  the bias, IF2 load and polyphase in one, the HF chain (RF couplers, one
+  identical group per LO1 phase, LO2 couplers) in the other:
+  1583.45 x 345.68 um = 0.547 mm2 (`tclsh flow/signoff_layout.tcl
+  blocks/downconverter`, 2026-12-17, commit 5210a7b and after).  An earlier
+  four-row floorplan (633.6 x 344.9 um) ran the LO1, IF1 and LO2 nets to a
+  spine column and was replaced (DESIGN.md).  Not done: dummies,
+  common-centroid interdigitation of pairs.
 - `HOLIF_BUILD=<dir under build/>` moves every step's output tree
-  (`<dir>/<cell>/<step>/`); plant_fault/check_fault use it.
+  (`<dir>/<cell>/<step>/`); the flow's own tests use it.
 
 ### signoff_layout.tcl
 
@@ -124,33 +125,6 @@ from `libs.tech/magic/ihp-sg13g2-extract.tech`: `defaultareacap allm2 metal2
 (coupling 40.981*50/(0.5-0.033) = 4.388 fF). Tolerance 3 %. Measured: plate
 5.724 fF (0.00 %), coupling 4.360 fF (-0.64 %). The lines' substrate C (2.92 fF,
 fringe shielded by the neighbour) is printed as information only.
-
-### plant_fault.tcl / check_fault.tcl
-
-`plant_fault.tcl <block_dir> <fault> <outdir>` (outdir under build/) lays the
-faulted block out as its own build tree; `check_fault.tcl <block_dir> <outdir> ?tools?`
-runs KLayout DRC, KLayout LVS and (for Magic faults) netgen LVS on it in
-parallel (or only the tools named: the fault suite names the checks that must
-catch each fault), prints each outcome and the tools' signatures, writes
-`<outdir>/check.tcl` and exits 1 when any check fails (the fault is caught),
-2 when a tool wrote no verdict (no DRC counts, no netgen `Final result`, no
-KLayout LVS outcome): a crash or a missing report is an error of the fault
-suite, never a catch. The suite (`holif::faultsuite`) counts a catch only when
-the tool's report matches the signature `tests/cases/faults.tcl` expects.
-Magic faults are parameters of the layout library (`holif::lay::FAULT`, empty
-in real builds); GDS faults edit the clean post-processed GDS
-(`flow/py/gds_fault.py`), so run signoff_layout first.
-
-| fault | planted as | caught by | signature |
-| --- | --- | --- | --- |
-| open_drain | no via2 on the drain stubs of XMS1 in mixer_rf | netgen, KLayout LVS | netgen `Final result: Netlists do not match.`, ms2..4 `(no matching instance)`, nets ms1/D2.. unmatched; KLayout mixer_rf NoMatch, device MS1 Mismatch |
-| short_iq | Metal4 strap + via3 between the ifip and ifqp pin spines (DRC clean) | netgen, KLayout LVS | netgen `Top level cell failed pin matching`, nets 50 vs 51, `ifqp / ifip **Mismatch**`; KLayout net `ifip,ifqp` Mismatch, ports ifip/ifqp missing |
-| via_removed | GDS: the one Via2 between the ifip spine and its track deleted | KLayout LVS | cross-reference all Match but top port ifip missing from the extraction; the deck's strict port mode fails (`Netlists don't match`); DRC clean |
-| spacing_cut | GDS: Metal2 bar 0.10 um above the top track | KLayout DRC | `M2.b=1`; LVS matches (floating metal) |
-| missized_gm | XMGP/XMGN of mixer_rf drawn 1.2x wide | netgen (property error), KLayout LVS | netgen `Netlists match uniquely with property errors`, `w circuit1: 1.92e-05 circuit2: 1.6e-05 (delta=18.2%, cutoff=1%)`; KLayout mixer_rf NoMatch |
-
-netgen is not run on the GDS faults (it would need a Magic re-extraction of a
-GDS, which loses the rppd contact-bar hint).
 
 Measured quirks handled in the scripts (Magic 8.3.629):
 - In one session, `gds write` or a DRC run makes the rppd device vanish from a
@@ -210,8 +184,8 @@ pins to a device terminal (limit 12 mV), each cell's drop, and every wire's
 and cut's DC current against its limit (ratio limit 1; the table's 105 C
 limits hold at the hottest corner, 85 C).
 
-Soft-connection faults (plant_fault.tcl): `tap_floating` leaves the guard
-ring of XMGP in mixer_if without its bulk riser; `vss_via_removed` leaves out
-the via2 joining XM2A's vss pin to the top track.  Both pass Magic DRC and
-both LVS tools (the substrate joins them to vss); `soft_check.tcl` names
-the cell: `island: net vss piece vss~2 in cell mixer_if (xm2a)`.
+A bulk or tap joined to its supply only through the substrate or a well
+passes Magic DRC and both LVS tools (the substrate joins it to vss);
+`soft_check.tcl` names the piece and its cell, e.g.
+`island: net vss piece vss~2 in cell mixer_if (xm2a)`.  The checks that
+must catch such layouts are exercised by the tests (README, "Tests").

@@ -254,7 +254,7 @@ common mode. Both are a fourth pass.
 ## Session 3: layout symmetry and the IF1 interface (measured, typical)
 
 ### What the extraction showed
-A probe of every HF node in both views (an uncommitted script, not repeatable here) found three layout faults that
+A probe of every HF node in both views (an uncommitted script, not repeatable here) found three layout errors that
 cost image rejection and gain; none of them was in the cells:
 - **Pins at the far end.** Every port of the top cell was a spine in the column right of all rows,
   so the RF and LO inputs ran the whole row to it: 140-220 fF per pin on the source side (the
