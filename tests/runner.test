@@ -38,6 +38,11 @@ test runner-5 {one failure among good runs still fails the whole call} -body {
     holif::runner::run [list [job g1 rppd_op.sp] [job b1 missing_model.sp]]
 } -returnCodes error -match glob -result {*b1:*}
 
+test runner-5a {run_partial: a failure among good runs is reported by id, naming its deck, and the good runs' results are kept} -body {
+    lassign [holif::runner::run_partial [list [job pg1 rppd_op.sp] [job pb1 missing_model.sp]]] res failed
+    list [dict keys $res] [dict keys $failed] [string match *missing_model.sp* [dict get $failed pb1]] [expr {[lindex [dict get $res pg1 r] 0] > 2600}]
+} -result {pg1 pb1 1 1}
+
 test runner-6 {a deck that does not exist is refused before any run} -body {
     holif::runner::run [list {ghost /nonexistent/deck.sp}]
 } -returnCodes error -match glob -result {*does not exist*}

@@ -32,6 +32,20 @@ proc holif::runner::prepare {dir} {
 # On any failure: error listing every failed deck with the reason.
 proc holif::runner::run {jobs {nmax ""}} {
     variable state
+    lassign [run_partial $jobs $nmax] res failed
+    if {[llength $state(errors)]} {
+        error "holif: [llength $state(errors)] of $state(total) simulation(s) failed:\n[join $state(errors) \n]"
+    }
+    return $res
+}
+
+# The same runs, for a caller that reports each failure where it belongs
+# (the sign-off: a failed run is a failed cell, not the end of the table):
+# returns {results failed}, failed a dict id -> reason naming the deck and
+# its log.  A job refused before any run (missing deck, unbounded
+# transient, unseeded noise) is still an error.
+proc holif::runner::run_partial {jobs {nmax ""}} {
+    variable state
     variable quiet
     if {$nmax eq ""} { set nmax [holif::tools::nproc] }
     set ::env(PDK) ihp-sg13g2
@@ -50,22 +64,20 @@ proc holif::runner::run {jobs {nmax ""}} {
     set state(total) [llength $jobs]
     set state(results) [dict create]
     set state(errors) {}
+    set state(failed) [dict create]
     set state(t0) [clock milliseconds]
     set state(nmax) $nmax
     set state(active) [dict create]
     set state(order) {}
     variable times [dict create]
-    if {$state(total) == 0} { return {} }
+    if {$state(total) == 0} { return [list {} {}] }
     _fill
     while {$state(running) > 0} {
         after 250 { ::holif::runner::_poll }
         vwait ::holif::runner::state(tick)
     }
     variable order $state(order)
-    if {[llength $state(errors)]} {
-        error "holif: [llength $state(errors)] of $state(total) simulation(s) failed:\n[join $state(errors) \n]"
-    }
-    return $state(results)
+    list $state(results) $state(failed)
 }
 
 # Same deck, same numbers: inside one test run (tests/all.tcl sets
@@ -209,9 +221,11 @@ proc holif::runner::_done {id deck log rc} {
     dict set times $id [list $dt $same]
     if {[catch {parse $log} res]} {
         lappend state(errors) "  $id: $res (deck $deck, log $log)"
+        dict set state(failed) $id "$res (deck $deck, log $log)"
         set tag FAILED
     } elseif {$rc ne "0"} {
         lappend state(errors) "  $id: ngspice exited with $rc (deck $deck, log $log)"
+        dict set state(failed) $id "ngspice exited with $rc (deck $deck, log $log)"
         set tag FAILED
     } else {
         dict set state(results) $id $res
