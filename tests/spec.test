@@ -10,6 +10,7 @@ package require holif::measure
 package require holif::signoff
 package require holif::hand
 package require holif::unmet
+package require holif::cx
 
 set specfile [file join $::ROOT blocks downconverter spec.tcl]
 set spec [holif::spec::load $specfile]
@@ -249,37 +250,137 @@ test gate-12b {IRR per output against its own floor: the worse output is the fig
 } -result {40.0 140.0 40.0 60.0 {0.00 -90.00}}
 
 # Two-tone results made up so the fundamental and IM3 move by chosen
-# slopes between -30 and -20 dBm (pin voltage 1 and sqrt(10) x 10 mV).
-proc twotone_case {fs is} {
+# slopes between -30 and -20 dBm available per tone.  Each tone's source
+# has Voc = sqrt(8 * 100 ohm * P) (peak); the pin voltage is k * Voc in
+# phase with it (k = 0.5: a matched input; 0.95: Zin = 1900 ohm, the pins
+# read 20 log10(1.9) = 5.58 dB above the available power).  sep: the
+# fundamental over IM3 at the lower level (dB); dq: Q's IM3 above I's (dB).
+proc twotone_case {fs is {k 0.5} {sep 60.0} {dq 0.0}} {
     set res [dict create]; set meta [dict create]
-    foreach p {-30 -20} vp {0.01 0.0316227766016838} {
-        set k [expr {($p + 30)/10.0}]
-        set fund [expr {pow(10.0, (-20.0 + 10.0*$fs*$k)/20.0)}]
-        set im3 [expr {pow(10.0, (-80.0 + 10.0*$is*$k)/20.0)}]
-        set r [dict create dft_vrf_2.405e+09 [list $vp 0] dft_vrf_2.4e+09 [list $vp 0]]
+    set tones0 {{2.405e9 0 0} {2.4e9 0 45}}
+    foreach p {-30 -20} {
+        set voc [expr {sqrt(8.0*100.0*1e-3*pow(10.0, $p/10.0))}]
+        set tones [lmap t $tones0 {lreplace $t 1 1 $voc}]
+        set l [expr {($p + 30)/10.0}]
+        set fund [expr {pow(10.0, (-20.0 + 10.0*$fs*$l)/20.0)}]
+        set r [dict create]
+        foreach t $tones {
+            lassign [holif::measure::voc_phasor $t] re im
+            dict set r dft_vrf_[format %g [lindex $t 0]] [list [expr {$k*$re}] [expr {$k*$im}]]
+        }
         foreach o {vi vq} {
+            set im3 [expr {pow(10.0, (-20.0 - $sep + ($o eq "vq" ? $dq : 0.0) + 10.0*$is*$l)/20.0)}]
             dict set r dft_${o}_2.5e+07 [list $fund 0]; dict set r dft_${o}_3e+07 [list $fund 0]
             dict set r dft_${o}_2e+07 [list $im3 0]; dict set r dft_${o}_3.5e+07 [list $im3 0]
         }
         dict set res r$p $r
-        dict set meta r$p [dict create kind twotone band low pin $p rsrc 100 tones {{2.405e9 0 0} {2.4e9 0 45}} bins {25e6 30e6 20e6 35e6}]
+        dict set meta r$p [dict create kind twotone band low pin $p voc $voc rsrc 100 tones $tones bins {25e6 30e6 20e6 35e6}]
     }
-    set f [holif::measure::ip_figures $res $meta]
+    list [holif::measure::ip_figures $res $meta] $res $meta
+}
+proc twotone_iip3 {fs is} {
+    set f [lindex [twotone_case $fs $is] 0]
     list [dict get $f low iip3] [format %.2f [dict get $f low fund_slope]] [format %.2f [dict get $f low im3_slope]]
 }
 test gate-13 {IIP3 slopes: IM3 at 3 +- 0.3 and the fundamental at 1 +- 0.1 dB/dB are accepted, 0.01 further is rejected} -body {
     set out {}
     foreach {fs is} {1.0 3.0 1.0 3.3 1.0 2.7 1.1 3.0 0.9 3.0 1.0 3.31 1.0 2.69 1.11 3.0 0.89 3.0} {
-        lassign [twotone_case $fs $is] v
+        lassign [twotone_iip3 $fs $is] v
         lappend out [expr {[string is double -strict $v] ? "ok" : $v}]
     }
     set out
 } -result {ok ok ok ok ok REJECTED REJECTED REJECTED REJECTED}
 
-test gate-14 {IIP3 from the lower level, referred to the pin voltage: 10 mV peak into 100 ohm is -33.0 dBm; 60 dB of IM3 below the tones adds 30} -body {
-    lassign [twotone_case 1.0 3.0] v
-    format %.2f $v
-} -result -3.01
+test gate-14 {IIP3 against the available power from the lower level: -30 dBm available with IM3 60 dB under the tones is 0.00 dBm; beside it the pin-referred reading, equal for a matched input, 5.58 dB higher for Vpin = 0.95 Voc} -body {
+    set out {}
+    foreach k {0.5 0.95} {
+        set f [lindex [twotone_case 1.0 3.0 $k] 0]
+        lappend out [format %.2f [dict get $f low iip3]] [format %.2f [dict get $f low iip3_pin]] [format %.2f [dict get $f low pin_over_av]] \
+            [lmap x [lrange [dict get $f low zin] 1 2] {expr {round($x)}}]
+    }
+    set out
+} -result {0.00 0.00 0.00 {100 0} 0.00 5.58 5.58 {1900 0}}
+
+# An independent check of the available-power IIP3: recomputed here from
+# the pin-referred one and the pin over open-circuit voltage the made-up
+# results hold (|Voc| from sqrt(8 R P) by hand, not from the kit), as
+# IIP3_av = IIP3_pin - 20 log10(2 |Vpin| / |Voc|).  Taking Voc for Voc/2
+# moves it by 6.02 dB, a swapped sign by twice the correction.
+test gate-14a {the available-power IIP3 is the pin-referred one less 20 log10(2|Vpin|/|Voc|), recomputed by hand, for an input above and below 100 ohm} -body {
+    set out {}
+    foreach k {0.95 0.3} {
+        lassign [twotone_case 1.0 3.0 $k] f res meta
+        set r [dict get $res r-30]
+        set vp {}
+        foreach key {dft_vrf_2.405e+09 dft_vrf_2.4e+09} { lassign [dict get $r $key] re im; lappend vp [expr {hypot($re, $im)}] }
+        set voc [expr {sqrt(8.0*100.0*1e-3*1e-3)}]
+        # the pin-referred reading averages the two tones' pin powers (dB)
+        set corr [expr {(20.0*log10(2.0*[lindex $vp 0]/$voc) + 20.0*log10(2.0*[lindex $vp 1]/$voc))/2.0}]
+        set hand [expr {[dict get $f low iip3_pin] - $corr}]
+        lappend out [format %.2f $corr] [expr {abs($hand - [dict get $f low iip3]) < 0.005}]
+    }
+    set out
+} -result {5.58 1 -4.44 1}
+
+test gate-14b {IIP3 is the worse output's, in either order, and its pin-referred reading is the same output's} -body {
+    set out {}
+    foreach dq {2.0 -2.0} {
+        set f [lindex [twotone_case 1.0 3.0 0.95 60.0 $dq] 0]
+        set i [dict get $f low ip_vi iip3]; set q [dict get $f low ip_vq iip3]
+        lappend out [format %.2f [dict get $f low iip3]] [format %.2f [dict get $f low iip3_pin]] [expr {[dict get $f low iip3] == min($i, $q)}]
+    }
+    set out
+} -result {-1.00 4.58 1 0.00 5.58 1}
+
+# The row judged on the available-power IIP3 (a column with only the
+# two-tone runs: the sign-off's rows, then the datasheet's cells), just
+# past the limit on each side; the pin-referred reading beside it never
+# decides: for Zin = 1900 ohm it reads 5.58 dB higher, for Vpin = 0.3 Voc
+# 4.44 dB lower.
+proc iip3_verdict {k sep} {
+    set f [lindex [twotone_case 1.0 3.0 $k $sep] 0]
+    set fig [dict create slow [dict create planned iip3 ip [dict create low [dict get $f low] high [dict get $f low]]]]
+    set meas [holif::signoff::rows $::spec $fig slow]
+    set cell [dict get [holif::datasheet::cells $::spec $meas slow] iip3 slow]
+    list [format %.2f [dict get $cell value]] [format %.2f [dict get $f low iip3_pin]] [dict get $cell verdict]
+}
+test gate-17 {IIP3 is judged on the available power: -5.00 passes, -5.01 fails, -4.99 passes, whatever the pin-referred reading} -body {
+    lmap {k sep} {0.95 50.0 0.95 49.98 0.95 50.02 0.3 50.0 0.3 49.98} { iip3_verdict $k $sep }
+} -result {{-5.00 0.58 pass} {-5.01 0.57 fail} {-4.99 0.59 pass} {-5.00 -9.44 pass} {-5.01 -9.45 fail}}
+
+# Single-tone results made up so the gain at 30 MHz falls by chosen
+# compressions (dB) at -15, -10 and -5 dBm available; the pin voltage is
+# 0.9 Voc (the pins read 20 log10(1.8) = 5.11 dB above the available
+# power); small-signal pin gain 6 dB on I and Q, plus dq of compression on
+# Q.  d: the small-signal run's 20 log10(2|Vpin|/|Voc|) handed to the
+# figures (5.11 when the input impedance does not move with level).
+proc p1db_case {comps {d 5.1055} {dq 0.0}} {
+    set res [dict create]; set meta [dict create]
+    foreach p {-15 -10 -5} c $comps {
+        set voc [expr {sqrt(8.0*100.0*1e-3*pow(10.0, $p/10.0))}]
+        set vp [expr {0.9*$voc}]
+        set gi [expr {pow(10.0, (6.0 - $c)/20.0)}]
+        set gq [expr {pow(10.0, (6.0 - $c - $dq)/20.0)}]
+        dict set res r$p [dict create dft_vrf_2.4e+09 [list $vp 0] dft_vi_3e+07 [list [expr {$gi*$vp}] 0] dft_vq_3e+07 [list 0 [expr {$gq*$vp}]]]
+        dict set meta r$p [dict create kind single band low pin $p voc $voc rsrc 100 tones [list [list 2.4e9 $voc 90]] bins {30e6}]
+    }
+    set f [holif::measure::ip_figures $res $meta [dict create low [list 6.0 6.0 $d]]]
+    lmap k {p1db p1db_pin} {
+        set v [dict get $f low $k]
+        if {[string is double -strict $v]} { format %.2f $v } else { set v }
+    }
+}
+test gate-16 {P1dB against the available power, the pin-referred one beside it: 1 dB of compression at a level is that level; between levels interpolated; not reached or passed at the first level gives a bound} -body {
+    lmap c {{0.2 1.0 2.0} {0.5 1.5 3.0} {0.1 0.3 0.99} {1.2 2 3}} { p1db_case $c }
+} -result {{-10.00 -4.89} {-12.50 -7.39} {>-5.00 >0.11} {<-15.00 <-9.89}}
+
+test gate-16a {P1dB against the available power counts a pin voltage that moves with level: 0.4 dB more of 2|Vpin|/|Voc| at small signal is 0.4 dB more compression (a sign error reads -8.00)} -body {
+    p1db_case {0.2 1.0 2.0} 5.5055
+} -result {-12.50 -4.89}
+
+test gate-16b {P1dB is the worse output's, in either order} -body {
+    list [p1db_case {0.2 1.0 2.0} 5.1055 0.4] [p1db_case {0.6 1.4 2.4} 5.1055 -0.4]
+} -result {{-12.50 -7.39} {-12.50 -7.39}}
 
 test gate-15 {floors must reach 20 dB past the IRR limit: 55.00 dB over a 35 dB limit passes, 54.99 is reported} -body {
     set fig [dict create typ [dict create tone [dict create \
@@ -288,24 +389,153 @@ test gate-15 {floors must reach 20 dB past the IRR limit: 55.00 dB over a 35 dB 
     list $holif::signoff::floor_reach [holif::signoff::floors_short $spec $fig typ]
 } -result {20.0 {{typ low irr2 45 MHz Q 54.99}}}
 
-# Single-tone results made up so the pin gain at 30 MHz falls by chosen
-# compressions (dB) at pin voltages 10, 20 and 40 mV (-33.0, -27.0 and
-# -20.9 dBm into 100 ohm); small-signal pin gain 6 dB on I and Q.
-proc p1db_case {comps} {
-    set res [dict create]; set meta [dict create]
-    foreach p {-15 -10 -5} vp {0.01 0.02 0.04} c $comps {
-        set g [expr {pow(10.0, (6.0 - $c)/20.0)}]
-        dict set res r$p [dict create dft_vrf_2.4e+09 [list $vp 0] dft_vi_3e+07 [list [expr {$g*$vp}] 0] dft_vq_3e+07 [list 0 [expr {$g*$vp}]]]
-        dict set meta r$p [dict create kind single band low pin $p rsrc 100 tones {{2.4e9 0 0}} bins {30e6}]
+# ------------------------------------------------------------- I/Q sequence
+# Made-up tone figures of one column: the phase arg(Q/I) at 15, 30 and 45
+# MHz in each band (phl, phh: three degrees each), the rest passing.
+proc tone_fig {phl phh {zl {100 0}} {zh {100 0}}} {
+    set t [dict create current_mA 8.0]
+    foreach band {low high} phs [list $phl $phh] z [list $zl $zh] {
+        set iq [dict create]
+        foreach f {15e6 30e6 45e6} ph $phs { dict set iq [holif::measure::fkey $f] [list 0.0 $ph] }
+        set irr_iq {{15e6 50 200 50 200} {30e6 50 200 50 200} {45e6 50 200 50 200}}
+        dict set t $band [dict create gain {{15e6 6} {30e6 6} {45e6 6}} irr1 {{15e6 50 200} {30e6 50 200} {45e6 50 200}} \
+            irr2 {{15e6 50 200} {30e6 50 200} {45e6 50 200}} iq $iq zin [list [list [dict get [holif::irr::plan $band 30e6] rf] {*}$z]] \
+            gain_iq {{15e6 6 6} {30e6 6 6} {45e6 6 6}} gain_av {{15e6 11 } {30e6 11} {45e6 11}} irr1_iq $irr_iq irr2_iq $irr_iq]
     }
-    dict get [holif::measure::ip_figures $res $meta [dict create low {6.0 6.0}]] low p1db
+    return $t
 }
-test gate-16 {P1dB from the pins: 1 dB of compression at a level is that level; between levels it is interpolated; not reached or passed at the first level gives a bound} -body {
-    lmap c {{0.2 1.0 2.0} {0.5 1.5 3.0} {0.1 0.3 0.99} {1.2 2 3}} {
-        set v [p1db_case $c]
-        if {[string is double -strict $v]} { format %.2f $v } else { set v }
+# The sequence row's value and verdict for a column of tone figures.
+proc seq_cell {t} {
+    set meas [holif::signoff::rows $::spec [dict create typ [dict create planned tone tone $t]] typ]
+    set cells [holif::datasheet::cells $::spec $meas typ]
+    list [format %.2f [dict get $meas iq_sequence typ]] [dict get $cells iq_sequence typ verdict]
+}
+test gate-19 {the phasor convention: arg(Q/I) = -90 deg is Q lagging I by a quarter period, the wanted sequence (deviation 0); +90 is I and Q swapped (180)} -body {
+    # I = cos(wt), Q = sin(wt) = cos(wt - 90 deg) sampled as the benches'
+    # plain DFT reads them: re = 2 mean(x cos), im = -2 mean(x sin)
+    set n 1000; set ri 0; set ii 0; set rq 0; set iq 0
+    for {set k 0} {$k < $n} {incr k} {
+        set w [expr {2*acos(-1)*$k/$n}]
+        set ri [expr {$ri + 2.0*cos($w)*cos($w)/$n}]; set ii [expr {$ii - 2.0*cos($w)*sin($w)/$n}]
+        set rq [expr {$rq + 2.0*sin($w)*cos($w)/$n}]; set iq [expr {$iq - 2.0*sin($w)*sin($w)/$n}]
     }
-} -result {-26.99 -30.00 >-20.97 <-33.01}
+    set ph [expr {[holif::cx::arg [holif::cx::div [list $rq $iq] [list $ri $ii]]]*180.0/acos(-1)}]
+    list [format %.2f $ph] [format %.2f [holif::signoff::iq_deviation $ph]] [format %.2f [holif::signoff::iq_deviation 90.0]] $holif::signoff::wanted_iq_phase
+} -result {-90.00 0.00 180.00 -90.0}
+
+test gate-20 {sequence: a deviation of +89 or -89 deg passes, +91 or -91 fails, at any IF point of either band} -body {
+    set out {}
+    foreach dev {89 -89 91 -91} {
+        set ph [expr {-90.0 + $dev}]
+        lappend out [seq_cell [tone_fig [list -90 $ph -90] {-90 -90 -90}]] [lindex [seq_cell [tone_fig {-90 -90 -90} [list -90 -90 $ph]]] 1]
+    }
+    set out
+} -result {{89.00 pass} pass {89.00 pass} pass {91.00 fail} fail {91.00 fail} fail}
+
+test gate-21 {sequence: the worst |deviation| over the points, in either order (a least pick reads 10); I and Q swapped gives the fault suite's signature} -body {
+    list [holif::signoff::iq_sequence [tone_fig {-80 -90 -120} {-90 -90 -90}]] [holif::signoff::iq_sequence [tone_fig {-120 -90 -80} {-90 -90 -90}]] \
+        [holif::signoff::iq_sequence [tone_fig {-90 -90 -90} {-80 -120 -90}]] \
+        [holif::signoff::iq_sequence_signature $::spec [tone_fig {90 90 90} {90 90 90}]] \
+        [catch {holif::signoff::iq_sequence [dict create current_mA 8]}]
+} -result {30.0 30.0 30.0 {iq_sequence 180.0 deg against <= 90} 1}
+
+test gate-22 {iq_phase_err is signed (Q lagging too much reads negative) and its worst is the larger magnitude with its sign, in either band order} -body {
+    set out {}
+    foreach {l h} {-89.7 -90.5 -90.5 -89.7 -89.5 -90.3 -90.3 -89.5} {
+        set meas [holif::signoff::rows $::spec [dict create typ [dict create planned tone tone [tone_fig [list -90 $l -90] [list -90 $h -90]]]] typ]
+        lappend out [format %.2f [dict get $meas iq_phase_err typ]]
+    }
+    lappend out [dict get [holif::datasheet::cells $::spec [dict create iq_phase_err {typ -0.5}] typ] iq_phase_err typ verdict]
+    lassign [holif::datasheet::table $::spec [dict create iq_phase_err {typ 0.3 slow -0.5}] {typ slow}] md
+    lappend out [regexp {\| iq_phase_err \|[^\n]*\| 0.30 \| -0.50 \| -0.50 \| - \| info \|} $md]
+} -result {-0.50 -0.50 0.50 0.50 info 1}
+
+# ------------------------------------------------------------- each bench's rows apart
+test rows-1 {a column with IIP3 figures and no tone figures: the tone rows are n/r (not run), the IIP3 a figure; planned tone without figures fails} -body {
+    set f [lindex [twotone_case 1.0 3.0 0.95 50.0] 0]
+    set ip [dict create low [dict get $f low] high [dict get $f low]]
+    set out {}
+    foreach planned {iip3 {tone iip3}} {
+        set meas [holif::signoff::rows $::spec [dict create slow [dict create planned $planned ip $ip]] slow]
+        set cells [holif::datasheet::cells $::spec $meas slow]
+        lappend out [lmap r {gain iq_sequence current iip3 p1db nf} {
+            set v [dict get $cells $r slow value]
+            if {[string is double -strict $v]} { set v [format %.2f $v] }
+            list $v [dict get $cells $r slow verdict]
+        }]
+    }
+    set out
+} -result {{{n/r n/r} {n/r n/r} {n/r n/r} {-5.00 pass} {n/r n/r} {n/r n/r}} {{MISSING fail} {MISSING fail} {MISSING fail} {-5.00 pass} {n/r n/r} {n/r n/r}}}
+
+test rows-2 {a rejected IIP3 prints REJECTED FAIL, never n/r; a failed run prints FAILED naming it, in its own rows only} -body {
+    set f [lindex [twotone_case 1.0 3.31 0.95 50.0] 0]
+    set ip [dict create low [dict get $f low] high [dict get $f low]]
+    set fig [dict create slow [dict create planned {tone iip3} ip $ip failed [dict create tone "run slow/low-rf failed: singular matrix: x (deck d, log l)"]]]
+    set meas [holif::signoff::rows $::spec $fig slow]
+    lassign [holif::datasheet::table $::spec $meas slow] md fails
+    list [regexp {\| iip3 \|[^\n]*\| REJECTED FAIL \|} $md] [dict get $meas gain slow] [regexp {\| gain \|[^\n]*\| FAILED \(run slow/low-rf failed: singular matrix: x \(deck d, log l\)\) FAIL \|} $md] \
+        [llength [lsearch -all -glob $fails iip3:*]] [llength [lsearch -all -glob $fails gain:*]] [dict get $meas p1db slow]
+} -result {1 {FAILED (run slow/low-rf failed: singular matrix: x (deck d, log l))} 1 1 1 n/r}
+
+test rows-3 {a column the form does not simulate is n/r in every row; a simulated column's rows of a bench not run are n/r, of a bench run are figures} -body {
+    set meas [holif::signoff::rows $::spec [dict create typ [dict create planned tone tone [tone_fig {-90 -90 -90} {-90 -90 -90}]]] {typ fast}]
+    list [dict get $meas gain fast] [dict get $meas supply fast] [dict get $meas gain typ] [dict get $meas iip3 typ] [dict get $meas nf typ] [dict get $meas supply typ]
+} -result {n/r n/r 6 n/r n/r 1.2}
+
+# The sign-off's simulate with the runner stubbed: each failed run makes
+# its own group's rows FAILED and the others stand; runs that give no
+# output make "no figure" failures, never an abort.
+test rows-4 {simulate: failed runs and runs without figures are failures of their own rows, the table is still written} -body {
+    set s [dict remove $::spec bias]
+    rename holif::runner::run_partial holif::runner::run_partial_kept
+    proc holif::runner::run_partial {jobs {nmax ""}} {
+        set failed [dict create]
+        foreach j $jobs { if {[string match *2t* [lindex $j 0]]} { dict set failed [lindex $j 0] "singular matrix (deck [lindex $j 1])" } }
+        list [dict create] $failed
+    }
+    set so [dict create form short corners slow mc_n 0 mc_seed 1000 benches {tone ip} p1db_at {} ip_at {slow}]
+    set rc [catch {holif::signoff::simulate $s $so [list "" $s]} fig]
+    rename holif::runner::run_partial {}
+    rename holif::runner::run_partial_kept holif::runner::run_partial
+    if {$rc} { error $fig }
+    set meas [holif::signoff::rows $::spec $fig slow]
+    list [dict get $fig slow planned] [lsort [dict keys [dict get $fig slow failed]]] \
+        [string match "FAILED (run slow/*-2tm30 failed: singular matrix*" [dict get $meas iip3 slow]] \
+        [string match "FAILED (no figure: *" [dict get $meas gain slow]] [dict get $meas p1db slow] [dict get $meas nf slow]
+} -result {{iip3 tone} {iip3 tone} 1 1 n/r n/r}
+
+test datasheet-6 {the datasheet prints IIP3 against the available power with the pin-referred reading, Zin and S11 beside it, whether the input is matched, every n/r cell, and each failed run} -body {
+    set f [lindex [twotone_case 1.0 3.0 0.95 50.0] 0]
+    set ip [dict create low [dict get $f low] high [dict get $f low]]
+    set ph {-90 -90 -90}
+    set fig [dict create slow [dict create planned {tone iip3} tone [tone_fig $ph $ph {852 -2218} {400 -875}] ip $ip] \
+                         fast [dict create planned {tone iip3} tone [tone_fig $ph $ph {150 20} {90 -30}] failed [dict create iip3 "run fast/low-2tm30 failed: singular matrix (deck d)"]]]
+    set cols {slow fast typ}
+    set so [dict create form short corners $cols columns $cols]
+    set meas [holif::signoff::rows $::spec $fig $cols]
+    lassign [holif::signoff::datasheet $::spec $fig $so $meas {} {}] md fails
+    list [regexp {\| slow \| low \| -5.00 \| 0.58 \| 5.58 \| 1900 - j0 ohm \| -0.9 \| 1.00 / 3.00 \| - \| - \|} $md] \
+        [regexp {\| slow \| 852 - j2218 ohm \| 400 - j875 ohm \| -0.[0-9] \| -[0-9.]+ \| no \|} $md] \
+        [regexp {\| fast \| [^\n]*\| yes \|} $md] \
+        [regexp {matched \(S11 <= -10.0 dB in both bands\) in: fast; not matched in: slow\.} $md] \
+        [regexp {n/r \(not run in this form[^\n]*: column typ \(every row\); p1db: slow, fast; nf: slow, fast\.} $md] \
+        [regexp -- {- fast, iip3: run fast/low-2tm30 failed: singular matrix} $md] \
+        [regexp {\| iip3 \|[^\n]*\| -5.00 \| FAILED \(run fast/low-2tm30 failed: singular matrix \(deck d\)\) FAIL \| n/r \|} $md] \
+        [regexp {IIP3 I \(levels -30/-20 dBm available\) \| -5.00 dBm available \([-0-9.]+ from the upper level\), 0.58 dBm at the pins} $md] \
+        [regexp {I/Q at 30 MHz \| Q/I 0.000 dB, arg\(Q/I\) -90.00 deg: \+0.00 deg from the wanted sequence} $md]
+} -result {1 1 1 1 1 1 1 1 1}
+
+# ------------------------------------------------------------- input match
+test gate-23 {S11 against 100 ohm and the matched verdict: -10.00 dB (Zin 192.49 ohm) counts as matched, -9.99 dB does not, in either band} -body {
+    set g1 [expr {pow(10.0, -10.0/20.0)}]; set g2 [expr {pow(10.0, -9.99/20.0)}]
+    set z1 [expr {100.0*(1+$g1)/(1-$g1)}]; set z2 [expr {100.0*(1+$g2)/(1-$g2)}]
+    set ph {-90 -90 -90}
+    list [format %.2f [holif::signoff::s11_db $z1 0]] [format %.2f [holif::signoff::s11_db $z2 0]] [format %.2f [holif::signoff::s11_db 1900 0]] \
+        [holif::signoff::matched [tone_fig $ph $ph [list $z1 0] [list $z1 0]]] \
+        [holif::signoff::matched [tone_fig $ph $ph [list $z2 0] [list $z1 0]]] \
+        [holif::signoff::matched [tone_fig $ph $ph [list $z1 0] [list $z2 0]]] \
+        [holif::signoff::matched [tone_fig $ph $ph {852 -2218} {400 -875}]]
+} -result {-10.00 -9.99 -0.92 1 0 0 0}
 
 # ------------------------------------------------------------- the datasheet
 test datasheet-1 {a missing measurement fails the row, it is never blank} -body {

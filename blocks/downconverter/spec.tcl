@@ -1,6 +1,7 @@
 # Specification of the Weaver-Hartley downconverter: the block's contract.
 # Read by holif::spec::load. One row per requirement; every row stays.
-# Fields: name unit dir (min|max|eq|range) brief (the brief's limit) limit (in
+# Fields: name unit dir (min|max|eq|range; eq with no limit: a signed
+#         figure whose worst is its largest magnitude, sign kept) brief (the brief's limit) limit (in
 #         force: always the brief's, holif::spec::load refuses any other)
 #         bench, cond (what measures it and where) paper (CKT1/CKT2 of the
 #         journal's Table 1: comparison only, never a pass mark).
@@ -50,7 +51,8 @@ conditions {
 definitions {
     gain  "Conversion gain from the pins: the differential IF2 output (ifip-ifin for I, ifqp-ifqn for Q) at the IF tone over the differential RF voltage at the block's input pins (rfp-rfn) at the tone, each output loaded by 0.5 pF to vss; the figure is the worse of I and Q. For a matched input this equals the gain against the available voltage of the 100 ohm source; this block's input is not matched (its impedance is printed per corner), so the datasheet also prints the available-voltage gain, which the NF is referred to."
     irr   "IRR: pin gain of the desired tone over that of the image tone at the same IF2 frequency, at the same output, on I and on Q (the figure is the worse); every image kind in a run of its own. IRR1: image at 8.1 GHz - RF. IRR2: image mirrored about LO1 -/+ LO2 (2.43 GHz + IF low band, 5.67 GHz - IF high band). Each reading is judged against its run's floor (what the run reads on two empty bins beside the band); within 6 dB of it the reading is a bound."
-    ip    "IIP3 and P1dB referred to the RF voltage at the pins, as the power it would deliver to 100 ohm differential (P = Vpin^2/(2*100 ohm), Vpin peak). IIP3: two tones one IF grid step apart ending at 30 MHz, at two levels 10 dB apart; the fundamental's slope must be 1 +- 0.1 and IM3's 3 +- 0.3 dB/dB or the figure is rejected; the figure is the lower level's, on the worse output. P1dB: one tone at 30 MHz, where the pin gain falls 1 dB below the small-signal pin gain."
+    ip    "IIP3 and P1dB against the source's available power: the power each tone's 100 ohm differential source would deliver to a matched load, P = Voc^2/(8*100 ohm) (Voc the open-circuit voltage, peak). The input is not matched, so the readings referred to the pin voltage (P = Vpin^2/(2*100 ohm), what the pin voltage would deliver to 100 ohm) read higher by 20 log10(2|Vpin|/|Voc|); they are printed beside the judged ones with the input impedance and S11 = 20 log10|(Zin-100)/(Zin+100)|, and the two agree where the input is matched (S11 <= -10 dB in both bands: within 3.3 dB, exactly for S11 = -inf). IIP3: two tones one IF grid step apart ending at 30 MHz, at two levels 10 dB apart; the fundamental's slope must be 1 +- 0.1 and IM3's 3 +- 0.3 dB/dB against the available power or the figure is rejected; the figure is the lower level's, on the worse output. P1dB: one tone at 30 MHz, the available power where the gain from the source (output over Voc/2) falls 1 dB below its small-signal value (from the gain/IRR run of the same column)."
+    iq    "I/Q sequence: the benches read a phasor X as x(t) = re cos(wt) - im sin(wt) = |X| cos(wt + arg X) (lib/holif/bench.tcl). The wanted sequence is arg(Q/I) = -90 deg, Q lagging I by a quarter period, for the wanted tone of both bands: what the schematic reads (-90.0 deg at 30 MHz in both bands at typical, slow and fast). iq_phase_err is the signed deviation arg(Q/I) + 90 deg, wrapped to (-180, 180], at 30 MHz: the larger magnitude of both bands, its sign kept. iq_sequence is the largest magnitude of that deviation over every IF point of both bands: past 90 deg either way the wanted tone comes out in the other sequence (I and Q swapped read 180 deg)."
     nf    "SSB noise figure referred to the 100 ohm differential source at 290 K: output noise at IF2 over the output noise due to the source in the desired band alone."
     zin   "Input impedance: differential, Zin = Rsrc * Vpin / (Voc - Vpin) from the pin voltage and the source's open-circuit voltage at each wanted tone."
     lo    "LO drive: each of the 8 LO pins from a sine through 50 ohm, 0 V DC, 0.4 V peak single-ended (p and n in antiphase), raised from 0 over the first 20 ns; I = cos, Q = sin; errors are applied to the Q source (amplitude in dB, phase in degrees)."
@@ -67,11 +69,12 @@ rows {
     irr2        {unit dB  dir min brief 35   limit 35   bench tone       cond "IF 15-45 MHz (every 7.5 MHz), both bands, I and Q"   paper {44/46 / 50/48}}
     band_select {unit dB  dir min brief 35   limit 35   bench tone       cond "other band's tone, both switch states" paper {-}}
     mc_yield    {unit %   dir min brief 90   limit 90   sample_min 30 bench mc     cond "worst IRR1/IRR2 >= sample_min (dB) per sample, mismatch MC at typical" at typ paper {-}}
-    iip3        {unit dBm dir min brief -5   limit -5   bench twotone    cond "pin-referred, tones at IF 22.5/30 MHz, two levels, slopes checked, both bands" paper {2/6 / -3/-2}}
-    p1db        {unit dBm dir min brief ""   limit ""   bench twotone    cond "pin-referred, IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
+    iip3        {unit dBm dir min brief -5   limit -5   bench twotone    cond "against the source's available power per tone (the pin-referred reading printed beside it with Zin and S11), tones at IF 25/30 MHz, two levels, slopes checked, both bands" paper {2/6 / -3/-2}}
+    p1db        {unit dBm dir min brief ""   limit ""   bench twotone    cond "against the source's available power (the pin-referred reading printed beside it), IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
     nf          {unit dB  dir max brief 20   limit 20   bench noise      cond "SSB, IF 30 MHz, both bands" paper {20/20 / 19/18}}
     iq_gain_err {unit dB  dir max brief ""   limit ""   bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.46 / 0.1}}
-    iq_phase_err {unit deg dir max brief ""  limit ""   bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.62 / 0.7}}
+    iq_phase_err {unit deg dir eq  brief ""  limit ""   bench tone       cond "signed deviation of arg(Q/I) from the wanted -90 deg, IF 30 MHz, the larger magnitude of both bands with its sign (reported, no brief limit)" paper {0.62 / 0.7}}
+    iq_sequence {unit deg dir max brief 90   limit 90   bench tone       cond "the wanted tone in the wanted sequence (Q lagging I): largest |arg(Q/I) + 90 deg| over every IF point, both bands" paper {-}}
 }
 
 # Where the hand analysis finds the polyphase filter and the mixer load

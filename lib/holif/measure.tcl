@@ -357,16 +357,70 @@ proc holif::measure::pin_dbm {vpin {r 100.0}} {
     expr {10.0*log10($a*$a/(2.0*$r)/1e-3)}
 }
 
-# Per band: IIP3 (dBm, pin-referred) from the lower level, the slopes of
-# the fundamental and of IM3 between the two levels, each output's reading;
-# the worse output's IIP3 is the figure, "REJECTED" where a slope is out of
-# its tolerance.  P1dB (dBm at the pins) where the pin gain at 30 MHz falls
-# 1 dB below the small-signal pin gain ss (dict band -> {dB_I dB_Q} at 30
-# MHz), by linear interpolation in pin power; ">P" if it is not reached.
+# How much higher a level referred to the pin voltage reads than the same
+# level referred to the source's available power (dB): the pin voltage
+# would deliver |Vpin|^2/(2 R) to R, the source has |Voc|^2/(8 R) available,
+# so the difference is 20 log10(2 |Vpin| / |Voc|): 0 for a matched input
+# (Vpin = Voc/2), +6.02 dB for an open one.  vpin and voc are phasors.
+proc holif::measure::pin_over_available {vpin voc} {
+    expr {20.0*log10(2.0*[abs $vpin]/[abs $voc])}
+}
+
+# The input power at which a compression of 1 dB is reached, by linear
+# interpolation between levels; pts: {level compression_dB} by rising
+# level.  A first level already at 1 dB gives the bound "<level", a last
+# level short of it ">level".
+proc holif::measure::p1db_from {pts} {
+    if {![llength $pts]} { error "holif: P1dB from no levels" }
+    if {[lindex $pts 0 1] >= 1.0} { return [format "<%.2f" [lindex $pts 0 0]] }
+    set prev [lindex $pts 0]
+    foreach pt [lrange $pts 1 end] {
+        lassign $prev pa ca; lassign $pt pb cb
+        if {$cb >= 1.0} { return [expr {$pa + ($pb - $pa)*(1.0 - $ca)/($cb - $ca)}] }
+        set prev $pt
+    }
+    format ">%.2f" [lindex $pts end 0]
+}
+
+# Small-signal reference of P1dB for a band from its tone figures, at the
+# 30 MHz wanted tone: {pin gain I, pin gain Q, 20 log10(2|Vpin|/|Voc|)}
+# (dB; the last is the available-voltage gain of I less its pin gain).
+proc holif::measure::small_signal {t band} {
+    set g [lsearch -exact -inline -index 0 -real [dict get $t $band gain_iq] 30e6]
+    set a [lsearch -exact -inline -index 0 -real [dict get $t $band gain_av] 30e6]
+    if {$g eq "" || $a eq ""} { error "holif: the $band band's tone figures have no gain at 30 MHz" }
+    list [lindex $g 1] [lindex $g 2] [expr {[lindex $a 1] - [lindex $g 1]}]
+}
+
+# Linearity per band, against the source's available power: the
+# specification's definition (meta pin: the power each tone's source has
+# available, voc = sqrt(8 R P)).  The pin-referred readings (the power the
+# pin voltage would deliver to rsrc) are kept beside them: the input is not
+# matched, and they read higher by pin_over_available.
+#   iip3         IIP3 (dBm available) from the lower level on the worse
+#                output; "REJECTED" where a slope against the available
+#                power is out of its tolerance (fundamental 1 +- 0.1, IM3
+#                3 +- 0.3 dB/dB)
+#   iip3_value   the same number, also when rejected; iip3_pin: the
+#                pin-referred IIP3 of the same output
+#   ip_vi/ip_vq  each output: iip3, iip3_pin, iip3_high (from the upper
+#                level), slopes, ok, levels {available dBm -> {pin dBm,
+#                fund dB, IM3 dB}}
+#   zin          {f re im} at the 30 MHz tone of the lower level;
+#   pin_over_av  20 log10(2|Vpin|/|Voc|) of the lower level (dB, mean of
+#                the two tones): iip3_pin - iip3_value
+#   p1db         (single-tone runs) the available power where the gain from
+#                the source (output over Voc/2) falls 1 dB below its small-
+#                signal value, on the worse output; p1db_pin: the pin power
+#                where the pin gain falls 1 dB below the small-signal pin
+#                gain; p1db_vi/p1db_vq each output's (comp: {available dBm,
+#                compression dB}, comp_pin: {pin dBm, compression dB}).
+# ss: dict band -> {pin gain I, pin gain Q, 20 log10(2|Vpin|/|Voc|)} of the
+# small-signal tone run at 30 MHz (holif::measure::small_signal).
 proc holif::measure::ip_figures {results meta {ss {}}} {
     variable slope_tol
     set out [dict create]
-    set tt [dict create]; set st [dict create]
+    set tt [dict create]; set st [dict create]; set zl [dict create]
     dict for {id m} $meta {
         set res [dict get $results $id]
         set band [dict get $m band]; set p [dict get $m pin]
@@ -380,11 +434,16 @@ proc holif::measure::ip_figures {results meta {ss {}}} {
                 set im3 [expr {([db [abs [phasor $res $o $i1]]] + [db [abs [phasor $res $o $i2]]])/2.0}]
                 dict set tt $band $o $p [list $pp $fund $im3]
             }
+            # the input impedance at the 30 MHz tone (the last), per level
+            set t2 [lindex $tones end]
+            dict set zl $band $p [list [lindex $t2 0] {*}[zin [phasor $res vrf [lindex $t2 0]] [voc_phasor $t2] $rs]]
         } else {
             set f2 [lindex [dict get $m bins] 0]
             set vp [abs [phasor $res vrf [lindex $tones 0 0]]]
+            set va [expr {[abs [voc_phasor [lindex $tones 0]]]/2.0}]
             foreach o {vi vq} {
-                dict set st $band $o $p [list $pp [db [expr {[abs [phasor $res $o $f2]]/$vp}]]]
+                set a [abs [phasor $res $o $f2]]
+                dict set st $band $o $p [list $pp [db [expr {$a/$vp}]] [db [expr {$a/$va}]]]
             }
         }
     }
@@ -395,51 +454,52 @@ proc holif::measure::ip_figures {results meta {ss {}}} {
         dict for {o levels} $outs {
             set ps [lsort -real [dict keys $levels]]
             if {[llength $ps] < 2} { error "holif: IIP3 in the $band band needs two two-tone levels (got [llength $ps])" }
-            lassign [dict get $levels [lindex $ps 0]] p0 f0 i0
-            lassign [dict get $levels [lindex $ps end]] p1 f1 i1
-            set iip3 [expr {$p0 + ($f0 - $i0)/2.0}]
-            set fs [expr {($f1 - $f0)/($p1 - $p0)}]
-            set is [expr {($i1 - $i0)/($p1 - $p0)}]
+            set a0 [lindex $ps 0]; set a1 [lindex $ps end]
+            lassign [dict get $levels $a0] p0 f0 i0
+            lassign [dict get $levels $a1] p1 f1 i1
+            set iip3 [expr {$a0 + ($f0 - $i0)/2.0}]
+            set fs [expr {($f1 - $f0)/($a1 - $a0)}]
+            set is [expr {($i1 - $i0)/($a1 - $a0)}]
             set ok [expr {abs($fs - $fs0) <= $fst + 1e-9 && abs($is - $is0) <= $ist + 1e-9}]
-            dict set out $band ip_$o [dict create iip3 $iip3 iip3_high [expr {$p1 + ($f1 - $i1)/2.0}] fund_slope $fs im3_slope $is ok $ok levels $levels]
-            if {$worst eq "" || $iip3 < [lindex $worst 0]} { set worst [list $iip3 $fs $is $ok] }
+            dict set out $band ip_$o [dict create iip3 $iip3 iip3_pin [expr {$p0 + ($f0 - $i0)/2.0}] \
+                iip3_high [expr {$a1 + ($f1 - $i1)/2.0}] fund_slope $fs im3_slope $is ok $ok levels $levels]
+            if {$worst eq "" || $iip3 < [lindex $worst 0]} { set worst [list $iip3 $fs $is $o $p0 $a0] }
         }
-        lassign $worst iip3 fs is
+        lassign $worst iip3 fs is o p0 a0
         set allok [expr {[dict get $out $band ip_vi ok] && [dict get $out $band ip_vq ok]}]
         dict set out $band iip3 [expr {$allok ? $iip3 : "REJECTED"}]
         dict set out $band iip3_value $iip3
+        dict set out $band iip3_pin [dict get $out $band ip_$o iip3_pin]
+        dict set out $band pin_over_av [expr {$p0 - $a0}]
+        dict set out $band zin [dict get $zl $band $a0]
         dict set out $band fund_slope $fs
         dict set out $band im3_slope $is
     }
     dict for {band outs} $st {
-        set worst ""
+        set worst ""; set worst_pin ""
         dict for {o levels} $outs {
-            if {![dict exists $ss $band]} { error "holif: P1dB in the $band band needs the small-signal gain at 30 MHz of the same column" }
-            set g0 [lindex [dict get $ss $band] [expr {$o eq "vi" ? 0 : 1}]]
-            set pts {}
-            foreach p [lsort -real [dict keys $levels]] {
-                lassign [dict get $levels $p] pp g
-                lappend pts [list $pp [expr {$g0 - $g}]]
+            if {![dict exists $ss $band] || [llength [dict get $ss $band]] < 3} {
+                error "holif: P1dB in the $band band needs the small-signal pin gains and 20 log10(2|Vpin|/|Voc|) at 30 MHz of the same column"
             }
-            # (pin power, compression) from the lower level upwards; a first
-            # level already past 1 dB gives only a bound
-            set p1 ""
-            if {[lindex $pts 0 1] >= 1.0} { set p1 [format "<%.2f" [lindex $pts 0 0]]; set pts {} }
-            set prev [list -100.0 0.0]
-            foreach pt $pts {
-                lassign $prev pa ca; lassign $pt pb cb
-                if {$cb >= 1.0} {
-                    set p1 [expr {$pa + ($pb - $pa)*(1.0 - $ca)/($cb - $ca)}]
-                    break
-                }
-                set prev $pt
+            lassign [dict get $ss $band] gi gq d
+            set g0 [expr {$o eq "vi" ? $gi : $gq}]
+            set pts {}; set pts_pin {}
+            foreach a [lsort -real [dict keys $levels]] {
+                lassign [dict get $levels $a] pp gp ga
+                lappend pts [list $a [expr {$g0 + $d - $ga}]]
+                lappend pts_pin [list $pp [expr {$g0 - $gp}]]
             }
-            if {$p1 eq ""} { set p1 [format ">%.2f" [lindex [dict get $levels [lindex [lsort -real [dict keys $levels]] end]] 0]] }
-            dict set out $band p1db_$o [dict create p1db $p1 comp $pts]
-            set v [expr {[string is double -strict $p1] ? $p1 : 1e9}]
-            if {$worst eq "" || $v < [lindex $worst 0]} { set worst [list $v $p1] }
+            set p1 [p1db_from $pts]
+            set p1p [p1db_from $pts_pin]
+            dict set out $band p1db_$o [dict create p1db $p1 p1db_pin $p1p comp $pts comp_pin $pts_pin]
+            # a bound orders by its number
+            foreach {var v} [list worst $p1 worst_pin $p1p] {
+                set n [string trimleft $v <>]
+                if {[set $var] eq "" || $n < [lindex [set $var] 0]} { set $var [list $n $v] }
+            }
         }
         dict set out $band p1db [lindex $worst 1]
+        dict set out $band p1db_pin [lindex $worst_pin 1]
     }
     return $out
 }

@@ -63,6 +63,9 @@ proc holif::signoff::simulate {spec opts {views {}}} {
     set bias [check_bias $views $opts]
     set jobs {}; set meta [dict create]
     set cols {}
+    # the groups of rows each column is to measure (holif::signoff::rows:
+    # planned and without figures is a failure, not planned is n/r)
+    set planned [dict create]
     foreach {sfx vspec} $views {
         set vcorners [sim_corners $opts $sfx]
         foreach corner $vcorners {
@@ -89,7 +92,10 @@ proc holif::signoff::simulate {spec opts {views {}}} {
                 if {$bench eq "noise" && $form eq "short"} { lappend extra bands high }
                 lassign [holif::measure::$proc $vspec $corner $form {*}$extra] j m
                 lappend jobs {*}$j
-                dict for {id mm} $m { dict set meta $id [dict merge $mm [dict create bench $bench corner $col]] }
+                dict for {id mm} $m {
+                    dict set meta $id [dict merge $mm [dict create bench $bench corner $col]]
+                    dict lappend planned $col [job_group $bench $mm]
+                }
             }
         }
     }
@@ -105,47 +111,97 @@ proc holif::signoff::simulate {spec opts {views {}}} {
     set ntran [lmap j [lsearch -all -inline -glob -index 0 $jobs *-ntran] { expr {$j in $post ? [continue] : $j} }]
     set jobs [concat $post $ntran [lmap j $jobs { expr {$j in $post || $j in $ntran ? [continue] : $j} }]]
     say "[llength $jobs] simulations on [holif::tools::nproc] cores ($form form, columns [join $cols {, }])"
-    set res [holif::runner::run $jobs]
+    # A run that fails is that bench's failure in its column, not the end
+    # of the sign-off: the other benches' rows stay as measured.
+    lassign [holif::runner::run_partial $jobs] res failed
+    dict for {id why} $failed { say "run $id failed: $why" }
     set fig [dict create]
     dict for {col j} $bias { dict set fig $col bias $j }
     foreach corner $cols {
-        foreach bench {tone ip noise} {
-            set sub [dict filter $meta script {id m} { expr {[dict get $m corner] eq $corner && [dict get $m bench] eq $bench} }]
+        dict set fig $corner planned [lsort -unique [expr {[dict exists $planned $corner] ? [dict get $planned $corner] : {}}]]
+        # tone first: P1dB and the NF read its small-signal gains
+        foreach group {tone iip3 p1db noise} {
+            set sub [dict filter $meta script {id m} { expr {[dict get $m corner] eq $corner && [job_group [dict get $m bench] $m] eq $group} }]
             if {![dict size $sub]} continue
-            switch $bench {
-                tone  { dict set fig $corner tone [holif::measure::irr_figures $res $sub] }
-                ip    {
-                    # P1dB against the small-signal pin gain of the same column
-                    set ss [dict create]
-                    foreach band {low high} {
-                        if {![dict exists $fig $corner tone $band]} continue
-                        dict set ss $band [lrange [lsearch -exact -inline -index 0 -real [dict get $fig $corner tone $band gain_iq] 30e6] 1 2]
+            set bad [lmap id [dict keys $sub] { expr {[dict exists $failed $id] ? "run $id failed: [dict get $failed $id]" : [continue]} }]
+            if {[llength $bad]} {
+                dict set fig $corner failed $group [join $bad "; "]
+                continue
+            }
+            set none [lmap id [dict keys $sub] { expr {[dict exists $res $id] ? [continue] : $id} }]
+            if {[llength $none]} {
+                dict set fig $corner failed $group "no figure: run(s) [join $none {, }] returned no result"
+                continue
+            }
+            if {[catch {figures_of $group $res $sub [dict get $fig $corner]} f]} {
+                say "no $group figures at $corner: $f"
+                dict set fig $corner failed $group "no figure: $f"
+                continue
+            }
+            switch -- $group {
+                tone - noise { dict set fig $corner $group $f }
+                iip3 - p1db {
+                    # both groups come from the ip bench: merged per band
+                    dict for {band d} $f {
+                        set old [expr {[dict exists $fig $corner ip $band] ? [dict get $fig $corner ip $band] : {}}]
+                        dict set fig $corner ip $band [dict merge $old $d]
                     }
-                    dict set fig $corner ip [holif::measure::ip_figures $res $sub $ss]
-                }
-                noise {
-                    # the NF is referred to the source: its gain is the
-                    # available-voltage gain, not the pin gain
-                    set g [dict create]
-                    foreach band {low high} {
-                        if {![dict exists $fig $corner tone $band]} continue
-                        dict set g $band [lindex [lsearch -exact -inline -index 0 -real [dict get $fig $corner tone $band gain_av] 30e6] 1]
-                    }
-                    dict set fig $corner noise [holif::measure::noise_figures $res $sub $g]
                 }
             }
         }
     }
     set sub [dict filter $meta script {id m} { expr {[dict get $m bench] eq "mc"} }]
     if {[dict size $sub]} {
-        set mc [holif::measure::mc_figures $res $sub [holif::spec::field $spec mc_yield sample_min]]
-        if {[catch {holif::measure::mc_check $mc} msg]} {
-            say $msg
-            dict set mc check $msg
+        set bad [lmap id [dict keys $sub] { expr {[dict exists $failed $id] ? "run $id failed: [dict get $failed $id]" : [continue]} }]
+        if {[llength $bad]} {
+            dict set fig mc [dict create failed [join $bad "; "]]
+        } elseif {[catch {holif::measure::mc_figures $res $sub [holif::spec::field $spec mc_yield sample_min]} mc]} {
+            dict set fig mc [dict create failed "no figure: $mc"]
+        } else {
+            if {[catch {holif::measure::mc_check $mc} msg]} {
+                say $msg
+                dict set mc check $msg
+            }
+            dict set fig mc $mc
         }
-        dict set fig mc $mc
     }
     return $fig
+}
+
+# The group of rows a bench run feeds: a two-tone run the IIP3, a
+# single-tone run the P1dB; every other run its bench's name.
+proc holif::signoff::job_group {bench m} {
+    if {$bench ne "ip"} { return $bench }
+    expr {[dict get $m kind] eq "twotone" ? "iip3" : "p1db"}
+}
+
+# One group's figures of one column from its runs (sub: their meta); d:
+# the column's figures so far (P1dB and the NF read the tone figures).
+proc holif::signoff::figures_of {group res sub d} {
+    switch -- $group {
+        tone { return [holif::measure::irr_figures $res $sub] }
+        iip3 { return [holif::measure::ip_figures $res $sub] }
+        p1db {
+            # against the small-signal gains of the same column's tone runs
+            if {![dict exists $d tone]} { error "P1dB needs the same column's tone figures (small-signal gain)" }
+            set ss [dict create]
+            foreach band {low high} {
+                if {[dict exists $d tone $band]} { dict set ss $band [holif::measure::small_signal [dict get $d tone] $band] }
+            }
+            return [holif::measure::ip_figures $res $sub $ss]
+        }
+        noise {
+            # the NF is referred to the source: its gain is the
+            # available-voltage gain, not the pin gain
+            if {![dict exists $d tone]} { error "the NF needs the same column's tone figures (available-voltage gain)" }
+            set g [dict create]
+            foreach band {low high} {
+                if {![dict exists $d tone $band]} continue
+                dict set g $band [lindex [lsearch -exact -inline -index 0 -real [dict get $d tone $band gain_av] 30e6] 1]
+            }
+            return [holif::measure::noise_figures $res $sub $g]
+        }
+    }
 }
 
 # Bias sanity before any bench (holif::bias): one operating point per
@@ -180,79 +236,173 @@ proc holif::signoff::check_bias {views opts} {
     return $out
 }
 
+# The I/Q sequence.  Phasor convention of the benches (lib/holif/bench.tcl,
+# holif::measure::voc_phasor): x(t) = re cos(wt) - im sin(wt), so a phasor
+# X stands for |X| cos(wt + arg X).  The schematic reads arg(Q/I) = -90.0
+# deg for the wanted tone of both bands at every IF point (Q lags I by
+# 90 deg): that is the wanted sequence.  The deviation of an output from it
+# is arg(Q/I) + 90 deg, wrapped to (-180, 180]: signed, so a Q that lags
+# too much reads negative and one that lags too little positive; I and Q
+# swapped read 180.
+namespace eval holif::signoff { variable wanted_iq_phase -90.0 }
+proc holif::signoff::iq_deviation {ph} {
+    variable wanted_iq_phase
+    set d [expr {fmod($ph - $wanted_iq_phase, 360.0)}]
+    if {$d > 180.0} { set d [expr {$d - 360.0}] }
+    if {$d <= -180.0} { set d [expr {$d + 360.0}] }
+    return $d
+}
+# The output sequence: the worst |deviation| from the wanted sequence over
+# every IF point of every band in the tone figures t (both bands in the
+# sign-off).  Past 90 deg either way the wanted tone comes out in the
+# other sequence.
+proc holif::signoff::iq_sequence {t} {
+    set w ""
+    foreach band {low high} {
+        if {![dict exists $t $band iq]} continue
+        dict for {f e} [dict get $t $band iq] {
+            set d [expr {abs([iq_deviation [lindex $e 1]])}]
+            if {$w eq "" || $d > $w} { set w $d }
+        }
+    }
+    if {$w eq ""} { error "holif: the tone figures hold no I/Q phase (no wanted-tone run)" }
+    return $w
+}
+# The sequence check's signature, as the fault suite globs on it:
+# "iq_sequence 180.0 deg against <= 90".
+proc holif::signoff::iq_sequence_signature {spec t} {
+    format "iq_sequence %.1f deg against %s" [iq_sequence $t] [holif::spec::limit_text $spec iq_sequence]
+}
+
+# The rows each measurement makes.  A column's rows of one kind are
+# independent of the others': a bench that did not run, failed or gave no
+# figure touches only its own rows.
+namespace eval holif::signoff {
+    variable groups {
+        tone  {current gain irr1 irr2 band_select iq_gain_err iq_phase_err iq_sequence}
+        iip3  {iip3}
+        p1db  {p1db}
+        noise {nf}
+    }
+}
+# The state of a group of rows in one column's figures d: {ran}, {failed
+# WHY}, {missing} (planned, no figures) or {nr} (not run in this form).
+# Figures from before the sign-off recorded its plan (no "planned" key)
+# count a group as planned when it has figures.
+proc holif::signoff::group_state {d group} {
+    if {[dict exists $d failed $group]} { return [list failed [dict get $d failed $group]] }
+    set have 0
+    switch -- $group {
+        tone  { set have [dict exists $d tone] }
+        noise { set have [dict exists $d noise] }
+        iip3 - p1db {
+            if {[dict exists $d ip]} {
+                dict for {b ip} [dict get $d ip] { if {[dict exists $ip $group]} { set have 1 } }
+            }
+        }
+    }
+    if {$have} { return ran }
+    if {[dict exists $d planned] && $group in [dict get $d planned]} { return missing }
+    return nr
+}
+# A cell for a run that failed or a figure that could not be made: FAIL,
+# naming the failure (its first line, short enough for a table cell).
+proc holif::signoff::failed_value {why} {
+    set w [string map {| /} [lindex [split [string trim $why] \n] 0]]
+    if {[string length $w] > 90} { set w "[string range $w 0 86]..." }
+    return "FAILED ($w)"
+}
+
 # Worst values per row and corner from the figures.
 proc holif::signoff::rows {spec fig corners {layout {}}} {
     variable bounds [dict create]
+    variable groups
     set meas [dict create]
     foreach corner $corners {
-        if {![dict exists $fig $corner] || ![dict exists $fig $corner tone]} {
+        if {![dict exists $fig $corner]} {
             # a column the form lists but does not simulate
             foreach r [holif::spec::rows $spec] { dict set meas $r $corner n/r }
             continue
         }
+        set d [dict get $fig $corner]
         set c [holif::corners::get [lindex [split $corner -] 0]]
         dict set meas supply $corner [dict get $c vdd]
-        if {[dict exists $fig $corner tone]} {
-            set t [dict get $fig $corner tone]
-            dict set meas current $corner [dict get $t current_mA]
-            set g {}; set i1 {}; set i2 {}; set ge {}; set pe {}
-            foreach band {low high} {
-                foreach e [dict get $t $band gain] { lappend g [lindex $e 1] }
-                foreach {name var} {irr1 i1 irr2 i2} {
-                    foreach e [dict get $t $band $name] {
-                        lassign $e f irr floor
-                        lappend $var [judged_irr $irr $floor]
-                    }
-                }
-                lassign [holif::measure::at_f [dict get $t $band iq] 30e6] gerr ph
-                lappend ge [expr {abs($gerr)}]
-                lappend pe [expr {abs(abs($ph) - 90.0)}]
+        dict for {group rws} $groups {
+            set st [group_state $d $group]
+            switch -- [lindex $st 0] {
+                nr      { foreach r $rws { dict set meas $r $corner n/r } }
+                missing { foreach r $rws { dict set meas $r $corner MISSING } }
+                failed  { foreach r $rws { dict set meas $r $corner [failed_value [lindex $st 1]] } }
+                ran     { set meas [rows_$group $meas $corner $d] }
             }
-            dict set meas gain $corner [holif::datasheet::worst min $g]
-            # the row's figure is its worst point; a bound only where that point is one
-            foreach {name var} {irr1 i1 irr2 i2} {
-                set w [lindex [lsort -real -index 0 [set $var]] 0]
-                dict set meas $name $corner [holif::datasheet::worst min [list [lindex $w 0]]]
-                if {[lindex $w 1]} { dict lappend ::holif::signoff::bounds $corner $name }
-            }
-            dict set meas iq_gain_err $corner [holif::datasheet::worst max $ge]
-            dict set meas iq_phase_err $corner [holif::datasheet::worst max $pe]
-            lassign [band_select_judged $t] bs bound
-            dict set meas band_select $corner $bs
-            if {$bound} { dict lappend ::holif::signoff::bounds $corner band_select }
-        }
-        if {![dict exists $fig $corner ip]} {
-            foreach r {iip3 p1db} { dict set meas $r $corner n/r }
-        }
-        if {![dict exists $fig $corner noise] && [string match *-post $corner]} { dict set meas nf $corner n/r }
-        if {[dict exists $fig $corner ip]} {
-            set ip [dict get $fig $corner ip]
-            # a band whose slopes fall outside their tolerance rejects the column
-            set v [lmap b {low high} {expr {[dict exists $ip $b iip3] ? [dict get $ip $b iip3] : "MISSING"}}]
-            set bad [lsearch -inline -not -regexp $v {^[-+0-9.eE]+$}]
-            dict set meas iip3 $corner [expr {$bad ne "" ? $bad : [holif::datasheet::worst min $v]}]
-            set p1 [lmap b {low high} {expr {[dict exists $ip $b p1db] ? [dict get $ip $b p1db] : [continue]}}]
-            if {![llength $p1]} {
-                dict set meas p1db $corner n/r
-            } else {
-                set nums [lmap x $p1 {expr {[string is double -strict $x] ? $x : [continue]}}]
-                dict set meas p1db $corner [expr {[llength $nums] ? [holif::datasheet::worst min $nums] : [lindex $p1 0]}]
-            }
-        }
-        if {[dict exists $fig $corner noise]} {
-            set n [dict get $fig $corner noise]
-            # the short form measures NF in the high band only (see simulate)
-            dict set meas nf $corner [holif::datasheet::worst max [lmap b [dict keys $n] {dict get $n $b nf}]]
         }
     }
     if {[dict exists $fig mc]} {
         # A Monte Carlo without spread is no yield figure.
-        dict set meas mc_yield typ [expr {[dict exists $fig mc check] ? "NO-SPREAD" : [dict get $fig mc yield]}]
+        set m [dict get $fig mc]
+        dict set meas mc_yield typ [expr {[dict exists $m failed] ? [failed_value [dict get $m failed]] : [dict exists $m check] ? "NO-SPREAD" : [dict get $m yield]}]
     } elseif {"typ" in $corners} {
         # the form ran no Monte Carlo (the short form leaves it to the full one)
         dict set meas mc_yield typ n/r
     }
     if {[dict exists $layout area_mm2]} { dict set meas area typ [dict get $layout area_mm2] }
+    return $meas
+}
+
+proc holif::signoff::rows_tone {meas corner d} {
+    set t [dict get $d tone]
+    dict set meas current $corner [dict get $t current_mA]
+    set g {}; set i1 {}; set i2 {}; set ge {}; set pe {}
+    foreach band {low high} {
+        foreach e [dict get $t $band gain] { lappend g [lindex $e 1] }
+        foreach {name var} {irr1 i1 irr2 i2} {
+            foreach e [dict get $t $band $name] {
+                lassign $e f irr floor
+                lappend $var [judged_irr $irr $floor]
+            }
+        }
+        lassign [holif::measure::at_f [dict get $t $band iq] 30e6] gerr ph
+        lappend ge [expr {abs($gerr)}]
+        lappend pe [iq_deviation $ph]
+    }
+    dict set meas gain $corner [holif::datasheet::worst min $g]
+    # the row's figure is its worst point; a bound only where that point is one
+    foreach {name var} {irr1 i1 irr2 i2} {
+        set w [lindex [lsort -real -index 0 [set $var]] 0]
+        dict set meas $name $corner [holif::datasheet::worst min [list [lindex $w 0]]]
+        if {[lindex $w 1]} { dict lappend ::holif::signoff::bounds $corner $name }
+    }
+    dict set meas iq_gain_err $corner [holif::datasheet::worst max $ge]
+    # signed: the deviation of larger magnitude, its sign kept (an eq row)
+    dict set meas iq_phase_err $corner [holif::datasheet::worst eq $pe]
+    dict set meas iq_sequence $corner [iq_sequence $t]
+    lassign [band_select_judged $t] bs bound
+    dict set meas band_select $corner $bs
+    if {$bound} { dict lappend ::holif::signoff::bounds $corner band_select }
+    return $meas
+}
+
+proc holif::signoff::rows_iip3 {meas corner d} {
+    set ip [dict get $d ip]
+    # a band whose slopes fall outside their tolerance rejects the column
+    set v [lmap b {low high} {expr {[dict exists $ip $b iip3] ? [dict get $ip $b iip3] : "MISSING"}}]
+    set bad [lsearch -inline -not -regexp $v {^[-+0-9.eE]+$}]
+    dict set meas iip3 $corner [expr {$bad ne "" ? $bad : [holif::datasheet::worst min $v]}]
+    return $meas
+}
+
+proc holif::signoff::rows_p1db {meas corner d} {
+    set ip [dict get $d ip]
+    set p1 [lmap b {low high} {expr {[dict exists $ip $b p1db] ? [dict get $ip $b p1db] : [continue]}}]
+    set nums [lmap x $p1 {expr {[string is double -strict $x] ? $x : [continue]}}]
+    dict set meas p1db $corner [expr {[llength $nums] ? [holif::datasheet::worst min $nums] : [lindex $p1 0]}]
+    return $meas
+}
+
+proc holif::signoff::rows_noise {meas corner d} {
+    set n [dict get $d noise]
+    # the short form measures NF in the high band only (see simulate)
+    dict set meas nf $corner [holif::datasheet::worst max [lmap b [dict keys $n] {dict get $n $b nf}]]
     return $meas
 }
 
@@ -303,7 +453,7 @@ proc holif::signoff::plots {spec fig corners dir} {
         lappend made [holif::plot::xy [file join $dir ${b}_irr.png] "Image rejection vs IF2" "IF2 (MHz)" "IRR (dB)" $irs \
             [list "set arrow from 15,35 to 45,35 nohead lw 2 lc rgb 'red' dt 2"]]
     }
-    if {[dict exists $fig mc]} {
+    if {[dict exists $fig mc samples]} {
         set w [lmap {s d} [dict get $fig mc samples] {dict get $d worst}]
         lappend made [holif::plot::histogram [file join $dir ${b}_mc_irr.png] \
             "Monte Carlo worst IRR (n=[llength $w])" "worst IRR1/IRR2 over 15-45 MHz, both bands (dB)" $w [holif::spec::field $spec mc_yield sample_min] 1.0]
@@ -343,6 +493,8 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
         append md "\nFloor-limited IRR (the image reading sits within $floor_margin dB of its run's floor, what the run reads on its empty bins, so the value judged is the lower bound min(IRR, floor) - $floor_margin dB; a band selection resting on such an IRR1 is a bound too): "
         append md "[join [lmap {c n} $bounds {format "%s: %s" $c [join [lsort -unique $n] {, }]}] {; }].\n"
     }
+    append md [not_run_text $spec $meas $corners]
+    append md [failed_runs_text $fig $corners]
     append md "\n**Result: [expr {[llength $fails] ? "FAIL ([llength $fails] rows)" : "PASS"}]**\n"
     foreach f $fails { append md "- $f\n" }
     append md "\n| view | columns | verdict |\n|---|---|---|\n"
@@ -351,13 +503,14 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
         set vf [dict get $views $v fails]
         append md "| $v | [join [dict get $views $v columns] {, }] | [expr {[llength $vf] ? "FAIL: [join $vf {; }]" : "pass"}] |\n"
     }
-    append md "\n## Input impedance (differential, at the pins)\n\nThe gain is read from the pins; the input is not matched, so the available-voltage gain (against half the 100 ohm source's open-circuit voltage) differs from it by 20 log(2 |Zin/(Zin+100)|) (the last columns). The NF is referred to the 100 ohm source.\n\n[zin_table $fig $corners]"
+    append md "\n## Input impedance (differential, at the pins)\n\nThe gain is read from the pins; the input is not matched, so the available-voltage gain (against half the 100 ohm source's open-circuit voltage) differs from it by 20 log(2 |Zin/(Zin+100)|) (the available - pin columns). The NF is referred to the 100 ohm source. S11 is computed from Zin against 100 ohm (informational, no limit); the input counts as matched in a column where S11 <= $::holif::signoff::s11_matched dB in both bands.\n\n[zin_table $fig $corners][matched_text $fig $corners]"
+    append md [linearity_section $fig $corners]
     append md "\n## Bias operating point\n\nDrain current of each bias branch (uA) and the supply current, from an operating point at every column before the benches (bench bias; LO and RF pins at 0 V). A schematic column out of band stops the sign-off; after extraction it is the layout's failure.\n\n"
     set bcols [lmap c $corners {expr {[dict exists $fig $c bias] ? $c : [continue]}}]
     append md [expr {[llength $bcols] ? [holif::bias::table $spec [dict filter [dict map {c d} $fig {expr {[dict exists $d bias] ? [dict get $d bias] : {}}}] script {c d} {expr {$d ne {}}}] $bcols] : "- not run\n"}]
     append md "\n## Layout sign-off\n\n$lmd"
     append md "\n## Limits\n\nEvery limit in force is the brief's: holif::spec::load refuses a table whose limit differs from its brief column, and tests/spec.test holds both to the brief's copy in tests/cases/brief.tcl.\n"
-    if {[dict exists $fig mc]} {
+    if {[dict exists $fig mc samples]} {
         set m [dict get $fig mc]
         append md "\n## Monte Carlo (mismatch, typical)\n\n"
         append md "| samples | seeds | pass (worst IRR >= [dict get $m threshold] dB) | yield | 95 % lower bound | mean | sigma | worst |\n|---|---|---|---|---|---|---|---|\n"
@@ -368,7 +521,8 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     append md "\n## Per-corner detail\n\n"
     append md "Gains are from the block's pins (pin gain, I and Q); the available-voltage gain (I, against half the source's open-circuit voltage) is what the NF is referred to. "
     append md "Each IRR is printed for I and Q with its floor in brackets; a reading within $::holif::measure::floor_margin dB of its floor is printed as the bound it gives (> x). "
-    append md "IIP3 and P1dB are referred to the power the pin voltage would deliver to [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc] ohm differential.\n\n"
+    append md "IIP3 and P1dB are judged against the source's available power; beside each, the pin-referred reading (the power the pin voltage would deliver to [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc] ohm differential). "
+    append md "I/Q: Q/I in dB and its phase's signed deviation from the wanted sequence (arg(Q/I) = $::holif::signoff::wanted_iq_phase deg, Q lagging I).\n\n"
     foreach c $corners {
         if {![dict exists $fig $c]} continue
         append md "### $c\n\n| band | quantity | values |\n|---|---|---|\n"
@@ -382,7 +536,9 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
                 }
                 append md "| $band | input impedance (differential) | [zin_text [zin_at [dict get $fig $c tone] $band]] |\n"
                 lassign [holif::measure::at_f [dict get $t iq] 30e6] ge ph
-                append md [format "| %s | I/Q at 30 MHz | Q/I %.3f dB, %.2f deg |\n" $band $ge $ph]
+                append md [format "| %s | I/Q at 30 MHz | Q/I %.3f dB, arg(Q/I) %.2f deg: %+.2f deg from the wanted sequence |\n" $band $ge $ph [iq_deviation $ph]]
+                set devs [lmap {f e} [dict get $t iq] {format "%g MHz: %+.2f" [expr {$f/1e6}] [iq_deviation [lindex $e 1]]}]
+                append md "| $band | I/Q phase deviation from the wanted sequence at IF (deg) | [join $devs {, }] |\n"
             }
             if {[dict exists $fig $c ip $band]} {
                 set ip [dict get $fig $c ip $band]
@@ -391,16 +547,17 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
                         set d [dict get $ip ip_$o]
                         set lv [dict get $d levels]
                         set ps [lsort -real [dict keys $lv]]
-                        append md [format "| %s | IIP3 %s (levels %s dBm available) | %.2f dBm (%.2f from the upper level); fundamental slope %.2f, IM3 slope %.2f dB/dB%s |\n" \
-                            $band [expr {$o eq "vi" ? "I" : "Q"}] [join $ps /] [dict get $d iip3] [dict get $d iip3_high] \
+                        append md [format "| %s | IIP3 %s (levels %s dBm available) | %.2f dBm available (%.2f from the upper level), %.2f dBm at the pins; fundamental slope %.2f, IM3 slope %.2f dB/dB%s |\n" \
+                            $band [expr {$o eq "vi" ? "I" : "Q"}] [join $ps /] [dict get $d iip3] [dict get $d iip3_high] [dict get $d iip3_pin] \
                             [dict get $d fund_slope] [dict get $d im3_slope] [expr {[dict get $d ok] ? "" : " REJECTED"}]]
                     }
                 }
                 if {[dict exists $ip p1db]} {
                     foreach o {vi vq} {
                         set d [dict get $ip p1db_$o]
-                        append md [format "| %s | P1dB %s | %s dBm (compression %s) |\n" $band [expr {$o eq "vi" ? "I" : "Q"}] \
-                            [holif::datasheet::fmt [dict get $d p1db]] [join [lmap e [dict get $d comp] {format "%.2f dB at %.1f dBm" [lindex $e 1] [lindex $e 0]}] {, }]]
+                        append md [format "| %s | P1dB %s | %s dBm available (compression %s); %s dBm at the pins |\n" $band [expr {$o eq "vi" ? "I" : "Q"}] \
+                            [holif::datasheet::fmt [dict get $d p1db]] [join [lmap e [dict get $d comp] {format "%.2f dB at %.1f dBm" [lindex $e 1] [lindex $e 0]}] {, }] \
+                            [holif::datasheet::fmt [dict get $d p1db_pin]]]
                     }
                 }
             }
@@ -463,9 +620,28 @@ proc holif::signoff::zin_at {t band} {
     lsearch -exact -inline -index 0 -real [dict get $t $band zin] $f
 }
 
+# The input's reflection against the 100 ohm differential source (dB):
+# S11 = 20 log10 |(Zin - 100)/(Zin + 100)|.  Informational (the brief has no
+# limit on it); it says whether the input counts as matched, where the
+# pin-referred and available-power readings of IIP3 and P1dB agree.
+namespace eval holif::signoff { variable s11_matched -10.0 }
+proc holif::signoff::s11_db {re im {r 100.0}} {
+    set g [holif::cx::div [list [expr {$re - $r}] $im] [list [expr {$re + $r}] $im]]
+    holif::measure::db [holif::cx::abs $g]
+}
+# Matched: S11 <= s11_matched in both bands of tone figures t.
+proc holif::signoff::matched {t} {
+    variable s11_matched
+    foreach b {low high} {
+        lassign [zin_at $t $b] f re im
+        if {[s11_db $re $im] > $s11_matched + 1e-9} { return 0 }
+    }
+    return 1
+}
+
 # The input impedance of every column at 2.4 and 5.7 GHz (markdown table).
 proc holif::signoff::zin_table {fig corners} {
-    set md "| column | 2.4 GHz | 5.7 GHz | available - pin gain, 2.4 GHz (dB) | available - pin gain, 5.7 GHz (dB) |\n|---|---|---|---|---|\n"
+    set md "| column | 2.4 GHz | 5.7 GHz | S11, 2.4 GHz (dB) | S11, 5.7 GHz (dB) | matched | available - pin gain, 2.4 GHz (dB) | available - pin gain, 5.7 GHz (dB) |\n|---|---|---|---|---|---|---|---|\n"
     foreach c $corners {
         if {![dict exists $fig $c tone]} continue
         set t [dict get $fig $c tone]
@@ -475,9 +651,90 @@ proc holif::signoff::zin_table {fig corners} {
             set k [holif::cx::div [list $re $im] [list [expr {$re + 100.0}] $im]]
             format %.2f [expr {20.0*log10(2.0*[holif::cx::abs $k])}]
         }]
-        append md "| $c | [join [lmap e $z {lindex [split [zin_text $e] :] 1}] { | }] | [join $d { | }] |\n"
+        set s [lmap e $z { format %.1f [s11_db [lindex $e 1] [lindex $e 2]] }]
+        append md "| $c | [join [lmap e $z {string trim [lindex [split [zin_text $e] :] 1]}] { | }] | [join $s { | }] | [expr {[matched $t] ? "yes" : "no"}] | [join $d { | }] |\n"
     }
     return $md
+}
+
+# Which columns' input counts as matched, and what is judged.
+proc holif::signoff::matched_text {fig corners} {
+    variable s11_matched
+    set yes {}; set no {}
+    foreach c $corners {
+        if {![dict exists $fig $c tone]} continue
+        if {[matched [dict get $fig $c tone]]} { lappend yes $c } else { lappend no $c }
+    }
+    if {![llength $yes] && ![llength $no]} { return "" }
+    # at S11 = s11_matched the pin voltage is |1 + G| times Voc/2, |G| = 10^(S11/20)
+    set g [expr {pow(10.0, $s11_matched/20.0)}]
+    set spread [expr {max(-20.0*log10(1.0 - $g), 20.0*log10(1.0 + $g))}]
+    set md "\nThe input counts as matched (S11 <= $s11_matched dB in both bands) in: [expr {[llength $yes] ? [join $yes {, }] : "no column"}]; "
+    append md "not matched in: [expr {[llength $no] ? [join $no {, }] : "no column"}]. "
+    append md "IIP3 and P1dB are judged against the source's available power in every column (the specification's definition); the pin-referred readings are printed beside them. "
+    append md "The two differ by the available - pin column: 0 dB for a perfect match, at most [format %.1f $spread] dB for a matched input at S11 = $s11_matched dB"
+    append md [expr {[llength $no] ? ", and more where the input is not matched.\n" : ".\n"}]
+    return $md
+}
+
+# IIP3 (and P1dB) per column and band against the available power, the
+# pin-referred readings and the input impedance beside them.
+proc holif::signoff::linearity_section {fig corners} {
+    set md "\n## Linearity against the available power\n\n"
+    set rows ""
+    foreach c $corners {
+        if {![dict exists $fig $c ip]} continue
+        foreach band {low high} {
+            if {![dict exists $fig $c ip $band]} continue
+            set ip [dict get $fig $c ip $band]
+            set cells [list $c $band]
+            if {[dict exists $ip iip3]} {
+                lassign [dict get $ip zin] f re im
+                lappend cells [holif::datasheet::fmt [dict get $ip iip3]] [format %.2f [dict get $ip iip3_pin]] [format %.2f [dict get $ip pin_over_av]] \
+                    [string trim [lindex [split [zin_text [dict get $ip zin]] :] 1]] [format %.1f [s11_db $re $im]] \
+                    [format "%.2f / %.2f" [dict get $ip fund_slope] [dict get $ip im3_slope]]
+            } else {
+                lappend cells - - - - - -
+            }
+            foreach k {p1db p1db_pin} { lappend cells [expr {[dict exists $ip $k] ? [holif::datasheet::fmt [dict get $ip $k]] : "-"}] }
+            append rows "| [join $cells { | }] |\n"
+        }
+    }
+    if {$rows eq ""} { return "${md}- not run in this form's columns (or every run failed: see the failed runs above).\n" }
+    append md "Judged: the available-power figures (the specification's definition, the source's available power per tone). The pin-referred ones read higher by 20 log10(2 |Vpin|/|Voc|) (the pin - available column, the lower two-tone level); Zin and S11 from the same two-tone run at its 30 MHz tone.\n\n"
+    append md "| column | band | IIP3, available (dBm, judged) | IIP3 at the pins (dBm) | pin - available (dB) | Zin | S11 (dB) | slopes fund / IM3 (dB/dB) | P1dB, available (dBm) | P1dB at the pins (dBm) |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    append md $rows
+}
+
+# Cells not run in this form (n/r), each named: every one is listed in
+# tests/cases/unmet.tcl (tests/signoff.test holds it to that).
+proc holif::signoff::not_run_text {spec meas corners} {
+    set out {}
+    set rows [holif::spec::rows $spec]
+    # a column with no row run is named once
+    set whole [lmap c $corners {
+        set run [lmap r $rows { expr {[dict exists $meas $r $c] && [dict get $meas $r $c] ni {n/r MISSING} ? $r : [continue]} }]
+        expr {[llength $run] ? [continue] : $c}
+    }]
+    foreach c $whole { lappend out "column $c (every row)" }
+    foreach r $rows {
+        set cs [lmap c $corners { expr {$c ni $whole && [dict exists $meas $r $c] && [dict get $meas $r $c] eq "n/r" ? $c : [continue]} }]
+        if {[llength $cs]} { lappend out "$r: [join $cs {, }]" }
+    }
+    if {![llength $out]} { return "" }
+    return "\nn/r (not run in this form, each listed in tests/cases/unmet.tcl): [join $out {; }].\n"
+}
+
+# Runs that failed and figures that could not be made, in full.
+proc holif::signoff::failed_runs_text {fig corners} {
+    set out {}
+    foreach c $corners {
+        if {![dict exists $fig $c failed]} continue
+        dict for {g why} [dict get $fig $c failed] { lappend out "- $c, $g: [string map {\n { }} $why]" }
+    }
+    if {[dict exists $fig mc failed]} { lappend out "- Monte Carlo: [string map {\n { }} [dict get $fig mc failed]]" }
+    if {![llength $out]} { return "" }
+    return "\nRuns that failed or gave no figure (their rows read FAILED in that column):\n[join $out \n]\n"
 }
 
 # Differential input impedance: "f GHz: R + jX ohm".

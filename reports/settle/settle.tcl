@@ -52,7 +52,7 @@ set res [holif::runner::run $all]
 proc figures {res m} {
     set t [holif::measure::irr_figures $res [dict get $m tone]]
     set ss [dict create]
-    foreach band {low high} { dict set ss $band [lrange [lsearch -exact -inline -index 0 -real [dict get $t $band gain_iq] 30e6] 1 2] }
+    foreach band {low high} { dict set ss $band [holif::measure::small_signal $t $band] }
     set ip [holif::measure::ip_figures $res [dict get $m ip] $ss]
     dict create tone $t ip $ip
 }

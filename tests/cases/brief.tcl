@@ -11,7 +11,10 @@
 # the row is the range over which every other row passes (issue 12).
 # band_select carries the IRR1 limit: the other band's tone is the first
 # image of the selected band.  mc_yield: the share of Monte Carlo samples
-# whose worst IRR is at least sample_min.
+# whose worst IRR is at least sample_min.  iq_sequence: the wanted sideband
+# must come out in the sequence the specification names (Q lagging I,
+# arg(Q/I) = -90 deg, in both bands; issue 24); a deviation past 90 deg
+# either way is the other sequence, so 90 deg is the limit.
 rows {
     supply      {dir range limit {1.08 1.32} unit V nominal 1.2}
     current     {dir max   limit 12   unit mA}
@@ -23,6 +26,7 @@ rows {
     mc_yield    {dir min   limit 90   unit %  sample_min 30}
     iip3        {dir min   limit -5   unit dBm}
     nf          {dir max   limit 20   unit dB}
+    iq_sequence {dir max   limit 90   unit deg}
 }
 
 # Rows the kit reports with no limit of the brief's.
