@@ -34,6 +34,11 @@ gain_better_output|lib/holif/measure.tcl|s/lappend gain \[list \$f \[expr \{min\
 irr_better_output|lib/holif/measure.tcl|s/\$j < \[lindex \$best 0\]\}/\$j > [lindex \$best 0]}/|spec.test
 no_lowpass|benches/tone.tcl|s/lpf 2/lpf 0/|bench.test
 floor_reach_15|lib/holif/signoff.tcl|s/variable floor_reach 20.0/variable floor_reach 15.0/|spec.test
+iip3_on_pins|lib/holif/measure.tcl|s/set iip3 \[expr \{\$a0 \+ \(\$f0 - \$i0\)\/2.0\}\]/set iip3 [expr {\$p0 + (\$f0 - \$i0)\/2.0}]/|spec.test
+p1db_sign|lib/holif/measure.tcl|s/lappend pts \[list \$a \[expr \{\$g0 \+ \$d - \$ga\}\]\]/lappend pts [list \$a [expr {\$g0 - \$d - \$ga}]]/|spec.test
+iq_unsigned|lib/holif/signoff.tcl|s/lappend pe \[iq_deviation \$ph\]/lappend pe [expr {abs([iq_deviation \$ph])}]/|spec.test
+iq_sequence_least|lib/holif/signoff.tcl|s/\$d > \$w\}/\$d < \$w}/|spec.test
+rows_need_tone|lib/holif/signoff.tcl|s/if \{!\[dict exists \$fig \$corner\]\} \{\n            # a column the form lists but does not simulate/if {![dict exists \$fig \$corner tone]} {\n            # a column the form lists but does not simulate/|spec.test
 EOF
 )
 want=("$@")

@@ -477,6 +477,14 @@ test rows-2 {a rejected IIP3 prints REJECTED FAIL, never n/r; a failed run print
         [llength [lsearch -all -glob $fails iip3:*]] [llength [lsearch -all -glob $fails gain:*]] [dict get $meas p1db slow]
 } -result {1 {FAILED (run slow/low-rf failed: singular matrix: x (deck d, log l))} 1 1 1 n/r}
 
+test rows-2a {tone figures that cannot give a row (no I/Q phase) fail the tone rows of that column by name, never abort the table or pass} -body {
+    set t [tone_fig {-90 -90 -90} {-90 -90 -90}]
+    foreach b {low high} { dict unset t $b iq }
+    set meas [holif::signoff::rows $::spec [dict create typ [dict create planned {tone iip3} tone $t]] typ]
+    list [string match "FAILED (no figure: *" [dict get $meas iq_sequence typ]] [string match "FAILED (no figure: *" [dict get $meas gain typ]] \
+        [dict get [holif::datasheet::cells $::spec $meas typ] iq_sequence typ verdict] [dict get $meas iip3 typ]
+} -result {1 1 fail MISSING}
+
 test rows-3 {a column the form does not simulate is n/r in every row; a simulated column's rows of a bench not run are n/r, of a bench run are figures} -body {
     set meas [holif::signoff::rows $::spec [dict create typ [dict create planned tone tone [tone_fig {-90 -90 -90} {-90 -90 -90}]]] {typ fast}]
     list [dict get $meas gain fast] [dict get $meas supply fast] [dict get $meas gain typ] [dict get $meas iip3 typ] [dict get $meas nf typ] [dict get $meas supply typ]

@@ -333,7 +333,14 @@ proc holif::signoff::rows {spec fig corners {layout {}}} {
                 nr      { foreach r $rws { dict set meas $r $corner n/r } }
                 missing { foreach r $rws { dict set meas $r $corner MISSING } }
                 failed  { foreach r $rws { dict set meas $r $corner [failed_value [lindex $st 1]] } }
-                ran     { set meas [rows_$group $meas $corner $d] }
+                ran     {
+                    # figures that cannot give their rows fail them, by name
+                    if {[catch {rows_$group $meas $corner $d} m]} {
+                        foreach r $rws { dict set meas $r $corner [failed_value "no figure: $m"] }
+                    } else {
+                        set meas $m
+                    }
+                }
             }
         }
     }
