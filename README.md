@@ -83,9 +83,36 @@ How the figures are read (issue 13):
   matched (about 852 - j2218 ohm at 2.4 GHz and 400 - j875 ohm at 5.7 GHz at
   typical), so the gain against the source's available voltage reads about
   5.6-5.9 dB higher; the datasheet prints the input impedance per column and
-  the available-voltage gain, which is what the NF is referred to.  IIP3 and
-  P1dB are referred to the pin voltage, as the power it would deliver to
-  100 ohm differential.
+  the available-voltage gain, which is what the NF is referred to.
+- **IIP3 and P1dB against the available source power** (issue 24, the
+  specification's definition: each tone's source has P = Voc^2/(8 * 100 ohm)
+  available).  The pin-referred readings (the power the pin voltage would
+  deliver to 100 ohm) read higher by 20 log10(2 |Vpin|/|Voc|), about 5.6-5.9
+  dB on today's unmatched input; they are printed beside the judged figures
+  with the input impedance and S11 against 100 ohm (section "Linearity
+  against the available power" of the datasheet).  The input counts as
+  matched where S11 <= -10 dB in both bands; the datasheet names the columns
+  where it is and says the judged figure is the available-power one.  The
+  slopes (1 +- 0.1, 3 +- 0.3 dB/dB) are taken against the available power.
+  P1dB is the available power where the gain from the source (output over
+  Voc/2) falls 1 dB below its small-signal value.
+- **I/Q sequence** (issue 24): a phasor X stands for x(t) = re cos(wt) - im
+  sin(wt) = |X| cos(wt + arg X); the schematic reads arg(Q/I) = -90.0 deg in
+  both bands at 30 MHz (Q lags I by 90 deg), the wanted sequence.
+  `iq_phase_err` is the signed deviation arg(Q/I) + 90 deg (wrapped to
+  (-180, 180]) at 30 MHz, its larger magnitude over the bands with its sign;
+  the row `iq_sequence` (limit 90 deg) is the largest |deviation| over every
+  IF point of both bands and fails when the wanted tone comes out in the
+  other sequence (`holif::signoff::iq_sequence`, signature
+  `iq_sequence 180.0 deg against <= 90` for I and Q swapped).
+- **Cells**: each bench's rows stand apart from the others' (a column with
+  two-tone runs and no tone runs prints its IIP3).  n/r means only "not run
+  in this form": the datasheet lists every such cell and the unmet list
+  holds each.  A rejected IIP3 prints `REJECTED FAIL`; a run that failed
+  (ngspice error, no result) or a figure that could not be made prints
+  `FAILED (...) FAIL` naming the run and the reason, in that bench's rows of
+  that column only, and the datasheet lists each failed run in full
+  (`holif::runner::run_partial`; the bias check still stops the sign-off).
 - **The whole band**: gain, IRR1 and IRR2 at 15, 20, ..., 45 MHz (a 200 ns
   window), both bands, on I and Q.  A wanted tone and an image tone of one IF
   land on the same output bin, so each kind (wanted, first image, second
@@ -201,6 +228,12 @@ where every other row passes in that column, and the columns must reach
 | extracted netlists' supply current within 5 % | `holif::current_within` | `flow-op-1` (5.00 % passes, 5.01 % fails) |
 | a fault is caught only by its signature | `holif::faultsuite::outcome` | `fault-outcome-1` (another rule, no report, a pass), `fault-outcome-2`, each fault in `faults.test` |
 | the unmet list (unlisted failure, listed pass) | `holif::unmet` | `unmet-3..8`, `signoff-2`, `signoff-3` |
+| output sequence (90 deg) | `holif::signoff::iq_sequence` | `gate-20` (+89 and -89 deg pass, +91 and -91 fail, in either band), `gate-21` (worst over the points in either order; the swapped signature), `gate-19` (the phasor convention) |
+| signed I/Q phase error | `holif::signoff::iq_deviation`, `rows_tone` | `gate-22` (sign kept; the larger magnitude in either band order) |
+| IIP3 judged on the available power | `holif::measure::ip_figures`, the iip3 row | `gate-17` (-5.00 passes, -5.01 fails, -4.99 passes, whatever the pin reading), `gate-14a` (recomputed by hand from the pin-referred IIP3 and \|Vpin\|/\|Voc\|), `gate-14b` (worse output in either order) |
+| P1dB against the available power | `holif::measure::ip_figures` | `gate-16`, `gate-16a` (a pin voltage that moves with level), `gate-16b` (worse output in either order) |
+| input matched (S11 <= -10 dB both bands, informational) | `holif::signoff::matched` | `gate-23` (-10.00 dB matched, -9.99 not, either band) |
+| n/r only for what the form does not run; REJECTED and failed runs FAIL | `holif::signoff::rows`, `simulate` | `rows-1..4`, `datasheet-6`, `runner-5a` |
 | every transient bounded by a count | `holif::runner::check_bound`, `parse` | `runner-10` (past its bound: a failed run naming the deck), `runner-11` (no bound: refused), `bench-19` |
 | trnoise seeded | `holif::runner::trnoise_seed` | `runner-12` (same seed repeats, another differs), `runner-13`, `bench-20` |
 | runs reported as they end | `holif::runner` | `runner-8` (markers, no timing) |
@@ -227,6 +260,20 @@ Every ngspice run goes to `build/<block>/<bench>/<corner>/<run>/` with its
 deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
+
+## Status (2026-12-17, issue 24 items 3-5: I/Q sequence, linearity against the available power, cells)
+
+The circuit did not change; what the datasheet judges did:
+
+- **IIP3 against the available source power** fails at slow: -5.17 dBm (low band; high band
+  -4.18), against 0.73 dBm (1.52) read at the pins: the unmatched input (813 - j2359 ohm at
+  2.4 GHz, S11 -0.2 dB at slow) put the pin-referred reading 5.90 dB (5.70) higher.  Slopes
+  0.93 and 2.89 dB/dB.  The cell is on the unmet list (iip3/schematic/slow, issue 28); typical
+  and fast are not run in the short form.
+- **I/Q sequence**: at slow the wanted tone comes out in the wanted sequence at every IF point of
+  both bands, worst deviation 0.04 deg (`iq_sequence` passes); `iq_phase_err` -0.01 deg (signed).
+- Both from `taskset -c 5-7 tclsh bin/holif signoff --form short --corners slow --benches tone,ip
+  --layout no` on commit 68f2a24, 2026-12-17 (10 runs, 649 s on three shared cores).
 
 ## Status (2026-12-17, session 7)
 
