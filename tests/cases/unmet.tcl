@@ -157,7 +157,7 @@ post_floors {
 }
 iq_sequence/extracted/slow {
     item "output sequence after extraction (RC view): the wanted tone with Q lagging I, worst over every IF point of both bands" view extracted corner slow form short
-    best "arg(Q/I) 162.80 deg at 30 MHz in the low band, -107.2 deg from the wanted sequence (holif signoff --form short --post-corners typ,slow,fast, the datasheet of commit b61312e, run 2026-12-17; the other IF points were not printed)" limit "<= 90 deg"
+    best "125.54 deg from the wanted sequence (low band, 15 MHz; -106.92 deg at 30 MHz; high band up to 122.49 deg) (holif signoff --form short --corners slow --benches tone --layout yes, 2026-12-17, commit 68f2a24)" limit "<= 90 deg"
     issue 32 reason "after extraction at slow the block has no gain left (about -120 dB from the pins, the supply wiring's IR drop): what its outputs hold is no wanted tone in either sequence"
     judge {cell extracted iq_sequence slow}
 }
@@ -187,7 +187,7 @@ supply/extracted/typ {
 }
 supply/extracted/slow {
     item "supply range after extraction: every other row at 1.08 V" view extracted corner slow form short
-    best "gain fails at 1.08 V (the datasheet of commit b61312e, run 2026-12-17); nf not measured in the short form" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    best "gain, irr1, irr2, band_select and iq_sequence fail at 1.08 V (holif signoff --form short --corners slow --benches tone --layout yes, 2026-12-17, commit 68f2a24); nf not measured in the short form" limit "every row passes at 1.08, 1.2 and 1.32 V"
     issue 32 reason "follows the post-layout gain and NF"
     judge {cell extracted supply slow}
 }

@@ -274,6 +274,10 @@ The circuit did not change; what the datasheet judges did:
   both bands, worst deviation 0.04 deg (`iq_sequence` passes); `iq_phase_err` -0.01 deg (signed).
 - Both from `taskset -c 5-7 tclsh bin/holif signoff --form short --corners slow --benches tone,ip
   --layout no` on commit 68f2a24, 2026-12-17 (10 runs, 649 s on three shared cores).
+- **After extraction** (RC view, slow) the sequence row fails: 125.54 deg from the wanted sequence
+  (low band, 15 MHz), the block having no gain left (-121.71 dB from the pins); listed as
+  iq_sequence/extracted/slow (issue 32).  From `taskset -c 5-7 tclsh bin/holif signoff --form
+  short --corners slow --benches tone --layout yes` on commit 68f2a24, 2026-12-17.
 
 ## Status (2026-12-17, session 7)
 
