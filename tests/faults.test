@@ -62,6 +62,22 @@ test fault-patch-2 {a patch that no longer applies is an error of the suite, nev
     list $st [string match "*does not apply*" $why]
 } -result {error 1}
 
+# A check whose run failed, or whose results are missing, is an error of
+# the suite in the copy's judge, never a pass or a catch (made-up results:
+# no simulation).
+test fault-judge-1 {the simulation judge: a failed run and a missing result are errors naming the run} -body {
+    set d [scratch faults-judge]
+    set h [open $d/jobs.tcl w]; puts $h {jobs {} meta {bias typ-fx/bias}}; close $h
+    set out {}
+    foreach {tag res} {failed {values {} failed {typ-fx/bias {ngspice error: no such model}}} missing {values {} failed {}}} {
+        set h [open $d/results-$tag.tcl w]; puts $h $res; close $h
+        exec tclsh [file join $::ROOT tests faults sim.tcl] judge downconverter fx {bias_stop {fail *}} $d/results-$tag.tcl "" $d/judged.tcl
+        set h [open $d/judged.tcl]; set j [read $h]; close $h
+        lappend out [lindex [dict get $j checks bias_stop] 0] [string match "*typ-fx/bias*" [lindex [dict get $j checks bias_stop] 2]]
+    }
+    set out
+} -result {error 1 error 1}
+
 # No product file carries a fault switch or names a planted fault: faults
 # live only in tests/.  Checked: every file git lists under the product's
 # folders, for the words plant/planted/planting, the names of the old

@@ -7,7 +7,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require holif::spec
 package require holif::measure
 package require holif::signoff
-package require holif::fault
 package require holif::hand
 
 set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]

@@ -13,7 +13,7 @@
 # image of the selected band.  mc_yield: the share of Monte Carlo samples
 # whose worst IRR is at least sample_min.  iq_sequence: the wanted sideband
 # must come out in the sequence the specification names (Q lagging I,
-# arg(Q/I) = -90 deg, in both bands; issue 24); a deviation past 90 deg
+# arg(Q/I) = -90 deg, in both bands); a deviation past 90 deg
 # either way is the other sequence, so 90 deg is the limit.
 rows {
     supply      {dir range limit {1.08 1.32} unit V nominal 1.2}

@@ -29,6 +29,7 @@ regexp -line {^\s*subckt\s+(\S+)} $spec -> cell
 set sch [file join $bdir $nl]
 set B [file join $::holif::BUILD $cell]
 set out [holif::stepdir $cell faultcheck]
+file delete [file join $out check.tcl]
 foreach t $only { if {$t ni {kdrc klvs netgen soft mdrc iface}} { puts "ERROR: unknown tool '$t' (kdrc klvs netgen soft mdrc iface)"; exit 2 } }
 
 proc say {msg} { puts $msg; flush stdout }

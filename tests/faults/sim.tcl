@@ -116,19 +116,24 @@ proc judge {spec name checks results control} {
                 dict set out $check [list $verdict $sig $sig]
             }
             gain_moved {
-                # the control compares with itself (a move of 0 dB)
-                if {$control eq ""} {
-                    set g0 [dict get $figures gain30]
-                } elseif {![file readable $control] || ![dict exists [slurp_dict $control] figures gain30]} {
-                    dict set out $check [list error "" "no control gain to compare with ($control)"]; continue
-                } else {
-                    set g0 [dict get [slurp_dict $control] figures gain30]
+                if {![dict exists $figures gain30] || ![string is double -strict [dict get $figures gain30]]} {
+                    dict set out $check [list error "" "no gain at 30 MHz in the low band"]; continue
                 }
                 set g1 [dict get $figures gain30]
+                # the control is the reference the faults move from: its
+                # check is that it reads a gain
+                if {$control eq ""} {
+                    set sig [format "gain %.2f dB at 30 MHz, low band (the reference)" $g1]
+                    dict set out $check [list pass $sig $sig]; continue
+                }
+                if {![file readable $control] || ![dict exists [slurp_dict $control] figures gain30]} {
+                    dict set out $check [list error "" "no control gain to compare with ($control)"]; continue
+                }
+                set g0 [dict get [slurp_dict $control] figures gain30]
                 set d [expr {abs($g1 - $g0)}]
                 set sig [format "gain moved %.2f dB" $d]
                 # a move past the list's threshold fails the comparison
-                set verdict [expr {$d > $expect ? "fail" : "pass"}]
+                set verdict [expr {$d > double($expect) ? "fail" : "pass"}]
                 dict set out $check [list $verdict $sig [format "%s (%.2f -> %.2f dB, threshold %s dB)" $sig $g0 $g1 $expect]]
             }
             mc_spread {

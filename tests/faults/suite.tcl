@@ -153,54 +153,73 @@ proc faultsuite::run_sim {faults trees} {
     lsort -index 0 -command {apply {{a b} { expr {$a eq "control" ? -1 : ($b eq "control" ? 1 : [string compare $a $b])} }}} $out
 }
 
-# Layout faults: the product's layout flow first (the control, and the
-# Magic output that the "layout clean" faults start from), then every
-# fault's copy in parallel.
+# Start tests/faults/layout.tcl in a tree; finish reads its check record
+# ({results signature error}; an error record when it wrote none).
+proc faultsuite::start {tree mode tools} {
+    variable block
+    set cmd [list env -u HOLIF_BUILD tclsh [file join $tree tests faults layout.tcl] $block $mode [file join [holif::tools::root] build] $tools]
+    open |[concat $cmd [list 2>@1]] r
+}
+proc faultsuite::finish {ch tree} {
+    variable block
+    set txt [read $ch]; catch {close $ch}
+    set cf [file join $tree build $block faultcheck check.tcl]
+    set r [dict create results {} signature {} error "no check record ([string range [string trim $txt] end-300 end])"]
+    if {[file readable $cf]} { set r [slurp $cf] }
+    return $r
+}
+
+# Layout faults: the product's own tree runs the same checks first (the
+# control, with every tool the faults use; its Magic output is what the
+# "layout clean" faults start from), beside the "layout rebuild" faults;
+# then the "layout clean" faults.  Every copy runs tests/faults/layout.tcl.
 proc faultsuite::run_layout {faults trees} {
     variable block; variable layout_checks
     set root [holif::tools::root]
     set out {}
-    set rc [catch {exec env -u HOLIF_BUILD tclsh [file join $root flow signoff_layout.tcl] [file join $root blocks $block] 2>@1} msg]
-    set sumf [file join $root build $block layout summary.tcl]
-    set sum {}
-    if {[file readable $sumf]} { set sum [slurp $sumf] }
-    foreach {check key good} {klayout_drc klayout_drc 0 magic_drc magic_drc 0 netgen_lvs netgen_lvs pass klayout_lvs klayout_lvs pass soft_connections soft_connections pass} {
-        if {![dict exists $sum $key]} {
-            lappend out [list control $check $good MISSING error "clean layout flow wrote no $key ([string range $msg end-200 end])"]
-            continue
-        }
-        set v [lindex [dict get $sum $key] 0]
-        # -1: the tool wrote no report
-        set o [expr {$v eq $good ? "pass" : ($v eq "-1" ? "error" : "fail")}]
-        lappend out [list control $check $good $v $o "clean layout"]
-    }
-    set chans {}
+    set tools {}
+    set rebuild {}; set clean {}
     dict for {name f} $faults {
         lassign [dict get $f run] kind mode
         if {$kind ne "layout"} continue
+        foreach c [dict keys [dict get $f checks]] { lappend tools [dict get $layout_checks $c] }
         lassign [dict get $trees $name] st tree
         if {$st ne "ok"} {
             dict for {c e} [dict get $f checks] { lappend out [list $name $c [lindex $e 0] error error $tree] }
             continue
         }
-        set tools [lmap c [dict keys [dict get $f checks]] { dict get $layout_checks $c }]
-        set cmd [list env -u HOLIF_BUILD tclsh [file join $tree tests faults layout.tcl] $block $mode [file join $root build] $tools]
-        dict set chans $name [list [open |[concat $cmd [list 2>@1]] r] $tree]
+        if {$mode eq "rebuild"} { lappend rebuild $name } else { lappend clean $name }
+    }
+    set tools [lsort -unique $tools]
+    set chans [dict create]
+    set cch [start $root rebuild $tools]
+    foreach name $rebuild {
+        set tree [lindex [dict get $trees $name] 1]
+        dict set chans $name [list [start $tree rebuild [lmap c [dict keys [dict get $faults $name checks]] { dict get $layout_checks $c }]] $tree]
+    }
+    # the control: every tool must pass on the product's layout
+    set cr [finish $cch $root]
+    set back [dict create]
+    dict for {c t} $layout_checks { dict set back $t $c }
+    foreach t $tools {
+        set c [dict get $back $t]
+        if {![dict exists $cr results $t]} { lappend out [list control $c pass "not run" error [dict get $cr error]]; continue }
+        lassign [dict get $cr results $t] verdict line
+        lappend out [list control $c pass $verdict [expr {$verdict eq "pass" ? "pass" : ($verdict eq "error" ? "error" : "fail")}] $line]
+    }
+    foreach name $clean {
+        set tree [lindex [dict get $trees $name] 1]
+        dict set chans $name [list [start $tree clean [lmap c [dict keys [dict get $faults $name checks]] { dict get $layout_checks $c }]] $tree]
     }
     dict for {name c} $chans {
         lassign $c ch tree
-        set txt [read $ch]; catch {close $ch}
-        set cf [file join $tree build $block faultcheck check.tcl]
-        set res {}; set sig {}; set err "no check record ([string range [string trim $txt] end-300 end])"
-        if {[file readable $cf]} {
-            set r [slurp $cf]
-            set res [dict get $r results]; set sig [dict get $r signature]; set err [dict get $r error]
-        }
+        set r [finish $ch $tree]
+        set res [dict get $r results]; set sig [dict get $r signature]
         dict for {check e} [dict get $faults $name checks] {
             lassign $e expect pattern
             set tool [dict get $layout_checks $check]
             if {![dict exists $res $tool]} {
-                lappend out [list $name $check $expect "not run" error $err]
+                lappend out [list $name $check $expect "not run" error [dict get $r error]]
                 continue
             }
             lassign [dict get $res $tool] verdict line

@@ -229,6 +229,9 @@ where every other row passes in that column, and the columns must reach
 | a fault is caught only by its signature | `faultsuite::outcome` (`tests/faults/suite.tcl`) | `fault-outcome-1` (another rule, no report, a pass; an expected pass that fails), `fault-outcome-2`, each fault in `faults.test` |
 | a fault is a patch applied to a copy; one that no longer applies is an error | `faultsuite::copy_tree` | `fault-patch-1` (every patch says it is a deliberate test bug), `fault-patch-2` (a stale patch) |
 | no product file carries a fault switch | `faults.test` | `fault-product-1`, `fault-product-2` (the scan finds the old switch and a fault's name, nothing in a plain line) |
+| a fault's failed or missing run is an error, never a catch | `tests/faults/sim.tcl judge` | `fault-judge-1` (a failed run, a missing result) |
+| LVS alone fails the block with one device's W just past its tolerance and with two ports swapped in a cell's line | netgen and KLayout LVS (`flow/netgen_lvs.tcl`, `flow/klayout_lvs.tcl`) | `fault-lvs_w_past-*` (1.5 %: both fail, both DRC pass), `fault-lvs_w_inside-*` (0.5 %: netgen passes, KLayout's 1e-6 fails), `fault-port_swap-*` (both fail, the interface check passes) |
+| the wanted tone in the other sequence fails the sequence row | `holif::signoff::iq_sequence` | `fault-iq_swap-iq_sequence` (I and Q swapped inside the block: 180.0 deg) |
 | a fault a check no longer catches is listed | `holif::unmet` judge `fault` | `unmet-6b` (caught or passed: met; slipped or error: unmet; not run: unknown) |
 | the unmet list (unlisted failure, listed pass) | `holif::unmet` | `unmet-3..8`, `signoff-2`, `signoff-3` |
 | output sequence (90 deg) | `holif::signoff::iq_sequence` | `gate-20` (+89 and -89 deg pass, +91 and -91 fail, in either band), `gate-21` (worst over the points in either order; the swapped signature), `gate-19` (the phasor convention) |
@@ -264,9 +267,25 @@ deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
 `nproc`, one thread each.  A run that fails or does not converge is
 reported with its deck's path and never turns into a number.
 
-## Status (2026-12-17, issue 24 items 3-5: I/Q sequence, linearity against the available power, cells)
+## Status (2026-12-17, issue 24: faults as patches, LVS damage on the block, I/Q sequence, linearity against the available power)
 
-The circuit did not change; what the datasheet judges did:
+The circuit and the layout did not change; what the tests plant and what the datasheet judges did:
+
+- **Planted faults are patches** (`tests/cases/faults/*.patch`, list in `tests/cases/faults.tcl`,
+  how they run in `tests/faults/README.md`): the suite copies the tree under `build/`, applies the
+  patch with `git apply` and runs the listed checks in the copy with the copy's own code; the
+  control runs them in the product's tree.  The layout library's fault switches (`FAULT`, the
+  `fault` proc and its five branches) and the benches' `lo1_seq` and `iref_mode` parameters are
+  gone; `faults.test` fails if a product file names a planted fault or an old switch.  17 faults,
+  each caught by its signature (or, for the case just inside netgen's tolerance, passed by netgen).
+- **LVS damage on the block**: mixer_rf's switch XMS1 drawn 1.5 % wide (2.03 um per finger
+  against 2.00) fails netgen (property error, delta 1.49 % against its 1 % cutoff) and KLayout
+  (mixer_rf NoMatch) with both DRC decks clean; drawn 0.5 % wide it passes netgen and fails
+  KLayout, whose tolerance is a relative 1e-6 (the kit's deck sets none for MOS); mixer_if's
+  `outp outn` swapped in the schematic after the layout was drawn fails both (netgen: top level
+  pin matching; KLayout: M2A-M2D and fip/fin mismatch) while the interface check passes.
+- **I/Q output swap** (`iq_swap.patch`, the polyphase's I outputs on the Q pins): the output
+  sequence row reads 180.0 deg against <= 90 and fails; gain and IRR would not have shown it.
 
 - **IIP3 against the available source power** fails at slow: -5.17 dBm (low band; high band
   -4.18), against 0.73 dBm (1.52) read at the pins: the unmatched input (813 - j2359 ohm at
