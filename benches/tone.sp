@@ -16,7 +16,7 @@
 .include {{NETLIST}}
 .temp {{TEMP}}
 * reltol 3e-4 (was 1e-4): half the run time; against 1e-4 the gains moved
-* by <= 0.015 dB (an uncommitted script of session 3, not repeatable here);
+* by <= 0.015 dB (an uncommitted script of 2026-12-16, not repeatable here);
 * 1e-3 read the same as 3e-4.
 .options {{SOLVER}} method=gear maxord=2 reltol={{RELTOL}} abstol=1e-13 vntol=1e-7
 

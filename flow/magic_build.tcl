@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Build a cell with its Magic Tcl layout script, then in the SAME Magic session
+# Build a cell with its Magic Tcl layout script, then in the SAME Magic process
 # (a reloaded .mag loses the rppd contact-bar hint) run drc(full), write GDS and
 # extract for LVS.
 #   tclsh flow/magic_build.tcl <layout_script.tcl> <cell>

@@ -7,7 +7,7 @@
 # 8.5 ohm; flow/rcx.tcl extracts R with KLayout and is held to hand values
 # by flow/testcell/rc_check.tcl.
 # Output build/<cell>/pex/<cell>_<mode>.spice: one .subckt <cell> with the
-# same ports as the schematic. The layout is rebuilt in a fresh session
+# same ports as the schematic. The layout is rebuilt in a fresh Magic process
 # (reloading a saved .mag loses the rppd contact-bar hint) and flattened.
 # Each rppd body comes out as a node touched only by coupling capacitors,
 # which ngspice rejects as a singular matrix: capacitors with a terminal on
@@ -17,7 +17,7 @@ source [file join [file dirname [file normalize [info script]]] lib common.tcl]
 proc holif::pex {script cell {mode c}} {
     if {$mode ne "c"} { holif::outcome FAIL "pex $cell: mode '$mode': Magic extracts capacitance only here (c); the RC view is flow/rcx.tcl" }
     set dir [holif::stepdir $cell pex]
-    # its own Magic session, writing .mag/.ext in its own place
+    # its own Magic process, writing .mag/.ext in its own place
     set wdir [file join $dir work_$mode]
     file mkdir $wdir
     set flat ${cell}_flat

@@ -11,7 +11,7 @@
 #   'op' loads of the schematic and both post-layout netlists (op_sch,
 #   op_c, op_rc).
 # Independent steps overlap, at most -jobs at a time (default: nproc, at
-# least 2): the PEX run rebuilds the layout in its own Magic session, so it
+# least 2): the PEX run rebuilds the layout in its own Magic process, so it
 # starts with the build; DRC, both LVS and render wait for gds_post.
 # Writes build/<cell>/layout/summary.tcl (a Tcl dict) and exits 1 if any
 # check fails.

@@ -268,7 +268,8 @@ test bench-18 {two two-tone levels per band always; the single-tone P1dB levels 
 # The plain-DFT reference settles 1 us: a Monte Carlo sample's mismatch
 # offsets still drift through the polyphase's slow mode after 500 ns, and a
 # plain DFT read there 39.1 dB where the fit read 50.1 dB (CI of 064834a);
-# after 1 us 50.21 dB against the fit's 50.11 dB (session 6, this test run alone).
+# after 1 us 50.21 dB against the fit's 50.11 dB (this test alone, 2026-12-17, before
+# commit 2e80c9d).
 test bench-17 {MC seed 1000, low band: least-squares phasor at the kit's settle agrees with a plain DFT after 1 us} -body {
     # The wanted gain does not move with the settle (0.00 dB, reports/settle):
     # the long run reads the second images only, against the fit's wanted run.

@@ -270,7 +270,7 @@ proc holif::lay::place_device {inst nodes model params x0} {
             return [list x1 $x0 x2 [expr {$cx + $hw}] top [expr {$yi+2.5}] bot [expr {-$hh}] terms $terms]
         }
         default {
-            # a child cell built earlier in this session
+            # a child cell built earlier in this Magic run
             variable cells
             if {![info exists cells($model)]} { error "$inst: cell $model not built" }
             set info $cells($model)

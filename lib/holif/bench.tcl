@@ -478,11 +478,11 @@ proc holif::bench::write {path text} {
 # folder (time and process id), so two sign-offs running at once never
 # share a deck or a log.
 proc holif::bench::rundir {spec args} {
-    variable session
-    if {![info exists session]} {
-        set session [clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]
+    variable invocation
+    if {![info exists invocation]} {
+        set invocation [clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]
     }
-    file join [holif::tools::root] build [dict get $spec block] runs $session {*}$args
+    file join [holif::tools::root] build [dict get $spec block] runs $invocation {*}$args
 }
 
 # The bound of a transient (holif::runner::check_bound): accepted time

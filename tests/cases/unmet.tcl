@@ -277,7 +277,7 @@ matched_layout {
 }
 wiring_budget {
     item "short, symmetric HF nets held to a written wiring budget" view - corner -
-    best "RF gate 134 fF over ~1 mm, LO2 gates 99-114 fF, I/Q copies 577-629 um apart (issue 17)" limit "every named net within its budget (issue 16's file)"
+    best "RF gate 134 fF over ~1 mm, LO2 gates 99-114 fF, I/Q copies 577-629 um apart (issue 17)" limit "every named net within its budget (the budget file of issue 27)"
     issue "27, 30" reason "no budget file, one-row floorplan"
     judge {check wiring_budget}
 }

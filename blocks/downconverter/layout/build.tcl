@@ -48,7 +48,7 @@ set ::holif::lay::pinat(lo1_polarity_switch) {ap xt1 an xt2 gp xt3 gn xt4}
 # crossed devices, outputs on the straight ones): alone, each pinning left
 # the crossed path about 1 deg off the straight one, in opposite directions
 # (-1.1 and +0.9 deg at the Q mixer gates after extraction); the pair reads
-# 0.1-0.3 deg (an uncommitted script, not repeatable here, DESIGN.md session 4).
+# 0.1-0.3 deg (an uncommitted script of 2026-12-16, not repeatable here; DESIGN.md, "Post-layout IRR1 of the fourth pass").
 set ::holif::lay::pinat(lo1_polarity_switch_b) {ap xt4 an xt3 gp xt1 gn xt2}
 
 # The I and Q groups of the HF row: nets shared by both (RF gate, LO2, IF2)

@@ -93,7 +93,7 @@ corners), render, and ngspice `op` loads of the schematic and both PEX netlists
 (`set num_threads=1`, kit .spiceinit beside the deck, mos_tt/res_typ/cap_typ,
 vdd 1.2 V, 100 uA from vdd into iref, LO and RF pins 0 V, s1 1.2 V, s2 0).
 Steps overlap up to `-jobs` (default nproc, min 2): PEX rebuilds the layout
-in its own Magic sessions so it starts with the build; DRC, both LVS and render
+in its own Magic process so it starts with the build; DRC, both LVS and render
 wait for gds_post. Writes `build/<cell>/layout/summary.tcl`, a dict: area_mm2,
 bbox_um, aspect, magic_drc (+ magic_drc_rules: error areas per rule from
 `drc listall why`, which can exceed the count), klayout_drc (+ per rule from
@@ -107,7 +107,7 @@ vss drop), figures_unmet, png, elapsed_s per step, wall_s, result, failed.
 Exit 1 if any check fails, including a C-view supply current more than 5 %
 off the schematic's and any soft connection.  IR drop and EM are figures of
 the block: the outcome line names them when they are not met, the sign-off
-judges them and tests/cases/unmet.tcl lists them.  Measured in session 7 (8 cores,
+judges them and tests/cases/unmet.tcl lists them.  Measured on 2026-12-17 at commit b61312e (8 cores,
 shared with simulations): wall 146-151 s, of which rcx 15-17 s and irem (seven
 operating points of 12 063 resistors) 21 s. Measured (2 jobs, downconverter): wall 58 s; build 13.5,
 gds_post 0.2, KLayout DRC 44, netgen 0.2, KLayout LVS 8, PEX c 5.7, PEX rc 8.5,
@@ -127,7 +127,7 @@ from `libs.tech/magic/ihp-sg13g2-extract.tech`: `defaultareacap allm2 metal2
 fringe shielded by the neighbour) is printed as information only.
 
 Measured quirks handled in the scripts (Magic 8.3.629):
-- In one session, `gds write` or a DRC run makes the rppd device vanish from a
+- In one Magic process, `gds write` or a DRC run makes the rppd device vanish from a
   later extraction, and a DRC run drops the pSD over the rppd body from a later
   GDS: magic_build.tcl extracts, then writes GDS, then runs DRC.
 - Magic's MIM.e check does not see TopMetal1 leaving a MIM as connected, so the

@@ -1,4 +1,4 @@
-# Monte Carlo, 200 samples (mismatch, typical) — 2026-12-16, final session-4 netlist
+# Monte Carlo, 200 samples (mismatch, typical) — 2026-12-16, the fourth-pass netlist of commit 67cd630
 
 Netlist: `blocks/downconverter/downconverter.spice` as of commit 67cd630 (fourth pass, folded IF2
 output stage; polarity switch as two parallel cells per LO1 phase pair).
