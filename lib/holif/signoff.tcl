@@ -585,7 +585,14 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
 
 # The commit the run was made on, for the datasheet's header: "commit X",
 # "commit X with uncommitted changes", or "no git commit" outside a checkout.
+# Read once, when the run starts (the first call), so a commit made while a
+# long run goes on is not named as the run's.
 proc holif::signoff::commit_text {} {
+    variable commit
+    if {[info exists commit]} { return $commit }
+    set commit [commit_now]
+}
+proc holif::signoff::commit_now {} {
     set root [holif::tools::root]
     if {[catch {exec git -C $root rev-parse --short=7 HEAD 2>/dev/null} c]} { return "no git commit (not a checkout)" }
     set dirty [expr {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} st] && [string trim $st] ne ""}]

@@ -286,6 +286,16 @@ The circuit and the layout did not change; what the tests plant and what the dat
   pin matching; KLayout: M2A-M2D and fip/fin mismatch) while the interface check passes.
 - **I/Q output swap** (`iq_swap.patch`, the polyphase's I outputs on the Q pins): the output
   sequence row reads 180.0 deg against <= 90 and fails; gain and IRR would not have shown it.
+- **The committed datasheet** (`blocks/downconverter/datasheet.md`, with its gain and IRR plots)
+  comes from `tclsh bin/holif signoff --form short --post-corners typ,slow,fast --out
+  blocks/downconverter/datasheet.md`, started 2026-12-17 on commit d2b2333 (46 runs, about 23 min
+  on six cores beside a CI run).  Its header names commit 0f93b7b "with uncommitted changes": the
+  datasheet read the checkout when it wrote the table, after commit 0f93b7b (comments and a run
+  folder's variable name only) and with this file's design note uncommitted; the sign-off now
+  reads the commit once, when it starts.  Its figures: IIP3 at slow -5.17 dBm against the
+  available power (FAIL), 0.73 dBm at the pins; the sequence 0.02 / 0.04 / 0.02 deg from the wanted
+  one at typ / slow / fast (pass) and 125-154 deg after extraction (FAIL: the RC view has no gain
+  left, -117 to -123 dB from the pins); gain, NF and the post-layout rows fail as before.
 
 - **IIP3 against the available source power** fails at slow: -5.17 dBm (low band; high band
   -4.18), against 0.73 dBm (1.52) read at the pins: the unmatched input (813 - j2359 ohm at

@@ -519,3 +519,21 @@ blocks/downconverter`, `build/downconverter/layout/summary.tcl`):
 None of this is fixed by sizing: the layout needs a power grid on the upper metals with via arrays
 and HF nets of tens of um (issues 17 and 18).  The wiring budget of issue 16 must hold the supply
 resistance to a few ohm per cell (12 mV at a few mA).
+
+## IIP3 against the available source power (issue 24; no circuit change)
+
+The specification defines IIP3 and P1dB against the source's available power.  The block was
+sized against the pin-referred reading, which the unmatched input (about 850 - j2300 ohm at
+2.4 GHz, S11 -0.2 dB at slow) lifts by 20 log10(2|Vpin|/|Voc|) = 5.7-5.9 dB.  Judged as the
+specification defines it, IIP3 at slow is -5.17 dBm in the low band (-4.18 dBm high), 0.17 dB
+short of the -5 dBm limit; the pin-referred figure is 0.73 dBm (`tclsh bin/holif signoff --form
+short --corners slow --benches tone,ip --layout no` on commit 68f2a24, 2026-12-17; the test
+gate-14a recomputes the available-power figure from the pin-referred one by hand).  Typical and
+fast read about 2.4 and 2.7 dBm at the pins in earlier runs, so about -3.5 and -3.1 dBm against
+the available power if the same 5.9 dB holds (not measured in the short form).
+
+What a designer takes from it for the next pass (issues 27 and 28): the front end's voltage
+swing at the pins is set by an open-circuit source, so either the input is matched to the
+100 ohm source (then both readings agree within 3.3 dB for S11 <= -10 dB, and the gain at the
+pins no longer borrows the 6 dB), or the linearity is bought back inside the mixer
+(degeneration, the switches' headroom) with the NF it costs.
