@@ -97,7 +97,7 @@ proc fault_mentions {t words} {
 set fault_words [concat {plant planted planting lo1_seq iref_mode plant_fault check_fault gds_fault faultsuite net_via_removed missized_gm} [dict keys $faults]]
 
 test fault-product-1 {no product file (lib/, flow/, benches/, blocks/, bin/) mentions a planted fault} -body {
-    set files [split [exec sh -c {cd "$1" && git ls-files -co --exclude-standard -- lib flow benches blocks bin} sh $::ROOT] \n]
+    set files [faultsuite::tree_files $::ROOT lib flow benches blocks bin]
     if {[llength $files] < 20} { error "git listed only [llength $files] product files" }
     set hits {}
     foreach f $files {

@@ -26,6 +26,10 @@ no_bound_check|lib/holif/runner.tcl|s/        check_bound \$deck\n//|runner.test
 no_bound_read|lib/holif/runner.tcl|s/        \{condition met: stop[^\n]*\n//|runner.test
 no_pid_seed|lib/holif/runner.tcl|s/set seed \[trnoise_seed \$deck\]\n        if \{\$seed eq ""\}/set seed [trnoise_seed \$deck]\n        if {1}/|runner.test
 fault_error_caught|tests/faults/suite.tcl|s/if \{\$verdict eq "error"\} \{ return error \}/if {\$verdict eq "error"} { return caught }/|faults.test
+fault_stale_patch_ok|tests/faults/suite.tcl|s/git apply --check "\$2" && git apply "\$2"/git apply "\$2" ; true/|faults.test
+fault_expected_pass_any|tests/faults/suite.tcl|s/        if \{\$verdict ne "pass"\} \{ return error \}\n//|faults.test
+fault_scan_blind|tests/faults.test|s/\{\\mFAULT\\M\} \{holif::fault\\M\} \{holif::lay::fault\\M\} \{\\\[fault \}/{holif::fault\\M}/|faults.test
+unmet_fault_slipped_met|lib/holif/unmet.tcl|s/\$outcome in \{caught passed\} \? "met"/\$outcome in {caught passed slipped} ? "met"/|unmet.test
 unmet_pass_ok|lib/holif/unmet.tcl|s/\{ lappend met \$id \}/{ }/|unmet.test
 im3_slope_wide|lib/holif/measure.tcl|s/im3 \{3.0 0.3\}/im3 {3.0 0.5}/|spec.test
 fund_slope_wide|lib/holif/measure.tcl|s/fund \{1.0 0.1\}/fund {1.0 0.2}/|spec.test

@@ -72,8 +72,21 @@ proc faultsuite::outcome {expect pattern verdict sig} {
     expr {[string match $pattern $sig] ? "caught" : "error"}
 }
 
-# A copy of the tree (every file git tracks or would track, as it is in
-# the work tree) with one patch applied.  Returns {ok tree} or {error why}.
+# The files of the tree under root (relative paths), optionally only those
+# under the given folders: what git tracks or would track where root is the
+# top of a checkout, else every file but build/ and .git (a copy made by
+# tests/mutate.sh sits inside the product's ignored build/ folder).
+proc faultsuite::tree_files {root args} {
+    if {![catch {exec git -C $root rev-parse --show-toplevel 2>/dev/null} top] && [file normalize $top] eq [file normalize $root]} {
+        set out [exec sh -c {cd "$1" && shift && git ls-files -co --exclude-standard -- "$@"} sh $root {*}$args]
+    } else {
+        set out [exec sh -c {cd "$1" && shift && find "${@:-.}" -path ./build -prune -o -path ./.git -prune -o -type f -print | sed 's#^\./##'} sh $root {*}$args]
+    }
+    split [string trim $out] \n
+}
+
+# A copy of the tree (tree_files, as they are in the work tree) with one
+# patch applied.  Returns {ok tree} or {error why}.
 proc faultsuite::copy_tree {name patch} {
     variable block
     set root [holif::tools::root]
@@ -81,7 +94,10 @@ proc faultsuite::copy_tree {name patch} {
     set tree [file join $base tree]
     file delete -force $base
     file mkdir $tree
-    if {[catch {exec sh -c {cd "$1" && git ls-files -co --exclude-standard -z | tar --null -cf - -T - | tar -xf - -C "$2"} sh $root $tree} msg]} {
+    if {[catch {
+        set h [open [file join $base files.txt] w]; puts $h [join [tree_files $root] \n]; close $h
+        exec sh -c {cd "$1" && tar -cf - -T "$3" | tar -xf - -C "$2"} sh $root $tree [file join $base files.txt]
+    } msg]} {
         return [list error "the tree could not be copied: $msg"]
     }
     if {![file exists [file join $tree tests faults sim.tcl]]} { return [list error "the copy lacks tests/faults (git ls-files gave no tree)"] }
