@@ -9,6 +9,9 @@ configure -testdir $here {*}$argv
 # (holif::runner::same_run_key): emptied here, so no result outlives the run.
 set ::env(HOLIF_SAME_RUN) [file join [file dirname $here] build same-run]
 file delete -force $::env(HOLIF_SAME_RUN)
+# .ci/run writes this run's wall time after the tests (the unmet list's
+# ci_time row): none from an earlier run may stand in for it
+file delete -force [file join [file dirname $here] build ci_time.tcl]
 file mkdir $::env(HOLIF_SAME_RUN)
 set ::SUMMARY {0 0 0}
 proc ::tcltest::cleanupTestsHook {} {

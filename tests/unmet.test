@@ -83,6 +83,31 @@ test unmet-8 {no listed row is met (rows judged without a sign-off run)} -body {
     set met
 } -result {}
 
+# CI time: .ci/run writes build/ci_time.tcl after the tests; made-up files
+# in a scratch root.
+test unmet-9b {ci_time: met only at <= 3600 s on <= 2 cores; 3601 s, 3 cores, no file or a garbled one are unmet} -body {
+    set d [scratch unmet-ci]
+    file mkdir $d/build
+    set out {}
+    foreach t {{wall_s 3600 cores 2} {wall_s 3601 cores 2} {wall_s 1000 cores 3} {wall_s 3000 cores 1} {wall_s NaN cores 2} {}} {
+        set h [open $d/build/ci_time.tcl w]; puts $h $t; close $h
+        lappend out [lindex [holif::unmet::check_ci_time [dict create root $d]] 0]
+    }
+    file delete $d/build/ci_time.tcl
+    lappend out [lindex [holif::unmet::check_ci_time [dict create root $d]] 0]
+} -result {met unmet unmet met unmet unmet unmet}
+
+test unmet-9c {print returns the rows this run finds met (holif unmet then exits 1)} -body {
+    set d [scratch unmet-ci2]
+    file mkdir $d/build
+    set h [open $d/build/ci_time.tcl w]; puts $h {wall_s 100 cores 2}; close $h
+    set r [dict create a [dict create item x view - corner - best x limit x issue 1 reason x judge {check ci_time}]]
+    set ch [open /dev/null w]
+    set met [holif::unmet::print $r [dict create root $d] $ch]
+    close $ch
+    set met
+} -result a
+
 test unmet-9 {the printed list has its header and one line per row} -body {
     set ch [file tempfile tmp]
     holif::unmet::print $rows [dict create root $::ROOT] $ch

@@ -249,15 +249,37 @@ proc holif::unmet::compare_cells {rows views form} {
 }
 
 # The printed list: a header and one line per row.
+# Prints every row with this run's figure; returns the ids of the rows this
+# run finds met (a listed row that passes: take it off the list).
 proc holif::unmet::print {rows ctx {chan stdout}} {
     puts $chan "UNMET ([dict size $rows] rows)"
+    set met {}
     dict for {id r} $rows {
         lassign [judge $r $ctx] state why
+        if {$state eq "met"} { lappend met $id }
         set now [expr {$state eq "unknown" ? "" : "; this run: $why"}]
         set where [expr {[dict get $r view] eq "-" ? "-" : "[dict get $r view]/[dict get $r corner]"}]
         if {[lindex [dict get $r judge] 0] eq "cell"} { append where " ([form $r] form)" }
         puts $chan "- [dict get $r item] | $where | best [dict get $r best]$now | limit [dict get $r limit] | issue [dict get $r issue] | [dict get $r reason]"
     }
+    return $met
+}
+
+# CI within the hour on two cores: .ci/run writes build/ci_time.tcl
+# ({wall_s S cores N}) after the tests and before it prints this list.
+# Met only by a run on at most 2 cores that took at most 3600 s.
+namespace eval holif::unmet { variable ci_limit_s 3600 ci_cores 2 }
+proc holif::unmet::check_ci_time {ctx} {
+    variable ci_limit_s; variable ci_cores
+    set f [file join [dict get $ctx root] build ci_time.tcl]
+    if {![file readable $f]} { return {unmet "no CI timing in this run (.ci/run writes it after the tests)"} }
+    set h [open $f]; set t [read $h]; close $h
+    if {[catch {dict get $t wall_s} s] || [catch {dict get $t cores} n] || ![string is integer -strict $s] || ![string is integer -strict $n]} {
+        return [list unmet "unreadable CI timing in $f"]
+    }
+    if {$n > $ci_cores} { return [list unmet "not timed on $ci_cores cores in this run ($s s on $n cores)"] }
+    if {$s > $ci_limit_s} { return [list unmet [format "%.1f min on %d cores" [expr {$s/60.0}] $n]] }
+    return [list met [format "%.1f min on %d cores" [expr {$s/60.0}] $n]]
 }
 
 # ---------------------------------------------------------------- checks

@@ -234,6 +234,14 @@ p1db/extracted/fast {
     judge {cell extracted p1db fast}
 }
 
+# ------------------------------------------------ CI time
+ci_time {
+    item "CI (.ci/run on a clean clone, empty HOME) within 60 minutes on 2 cores" view - corner -
+    best "77.9 min (4674 s, 204 passed) on commit d2b2333, taskset -c 0,1 with a datasheet run on the other six cores for its first 23 min; the same machine ran commit 5210a7b (before this change) in 76.9 min (4615 s, 168 passed, taskset -c 2,3), both 2026-12-17" limit "<= 60 min on 2 cores"
+    issue 26 reason "this machine runs a tone run in about 100 s of one core where 58-65 s were measured when 51.8 min was timed (commit c0a5ffd): the short sign-off's RC-view runs, NF transients and two-tone runs, milestone 1 and the fault suite need about 150 core-minutes; issue 26 asks for faster benches"
+    judge {check ci_time}
+}
+
 # ------------------------------------------------ the full form
 fullform {
     item "full-form sign-off (make signoff: 7 corners on the schematic, typ/slow/fast extracted, 200-sample Monte Carlo)" view - corner -

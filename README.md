@@ -233,6 +233,7 @@ where every other row passes in that column, and the columns must reach
 | LVS alone fails the block with one device's W just past its tolerance and with two ports swapped in a cell's line | netgen and KLayout LVS (`flow/netgen_lvs.tcl`, `flow/klayout_lvs.tcl`) | `fault-lvs_w_past-*` (1.5 %: both fail, both DRC pass), `fault-lvs_w_inside-*` (0.5 %: netgen passes, KLayout's 1e-6 fails), `fault-port_swap-*` (both fail, the interface check passes) |
 | the wanted tone in the other sequence fails the sequence row | `holif::signoff::iq_sequence` | `fault-iq_swap-iq_sequence` (I and Q swapped inside the block: 180.0 deg) |
 | a fault a check no longer catches is listed | `holif::unmet` judge `fault` | `unmet-6b` (caught or passed: met; slipped or error: unmet; not run: unknown) |
+| CI within 60 minutes on 2 cores (a row of the unmet list until met) | `holif::unmet::check_ci_time`, `.ci/run` writes `build/ci_time.tcl` | `unmet-9b` (3600 s on 2 cores met; 3601 s, 3 cores, no file, a garbled file unmet), `unmet-9c` (a met row makes `holif unmet` exit 1) |
 | the unmet list (unlisted failure, listed pass) | `holif::unmet` | `unmet-3..8`, `signoff-2`, `signoff-3` |
 | output sequence (90 deg) | `holif::signoff::iq_sequence` | `gate-20` (+89 and -89 deg pass, +91 and -91 fail, in either band), `gate-21` (worst over the points in either order; the swapped signature), `gate-19` (the phasor convention) |
 | signed I/Q phase error | `holif::signoff::iq_deviation`, `rows_tone` | `gate-22` (sign kept; the larger magnitude in either band order) |
