@@ -287,6 +287,10 @@ The circuit and the layout did not change; what the tests plant and what the dat
   pin matching; KLayout: M2A-M2D and fip/fin mismatch) while the interface check passes.
 - **I/Q output swap** (`iq_swap.patch`, the polyphase's I outputs on the Q pins): the output
   sequence row reads 180.0 deg against <= 90 and fails; gain and IRR would not have shown it.
+- **CI time**: 77.9 min on two cores on this machine at d2b2333, against 76.9 min for the code
+  before this change on the same machine ("Run times"): this change adds about a minute, and
+  the brief's hour is not met on this machine by either; it is now a row of the unmet list
+  (`ci_time`, judged on the wall time `.ci/run` writes), owned by issue 26 (faster benches).
 - **The committed datasheet** (`blocks/downconverter/datasheet.md`, with its gain and IRR plots)
   comes from `tclsh bin/holif signoff --form short --post-corners typ,slow,fast --out
   blocks/downconverter/datasheet.md`, started 2026-12-17 on commit d2b2333 (46 runs, about 23 min
@@ -444,7 +448,23 @@ failure, and on any listed row that starts to pass.
 
 ## Run times
 
-Session 7 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
+Issue 24 (2026-12-17), clean clones, `CI=true HOME=<empty> taskset -c <cores> bash .ci/run`.  This
+machine runs one tone run (`typ-base/low-rf` of milestone 1, alone on one core) in 102 s, where
+58-65 s were measured when commit c0a5ffd's CI took 51.8 min: the old and the new code were
+timed side by side on it.
+
+| commit | cores | wall | result |
+|---|---|---|---|
+| 5210a7b (before issue 24) | 2 (`taskset -c 2,3`, with other CI and mutation runs on the other cores) | **76.9 min** (4615 s) | 168 passed, 0 failed |
+| d2b2333 (faults as patches, LVS damage, the sequence row, IIP3 on the available power) | 2 (`taskset -c 0,1`; a datasheet run on cores 2-7 for its first 23 min) | **77.9 min** (4674 s) | 204 passed, 0 failed |
+| 7c4de59 (the merge before d2b2333) | 8 | 30.9 min (1856 s) | 197 passed, 1 failed: milestone1.test still loaded the removed fault package (fixed in d2b2333) |
+
+`taskset -c 4-7 bash tests/mutate.sh fault_error_caught fault_stale_patch_ok
+fault_expected_pass_any fault_scan_blind unmet_fault_slipped_met` (commit beca905's tree, 44.6
+min on four cores): every one turned its test red (fault-outcome-1, fault-patch-2,
+fault-outcome-1, fault-product-2, unmet-6b).
+
+Commit c0a5ffd's runs (2026-12-17), clean clones, `.ci/run` with an empty HOME:
 
 | commit | cores | wall | result |
 |---|---|---|---|
