@@ -145,7 +145,7 @@ XT4 ap gn sx vdd lo_pass
 * one by about 1 deg depending on which pass device carried each edge pin
 * (1.1-1.3 deg of LO1 I/Q error in the high band, IRR1 33.9 dB at slow);
 * with one cell of each pinning in parallel the errors cancel to 0.1-0.3 deg
-* and IRR1 after extraction reads 39-46 dB (DESIGN.md, session 4).
+* and IRR1 after extraction reads 39-46 dB (DESIGN.md, "Post-layout IRR1 of the fourth pass").
 .subckt lo1_polarity_switch_b vdd sa sx ap an gp gn
 XT1 ap gp sa vdd lo_pass
 XT2 an gn sa vdd lo_pass

@@ -1,5 +1,5 @@
 * HOLIF Weaver-Hartley downconverter: current-mode cascade, explored in the
-* fifth pass (session 4) and NOT adopted; the signed-off netlist is
+* fifth pass (2026-12-16) and NOT adopted; the signed-off netlist is
 * ../../downconverter.spice.  Kept as the record of the experiment in
 * DESIGN.md ("Fifth pass"), runnable with the same benches and layout flow.
 * Idea: no IF1 voltage node.  Each first mixer is two identical halves

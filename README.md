@@ -316,9 +316,9 @@ The circuit and the layout did not change; what the tests plant and what the dat
   iq_sequence/extracted/slow (issue 32).  From `taskset -c 5-7 tclsh bin/holif signoff --form
   short --corners slow --benches tone --layout yes` on commit 68f2a24, 2026-12-17.
 
-## Status (2026-12-17, session 7)
+## Status (2026-12-17, issue 14: commits b61312e to 5210a7b)
 
-Session 7 took issue 14: a post-layout view that keeps wire resistance, with IR-drop, EM,
+Issue 14 brought a post-layout view that keeps wire resistance, with IR-drop, EM,
 soft-connection and bias checks.  The circuit and the layout did not change; what the sign-off
 says about the layout did:
 
@@ -344,9 +344,9 @@ says about the layout did:
   IRR2 and band selection read on their floors.  The short form simulates the RC view at slow only
   (CI time); typical and fast are in the committed datasheet (`--post-corners typ,slow,fast`).
 
-## Status (2026-12-17, session 6)
+## Status (2026-12-17, issue 13: commits 064834a to 3bf561a)
 
-Session 6 took issue 13: the figures are read as a designer reads them (see "How the figures
+Issue 13: the figures are read as a designer reads them (see "How the figures
 are read").  The circuit did not change; what the datasheet says about it did:
 
 - The gain is now read from the block's pins.  It fails in every column: 3.09 / 0.06 / 4.47 dB
@@ -367,9 +367,9 @@ are read").  The circuit did not change; what the datasheet says about it did:
   at slow; IIP3 at typical and fast, NF, IIP3 and P1dB after extraction, P1dB on the schematic,
   and the Monte Carlo run in the full form only and are rows of the unmet list.
 
-## Status (2026-12-17, session 5)
+## Status (2026-12-17, issue 12: commits 045a03a to ddb4432)
 
-Session 5 built the gates of issue 12: the one unmet list (`tests/cases/unmet.tcl`, 49 rows,
+Issue 12 built the gates: the one unmet list (`tests/cases/unmet.tcl`, 49 rows,
 printed by every CI run), the brief's table and corners as a committed copy the spec and the
 corner set are held to, a case just past every gate (table above), fault catches by signature
 only, bounded and seeded ngspice runs, the supply row as a range, and the supply current with
@@ -382,11 +382,11 @@ resistance (issue 14); each of these is a row of the list.  `tests/mutate.sh` ap
 way of easing a gate named in issue 12 (and a dozen more) to a copy of the tree and names the
 tests that turn red; every one did.
 
-## Status (2026-12-16, session 4)
+## Status (2026-12-16, the fourth design pass: commits up to 91e54a0)
 
-The short-form figures come from the datasheet of that session's last CI run (commit 67cd630:
+The short-form figures come from the datasheet of the last CI run of that pass (commit 67cd630:
 the fourth-pass netlist with the split polarity switch); `blocks/downconverter/datasheet.md`
-now comes from session 5's last CI run (8 cores, commit ddb4432) of the same circuit.
+now comes from the CI run of commit ddb4432 (8 cores, 2026-12-17) of the same circuit.
 The block does **not** meet its specification yet: NF fails on the schematic at the hot
 corners, and gain and NF fail after extraction. `tests/cases/unmet.tcl` lists exactly the failing and
 unmeasured cells with their issue and reason, beside what is not built yet; CI goes red on any other
@@ -394,7 +394,7 @@ failure, and on any listed row that starts to pass.
 
 - Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
   Milestone 1's hand model against simulation on the current netlist
-  (`reports/milestone1.md`, regenerated this session, 623 s on 8 cores): 40 points compared,
+  (`reports/milestone1.md`, regenerated 2026-12-16, 623 s on 8 cores): 40 points compared,
   39 within the 2 dB tolerance, worst 2.13 dB at one LO1 amplitude-and-phase point (2 dB / 5 deg,
   low band, IRR1 at 40 MHz: simulated 21.0, hand 23.1 dB), a known limit of the model that the
   report explains; the third-pass netlist read 1.22 dB. The CI check (6 LO1 phase-error points,
@@ -428,9 +428,9 @@ failure, and on any listed row that starts to pass.
   drc(full)), LVS clean in netgen and KLayout with pins and sizes, all 55 rppd extracted,
   0.547 mm2 (1583 x 346 um).
 - After extraction (C only), typ / slow / fast: gain -1.37 / -5.08 / 0.72 dB and NF 27.0 /
-  30.5 / 24.3 dB: **FAIL**, the gain lost to wiring is 8-10 dB (DESIGN.md, "Session 3");
+  30.5 / 24.3 dB: **FAIL**, the gain lost to wiring is 8-10 dB (DESIGN.md, "Layout symmetry and the IF1 interface");
   IRR1 41.6 / 39.0 / 43.5 dB, IRR2 40.9 / 39.1 / 43.2 dB, band selection 40.0 / 36.9 / 42.2 dB:
-  pass. IRR1 read 35.4 / 33.9 / 36.7 dB before this session split each polarity-switch half
+  pass. IRR1 read 35.4 / 33.9 / 36.7 dB before commit 67cd630 split each polarity-switch half
   into two parallel cells with opposite edge-pin choices: the crossed LO1 path of one cell was
   1.1-1.3 deg off the straight one, the pair is within 0.3 deg (DESIGN.md, "Post-layout IRR1";
   it costs about 0.5 dB of post-layout gain and 0.03 mm2).
@@ -475,22 +475,22 @@ On two cores an RC-view gain/IRR run took 183-190 s against 55-75 s for a schema
 final commit adds documentation, the unmet list's wording and the sign-off's job order (the
 RC-view runs start first with the NF transients).
 
-Session 6 (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`taskset -c 0,1`):
+Issue 13's runs (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`taskset -c 0,1`):
 
 | commit | what else ran | wall | result |
 |---|---|---|---|
 | 2e80c9d (IIP3 at typ, slow, fast) | a sign-off run on cores 2-3 from its 38th minute | 66.0 min (3958 s): over the hour | 153 passed, 0 failed, 0 skipped |
-| final (IIP3 at slow only) | - | not timed end to end before the session ended; by parts: the tests before the sign-off as 2e80c9d (20.5 min) and `tests/signoff.test` alone 32.9 min (1971 s, 10 passed, 0 failed, with the 6 runs CI shares with the fault suite), about 50 min | - |
+| final (IIP3 at slow only) | - | not timed end to end; by parts: the tests before the sign-off as 2e80c9d (20.5 min) and `tests/signoff.test` alone 32.9 min (1971 s, 10 passed, 0 failed, with the 6 runs CI shares with the fault suite), about 50 min | - |
 | 7cb9eb3 (two-tone settle 200 ns, P1dB at typical) | the settle proof on the other 6 cores | 63.8 min (3825 s) | 150 passed, 2 failed (the hand analysis's frequency keys, fixed in 2e80c9d) |
 
 One core runs a gain/IRR run (320 ns at 12.5 ps) in 58-65 s, a two-tone run (500 ns at 10 ps)
 in about 120 s, an NF transient in about 150 s.  `tclsh reports/settle/settle.tcl` (88 runs) took
-36 min on 6 cores; `tclsh bin/holif signoff --form short` 10.9 min on 8 cores (session 6's first
+36 min on 6 cores; `tclsh bin/holif signoff --form short` 10.9 min on 8 cores (issue 13's first
 short form, with P1dB at typical and NF and IIP3 in every schematic column: the committed
 `blocks/downconverter/datasheet.md` is that run's, before the two-tone settle went from 120 to
 300 ns, which moved IIP3 by under 0.03 dB at slow and fast).
 
-Session 5 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
+Issue 12's runs (2026-12-17), clean clones, `.ci/run` with an empty HOME:
 
 | commit | cores | wall | result |
 |---|---|---|---|
@@ -502,7 +502,7 @@ Session 5 (2026-12-17), clean clones, `.ci/run` with an empty HOME:
 `tests/flow.test` (the flow's gates on small cells) adds about 2 min; `bash tests/mutate.sh`
 (run by hand, 18 mutations) about 10 min on 6 cores.
 
-Measured in session 4 (2026-12-16) on this machine (8 cores); 2 cores with `taskset -c 0,1`.
+Measured on 2026-12-16 during the fourth design pass, on a machine of this kind (8 cores); 2 cores with `taskset -c 0,1`.
 A short-form tone run takes 35-65 s, a two-tone run 50-60 s, a short NF transient ~100 s.
 
 | what | 8 cores | 2 cores |
@@ -514,7 +514,7 @@ A short-form tone run takes 35-65 s, a two-tone run 50-60 s, a short NF transien
 | Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 57 min and 67 min on 6 cores (two runs, the other 2 cores busy with a CI run) | not run (about 3.3 h by the same per-run time) |
 | `make signoff FORM=full` (748 simulations) | not run end to end (see Status) | not run |
 
-Cuts made in session 3 for the 2-core target, each checked against the slower setting
+Cuts made on 2026-12-16 (the layout pass) for the 2-core target, each checked against the slower setting
 (numbers in the code comments): NF transient 200 ns after 80 ns (NF within 0.11 dB); short-form
 NF in the high band only (the worse band at every corner so far); P1dB sweep in the low band
 only; Monte Carlo at a 12.5 ps maximum step (IRR within 0.5 dB; not used for IIP3, which moved

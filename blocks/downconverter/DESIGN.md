@@ -1,7 +1,7 @@
 # Downconverter design notes (downconverter.spice)
 
-Status: fourth pass (folded IF2 output stage, session 4) with the session-3 layout; the earlier text below is kept
-as the record. See "Third pass", "Session 3", "Fourth pass" and "Fifth pass" at the end for what changed and why, and
+Status: fourth pass (folded IF2 output stage, 2026-12-16) with the layout of the pass before it; the earlier text below is kept
+as the record. See "Third pass", "Layout symmetry and the IF1 interface", "Fourth pass" and "Fifth pass" at the end for what changed and why, and
 for the post-layout gain gap that is still open. The fifth pass (a current-mode cascade) was explored and not adopted;
 its netlist and layout script are in `explore/current_mode/`.
 
@@ -189,7 +189,7 @@ Next step: a bias that holds the gain flat over corners (e.g. Gm2 current from a
 load/bleeder ratio that tracks), then spend the recovered fast-corner IIP3 on linearity.
 
 
-## Third pass (session 2): parasitics, headroom, the Monte Carlo bench
+## Third pass (2026-12-16): parasitics, headroom, the Monte Carlo bench
 
 ### The Monte Carlo "IRR" was a bench transient: fixed in the bench
 The tone bench now takes each phasor from a joint least-squares fit over the window: the tones
@@ -251,7 +251,7 @@ either a lower first-stage load with the gain moved to the 30 MHz side (stage-2 
 an IF2 common-mode loop), or a DC-coupled stage 2 with its bias taken from the stage-1
 common mode. Both are a fourth pass.
 
-## Session 3: layout symmetry and the IF1 interface (measured, typical)
+## Layout symmetry and the IF1 interface (2026-12-16; measured, typical)
 
 ### What the extraction showed
 A probe of every HF node in both views (an uncommitted script, not repeatable here) found three layout errors that
@@ -302,14 +302,14 @@ margin that it cannot take from IIP3 (the trade is 1:1). That points to a new IF
 DC-coupled stage 2, with no IF1 coupler and its bias taken from the stage-1 common mode, or a
 lower-impedance stage-1 load with the gain moved to 30 MHz behind a stage-2 linearity fix.
 
-### The other corners (schematic, short-form settings, session 3)
+### The other corners (schematic, short-form settings, 2026-12-16)
 `holif signoff --form short --corners sf,fs,typ_hot,typ_cold --layout no`, sf / fs / typ_hot / typ_cold:
 gain 7.25 / 6.89 / 5.50 / 8.17 dB, NF 16.7 / 17.1 / 19.0 / 14.9 dB, current 6.9-7.0 mA, IRR1/IRR2 and band
 selection pass; IIP3 -4.76 / **-5.31** / -4.55 / **-5.74 dBm**: the headroom trade fails at fast NMOS
 and at -40 C, where the switches' Vds shrinks further. The IIP3 margin is the second reason for a
 fourth pass.
 
-## Fourth pass (session 4): a folded IF2 output stage
+## Fourth pass (2026-12-16): a folded IF2 output stage
 
 ### What limited IIP3, measured
 A probe of the fast-corner two-tone run (low band, -30 dBm per tone) read the IM3 of every
@@ -358,13 +358,13 @@ output node costs the node's linearity; that is the limit of a buffer-less passi
 
 ### What the pass does not fix
 The post-layout gain. The HF-side losses of the extraction (RF gate, LO1 drive, IF1 node:
-about 10 dB together, "Session 3") are unchanged by an IF2-side stage. Closing them needs a
+about 10 dB together, "Layout symmetry and the IF1 interface") are unchanged by an IF2-side stage. Closing them needs a
 lower-capacitance IF1 interface or gain after the polyphase (an output buffer, which the
 1.08 V supply leaves no headroom for at the output common mode this stage sets).
 
-### NF of the fourth pass (measured in session 4, not fixed)
-The fourth pass was signed off by the previous try on gain and IIP3 only. The short sign-off of this
-session (CI run, typ/slow/fast) measures its SSB NF at 18.65 / **21.24** / 16.51 dB (high band): it
+### NF of the fourth pass (measured 2026-12-16, not fixed)
+The fourth pass was signed off by the previous try on gain and IIP3 only. The short sign-off of that
+pass (its CI run of 2026-12-16, typ/slow/fast) measures its SSB NF at 18.65 / **21.24** / 16.51 dB (high band): it
 fails at slow, where the gain is lowest and the devices hottest (the third pass read 16.9 / 19.1 /
 14.7 dB). A `.noise` breakdown of the static bench at slow (contributions to the IF2 I output):
 folding sources XMB1-4 ~37 %, the last polyphase section's series resistors (XR1, XR3 of section 4)
@@ -373,7 +373,7 @@ an uncommitted script, not repeatable here):
 
 | variant | gain slow (dB) | NF slow / typ_hot (dB) | IIP3 worst (dBm, corner) |
 |---|---|---|---|
-| fourth pass | 5.71 | 21.24 / 20.45 | -3.89 (typ_cold, this session's run on 104cfb0) |
+| fourth pass | 5.71 | 21.24 / 20.45 | -3.89 (typ_cold, the run on commit 104cfb0) |
 | folding sources 68u from vpb (higher density, 0.85 mA) | 6.00 | 20.12 / - | -3.42 (slow only run) |
 | + sinks 16u/1u | 6.00 | 19.98 / 19.20 | **-6.36 (fast)**, -5.45 (typ_cold) |
 | + last polyphase section 4.5 k / 0.77 pF | 5.61 | 19.96 / - | -3.42 (slow only run) |
@@ -388,14 +388,14 @@ folding sources into triode at 1.08 V. The netlist stays the fourth pass; NF at 
 failure of the schematic (listed in tests/cases/unmet.tcl) until a bias that flattens the gain over
 temperature (the fast/cold corners run 4.5 dB above slow) frees the trade.
 
-### Post-layout IRR1 of the fourth pass (measured in session 4)
+### Post-layout IRR1 of the fourth pass (measured 2026-12-16)
 After extraction IRR1 reads 43.9-46.2 dB in the low band but 33.9-37.0 dB in the high band (slow
 worst), flat over IF: a constant I/Q error. LO1 at the first-mixer gates of the extracted netlist,
 LOs alone (an uncommitted script, not repeatable here): Q-I phase 89.99 / 90.07 deg (typ / slow) in the low band but
 88.92 / 88.69 deg in the high band; amplitudes within 0.03 dB; at the coupler outputs (a1*) the error
 is 0.14-0.20 deg in both bands. The crossed path of the polarity switch (XT3/XT4, used by Q in the
 high band) adds 1.1-1.3 deg that the straight path (XT1/XT2, used by I in both bands) does not: the
-"1.0 deg" that session 3 left open. 1.3 deg alone limits IRR1 to ~39 dB; where the rest of the gap (to 33.9 dB) comes from is not
+"1.0 deg" that the layout pass left open. 1.3 deg alone limits IRR1 to ~39 dB; where the rest of the gap (to 33.9 dB) comes from is not
 measured yet (the IF1 and stage-2 paths of the high band are the candidates). A fix has to make the crossed path's wiring equal to the straight one's inside the switch
 cell (the band can be chosen by crossing I instead of Q, but one path is always crossed).
 The extracted coupling shows where: each gate node couples ~7 fF to both coupler outputs (the
@@ -417,10 +417,10 @@ slow (was 33.9 dB), IRR2 is unchanged (39.1-48.5 dB). The cost: the longer LO1 w
 swing at the gates by 0.9 dB and the post-layout gain by about 0.5 dB; the area grows to 0.547 mm2.
 The schematic is electrically the same (two 8u devices for one 16u).
 
-## Fifth pass (session 4): a current-mode cascade, explored and not adopted
+## Fifth pass (2026-12-16): a current-mode cascade, explored and not adopted
 
 ### The idea
-Sessions 3 and 4 put most of the post-layout loss on the 1.65 GHz IF1 node (a 900 ohm load with the
+The layout pass and the fourth pass put most of the post-layout loss on the 1.65 GHz IF1 node (a 900 ohm load with the
 wiring of the IF1 couplers and the stage-2 gates). A current-mode cascade has no IF1 voltage node:
 each first mixer is two identical halves (Gm pair + NMOS LO1 quad) whose IF1 currents go straight
 into the sources of a PMOS LO2 quad; a PMOS source on each IF1 node supplies the stage-1 current
@@ -471,10 +471,10 @@ the fourth pass. Closing the post-layout gap needs a compact 2-D floorplan: HF n
 which the layout library cannot draw yet (nets between rows go through a spine column at the right
 edge, so every HF net has to stay inside one row).
 
-## Session 6: the figures read as issue 13 asks (no circuit change)
+## The figures read as issue 13 asks (2026-12-17; no circuit change)
 
 The netlist and the layout did not change; the benches did (README, "How the figures are read").
-What moved, on the same circuit (`holif signoff --form short`, session 6, against the session-5 datasheet):
+What moved, on the same circuit (`holif signoff --form short` on commit b29e51d, against the datasheet of commit ddb4432):
 
 - **Gain from the pins.** The input is not matched: at typical about 852 - j2218 ohm at 2.4 GHz and
   400 - j875 ohm at 5.7 GHz (differential), so the gates see 0.96-0.98 of the source's open-circuit
@@ -494,7 +494,7 @@ What moved, on the same circuit (`holif signoff --form short`, session 6, agains
   bench read the same 36.9 dB).  IRR1 on the schematic sits near the bench's floor (80-100 dB,
   printed as bounds); after extraction 39.7-43 dB.
 
-## Session 7: after layout with the wire resistance kept (issue 14; no circuit change)
+## After layout with the wire resistance kept (issue 14, 2026-12-17; no circuit change)
 
 The post-layout columns now come from the RC view of `flow/rcx.tcl` (KLayout's R extractor per net
 with the process specification's sheet and cut resistances, Magic's capacitance spread over the
