@@ -100,7 +100,7 @@ proc faultsuite::copy_tree {name patch} {
     } msg]} {
         return [list error "the tree could not be copied: $msg"]
     }
-    if {![file exists [file join $tree tests faults sim.tcl]]} { return [list error "the copy lacks tests/faults (git ls-files gave no tree)"] }
+    if {![file exists [file join $tree tests faults sim.tcl]]} { return [list error "the copy lacks tests/faults (the tree listed no files)"] }
     # git must not find the product's repository above the copy: the
     # patch applies to the copy's files alone
     set env [list GIT_CEILING_DIRECTORIES=$base]
