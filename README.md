@@ -458,6 +458,8 @@ timed side by side on it.
 | 5210a7b (before issue 24) | 2 (`taskset -c 2,3`, with other CI and mutation runs on the other cores) | **76.9 min** (4615 s) | 168 passed, 0 failed |
 | d2b2333 (faults as patches, LVS damage, the sequence row, IIP3 on the available power) | 2 (`taskset -c 0,1`; a datasheet run on cores 2-7 for its first 23 min) | **77.9 min** (4674 s) | 204 passed, 0 failed |
 | 7c4de59 (the merge before d2b2333) | 8 | 30.9 min (1856 s) | 197 passed, 1 failed: milestone1.test still loaded the removed fault package (fixed in d2b2333) |
+| beca905 (the suite's tree listing, mutations) | 2 (`taskset -c 0,1`; the 5210a7b run, a mutation run and a six-core CI on the other cores) | 83.0 min (4979 s) | 204 passed, 0 failed |
+| 63b1a01 (the ci_time row of the unmet list) | 6 (`taskset -c 2-7`, beside the previous line) | 44.2 min (2650 s) | 206 passed, 0 failed; the list printed 65 rows, ci_time "not timed on 2 cores in this run" |
 
 `taskset -c 4-7 bash tests/mutate.sh fault_error_caught fault_stale_patch_ok
 fault_expected_pass_any fault_scan_blind unmet_fault_slipped_met` (commit beca905's tree, 44.6
