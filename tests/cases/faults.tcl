@@ -168,3 +168,10 @@ port_swap {
         interface   {pass {interface check: the top subckt's ports are the spec's pins}}
     }
 }
+top_port_swap {
+    what   "ports ifip and ifin swapped in the top subcircuit line of the schematic"
+    patch  top_port_swap.patch
+    run    {layout clean}
+    # the interface check shown failing (port_swap shows it passing)
+    checks {interface {fail {interface check: *differ from the spec's pins*}}}
+}

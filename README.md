@@ -230,7 +230,7 @@ where every other row passes in that column, and the columns must reach
 | a fault is a patch applied to a copy; one that no longer applies is an error | `faultsuite::copy_tree` | `fault-patch-1` (every patch says it is a deliberate test bug), `fault-patch-2` (a stale patch) |
 | no product file carries a fault switch | `faults.test` | `fault-product-1`, `fault-product-2` (the scan finds the old switch and a fault's name, nothing in a plain line) |
 | a fault's failed or missing run is an error, never a catch | `tests/faults/sim.tcl judge` | `fault-judge-1` (a failed run, a missing result) |
-| LVS alone fails the block with one device's W just past its tolerance and with two ports swapped in a cell's line | netgen and KLayout LVS (`flow/netgen_lvs.tcl`, `flow/klayout_lvs.tcl`) | `fault-lvs_w_past-*` (1.5 %: both fail, both DRC pass), `fault-lvs_w_inside-*` (0.5 %: netgen passes, KLayout's 1e-6 fails), `fault-port_swap-*` (both fail, the interface check passes) |
+| LVS alone fails the block with one device's W just past its tolerance and with two ports swapped in a cell's line | netgen and KLayout LVS (`flow/netgen_lvs.tcl`, `flow/klayout_lvs.tcl`) | `fault-lvs_w_past-*` (1.5 %: both fail, both DRC pass), `fault-lvs_w_inside-*` (0.5 %: netgen passes, KLayout's 1e-6 fails), `fault-port_swap-*` (both fail, the interface check passes), `fault-top_port_swap-interface` (the interface check shown failing on the top subckt's line) |
 | the wanted tone in the other sequence fails the sequence row | `holif::signoff::iq_sequence` | `fault-iq_swap-iq_sequence` (I and Q swapped inside the block: 180.0 deg) |
 | a fault a check no longer catches is listed | `holif::unmet` judge `fault` | `unmet-6b` (caught or passed: met; slipped or error: unmet; not run: unknown) |
 | CI within 60 minutes on 2 cores (a row of the unmet list until met) | `holif::unmet::check_ci_time`, `.ci/run` writes `build/ci_time.tcl` | `unmet-9b` (3600 s on 2 cores met; 3601 s, 3 cores, no file, a garbled file unmet), `unmet-9c` (a met row makes `holif unmet` exit 1) |
@@ -277,7 +277,7 @@ The circuit and the layout did not change; what the tests plant and what the dat
   patch with `git apply` and runs the listed checks in the copy with the copy's own code; the
   control runs them in the product's tree.  The layout library's fault switches (`FAULT`, the
   `fault` proc and its five branches) and the benches' `lo1_seq` and `iref_mode` parameters are
-  gone; `faults.test` fails if a product file names a planted fault or an old switch.  17 faults,
+  gone; `faults.test` fails if a product file names a planted fault or an old switch.  18 faults,
   each caught by its signature (or, for the case just inside netgen's tolerance, passed by netgen).
 - **LVS damage on the block**: mixer_rf's switch XMS1 drawn 1.5 % wide (2.03 um per finger
   against 2.00) fails netgen (property error, delta 1.49 % against its 1 % cutoff) and KLayout

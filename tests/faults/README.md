@@ -57,6 +57,7 @@ How one fault runs (`tests/faults/suite.tcl`):
 | lvs_w_past | mixer_rf XMS1 drawn 1.5 % wide (layout library) | layout rebuild | netgen property error and KLayout LVS; Magic and KLayout DRC pass |
 | lvs_w_inside | mixer_rf XMS1 drawn 0.5 % wide (layout library) | layout rebuild | netgen passes; KLayout LVS fails (its tolerance is 1e-6); Magic DRC passes |
 | port_swap | outp and outn swapped in mixer_if's subcircuit line (schematic, after the layout was drawn) | layout clean | netgen (pin matching) and KLayout LVS; the interface check passes |
+| top_port_swap | ifip and ifin swapped in the top subcircuit line (schematic) | layout clean | the interface check fails |
 
 LVS tolerances in force on MOS W: netgen 1 % (the kit's
 `ihp-sg13g2_setup.tcl`); KLayout a relative 1e-6, its default compare, since
