@@ -1,5 +1,6 @@
 # The specification table and its gates: the limits, directions and corners
-# against the brief's copy (tests/cases/brief.tcl), a case just past every
+# against the committed copy of the specification table
+# (tests/cases/specification.tcl), a case just past every
 # limit on each side, and the datasheet's verdicts.  Pure logic: no
 # simulation (the corners' model check is tests/corners.test).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -14,61 +15,59 @@ package require holif::cx
 
 set specfile [file join $::ROOT blocks downconverter spec.tcl]
 set spec [holif::spec::load $specfile]
-set brief [holif::unmet::read_table [file join $::CASES brief.tcl]]
+set brief [holif::unmet::read_table [file join $::CASES specification.tcl]]
 
 # ------------------------------------------------ the tables against the brief
-# Differences between a spec and the brief's rows: a list of "row: why".
+# Differences between a spec and the specification's rows: a list of "row: why".
 proc rows_against_brief {spec brief} {
     set out {}
     dict for {name b} [dict get $brief rows] {
         if {![dict exists $spec rows $name]} { lappend out "$name: missing"; continue }
         set r [dict get $spec rows $name]
-        if {[dict get $r dir] ne [dict get $b dir]} { lappend out "$name: direction [dict get $r dir], brief [dict get $b dir]" }
-        foreach f {limit brief} {
-            if {![holif::spec::same_limit [dict get $r $f] [dict get $b limit]]} { lappend out "$name: $f column [dict get $r $f] against the brief's [dict get $b limit]" }
-        }
-        if {[dict get $r unit] ne [dict get $b unit]} { lappend out "$name: unit [dict get $r unit], brief [dict get $b unit]" }
+        if {[dict get $r dir] ne [dict get $b dir]} { lappend out "$name: direction [dict get $r dir], specification [dict get $b dir]" }
+        if {![holif::spec::same_limit [dict get $r limit] [dict get $b limit]]} { lappend out "$name: limit [dict get $r limit] against the specification's [dict get $b limit]" }
+        if {[dict get $r unit] ne [dict get $b unit]} { lappend out "$name: unit [dict get $r unit], specification [dict get $b unit]" }
         if {[dict exists $b sample_min]} {
             if {![dict exists $r sample_min] || [dict get $r sample_min] != [dict get $b sample_min]} {
-                lappend out "$name: sample_min [expr {[dict exists $r sample_min] ? [dict get $r sample_min] : {none}}], brief [dict get $b sample_min]"
+                lappend out "$name: sample_min [expr {[dict exists $r sample_min] ? [dict get $r sample_min] : {none}}], specification [dict get $b sample_min]"
             }
         }
     }
     dict for {name r} [dict get $spec rows] {
         if {[dict exists $brief rows $name]} continue
-        if {$name ni [dict get $brief unlimited] || [dict get $r limit] ne ""} { lappend out "$name: a limit the brief does not have" }
+        if {$name ni [dict get $brief unlimited] || [dict get $r limit] ne ""} { lappend out "$name: a limit the specification does not have" }
     }
     return $out
 }
 
 # Differences between a corner set (dict name -> {mos res cap vdd temp short})
-# and the brief's corners.
+# and the specification's corners.
 proc corners_against_brief {set brief} {
     set out {}
     dict for {name b} [dict get $brief corners] {
         if {![dict exists $set $name]} { lappend out "$name: missing"; continue }
         set c [dict get $set $name]
-        foreach k {mos res cap} { if {[dict get $c $k] ne [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], brief [dict get $b $k]" } }
-        foreach k {vdd temp} { if {[dict get $c $k] != [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], brief [dict get $b $k]" } }
-        if {[dict get $c short] != ([dict get $b form] eq "short")} { lappend out "$name: short-form flag [dict get $c short], brief [dict get $b form]" }
+        foreach k {mos res cap} { if {[dict get $c $k] ne [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], specification [dict get $b $k]" } }
+        foreach k {vdd temp} { if {[dict get $c $k] != [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], specification [dict get $b $k]" } }
+        if {[dict get $c short] != ([dict get $b form] eq "short")} { lappend out "$name: short-form flag [dict get $c short], specification [dict get $b form]" }
     }
-    foreach name [dict keys $set] { if {![dict exists $brief corners $name]} { lappend out "$name: not a corner of the brief" } }
+    foreach name [dict keys $set] { if {![dict exists $brief corners $name]} { lappend out "$name: not a corner of the specification" } }
     return $out
 }
 
-test brief-1 {every limit, direction and unit of the spec is the brief's} -body {
+test brief-1 {every limit, direction and unit of the block's table is the specification's} -body {
     rows_against_brief $spec $brief
 } -result {}
 
-test brief-2 {the corner set (MOS, R and C sections, supply, temperature, form) is the brief's} -body {
+test brief-2 {the corner set (MOS, R and C sections, supply, temperature, form) is the specification's} -body {
     corners_against_brief $holif::corners::set $brief
 } -result {}
 
 # The comparisons go red on each way of easing the table (issue 12's list).
 proc mutate_row {spec row args} { dict set spec rows $row [dict merge [dict get $spec rows $row] [dict create {*}$args]]; set spec }
 test brief-3 {the comparison turns red on a moved limit, a flipped direction or a narrower supply range} -body {
-    lmap m {{current limit 13 brief 13} {iip3 dir max limit -10 brief -10} {irr2 limit 25 brief 25} {supply limit {1.1 1.3} brief {1.1 1.3}}
-            {mc_yield sample_min 25} {p1db limit -20 brief -20} {gain unit dBm}} {
+    lmap m {{current limit 13} {iip3 dir max limit -10} {irr2 limit 25} {supply limit {1.1 1.3}}
+            {mc_yield sample_min 25} {p1db limit -20} {gain unit dBm}} {
         expr {[llength [rows_against_brief [mutate_row $spec {*}$m] $brief]] > 0}
     }
 } -result {1 1 1 1 1 1 1}
@@ -82,25 +81,30 @@ test brief-4 {the comparison turns red on a corner paired with the other RC sect
     lmap x [list $a $b $c $d [dict remove $s fs]] { expr {[llength [corners_against_brief $x $brief]] > 0} }
 } -result {1 1 1 1 1}
 
-test spec-load-1 {a limit that differs from the brief's, even with a written reason, is refused at load} -body {
+test spec-load-1 {a limit with a written reason is refused at load} -body {
     set d [scratch spec]
     set h [open $specfile]; set t [read $h]; close $h
-    set t [string map [list "irr2        \{unit dB  dir min brief 35   limit 35 " \
-        "irr2        \{unit dB  dir min brief 35   limit 25   reason eased "] $t]
+    set t [string map [list "irr2        \{unit dB  dir min limit 35 " \
+        "irr2        \{unit dB  dir min limit 25   reason eased "] $t]
     if {![string match "*limit 25   reason eased*" $t]} { error "mutation not applied" }
     set h [open $d/spec.tcl w]; puts $h $t; close $h
     holif::spec::load $d/spec.tcl
 } -returnCodes error -match glob -result {*row 'irr2'*a limit never changes*}
 
-test spec-load-2 {a limit moved together with its brief column is refused too (the brief column is not the brief)} -body {
+test spec-load-2 {a moved limit loads but is not the specification's; a second limit column is refused at load} -body {
     set d [scratch spec2]
     set h [open $specfile]; set t [read $h]; close $h
-    set t [string map [list "dir max brief 12   limit 12 " "dir max brief 13   limit 13 "] $t]
-    if {![string match "*brief 13   limit 13 *" $t]} { error "mutation not applied" }
-    set h [open $d/spec.tcl w]; puts $h $t; close $h
+    set t1 [string map [list "dir max limit 12 " "dir max limit 13 "] $t]
+    if {![string match "*current*dir max limit 13 *" $t1]} { error "mutation not applied" }
+    set h [open $d/spec.tcl w]; puts $h $t1; close $h
     set s [holif::spec::load $d/spec.tcl]
-    rows_against_brief $s $brief
-} -result {{current: limit column 13 against the brief's 12} {current: brief column 13 against the brief's 12}}
+    set moved [rows_against_brief $s $brief]
+    set t2 [string map [list "dir max limit 12 " "dir max brief 12   limit 12 "] $t]
+    if {![string match "*brief 12   limit 12 *" $t2]} { error "mutation not applied" }
+    set h [open $d/spec.tcl w]; puts $h $t2; close $h
+    set code [catch {holif::spec::load $d/spec.tcl} msg]
+    list $moved $code [string match "*row 'current'*second limit column 'brief'*" $msg]
+} -result {{{current: limit 13 against the specification's 12}} 1 1}
 
 # ------------------------------------------------------- just past each limit
 # For every row with a limit: at the limit passes, 0.01 of its unit past it
@@ -175,7 +179,7 @@ test gate-5 {supply: passes when every other row passes at 1.08, 1.2 and 1.32 V;
     set out {}
     foreach f {none slow fast} {
         lassign [holif::datasheet::table $sg [supply_meas $f] {typ slow fast}] md fails cells
-        regexp {\| supply \|(?:[^|]*\|){6} ([^|]*) \|} $md -> w
+        regexp {\| supply \|(?:[^|]*\|){5} ([^|]*) \|} $md -> w
         lappend out [list [dict get $cells supply slow verdict] [dict get $cells supply fast verdict] [llength [lsearch -all -glob $fails supply:*]] [string trim $w]]
     }
     set out

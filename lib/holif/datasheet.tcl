@@ -98,7 +98,7 @@ proc holif::datasheet::cells {spec meas corners} {
 proc holif::datasheet::table {spec meas corners} {
     set cells [cells $spec $meas $corners]
     set fails {}
-    set hdr [list Requirement Unit "Limit in force" "Brief's limit"]
+    set hdr [list Requirement Unit Limit]
     foreach c $corners { lappend hdr $c }
     lappend hdr "Worst" "Margin" "Verdict" "Paper (CKT1 / CKT2), comparison only"
     set md "| [join $hdr { | }] |\n|[string repeat ---| [llength $hdr]]\n"
@@ -106,9 +106,7 @@ proc holif::datasheet::table {spec meas corners} {
         set r [holif::spec::row $spec $row]
         set dir [dict get $r dir]
         set unit [dict get $r unit]
-        set b [dict get $r brief]
-        if {$b eq ""} { set b "(none)" } elseif {[llength $b] == 2} { set b "[lindex $b 0] to [lindex $b 1]" }
-        set out [list $row $unit [holif::spec::limit_text $spec $row] $b]
+        set out [list $row $unit [holif::spec::limit_text $spec $row]]
         set vals {}; set bad {}
         foreach c $corners {
             set cell [dict get $cells $row $c]

@@ -8,8 +8,9 @@ namespace eval holif::spec {
 }
 
 # Load a block's spec file (a Tcl-dict-shaped text) and check its shape.  A
-# limit in force that differs from the brief's is refused: the brief's
-# limits never change.
+# row has one limit, the specification's; a row that carries a revision
+# reason or a second limit column is refused: a limit never changes
+# (tests/spec.test holds each limit to tests/cases/specification.tcl).
 proc holif::spec::load {file} {
     variable dirs
     if {![file readable $file]} { error "holif::spec: spec file '$file' not found" }
@@ -25,16 +26,16 @@ proc holif::spec::load {file} {
         if {![dict exists $body $key]} { error "holif::spec: '$file' lacks '$key'" }
     }
     dict for {name row} [dict get $body rows] {
-        foreach field {unit dir brief limit bench cond paper} {
+        foreach field {unit dir limit bench cond paper} {
             if {![dict exists $row $field]} { error "holif::spec: row '$name' lacks '$field'" }
         }
         set dir [dict get $row dir]
         if {$dir ni $dirs} { error "holif::spec: row '$name' has direction '$dir' ([join $dirs {, }])" }
         if {[dict exists $row reason]} { error "holif::spec: row '$name' carries a revision reason: a limit never changes" }
-        set lim [dict get $row limit]
-        if {![same_limit $lim [dict get $row brief]]} {
-            error "holif::spec: row '$name' has limit '$lim' in force where the brief's is '[dict get $row brief]': a limit never changes"
+        foreach f {brief revised limit_in_force} {
+            if {[dict exists $row $f]} { error "holif::spec: row '$name' carries a second limit column '$f': the specification has one limit, and it never changes" }
         }
+        set lim [dict get $row limit]
         if {$lim eq ""} continue
         if {$dir eq "range"} {
             if {[llength $lim] != 2 || ![string is double -strict [lindex $lim 0]] || ![string is double -strict [lindex $lim 1]]

@@ -71,19 +71,19 @@ iip3/schematic/fast {
 }
 p1db/schematic/typ {
     item "P1dB against the available source power" view schematic corner typ form short
-    best "-7.62 dBm at the pins (holif signoff --form short, the datasheet of commit b29e51d, run 2026-12-17); not in the short form" limit "reported in every column (no brief limit)"
+    best "-7.62 dBm at the pins (holif signoff --form short, the datasheet of commit b29e51d, run 2026-12-17); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time: the short form's two-core hour holds the IIP3 runs (500 ns at 10 ps, about 120 s of one core each) but not the single-tone sweep; the full form sweeps every column"
     judge {cell schematic p1db typ}
 }
 p1db/schematic/slow {
     item "P1dB against the available source power" view schematic corner slow form short
-    best "-8.13 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "-8.13 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as at typical"
     judge {cell schematic p1db slow}
 }
 p1db/schematic/fast {
     item "P1dB against the available source power" view schematic corner fast form short
-    best "-7.84 dBm at the pins (the same run); not in the short form" limit "reported in every column (no brief limit)"
+    best "-7.84 dBm at the pins (the same run); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as at slow"
     judge {cell schematic p1db fast}
 }
@@ -217,19 +217,19 @@ iip3/extracted/fast {
 }
 p1db/extracted/typ {
     item "P1dB after extraction" view extracted corner typ form short
-    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db typ}
 }
 p1db/extracted/slow {
     item "P1dB after extraction" view extracted corner slow form short
-    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db slow}
 }
 p1db/extracted/fast {
     item "P1dB after extraction" view extracted corner fast form short
-    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db fast}
 }
