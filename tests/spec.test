@@ -55,24 +55,24 @@ proc corners_against_brief {set brief} {
     return $out
 }
 
-test brief-1 {every limit, direction and unit of the block's table is the specification's} -body {
+test table-1 {every limit, direction and unit of the block's table is the specification's} -body {
     rows_against_brief $spec $brief
 } -result {}
 
-test brief-2 {the corner set (MOS, R and C sections, supply, temperature, form) is the specification's} -body {
+test table-2 {the corner set (MOS, R and C sections, supply, temperature, form) is the specification's} -body {
     corners_against_brief $holif::corners::set $brief
 } -result {}
 
 # The comparisons go red on each way of easing the table (issue 12's list).
 proc mutate_row {spec row args} { dict set spec rows $row [dict merge [dict get $spec rows $row] [dict create {*}$args]]; set spec }
-test brief-3 {the comparison turns red on a moved limit, a flipped direction or a narrower supply range} -body {
+test table-3 {the comparison turns red on a moved limit, a flipped direction or a narrower supply range} -body {
     lmap m {{current limit 13} {iip3 dir max limit -10} {irr2 limit 25} {supply limit {1.1 1.3}}
             {mc_yield sample_min 25} {p1db limit -20} {gain unit dBm}} {
         expr {[llength [rows_against_brief [mutate_row $spec {*}$m] $brief]] > 0}
     }
 } -result {1 1 1 1 1 1 1}
 
-test brief-4 {the comparison turns red on a corner paired with the other RC section, or moved in supply or temperature} -body {
+test table-4 {the comparison turns red on a corner paired with the other RC section, or moved in supply or temperature} -body {
     set s $holif::corners::set
     set a [dict replace $s slow [dict replace [dict get $s slow] cap cap_bcs]]
     set b [dict replace $s fast [dict replace [dict get $s fast] res res_wcs cap cap_wcs vdd 1.2 temp 85]]

@@ -1,50 +1,91 @@
 # HOLIF — sign-off kit for low-IF receiver front ends on IHP SG13G2
 
-HOLIF is a Tcl kit that signs off analog blocks on the open IHP SG13G2
-process: generic ngspice benches driven from Tcl, a specification table per
-block, hand analysis as code, corners and Monte Carlo, a datasheet writer,
-and (next) layout by Magic Tcl with KLayout/Magic DRC, netgen/KLayout LVS
-and parasitic extraction.  Its first block is a 2.4/5.7 GHz Weaver-Hartley
-dual-conversion downconverter in 1.2 V CMOS (`blocks/downconverter/`).
+HOLIF signs off analog blocks on the open IHP SG13G2 process.  For each
+block it runs generic ngspice benches at the process corners and under
+mismatch, compares every figure with the block's written specification,
+checks the hand analysis against the simulation, draws the layout with a
+Magic Tcl script, runs Magic's and KLayout's DRC, netgen's and KLayout's LVS,
+extracts the layout (wire R and C) and runs the same benches on the
+extracted view, and writes a datasheet with a verdict per figure, per corner
+and per view.  It is written in Tcl; the benches are plain ngspice decks.
+
+Its first block is a 2.4/5.7 GHz Weaver-Hartley dual-conversion
+downconverter in 1.2 V CMOS (`blocks/downconverter/`): a single-quadrature
+first mixer (LO1 4.05 GHz, IF1 1.65 GHz), a double-quadrature second mixer
+(LO2 1.62 GHz, IF2 30 MHz), a multi-section RC polyphase filter at IF2 and an
+LO1 polarity switch (S1, S2) that selects the band.
 
 ## Set-up on a fresh machine
 
     make signoff     # main job: sign-off of the downconverter, writes blocks/downconverter/datasheet.md
-    make test        # the tests (CI runs this through .ci/run)
+    make test        # the tests (CI runs them through .ci/run)
 
 Both install what the machine lacks (`gnuplot-nox` from Debian, for the
 plots) and check the tools first: a missing tool or a missing
 `$PDK_ROOT/ihp-sg13g2` stops with a message naming it.  `PDK_ROOT`
-defaults to `/opt/pdk`.  `make signoff FORM=short` runs the short form
-(typical, slow, fast; 20-sample Monte Carlo) and writes its datasheet
-under `build/`.
+defaults to `/opt/pdk`.  `make signoff FORM=short` runs the short form (the
+one CI runs) and writes its datasheet under `build/`.
 
-## Tools the kit was checked with
+The tools the kit was checked with:
 
 | tool | version |
 |---|---|
 | ngspice | 45 |
 | Magic | 8.3.629 |
 | Netgen | 1.5.321 |
-| KLayout | 0.30.8 |
+| KLayout | 0.30.8 (its Python module under `$PYTHON_EXE` runs the kit's DRC and LVS decks) |
 | tclsh | 8.6.16 (tcltest 2.5) |
 | IHP SG13G2 kit | 0.3.0 (its CHANGELOG reads "Unreleased - 2024-10-14") |
 | gnuplot | Debian 13's gnuplot-nox (installed by `make deps`) |
 
 `tclsh bin/holif check` prints what it finds and warns on other versions.
-tcllib is not used; no package named in the brief was missing.
+
+## Status
+
+The downconverter does **not** meet its specification yet.  The committed
+datasheet, `blocks/downconverter/datasheet.md` (its header names the
+command, date and commit that wrote it), prints every figure per corner and
+view with its verdict; the unmet list, `tests/cases/unmet.tcl` (printed in
+full at the end of every CI run, `tclsh bin/holif unmet` alone), names every
+figure not met and everything not built yet, with its best figure, owning
+issue and reason.  In short: on the schematic the pin gain and, at slow, NF
+and IIP3 fail; after extraction the block has no gain left; DRC and LVS are
+clean; CI takes longer than its hour on two cores on this machine.  Run
+times and the status history by date are in `reports/runtimes.md`; the
+design's reasoning is in `blocks/downconverter/DESIGN.md`.
+
+## The command line
+
+    tclsh bin/holif check                       # tools and kit
+    tclsh bin/holif hand                        # hand analysis of the block's IRR
+    tclsh bin/holif bench tone --corner slow band=high meas=30e6 tones={{5.7e9 0.002 0}}
+    tclsh bin/holif milestone1 --out reports/milestone1.md   # hand analysis against simulation over LO errors
+    tclsh bin/holif signoff --form short --corners typ,slow --mc 20
+    tclsh bin/holif signoff --form short --post-corners typ,slow,fast   # the committed datasheet
+    tclsh bin/holif unmet                       # the unmet list with this run's figures
+
+`holif signoff` takes `--block NAME` (default `downconverter`), `--form
+short|full`, `--corners` and `--post-corners` (comma lists of
+`lib/holif/corners.tcl`'s corners), `--mc N` (samples), `--benches
+tone,ip,noise,mc` and `--post-benches tone,ip,noise` (which benches run on
+the schematic and on the extracted view), `--layout yes|no` and `--out
+FILE`.  Every ngspice run goes to `build/<block>/<bench>/<corner>/<run>/`
+with its deck (runnable alone with `ngspice -b`) and log; runs go in
+parallel up to `nproc`, one thread each, and each prints a line as it ends
+with how many are left.  A run that fails or does not converge is reported
+with its deck's path and never turns into a number.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| `lib/holif/` | the kit: one Tcl package per concern (`holif::spec`, `::irr`, `::bench`, `::runner`, `::measure`, `::datasheet`, `::signoff`, ...) |
+| `lib/holif/` | the kit: one Tcl package per concern (`holif::spec`, `::irr`, `::bench`, `::runner`, `::measure`, `::datasheet`, `::signoff`, `::unmet`, ...) |
 | `benches/` | generic ngspice bench templates (`*.sp`, plain SPICE with a `.control` section) and their parameter tables (`*.tcl`) |
-| `blocks/<name>/` | a block: netlist, specification (`spec.tcl`), layout scripts, datasheet, design notes (`DESIGN.md`) |
-| `blocks/<name>/explore/` | design variants that were explored and not adopted (netlist + layout script), kept runnable as the record of `DESIGN.md` |
-| `flow/` | layout flow steps (DRC, LVS, extraction, RC view, IR drop and EM, soft connections); `flow/py/` their KLayout Python; `flow/tech/` the process's wiring data (sheet and cut resistance, current limits) |
-| `tests/` | tcltest files; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
-| `reports/` | short committed reports, their PNGs and the scripts that write them (`reports/settle/`, `reports/rcx/`, `reports/bias/`) |
+| `blocks/<name>/` | a block: netlist, specification (`spec.tcl`), layout scripts, wiring budget, datasheet, design notes (`DESIGN.md`) |
+| `blocks/<name>/explore/` | design variants explored and not adopted (netlist + layout script), kept runnable as the record of `DESIGN.md` |
+| `flow/` | layout flow steps (DRC, LVS, extraction, RC view, IR drop and EM, soft connections); `flow/py/` their KLayout Python; `flow/tech/` the process's wiring data (sheet and cut resistance, current limits); `flow/README.md` |
+| `tests/` | tcltest files; `tests/cases/` inputs the project writes (the specification's copy, the unmet list, planted faults, mutations), `tests/fixtures/` files taken from elsewhere |
+| `reports/` | short committed reports, their PNGs and the scripts that write them (`reports/settle/`, `reports/rcx/`, `reports/bias/`, `reports/runtimes.md`) |
 | `build/` | everything generated (decks, logs, waveforms, GDS): git-ignored |
 
 ## What the sign-off runs
@@ -52,125 +93,163 @@ tcllib is not used; no package named in the brief was missing.
 `tclsh bin/holif signoff` (what `make signoff` calls) does, in one invocation:
 
 1. checks the tools and the kit;
-2. draws the layout and runs both DRC decks, both LVS tools, the
-   soft-connection check, the RC extraction that keeps wire resistance, and
-   IR drop and electromigration at every corner (`flow/signoff_layout.tcl`,
-   see `flow/README.md`);
+2. draws the layout and runs both DRC decks (Magic drc(full) and the kit's
+   full KLayout deck with its extra rules; density only on a finished
+   tile), both LVS tools with pins and sizes, the soft-connection check, the
+   RC extraction that keeps wire resistance, and IR drop and electromigration
+   at every corner (`flow/signoff_layout.tcl`, see `flow/README.md`);
 3. checks the bias (bench `bias`): an operating point per column reads the
    supply current and every bias branch the block's spec names against its
-   band; a dead reference (iref open or floating) stops the sign-off with a
-   message naming the pin and the branch, any schematic branch out of band
-   stops it too, and after extraction an out-of-band branch is the layout's
-   failure (datasheet section "Bias operating point");
-4. runs every bench at every corner of the form on the schematic and, as a
+   band; a dead reference (iref open or floating) stops the sign-off naming
+   the pin and the branch, any schematic branch out of band stops it too, and
+   after extraction an out-of-band branch is the layout's failure;
+4. runs every bench of the form at every corner on the schematic and, as a
    second set of columns (`typ-post`, ...), on the RC view of the layout:
-   gain, IRR1/IRR2, I/Q balance, input impedance, current and band selection
-   (`benches/tone.sp`), IIP3 with both slopes and P1dB (two-tone and
-   single-tone transients on the same bench), SSB NF
+   gain, IRR1/IRR2, I/Q balance and sequence, input impedance, current and
+   band selection (`benches/tone.sp`), IIP3 with both slopes and P1dB
+   (two-tone and single-tone transients on the same bench), SSB NF
    (`benches/noise_static.sp` plus source noise in a transient), and the
    mismatch Monte Carlo with fixed seeds;
-5. writes the datasheet (limit in force, the brief's limit, value per corner,
-   worst, margin, verdict, the paper's figure for comparison) with plots and
-   a verdict per view (schematic columns, extracted columns, DRC/LVS; also in
-   `build/<block>/signoff/verdicts.tcl`), and exits non-zero if any row or
-   layout check fails in any view.
+5. writes the datasheet (the specification's limit, the value per corner and
+   view, the worst, the margin, the verdict, and the paper's figure for
+   comparison only) with plots, and a verdict per view (schematic columns,
+   extracted columns, DRC/LVS; also in `build/<block>/signoff/verdicts.tcl`),
+   and exits non-zero if any row or layout check fails in any view.
 
-How the figures are read (issue 13):
+Forms: `short` is what CI runs: typical, slow and fast on the schematic,
+slow on the RC view (`--post-corners typ,slow,fast` adds typical and fast);
+gain/IRR over the whole band in every simulated column, NF on the schematic,
+IIP3 with both slopes at slow, its worst corner; no P1dB and no Monte Carlo.
+`full`: all seven corners of `lib/holif/corners.tcl` on the schematic,
+typical, slow and fast on the RC view, every bench in every column, 200
+Monte Carlo samples each read at every IF point on I and Q.  What the short
+form leaves out is listed in the unmet list.
+
+### How each figure is defined
+
+The definitions are also the `definitions` of `blocks/downconverter/spec.tcl`,
+which the datasheet prints.  The specification's limits: supply 1.2 V
+(every row met from 1.08 to 1.32 V), current <= 12 mA, area <= 1 mm²,
+gain >= 5 dB, IRR1 and IRR2 >= 35 dB, Monte Carlo IRR yield >= 90 % at
+30 dB, IIP3 >= -5 dBm, NF <= 20 dB; band selection carries the IRR1 limit,
+the output sequence a 90 deg limit.  Each corner column is the worst over
+both bands, every IF point and both outputs; the row's worst is the least
+over the columns for a `>=` row and the greatest for a `<=` row.
 
 - **Gain at the pins**: the differential IF2 output over the differential RF
   voltage at the block's pins (`rfp-rfn`, read by a DFT of the pin voltage at
-  each tone), on I and on Q, the worse being the figure.  The input is not
-  matched (about 852 - j2218 ohm at 2.4 GHz and 400 - j875 ohm at 5.7 GHz at
-  typical), so the gain against the source's available voltage reads about
-  5.6-5.9 dB higher; the datasheet prints the input impedance per column and
-  the available-voltage gain, which is what the NF is referred to.
-- **IIP3 and P1dB against the available source power** (issue 24, the
-  specification's definition: each tone's source has P = Voc^2/(8 * 100 ohm)
-  available).  The pin-referred readings (the power the pin voltage would
-  deliver to 100 ohm) read higher by 20 log10(2 |Vpin|/|Voc|), about 5.6-5.9
-  dB on today's unmatched input; they are printed beside the judged figures
-  with the input impedance and S11 against 100 ohm (section "Linearity
-  against the available power" of the datasheet).  The input counts as
-  matched where S11 <= -10 dB in both bands; the datasheet names the columns
-  where it is and says the judged figure is the available-power one.  The
-  slopes (1 +- 0.1, 3 +- 0.3 dB/dB) are taken against the available power.
-  P1dB is the available power where the gain from the source (output over
-  Voc/2) falls 1 dB below its small-signal value.
-- **I/Q sequence** (issue 24): a phasor X stands for x(t) = re cos(wt) - im
-  sin(wt) = |X| cos(wt + arg X); the schematic reads arg(Q/I) = -90.0 deg in
-  both bands at 30 MHz (Q lags I by 90 deg), the wanted sequence.
-  `iq_phase_err` is the signed deviation arg(Q/I) + 90 deg (wrapped to
-  (-180, 180]) at 30 MHz, its larger magnitude over the bands with its sign;
-  the row `iq_sequence` (limit 90 deg) is the largest |deviation| over every
-  IF point of both bands and fails when the wanted tone comes out in the
-  other sequence (`holif::signoff::iq_sequence`, signature
-  `iq_sequence 180.0 deg against <= 90` for I and Q swapped).
-- **Cells**: each bench's rows stand apart from the others' (a column with
-  two-tone runs and no tone runs prints its IIP3).  n/r means only "not run
-  in this form": the datasheet lists every such cell and the unmet list
-  holds each.  A rejected IIP3 prints `REJECTED FAIL`; a run that failed
-  (ngspice error, no result) or a figure that could not be made prints
-  `FAILED (...) FAIL` naming the run and the reason, in that bench's rows of
-  that column only, and the datasheet lists each failed run in full
-  (`holif::runner::run_partial`; the bias check still stops the sign-off).
-- **The whole band**: gain, IRR1 and IRR2 at 15, 20, ..., 45 MHz (a 200 ns
-  window), both bands, on I and Q.  A wanted tone and an image tone of one IF
-  land on the same output bin, so each kind (wanted, first image, second
-  image) has a run of its own: three runs per band.
+  each tone), on I and on Q, the worse being the figure, at 15, 20, ..., 45
+  MHz in both bands (a 200 ns window), each output loaded by 0.5 pF.  The
+  input is not matched (about 852 - j2218 ohm at 2.4 GHz and 400 - j875 ohm
+  at 5.7 GHz at typical), so the gain against the source's available voltage
+  reads about 5.6-5.9 dB higher; the datasheet prints the input impedance
+  per column and the available-voltage gain, which the NF is referred to.
+- **IRR1 and IRR2**: the pin gain of the wanted tone over that of the image
+  at the same IF2 frequency and output, on I and Q, the worse being the
+  figure.  IRR1's image is at 8.1 GHz - RF; IRR2's is mirrored about LO1 -/+
+  LO2.  A wanted tone and an image tone of one IF land on the same output
+  bin, so each kind (wanted, first image, second image) has a run of its own:
+  three runs per band.
 - **Floors**: every run also reads two empty bins (10 and 50 MHz); the floor
   of an IRR point is the IRR that run would read if its output held only
   what the empty bins hold there (interpolated in dB between them).  A
   reading within 6 dB of its floor is printed and judged as the bound it
   gives (`> x`).  Before the fit the outputs are low-passed by two moving
   averages over one period of the LOs' common frequency (810 MHz), which
-  null every LO harmonic: the least-squares fit's polynomials no longer hand
-  LO-rate content to the IF bins.
-- **Settling**: the LOs rise from zero over 20 ns (the operating point is
-  solved with every source at its t = 0 value, and a cosine LO starting at
-  its peak left the I switches steered); the tones rise under a raised
-  cosine of 100 ns and the window opens at 120 ns (two-tone and single-tone
-  runs: 300 ns, the tones rising over 280 ns).  Two-tone runs at -30 and
-  -20 dBm: the fundamental's slope must be 1 +- 0.1 and IM3's 3 +- 0.3
-  dB/dB, or the IIP3 is rejected.  `reports/settle/settle.tcl` compares
-  every figure with a 500 ns settle at slow and fast (`reports/settle/settle.md`);
-  `reports/settle/levels.tcl` sweeps the two-tone level.
+  null every LO harmonic.
+- **Band selection**: with (S1, S2) = (H, L) the 2.4 GHz band is wanted,
+  with (L, H) the 5.7 GHz band; the other band's tone must sit below the
+  wanted by the IRR1 limit.
+- **I/Q gain and phase error; output sequence**: a phasor X stands for
+  x(t) = re cos(wt) - im sin(wt) = |X| cos(wt + arg X); the wanted sequence
+  is arg(Q/I) = -90 deg (Q lags I by 90 deg), what the schematic reads in
+  both bands.  `iq_phase_err` is the signed deviation arg(Q/I) + 90 deg
+  (wrapped to (-180, 180]) at 30 MHz, its larger magnitude over the bands
+  with its sign; `iq_sequence` (limit 90 deg) is the largest |deviation|
+  over every IF point of both bands and fails when the wanted tone comes out
+  in the other sequence (I and Q swapped read 180 deg).
+- **IIP3 and P1dB against the available source power**: each tone's 100 ohm
+  source has P = Voc²/(8 · 100 ohm) available.  IIP3 from two tones at -30
+  and -20 dBm; the fundamental's slope must be 1 +- 0.1 and IM3's 3 +- 0.3
+  dB/dB against the available power, or the IIP3 is rejected; the worse
+  output is the figure.  P1dB is the available power where the gain from the
+  source (output over Voc/2) falls 1 dB below its small-signal value.  The
+  pin-referred readings (the power the pin voltage would deliver to 100 ohm)
+  read higher by 20 log10(2 |Vpin|/|Voc|), about 5.6-5.9 dB on today's
+  unmatched input; the datasheet prints them beside the judged figures with
+  the input impedance and S11 against 100 ohm (the input counts as matched
+  where S11 <= -10 dB in both bands).
+- **SSB NF** referred to the 100 ohm source at 290 K: output noise at IF2
+  over the output noise due to the source in the wanted band alone; `.noise`
+  on a frozen-LO operating point sizes the `trnoise` sources of a transient
+  (seeded), which gives the figure.
+- **Supply current**: everything drawn from the vdd source, the reference
+  current into iref counted once.  **Supply range**: a column's supply counts
+  only where every other row passes in that column, and the columns must
+  reach 1.08 and 1.32 V.  **Area**: the drawn block's bounding box.
+- **Monte Carlo yield**: the share of mismatch samples (fixed seeds) whose
+  worst IRR1/IRR2 over every IF point, band and output is at least 30 dB.
+- **Cells**: n/r means only "not run in this form": the datasheet lists every
+  such cell and the unmet list holds each.  A rejected IIP3 prints `REJECTED
+  FAIL`; a run that failed or a figure that could not be made prints
+  `FAILED (...) FAIL` naming the run and the reason, in that bench's rows of
+  that column only.
+- **Settling**: the LOs rise from zero over 20 ns; the tones rise under a
+  raised cosine of 100 ns and the window opens at 120 ns (two-tone and
+  single-tone runs: 300 ns, the tones rising over 280 ns).
+  `tclsh reports/settle/settle.tcl` compares every figure with a 500 ns
+  settle at slow and fast (`reports/settle/settle.md`).
+- **Transient noise** is seeded: ngspice 45 fills `trnoise`'s Gaussian pool
+  once at start-up from its process id, so a deck with trnoise sources names
+  its seed with `setseed N` and the runner starts it as process N of a pid
+  namespace of its own (`unshare --pid --fork --mount-proc`; the runner stops
+  with a message where the machine does not allow it).  Every transient sets
+  `stop after N` accepted time points, so a run stuck in small steps fails
+  with its deck named instead of running on.
 
-Forms: `short` (what CI runs within the brief's hour on two cores: typical,
-slow and fast on the schematic, slow on the RC view (typical and fast after
-extraction are columns of n/r; `--post-corners typ,slow,fast` runs them);
-gain/IRR over the whole band in every simulated column, NF on the
-schematic, IIP3 with both slopes at slow, its worst corner; no P1dB and no
-Monte Carlo) and `full` (all seven corners of `lib/holif/corners.tcl` on
-the schematic, typical/slow/fast on the RC view, every bench in every
-column; 200 samples, each read at every IF point on I and Q).  What the
-short form leaves out is listed in the unmet list.
+### The extracted view
 
 The post-layout view is the RC netlist of `flow/rcx.tcl`: devices from the
 kit's KLayout LVS, each net's wire resistance from KLayout's R extractor
 with the process specification's sheet and cut resistances, Magic's
 capacitance spread over the resistor nodes (`flow/README.md`, "The RC
-view").  Magic's own `extresist` lumped long wires (8.5 ohm for a track of
-about 290 ohm) and is not used.  `flow/testcell/rc_check.tcl` holds the
-view to hand values on known structures (R and EM within 5 %, C within 10 %);
-`reports/rcx/reduction.tcl` compares the reduced view the benches run with
-the unreduced one.
+view").  `flow/testcell/rc_check.tcl` holds the view to hand values on known
+structures (R and EM within 5 %, C within 10 %); `reports/rcx/reduction.tcl`
+compares the reduced view the benches run with the unreduced one.  IR drop
+(limit 12 mV, 1 % of the supply) and electromigration (each wire's and
+cut's DC current against the kit's limit) are read per cell and corner from
+the R view (`flow/irem.tcl`).
 
 ## Tests
 
 `make test` runs `tests/all.tcl`, one tclsh per file (a file that stops
-with an error counts as a failure): the hand analysis (`irr.test`, against
-closed forms derived apart), the specification, its gates and the datasheet
-(`spec.test`), the corners against the kit's models (`corners.test`), the
-runner on real SG13G2 decks (`runner.test`), deck writing and bad input
-(`bench.test`), the layout flow's gates on small cells (`flow.test`),
-milestone 1 on the real block (`milestone1.test`), the planted-fault suite
-(`faults.test`: each fault a patch applied to a copy of the tree, list in `tests/cases/faults.tcl`, see `tests/faults/README.md`), the unmet list
-(`unmet.test`) and the short sign-off (`signoff.test`).  Inside one `make
-test` run, a deck that is byte for byte (with its netlists) one already
-simulated in that run takes that run's log (`HOLIF_SAME_RUN`, emptied by
-`tests/all.tcl` at start; progress lines say `same`): the fault suite's
-control, milestone 1's baseline and the sign-off's typical runs are the same
-decks.
+with an error counts as a failure):
+
+| file | what it holds |
+|---|---|
+| `irr.test` | the hand analysis, against closed forms derived apart |
+| `spec.test` | the specification table and its gates, the datasheet |
+| `worst.test` | every worst, least and greatest value in both orders; one failing item among passing ones |
+| `garbled.test` | each gate fed a missing or garbled input |
+| `corners.test` | the corners against the kit's models |
+| `runner.test` | the ngspice runner on real SG13G2 decks |
+| `bench.test` | deck writing and bad input |
+| `flow.test` | the layout flow's gates on small cells |
+| `flowgates.test` | the layout flow's judges on synthetic reports (per rule, pin, net, cell and corner; garbled reports) |
+| `milestone1.test` | the hand analysis against simulation on the real block |
+| `faults.test` | the planted faults: each a patch applied to a copy of the tree (`tests/cases/faults.tcl`, `tests/faults/README.md`) |
+| `unmet.test` | the unmet list |
+| `signoff.test` | the short sign-off of the block |
+
+Inside one `make test` run, a deck that is byte for byte (with its
+netlists) one already simulated in that run takes that run's log
+(`HOLIF_SAME_RUN`, emptied by `tests/all.tcl` at start; progress lines say
+`same`): the fault suite's control, milestone 1's baseline and the
+sign-off's typical runs are the same decks.
+
+`bash tests/mutate.sh [name ...]` (by hand) applies each way of breaking a
+gate listed in `tests/cases/mutations/*.txt` to a copy of the tree and
+names the tests that turn red; it exits 1 if one stays green.
 
 ### The unmet list
 
@@ -178,26 +257,25 @@ decks.
 every cell (row, view, corner) of the short sign-off that fails or is not
 measured, the full form until one run of it completes (then its failing
 cells, from the committed `blocks/<block>/signoff_full.tcl` that `make
-signoff` writes), every figure not yet read as the brief means it, every
-layout check and cross-check not yet built, and the brief's next release
-(the LO generator and its cells, the npn13G2 variant).  Each row gives the
-item, view and corner, the best figure measured (with the run it comes
-from), the limit, the owning issue and the reason, and names its judge
-(`lib/holif/unmet.tcl`).  `.ci/run` prints it in full at the end of every
-run, `UNMET (N rows)` just before the `N passed, N failed` line, with this
-run's figure beside each row (`tclsh bin/holif unmet` prints it alone).  A
-failing or unmeasured cell that no row names, and a listed row its judge
-finds met, each turn CI red (`signoff-2`, `signoff-3`, `unmet-8`); the
-datasheet still prints every failure and `holif signoff` still exits
+signoff` writes), every figure not yet read as the specification means it,
+every layout check and cross-check not yet built, CI's hour on two cores,
+and the next release (the LO generator and its cells, the npn13G2 variant).
+Each row gives the item, view and corner, the best figure measured (with
+the run it comes from), the limit, the owning issue and the reason, and
+names its judge (`lib/holif/unmet.tcl`).  `.ci/run` prints it in full at the
+end of every run, `UNMET (N rows)` just before the `N passed, N failed`
+line, with this run's figure beside each row.  A failing or unmeasured cell
+that no row names, and a listed row its judge finds met, each turn CI red;
+the datasheet still prints every failure and `holif signoff` still exits
 non-zero on it.  No release is cut while the list holds a row.
 
 ### Gates and the cases just past them
 
-Every limit and direction is the brief's: `tests/cases/brief.tcl` is a copy
-of the brief's table and corner set, and `spec.test` holds
-`blocks/downconverter/spec.tcl` and `lib/holif/corners.tcl` to it.
-`holif::spec::load` refuses a limit that differs from its brief column (a
-written reason no longer helps: a limit never changes).  The supply row is
+Every limit, direction and unit is the specification's:
+`tests/cases/specification.tcl` is the committed copy of its table and
+corner set, and `spec.test` holds `blocks/downconverter/spec.tcl` and
+`lib/holif/corners.tcl` to it.  A limit never changes: `holif::spec::load`
+refuses a row that carries a revision reason or a second limit column.  The supply row is
 the range over which every other row passes: a column's supply counts only
 where every other row passes in that column, and the columns must reach
 1.08 and 1.32 V.
@@ -208,8 +286,8 @@ where every other row passes in that column, and the columns must reach
 | eq rows | `holif::spec::verdict` | `gate-2` (0.6 passes, 0.59 and 0.61 fail) |
 | supply range | `holif::datasheet::cells` | `gate-1` ({1.09 1.32} and {1.08 1.31} fail), `gate-5` (a row failing at 1.08 or 1.32 V fails the supply there), `gate-6` (columns not reaching the ends fail) |
 | the datasheet's cells and table | `holif::datasheet::table` | `gate-4`, `datasheet-1..5`, `verdict-1` |
-| limits, directions, units against the brief | `tests/cases/brief.tcl` | `brief-1`, `brief-3` (moved 12 mA, IIP3 as max -10, IRR2 25, supply narrowed, per-sample threshold, a limit on P1dB, a unit), `spec-load-1` (IRR2 25 with a reason refused), `spec-load-2` |
-| corners (MOS, R, C sections, supply, temperature, form) | `tests/cases/brief.tcl` | `brief-2`, `brief-4` (slow with cap_bcs; fast with res_wcs/cap_wcs at 1.2 V, 85 C; a moved temperature; a full-form corner in the short form; a corner dropped) |
+| limits, directions, units against the specification | `tests/cases/specification.tcl` | `table-1`, `table-3` (moved 12 mA, IIP3 as max -10, IRR2 25, supply narrowed, per-sample threshold, a limit on P1dB, a unit), `spec-load-1` (IRR2 25 with a reason refused), `spec-load-2` (a moved limit found; a second limit column refused) |
+| corners (MOS, R, C sections, supply, temperature, form) | `tests/cases/specification.tcl` | `table-2`, `table-4` (slow with cap_bcs; fast with res_wcs/cap_wcs at 1.2 V, 85 C; a moved temperature; a full-form corner in the short form; a corner dropped) |
 | RC corners move the polyphase poles as named | the kit's models, `corners.test` | `corners-2`, `corners-3` (slow with cap_bcs reads "mixed") |
 | Monte Carlo per-sample threshold (30 dB, `sample_min` in spec.tcl) | `holif::measure::yield` | `gate-7` (30.00 counts, 29.99 does not), `gate-9` |
 | Monte Carlo yield 90 % | the mc_yield row | `gate-8` (18/20 and 180/200 pass, 17/20 and 179/200 fail) |
@@ -254,274 +332,6 @@ the runner stops with a message where it does not).  Every transient keeps
 its points from t = 0 and sets `stop after N`: N accepted time points, four
 times what the maximum step needs (a tone run takes 1.0 times that), so a
 run stuck in small steps fails with its deck named instead of running on.
-
-## The command line
-
-    tclsh bin/holif check                       # tools and kit
-    tclsh bin/holif hand                        # hand analysis of the block's IRR
-    tclsh bin/holif bench tone --corner slow band=high meas=30e6 tones={{5.7e9 0.002 0}}
-    tclsh bin/holif signoff --form short --corners typ,slow --mc 20
-    tclsh bin/holif signoff --form short --post-corners typ,slow,fast   # the committed datasheet
-
-Every ngspice run goes to `build/<block>/<bench>/<corner>/<run>/` with its
-deck (runnable alone with `ngspice -b`) and log; runs go in parallel up to
-`nproc`, one thread each.  A run that fails or does not converge is
-reported with its deck's path and never turns into a number.
-
-## Status (2026-12-17, issue 24: faults as patches, LVS damage on the block, I/Q sequence, linearity against the available power)
-
-The circuit and the layout did not change; what the tests plant and what the datasheet judges did:
-
-- **Planted faults are patches** (`tests/cases/faults/*.patch`, list in `tests/cases/faults.tcl`,
-  how they run in `tests/faults/README.md`): the suite copies the tree under `build/`, applies the
-  patch with `git apply` and runs the listed checks in the copy with the copy's own code; the
-  control runs them in the product's tree.  The layout library's fault switches (`FAULT`, the
-  `fault` proc and its five branches) and the benches' `lo1_seq` and `iref_mode` parameters are
-  gone; `faults.test` fails if a product file names a planted fault or an old switch.  18 faults,
-  each caught by its signature (or, for the case just inside netgen's tolerance, passed by netgen).
-- **LVS damage on the block**: mixer_rf's switch XMS1 drawn 1.5 % wide (2.03 um per finger
-  against 2.00) fails netgen (property error, delta 1.49 % against its 1 % cutoff) and KLayout
-  (mixer_rf NoMatch) with both DRC decks clean; drawn 0.5 % wide it passes netgen and fails
-  KLayout, whose tolerance is a relative 1e-6 (the kit's deck sets none for MOS); mixer_if's
-  `outp outn` swapped in the schematic after the layout was drawn fails both (netgen: top level
-  pin matching; KLayout: M2A-M2D and fip/fin mismatch) while the interface check passes.
-- **I/Q output swap** (`iq_swap.patch`, the polyphase's I outputs on the Q pins): the output
-  sequence row reads 180.0 deg against <= 90 and fails; gain and IRR would not have shown it.
-- **CI time**: 77.9 min on two cores on this machine at d2b2333, against 76.9 min for the code
-  before this change on the same machine ("Run times"): this change adds about a minute, and
-  the brief's hour is not met on this machine by either; it is now a row of the unmet list
-  (`ci_time`, judged on the wall time `.ci/run` writes), owned by issue 26 (faster benches).
-- **The committed datasheet** (`blocks/downconverter/datasheet.md`, with its gain and IRR plots)
-  comes from `tclsh bin/holif signoff --form short --post-corners typ,slow,fast --out
-  blocks/downconverter/datasheet.md`, started 2026-12-17 on commit d2b2333 (46 runs, about 23 min
-  on six cores beside a CI run).  Its header names commit 0f93b7b "with uncommitted changes": the
-  datasheet read the checkout when it wrote the table, after commit 0f93b7b (comments and a run
-  folder's variable name only) and with this file's design note uncommitted; the sign-off now
-  reads the commit once, when it starts.  Its figures: IIP3 at slow -5.17 dBm against the
-  available power (FAIL), 0.73 dBm at the pins; the sequence 0.02 / 0.04 / 0.02 deg from the wanted
-  one at typ / slow / fast (pass) and 125-154 deg after extraction (FAIL: the RC view has no gain
-  left, -117 to -123 dB from the pins); gain, NF and the post-layout rows fail as before.
-
-- **IIP3 against the available source power** fails at slow: -5.17 dBm (low band; high band
-  -4.18), against 0.73 dBm (1.52) read at the pins: the unmatched input (813 - j2359 ohm at
-  2.4 GHz, S11 -0.2 dB at slow) put the pin-referred reading 5.90 dB (5.70) higher.  Slopes
-  0.93 and 2.89 dB/dB.  The cell is on the unmet list (iip3/schematic/slow, issue 28); typical
-  and fast are not run in the short form.
-- **I/Q sequence**: at slow the wanted tone comes out in the wanted sequence at every IF point of
-  both bands, worst deviation 0.04 deg (`iq_sequence` passes); `iq_phase_err` -0.01 deg (signed).
-- Both from `taskset -c 5-7 tclsh bin/holif signoff --form short --corners slow --benches tone,ip
-  --layout no` on commit 68f2a24, 2026-12-17 (10 runs, 649 s on three shared cores).
-- **After extraction** (RC view, slow) the sequence row fails: 125.54 deg from the wanted sequence
-  (low band, 15 MHz), the block having no gain left (-121.71 dB from the pins); listed as
-  iq_sequence/extracted/slow (issue 32).  From `taskset -c 5-7 tclsh bin/holif signoff --form
-  short --corners slow --benches tone --layout yes` on commit 68f2a24, 2026-12-17.
-
-## Status (2026-12-17, issue 14: commits b61312e to 5210a7b)
-
-Issue 14 brought a post-layout view that keeps wire resistance, with IR-drop, EM,
-soft-connection and bias checks.  The circuit and the layout did not change; what the sign-off
-says about the layout did:
-
-- **The RC view** (`flow/rcx.tcl`): KLayout's R extractor per net with the process
-  specification's sheet and cut resistances, devices and names from the kit's KLayout LVS,
-  Magic's capacitance spread over the resistor nodes.  On known structures it reads R and the EM
-  ratio within 0.3 % (a meander 2.1 %, against 0.56 square a corner) and C within 4.4 % of hand
-  values (`flow/testcell/rc_check.tcl`, in CI with cases just past each tolerance).  It replaces
-  the capacitance-only netlist in the post-layout columns.  Magic's `extresist` had read 8.5 ohm
-  for the RF track the new view reads 193 and 362 ohm (coupler plate to the I and Q gates).
-- **IR drop and EM** (`flow/irem.tcl`, every corner): the supply wiring drops up to 511 mV from
-  the vdd pin (IF2 folding sources, fast) and 300 mV to vss; the block draws 1.54 mA instead of
-  7.92 mA.  Worst EM ratio 3.85 (a single vss Via2, 1.54 mA against 0.4 mA).  Both are rows of
-  the unmet list; the datasheet prints them with their location and each cell's drop.
-- **Bias sanity** (bench `bias`, before any bench): each of 14 bias branches against a band
-  from the schematic's corner spread (`reports/bias/bias.md`); an open or floating iref stops the
-  sign-off naming the pin and the reference mirror (faults `iref_open`, `iref_cut`).  After
-  extraction at slow every branch but the reference is out of band.
-- **Soft connections**: a device bulk or tap joined to its supply only through the substrate or a
-  well is reported with its cell; the planted `tap_floating` and `vss_via_removed` pass Magic DRC
-  and both LVS tools and are caught by the check (`flow/soft_check.tcl`, fault suite).
-- **After extraction** the block has no gain left at slow (about -120 dB from the pins): IRR1,
-  IRR2 and band selection read on their floors.  The short form simulates the RC view at slow only
-  (CI time); typical and fast are in the committed datasheet (`--post-corners typ,slow,fast`).
-
-## Status (2026-12-17, issue 13: commits 064834a to 3bf561a)
-
-Issue 13: the figures are read as a designer reads them (see "How the figures
-are read").  The circuit did not change; what the datasheet says about it did:
-
-- The gain is now read from the block's pins.  It fails in every column: 3.09 / 0.06 / 4.47 dB
-  at typ / slow / fast on the schematic, -6.47 / -10.17 / -4.37 dB after extraction.  The old
-  reading was 5.6-5.9 dB higher because the input is not matched (the datasheet prints its
-  impedance per column).
-- IIP3, settled 300 ns and with both slopes checked, passes on the schematic: 0.73 dBm at slow,
-  2.71 at fast (`reports/settle/settle.md`), 2.38 at typical (120 ns settle, within 0.03 dB of
-  500 ns at slow and fast), at the pins; about 5.7 dB lower against the available power.
-- Gain, IRR1 and IRR2 are read at seven IF points from 15 to 45 MHz on I and Q, three runs per band
-  (one per tone kind), each point against its own run's floor.  IRR2 is lowest at 45 MHz: 43.5 dB
-  at slow, 36.9 dB after extraction at slow.
-- Not done (issue 13 stays open, blocked on CI time): the issue asks for every bench in every
-  column and a 20-sample Monte Carlo read at every IF point on I and Q, within the CI hour on two
-  cores.  One tone run costs 58-75 s of one core (320 ns of a ~100-transistor mixer chain at a
-  12.5 ps step); all of it is about 210 runs, 3.6 h of one core, 1.8 h on two.  The short form
-  keeps every column's gain/IRR over the whole band, NF on the schematic and IIP3 with its slopes
-  at slow; IIP3 at typical and fast, NF, IIP3 and P1dB after extraction, P1dB on the schematic,
-  and the Monte Carlo run in the full form only and are rows of the unmet list.
-
-## Status (2026-12-17, issue 12: commits 045a03a to ddb4432)
-
-Issue 12 built the gates: the one unmet list (`tests/cases/unmet.tcl`, 49 rows,
-printed by every CI run), the brief's table and corners as a committed copy the spec and the
-corner set are held to, a case just past every gate (table above), fault catches by signature
-only, bounded and seeded ngspice runs, the supply row as a range, and the supply current with
-iref counted once (it read 0.1 mA high; typ/slow/fast now 8.45 / 7.40 / 9.20 mA).  The block's
-netlist and layout did not change: the figures below are the same circuit's.  Read them with
-the unmet list beside them: the gain is still read against the available voltage of an
-unterminated input (issue 13: about 5.6 dB above the gain at the pins), IIP3 after an 80 ns
-settle (issue 13: -5.17 dBm at slow with 300 ns), and the extracted view has no wire
-resistance (issue 14); each of these is a row of the list.  `tests/mutate.sh` applies each
-way of easing a gate named in issue 12 (and a dozen more) to a copy of the tree and names the
-tests that turn red; every one did.
-
-## Status (2026-12-16, the fourth design pass: commits up to 91e54a0)
-
-The short-form figures come from the datasheet of the last CI run of that pass (commit 67cd630:
-the fourth-pass netlist with the split polarity switch); `blocks/downconverter/datasheet.md`
-now comes from the CI run of commit ddb4432 (8 cores, 2026-12-17) of the same circuit.
-The block does **not** meet its specification yet: NF fails on the schematic at the hot
-corners, and gain and NF fail after extraction. `tests/cases/unmet.tcl` lists exactly the failing and
-unmeasured cells with their issue and reason, beside what is not built yet; CI goes red on any other
-failure, and on any listed row that starts to pass.
-
-- Kit foundation, benches, hand analysis, runner and datasheet writer work and are tested.
-  Milestone 1's hand model against simulation on the current netlist
-  (`reports/milestone1.md`, regenerated 2026-12-16, 623 s on 8 cores): 40 points compared,
-  39 within the 2 dB tolerance, worst 2.13 dB at one LO1 amplitude-and-phase point (2 dB / 5 deg,
-  low band, IRR1 at 40 MHz: simulated 21.0, hand 23.1 dB), a known limit of the model that the
-  report explains; the third-pass netlist read 1.22 dB. The CI check (6 LO1 phase-error points,
-  low band) agrees within 0.56 dB.
-- Schematic (fourth pass: folded IF2 output stage, DESIGN.md), short-form settings, all seven
-  corners (typ/slow/fast from the last CI run; sf/fs/typ_hot/typ_cold from
-  `holif signoff --form short --corners sf,fs,typ_hot,typ_cold --benches tone,ip,noise --layout no`
-  on commit 104cfb0, before the pass devices were split into two halves: the same nominal circuit):
-
-  | row | typ | slow | fast | sf | fs | typ_hot | typ_cold | verdict |
-  |---|---|---|---|---|---|---|---|---|
-  | current (mA) | 8.55 | 7.50 | 9.30 | 8.54 | 8.57 | 8.55 | 8.53 | pass |
-  | gain (dB, worst of both bands, 15-45 MHz) | 8.70 | 5.69 | 10.12 | 8.93 | 8.59 | 7.27 | 9.77 | pass |
-  | IRR1 (dB) | 52.8 | 44.8 | 50.3 | 47.5 | 49.1 | 49.1 | 49.1 | pass |
-  | IRR2 (dB) | 49.9 | 44.1 | 49.6 | 48.1 | 48.2 | 48.2 | 48.2 | pass |
-  | band selection (dB) | 59.4 | 51.6 | 64.1 | 54.0 | 58.5 | 59.2 | 58.4 | pass |
-  | IIP3 (dBm) | -2.71 | -3.22 | -2.84 | -3.30 | -2.25 | -2.16 | -3.89 | pass |
-  | NF (dB, high band) | 18.67 | **21.25** | 16.55 | 18.47 | 18.73 | **20.45** | 16.83 | **FAIL** at slow and typ_hot |
-
-  The schematic IRRs are lower bounds: they sit within 6 dB of the bench's own floor (the
-  wanted tones' leakage into the image bins), so the datasheet judges min(IRR, floor) - 6 dB;
-  at the four extra corners against the floor of that run's first corner (sf). The extracted
-  view's IRRs are read 7.5-21 dB below its floors (56-63 dB at typical), so they are results.
-  NF: the output stage (folding sources, last polyphase section, sinks) sets the noise, and
-  every variant that lowered it cost IIP3 at the fast/cold corners or gain at slow (DESIGN.md,
-  "NF of the fourth pass").
-- Monte Carlo, 200 samples (`reports/montecarlo_200.md`, final netlist): 200/200 at or above
-  30 dB, yield 100 %, 95 % lower bound 98.5 %, mean 43.75 dB, sigma 3.84 dB, worst 34.15 dB.
-  The CI's 20-sample run: 20/20, mean 43.8 dB, sigma 3.7 dB, worst 36.9 dB.
-- Layout: DRC clean in both decks (KLayout full deck with extra rules, no density; Magic
-  drc(full)), LVS clean in netgen and KLayout with pins and sizes, all 55 rppd extracted,
-  0.547 mm2 (1583 x 346 um).
-- After extraction (C only), typ / slow / fast: gain -1.37 / -5.08 / 0.72 dB and NF 27.0 /
-  30.5 / 24.3 dB: **FAIL**, the gain lost to wiring is 8-10 dB (DESIGN.md, "Layout symmetry and the IF1 interface");
-  IRR1 41.6 / 39.0 / 43.5 dB, IRR2 40.9 / 39.1 / 43.2 dB, band selection 40.0 / 36.9 / 42.2 dB:
-  pass. IRR1 read 35.4 / 33.9 / 36.7 dB before commit 67cd630 split each polarity-switch half
-  into two parallel cells with opposite edge-pin choices: the crossed LO1 path of one cell was
-  1.1-1.3 deg off the straight one, the pair is within 0.3 deg (DESIGN.md, "Post-layout IRR1";
-  it costs about 0.5 dB of post-layout gain and 0.03 mm2).
-- Fifth pass, explored and not adopted (DESIGN.md, "Fifth pass"; `blocks/downconverter/explore/`):
-  a current-mode cascade without an IF1 voltage node. Schematic gain up to 6.8 dB typical;
-  drawn DRC/LVS clean, but it lost 7-9 dB after extraction as well (its IF2 nodes span the
-  row), so the one-row floorplan, not the IF1 interface alone, is what limits the post-layout
-  gain.
-- The planted-fault suite catches all nine listed faults and passes its clean control in the
-  same run.
-- The full form (`make signoff`, the main command) has not been run end to end: 748
-  simulations (308 gain/IRR and two-tone runs, 40 NF runs, 400 Monte Carlo runs). Its
-  Monte Carlo part ran on its own (67 min on 6 cores, above); the corner part is about
-  350 runs of 1-8 min each (full-form settle, 1 us NF windows), about 2-3 h on 8 cores.
-
-## Run times
-
-Issue 24 (2026-12-17), clean clones, `CI=true HOME=<empty> taskset -c <cores> bash .ci/run`.  This
-machine runs one tone run (`typ-base/low-rf` of milestone 1, alone on one core) in 102 s, where
-58-65 s were measured when commit c0a5ffd's CI took 51.8 min: the old and the new code were
-timed side by side on it.
-
-| commit | cores | wall | result |
-|---|---|---|---|
-| 5210a7b (before issue 24) | 2 (`taskset -c 2,3`, with other CI and mutation runs on the other cores) | **76.9 min** (4615 s) | 168 passed, 0 failed |
-| d2b2333 (faults as patches, LVS damage, the sequence row, IIP3 on the available power) | 2 (`taskset -c 0,1`; a datasheet run on cores 2-7 for its first 23 min) | **77.9 min** (4674 s) | 204 passed, 0 failed |
-| 7c4de59 (the merge before d2b2333) | 8 | 30.9 min (1856 s) | 197 passed, 1 failed: milestone1.test still loaded the removed fault package (fixed in d2b2333) |
-| beca905 (the suite's tree listing, mutations) | 2 (`taskset -c 0,1`; the 5210a7b run, a mutation run and a six-core CI on the other cores) | 83.0 min (4979 s) | 204 passed, 0 failed |
-| 63b1a01 (the ci_time row of the unmet list) | 6 (`taskset -c 2-7`, beside the previous line) | 44.2 min (2650 s) | 206 passed, 0 failed; the list printed 65 rows, ci_time "not timed on 2 cores in this run" |
-
-`taskset -c 4-7 bash tests/mutate.sh fault_error_caught fault_stale_patch_ok
-fault_expected_pass_any fault_scan_blind unmet_fault_slipped_met` (commit beca905's tree, 44.6
-min on four cores): every one turned its test red (fault-outcome-1, fault-patch-2,
-fault-outcome-1, fault-product-2, unmet-6b).
-
-Commit c0a5ffd's runs (2026-12-17), clean clones, `.ci/run` with an empty HOME:
-
-| commit | cores | wall | result |
-|---|---|---|---|
-| c0a5ffd (the RC view, IR drop and EM, soft connections, bias check; slow only after extraction in the short form) | 2 (`taskset -c 0,1`, nothing else running) | **51.8 min** (3109 s) | 167 passed, 0 failed, 0 skipped |
-| b61312e (the same code) | 8 | 20.6 min (1238 s) | 167 passed, 0 failed, 0 skipped |
-
-On two cores an RC-view gain/IRR run took 183-190 s against 55-75 s for a schematic one.  The
-final commit adds documentation, the unmet list's wording and the sign-off's job order (the
-RC-view runs start first with the NF transients).
-
-Issue 13's runs (2026-12-17), clean clones, `.ci/run` with an empty HOME, two cores (`taskset -c 0,1`):
-
-| commit | what else ran | wall | result |
-|---|---|---|---|
-| 2e80c9d (IIP3 at typ, slow, fast) | a sign-off run on cores 2-3 from its 38th minute | 66.0 min (3958 s): over the hour | 153 passed, 0 failed, 0 skipped |
-| final (IIP3 at slow only) | - | not timed end to end; by parts: the tests before the sign-off as 2e80c9d (20.5 min) and `tests/signoff.test` alone 32.9 min (1971 s, 10 passed, 0 failed, with the 6 runs CI shares with the fault suite), about 50 min | - |
-| 7cb9eb3 (two-tone settle 200 ns, P1dB at typical) | the settle proof on the other 6 cores | 63.8 min (3825 s) | 150 passed, 2 failed (the hand analysis's frequency keys, fixed in 2e80c9d) |
-
-One core runs a gain/IRR run (320 ns at 12.5 ps) in 58-65 s, a two-tone run (500 ns at 10 ps)
-in about 120 s, an NF transient in about 150 s.  `tclsh reports/settle/settle.tcl` (88 runs) took
-36 min on 6 cores; `tclsh bin/holif signoff --form short` 10.9 min on 8 cores (issue 13's first
-short form, with P1dB at typical and NF and IIP3 in every schematic column: the committed
-`blocks/downconverter/datasheet.md` is that run's, before the two-tone settle went from 120 to
-300 ns, which moved IIP3 by under 0.03 dB at slow and fast).
-
-Issue 12's runs (2026-12-17), clean clones, `.ci/run` with an empty HOME:
-
-| commit | cores | wall | result |
-|---|---|---|---|
-| dd85b87 (the gates of issue 12) | 2 (`taskset -c 0,1`; cores 2-7 ran the next line for its first 19 min) | **40.6 min** (2434 s) | 139 passed, 0 failed, 0 skipped |
-| 8e9af9c (final: datasheet and verdict formatting, docs) | 6 (`taskset -c 2-7`, beside the 2-core run) | 19.1 min (1147 s) | 139 passed, 0 failed, 0 skipped |
-| 045a03a (first version of the gates) | 8 | 17.8 min (1070 s) | 138 passed, 0 failed, 0 skipped |
-| ddb4432 (final: the supply row's worst) | 8 | 16.4 min (987 s) | 139 passed, 0 failed, 0 skipped |
-
-`tests/flow.test` (the flow's gates on small cells) adds about 2 min; `bash tests/mutate.sh`
-(run by hand, 18 mutations) about 10 min on 6 cores.
-
-Measured on 2026-12-16 during the fourth design pass, on a machine of this kind (8 cores); 2 cores with `taskset -c 0,1`.
-A short-form tone run takes 35-65 s, a two-tone run 50-60 s, a short NF transient ~100 s.
-
-| what | 8 cores | 2 cores |
-|---|---|---|
-| `flow/signoff_layout.tcl` (draw, 2 DRC, 2 LVS, PEX c and rc) | 50-60 s | inside the CI run |
-| `make test` (CI, `.ci/run`, clean clones) | **20.1 min** (1208 s, commit 00b7c83: 87 passed, 0 failed, 1 skipped); 22.5 min (1351 s, commit 67cd630: 94 passed, 0 failed, 0 skipped; a leftover run shared the cores for its first 10 min) | **44.0 min** (2638 s, commit 91e54a0, the final code: 94 passed, 0 failed, 0 skipped) and 49.5 min (2968 s, commit 104cfb0: 90 passed); both while the other 6 cores ran a 200-sample Monte Carlo |
-| short sign-off alone (77 simulations, some taken from earlier tests of the same run) | 9.5 min (570 s) | 34 min (2043 s) |
-| the four other corners, short settings, tone + two-tone + NF (29 runs) | - | 12.7 min (764 s) |
-| Monte Carlo, 200 samples (400 runs, `reports/montecarlo_200.md`) | 57 min and 67 min on 6 cores (two runs, the other 2 cores busy with a CI run) | not run (about 3.3 h by the same per-run time) |
-| `make signoff FORM=full` (748 simulations) | not run end to end (see Status) | not run |
-
-Cuts made on 2026-12-16 (the layout pass) for the 2-core target, each checked against the slower setting
-(numbers in the code comments): NF transient 200 ns after 80 ns (NF within 0.11 dB); short-form
-NF in the high band only (the worse band at every corner so far); P1dB sweep in the low band
-only; Monte Carlo at a 12.5 ps maximum step (IRR within 0.5 dB; not used for IIP3, which moved
-0.1-0.2 dB); longest runs first; the fault suite's Monte Carlo control and its gain-only fault in
-the low band; milestone 1's LO error points in the low band in CI (the report keeps both).
 
 ## References
 
