@@ -72,9 +72,8 @@ test ppf-rank-1 {the hand analysis ranks every section's resistor at +-30 % and 
 test hand-0 {the comparison has points to compare (predictions under the baseline) and none further off than 3 dB} -body {
     set rows [holif::hand::rows $spec typ $lopts $fig]
     set cmp [holif::hand::comparable $rows 10.0]
-    set worst 0.0
+    set worst [lindex [holif::hand::worst_disagreement $cmp] 0]
     foreach r $cmp {
-        set worst [expr {max($worst, abs([dict get $r sim] - [dict get $r hand]))}]
         puts stdout [format "milestone1: LO1 %s LO2 %s %s %s %g MHz: sim %.1f hand %.1f dB (baseline %.1f)" [dict get $r lo1] [dict get $r lo2] \
             [dict get $r band] [dict get $r kind] [expr {[dict get $r f]/1e6}] [dict get $r sim] [dict get $r hand] [dict get $r base]]
     }

@@ -185,7 +185,7 @@ test gate-6 {supply: columns that do not reach 1.08 and 1.32 V fail the row (the
     set meas [dict create supply {typ 1.2 hi 1.32} gain {typ 6 hi 6}]
     lassign [holif::datasheet::table $sg $meas {typ hi}] md fails
     lsearch -inline -glob $fails supply:*
-} -match glob -result {supply: worst 1.20 to 1.32 V against 1.08 to 1.32}
+} -result {supply: worst 1.20 to 1.32 V against 1.08 to 1.32; low end 1.20 V short of 1.08}
 
 # ------------------------------------------------------------- Monte Carlo
 set smin [holif::spec::field $spec mc_yield sample_min]

@@ -13,8 +13,10 @@ proc holif::datasheet::fmt {v} {
     return $v
 }
 
-# Worst of a list of values for a row's direction.
-proc holif::datasheet::worst {dir vals} {
+# Worst of a list of values for a row's direction.  An eq row's worst is
+# the value furthest from ref (its limit; 0 for a signed deviation with no
+# limit), its sign kept.
+proc holif::datasheet::worst {dir vals {ref 0}} {
     set nums [lmap v $vals { expr {[string is double -strict $v] ? $v : [continue]} }]
     if {[llength $nums] != [llength $vals] || ![llength $nums]} { return MISSING }
     switch -- $dir {
@@ -22,11 +24,43 @@ proc holif::datasheet::worst {dir vals} {
         max { tcl::mathfunc::max {*}$nums }
         eq  {
             set w [lindex $nums 0]
-            foreach n $nums { if {abs($n) > abs($w)} { set w $n } }
+            foreach n $nums { if {abs($n - $ref) > abs($w - $ref)} { set w $n } }
             set w
         }
         range { list [tcl::mathfunc::min {*}$nums] [tcl::mathfunc::max {*}$nums] }
     }
+}
+
+# The index of the worst of a list of numbers for a direction (the first
+# of equal ones): min the least, max the greatest, eq (and abs) the largest
+# magnitude.  Callers that print where the worst sits take its index here
+# and its value from worst, so the value judged never depends on this.
+proc holif::datasheet::pick {dir vals} {
+    if {$dir ni {min max eq abs}} { error "holif: no worst for direction '$dir' (min, max, eq or abs)" }
+    set k -1; set i 0
+    foreach v $vals {
+        if {$k < 0} {
+            set k 0
+        } else {
+            set w [lindex $vals $k]
+            switch -- $dir {
+                min { set worse [expr {$v < $w}] }
+                max { set worse [expr {$v > $w}] }
+                default { set worse [expr {abs($v) > abs($w)}] }
+            }
+            if {$worse} { set k $i }
+        }
+        incr i
+    }
+    return $k
+}
+
+# Where the worst of vals sits: the entry of places at pick's index, ""
+# when the values cannot be ordered (what is judged then is worst's
+# MISSING, not a place).
+proc holif::datasheet::where_worst {dir vals places} {
+    if {[catch {pick $dir $vals} k] || $k < 0} { return "" }
+    lindex $places $k
 }
 
 # Worst of values some of which are bounds ("> x", "< x"), for a row with no
@@ -52,7 +86,9 @@ proc holif::datasheet::over_rows {spec row} {
 # {value V verdict pass|fail|info|n/r|skip why W}: skip where the row is
 # judged elsewhere (a row checked only at typ), n/r where the form does not
 # run the bench in that column (shown, never judged).
-proc holif::datasheet::cells {spec meas corners} {
+# where (optional): dict row -> column -> text, where in the column the
+# value was read (band, IF point, output), named in a failing cell's why.
+proc holif::datasheet::cells {spec meas corners {where {}}} {
     set out [dict create]
     set later {}
     foreach row [holif::spec::rows $spec] {
@@ -70,6 +106,7 @@ proc holif::datasheet::cells {spec meas corners} {
             } else {
                 set vd [holif::spec::verdict $spec $row $v]
                 set why [expr {$vd eq "fail" ? ([holif::spec::numeric [dict get $r dir] $v] ? "[fmt $v] against [holif::spec::limit_text $spec $row]" : "missing or not numeric ($v)") : ""}]
+                if {$vd eq "fail" && [dict exists $where $row $c] && [dict get $where $row $c] ne ""} { append why " at [dict get $where $row $c]" }
                 set cell [dict create value $v verdict $vd why $why]
             }
             dict set out $row $c $cell
@@ -95,8 +132,8 @@ proc holif::datasheet::cells {spec meas corners} {
 
 # meas: dict row -> corner -> value.  corners: the columns, typical first.
 # Returns {markdown failures cells}; failures lists "row: why".
-proc holif::datasheet::table {spec meas corners} {
-    set cells [cells $spec $meas $corners]
+proc holif::datasheet::table {spec meas corners {where {}}} {
+    set cells [cells $spec $meas $corners $where]
     set fails {}
     set hdr [list Requirement Unit "Limit in force" "Brief's limit"]
     foreach c $corners { lappend hdr $c }
@@ -106,28 +143,33 @@ proc holif::datasheet::table {spec meas corners} {
         set r [holif::spec::row $spec $row]
         set dir [dict get $r dir]
         set unit [dict get $r unit]
-        set b [dict get $r brief]
+        set b [holif::spec::field $spec $row brief]
         if {$b eq ""} { set b "(none)" } elseif {[llength $b] == 2} { set b "[lindex $b 0] to [lindex $b 1]" }
         set out [list $row $unit [holif::spec::limit_text $spec $row] $b]
-        set vals {}; set bad {}
+        set vals {}; set bad {}; set badcols {}
         foreach c $corners {
             set cell [dict get $cells $row $c]
             set v [dict get $cell value]
             switch -- [dict get $cell verdict] {
                 skip { lappend out [expr {$v eq "·" ? $v : "([fmt $v])"}] }
                 n/r  { lappend out n/r }
-                fail { lappend out "[fmt $v] FAIL"; lappend vals $v; lappend bad "$c: [dict get $cell why]" }
+                fail {
+                    lappend out "[fmt $v] FAIL"; lappend vals $v; lappend bad "$c: [dict get $cell why]"
+                    lappend badcols [expr {[dict exists $where $row $c] && [dict get $where $row $c] ne "" ? "$c ([dict get $where $row $c])" : $c}]
+                }
                 default { lappend out [fmt $v]; lappend vals $v }
             }
         }
         if {![llength $vals]} {
             # No column of this table is one where the row is judged (a row
             # checked at typ, in a table of post-layout columns only).
-            lappend out - - - [dict get $r paper]
+            lappend out - - - [holif::spec::field $spec $row paper -]
             append md "| [join $out { | }] |\n"
             continue
         }
-        set w [worst $dir $vals]
+        # an eq row with a limit: the column furthest from it, either side
+        set ref [expr {$dir eq "eq" && [string is double -strict [dict get $r limit]] ? [dict get $r limit] : 0}]
+        set w [worst $dir $vals $ref]
         if {[dict get $r limit] eq "" && $w eq "MISSING"} { set w [worst_printed $dir $vals] }
         if {[over_rows $spec $row]} {
             # the supplies at which every other row passes, not every column's
@@ -143,16 +185,26 @@ proc holif::datasheet::table {spec meas corners} {
             lappend fails "$row: [join $bad {; }]"
         } elseif {$w eq "MISSING"} {
             set verdict FAIL
-            lappend fails "$row: measurement missing or not numeric ([join $vals {, }])"
+            # each column that gave no number, by name
+            lappend fails "$row: measurement missing or not numeric ([join $vals {, }]): [join $bad {; }]"
         } else {
             set verdict [holif::spec::verdict $spec $row $w]
             set margin [fmt [holif::spec::margin $spec $row $w]]
             if {$verdict eq "fail"} {
                 set verdict FAIL
-                lappend fails "$row: worst [fmt $w] $unit against [holif::spec::limit_text $spec $row]"
+                set msg "$row: worst [fmt $w] $unit against [holif::spec::limit_text $spec $row]"
+                # the columns that fail, and where in each the worst was read
+                if {[llength $badcols]} { append msg "; failing in [join $badcols {, }]" }
+                # a range short of the limit's: the end that falls short
+                if {$dir eq "range"} {
+                    lassign [dict get $r limit] llo lhi
+                    if {[lindex $w 0] > $llo + 1e-9} { append msg "; low end [fmt [lindex $w 0]] $unit short of $llo" }
+                    if {[lindex $w 1] < $lhi - 1e-9} { append msg "; high end [fmt [lindex $w 1]] $unit short of $lhi" }
+                }
+                lappend fails $msg
             }
         }
-        lappend out [fmt $w] $margin $verdict [dict get $r paper]
+        lappend out [fmt $w] $margin $verdict [holif::spec::field $spec $row paper -]
         append md "| [join $out { | }] |\n"
     }
     list $md $fails $cells

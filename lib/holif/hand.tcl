@@ -6,6 +6,7 @@ package require holif::irr
 package require holif::bench
 package require holif::runner
 package require holif::measure
+package require holif::datasheet
 package provide holif::hand 0.1
 
 namespace eval holif::hand {
@@ -18,6 +19,22 @@ namespace eval holif::hand {
 proc holif::hand::agrees {sim hand} {
     variable tolerance
     expr {abs($sim - $hand) <= $tolerance + 1e-9}
+}
+
+# The worst disagreement of simulation and hand analysis over rows
+# (holif::hand::rows): {dB row}, the largest |sim - key| (key: hand, or
+# prev for the previous model) over the rows whose key is a number; {0.0
+# {}} over none.
+proc holif::hand::worst_disagreement {rows {key hand}} {
+    set d {}; set rs {}
+    foreach r $rows {
+        if {![string is double -strict [dict get $r $key]]} continue
+        lappend d [expr {abs([dict get $r sim] - [dict get $r $key])}]
+        lappend rs $r
+    }
+    if {![llength $d]} { return {0.0 {}} }
+    set k [holif::datasheet::pick max $d]
+    list [lindex $d $k] [lindex $rs $k]
 }
 
 # The polyphase sections and load of a block: {sections {{rdev cdev} ...} load rdev}

@@ -6,6 +6,7 @@ package require holif::cx
 package require holif::irr
 package require holif::bench
 package require holif::runner
+package require holif::datasheet
 package provide holif::measure 0.1
 
 namespace eval holif::measure {
@@ -641,26 +642,45 @@ proc holif::measure::mc_figures {results meta threshold} {
         set sub [dict create]; set rs [dict create]
         foreach id $ids { dict set sub $id [dict get $meta $id]; dict set rs $id [dict get $results $id] }
         set f [irr_figures $rs $sub]
-        set w 1e9
-        foreach band {low high} {
-            if {![dict exists $f $band]} continue
-            foreach name {irr1 irr2} {
-                foreach e [dict get $f $band $name] {
-                    lassign $e fr irr fl
-                    set w [expr {min($w, [lindex [judge_irr $irr $fl] 0])}]
-                }
-            }
-        }
+        set w [sample_worst $f]
         lappend worst $w
         dict set samples $seed [dict create worst $w figures $f]
     }
     lassign [yield $worst $threshold] n pass
+    # the sample of the least worst IRR, named in the datasheet
+    set wseed [lindex [dict keys $samples] [holif::datasheet::pick min $worst]]
     set mean [expr {[tcl::mathop::+ {*}$worst]/double($n)}]
     set var 0.0
     foreach w $worst { set var [expr {$var + ($w-$mean)*($w-$mean)}] }
     set sigma [expr {$n > 1 ? sqrt($var/($n-1)) : 0.0}]
     dict create n $n pass $pass yield [expr {100.0*$pass/$n}] mean $mean sigma $sigma \
-        worst [tcl::mathfunc::min {*}$worst] lcb95 [expr {100.0*[lcb $pass $n]}] samples $samples threshold $threshold
+        worst [tcl::mathfunc::min {*}$worst] worst_seed $wseed lcb95 [expr {100.0*[lcb $pass $n]}] samples $samples threshold $threshold
+}
+
+# A Monte Carlo sample's figure: the least IRR1 or IRR2 over both bands and
+# every IF point, each reading judged against its floor (1e9 with none).
+proc holif::measure::sample_worst {f} {
+    set w 1e9
+    foreach band {low high} {
+        if {![dict exists $f $band]} continue
+        foreach name {irr1 irr2} {
+            foreach e [dict get $f $band $name] {
+                lassign $e fr irr fl
+                set w [expr {min($w, [lindex [judge_irr $irr $fl] 0])}]
+            }
+        }
+    }
+    return $w
+}
+
+# The seeds of the samples under the per-sample threshold, with their
+# worst IRR: {{seed dB} ...} in seed order.
+proc holif::measure::samples_under {mc} {
+    set out {}
+    dict for {seed d} [dict get $mc samples] {
+        if {!([dict get $d worst] >= [dict get $mc threshold])} { lappend out [list $seed [dict get $d worst]] }
+    }
+    return $out
 }
 
 # Samples at or above the per-sample threshold (dB): {n pass yield_%}.

@@ -80,24 +80,15 @@ proc holif::report::milestone1 {spec out_md} {
     holif::signoff::say "milestone 1: hand analysis against simulation ([llength $points] LO error points + baseline, both bands)"
     set rows [holif::hand::compare $spec typ $points]
     set cmp [holif::hand::comparable $rows $margin]
-    set worst 0.0; set worst_prev 0.0; set out {}
-    foreach r $cmp {
-        set d [expr {abs([dict get $r sim] - [dict get $r hand])}]
-        set worst [expr {max($worst, $d)}]
-        if {[string is double -strict [dict get $r prev]]} {
-            set worst_prev [expr {max($worst_prev, abs([dict get $r sim] - [dict get $r prev]))}]
-        }
-        if {![holif::hand::agrees [dict get $r sim] [dict get $r hand]]} { lappend out $r }
-    }
+    set worst [lindex [holif::hand::worst_disagreement $cmp] 0]
+    set worst_prev [lindex [holif::hand::worst_disagreement $cmp prev] 0]
+    set out [lmap r $cmp { expr {[holif::hand::agrees [dict get $r sim] [dict get $r hand]] ? [continue] : $r} }]
     # Worst over the points with LO1 phase error only: the quantity of the
     # low-band disagreement this revision set out to explain.
-    set wph 0.0; set wph_prev 0.0; set nph 0
-    foreach r $cmp {
-        if {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0}} continue
-        incr nph
-        set wph [expr {max($wph, abs([dict get $r sim] - [dict get $r hand]))}]
-        set wph_prev [expr {max($wph_prev, abs([dict get $r sim] - [dict get $r prev]))}]
-    }
+    set ph [lmap r $cmp { expr {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0} ? [continue] : $r} }]
+    set nph [llength $ph]
+    set wph [lindex [holif::hand::worst_disagreement $ph] 0]
+    set wph_prev [lindex [holif::hand::worst_disagreement $ph prev] 0]
     holif::signoff::say "milestone 1: I/Q waveforms"
     lassign [wave $spec typ] wi wq
     set plots {}

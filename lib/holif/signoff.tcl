@@ -268,6 +268,18 @@ proc holif::signoff::iq_sequence {t} {
     if {$w eq ""} { error "holif: the tone figures hold no I/Q phase (no wanted-tone run)" }
     return $w
 }
+# Where the worst |deviation| of iq_sequence sits ("" without I/Q phases).
+proc holif::signoff::iq_sequence_at {t} {
+    set d {}; set at {}
+    foreach band {low high} {
+        if {![dict exists $t $band iq]} continue
+        dict for {f e} [dict get $t $band iq] {
+            if {[catch {expr {abs([iq_deviation [lindex $e 1]])}} x]} { return "" }
+            lappend d $x; lappend at [at_text $band $f]
+        }
+    }
+    holif::datasheet::where_worst max $d $at
+}
 # The sequence check's signature, as the fault suite globs on it:
 # "iq_sequence 180.0 deg against <= 90".
 proc holif::signoff::iq_sequence_signature {spec t} {
@@ -313,9 +325,12 @@ proc holif::signoff::failed_value {why} {
     return "FAILED ($w)"
 }
 
-# Worst values per row and corner from the figures.
+# Worst values per row and corner from the figures.  Where each worst was
+# read (band, IF point, output) goes to the variable where (row -> column
+# -> text), which the datasheet names beside a failing cell.
 proc holif::signoff::rows {spec fig corners {layout {}}} {
     variable bounds [dict create]
+    variable where [dict create]
     variable groups
     set meas [dict create]
     foreach corner $corners {
@@ -360,33 +375,64 @@ proc holif::signoff::rows_tone {meas corner d} {
     set t [dict get $d tone]
     dict set meas current $corner [dict get $t current_mA]
     set g {}; set i1 {}; set i2 {}; set ge {}; set pe {}
+    # where each value was read, in step with the values
+    set gw {}; set bw {}
     foreach band {low high} {
-        foreach e [dict get $t $band gain] { lappend g [lindex $e 1] }
+        foreach e [dict get $t $band gain] { lappend g [lindex $e 1]; lappend gw [at_text $band [lindex $e 0]] }
         foreach {name var} {irr1 i1 irr2 i2} {
             foreach e [dict get $t $band $name] {
                 lassign $e f irr floor
-                lappend $var [judged_irr $irr $floor]
+                lappend $var [list {*}[judged_irr $irr $floor] [at_text $band $f]]
             }
         }
         lassign [holif::measure::at_f [dict get $t $band iq] 30e6] gerr ph
         lappend ge [expr {abs($gerr)}]
         lappend pe [iq_deviation $ph]
+        lappend bw "$band band, 30 MHz"
     }
     dict set meas gain $corner [holif::datasheet::worst min $g]
+    set_where $meas gain $corner [holif::datasheet::where_worst min $g $gw]
     # the row's figure is its worst point; a bound only where that point is one
     foreach {name var} {irr1 i1 irr2 i2} {
         set w [lindex [lsort -real -index 0 [set $var]] 0]
         dict set meas $name $corner [holif::datasheet::worst min [list [lindex $w 0]]]
+        set_where $meas $name $corner [lindex $w 2]
         if {[lindex $w 1]} { dict lappend ::holif::signoff::bounds $corner $name }
     }
     dict set meas iq_gain_err $corner [holif::datasheet::worst max $ge]
+    set_where $meas iq_gain_err $corner [holif::datasheet::where_worst max $ge $bw]
     # signed: the deviation of larger magnitude, its sign kept (an eq row)
     dict set meas iq_phase_err $corner [holif::datasheet::worst eq $pe]
+    set_where $meas iq_phase_err $corner [holif::datasheet::where_worst eq $pe $bw]
     dict set meas iq_sequence $corner [iq_sequence $t]
-    lassign [band_select_judged $t] bs bound
+    set_where $meas iq_sequence $corner [iq_sequence_at $t]
+    lassign [band_select_judged $t] bs bound at
     dict set meas band_select $corner $bs
+    set_where $meas band_select $corner $at
     if {$bound} { dict lappend ::holif::signoff::bounds $corner band_select }
     return $meas
+}
+
+# "low band, 15 MHz": where a figure was read.
+proc holif::signoff::at_text {band f} { format "%s band, %g MHz" $band [expr {$f/1e6}] }
+# Where a row's value of a column was read, kept with that value.
+proc holif::signoff::set_where {meas row corner text} {
+    if {$text ne ""} { dict set ::holif::signoff::where $row $corner [list [dict get $meas $row $corner] $text] }
+}
+# The places of the last rows call that still describe meas: a place is
+# named only beside the value it was read for (a table of other figures
+# gets none of them).
+proc holif::signoff::where_for {meas} {
+    variable where
+    set out [dict create]
+    if {![info exists where]} { return $out }
+    dict for {row cols} $where {
+        dict for {c e} $cols {
+            lassign $e v text
+            if {[dict exists $meas $row $c] && [dict get $meas $row $c] eq $v} { dict set out $row $c $text }
+        }
+    }
+    return $out
 }
 
 proc holif::signoff::rows_iip3 {meas corner d} {
@@ -395,21 +441,72 @@ proc holif::signoff::rows_iip3 {meas corner d} {
     set v [lmap b {low high} {expr {[dict exists $ip $b iip3] ? [dict get $ip $b iip3] : "MISSING"}}]
     set bad [lsearch -inline -not -regexp $v {^[-+0-9.eE]+$}]
     dict set meas iip3 $corner [expr {$bad ne "" ? $bad : [holif::datasheet::worst min $v]}]
+    if {$bad ne ""} {
+        # the band, output and slope that rejected (or lack) the figure
+        set k [lsearch -exact $v $bad]
+        set b [lindex {low high} $k]
+        set_where $meas iip3 $corner [expr {$bad eq "REJECTED" ? [rejected_text $b [dict get $ip $b]] : "$b band"}]
+    } else {
+        set_where $meas iip3 $corner [holif::datasheet::where_worst min $v {{low band} {high band}}]
+    }
     return $meas
 }
 
+# Which output's slope rejected a band's IIP3: "high band: Q IM3 slope 3.31
+# dB/dB (3.0 +- 0.3)", every slope out of its tolerance named.
+proc holif::signoff::rejected_text {band ip} {
+    set out {}
+    foreach o {vi vq} {
+        if {![dict exists $ip ip_$o]} continue
+        set d [dict get $ip ip_$o]
+        foreach {k name} {fund_slope fundamental im3_slope IM3} {
+            lassign [dict get $holif::measure::slope_tol [expr {$k eq "fund_slope" ? "fund" : "im3"}]] want tol
+            if {![dict exists $d $k]} continue
+            set x [dict get $d $k]
+            if {![string is double -strict $x] || abs($x - $want) > $tol + 1e-9} {
+                lappend out [format "%s %s slope %s dB/dB (%s +- %s)" [expr {$o eq "vi" ? "I" : "Q"}] $name \
+                    [expr {[string is double -strict $x] ? [format %.2f $x] : $x}] $want $tol]
+            }
+        }
+    }
+    if {![llength $out]} { return "$band band" }
+    return "$band band: [join $out {, }]"
+}
+
+# P1dB: the least over the bands, a bound ("<x", ">x") ordered by its
+# number beside the values (a band whose P1dB lies under -15 dBm is worse
+# than one at -8 dBm).  Entries that are neither are passed over while
+# another band gives one; with none, the first band's entry stands.
 proc holif::signoff::rows_p1db {meas corner d} {
     set ip [dict get $d ip]
-    set p1 [lmap b {low high} {expr {[dict exists $ip $b p1db] ? [dict get $ip $b p1db] : [continue]}}]
+    set bs [lmap b {low high} {expr {[dict exists $ip $b p1db] ? $b : [continue]}}]
+    set p1 [lmap b $bs {dict get $ip $b p1db}]
+    # the values alone first, as they always were read (a value that
+    # cannot be ordered stops here as it did)
     set nums [lmap x $p1 {expr {[string is double -strict $x] ? $x : [continue]}}]
-    dict set meas p1db $corner [expr {[llength $nums] ? [holif::datasheet::worst min $nums] : [lindex $p1 0]}]
+    if {[llength $nums]} { holif::datasheet::worst min $nums }
+    set ord {}; set at {}
+    foreach x $p1 b $bs {
+        if {[regexp {^[<>]?(.*)$} $x -> n] && [string is double -strict $n]} { lappend ord [list $n $x]; lappend at "$b band" }
+    }
+    if {[llength $ord]} {
+        set k [holif::datasheet::pick min [lmap e $ord {lindex $e 0}]]
+        set w [lindex $ord $k 1]
+        dict set meas p1db $corner [expr {[string is double -strict $w] ? [holif::datasheet::worst min [list $w]] : $w}]
+        set_where $meas p1db $corner [lindex $at $k]
+    } else {
+        dict set meas p1db $corner [lindex $p1 0]
+    }
     return $meas
 }
 
 proc holif::signoff::rows_noise {meas corner d} {
     set n [dict get $d noise]
     # the short form measures NF in the high band only (see simulate)
-    dict set meas nf $corner [holif::datasheet::worst max [lmap b [dict keys $n] {dict get $n $b nf}]]
+    set bs [dict keys $n]
+    set v [lmap b $bs {dict get $n $b nf}]
+    dict set meas nf $corner [holif::datasheet::worst max $v]
+    set_where $meas nf $corner [holif::datasheet::where_worst max $v [lmap b $bs {list $b band}]]
     return $meas
 }
 
@@ -421,7 +518,7 @@ proc holif::signoff::judged_irr {irr floor} { holif::measure::judge_irr $irr $fl
 
 # Band selection: a band's own tone with the switch on that band, over the
 # same tone with the switch on the other band (where it is that band's IM1),
-# with each IRR1 as judged against its floor: {worst bound}, bound 1 where
+# with each IRR1 as judged against its floor: {worst bound where}, bound 1 where
 # the worst point rests on a floor-limited IRR1 (then a lower bound).
 proc holif::signoff::band_select_judged {t} {
     set out {}
@@ -432,7 +529,7 @@ proc holif::signoff::band_select_judged {t} {
             lassign [judged_irr $irr $floor] v bound
             # gain of b's tone under o's switch = o's wanted gain - o's IRR1
             set go [expr {[holif::measure::interp [dict get $t $o gain] $f] - $v}]
-            lappend out [list [expr {[holif::measure::interp $gw $f] - $go}] $bound]
+            lappend out [list [expr {[holif::measure::interp $gw $f] - $go}] $bound [format "%s band's tone against the %s switch, %g MHz" $b $o [expr {$f/1e6}]]]
         }
     }
     lindex [lsort -real -index 0 $out] 0
@@ -470,7 +567,7 @@ proc holif::signoff::plots {spec fig corners dir} {
 
 proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     set corners [expr {[dict exists $opts columns] ? [dict get $opts columns] : [dict get $opts corners]}]
-    lassign [holif::datasheet::table $spec $meas $corners] tab fails
+    lassign [holif::datasheet::table $spec $meas $corners [where_for $meas]] tab fails
     lassign [layout_section $layout] lmd lfails lfigs
     lappend fails {*}$lfails {*}$lfigs
     # The same table judged per view: the schematic columns and the
@@ -524,6 +621,10 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
         set seeds [dict keys [dict get $m samples]]
         append md [format "| %d | %s-%s | %d | %.1f %% | %.1f %% | %.2f dB | %.2f dB | %.2f dB |\n" [dict get $m n] [lindex $seeds 0] [lindex $seeds end] \
             [dict get $m pass] [dict get $m yield] [dict get $m lcb95] [dict get $m mean] [dict get $m sigma] [dict get $m worst]]
+        # each sample under the threshold by its seed: the failing items of the yield
+        if {[dict exists $m worst_seed]} { append md "\nWorst sample: seed [dict get $m worst_seed]." }
+        set under [holif::measure::samples_under $m]
+        append md " Samples under [dict get $m threshold] dB: [expr {[llength $under] ? [join [lmap e $under {format "seed %s (%.2f dB)" {*}$e}] {, }] : "none"}].\n"
     }
     append md "\n## Per-corner detail\n\n"
     append md "Gains are from the block's pins (pin gain, I and Q); the available-voltage gain (I, against half the source's open-circuit voltage) is what the NF is referred to. "
@@ -776,7 +877,7 @@ proc holif::signoff::verdicts {spec meas corners lfails {post_netlist ""}} {
     set post [lsearch -all -inline -glob $corners *-post]
     foreach {v cols} [list schematic $sch extracted $post] {
         if {![llength $cols]} continue
-        lassign [holif::datasheet::table $spec $meas $cols] - f cells
+        lassign [holif::datasheet::table $spec $meas $cols [where_for $meas]] - f cells
         dict set out $v [dict create columns $cols fails $f cells $cells]
     }
     if {[dict exists $out extracted]} { dict set out extracted netlist $post_netlist }
