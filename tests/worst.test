@@ -503,11 +503,11 @@ test one-15 {unmet im3_slope: one band's slope just past its tolerance, either s
 test one-16 {Monte Carlo: one sample 0.01 dB under the per-sample threshold among passing ones is named by its seed, wherever it sits} -body {
     set t [dict get $::tspec rows mc_yield sample_min]
     set out {}
-    foreach ws [list [list 45 [expr {$t - 0.01}] 50] [list [expr {$t - 0.01}] 45 50] [list 45 50 $t]] {
+    foreach ws [list [list 45 [expr {$t - 0.01}] 50] [list [expr {$t - 0.01}] 45 50] [list 45 50 [expr {$t - 0.01}]] [list 45 50 $t]] {
         lappend out [holif::measure::samples_under [mc_case $ws]]
     }
     set out
-} -result {{{1001 29.99}} {{1000 29.99}} {}}
+} -result {{{1001 29.99}} {{1000 29.99}} {{1002 29.99}} {}}
 
 test one-17 {hand: one point 2.01 dB off among agreeing ones is the worst disagreement and is named; 2.00 dB agrees} -body {
     set tol $holif::hand::tolerance
