@@ -341,6 +341,24 @@ test worst-22 {report ranges print the least to the greatest, in either order} -
     list [holif::report::rng {3 -1.5 2}] [holif::report::rng {2 3 -1.5}]
 } -result {{-1.5 to 3.0} {-1.5 to 3.0}}
 
+test worst-23 {the bias report's bands: the least current widened 30 % down and the greatest 30 % up must lie inside the band, in either order of the corners; just past either edge fails} -body {
+    set out {}
+    foreach ua {{100 150 200} {200 150 100} {150 200 100}} {
+        lappend out [holif::bias::band_holds {70 260} $ua]
+    }
+    foreach band {{70.01 260} {70 259.99} {59.99 260} {70 280.01} {60 280}} { lappend out [lindex [holif::bias::band_holds $band {150 200 100}] 2] }
+    set out
+} -result {{100 200 1} {100 200 1} {100 200 1} 0 0 0 0 1}
+
+test worst-24 {the bias report's supply minimum: at most the least supply current less 30 %, in either order} -body {
+    list [holif::bias::supply_holds 4.56 {6.5 7 8}] [holif::bias::supply_holds 4.56 {8 7 6.5}] [lindex [holif::bias::supply_holds 4.561 {8 6.5 7}] 1]
+} -result {{6.5 1} {6.5 1} 0}
+
+test worst-25 {datasheet::worse, which the reports' worst differences use: min the lesser, max the greater, abs the larger magnitude, either sign} -body {
+    list [holif::datasheet::worse min 1 2] [holif::datasheet::worse min 2 1] [holif::datasheet::worse max 1 2] [holif::datasheet::worse max 2 1] \
+         [holif::datasheet::worse abs -3 2] [holif::datasheet::worse abs 2 -3] [holif::datasheet::worse abs 3 -2] [catch {holif::datasheet::worse range 1 2}]
+} -result {1 0 0 1 1 0 1 1}
+
 # ================================================ part 2: one failing item
 test one-1 {a min row and a max row: one column just past the limit among passing ones fails naming that column; at the limit passes} -body {
     set s [dict create rows [dict create gain {unit dB dir min limit 5} nf {unit dB dir max limit 20}]]
@@ -482,6 +500,16 @@ test one-13 {bias: the reference branch out of band stops naming the pin; the ta
     list [dict get $j ref_ok] [string match "bias check at slow: pin iref: the reference mirror (xb.xmnref) carries 69.99 uA*" [holif::bias::stop_message $::bspec slow $j]] \
         [regexp -all {FAIL} $md] [regexp {\| vg1: RF replica \| xb.xmr1 \| 79-200 \| 140.0 \| 200.0 FAIL \|} $md]
 } -result {0 1 1 1}
+
+test one-13b {bias in the datasheet: one extracted column with one branch out of band fails the extracted view naming the column and the branch; the schematic view stays clean} -body {
+    set ok [holif::bias::judge $::bspec [bias_res]]
+    set bad [holif::bias::judge $::bspec [bias_res i_vg1 200.01]]
+    set fig [dict create typ [dict create planned {} bias $ok] typ-post [dict create planned {} bias $bad]]
+    set so [dict create form short corners typ columns {typ typ-post}]
+    set meas [holif::signoff::rows $::spec $fig {typ typ-post}]
+    lassign [holif::signoff::datasheet $::spec $fig $so $meas {} {}] md fails views
+    list [lsearch -all -inline -glob [dict get $views schematic fails] bias*] [lsearch -all -inline -glob [dict get $views extracted fails] bias*]
+} -result {{} {{bias at typ-post: 1 out of band (vg1 (RF replica, xb.xmr1) 200.01 uA outside 79-200 uA)}}}
 
 test one-14 {unmet: one open cell no row lists, among listed ones, is named (view, row, column); each side of a listed row's cell} -body {
     set views {schematic {cells {gain {typ {value 8 verdict pass why {}} slow {value 4.99 verdict fail why x} fast {value 4.9 verdict fail why x}}}}}

@@ -45,6 +45,22 @@ proc holif::bias::judge {spec res} {
     return $out
 }
 
+# Whether a branch's band holds its currents over the corners (uA, one per
+# corner; reports/bias/bias.tcl): the band must cover the least widened by
+# 30 % down and the greatest by 30 % up, and stay within 40 % of them.
+# Returns {least greatest ok}.
+proc holif::bias::band_holds {band ua} {
+    set lo [tcl::mathfunc::min {*}$ua]; set hi [tcl::mathfunc::max {*}$ua]
+    lassign $band blo bhi
+    list $lo $hi [expr {$blo <= 0.7 * $lo + 1e-9 && $bhi >= 1.3 * $hi - 1e-9 && $blo >= 0.6 * $lo && $bhi <= 1.4 * $hi}]
+}
+# Whether the supply minimum (mA) holds the corners' supply currents: at
+# most their least less 30 % (0.01 mA of rounding).  Returns {least ok}.
+proc holif::bias::supply_holds {smin ma} {
+    set lo [tcl::mathfunc::min {*}$ma]
+    list $lo [expr {$smin <= 0.7 * $lo + 0.01}]
+}
+
 # The message that stops a sign-off whose reference is dead.
 proc holif::bias::stop_message {spec col j} {
     set b [dict get $spec bias]

@@ -39,20 +39,22 @@ proc holif::datasheet::pick {dir vals} {
     if {$dir ni {min max eq abs}} { error "holif: no worst for direction '$dir' (min, max, eq or abs)" }
     set k -1; set i 0
     foreach v $vals {
-        if {$k < 0} {
-            set k 0
-        } else {
-            set w [lindex $vals $k]
-            switch -- $dir {
-                min { set worse [expr {$v < $w}] }
-                max { set worse [expr {$v > $w}] }
-                default { set worse [expr {abs($v) > abs($w)}] }
-            }
-            if {$worse} { set k $i }
-        }
+        if {$k < 0 || [worse $dir $v [lindex $vals $k]]} { set k $i }
         incr i
     }
     return $k
+}
+
+# 1 when v is worse than w for a direction: min the lesser, max the
+# greater, eq and abs the larger magnitude (the reports' worst differences
+# keep their sign and compare by it).
+proc holif::datasheet::worse {dir v w} {
+    switch -- $dir {
+        min { expr {$v < $w} }
+        max { expr {$v > $w} }
+        eq - abs { expr {abs($v) > abs($w)} }
+        default { error "holif: no worst for direction '$dir' (min, max, eq or abs)" }
+    }
 }
 
 # Where the worst of vals sits: the entry of places at pick's index, ""

@@ -21,14 +21,14 @@ append md "| branch | [join $corners { | }] | min | max | 0.7 min - 1.3 max | ba
 set bad 0
 dict for {name b} [dict get $spec bias branches] {
     set v [lmap c $corners { expr {[dict get $res $c-report/bias i_$name] * 1e6} }]
-    set lo [tcl::mathfunc::min {*}$v]; set hi [tcl::mathfunc::max {*}$v]
+    lassign [holif::bias::band_holds [dict get $b band] $v] lo hi ok
     lassign [dict get $b band] blo bhi
-    set ok [expr {$blo <= 0.7 * $lo + 1e-9 && $bhi >= 1.3 * $hi - 1e-9 && $blo >= 0.6 * $lo && $bhi <= 1.4 * $hi}]
     if {!$ok} { incr bad }
     append md "| $name ([dict get $b what]) | [join [lmap x $v {format %.1f $x}] { | }] | [format %.1f $lo] | [format %.1f $hi] | [format %.1f-%.1f [expr {0.7*$lo}] [expr {1.3*$hi}]] | $blo-$bhi | [expr {$ok ? "yes" : "NO"}] |\n"
 }
 set ma [lmap c $corners { expr {[dict get $res $c-report/bias ivdd] * 1e3} }]
-append md "| supply current (mA) | [join [lmap x $ma {format %.3f $x}] { | }] | [format %.3f [tcl::mathfunc::min {*}$ma]] | [format %.3f [tcl::mathfunc::max {*}$ma]] | > [format %.2f [expr {0.7*[tcl::mathfunc::min {*}$ma]}]] | > [dict get $spec bias supply_min] | [expr {[dict get $spec bias supply_min] <= 0.7*[tcl::mathfunc::min {*}$ma] + 0.01 ? "yes" : "NO"}] |\n"
+lassign [holif::bias::supply_holds [dict get $spec bias supply_min] $ma] malo maok
+append md "| supply current (mA) | [join [lmap x $ma {format %.3f $x}] { | }] | [format %.3f $malo] | [format %.3f [tcl::mathfunc::max {*}$ma]] | > [format %.2f [expr {0.7*$malo}]] | > [dict get $spec bias supply_min] | [expr {$maok ? "yes" : "NO"}] |\n"
 set h [open [file join $here bias.md] w]; puts -nonewline $h $md; close $h
 puts "bias: [dict size [dict get $spec bias branches]] branches, $bad band(s) off the corners' spread -> [file join $here bias.md]"
 exit [expr {$bad > 0}]

@@ -21,7 +21,7 @@
 # invocation (HOLIF_SAME_RUN), so asking again costs only what changed.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
-require spec measure runner tools
+require spec measure runner tools datasheet
 # the flow's settings (the KLayout Python that runs flow/py)
 source [file join $root flow lib common.tcl]
 
@@ -120,7 +120,7 @@ foreach band {low high} {
             foreach {name x y} $q {
                 set d [expr {$y - $x}]
                 lappend rows [list $band [expr {$f/1e6}] $name $b $x $y $d]
-                if {![dict exists $worst $b] || abs($d) > abs([dict get $worst $b])} {
+                if {![dict exists $worst $b] || [holif::datasheet::worse abs $d [dict get $worst $b]]} {
                     dict set worst $b $d; dict set worst_at $b "$band [expr {$f/1e6}] MHz $name"
                 }
             }

@@ -10,7 +10,7 @@
 #   tclsh reports/settle/settle.tcl ?--cases short:slow,short:fast,full:slow?
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
-require spec measure signoff runner
+require spec measure signoff runner datasheet
 
 set cases {short:slow short:fast full:slow}
 foreach {k v} $argv {
@@ -100,7 +100,7 @@ foreach form $forms {
                 set d [expr {$va - $vb}]
                 append md [format "| %s | %.2f | %.2f | %+.2f |\n" $k $va $vb $d]
                 set cls [expr {[string match *slope* $k] ? "slope" : ([string match *IM3* $k] ? "im3" : "figure")}]
-                if {![dict exists $worst $cls] || abs($d) > [dict get $worst $cls]} { dict set worst $cls [expr {abs($d)}] }
+                if {![dict exists $worst $cls] || [holif::datasheet::worse abs $d [dict get $worst $cls]]} { dict set worst $cls [expr {abs($d)}] }
             } elseif {[regexp {^> ([-0-9.]+)$} $va -> bv] && [regexp {^> ([-0-9.]+)$} $vb]} {
                 # two lower bounds (each on its own run's floor) do not contradict
                 append md "| $k | $va | $vb | both bounds |\n"
