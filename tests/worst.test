@@ -44,6 +44,19 @@ proc tfig {args} {
             gain_iq {{15e6 8 8} {30e6 8 8} {45e6 8 8}} gain_av {{15e6 13} {30e6 13} {45e6 13}} irr1_iq $irr_iq irr2_iq $irr_iq]
     }
     foreach {band key v} $args { dict set t $band $key $v }
+    # per-output figures in step with the worse-output ones unless given:
+    # I the worse output (Q 0.5 dB more gain, 1 dB more IRR)
+    set given [lmap {band key v} $args {list $band $key}]
+    foreach band {low high} {
+        if {[list $band gain_iq] ni $given} {
+            dict set t $band gain_iq [lmap e [dict get $t $band gain] {list [lindex $e 0] [lindex $e 1] [expr {[lindex $e 1] + 0.5}]}]
+        }
+        foreach k {irr1 irr2} {
+            if {[list $band ${k}_iq] ni $given} {
+                dict set t $band ${k}_iq [lmap e [dict get $t $band $k] {lassign $e f v fl; list $f $v $fl [expr {$v + 1}] $fl}]
+            }
+        }
+    }
     return $t
 }
 # Replace the point at f of a {f x ...} list.
@@ -103,7 +116,7 @@ test worst-4 {gain: the least over the IF points and over the bands, in either o
     lappend out [dict get $m gain typ] [dict get $w gain typ]
     lassign [tone_rows [tfig low gain {{15e6 8} {30e6 6.5} {45e6 8}}]] m w
     lappend out [dict get $m gain typ] [dict get $w gain typ]
-} -result {6.00 {low band, 15 MHz} 6.00 {low band, 45 MHz} 7.00 {high band, 15 MHz} 6.5 {high band, 30 MHz} 6.5 {low band, 30 MHz}}
+} -result {6.00 {low band, 15 MHz, I} 6.00 {low band, 45 MHz, I} 7.00 {high band, 15 MHz, I} 6.5 {high band, 30 MHz, I} 6.5 {low band, 30 MHz, I}}
 
 test worst-5 {IRR1 and IRR2: the least judged reading over the points and the bands, in either order; a bound only where that point is one} -body {
     set out {}
@@ -122,7 +135,7 @@ test worst-5 {IRR1 and IRR2: the least judged reading over the points and the ba
         }
     }
     set out
-} -result {40 {low band, 15 MHz} 40 {high band, 15 MHz} 44.0 1 44.0 1 40 {low band, 15 MHz} 40 {high band, 15 MHz} 44.0 1 44.0 1}
+} -result {40 {low band, 15 MHz, I} 40 {high band, 15 MHz, I} 44.0 1 44.0 1 40 {low band, 15 MHz, I} 40 {high band, 15 MHz, I} 44.0 1 44.0 1}
 
 test worst-6 {iq_gain_err: the greater |Q/I| of the bands in either order, a negative one counted by its magnitude} -body {
     set out {}
@@ -406,7 +419,18 @@ test one-4 {tone rows: one IF point of one band just past its limit among passin
         lappend out [tone_fails [tfig $band $key $pts]]
     }
     set out
-} -result {{{gain: worst 4.99 dB against >= 5; failing in slow (high band, 45 MHz)}} {} {{irr1: worst 34.99 dB against >= 35; failing in slow (low band, 15 MHz)} {band_select: worst 34.99 dB against >= 35; failing in slow (high band's tone against the low switch, 15 MHz)}} {} {{irr2: worst 34.99 dB against >= 35; failing in slow (high band, 30 MHz)}} {}}
+} -result {{{gain: worst 4.99 dB against >= 5; failing in slow (high band, 45 MHz, I)}} {} {{irr1: worst 34.99 dB against >= 35; failing in slow (low band, 15 MHz, I)} {band_select: worst 34.99 dB against >= 35; failing in slow (high band's tone against the low switch, 15 MHz)}} {} {{irr2: worst 34.99 dB against >= 35; failing in slow (high band, 30 MHz, I)}} {}}
+
+test one-4b {gain and IRR: the output (I or Q) the failing point was read at is named, either output} -body {
+    set g [lim gain]; set l [lim irr1]
+    set out {}
+    foreach {gi gq} [list [expr {$g - 0.01}] 8 8 [expr {$g - 0.01}]] {
+        lappend out [tone_fails [tfig high gain [at {{15e6 8} {30e6 8} {45e6 8}} 45e6 [expr {min($gi, $gq)}]] high gain_iq [at {{15e6 8 8} {30e6 8 8} {45e6 8 8}} 45e6 $gi $gq]]]
+    }
+    # IRR: Q's reading under a floor it sits near is the worse (a bound), I's plain 50
+    set fl [expr {$l + $holif::measure::floor_margin - 0.01}]
+    lappend out [tone_fails [tfig low irr1 [at {{15e6 50 200} {30e6 50 200} {45e6 50 200}} 30e6 60 $fl] low irr1_iq [at {{15e6 50 200 51 200} {30e6 50 200 51 200} {45e6 50 200 51 200}} 30e6 50 200 60 $fl]]]
+} -result {{{gain: worst 4.99 dB against >= 5; failing in slow (high band, 45 MHz, I)}} {{gain: worst 4.99 dB against >= 5; failing in slow (high band, 45 MHz, Q)}} {{irr1: worst 34.99 dB against >= 35; failing in slow (low band, 30 MHz, Q)} {band_select: worst 34.99 dB against >= 35; failing in slow (high band's tone against the low switch, 30 MHz)}}}
 
 test one-5 {a floor-bound IRR: one point whose bound (floor less the margin) is 0.01 dB under the limit fails naming the point; a bound at the limit passes} -body {
     set m $holif::measure::floor_margin; set l [lim irr2]
@@ -415,7 +439,7 @@ test one-5 {a floor-bound IRR: one point whose bound (floor less the margin) is 
     lmap fl [list [expr {$l + $m - 0.01}] [expr {$l + $m}]] {
         tone_fails [tfig high irr2 [at {{15e6 50 200} {30e6 50 200} {45e6 50 200}} 45e6 [expr {$l + 10}] $fl]]
     }
-} -result {{{irr2: worst 34.99 dB against >= 35; failing in slow (high band, 45 MHz)}} {}}
+} -result {{{irr2: worst 34.99 dB against >= 35; failing in slow (high band, 45 MHz, I)}} {}}
 
 test one-6 {the sequence and band selection: one point just past fails naming the band and the point; at the limit passes} -body {
     set lq [lim iq_sequence]; set lb [lim band_select]

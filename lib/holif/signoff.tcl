@@ -378,11 +378,14 @@ proc holif::signoff::rows_tone {meas corner d} {
     # where each value was read, in step with the values
     set gw {}; set bw {}
     foreach band {low high} {
-        foreach e [dict get $t $band gain] { lappend g [lindex $e 1]; lappend gw [at_text $band [lindex $e 0]] }
+        foreach e [dict get $t $band gain] {
+            lappend g [lindex $e 1]
+            lappend gw [at_text $band [lindex $e 0] [output_at $t $band gain_iq [lindex $e 0]]]
+        }
         foreach {name var} {irr1 i1 irr2 i2} {
             foreach e [dict get $t $band $name] {
                 lassign $e f irr floor
-                lappend $var [list {*}[judged_irr $irr $floor] [at_text $band $f]]
+                lappend $var [list {*}[judged_irr $irr $floor] [at_text $band $f [output_at $t $band ${name}_iq $f]]]
             }
         }
         lassign [holif::measure::at_f [dict get $t $band iq] 30e6] gerr ph
@@ -413,8 +416,26 @@ proc holif::signoff::rows_tone {meas corner d} {
     return $meas
 }
 
-# "low band, 15 MHz": where a figure was read.
-proc holif::signoff::at_text {band f} { format "%s band, %g MHz" $band [expr {$f/1e6}] }
+# "low band, 15 MHz" or "low band, 15 MHz, Q": where a figure was read.
+proc holif::signoff::at_text {band f {out ""}} {
+    format "%s band, %g MHz%s" $band [expr {$f/1e6}] [expr {$out eq "" ? "" : ", $out"}]
+}
+# The output a point's figure was read at, as holif::measure::irr_figures
+# chose it: the lower pin gain (gain_iq {f I Q}), the lower judged IRR
+# (irr1_iq/irr2_iq {f I floorI Q floorQ}), I where they are equal; "" where
+# the per-output figures do not say.
+proc holif::signoff::output_at {t band key f} {
+    if {![dict exists $t $band $key]} { return "" }
+    set e [lsearch -exact -inline -index 0 -real [dict get $t $band $key] $f]
+    if {$key eq "gain_iq"} {
+        if {[llength $e] != 3 || [catch {expr {[lindex $e 2] < [lindex $e 1] ? "Q" : "I"}} o]} { return "" }
+        return $o
+    }
+    if {[llength $e] != 5} { return "" }
+    lassign $e - ii fi iq fq
+    if {[catch {expr {[lindex [judged_irr $iq $fq] 0] < [lindex [judged_irr $ii $fi] 0] ? "Q" : "I"}} o]} { return "" }
+    return $o
+}
 # Where a row's value of a column was read, kept with that value.
 proc holif::signoff::set_where {meas row corner text} {
     if {$text ne ""} { dict set ::holif::signoff::where $row $corner [list [dict get $meas $row $corner] $text] }
