@@ -372,6 +372,20 @@ test worst-25 {datasheet::worse, which the reports' worst differences use: min t
          [holif::datasheet::worse abs -3 2] [holif::datasheet::worse abs 2 -3] [holif::datasheet::worse abs 3 -2] [catch {holif::datasheet::worse range 1 2}]
 } -result {1 0 0 1 1 0 1 1}
 
+test worst-26 {a matched input's largest move between pin and available readings: the larger of 20 log10(1 - |G|) and 20 log10(1 + |G|) in magnitude, as the datasheet prints it} -body {
+    set g [expr {pow(10.0, $holif::signoff::s11_matched/20.0)}]
+    set lo [expr {abs(20.0*log10(1.0 - $g))}]; set hi [expr {abs(20.0*log10(1.0 + $g))}]
+    set ph {-90 -90 -90}
+    set fig [dict create typ [dict create tone [tfig]]]
+    list [format %.2f [holif::signoff::matched_spread $holif::signoff::s11_matched]] [format %.2f [expr {max($lo, $hi)}]] [expr {$lo > $hi}] \
+        [regexp {at most 3\.3 dB for a matched input} [holif::signoff::matched_text $fig typ]]
+} -result {3.30 3.30 1 1}
+
+test worst-27 {the milestone report's lowest IF and least baseline: the least of the rows', in either order} -body {
+    list [holif::report::least_of [list [hrow 40 41] [dict replace [hrow 40 41] f 15e6 base 45]] f] [holif::report::least_of [list [dict replace [hrow 40 41] f 15e6 base 45] [hrow 40 41]] f] \
+         [holif::report::least_of [list [hrow 40 41] [dict replace [hrow 40 41] base 45]] base] [holif::report::least_of [list [dict replace [hrow 40 41] base 45] [hrow 40 41]] base]
+} -result {15e6 15e6 45 45}
+
 # ================================================ part 2: one failing item
 test one-1 {a min row and a max row: one column just past the limit among passing ones fails naming that column; at the limit passes} -body {
     set s [dict create rows [dict create gain {unit dB dir min limit 5} nf {unit dB dir max limit 20}]]

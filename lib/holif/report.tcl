@@ -61,6 +61,9 @@ proc holif::report::irr_detail {t} {
     return $md
 }
 
+# The least of a field over rows (the report's lowest IF, its least baseline IRR).
+proc holif::report::least_of {rows key} { tcl::mathfunc::min {*}[lmap r $rows {dict get $r $key}] }
+
 proc holif::report::rng {l} { format "%.1f to %.1f" [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
 
 proc holif::report::f1 {h} { expr {[string is double -strict $h] && $h < 1e3 ? [format %.1f $h] : $h} }
@@ -111,7 +114,7 @@ proc holif::report::milestone1 {spec out_md} {
     lappend plots [holif::plot::xy [file join $dir ${b}_hand_vs_sim.png] "IRR: simulation against hand analysis (typical)" \
         "hand analysis (dB)" "simulation (dB)" $series $ex]
     # IRR1 against the LO1 phase error, both bands, at the lowest image IF.
-    set fmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r f}]]
+    set fmin [least_of $rows f]
     set ser {}
     foreach band {low high} {
         set sim {}; set hand {}; set prev {}
@@ -218,7 +221,7 @@ proc holif::report::milestone1 {spec out_md} {
     append md "'multiplier model' is the textbook one (LO amplitude error = gain error, flat front end).\n\n"
     append md "## Revision of limits\n\n"
     set l1 [dict get [holif::spec::row $spec irr1] limit]
-    set bmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r base}]]
+    set bmin [least_of $rows base]
     set th [expr {2.0*atan(pow(10.0, -$l1/20.0))*180.0/acos(-1.0)}]
     append md "No limit was revised: a limit never changes (holif::spec::load refuses one that differs from the brief's). The hand analysis gives no reason to wish otherwise: "
     append md [format "the simulated IRR1 and IRR2 at zero LO error are at least %.1f dB (IRR1 limit %s dB), and what brings IRR1 down to its limit is an LO1 phase error of about %.1f deg " $bmin $l1 $th]

@@ -802,6 +802,15 @@ proc holif::signoff::zin_table {fig corners} {
     return $md
 }
 
+# The most a matched input moves a pin-referred reading from the
+# available-power one (dB): at S11 = s11 the pin voltage is |1 + G| times
+# Voc/2, |G| = 10^(S11/20), anywhere from 1 - |G| to 1 + |G|: the larger
+# of the two in magnitude.
+proc holif::signoff::matched_spread {s11} {
+    set g [expr {pow(10.0, $s11/20.0)}]
+    expr {max(-20.0*log10(1.0 - $g), 20.0*log10(1.0 + $g))}
+}
+
 # Which columns' input counts as matched, and what is judged.
 proc holif::signoff::matched_text {fig corners} {
     variable s11_matched
@@ -811,9 +820,7 @@ proc holif::signoff::matched_text {fig corners} {
         if {[matched [dict get $fig $c tone]]} { lappend yes $c } else { lappend no $c }
     }
     if {![llength $yes] && ![llength $no]} { return "" }
-    # at S11 = s11_matched the pin voltage is |1 + G| times Voc/2, |G| = 10^(S11/20)
-    set g [expr {pow(10.0, $s11_matched/20.0)}]
-    set spread [expr {max(-20.0*log10(1.0 - $g), 20.0*log10(1.0 + $g))}]
+    set spread [matched_spread $s11_matched]
     set md "\nThe input counts as matched (S11 <= $s11_matched dB in both bands) in: [expr {[llength $yes] ? [join $yes {, }] : "no column"}]; "
     append md "not matched in: [expr {[llength $no] ? [join $no {, }] : "no column"}]. "
     append md "IIP3 and P1dB are judged against the source's available power in every column (the specification's definition); the pin-referred readings are printed beside them. "
