@@ -481,13 +481,13 @@ test one-7 {IIP3: one band just past the limit fails naming the band; at the lim
 
 test one-8 {IIP3 REJECTED: each slope of each output just past its tolerance, either side, fails naming the band, the output and the slope} -body {
     set out {}
-    foreach {band slopes} {low {1.11 3.0 1.0 3.0} high {0.89 3.0 1.0 3.0} low {1.0 3.31 1.0 3.0} high {1.0 2.69 1.0 3.0} high {1.0 3.0 1.11 3.0} low {1.0 3.0 1.0 2.69}} {
+    foreach {band slopes} {low {1.11 3.0 1.0 3.0} high {0.89 3.0 1.0 3.0} low {1.0 3.31 1.0 3.0} high {1.0 2.69 1.0 3.0} high {1.0 3.0 1.11 3.0} low {1.0 3.0 1.0 2.69} high {1.0 3.4 1.0 3.0}} {
         set b [ipband REJECTED -10.0 $slopes]
         set g [ipband -3]
         lappend out [lindex [expr {$band eq "low" ? [ip_fails $b $g] : [ip_fails $g $b]}] 0]
     }
     set out
-} -result {{iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at low band: I fundamental slope 1.11 dB/dB (1.0 +- 0.1)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at high band: I fundamental slope 0.89 dB/dB (1.0 +- 0.1)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at low band: I IM3 slope 3.31 dB/dB (3.0 +- 0.3)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at high band: I IM3 slope 2.69 dB/dB (3.0 +- 0.3)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at high band: Q fundamental slope 1.11 dB/dB (1.0 +- 0.1)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at low band: Q IM3 slope 2.69 dB/dB (3.0 +- 0.3)}}
+} -result {{iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at low band: I fundamental slope 1.11 dB/dB (1.0 +- 0.1)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at high band: I fundamental slope 0.89 dB/dB (1.0 +- 0.1)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at low band: I IM3 slope 3.31 dB/dB (3.0 +- 0.3)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at high band: I IM3 slope 2.69 dB/dB (3.0 +- 0.3)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at high band: Q fundamental slope 1.11 dB/dB (1.0 +- 0.1)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at low band: Q IM3 slope 2.69 dB/dB (3.0 +- 0.3)} {iip3: measurement missing or not numeric (REJECTED): slow: missing or not numeric (REJECTED) at high band: I IM3 slope 3.40 dB/dB (3.0 +- 0.3)}}
 
 test one-9 {a FAILED or MISSING cell among passing columns fails naming its column and the run} -body {
     set s [dict create rows [dict create gain {unit dB dir min limit 5}]]

@@ -485,8 +485,9 @@ proc holif::signoff::rejected_text {band ip} {
             if {![dict exists $d $k]} continue
             set x [dict get $d $k]
             if {![string is double -strict $x] || abs($x - $want) > $tol + 1e-9} {
-                lappend out [format "%s %s slope %s dB/dB (%s +- %s)" [expr {$o eq "vi" ? "I" : "Q"}] $name \
-                    [expr {[string is double -strict $x] ? [format %.2f $x] : $x}] $want $tol]
+                # printed to 0.01 (an expr would turn 3.40 back into 3.4)
+                if {[string is double -strict $x]} { set x [format %.2f $x] }
+                lappend out [format "%s %s slope %s dB/dB (%s +- %s)" [expr {$o eq "vi" ? "I" : "Q"}] $name $x $want $tol]
             }
         }
     }
