@@ -61,6 +61,9 @@ proc holif::report::irr_detail {t} {
     return $md
 }
 
+# The least of a field over rows (the report's lowest IF, its least baseline IRR).
+proc holif::report::least_of {rows key} { tcl::mathfunc::min {*}[lmap r $rows {dict get $r $key}] }
+
 proc holif::report::rng {l} { format "%.1f to %.1f" [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
 
 proc holif::report::f1 {h} { expr {[string is double -strict $h] && $h < 1e3 ? [format %.1f $h] : $h} }
@@ -80,24 +83,15 @@ proc holif::report::milestone1 {spec out_md} {
     holif::signoff::say "milestone 1: hand analysis against simulation ([llength $points] LO error points + baseline, both bands)"
     set rows [holif::hand::compare $spec typ $points]
     set cmp [holif::hand::comparable $rows $margin]
-    set worst 0.0; set worst_prev 0.0; set out {}
-    foreach r $cmp {
-        set d [expr {abs([dict get $r sim] - [dict get $r hand])}]
-        set worst [expr {max($worst, $d)}]
-        if {[string is double -strict [dict get $r prev]]} {
-            set worst_prev [expr {max($worst_prev, abs([dict get $r sim] - [dict get $r prev]))}]
-        }
-        if {![holif::hand::agrees [dict get $r sim] [dict get $r hand]]} { lappend out $r }
-    }
+    set worst [lindex [holif::hand::worst_disagreement $cmp] 0]
+    set worst_prev [lindex [holif::hand::worst_disagreement $cmp prev] 0]
+    set out [lmap r $cmp { expr {[holif::hand::agrees [dict get $r sim] [dict get $r hand]] ? [continue] : $r} }]
     # Worst over the points with LO1 phase error only: the quantity of the
     # low-band disagreement this revision set out to explain.
-    set wph 0.0; set wph_prev 0.0; set nph 0
-    foreach r $cmp {
-        if {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0}} continue
-        incr nph
-        set wph [expr {max($wph, abs([dict get $r sim] - [dict get $r hand]))}]
-        set wph_prev [expr {max($wph_prev, abs([dict get $r sim] - [dict get $r prev]))}]
-    }
+    set ph [lmap r $cmp { expr {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0} ? [continue] : $r} }]
+    set nph [llength $ph]
+    set wph [lindex [holif::hand::worst_disagreement $ph] 0]
+    set wph_prev [lindex [holif::hand::worst_disagreement $ph prev] 0]
     holif::signoff::say "milestone 1: I/Q waveforms"
     lassign [wave $spec typ] wi wq
     set plots {}
@@ -120,7 +114,7 @@ proc holif::report::milestone1 {spec out_md} {
     lappend plots [holif::plot::xy [file join $dir ${b}_hand_vs_sim.png] "IRR: simulation against hand analysis (typical)" \
         "hand analysis (dB)" "simulation (dB)" $series $ex]
     # IRR1 against the LO1 phase error, both bands, at the lowest image IF.
-    set fmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r f}]]
+    set fmin [least_of $rows f]
     set ser {}
     foreach band {low high} {
         set sim {}; set hand {}; set prev {}
@@ -227,7 +221,7 @@ proc holif::report::milestone1 {spec out_md} {
     append md "'multiplier model' is the textbook one (LO amplitude error = gain error, flat front end).\n\n"
     append md "## Revision of limits\n\n"
     set l1 [dict get [holif::spec::row $spec irr1] limit]
-    set bmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r base}]]
+    set bmin [least_of $rows base]
     set th [expr {2.0*atan(pow(10.0, -$l1/20.0))*180.0/acos(-1.0)}]
     append md "No limit was revised: a limit never changes (holif::spec::load refuses a revision reason or a second limit column, and tests/spec.test holds each limit to the specification's). The hand analysis gives no reason to wish otherwise: "
     append md [format "the simulated IRR1 and IRR2 at zero LO error are at least %.1f dB (IRR1 limit %s dB), and what brings IRR1 down to its limit is an LO1 phase error of about %.1f deg " $bmin $l1 $th]
