@@ -137,6 +137,17 @@ test worst-5 {IRR1 and IRR2: the least judged reading over the points and the ba
     set out
 } -result {40 {low band, 15 MHz, I} 40 {high band, 15 MHz, I} 44.0 1 44.0 1 40 {low band, 15 MHz, I} 40 {high band, 15 MHz, I} 44.0 1 44.0 1}
 
+test worst-5b {irr_worst, the pick the datasheet and the fault suite's irr2 check share: least over the bands in either order, named bands only, a band without readings an error} -body {
+    set out {}
+    foreach {b1 b2} {low high high low} {
+        set t [tfig $b1 irr2 {{15e6 40 200} {30e6 60 200}} $b2 irr2 {{15e6 45 200} {30e6 38 200}}]
+        lappend out [lrange [holif::signoff::irr_worst $t irr2] 0 2]
+        lappend out [lindex [holif::signoff::irr_worst $t irr2 $b1] 0]
+    }
+    dict set t high irr2 {}
+    lappend out [catch {holif::signoff::irr_worst $t irr2} msg] $msg
+} -result {{38 0 {high band, 30 MHz, I}} 40 {38 0 {low band, 30 MHz, I}} 40 1 {holif::signoff: no irr2 reading in the high band}}
+
 test worst-6 {iq_gain_err: the greater |Q/I| of the bands in either order, a negative one counted by its magnitude} -body {
     set out {}
     foreach {gl gh} {0.2 0.6 0.6 0.2 -0.6 0.2 0.2 -0.6} {

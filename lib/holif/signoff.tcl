@@ -382,12 +382,6 @@ proc holif::signoff::rows_tone {meas corner d} {
             lappend g [lindex $e 1]
             lappend gw [at_text $band [lindex $e 0] [output_at $t $band gain_iq [lindex $e 0]]]
         }
-        foreach {name var} {irr1 i1 irr2 i2} {
-            foreach e [dict get $t $band $name] {
-                lassign $e f irr floor
-                lappend $var [list {*}[judged_irr $irr $floor] [at_text $band $f [output_at $t $band ${name}_iq $f]]]
-            }
-        }
         lassign [holif::measure::at_f [dict get $t $band iq] 30e6] gerr ph
         lappend ge [expr {abs($gerr)}]
         lappend pe [iq_deviation $ph]
@@ -396,8 +390,8 @@ proc holif::signoff::rows_tone {meas corner d} {
     dict set meas gain $corner [holif::datasheet::worst min $g]
     set_where $meas gain $corner [holif::datasheet::where_worst min $g $gw]
     # the row's figure is its worst point; a bound only where that point is one
-    foreach {name var} {irr1 i1 irr2 i2} {
-        set w [lindex [lsort -real -index 0 [set $var]] 0]
+    foreach name {irr1 irr2} {
+        set w [irr_worst $t $name]
         dict set meas $name $corner [holif::datasheet::worst min [list [lindex $w 0]]]
         set_where $meas $name $corner [lindex $w 2]
         if {[lindex $w 1]} { dict lappend ::holif::signoff::bounds $corner $name }
@@ -414,6 +408,25 @@ proc holif::signoff::rows_tone {meas corner d} {
     set_where $meas band_select $corner $at
     if {$bound} { dict lappend ::holif::signoff::bounds $corner band_select }
     return $meas
+}
+
+# The worst judged IRR1 or IRR2 (name) of a column's tone figures over every
+# IF point of the bands (both unless named): {value bound where}, the least
+# judged reading (each against its run's floor, holif::signoff::judged_irr),
+# bound 1 where that reading is a floor's bound.  A band without readings is
+# an error.  The datasheet and the fault suite's irr2 check both read it.
+proc holif::signoff::irr_worst {t name {bands {low high}}} {
+    set all {}
+    foreach band $bands {
+        if {![dict exists $t $band $name] || ![llength [dict get $t $band $name]]} {
+            error "holif::signoff: no $name reading in the $band band"
+        }
+        foreach e [dict get $t $band $name] {
+            lassign $e f irr floor
+            lappend all [list {*}[judged_irr $irr $floor] [at_text $band $f [output_at $t $band ${name}_iq $f]]]
+        }
+    }
+    lindex [lsort -real -index 0 $all] 0
 }
 
 # "low band, 15 MHz" or "low band, 15 MHz, Q": where a figure was read.

@@ -60,18 +60,12 @@ proc jobs {spec name checks} {
     list jobs $jobs meta $meta
 }
 
-# The worst IRR2 as the datasheet judges it (each reading against its floor).
+# The worst IRR2 as the datasheet judges it (each reading against its
+# floor): the product's own pick, tested in both orders in tests/worst.test.
+# Only the bands the fault's runs read (some faults run the low band alone).
 proc worst_irr2 {fig} {
-    set w ""
-    foreach band {low high} {
-        if {![dict exists $fig $band irr2]} continue
-        foreach e [dict get $fig $band irr2] {
-            set j [lindex [holif::measure::judge_irr {*}[lrange $e 1 2]] 0]
-            if {$w eq "" || $j < $w} { set w $j }
-        }
-    }
-    if {$w eq ""} { error "no IRR2 reading" }
-    return $w
+    set bands [lmap b {low high} { expr {[dict exists $fig $b irr2] ? $b : [continue]} }]
+    lindex [holif::signoff::irr_worst $fig irr2 $bands] 0
 }
 
 # Why the runs a figure needs are missing ("" when every one has a result).
