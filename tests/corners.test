@@ -1,5 +1,5 @@
 # The corners against the kit's models: each corner's resistor and capacitor
-# sections move the polyphase poles (1/2piRC) the way the brief says the
+# sections move the polyphase poles (1/2piRC) the way the specification says the
 # corner's name means (tests/cases/brief.tcl: slow lowers them, fast raises
 # them, the others leave them at typical).  One rppd and one cap_cmim per
 # section of the kit, measured by ngspice at 27 C.
@@ -58,13 +58,13 @@ test corners-1 {the kit's sections differ (the measurement can tell them apart)}
          [expr {[dict get $val res/res_bcs] < 0.95*[dict get $val res/res_typ]}] [expr {[dict get $val cap/cap_bcs] < 0.95*[dict get $val cap/cap_typ]}]
 } -result {1 1 1 1}
 
-test corners-2 {each corner's R and C sections move the polyphase poles as the brief names the corner} -body {
+test corners-2 {each corner's R and C sections move the polyphase poles as the specification names the corner} -body {
     set bad {}
     foreach c [holif::corners::names full] {
         set want [dict get $brief corners $c poles]
         set got [poles_of $c]
-        puts stdout [format "corners: %-9s R %s, C %s: poles %s (brief: %s)" $c [dict get [holif::corners::get $c] res] [dict get [holif::corners::get $c] cap] $got $want]
-        if {$got ne $want} { lappend bad "$c: $got, brief $want" }
+        puts stdout [format "corners: %-9s R %s, C %s: poles %s (specification: %s)" $c [dict get [holif::corners::get $c] res] [dict get [holif::corners::get $c] cap] $got $want]
+        if {$got ne $want} { lappend bad "$c: $got, specification $want" }
     }
     set bad
 } -result {}

@@ -219,7 +219,7 @@ test flow-rcx-2 {the wiring data (sheet and cut resistance, current limits) are 
     set bad
 } -result {}
 
-test flow-irem-1 {IR drop and EM limits are the issue's (12 mV, ratio 1); just past each the judge fails, just inside it passes} -body {
+test flow-irem-1 {IR drop and EM limits are the specification's (12 mV, ratio 1); just past each the judge fails, just inside it passes} -body {
     package require holif::unmet
     set h [open $FLOW/irem.tcl]; set t [read $h]; close $h
     regexp {set ::holif::IR_LIMIT_MV ([0-9.]+)} $t -> il

@@ -77,7 +77,7 @@ test ppf-4 {a 30 % low resistor in the first section breaks the in-band rejectio
     list [expr {$wo > 50}] [expr {$wb < 35}]
 } -result {1 1}
 
-test plan-1 {frequency plan of the brief} -body {
+test plan-1 {the specification's frequency plan} -body {
     set l [holif::irr::plan low 30e6]; set h [holif::irr::plan high 30e6]
     list [dict get $l rf] [dict get $l im1] [dict get $l im2] [dict get $h rf] [dict get $h im1] [dict get $h im2]
 } -result {2400000000.0 5700000000.0 2460000000.0 5700000000.0 2400000000.0 5640000000.0}

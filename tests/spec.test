@@ -1,5 +1,5 @@
 # The specification table and its gates: the limits, directions and corners
-# against the brief's copy (tests/cases/brief.tcl), a case just past every
+# against the specification's copy (tests/cases/brief.tcl), a case just past every
 # limit on each side, and the datasheet's verdicts.  Pure logic: no
 # simulation (the corners' model check is tests/corners.test).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -16,51 +16,51 @@ set specfile [file join $::ROOT blocks downconverter spec.tcl]
 set spec [holif::spec::load $specfile]
 set brief [holif::unmet::read_table [file join $::CASES brief.tcl]]
 
-# ------------------------------------------------ the tables against the brief
-# Differences between a spec and the brief's rows: a list of "row: why".
+# ------------------------------------------------ the tables against the specification
+# Differences between a spec and the specification's rows (tests/cases/brief.tcl): a list of "row: why".
 proc rows_against_brief {spec brief} {
     set out {}
     dict for {name b} [dict get $brief rows] {
         if {![dict exists $spec rows $name]} { lappend out "$name: missing"; continue }
         set r [dict get $spec rows $name]
-        if {[dict get $r dir] ne [dict get $b dir]} { lappend out "$name: direction [dict get $r dir], brief [dict get $b dir]" }
+        if {[dict get $r dir] ne [dict get $b dir]} { lappend out "$name: direction [dict get $r dir], specification [dict get $b dir]" }
         foreach f {limit brief} {
-            if {![holif::spec::same_limit [dict get $r $f] [dict get $b limit]]} { lappend out "$name: $f column [dict get $r $f] against the brief's [dict get $b limit]" }
+            if {![holif::spec::same_limit [dict get $r $f] [dict get $b limit]]} { lappend out "$name: $f column [dict get $r $f] against the specification's [dict get $b limit]" }
         }
-        if {[dict get $r unit] ne [dict get $b unit]} { lappend out "$name: unit [dict get $r unit], brief [dict get $b unit]" }
+        if {[dict get $r unit] ne [dict get $b unit]} { lappend out "$name: unit [dict get $r unit], specification [dict get $b unit]" }
         if {[dict exists $b sample_min]} {
             if {![dict exists $r sample_min] || [dict get $r sample_min] != [dict get $b sample_min]} {
-                lappend out "$name: sample_min [expr {[dict exists $r sample_min] ? [dict get $r sample_min] : {none}}], brief [dict get $b sample_min]"
+                lappend out "$name: sample_min [expr {[dict exists $r sample_min] ? [dict get $r sample_min] : {none}}], specification [dict get $b sample_min]"
             }
         }
     }
     dict for {name r} [dict get $spec rows] {
         if {[dict exists $brief rows $name]} continue
-        if {$name ni [dict get $brief unlimited] || [dict get $r limit] ne ""} { lappend out "$name: a limit the brief does not have" }
+        if {$name ni [dict get $brief unlimited] || [dict get $r limit] ne ""} { lappend out "$name: a limit the specification does not have" }
     }
     return $out
 }
 
 # Differences between a corner set (dict name -> {mos res cap vdd temp short})
-# and the brief's corners.
+# and the specification's corners.
 proc corners_against_brief {set brief} {
     set out {}
     dict for {name b} [dict get $brief corners] {
         if {![dict exists $set $name]} { lappend out "$name: missing"; continue }
         set c [dict get $set $name]
-        foreach k {mos res cap} { if {[dict get $c $k] ne [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], brief [dict get $b $k]" } }
-        foreach k {vdd temp} { if {[dict get $c $k] != [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], brief [dict get $b $k]" } }
-        if {[dict get $c short] != ([dict get $b form] eq "short")} { lappend out "$name: short-form flag [dict get $c short], brief [dict get $b form]" }
+        foreach k {mos res cap} { if {[dict get $c $k] ne [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], specification [dict get $b $k]" } }
+        foreach k {vdd temp} { if {[dict get $c $k] != [dict get $b $k]} { lappend out "$name: $k [dict get $c $k], specification [dict get $b $k]" } }
+        if {[dict get $c short] != ([dict get $b form] eq "short")} { lappend out "$name: short-form flag [dict get $c short], specification [dict get $b form]" }
     }
-    foreach name [dict keys $set] { if {![dict exists $brief corners $name]} { lappend out "$name: not a corner of the brief" } }
+    foreach name [dict keys $set] { if {![dict exists $brief corners $name]} { lappend out "$name: not a corner of the specification" } }
     return $out
 }
 
-test brief-1 {every limit, direction and unit of the spec is the brief's} -body {
+test brief-1 {every limit, direction and unit of the spec is the specification's} -body {
     rows_against_brief $spec $brief
 } -result {}
 
-test brief-2 {the corner set (MOS, R and C sections, supply, temperature, form) is the brief's} -body {
+test brief-2 {the corner set (MOS, R and C sections, supply, temperature, form) is the specification's} -body {
     corners_against_brief $holif::corners::set $brief
 } -result {}
 
@@ -82,7 +82,7 @@ test brief-4 {the comparison turns red on a corner paired with the other RC sect
     lmap x [list $a $b $c $d [dict remove $s fs]] { expr {[llength [corners_against_brief $x $brief]] > 0} }
 } -result {1 1 1 1 1}
 
-test spec-load-1 {a limit that differs from the brief's, even with a written reason, is refused at load} -body {
+test spec-load-1 {a limit that differs from the specification's, even with a written reason, is refused at load} -body {
     set d [scratch spec]
     set h [open $specfile]; set t [read $h]; close $h
     set t [string map [list "irr2        \{unit dB  dir min brief 35   limit 35 " \
@@ -92,7 +92,7 @@ test spec-load-1 {a limit that differs from the brief's, even with a written rea
     holif::spec::load $d/spec.tcl
 } -returnCodes error -match glob -result {*row 'irr2'*a limit never changes*}
 
-test spec-load-2 {a limit moved together with its brief column is refused too (the brief column is not the brief)} -body {
+test spec-load-2 {a limit moved together with its brief column is refused too (the brief column is a copy, not the specification)} -body {
     set d [scratch spec2]
     set h [open $specfile]; set t [read $h]; close $h
     set t [string map [list "dir max brief 12   limit 12 " "dir max brief 13   limit 13 "] $t]
@@ -100,7 +100,7 @@ test spec-load-2 {a limit moved together with its brief column is refused too (t
     set h [open $d/spec.tcl w]; puts $h $t; close $h
     set s [holif::spec::load $d/spec.tcl]
     rows_against_brief $s $brief
-} -result {{current: limit column 13 against the brief's 12} {current: brief column 13 against the brief's 12}}
+} -result {{current: limit column 13 against the specification's 12} {current: brief column 13 against the specification's 12}}
 
 # ------------------------------------------------------- just past each limit
 # For every row with a limit: at the limit passes, 0.01 of its unit past it

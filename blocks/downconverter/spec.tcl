@@ -1,12 +1,12 @@
 # Specification of the Weaver-Hartley downconverter: the block's contract.
 # Read by holif::spec::load. One row per requirement; every row stays.
 # Fields: name unit dir (min|max|eq|range; eq with no limit: a signed
-#         figure whose worst is its largest magnitude, sign kept) brief (the brief's limit) limit (in
-#         force: always the brief's, holif::spec::load refuses any other)
+#         figure whose worst is its largest magnitude, sign kept) brief (the specification's limit) limit (in
+#         force: always the specification's, holif::spec::load refuses any other)
 #         bench, cond (what measures it and where) paper (CKT1/CKT2 of the
 #         journal's Table 1: comparison only, never a pass mark).
 # tests/spec.test holds every limit, direction and the corner set to the
-# brief's copy in tests/cases/brief.tcl.
+# specification's copy in tests/cases/brief.tcl.
 
 block downconverter
 netlist downconverter.spice
@@ -70,10 +70,10 @@ rows {
     band_select {unit dB  dir min brief 35   limit 35   bench tone       cond "other band's tone, both switch states" paper {-}}
     mc_yield    {unit %   dir min brief 90   limit 90   sample_min 30 bench mc     cond "worst IRR1/IRR2 >= sample_min (dB) per sample, mismatch MC at typical" at typ paper {-}}
     iip3        {unit dBm dir min brief -5   limit -5   bench twotone    cond "against the source's available power per tone (the pin-referred reading printed beside it with Zin and S11), tones at IF 25/30 MHz, two levels, slopes checked, both bands" paper {2/6 / -3/-2}}
-    p1db        {unit dBm dir min brief ""   limit ""   bench twotone    cond "against the source's available power (the pin-referred reading printed beside it), IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
+    p1db        {unit dBm dir min brief ""   limit ""   bench twotone    cond "against the source's available power (the pin-referred reading printed beside it), IF 30 MHz, both bands (reported; the specification sets no limit)" paper {-12/-9 / -16/-15}}
     nf          {unit dB  dir max brief 20   limit 20   bench noise      cond "SSB, IF 30 MHz, both bands" paper {20/20 / 19/18}}
-    iq_gain_err {unit dB  dir max brief ""   limit ""   bench tone       cond "IF 30 MHz (reported, no brief limit)" paper {0.46 / 0.1}}
-    iq_phase_err {unit deg dir eq  brief ""  limit ""   bench tone       cond "signed deviation of arg(Q/I) from the wanted -90 deg, IF 30 MHz, the larger magnitude of both bands with its sign (reported, no brief limit)" paper {0.62 / 0.7}}
+    iq_gain_err {unit dB  dir max brief ""   limit ""   bench tone       cond "IF 30 MHz (reported; the specification sets no limit)" paper {0.46 / 0.1}}
+    iq_phase_err {unit deg dir eq  brief ""  limit ""   bench tone       cond "signed deviation of arg(Q/I) from the wanted -90 deg, IF 30 MHz, the larger magnitude of both bands with its sign (reported; the specification sets no limit)" paper {0.62 / 0.7}}
     iq_sequence {unit deg dir max brief 90   limit 90   bench tone       cond "the wanted tone in the wanted sequence (Q lagging I): largest |arg(Q/I) + 90 deg| over every IF point, both bands" paper {-}}
 }
 

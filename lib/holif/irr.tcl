@@ -195,7 +195,7 @@ proc holif::irr::chain_out {frf fif2 opts} {
     lindex [ppf_iq $ppf $fif2 $vi $vq] 0
 }
 
-# RF, IM1 and IM2 frequencies for a band and IF2 (frequency plan of the brief).
+# RF, IM1 and IM2 frequencies for a band and IF2 (the specification's frequency plan).
 proc holif::irr::plan {band fif2 {flo1 4.05e9} {flo2 1.62e9}} {
     if {$band eq "low"} {
         set rf  [expr {$flo1 - $flo2 - $fif2}]

@@ -229,7 +229,7 @@ proc holif::report::milestone1 {spec out_md} {
     set l1 [dict get [holif::spec::row $spec irr1] limit]
     set bmin [tcl::mathfunc::min {*}[lmap r $rows {dict get $r base}]]
     set th [expr {2.0*atan(pow(10.0, -$l1/20.0))*180.0/acos(-1.0)}]
-    append md "No limit was revised: a limit never changes (holif::spec::load refuses one that differs from the brief's). The hand analysis gives no reason to wish otherwise: "
+    append md "No limit was revised: a limit never changes (holif::spec::load refuses one that differs from the specification's). The hand analysis gives no reason to wish otherwise: "
     append md [format "the simulated IRR1 and IRR2 at zero LO error are at least %.1f dB (IRR1 limit %s dB), and what brings IRR1 down to its limit is an LO1 phase error of about %.1f deg " $bmin $l1 $th]
     append md "(Hartley), a property of the LO generation feeding the block, not of the block.\n\n"
     append md "## Plots\n\n"

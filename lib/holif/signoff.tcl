@@ -19,7 +19,7 @@ proc holif::signoff::defaults {form} {
         return [dict create form full corners [holif::corners::names full] post_corners [holif::corners::names short] \
             mc_n 200 mc_seed 1000 benches {tone ip noise mc} post_benches {tone ip noise}]
     }
-    # The short form is what CI runs on two cores within the brief's hour:
+    # The short form is what CI runs on two cores within the specification's hour:
     # gain/IRR over the whole band in every column, NF on the schematic, and
     # IIP3 with both slopes at slow, its worst corner (0.73 dBm at slow
     # against 2.7 at typical and fast, reports/settle/settle.md).  One core runs a gain/IRR
@@ -516,7 +516,7 @@ proc holif::signoff::datasheet {spec fig opts meas versions plots {layout {}}} {
     set bcols [lmap c $corners {expr {[dict exists $fig $c bias] ? $c : [continue]}}]
     append md [expr {[llength $bcols] ? [holif::bias::table $spec [dict filter [dict map {c d} $fig {expr {[dict exists $d bias] ? [dict get $d bias] : {}}}] script {c d} {expr {$d ne {}}}] $bcols] : "- not run\n"}]
     append md "\n## Layout sign-off\n\n$lmd"
-    append md "\n## Limits\n\nEvery limit in force is the brief's: holif::spec::load refuses a table whose limit differs from its brief column, and tests/spec.test holds both to the brief's copy in tests/cases/brief.tcl.\n"
+    append md "\n## Limits\n\nEvery limit in force is the specification's: holif::spec::load refuses a table whose limit differs from its brief column, and tests/spec.test holds both to the specification's copy in tests/cases/brief.tcl.\n"
     if {[dict exists $fig mc samples]} {
         set m [dict get $fig mc]
         append md "\n## Monte Carlo (mismatch, typical)\n\n"
@@ -644,7 +644,7 @@ proc holif::signoff::zin_at {t band} {
 }
 
 # The input's reflection against the 100 ohm differential source (dB):
-# S11 = 20 log10 |(Zin - 100)/(Zin + 100)|.  Informational (the brief has no
+# S11 = 20 log10 |(Zin - 100)/(Zin + 100)|.  Informational (the specification has no
 # limit on it); it says whether the input counts as matched, where the
 # pin-referred and available-power readings of IIP3 and P1dB agree.
 namespace eval holif::signoff { variable s11_matched -10.0 }

@@ -8,8 +8,8 @@ namespace eval holif::spec {
 }
 
 # Load a block's spec file (a Tcl-dict-shaped text) and check its shape.  A
-# limit in force that differs from the brief's is refused: the brief's
-# limits never change.
+# limit in force that differs from the specification's (the row's brief
+# field, its copy of the specification) is refused: a limit never changes.
 proc holif::spec::load {file} {
     variable dirs
     if {![file readable $file]} { error "holif::spec: spec file '$file' not found" }
@@ -33,7 +33,7 @@ proc holif::spec::load {file} {
         if {[dict exists $row reason]} { error "holif::spec: row '$name' carries a revision reason: a limit never changes" }
         set lim [dict get $row limit]
         if {![same_limit $lim [dict get $row brief]]} {
-            error "holif::spec: row '$name' has limit '$lim' in force where the brief's is '[dict get $row brief]': a limit never changes"
+            error "holif::spec: row '$name' has limit '$lim' in force where the specification's is '[dict get $row brief]': a limit never changes"
         }
         if {$lim eq ""} continue
         if {$dir eq "range"} {

@@ -1,12 +1,12 @@
-# The brief's specification table and corner set, copied by hand from the
-# developers' brief ("Spec") and from issue 4 ("Corners").  tests/spec.test
+# The specification table and corner set, copied by hand from the
+# specification ("Spec") and from issue 4 ("Corners").  tests/spec.test
 # compares blocks/downconverter/spec.tcl and lib/holif/corners.tcl with this
 # file, and checks against the kit's models that each corner's resistor and
 # capacitor sections move the polyphase poles the way the corner's name says.
 # Nothing here is read by the kit itself: it is the reference the kit's own
 # tables are held to.  A limit never changes.
 
-# Every row with its direction and limit.  supply: the brief's 1.2 V supply,
+# Every row with its direction and limit.  supply: the specification's 1.2 V supply,
 # met over the corners' 1.2 V +-10 % (issue 4: 1.08 V slow, 1.32 V fast), so
 # the row is the range over which every other row passes (issue 12).
 # band_select carries the IRR1 limit: the other band's tone is the first
@@ -29,7 +29,7 @@ rows {
     iq_sequence {dir max   limit 90   unit deg}
 }
 
-# Rows the kit reports with no limit of the brief's.
+# Rows the kit reports with no limit in the specification.
 unlimited {p1db iq_gain_err iq_phase_err}
 
 # Corners.  poles: where the corner's resistor and capacitor sections put the

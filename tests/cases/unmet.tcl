@@ -3,7 +3,7 @@
 # decides it (lib/holif/unmet.tcl); a listed row its judge finds met turns CI
 # red (take the row off), and so does a failing or unmeasured cell of the
 # short sign-off that no row lists (tests/signoff.test, tests/unmet.test).
-# The list is empty only when everything the brief asks for is built and met.
+# The list is empty only when everything the project asks for is built and met.
 # Fields: item, view and corner ("-" where none), best measured figure (with
 # the run it comes from), limit, owning issue, reason, judge; cell rows also
 # their form (short: this CI run; full: the committed full-form record).
@@ -71,19 +71,19 @@ iip3/schematic/fast {
 }
 p1db/schematic/typ {
     item "P1dB against the available source power" view schematic corner typ form short
-    best "-7.62 dBm at the pins (holif signoff --form short, the datasheet of commit b29e51d, run 2026-12-17); not in the short form" limit "reported in every column (no brief limit)"
+    best "-7.62 dBm at the pins (holif signoff --form short, the datasheet of commit b29e51d, run 2026-12-17); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time: the short form's two-core hour holds the IIP3 runs (500 ns at 10 ps, about 120 s of one core each) but not the single-tone sweep; the full form sweeps every column"
     judge {cell schematic p1db typ}
 }
 p1db/schematic/slow {
     item "P1dB against the available source power" view schematic corner slow form short
-    best "-8.13 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "-8.13 dBm at the pins (holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as at typical"
     judge {cell schematic p1db slow}
 }
 p1db/schematic/fast {
     item "P1dB against the available source power" view schematic corner fast form short
-    best "-7.84 dBm at the pins (the same run); not in the short form" limit "reported in every column (no brief limit)"
+    best "-7.84 dBm at the pins (the same run); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as at slow"
     judge {cell schematic p1db fast}
 }
@@ -217,19 +217,19 @@ iip3/extracted/fast {
 }
 p1db/extracted/typ {
     item "P1dB after extraction" view extracted corner typ form short
-    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db typ}
 }
 p1db/extracted/slow {
     item "P1dB after extraction" view extracted corner slow form short
-    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db slow}
 }
 p1db/extracted/fast {
     item "P1dB after extraction" view extracted corner fast form short
-    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (no brief limit)"
+    best "above -4.2 dBm at the pins (compression 0.75 dB at the top level; holif signoff --form short --mc 4 with every bench in every column, a run of 2026-12-17 before commit b29e51d whose datasheet was not committed); not in the short form" limit "reported in every column (the specification sets no limit)"
     issue 26 reason "CI time, as IIP3 after extraction"
     judge {cell extracted p1db fast}
 }
@@ -250,7 +250,7 @@ fullform {
     judge {fullform}
 }
 
-# ------------------------------------------------ figures not yet read as the brief means them
+# ------------------------------------------------ figures not yet read as the specification means them
 whole_band {
     item "gain, IRR1 and IRR2 over the whole IF band (15 and 45 MHz included, >= 5 points) on I and Q in every column and every Monte Carlo sample" view - corner -
     best "every column of the short form reads 15, 20, ..., 45 MHz on I and Q (the datasheet of commit b29e51d, run 2026-12-17); the short form runs no Monte Carlo" limit "every column and every sample"
@@ -376,40 +376,40 @@ xcheck/mc_yield {
     judge {check xcheck_mc_yield}
 }
 
-# ------------------------------------------------ the brief's next release
+# ------------------------------------------------ the project's next release
 lo_generator {
     item "correlated LO generator, its own specification and sign-off" view - corner -
     best "not built" limit "its own spec, benches and sign-off"
-    issue "none filed (the brief's next release)" reason "the downconverter is not signed off yet"
+    issue "none filed (the project's next release)" reason "the downconverter is not signed off yet"
     judge {block lo_generator}
 }
 lo_generator/div2 {
     item "LO generator cell: static divide-by-2" view - corner -
     best "not built" limit "signed off with the generator"
-    issue "none filed (the brief's next release)" reason "not started"
+    issue "none filed (the project's next release)" reason "not started"
     judge {subckt lo_generator div2}
 }
 lo_generator/doubler {
     item "LO generator cell: x2 frequency doubler" view - corner -
     best "not built" limit "signed off with the generator"
-    issue "none filed (the brief's next release)" reason "not started"
+    issue "none filed (the project's next release)" reason "not started"
     judge {subckt lo_generator doubler}
 }
 lo_generator/ssb_upconverter {
     item "LO generator cell: SSB upconverter" view - corner -
     best "not built" limit "signed off with the generator"
-    issue "none filed (the brief's next release)" reason "not started"
+    issue "none filed (the project's next release)" reason "not started"
     judge {subckt lo_generator ssb_upconverter}
 }
 lo_generator/quadrature {
     item "LO generator cell: LO1 and LO2 quadrature generation" view - corner -
     best "not built (the benches drive ideal quadrature sources)" limit "signed off with the generator"
-    issue "none filed (the brief's next release)" reason "not started"
+    issue "none filed (the project's next release)" reason "not started"
     judge {subckt lo_generator quadrature}
 }
 npn_variant {
     item "npn13G2 variant of the mixer core on the same benches" view - corner -
     best "not built" limit "its own block folder, same benches and sign-off"
-    issue "none filed (the brief's next release)" reason "not started"
+    issue "none filed (the project's next release)" reason "not started"
     judge {block downconverter_npn}
 }

@@ -157,7 +157,7 @@ Columns: 'hand' is the model above; 'previous model' has a flat front end and on
 
 ## Revision of limits
 
-No limit was revised: every limit in force is the brief's. The hand analysis gives no reason to revise one: the simulated IRR1 and IRR2 at zero LO error are at least 55.9 dB (IRR1 limit 35 dB), and what brings IRR1 down to its limit is an LO1 phase error of about 2.0 deg (Hartley), a property of the LO generation feeding the block, not of the block.
+No limit was revised: every limit in force is the specification's. The hand analysis gives no reason to revise one: the simulated IRR1 and IRR2 at zero LO error are at least 55.9 dB (IRR1 limit 35 dB), and what brings IRR1 down to its limit is an LO1 phase error of about 2.0 deg (Hartley), a property of the LO generation feeding the block, not of the block.
 
 ## Plots
 

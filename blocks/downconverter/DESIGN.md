@@ -38,7 +38,7 @@ Hand numbers:
 - cmim is about 1.50 fF/um^2 + 0.04 fF/um of perimeter. Both were calibrated in an uncommitted script, not repeatable here.
 
 ## Bench
-- Bench conventions are as in the brief. ALO = **0.4 V peak** for both LOs.
+- Bench conventions are the specification's. ALO = **0.4 V peak** for both LOs.
 - `tran 0.1n 350n 150n 10p`, then `linearize`, then a DFT of a 2000-point (200 ns) window at each tone.
 - Scripts (not committed, so not repeatable here):
   - `bench.py`: the deck generator.

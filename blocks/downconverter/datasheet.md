@@ -167,7 +167,7 @@ Supply drop of each cell (mV from the vdd pin / to the vss pin, worst device of 
 
 ## Limits
 
-Every limit in force is the brief's: holif::spec::load refuses a table whose limit differs from its brief column, and tests/spec.test holds both to the brief's copy in tests/cases/brief.tcl.
+Every limit in force is the specification's: holif::spec::load refuses a table whose limit differs from its brief column, and tests/spec.test holds both to the specification's copy in tests/cases/brief.tcl.
 
 ## Per-corner detail
 
