@@ -10,7 +10,10 @@
 # window (holif::bench::dft_lines), so a slowly decaying start-up offset
 # does not leak into the bins.  Every bin carrying a tone must be in meas.
 # Order 4: a 90 ns decay over the 200 ns window leaks about -20 dB into the
-# lowest bins with the plain DFT, -60 dB at order 3, -82 dB at order 4.
+# lowest bins with the plain DFT, -60 dB at order 3, -82 dB at order 4
+# (a synthetic step; test bench-14 in tests/bench.test repeats the plain DFT
+# and the kit's order; the order-3 figure is from an uncommitted run, not
+# repeatable).
 # tramp_lo: raised-cosine start of the LOs (0: they start at full swing).
 # solver: sparse (ngspice's default) or klu.
 # lpf: passes of a moving average over one period of the LOs' common

@@ -4,7 +4,8 @@
 #   tclsh flow/pex.tcl <layout_script.tcl> <cell> [c]
 # Magic's own resistance extraction (extresist) is not used: on the
 # downconverter it lumped a 0.3 um x ~1 mm Metal2 track (about 290 ohm) to
-# 8.5 ohm; flow/rcx.tcl extracts R with KLayout and is held to hand values
+# 8.5 ohm (an uncommitted extresist run before commit b61312e, not
+# repeatable); flow/rcx.tcl extracts R with KLayout and is held to hand values
 # by flow/testcell/rc_check.tcl.
 # Output build/<cell>/pex/<cell>_<mode>.spice: one .subckt <cell> with the
 # same ports as the schematic. The layout is rebuilt in a fresh Magic process

@@ -16,8 +16,11 @@ source [file join [file dirname [file normalize [info script]]] lib common.tcl]
 # The reduction the benches simulate (flow/py/rcx.py): resistors below rmin
 # (rmin_supply on vdd and vss) merged, plain wire nodes of up to maxdeg
 # neighbours eliminated, couplings below cmin (fF) moved to ground at both
-# ends.  reports/rcx/reduction.tcl shows it moves no gain or IRR figure by
-# more than 0.1 dB against the unreduced view at typical.
+# ends.  `tclsh reports/rcx/reduction.tcl` compares the benches' figures on
+# it with the unreduced view at typical (limit 0.1 dB): on today's starved
+# layout it moved them by up to 17 dB (reports/rcx/reduction.md, 2026-12-17,
+# committed in b61312e), so the reduction is not proven yet and
+# tests/cases/unmet.tcl lists it.
 set ::holif::RC_REDUCE {rmin 1 cmin 0.05 maxdeg 4 rmin_supply 10}
 
 proc holif::rcx {cell sch args} {

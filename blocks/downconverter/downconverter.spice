@@ -1,6 +1,9 @@
 * HOLIF Weaver-Hartley dual-band downconverter (2.4/5.7 GHz), IHP SG13G2, 1.2 V
 * Hand-written schematic netlist; kit device subcircuits only, literal sizes for LVS.
 * Models are included by the bench (cornerMOSlv/cornerRES/cornerCAP); no sources here.
+* Figures in these comments come from the design runs that blocks/downconverter/DESIGN.md
+* records by date and commit; where a comment names no command or datasheet, they were
+* read by uncommitted scripts and cannot be repeated.
 
 * ---------------------------------------------------------------------------
 * Bias generator. iref (100 uA from vdd) sets everything through mirrors so the
@@ -29,10 +32,12 @@ XRR2 sr2 vss vss rppd w=1u l=3.60u
 * between transconductor and switches: with the first values (44u, 46u)
 * the switches of both stages sat at 0.15-0.18 V of Vds and set the IM3
 * (IIP3 -7.8 dBm typ, -9.6 fast); 15u and 22u move ~0.1-0.15 V to the
-* switches (two-tone sweep of the replica resistors, build/exp/ip*.tcl).
+* switches (a two-tone sweep of the replica resistors by an uncommitted
+* script, commit 305dd69, 2026-12-16: not repeatable).
 * LO1 12u (was 15u): IIP3 -5.1 -> -4.9 dBm at typical for -0.3 dB of gain
 * at slow (5.5 -> 5.2 dB, high band 45 MHz); both rows keep ~0.2 dB
-* (build/exp/varip.tcl v6.tcl; 13u gave -5.0 dBm)
+* (uncommitted variant scripts, commit 08b90e3, 2026-12-16: not repeatable;
+* 13u gave -5.0 dBm)
 XMP3 vlo1 vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 XMR3 vlo1 vlo1 sr3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 XRR3 sr3 vss vss rppd w=1u l=12u
@@ -145,7 +150,9 @@ XT4 ap gn sx vdd lo_pass
 * one by about 1 deg depending on which pass device carried each edge pin
 * (1.1-1.3 deg of LO1 I/Q error in the high band, IRR1 33.9 dB at slow);
 * with one cell of each pinning in parallel the errors cancel to 0.1-0.3 deg
-* and IRR1 after extraction reads 39-46 dB (DESIGN.md, "Post-layout IRR1 of the fourth pass").
+* and IRR1 after extraction reads 39-46 dB (DESIGN.md, "Post-layout IRR1 of the fourth pass";
+* IRR1 from the datasheets of commits c0b30b0 and eee7900, the phases from an
+* uncommitted probe).
 .subckt lo1_polarity_switch_b vdd sa sx ap an gp gn
 XT1 ap gp sa vdd lo_pass
 XT2 an gn sa vdd lo_pass
@@ -202,7 +209,7 @@ XC3 qn oin cap_cmim w=18.43u l=18.43u
 XC4 ip oqn cap_cmim w=18.43u l=18.43u
 .ends ppf_section4
 
-* four sections, poles ~14, 21, 31, 46 MHz; R 4.5k -> 6.75k.  Caps above 30 um
+* four sections, poles ~14, 21, 31, 46 MHz (`tclsh bin/holif hand`); R 4.5k -> 6.75k.  Caps above 30 um
 * (sections 1, 2) are two parallel instances (m=2) so layout can draw them.
 .subckt ppf vss ip qp in qn oip oqp oin oqn
 X1 vss ip qp in qn n1ip n1qp n1in n1qn ppf_section1
@@ -217,7 +224,9 @@ X4 vss n3ip n3qp n3in n3qn oip oqp oin oqn ppf_section4
 * common-gate device (vcg) that passes the IF2 current on to the output
 * node (o*).  In the third pass the switches sat on the IF2 node itself
 * with 0.15-0.18 V of Vds, and their IM3 set IIP3 (-5.3 dBm at fs, -5.7 at
-* -40 C); here they keep ~0.35 V and swing only the common gate's 1/gm.
+* -40 C: `tclsh bin/holif signoff --form short --corners sf,fs,typ_hot,typ_cold
+* --layout no` on the netlist of commit 08b90e3, recorded in commit d7c1ab0,
+* 2026-12-16); here they keep ~0.35 V and swing only the common gate's 1/gm.
 * Output node: rppd to a star node (cm) that is the four phases' average,
 * and an NMOS sink whose gate is that star.  No DC flows in the resistors,
 * so their value sets the differential load alone (7.8 k), and the output

@@ -30,7 +30,8 @@ namespace eval holif::lay {
     # right; by default every signal port whose terminals are all in the top
     # row. For the block's RF and LO inputs the track to a far spine was
     # wiring on the source side: 140-220 fF per pin, and unequal for LO1 I
-    # and Q (3.6 deg of LO1 phase error after extraction); inside the cells
+    # and Q (3.6 deg of LO1 phase error after extraction; the layout before
+    # commit 6081a8f read by an uncommitted probe, not repeatable); inside the cells
     # it ran every output past the rest of the cell.
     variable edgepins
     array set edgepins {}
@@ -166,7 +167,8 @@ proc holif::lay::place_device {inst nodes model params x0} {
                 # net: a riser per finger put neighbouring drain and source
                 # risers side by side at the contact pitch all the way up to
                 # the channel (15-30 fF drain-source coupling per switch
-                # pair after extraction).  via2 and via3 sit apart on the
+                # pair after extraction; the layout before commit 0624fcc
+                # read by an uncommitted probe, not repeatable).  via2 and via3 sit apart on the
                 # finger: Magic keeps one contact type per spot.
                 set sg [expr {$isd ? 1.0 : -1.0}]
                 set y2 [expr {$sg*0.3}]; set y3 [expr {$sg*0.75}]
@@ -334,7 +336,9 @@ proc holif::lay::build {cell} {
 # by construction with any number of rows; one row is the old single-row cell.
 # Signal tracks and spines are interleaved with vss shield tracks and spines
 # (full width, tied together by via2 at every crossing) so that no two signal
-# nets run side by side: this cut routing coupling from ~100 fF to < 5 fF.
+# nets run side by side: this cut routing coupling from ~100 fF to < 5 fF
+# (the C extractions before and after commit 05766ce, read by an uncommitted
+# script, not repeatable; flow/README.md, "Shielding").
 proc holif::lay::build_cell {name {order {}} {rows {}}} {
     variable subckt; variable cells; variable GAP; variable ROW_GAP; variable PARK
     variable TRACK_PITCH; variable TRACK_W; variable RISER_W; variable YOFF; variable CUR
@@ -441,7 +445,9 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         # lowest signal tracks: neighbouring finger risers of different nets
         # run side by side at the contact pitch up to the lower of their two
         # tracks, and that run set 30-45 fF drain-source coupling in the
-        # mixer cells when the internal nets sat at the top of the channel.
+        # mixer cells when the internal nets sat at the top of the channel
+        # (the layout before commit 0624fcc, an uncommitted probe, not
+        # repeatable).
         set cnt [dict create]
         foreach t $t2 { dict incr cnt [lindex $t 0] }
         # (lsort is a stable merge sort: equal counts keep netlist order)
@@ -457,7 +463,8 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
         # a row then share levels in the same order, so their risers have
         # the same length; with one level per net the Q group's nets sat
         # higher and carried 5-7 fF more (0.35 dB, 1.2 deg of IF1 I/Q
-        # error after extraction). Nets that go on to a spine reach the
+        # error after extraction; the layout before commit 6081a8f, an
+        # uncommitted probe, not repeatable). Nets that go on to a spine reach the
         # right edge.
         # Matched groups (groups(cell)): a net that reaches into a group
         # reserves its level over the whole group, so each group of a set
@@ -595,7 +602,8 @@ proc holif::lay::build_cell {name {order {}} {rows {}}} {
     # top. Of its terminals, the one farthest from the pins placed so far:
     # two pin risers side by side run the whole channel height together (the
     # LO1 polarity switch put 12 fF between ap and gp that way, and its
-    # crossed path then lagged the straight one by 14 deg).
+    # crossed path then lagged the straight one by 14 deg: the layout before
+    # commit 6081a8f, an uncommitted probe, not repeatable).
     set placed {}
     foreach n $edge {
         set best {}; set bd -1

@@ -150,7 +150,9 @@ proc holif::bench::dft_lines {vecs freqs npts {detrend 0} {t0 0.0} {tstep 0.0} {
 # and LO2 feedthrough and their products, all multiples of the LOs' common
 # frequency, 810 MHz here) at levels near the IF tones'.  Over the window
 # it is orthogonal to the IF bins but not to the fit's polynomials, which
-# hand it on to the bins: a floor of 60-75 dB on the IRR runs (issue 13).
+# hand it on to the bins: a floor of 60-75 dB on the IRR runs (issue 13;
+# runs before the low-pass came in with commit 064834a, whose commands were
+# not recorded: not repeatable as written).
 # A moving average over exactly one period of the common frequency (L
 # points of the linearised grid) nulls every multiple of it and takes the
 # IF sidebands around them down by about f_IF/810 MHz per pass; two passes

@@ -272,7 +272,9 @@ namespace eval holif::measure {
     # of what the run read on its empty bins at -35 dBm and below
     # (reports/settle/levels.tcl), so the lower level is -30 dBm.
     # P1dB: at typical -15/-10 dBm bracket it (0.6 and 2.0 dB of
-    # compression); after extraction the gain is lower and it needs -5 dBm.
+    # compression); after extraction the gain is lower and it needs -5 dBm
+    # (single-tone runs whose command was not recorded: not repeatable as
+    # written).
     variable ip_levels {short {twotone {-30 -20} single {-15 -10}} full {twotone {-30 -20} single {-15 -10 -5}}}
     # Settle of the two-tone and single-tone runs, their tones rising over
     # all but the last 20 ns of it.  reports/settle/settle.tcl compares them
@@ -280,6 +282,9 @@ namespace eval holif::measure {
     # 0.25-0.5 dB low at slow; after 200 ns IM3 at -20 dBm moved 0.12 dB at
     # slow and 0.27 dB at fast, after 250 ns 0.12 dB at slow, after 300 ns
     # 0.01 dB (the IIP3 itself, from -30 dBm, within 0.03 dB from 200 ns on).
+    # The shorter settles were read by settle.tcl runs around commits a5f9233
+    # and e00cf97 (2026-12-17) with the settles of the day; today's tree
+    # repeats the 300 ns case only (reports/settle/settle.md).
     variable ip_settle {short 300e-9 full 300e-9}
     # Slope tolerances: a figure outside them is rejected, not reported.
     variable slope_tol {fund {1.0 0.1} im3 {3.0 0.3}}
@@ -319,8 +324,9 @@ proc holif::measure::ip_jobs {spec corner form args} {
     }
     lassign [twotone_bins $form] f1 f2 i1 i2
     set probes [probe_bins $form]
-    # IIP3 reads +-0.1 to 0.2 dB with the step: the two-tone runs keep the
-    # finer step of the full form in both forms.
+    # IIP3 reads +-0.1 to 0.2 dB with the step (a comparison of commit
+    # d9a123e, 2026-12-16, by an uncommitted script: not repeatable): the
+    # two-tone runs keep the finer step of the full form in both forms.
     set st [dict create tsettle [ip_settle $form] tramp [expr {[ip_settle $form] - 20e-9}] tmax [dict get $tone_tmax full] twin [expr {1.0/[if_grid $form]}]]
     set rs [dict get [holif::bench::params tone [holif::bench::conditions $spec tone]] rsrc]
     set jobs {}; set meta {}

@@ -21,10 +21,12 @@ proc holif::signoff::defaults {form} {
     }
     # The short form is what CI runs on two cores within the specification's hour:
     # gain/IRR over the whole band in every column, NF on the schematic, and
-    # IIP3 with both slopes at slow, its worst corner (0.73 dBm at slow
-    # against 2.7 at typical and fast, reports/settle/settle.md).  One core runs a gain/IRR
+    # IIP3 with both slopes at slow, its worst corner (0.73 dBm at slow and
+    # 2.71 at fast in reports/settle/settle.md, 2.38 at typical in the
+    # datasheet of commit b29e51d).  One core runs a gain/IRR
     # run in about 64 s (320 ns at a 12.5 ps step), a two-tone run in about
-    # 120 s (500 ns at 10 ps), an NF transient in about 150 s; the whole of
+    # 120 s (500 ns at 10 ps), an NF transient in about 150 s (the CI runs of
+    # 2026-12-17 whose times README records); the whole of
     # issue 13 in every column with the 20-sample Monte Carlo is about 210
     # runs, 3.6 h of one core.  What the short form leaves out the full form
     # runs, and tests/cases/unmet.tcl lists as not measured.
@@ -86,7 +88,9 @@ proc holif::signoff::simulate {spec opts {views {}}} {
                 }
                 # Short form: NF in the high band only, the band with the
                 # lower conversion gain and the higher NF at every corner and
-                # view so far (17.8 against 16.0 dB at typical); the NF
+                # view so far (17.8 against 16.0 dB at typical, a run of
+                # 2026-12-16 before commit 0d394b2 whose datasheet was not
+                # committed: not repeatable as written); the NF
                 # transients are the longest runs of the kit.  The full form
                 # measures both bands.
                 if {$bench eq "noise" && $form eq "short"} { lappend extra bands high }

@@ -40,15 +40,18 @@ lo1_reversed {
     patch  lo1_reversed.patch
     run    sim
     # the wanted tone now lands as the first image: its gain falls by about
-    # the IRR1 (80-100 dB on the schematic), far past any sizing change
+    # the IRR1 (80-100 dB on the schematic: the datasheet of commit
+    # b29e51d), far past any sizing change
     checks {gain_moved {40 {gain moved * dB}}}
 }
 gm_missized {
     what   "RF transconductor (mixer_rf XMGP) width 20 % small in the schematic"
     patch  gm_missized.patch
     run    sim
-    # The degenerated stage moves little: 0.14-0.36 dB seen; the bench
-    # repeats to 0.001 dB, so 0.05 dB is a move and not noise.  The same
+    # The degenerated stage moves little: 0.14-0.36 dB seen (the moves the
+    # check prints in `tclsh tests/all.tcl -file faults.test`, runs up to
+    # commit 045a03a, 2026-12-17); the bench repeats to 0.001 dB, so 0.05 dB
+    # is a move and not noise.  The same
     # mis-size in the layout is caught by LVS as a property error
     # (missized_gm_layout).
     checks {gain_moved {0.05 {gain moved * dB}}}

@@ -35,7 +35,7 @@ nf/schematic/slow {
 }
 supply/schematic/typ {
     item "supply range: every other row at 1.2 V" view schematic corner typ form short
-    best "gain fails at 1.2 V (typ)" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    best "gain fails at 1.2 V (typ; holif signoff --form short, the datasheet of commit b29e51d, run 2026-12-17)" limit "every row passes at 1.08, 1.2 and 1.32 V"
     issue 28 reason "follows the pin gain"
     judge {cell schematic supply typ}
 }
@@ -47,7 +47,7 @@ supply/schematic/slow {
 }
 supply/schematic/fast {
     item "supply range: every other row at 1.32 V" view schematic corner fast form short
-    best "gain fails at 1.32 V (fast)" limit "every row passes at 1.08, 1.2 and 1.32 V"
+    best "gain fails at 1.32 V (fast; holif signoff --form short, the datasheet of commit b29e51d, run 2026-12-17)" limit "every row passes at 1.08, 1.2 and 1.32 V"
     issue 28 reason "follows the pin gain"
     judge {cell schematic supply fast}
 }
@@ -245,7 +245,7 @@ ci_time {
 # ------------------------------------------------ the full form
 fullform {
     item "full-form sign-off (make signoff: 7 corners on the schematic, typ/slow/fast extracted, 200-sample Monte Carlo)" view - corner -
-    best "never completed end to end; its 200-sample Monte Carlo ran alone (reports/montecarlo_200.md: 200/200 at >= 30 dB); the four extra corners ran with short-form settings on 104cfb0 (README: NF 20.45 dB at typ_hot)" limit "one complete run, its failing cells listed here"
+    best "never completed end to end; its 200-sample Monte Carlo ran alone (reports/montecarlo_200.md: 200/200 at >= 30 dB); the four extra corners ran with short-form settings on 104cfb0, a run of 2026-12-16 whose command was not recorded (NF 20.45 dB at typ_hot; blocks/downconverter/DESIGN.md, NF of the fourth pass)" limit "one complete run, its failing cells listed here"
     issue 35 reason "748 simulations, about 4 h on 8 cores at today's run lengths"
     judge {fullform}
 }
@@ -267,13 +267,13 @@ rc_reduction {
 }
 ir_drop {
     item "supply drop to every device (IR drop)" view - corner -
-    best "511 mV at fast from the vdd pin to the IF2 folding source xload.xmb1; 415 mV at typ; vss 254 mV at typ (R view of today's layout, flow/irem.tcl; the block then draws 1.54 mA against 7.92 mA in the schematic)" limit "<= 12 mV at every corner"
+    best "511 mV at fast from the vdd pin to the IF2 folding source xload.xmb1; 415 mV at typ; vss 254 mV at typ (R view of today's layout, flow/irem.tcl; the datasheet of commit 71d5249, run 2026-12-17; the block then draws 1.54 mA against 7.92 mA in the schematic)" limit "<= 12 mV at every corner"
     issue 31 reason "no power grid: 0.3 um Metal2 tracks, 0.2 um Metal3 spines and single Via2s carry the supply over 1.5 mm"
     judge {check ir_drop}
 }
 em {
     item "electromigration on supply and bias wires and vias" view - corner -
-    best "3.85 at fast: a single vss Via2 carrying 1.54 mA against 0.4 mA (R view of today's starved layout; at the schematic's 7.9 mA it would be about 5 times worse)" limit "every DC current within the kit's limit (process spec table 2.15, at 105 C, above every corner's temperature)"
+    best "3.85 at fast: a single vss Via2 carrying 1.54 mA against 0.4 mA (R view of today's starved layout, flow/irem.tcl, the datasheet of commit 71d5249, run 2026-12-17; at the schematic's 7.9 mA it would be about 5 times worse)" limit "every DC current within the kit's limit (process spec table 2.15, at 105 C, above every corner's temperature)"
     issue 31 reason "no power grid"
     judge {check em}
 }
@@ -285,7 +285,7 @@ matched_layout {
 }
 wiring_budget {
     item "short, symmetric HF nets held to a written wiring budget" view - corner -
-    best "RF gate 134 fF over ~1 mm, LO2 gates 99-114 fF, I/Q copies 577-629 um apart (issue 17)" limit "every named net within its budget (the budget file of issue 27)"
+    best "RF gate 134 fF over ~1 mm, LO2 gates 99-114 fF, I/Q copies 577-629 um apart (the figures quoted in issue 17; no committed script repeats them)" limit "every named net within its budget (the budget file of issue 27)"
     issue "27, 30" reason "no budget file, one-row floorplan"
     judge {check wiring_budget}
 }
@@ -299,7 +299,7 @@ power_grid {
 # ------------------------------------------------ figures checked by a second method
 xcheck/gain {
     item "conversion gain checked by a second method" view - corner -
-    best "transient bench only (issue 15: HB gain within 0.01 dB of a 2.5 ps transient, not in the kit)" limit "within 0.5 dB of the other method"
+    best "transient bench only (issue 15: HB gain within 0.01 dB of a 2.5 ps transient, not in the kit; no committed script repeats it)" limit "within 0.5 dB of the other method"
     issue 33 reason "not built"
     judge {check xcheck_gain}
 }
@@ -341,13 +341,13 @@ xcheck/p1db {
 }
 xcheck/nf {
     item "SSB NF checked by a second method" view - corner -
-    best "frozen-LO .noise plus transient source noise only (issue 15: HBNOISE 0.1-0.3 dB above)" limit "within 1 dB"
+    best "frozen-LO .noise plus transient source noise only (issue 15: HBNOISE 0.1-0.3 dB above; no committed script repeats it)" limit "within 1 dB"
     issue 34 reason "not built"
     judge {check xcheck_nf}
 }
 xcheck/current {
     item "supply current checked by a second method" view - corner -
-    best "transient bench only (issue 15: HB within 0.06 %)" limit "within 2 %"
+    best "transient bench only (issue 15: HB within 0.06 %; no committed script repeats it)" limit "within 2 %"
     issue 33 reason "not built"
     judge {check xcheck_current}
 }
@@ -359,7 +359,7 @@ xcheck/ir_em {
 }
 xcheck/zin {
     item "input impedance checked by a second method (a small-signal analysis of the input with the LOs held)" view - corner -
-    best "read from the pin voltage of the tone runs only (typ: 852 - j2218 ohm at 2.4 GHz, 400 - j875 ohm at 5.7 GHz)" limit "within 10 %"
+    best "read from the pin voltage of the tone runs only (typ: 852 - j2218 ohm at 2.4 GHz, 400 - j875 ohm at 5.7 GHz; holif signoff --form short, the datasheet of commit b29e51d, run 2026-12-17)" limit "within 10 %"
     issue 34 reason "not built"
     judge {check xcheck_zin}
 }

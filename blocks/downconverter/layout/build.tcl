@@ -24,7 +24,8 @@ set ::holif::lay::order(mixer_if) {xmbp xmgp xrsp xms1 xms2 xms3 xms4 xrsn xmgn 
 # balance through the pass-switch resistance). The RF couplers lead, the
 # LO2 couplers close the row. In the first (four-row)
 # floorplan the LO1, IF1 and LO2 nets ran to a spine column and carried
-# 120-240 fF, ~20 dB of gain lost after extraction. Only DC and 30 MHz
+# 120-240 fF, ~20 dB of gain lost after extraction (the layout before
+# commit 0624fcc, read by an uncommitted probe: not repeatable). Only DC and 30 MHz
 # nets (bias, the IF2 folding nodes, IF2 into the PPF) change rows.
 set ::holif::lay::rows(ppf) {{x1 x2} {x3 x4}}
 # The IF2 output stage (fourth pass) carries only 30 MHz and DC between
@@ -42,7 +43,8 @@ set ::holif::lay::rows(downconverter) {
 # LO1 polarity switch: one signal pin per pass device. Pins of the same
 # device would run side by side up the channel; the crossed path (band high)
 # then saw 12 fF more from its opposite LO phase than the straight one and
-# lagged it by 14 deg at the Q mixer gate.
+# lagged it by 14 deg at the Q mixer gate (the layout before commit 6081a8f,
+# an uncommitted probe: not repeatable).
 set ::holif::lay::pinat(lo1_polarity_switch) {ap xt1 an xt2 gp xt3 gn xt4}
 # Its twin cell, in parallel with it, has the other pinning (inputs on the
 # crossed devices, outputs on the straight ones): alone, each pinning left

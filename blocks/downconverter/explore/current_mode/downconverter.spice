@@ -2,6 +2,8 @@
 * fifth pass (2026-12-16) and NOT adopted; the signed-off netlist is
 * ../../downconverter.spice.  Kept as the record of the experiment in
 * DESIGN.md ("Fifth pass"), runnable with the same benches and layout flow.
+* Figures in these comments come from design runs by uncommitted scripts
+* (DESIGN.md, "Fifth pass"): they cannot be repeated as written.
 * Idea: no IF1 voltage node.  Each first mixer is two identical halves
 * (Gm pair + NMOS LO1 quad) whose IF1 currents go straight into the
 * sources of a PMOS LO2 quad (mixer_if); a PMOS source per IF1 node

@@ -37,13 +37,16 @@ m) are read from the netlist at build time.
   the pins placed before it, or the instance named in `pinat(<cell>)`), not
   through a spine. The downconverter's RF/LO inputs had carried 140-220 fF of
   track to the spine column, unequal for LO1 I and Q (3.6 deg of LO1 phase
-  error after extraction).
+  error after extraction; the layout before commit 6081a8f read by an
+  uncommitted probe, not repeatable: blocks/downconverter/DESIGN.md, "Layout
+  symmetry and the IF1 interface").
 - Track packing: signal tracks are packed left-edge style, a net taking the
   lowest level whose nets it does not overlap in x (a net that goes on to a
   spine reaches the right edge). `groups(<cell>)` names instance groups drawn
   alike (I and Q): a net shared by groups reserves its level over each group
   whole, so every group's own nets land on the same levels and their risers
-  have the same length (IF1 I/Q wiring within 0.3 fF after extraction).
+  have the same length (IF1 I/Q wiring within 0.3 fF after extraction of the
+  layout of commit 6081a8f; the same uncommitted probe, not repeatable).
 
 Shielding: signal tracks and spines never sit next to each other. In every
 channel the supplies come lowest (vss first), then each signal level is
@@ -55,7 +58,10 @@ spine. Supply nets are vdd, vss, gnd (`holif::lay::quiet`); the shield net is
 vss (`holif::lay::shield_net`). Effect on the downconverter C-only PEX: the
 largest routing coupling between two signal nets went from 184 fF (IF2
 outputs c2qn/c2qp; LO1 I to Q 95 fF) to 4.9 fF (inside the PPF); LO1 I to Q
-is 1.3 fF. Area 0.22 -> 0.31 mm2.
+is 1.3 fF. Area 0.22 -> 0.31 mm2. (The layouts before and after commit
+05766ce, 2026-12-16: the couplings were read from the `flow/pex.tcl ... c`
+netlists by an uncommitted script, not repeatable as a command; the
+floorplan has changed since.)
 
 - A block's layout script reads its netlist (`holif::lay::read_netlist`), sets
   `order`, `rows`, `pinat` and `groups` for the cells that need them, and ends
@@ -107,12 +113,15 @@ vss drop), figures_unmet, png, elapsed_s per step, wall_s, result, failed.
 Exit 1 if any check fails, including a C-view supply current more than 5 %
 off the schematic's and any soft connection.  IR drop and EM are figures of
 the block: the outcome line names them when they are not met, the sign-off
-judges them and tests/cases/unmet.tcl lists them.  Measured on 2026-12-17 at commit b61312e (8 cores,
+judges them and tests/cases/unmet.tcl lists them.  Measured with `tclsh flow/signoff_layout.tcl
+blocks/downconverter` on 2026-12-17 at commit b61312e (8 cores,
 shared with simulations): wall 146-151 s, of which rcx 15-17 s and irem (seven
-operating points of 12 063 resistors) 21 s. Measured (2 jobs, downconverter): wall 58 s; build 13.5,
+operating points of 12 063 resistors) 21 s. Measured with `tclsh flow/signoff_layout.tcl
+blocks/downconverter -jobs 2` on 2026-12-16 at commit 7799ba5 (the folded floorplan of that
+commit, before the RC view): wall 58 s; build 13.5,
 gds_post 0.2, KLayout DRC 44, netgen 0.2, KLayout LVS 8, PEX c 5.7, PEX rc 8.5,
-render 2.4, op 0.4/1.8/3.6 s. Currently fails only on Magic Slt.c (cap_cmim
-> 30 um in ppf_section1/2); with those caps split into m=2 it passes.
+render 2.4, op 0.4/1.8/3.6 s. That run failed only on Magic Slt.c (cap_cmim
+> 30 um in ppf_section1/2); with those caps split into m=2 (commit 05766ce) it passes.
 
 ### testcell/pex_check.tcl
 
@@ -124,7 +133,9 @@ from `libs.tech/magic/ihp-sg13g2-extract.tech`: `defaultareacap allm2 metal2
 + 34.798*60 = 5.724 fF) and `defaultsidewall allm2 metal2 40.981 -0.033`
 (coupling 40.981*50/(0.5-0.033) = 4.388 fF). Tolerance 3 %. Measured: plate
 5.724 fF (0.00 %), coupling 4.360 fF (-0.64 %). The lines' substrate C (2.92 fF,
-fringe shielded by the neighbour) is printed as information only.
+fringe shielded by the neighbour) is printed as information only.  (The
+measured figures: `tclsh flow/testcell/pex_check.tcl` at commit 7799ba5,
+2026-12-16.)
 
 Measured quirks handled in the scripts (Magic 8.3.629):
 - In one Magic process, `gds write` or a DRC run makes the rppd device vanish from a
@@ -141,7 +152,8 @@ Measured quirks handled in the scripts (Magic 8.3.629):
 Magic's `extresist` is not used: on the downconverter it lumped the 0.3 um x
 ~1 mm Metal2 track from the RF coupler to the first mixers (about 290 ohm by
 sheet resistance x squares) to 8.5 ohm, 13.6 ohm with tolerance 0.01 and
-simplify off.  `py/rcx.py` instead:
+simplify off (uncommitted extresist runs before commit b61312e, 2026-12-17:
+not repeatable).  `py/rcx.py` instead:
 
 - takes devices, their terminal geometry and net names from the kit's
   KLayout LVS database (the devices LVS matched, with the schematic's
@@ -176,7 +188,8 @@ plane, two parallel lines) and holds the RC view to hand values: R and the
 EM ratio at 1 mA within 5 %, C within 10 %, each with cases 1 % past the
 tolerance that must fail.  Measured: line 293.2 ohm (hand 293.2), chain
 199.8 (200.3), meander 78.4 (76.8 with 0.56 square a corner), line over
-plane 12.73 fF (13.32), pair 15.18 fF (15.35); EM ratios exact.
+plane 12.73 fF (13.32), pair 15.18 fF (15.35); EM ratios exact
+(`tclsh flow/testcell/rc_check.tcl` at commit b61312e, 2026-12-17).
 
 `irem.tcl` runs an operating point of the R view at each corner (the benches'
 pins and supply) and `py/irem.py` reads the worst drop from the vdd and vss

@@ -5,11 +5,16 @@ as the record. See "Third pass", "Layout symmetry and the IF1 interface", "Fourt
 for the post-layout gain gap that is still open. The fifth pass (a current-mode cascade) was explored and not adopted;
 its netlist and layout script are in `explore/current_mode/`.
 
-Second-pass status: (matching, corners, layout-ready caps). Measured with the kit's own short sign-off
-(typ/slow/fast, 8-sample mismatch MC). Gain, IRR, band selection, NF and current pass at all three corners;
+Second-pass status (matching, corners, layout-ready caps; netlist of commit 05766ce): measured with the kit's own short sign-off
+(typ/slow/fast, 8-sample mismatch MC; the datasheet committed in bb4298a, see "Sign-off figures"). Gain, IRR, band selection, NF and current pass at all three corners;
 **IIP3 and the MC yield do not pass** (see "Sign-off figures" and "Open issues" at the end).
 
 ## Topology
+The first design (netlist of commit 580e36c, 2026-12-16). Its currents and gains below come from the bench
+scripts named under "Bench", which were never committed: not repeatable. The polyphase poles and the
+ideal-element IRR are repeated by `tclsh bin/holif hand` on a checkout of commit 580e36c (poles 14.0, 21.0,
+31.0 and 46.0 MHz; IRR2 at least 57.5 dB at 15, 20, 30, 40 and 45 MHz; run 2026-12-17).
+
 - `bias`: iref = **100 uA** (the bench sources it from vdd into `iref`). An NMOS diode feeds a PMOS master (`vpb`, plus a second
   low-density PMOS reference `vpb2`). Transconductor gate biases come from scaled replicas: `vg1` is a 1/8 replica
   (2 um finger with 8x degeneration) at 150 uA; `vg2` is a 1/4 replica at 100 uA. Each LO common-mode level (`vlo1`, `vlo2`)
@@ -47,7 +52,10 @@ Hand numbers:
 - Small-signal tests use Voc = 20 mV.
 
 ## Measured, typical (tt, 27 C, 1.2 V) -- first design, own bench (superseded by the sign-off figures at the end)
-- Supply current is 7.0 mA from vdd plus 0.1 mA iref, **7.1 mA** in total (DC operating point, `opfinal.sp`).
+Everything in this section and in the next comes from the uncommitted scripts under "Bench" on the netlist of
+commit 580e36c: not repeatable.
+
+- Supply current is 7.0 mA from vdd plus 0.1 mA iref, **7.1 mA** in total (DC operating point, `opfinal.sp`, an uncommitted deck).
   Under LO drive the average current was not measured.
 
 | band | fIF | gain | IRR1 | IRR2 | Q/I gain | Q-I phase |
@@ -67,7 +75,7 @@ Hand numbers:
 ## Open issues / risks
 - Gain at 45 MHz in the 5.7 GHz band has only 0.4 dB margin over the 5 dB spec. The aim of 9 dB is met only at 15 MHz.
   The PPF and the 0.5 pF load set the 15 to 45 MHz slope of about 3.7 dB. Changing the PPF pole placement did not help
-  (ideal-element study, `ppf_explore.py`).
+  (ideal-element study, `ppf_explore.py`, never committed: not repeatable).
 - IIP3 is about -3 dBm, short of the 0 dBm aim. The gain-versus-IIP3 trade was about 1:1 in every variant tried
   (more degeneration, more current, bigger load).
 - The IF2 output common mode (0.80 V) is set by the difference between the Gm2 current and the PMOS source current.
@@ -98,6 +106,9 @@ Hand numbers:
 | `ppf_section1` XC1-4 | cmim 40.98u square | **28.95u square, m=2** | cap_cmim w, l <= 30 um for layout (TopMetal1 slot rule); same area within 0.1 % (perimeter corrected) |
 | `ppf_section2` XC1-4 | cmim 30.97u square | **21.87u square, m=2** | same reason |
 
+The gains in the "why" column and the output common modes come from runs of uncommitted scripts on the
+netlists before and after commit 05766ce (2026-12-16): not repeatable.
+
 Everything else, all subckt names, instance names (ppf_section1 XR1, mixer_rf XMGP) and pins are unchanged.
 All cap_cmim instances are now <= 28.95 um; the smallest rppd width is 1 um.
 
@@ -109,10 +120,10 @@ DC operating points with the new netlist (an uncommitted script, not repeatable 
 | slow | 5.82 mA | 0.67 V | 0.31 V | 0.28 V | 0.75 V |
 | fast | 8.09 mA | 0.77 V | 0.43 V | 0.42 V | 0.74 V |
 
-## Sign-off figures (kit, `holif signoff --form short --layout no --mc 8 --corners typ,slow,fast`)
+## Sign-off figures (kit, `tclsh bin/holif signoff --form short --layout no --mc 8 --corners typ,slow,fast`)
 
-Worst over both bands and the bench's IF points. Datasheet: not committed (not repeatable here); figures in
-`build/downconverter/signoff/figures.tcl`.
+Worst over both bands and the bench's IF points. The run's datasheet is committed in bb4298a (2026-12-16,
+netlist of commit 05766ce); the command above on a checkout of bb4298a repeats the run.
 
 | row | limit | typ | slow | fast | verdict |
 |---|---|---|---|---|---|
@@ -128,11 +139,12 @@ Worst over both bands and the bench's IF points. Datasheet: not committed (not r
 
 Note: the kit's datasheet writer stopped on this run with `expected floating-point number but got ""`
 (lib/holif/signoff.tcl, per-corner detail: IRR entries of slow/fast have no floor, only the first corner
-runs the floor). The datasheet was written from the same figures by an uncommitted script, not repeatable here, which fills
-the slow/fast floors with the typical floor (what irr_figures says the sign-off intends) and then calls the
-kit's own rows/datasheet procedures.
+runs the floor). The committed page was written from the run's figures by the kit's own rows/datasheet
+procedures, called from an uncommitted script that filled the slow/fast floors with the typical floor (what
+irr_figures says the sign-off intends). Commit bb4298a fixed the writer (per-corner detail no longer needs a
+floor at every corner), so on that commit the command writes the page itself.
 
-## What limits the Monte Carlo IRR (measured, an uncommitted script, not repeatable here)
+## What limits the Monte Carlo IRR (measured, an uncommitted script, not repeatable here; netlists of commits 580e36c and 05766ce)
 
 Runs with the kit's tone/MC plan, at tmax 20 ps for speed (seeds 1..6, not the sign-off's 1000..1007):
 
@@ -155,11 +167,13 @@ whose slowest mode is about 90 ns (passive test an uncommitted script, not repea
 inside the 200 ns window leaks into the 15-45 MHz bins (most at the lowest IF point). With the window moved
 to 560 ns the same sample reads 53.7 dB instead of 25.2 dB.
 
-Sizing helps only slowly: stage-2 switches 12u/0.26u gave worst IRR 30.9/35.0 dB (seeds 1/2, vs 22.7/28.9),
+Sizing helps only slowly (the same uncommitted script): stage-2 switches 12u/0.26u gave worst IRR 30.9/35.0 dB (seeds 1/2, vs 22.7/28.9),
 16u/0.35u gave 33.6/37.2 dB, but both lost 1-1.5 dB of gain at the slow corner (switch capacitance at the
 1.62 GHz IF1), which the gain row cannot afford. Those switch sizes are not in the netlist.
 
 ## Open issues
+
+Figures from the sign-off above (the datasheet committed in bb4298a) unless marked otherwise.
 
 1. **MC yield (50 %)**: limited by the start-up transient above. Either the bench settles longer (or subtracts
    a per-sample no-RF run on the image bins, as the typical floor run does), which is a bench/kit decision, or
@@ -171,7 +185,7 @@ Sizing helps only slowly: stage-2 switches 12u/0.26u gave worst IRR 30.9/35.0 dB
 3. Slow gain margin 0.8 dB (aim 1 dB).
 4. The bias PMOS mirrors feeding the replicas (XMP1-XMP4, 0.5 um L from `vpb`) are near triode at ss/1.08 V.
    Moving them to the low-density `vpb2` reference raised the currents but pushed the stage-1 switches
-   towards triode (IF1 CM 0.58 V at slow) and lost gain, so it was not kept.
+   towards triode (IF1 CM 0.58 V at slow, an uncommitted operating-point script: not repeatable) and lost gain, so it was not kept.
 
 ### Where the IIP3 went (fast corner, 2.4 GHz band, kit two-tone bench, an uncommitted script, not repeatable here)
 
@@ -200,16 +214,22 @@ reads 41.1 dB with the fit at a 120 ns settle and 41.7 dB with the plain DFT at 
 plain DFT at 120 ns read about 15 dB. A 20-sample run (seeds 1000-1019, second-pass netlist)
 gave a 95 % yield, mean 41.4 dB, sigma 5.6 dB, worst 29.1 dB (seed 1008, IRR2). That sample
 reads the same with a long window, so it is real image rejection. Short settle: 160 -> 120 ns.
+These figures are the ones commit 1d2ab11 (2026-12-16) records in its message; the command of the
+20-sample run was not recorded, so that run is not repeatable as written. The test bench-17
+(`tclsh tests/all.tcl -file bench.test -match bench-17`) repeats the seed-1000 comparison of the fit
+against a plain DFT on the netlist of the day, with the plain DFT after 1 us.
 
 ### Headroom of the switches set the IIP3
-Probing the two-tone run stage by stage (fast corner, -30 dBm per tone) put IM3 at -61 dBc at
+Probing the two-tone run stage by stage (fast corner, -30 dBm per tone; an uncommitted probe script on
+the netlist before commit 305dd69: not repeatable) put IM3 at -61 dBc at
 IF1 but -41 dBc at the IF2 node. The stage-2 switches had only 0.155 V of Vds
 (oip 0.67 V, xm2a.xp 0.515 V), and the stage-1 switches 0.18 V. The LO common-mode replicas
 set that split. Shorter replica resistors (LO1 44u -> 15u, LO2 46u -> 22u) move 0.1-0.15 V
 from the transconductors, which had room, to the switches. Gm2 degeneration went from 200 to
 250 ohm.
 
-Two-tone sweep of these knobs (schematic, low band, -30 dBm per tone; gain at -50 dBm):
+Two-tone sweep of these knobs (schematic, low band, -30 dBm per tone; gain at -50 dBm; an uncommitted
+sweep script, 2026-12-16, whose "this netlist" row commit 305dd69 records in its message: not repeatable):
 
 | netlist | IIP3 typ/fast/slow (dBm) | gain low 30 MHz typ/fast/slow (dB) | gain high 45 MHz slow (dB) |
 |---|---|---|---|
@@ -224,6 +244,8 @@ This netlist sits on both limits with almost no margin. That is the open design 
 settled result.
 
 ### Layout parasitics (the post-layout gain)
+Extractions of the layouts of commits 0624fcc and 3f5a6ed (2026-12-16) read by uncommitted probe scripts
+(the two commits' messages record the gain figures): not repeatable.
 - The first layout routed every net that spans rows through a spine column at the far right.
   That put 120-240 fF on the LO1, IF1 and LO2 gate nets and lost about 18 dB after extraction.
   Now the HF chain sits in one row in signal order, in one group per LO1 phase.
@@ -245,8 +267,8 @@ settled result.
   narrowing the track pitch, changed this by less than 10 %. The floor is in the cells: the
   mixer_rf output alone carries 30 fF, and each coupler terminal 10-14 fF.
 
-**Open**: post-layout gain is about 1 dB (low band) and -3 dB (high band) at typical,
-against 5 dB required. Closing it takes a lower-impedance IF1 interface, not layout tweaks:
+**Open**: post-layout gain is about 1 dB (low band) and -3 dB (high band) at typical (layout of commit
+3f5a6ed, the same probe), against 5 dB required. Closing it takes a lower-impedance IF1 interface, not layout tweaks:
 either a lower first-stage load with the gain moved to the 30 MHz side (stage-2 current plus
 an IF2 common-mode loop), or a DC-coupled stage 2 with its bias taken from the stage-1
 common mode. Both are a fourth pass.
@@ -269,7 +291,9 @@ cost image rejection and gain; none of them was in the cells:
 
 Changes in the layout library (flow/README.md): edge pins above a terminal, one signal pin per
 LO1 pass device (`pinat`), left-edge track packing, and matched groups whose shared nets reserve
-their level over each group whole. Results after extraction:
+their level over each group whole. Results after extraction (layout of commit 6081a8f, 2026-12-16, read by
+the same uncommitted probe, not repeatable; commit 6081a8f records them in its message; the area is that of
+`tclsh flow/signoff_layout.tcl blocks/downconverter` and of the datasheet of commit f10fc00):
 
 | | before | after |
 |---|---|---|
@@ -294,7 +318,7 @@ and ~100 fF of wiring) is the largest item. Of the cells alone, the if1_coupler'
 terminal carries 13.7 fF and the mixer_if gate 4.5 fF.
 
 Tried and rejected: stage-1 switches 8u instead of 16u (less LO1 load): -1.1 dB before and after
-extraction.
+extraction (an uncommitted variant: not repeatable).
 
 **Open (fourth design pass)**: post-layout gain needs about +10 dB at slow. Removing every
 extracted wiring capacitance would recover only about 6.5 dB, so the schematic itself needs gain
@@ -303,7 +327,8 @@ DC-coupled stage 2, with no IF1 coupler and its bias taken from the stage-1 comm
 lower-impedance stage-1 load with the gain moved to 30 MHz behind a stage-2 linearity fix.
 
 ### The other corners (schematic, short-form settings, 2026-12-16)
-`holif signoff --form short --corners sf,fs,typ_hot,typ_cold --layout no`, sf / fs / typ_hot / typ_cold:
+`tclsh bin/holif signoff --form short --corners sf,fs,typ_hot,typ_cold --layout no` on the third-pass netlist
+(as of commit 08b90e3; recorded in commit d7c1ab0, 2026-12-16; the run's datasheet was not committed), sf / fs / typ_hot / typ_cold:
 gain 7.25 / 6.89 / 5.50 / 8.17 dB, NF 16.7 / 17.1 / 19.0 / 14.9 dB, current 6.9-7.0 mA, IRR1/IRR2 and band
 selection pass; IIP3 -4.76 / **-5.31** / -4.55 / **-5.74 dBm**: the headroom trade fails at fast NMOS
 and at -40 C, where the switches' Vds shrinks further. The IIP3 margin is the second reason for a
@@ -312,13 +337,18 @@ fourth pass.
 ## Fourth pass (2026-12-16): a folded IF2 output stage
 
 ### What limited IIP3, measured
-A probe of the fast-corner two-tone run (low band, -30 dBm per tone) read the IM3 of every
+A probe of the fast-corner two-tone run (low band, -30 dBm per tone; an uncommitted script on the
+third-pass netlist: not repeatable) read the IM3 of every
 stage from the saved waveforms (DFT of each differential node at its own tone frequencies):
 IF1 -59.5 dBc, stage-2 transconductor drains -63 dBc, IF2 node -48.5 dBc. The distortion
 was made at the stage-2 switches, whose drains were the IF2 node itself: 0.15-0.18 V of Vds,
-less at fast NMOS and at -40 C, where IIP3 failed (-5.31 dBm at fs, -5.74 dBm at typ_cold).
+less at fast NMOS and at -40 C, where IIP3 failed (-5.31 dBm at fs, -5.74 dBm at typ_cold: the run of
+"The other corners").
 
 ### The change (`if2_load`, `bias`)
+Netlist of commit a527eed (2026-12-16). Its operating points below are from the design runs of an
+uncommitted script: not repeatable as written; `tclsh reports/bias/bias.tcl` prints today's branch
+currents at every corner (reports/bias/bias.md).
 - The four mixer_if cores now drive folding nodes (`fip fin fqp fqn`): a PMOS source
   (260u/0.5u from the low-density `vpb2`, ~0.85 mA) and a PMOS common-gate device
   (32u/0.13u) that hands the IF2 current to the output node. The switch drains sit near
@@ -336,7 +366,7 @@ less at fast NMOS and at -40 C, where IIP3 failed (-5.31 dBm at fs, -5.74 dBm at
 
 | variant | gain typ/slow/fast (dB) | IIP3 typ/slow/fast (dBm) | note |
 |---|---|---|---|
-| third pass | 7.02 / 5.09 / 8.42 | -4.94 / -2.69 / -4.34 | fs -5.31, typ_cold -5.74 |
+| third pass (the datasheet of commit f10fc00) | 7.02 / 5.09 / 8.42 | -4.94 / -2.69 / -4.34 | fs -5.31, typ_cold -5.74 |
 | fold, 16u/0.13 CG, 5.2 k, fold at 0.97 V | 7.11 / 3.59 / 8.85 | -3.08 / -0.23 / -4.80 | sources in triode at ss |
 | fold at 0.82 V (replica resistor 55u) | 7.87 / 4.71 / 9.34 | -3.12 / -1.64 / -4.13 | |
 | + LO2 common mode up (XRR4 40u) | 8.11 / 5.10 / 9.57 | -3.34 / -1.45 / -5.46 | worse at fast |
@@ -344,9 +374,10 @@ less at fast NMOS and at -40 C, where IIP3 failed (-5.31 dBm at fs, -5.74 dBm at
 | 12 k load, polyphase at 13 k flat | 8.79 / 4.20 / 10.72 | -5.16 / -5.20 / -5.17 | see below |
 | as above, 64u/3u sinks | 9.48 / 4.53 / 11.49 | -6.51 / -7.36 / -5.90 | |
 | 7.8 k, 0.37 mA CG (16u), fold caps | 7.63 / 2.73 / 9.49 | -2.45 / -0.03 / -2.95 | CG Vsg too large at ss |
-| **this netlist** (32u CG, replica 35u) | **8.72 / 5.71 / 10.13** | **-2.74 / -3.24 / -2.85** | all 7 corners below |
+| **this netlist** (32u CG, replica 35u) | **8.72 / 5.71 / 10.13** | **-2.74 / -3.24 / -2.85** | all 7 corners below; the datasheet of commit c0b30b0 reads the same |
 
-This netlist at the four other corners (sf / fs / typ_hot / typ_cold): gain 8.93 / 8.59 /
+This netlist at the four other corners (sf / fs / typ_hot / typ_cold; the same uncommitted script,
+summed up in commit a527eed's message: not repeatable as written): gain 8.93 / 8.59 /
 7.27 / 9.77 dB, IIP3 -3.30 / -2.25 / -2.16 / -3.89 dBm, IRR1 >= 47.5 dB, IRR2 >= 48.1 dB.
 
 A higher-impedance polyphase (13 k flat, 0.87-0.27 pF) with a 12 k load was worth +5.9 dB
@@ -363,17 +394,20 @@ lower-capacitance IF1 interface or gain after the polyphase (an output buffer, w
 1.08 V supply leaves no headroom for at the output common mode this stage sets).
 
 ### NF of the fourth pass (measured 2026-12-16, not fixed)
-The fourth pass was signed off by the previous try on gain and IIP3 only. The short sign-off of that
-pass (its CI run of 2026-12-16, typ/slow/fast) measures its SSB NF at 18.65 / **21.24** / 16.51 dB (high band): it
+The fourth pass was adopted (commit a527eed) on its gain and IIP3 alone. The short sign-off of that
+pass (`tclsh bin/holif signoff --form short`, a CI run of 2026-12-16 before commit 104cfb0 whose datasheet was
+not committed; the datasheet of commit c0b30b0, the same command at 19:11 UTC, reads 18.64 / 21.24 / 16.54 dB)
+measures its SSB NF at 18.65 / **21.24** / 16.51 dB (high band): it
 fails at slow, where the gain is lowest and the devices hottest (the third pass read 16.9 / 19.1 /
-14.7 dB). A `.noise` breakdown of the static bench at slow (contributions to the IF2 I output):
+14.7 dB: the datasheet of commit f10fc00). A `.noise` breakdown of the static bench at slow (an uncommitted
+script, not repeatable here; contributions to the IF2 I output):
 folding sources XMB1-4 ~37 %, the last polyphase section's series resistors (XR1, XR3 of section 4)
 ~30 %, the output sinks ~10 %, the stage-2 switches ~15 %. Variants tried (schematic, kit benches;
 an uncommitted script, not repeatable here):
 
 | variant | gain slow (dB) | NF slow / typ_hot (dB) | IIP3 worst (dBm, corner) |
 |---|---|---|---|
-| fourth pass | 5.71 | 21.24 / 20.45 | -3.89 (typ_cold, the run on commit 104cfb0) |
+| fourth pass | 5.71 | 21.24 / 20.45 | -3.89 (typ_cold, a run of 2026-12-16 on commit 104cfb0 whose command was not recorded) |
 | folding sources 68u from vpb (higher density, 0.85 mA) | 6.00 | 20.12 / - | -3.42 (slow only run) |
 | + sinks 16u/1u | 6.00 | 19.98 / 19.20 | **-6.36 (fast)**, -5.45 (typ_cold) |
 | + last polyphase section 4.5 k / 0.77 pF | 5.61 | 19.96 / - | -3.42 (slow only run) |
@@ -390,15 +424,16 @@ temperature (the fast/cold corners run 4.5 dB above slow) frees the trade.
 
 ### Post-layout IRR1 of the fourth pass (measured 2026-12-16)
 After extraction IRR1 reads 43.9-46.2 dB in the low band but 33.9-37.0 dB in the high band (slow
-worst), flat over IF: a constant I/Q error. LO1 at the first-mixer gates of the extracted netlist,
+worst; the datasheet of commit c0b30b0, `tclsh bin/holif signoff --form short`), flat over IF: a constant I/Q error. LO1 at the first-mixer gates of the extracted netlist,
 LOs alone (an uncommitted script, not repeatable here): Q-I phase 89.99 / 90.07 deg (typ / slow) in the low band but
 88.92 / 88.69 deg in the high band; amplitudes within 0.03 dB; at the coupler outputs (a1*) the error
 is 0.14-0.20 deg in both bands. The crossed path of the polarity switch (XT3/XT4, used by Q in the
 high band) adds 1.1-1.3 deg that the straight path (XT1/XT2, used by I in both bands) does not: the
-"1.0 deg" that the layout pass left open. 1.3 deg alone limits IRR1 to ~39 dB; where the rest of the gap (to 33.9 dB) comes from is not
+"1.0 deg" that the layout pass left open. 1.3 deg alone limits IRR1 to ~39 dB (by hand: `holif::irr::hartley 0 1.3` gives 38.9 dB); where the rest of the gap (to 33.9 dB) comes from is not
 measured yet (the IF1 and stage-2 paths of the high band are the candidates). A fix has to make the crossed path's wiring equal to the straight one's inside the switch
 cell (the band can be chosen by crossing I instead of Q, but one path is always crossed).
-The extracted coupling shows where: each gate node couples ~7 fF to both coupler outputs (the
+The extracted coupling shows where (the C extraction of the layout of commit 104cfb0, read by the same
+uncommitted probe: not repeatable): each gate node couples ~7 fF to both coupler outputs (the
 pass devices' finger and strap wiring), and the opposite-phase coupling that a node sees is
 7.10 / 6.68 fF (g1qp / g1qn) when the straight devices drive it but 7.55 / 7.94 fF when the crossed
 ones do; the I half, always straight, sees 7.10 / 6.68 fF.
@@ -410,11 +445,14 @@ the crossed devices' inputs: +0.7 to +1.0 deg); different pin choices for the I 
 
 **Fix (adopted):** each LO1 phase pair now drives two switch cells in parallel, one of each pinning
 (`lo1_polarity_switch` and its twin `lo1_polarity_switch_b`, pass devices 8u instead of 16u, so
-each path is 16u as before). The two opposite errors cancel: LO1 I/Q phase at the mixer gates
+each path is 16u as before; commit 67cd630). The two opposite errors cancel: LO1 I/Q phase at the mixer gates
 after extraction 90.10 / 90.23 deg (typ / slow, low band) and 89.86 / 89.73 deg (high band);
-amplitudes within 0.01 dB. After extraction IRR1 reads 41.6-45.5 dB at typical and 39.0-41.8 dB at
-slow (was 33.9 dB), IRR2 is unchanged (39.1-48.5 dB). The cost: the longer LO1 wiring lowers the LO1
-swing at the gates by 0.9 dB and the post-layout gain by about 0.5 dB; the area grows to 0.547 mm2.
+amplitudes within 0.01 dB (the uncommitted probe above: not repeatable). After extraction IRR1 reads
+41.6-45.5 dB at typical and 39.0-41.8 dB at
+slow (was 33.9 dB), IRR2 is unchanged (39.1-48.5 dB) (the datasheet of commit eee7900: `tclsh bin/holif
+signoff --form short` on commit 67cd630). The cost: the longer LO1 wiring lowers the LO1
+swing at the gates by 0.9 dB (the same probe) and the post-layout gain by about 0.5 dB (the datasheets of
+c0b30b0 and eee7900); the area grows to 0.547 mm2 (`tclsh flow/signoff_layout.tcl blocks/downconverter`).
 The schematic is electrically the same (two 8u devices for one 16u).
 
 ## Fifth pass (2026-12-16): a current-mode cascade, explored and not adopted
@@ -433,6 +471,12 @@ under build/ and give that folder as `--block` (and as the block folder of flow/
 with the layout script in its `layout/`).
 
 ### Schematic, kit benches (short-form settings; gain = worst of both bands over 15-45 MHz)
+
+Only variant "pb" is committed (the netlist above); the other rows' netlists were not: not repeatable.
+The pb rows here and the layout figures below were recorded on commit 104cfb0 (2026-12-16); the
+procedure above repeats them on a checkout of that commit, whose benches read the gain against half the
+source's open-circuit voltage (about 5.7 dB above today's gain from the pins, "The figures read as issue
+13 asks").
 
 | variant | gain typ / slow / fast (dB) | IIP3 typ / slow / fast (dBm) | current typ (mA) |
 |---|---|---|---|
@@ -456,7 +500,7 @@ The layout library drew it unchanged in style (one HF row, couplers, groups per 
 netlist changes were needed for the flow: mixer_rf lost its unused vdd port (netgen sees a
 disconnected port) and mixer_if gained vss (the rppd substrate terminal belongs on vss; a cell
 without vss gets vdd shields, which met the parent's vss shields). DRC 0 in both decks, LVS clean in
-both tools, 0.511 mm2. After C extraction, typical: gain 5.47 / 1.54 / -0.93 dB (low band, 15 / 30 /
+both tools, 0.511 mm2 (`tclsh flow/signoff_layout.tcl` on the copied folder). After C extraction, typical: gain 5.47 / 1.54 / -0.93 dB (low band, 15 / 30 /
 45 MHz) and 3.94 / -0.01 / -2.50 dB (high band), against 12.50 / 9.32 / 7.53 and 11.64 / 8.46 / 6.66
 on the schematic; slow -6.0 dB worst; IRR2 34.8 dB (fail). The IF1 node no longer costs much, but
 the IF2 nodes do: each of oip/oin/oqp/oqn sums two quads, one in the I group and one in the Q group of
@@ -474,7 +518,8 @@ edge, so every HF net has to stay inside one row).
 ## The figures read as issue 13 asks (2026-12-17; no circuit change)
 
 The netlist and the layout did not change; the benches did (README, "How the figures are read").
-What moved, on the same circuit (`holif signoff --form short` on commit b29e51d, against the datasheet of commit ddb4432):
+What moved, on the same circuit (the datasheet of commit b29e51d, from `tclsh bin/holif signoff --form short`
+of 2026-12-17 04:55 UTC, against the datasheet of commit ddb4432):
 
 - **Gain from the pins.** The input is not matched: at typical about 852 - j2218 ohm at 2.4 GHz and
   400 - j875 ohm at 5.7 GHz (differential), so the gates see 0.96-0.98 of the source's open-circuit
@@ -485,13 +530,16 @@ What moved, on the same circuit (`holif signoff --form short` on commit b29e51d,
   finds about 5 dB of real gain belongs to issue 16.
 - **IIP3**, referred to the pin voltage as power into 100 ohm, settled (LOs raised from zero, tones
   over 280 ns, window at 300 ns) and checked for its slopes: 0.73 / 2.71 dBm at slow / fast
-  (`reports/settle/settle.md`), 2.38 dBm at typ (120 ns settle), fundamental slopes 0.93-0.99,
+  (`reports/settle/settle.md`: `tclsh reports/settle/settle.tcl` on commit e00cf97), 2.38 dBm at typ
+  (120 ns settle; the datasheet of commit b29e51d), fundamental slopes 0.93-0.99,
   IM3 slopes 2.89-3.16.  Against the available power the same
-  runs read about 5.7 dB lower (slow: about -5.0 dBm); the settled figure issue 13 measured at slow
-  (-5.17 dBm against the available power, 300 ns) agrees with that within 0.2 dB.
+  runs read about 5.7 dB lower (slow: about -5.0 dBm); the settled figure quoted in issue 13 for slow
+  (-5.17 dBm against the available power, 300 ns; measured outside the repository, not repeatable here,
+  and the same as the kit's own reading in "IIP3 against the available source power") agrees with that
+  within 0.2 dB.
 - **IRR over the whole band, I and Q**: IRR2 is lowest at the upper edge; at slow it reads 43.5 dB
-  at 45 MHz in the low band, and after extraction at slow 36.9 dB on Q at 45 MHz (issue 13's own
-  bench read the same 36.9 dB).  IRR1 on the schematic sits near the bench's floor (80-100 dB,
+  at 45 MHz in the low band, and after extraction at slow 36.9 dB on Q at 45 MHz (the figure quoted
+  in issue 13, from a bench outside the repository, is the same 36.9 dB).  IRR1 on the schematic sits near the bench's floor (80-100 dB,
   printed as bounds); after extraction 39.7-43 dB.
 
 ## After layout with the wire resistance kept (issue 14, 2026-12-17; no circuit change)
@@ -499,10 +547,14 @@ What moved, on the same circuit (`holif signoff --form short` on commit b29e51d,
 The post-layout columns now come from the RC view of `flow/rcx.tcl` (KLayout's R extractor per net
 with the process specification's sheet and cut resistances, Magic's capacitance spread over the
 resistor nodes), held to hand values on known structures by `flow/testcell/rc_check.tcl`.  Magic's
-`extresist` had read 8.5 ohm where the geometry has about 290 ohm and is no longer used.
+`extresist` had read 8.5 ohm where the geometry has about 290 ohm (sheet resistance times squares; an
+uncommitted run of extresist, not repeatable) and is no longer used; `tclsh flow/testcell/rc_check.tcl`
+reads 293.2 ohm on a 1 mm x 0.3 um Metal2 line in the R view.
 
 What the wiring of today's one-row layout does to the block (`tclsh flow/signoff_layout.tcl
-blocks/downconverter`, `build/downconverter/layout/summary.tcl`):
+blocks/downconverter` on commit b61312e, 2026-12-17, and its `build/downconverter/layout/summary.tcl`; the
+same figures stand in the datasheet of commit 71d5249, `tclsh bin/holif signoff --form short --post-corners
+typ,slow,fast`: the IR drop and EM rows, "Bias operating point" and the per-cell drops):
 
 - **The supply.**  From the vdd pin to the IF2 folding sources (xload) the R view drops 415 mV at
   typical and 511 mV at fast; to the bias block 374 mV; vss rises by up to 300 mV at the RF
@@ -513,8 +565,9 @@ blocks/downconverter`, `build/downconverter/layout/summary.tcl`):
   3.85); at the schematic's current the 0.2 um Metal3 spines and single Via2s would be about five
   times past their limits.
 - **The signal.**  The RF track from the coupler plate to the I and Q transconductor gates is
-  193 and 362 ohm (the extractor's network); at slow after extraction the block has no gain left
-  (about -120 dB from the pins), so IRR1, IRR2 and band selection read negative.
+  193 and 362 ohm (the extractor's network, read from the R view by an uncommitted script: not
+  repeatable as a command); at slow after extraction the block has no gain left
+  (about -120 dB from the pins, the datasheet of commit 71d5249), so IRR1, IRR2 and band selection read negative.
 
 None of this is fixed by sizing: the layout needs a power grid on the upper metals with via arrays
 and HF nets of tens of um (issues 17 and 18).  The wiring budget of issue 16 must hold the supply
@@ -529,7 +582,8 @@ specification defines it, IIP3 at slow is -5.17 dBm in the low band (-4.18 dBm h
 short of the -5 dBm limit; the pin-referred figure is 0.73 dBm (`tclsh bin/holif signoff --form
 short --corners slow --benches tone,ip --layout no` on commit 68f2a24, 2026-12-17; the test
 gate-14a recomputes the available-power figure from the pin-referred one by hand).  Typical and
-fast read about 2.4 and 2.7 dBm at the pins in earlier runs, so about -3.5 and -3.1 dBm against
+fast read about 2.4 and 2.7 dBm at the pins in earlier runs (2.38 and 2.72 dBm, the datasheet of commit
+b29e51d), so about -3.5 and -3.1 dBm against
 the available power if the same 5.9 dB holds (not measured in the short form).
 
 What a designer takes from it for the next pass (issues 27 and 28): the front end's voltage

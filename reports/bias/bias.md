@@ -1,6 +1,6 @@
 # Bias branches over the corners (schematic)
 
-Written by `tclsh reports/bias/bias.tcl` (2026-12-17). Drain currents in uA from the bench bias (operating point, LO and RF pins at 0 V); the band each branch must hold at every corner is the spec's.
+Written by `tclsh reports/bias/bias.tcl` (2026-12-17; committed in b61312e). Drain currents in uA from the bench bias (operating point, LO and RF pins at 0 V); the band each branch must hold at every corner is the spec's.
 
 | branch | typ | slow | fast | sf | fs | typ_hot | typ_cold | min | max | 0.7 min - 1.3 max | band in the spec | holds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # RC view: reduced against unreduced (typ)
 
-Written by `tclsh reports/rcx/reduction.tcl --try x1s:1,0.05,4,1 --try x10:10,0.05,4,20` (2026-12-17); 30 runs on 8 cores shared by all of them (and by other work), so the mean wall time of a run per view shows the relative cost only (a run taken from the invocation's cache reports the time of the run it reuses).
+Written by `tclsh reports/rcx/reduction.tcl --try x1s:1,0.05,4,1 --try x10:10,0.05,4,20` (2026-12-17; committed in b61312e); 30 runs on 8 cores shared by all of them (and by other work), so the mean wall time of a run per view shows the relative cost only (a run taken from the invocation's cache reports the time of the run it reuses).
 Every view is compared with the unreduced RC view at every IF point of both bands, on I and Q. The kit's reduction is `kit` (flow/rcx.tcl, RC_REDUCE: resistors below rmin ohm merged, rmin_supply on vdd and vss, plain wire nodes of up to maxdeg neighbours eliminated, couplings below cmin fF to ground).
 
 The unreduced view's best pin gain is -77.5 dB: the block has no gain left after extraction (the supply wiring's IR drop starves every bias branch), so its readings sit near the bench's floor and a small change of the supply network moves them by dB; the proof needs a block that works after layout.
