@@ -6,7 +6,7 @@
 # call the block: vdd at the corner's supply, 100 uA into iref from vdd,
 # RF and LO pins at 0 V (they are AC-coupled inside), s1 high and s2 low.
 # flow/py/irem.py reads the points with rcx_map.json: the worst drop from
-# the vdd and vss pins to any device terminal (limit 12 mV, 1 % of 1.2 V)
+# the vdd and vss pins to any device terminal (the specification's limit, 12 mV: 1 % of 1.2 V)
 # and the worst ratio of a DC current to the kit's limit for its wire or
 # cut (limit 1; flow/tech/sg13g2_wires.txt, process spec table 2.15).
 # Writes build/<cell>/irem/irem.tcl.  The step passes when it measured both

@@ -193,7 +193,7 @@ plane 12.73 fF (13.32), pair 15.18 fF (15.35); EM ratios exact
 
 `irem.tcl` runs an operating point of the R view at each corner (the benches'
 pins and supply) and `py/irem.py` reads the worst drop from the vdd and vss
-pins to a device terminal (limit 12 mV), each cell's drop, and every wire's
+pins to a device terminal (the specification's limit, 12 mV), each cell's drop, and every wire's
 and cut's DC current against its limit (ratio limit 1; the table's 105 C
 limits hold at the hottest corner, 85 C).
 

@@ -560,7 +560,7 @@ typ,slow,fast`: the IR drop and EM rows, "Bias operating point" and the per-cell
   typical and 511 mV at fast; to the bias block 374 mV; vss rises by up to 300 mV at the RF
   mixers.  The block draws 1.54 mA at typical instead of the schematic's 7.92 mA, and at slow every
   bias branch but the reference itself falls out of its band (the datasheet's "Bias operating
-  point": replica currents at 12-40 % of their schematic values).  The limit is 12 mV.
+  point": replica currents at 12-40 % of their schematic values).  The specification's limit is 12 mV.
 - **Electromigration.**  Even starved, one vss Via2 carries 1.54 mA at fast against 0.4 mA (ratio
   3.85); at the schematic's current the 0.2 um Metal3 spines and single Via2s would be about five
   times past their limits.
