@@ -17,7 +17,7 @@ set specfile [file join $::ROOT blocks downconverter spec.tcl]
 set spec [holif::spec::load $specfile]
 set brief [holif::unmet::read_table [file join $::CASES specification.tcl]]
 
-# ------------------------------------------------ the tables against the brief
+# ------------------------------------------------ the tables against the specification
 # Differences between a spec and the specification's rows: a list of "row: why".
 proc rows_against_brief {spec brief} {
     set out {}
@@ -142,7 +142,7 @@ test gate-1 {every row: at the limit passes, 0.01 past it fails, on each side; a
 
 # An eq row (no row of this block has one; the kind is there for others).
 test gate-2 {an eq row fails 0.01 off on either side and passes at its value} -body {
-    set s [dict create rows [dict create vref [dict create unit V dir eq brief 0.6 limit 0.6 bench x cond x paper -]]]
+    set s [dict create rows [dict create vref [dict create unit V dir eq limit 0.6 bench x cond x paper -]]]
     lmap v {0.6 0.61 0.59 MISSING} { holif::spec::verdict $s vref $v }
 } -result {pass fail fail fail}
 

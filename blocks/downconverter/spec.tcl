@@ -70,10 +70,10 @@ rows {
     band_select {unit dB  dir min limit 35   bench tone       cond "other band's tone, both switch states" paper {-}}
     mc_yield    {unit %   dir min limit 90   sample_min 30 bench mc     cond "worst IRR1/IRR2 >= sample_min (dB) per sample, mismatch MC at typical" at typ paper {-}}
     iip3        {unit dBm dir min limit -5   bench twotone    cond "against the source's available power per tone (the pin-referred reading printed beside it with Zin and S11), tones at IF 25/30 MHz, two levels, slopes checked, both bands" paper {2/6 / -3/-2}}
-    p1db        {unit dBm dir min limit ""   bench twotone    cond "against the source's available power (the pin-referred reading printed beside it), IF 30 MHz, both bands (reported, no brief limit)" paper {-12/-9 / -16/-15}}
+    p1db        {unit dBm dir min limit ""   bench twotone    cond "against the source's available power (the pin-referred reading printed beside it), IF 30 MHz, both bands (reported; the specification sets no limit)" paper {-12/-9 / -16/-15}}
     nf          {unit dB  dir max limit 20   bench noise      cond "SSB, IF 30 MHz, both bands" paper {20/20 / 19/18}}
-    iq_gain_err {unit dB  dir max limit ""   bench tone       cond "IF 30 MHz (reported: the specification sets no limit)" paper {0.46 / 0.1}}
-    iq_phase_err {unit deg dir eq  limit ""   bench tone       cond "signed deviation of arg(Q/I) from the wanted -90 deg, IF 30 MHz, the larger magnitude of both bands with its sign (reported, no brief limit)" paper {0.62 / 0.7}}
+    iq_gain_err {unit dB  dir max limit ""   bench tone       cond "IF 30 MHz (reported; the specification sets no limit)" paper {0.46 / 0.1}}
+    iq_phase_err {unit deg dir eq  limit ""   bench tone       cond "signed deviation of arg(Q/I) from the wanted -90 deg, IF 30 MHz, the larger magnitude of both bands with its sign (reported; the specification sets no limit)" paper {0.62 / 0.7}}
     iq_sequence {unit deg dir max limit 90   bench tone       cond "the wanted tone in the wanted sequence (Q lagging I): largest |arg(Q/I) + 90 deg| over every IF point, both bands" paper {-}}
 }
 

@@ -107,7 +107,7 @@ The circuit and the layout did not change; what the tests plant and what the dat
   sequence row reads 180.0 deg against <= 90 and fails; gain and IRR would not have shown it.
 - **CI time**: 77.9 min on two cores on this machine at d2b2333, against 76.9 min for the code
   before this change on the same machine ("Run times"): this change adds about a minute, and
-  the brief's hour is not met on this machine by either; it is now a row of the unmet list
+  CI's hour on two cores is not met on this machine by either; it is now a row of the unmet list
   (`ci_time`, judged on the wall time `.ci/run` writes), owned by issue 26 (faster benches).
 - **The committed datasheet** (`blocks/downconverter/datasheet.md`, with its gain and IRR plots)
   comes from `tclsh bin/holif signoff --form short --post-corners typ,slow,fast --out
@@ -188,7 +188,7 @@ are read").  The circuit did not change; what the datasheet says about it did:
 ## Status (2026-12-17, issue 12: commits 045a03a to ddb4432)
 
 Issue 12 built the gates: the one unmet list (`tests/cases/unmet.tcl`, 49 rows,
-printed by every CI run), the brief's table and corners as a committed copy the spec and the
+printed by every CI run), the specification's table and corners as a committed copy the spec and the
 corner set are held to, a case just past every gate (table above), fault catches by signature
 only, bounded and seeded ngspice runs, the supply row as a range, and the supply current with
 iref counted once (it read 0.1 mA high; typ/slow/fast now 8.45 / 7.40 / 9.20 mA).  The block's
