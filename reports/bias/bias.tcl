@@ -7,7 +7,9 @@
 #   tclsh reports/bias/bias.tcl
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
-require spec corners runner bias
+require spec corners runner bias signoff
+# the commit the report names: the one the run starts on
+holif::signoff::commit_text
 set spec [holif::spec::load [file join $root blocks downconverter spec.tcl]]
 set corners [holif::corners::names full]
 set jobs {}
@@ -16,7 +18,7 @@ foreach c $corners {
     lappend jobs {*}$j
 }
 set res [holif::runner::run $jobs]
-set md "# Bias branches over the corners (schematic)\n\nWritten by `tclsh reports/bias/bias.tcl` ([clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]). Drain currents in uA from the bench bias (operating point, LO and RF pins at 0 V); the band each branch must hold at every corner is the spec's.\n\n"
+set md "# Bias branches over the corners (schematic)\n\nWritten by `tclsh reports/bias/bias.tcl` ([clock format [clock seconds] -format {%Y-%m-%d} -gmt 1], [holif::signoff::commit_text]). Drain currents in uA from the bench bias (operating point, LO and RF pins at 0 V); the band each branch must hold at every corner is the spec's.\n\n"
 append md "| branch | [join $corners { | }] | min | max | 0.7 min - 1.3 max | band in the spec | holds |\n|---|[string repeat ---| [expr {[llength $corners] + 5}]]\n"
 set bad 0
 dict for {name b} [dict get $spec bias branches] {

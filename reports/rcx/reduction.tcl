@@ -21,7 +21,9 @@
 # invocation (HOLIF_SAME_RUN), so asking again costs only what changed.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
-require spec measure runner tools datasheet
+require spec measure runner tools datasheet signoff
+# the commit the report names: the one the run starts on
+holif::signoff::commit_text
 # the flow's settings (the KLayout Python that runs flow/py)
 source [file join $root flow lib common.tcl]
 
@@ -128,7 +130,7 @@ foreach band {low high} {
     }
 }
 set md "# RC view: reduced against unreduced ($corner)\n\n"
-append md "Written by `tclsh reports/rcx/reduction.tcl[join [lmap t $tries {string cat " --try " $t}] {}]` ([clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]); [llength $all] runs on [holif::tools::nproc] cores shared by all of them (and by other work), so the mean wall time of a run per view shows the relative cost only (a run taken from the invocation's cache reports the time of the run it reuses).\n"
+append md "Written by `tclsh reports/rcx/reduction.tcl[join [lmap t $tries {string cat " --try " $t}] {}]` ([clock format [clock seconds] -format {%Y-%m-%d} -gmt 1], [holif::signoff::commit_text]); [llength $all] runs on [holif::tools::nproc] cores shared by all of them (and by other work), so the mean wall time of a run per view shows the relative cost only (a run taken from the invocation's cache reports the time of the run it reuses).\n"
 append md "Every view is compared with the unreduced RC view at every IF point of both bands, on I and Q. The kit's reduction is `kit` (flow/rcx.tcl, RC_REDUCE: resistors below rmin ohm merged, rmin_supply on vdd and vss, plain wire nodes of up to maxdeg neighbours eliminated, couplings below cmin fF to ground).\n\n"
 set gmax -1e9
 foreach band {low high} { foreach e [dict get $fig unreduced $band gain_iq] { set gmax [expr {max($gmax, [lindex $e 1], [lindex $e 2])}] } }
