@@ -24,12 +24,15 @@ proc holif::bias::jobs {spec corner args} {
 }
 
 # Judge one run: {ivdd_mA x branches {name {uA band ok what}} fails {...} ref_ok 0|1}
+# A current the run read that is missing, not a finite number (NaN, an
+# infinity, a unit glued on) or not one value is an error naming the branch,
+# never a current in or out of band.
 proc holif::bias::judge {spec res} {
+    package require holif::spec
     set b [dict get $spec bias]
-    set out [dict create ivdd_mA [expr {[dict get $res ivdd] * 1e3}] fails {} ref_ok 1]
+    set out [dict create ivdd_mA [expr {[current $res ivdd "the supply current"] * 1e3}] fails {} ref_ok 1]
     dict for {name d} [dict get $b branches] {
-        if {![dict exists $res i_$name]} { error "holif: bias: the run read no current for branch '$name'" }
-        set ua [expr {[dict get $res i_$name] * 1e6}]
+        set ua [expr {[current $res i_$name "branch '$name' ([dict get $d dev])"] * 1e6}]
         lassign [dict get $d band] lo hi
         set ok [expr {$ua >= $lo && $ua <= $hi}]
         dict set out branches $name [dict create uA $ua band [dict get $d band] ok $ok what [dict get $d what] dev [dict get $d dev]]
@@ -43,6 +46,14 @@ proc holif::bias::judge {spec res} {
         dict lappend out fails [format "supply current %.3f mA below %s mA" $ma [dict get $b supply_min]]
     }
     return $out
+}
+
+# One current of a bias run's results (key i_<branch> or ivdd), checked.
+proc holif::bias::current {res key what} {
+    if {![dict exists $res $key]} { error "holif: bias: the run read no current for $what (no '$key' in its results)" }
+    set v [dict get $res $key]
+    if {![holif::spec::finite $v]} { error "holif: bias: $what reads '$v' ('$key'), not a number" }
+    return $v
 }
 
 # The message that stops a sign-off whose reference is dead.

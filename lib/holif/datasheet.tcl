@@ -6,8 +6,9 @@ package provide holif::datasheet 0.1
 namespace eval holif::datasheet {}
 
 proc holif::datasheet::fmt {v} {
-    if {[string is double -strict $v]} { return [format %.2f $v] }
-    if {[llength $v] == 2 && [string is double -strict [lindex $v 0]] && [string is double -strict [lindex $v 1]]} {
+    # NaN and infinities are printed as read (format %.2f refuses a NaN)
+    if {[holif::spec::finite $v]} { return [format %.2f $v] }
+    if {[llength $v] == 2 && [holif::spec::finite [lindex $v 0]] && [holif::spec::finite [lindex $v 1]]} {
         return [format "%.2f to %.2f" {*}$v]
     }
     return $v
@@ -41,6 +42,21 @@ proc holif::datasheet::worst_printed {dir vals} {
     lindex $best 1
 }
 
+# A row's value in a column, MISSING where none.  (Not through expr's
+# ?: which turns a "NaN" it passes into a domain error.)
+proc holif::datasheet::measured {meas row c} {
+    if {[dict exists $meas $row $c]} { return [dict get $meas $row $c] }
+    return MISSING
+}
+
+# A reading of a row without a limit: a finite number or a bound ("> x",
+# "<x") of one.  Anything else (a failed run, NaN, a unit glued on, an empty
+# cell) is no reading and fails the cell, though no limit judges it.
+proc holif::datasheet::reading {v} {
+    if {[holif::spec::finite $v]} { return 1 }
+    expr {[regexp {^[<>]\s*(\S+)$} $v -> n] && [holif::spec::finite $n]}
+}
+
 # A row judged per column over the other rows (the supply range: a column's
 # supply counts only where every other row passes).
 proc holif::datasheet::over_rows {spec row} {
@@ -60,13 +76,14 @@ proc holif::datasheet::cells {spec meas corners} {
         set r [holif::spec::row $spec $row]
         set at [expr {[dict exists $r at] ? [dict get $r at] : "all"}]
         foreach c $corners {
-            set v [expr {[dict exists $meas $row $c] ? [dict get $meas $row $c] : "MISSING"}]
+            set v [measured $meas $row $c]
             if {$at ne "all" && $c ni $at} {
-                set cell [dict create value [expr {$v eq "MISSING" ? "·" : $v}] verdict skip why ""]
+                set cell [dict create value [if {$v eq "MISSING"} { string cat · } else { set v }] verdict skip why ""]
             } elseif {$v eq "n/r"} {
                 set cell [dict create value n/r verdict n/r why "not run in this column"]
             } elseif {[dict get $r limit] eq ""} {
-                set cell [dict create value $v verdict [expr {$v eq "MISSING" ? "fail" : "info"}] why [expr {$v eq "MISSING" ? "missing" : ""}]]
+                set ok [reading $v]
+                set cell [dict create value $v verdict [expr {$ok ? "info" : "fail"}] why [expr {$ok ? "" : "missing or not numeric ($v)"}]]
             } else {
                 set vd [holif::spec::verdict $spec $row $v]
                 set why [expr {$vd eq "fail" ? ([holif::spec::numeric [dict get $r dir] $v] ? "[fmt $v] against [holif::spec::limit_text $spec $row]" : "missing or not numeric ($v)") : ""}]
@@ -78,9 +95,9 @@ proc holif::datasheet::cells {spec meas corners} {
     set others [dict keys $out]
     foreach row $later {
         foreach c $corners {
-            set v [expr {[dict exists $meas $row $c] ? [dict get $meas $row $c] : "MISSING"}]
+            set v [measured $meas $row $c]
             set bad [lmap o $others { expr {[dict get $out $o $c verdict] eq "fail" ? $o : [continue]} }]
-            if {![string is double -strict $v]} {
+            if {![holif::spec::finite $v]} {
                 set cell [dict create value $v verdict fail why "missing supply ($v)"]
             } elseif {[llength $bad]} {
                 set cell [dict create value $v verdict fail why "rows fail at $v V: [join $bad {, }]"]
@@ -114,7 +131,7 @@ proc holif::datasheet::table {spec meas corners} {
             set cell [dict get $cells $row $c]
             set v [dict get $cell value]
             switch -- [dict get $cell verdict] {
-                skip { lappend out [expr {$v eq "·" ? $v : "([fmt $v])"}] }
+                skip { lappend out [if {$v eq "·"} { set v } else { string cat ( [fmt $v] ) }] }
                 n/r  { lappend out n/r }
                 fail { lappend out "[fmt $v] FAIL"; lappend vals $v; lappend bad "$c: [dict get $cell why]" }
                 default { lappend out [fmt $v]; lappend vals $v }
@@ -127,7 +144,11 @@ proc holif::datasheet::table {spec meas corners} {
             append md "| [join $out { | }] |\n"
             continue
         }
-        set w [worst $dir $vals]
+        # a NaN or an infinity among the values is no worst value (worst
+        # takes any double)
+        set nonfinite {}
+        foreach v $vals { if {![holif::spec::finite $v]} { lappend nonfinite $v } }
+        set w [expr {[llength $nonfinite] ? "MISSING" : [worst $dir $vals]}]
         if {[dict get $r limit] eq "" && $w eq "MISSING"} { set w [worst_printed $dir $vals] }
         if {[over_rows $spec $row]} {
             # the supplies at which every other row passes, not every column's
@@ -137,13 +158,14 @@ proc holif::datasheet::table {spec meas corners} {
         set margin -
         if {[dict get $r limit] eq ""} {
             set verdict [expr {[llength $bad] ? "FAIL" : "info"}]
-            if {[llength $bad]} { lappend fails "$row: measurement missing or not numeric ([join $vals {, }])" }
+            # each failing column named with what it read
+            if {[llength $bad]} { lappend fails "$row: [join $bad {; }]" }
         } elseif {[over_rows $spec $row] && [llength $bad]} {
             set verdict FAIL
             lappend fails "$row: [join $bad {; }]"
         } elseif {$w eq "MISSING"} {
             set verdict FAIL
-            lappend fails "$row: measurement missing or not numeric ([join $vals {, }])"
+            lappend fails "$row: measurement missing or not numeric ([join $vals {, }]): [join $bad {; }]"
         } else {
             set verdict [holif::spec::verdict $spec $row $w]
             set margin [fmt [holif::spec::margin $spec $row $w]]

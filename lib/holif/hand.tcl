@@ -14,9 +14,18 @@ namespace eval holif::hand {
     variable tolerance 2.0
 }
 
-# 1 when a simulated and a hand IRR (dB) agree within the tolerance.
-proc holif::hand::agrees {sim hand} {
+# 1 when a simulated and a hand IRR (dB) agree within the tolerance.  A
+# side that is not a finite number (a NaN, an infinity, an empty or
+# garbled reading) is an error naming it and the point (what), never a
+# verdict either way.
+proc holif::hand::agrees {sim hand {what ""}} {
     variable tolerance
+    package require holif::spec
+    foreach {name v} [list simulated $sim hand $hand] {
+        if {![holif::spec::finite $v]} {
+            error "holif: hand against simulation[expr {$what eq "" ? "" : " at $what"}]: the $name IRR '$v' is not a number"
+        }
+    }
     expr {abs($sim - $hand) <= $tolerance + 1e-9}
 }
 

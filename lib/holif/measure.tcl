@@ -22,10 +22,35 @@ proc holif::measure::pdbm {voc {r 100.0}} {
 }
 proc holif::measure::db {x} { expr {$x > 0 ? 20.0*log10($x) : -400.0} }
 
+# A phasor a run printed: two finite numbers, else an error naming the key
+# (a truncated line, a NaN, a vector of one value).
 proc holif::measure::phasor {res vec f} {
     set key dft_${vec}_[format %g $f]
     if {![dict exists $res $key]} { error "holif: result lacks '$key'" }
-    dict get $res $key
+    set v [dict get $res $key]
+    if {[llength $v] != 2 || ![finite [lindex $v 0]] || ![finite [lindex $v 1]]} {
+        error "holif: '$key' reads '$v', not a phasor of two numbers"
+    }
+    return $v
+}
+# One number a run printed (idd, sdev_v2hz): its first value, finite.
+proc holif::measure::scalar {res key} {
+    if {![dict exists $res $key]} { error "holif: result lacks '$key'" }
+    set v [lindex [dict get $res $key] 0]
+    if {![finite $v]} { error "holif: '$key' reads '[dict get $res $key]', not a number" }
+    return $v
+}
+proc holif::measure::finite {v} {
+    expr {[string is double -strict $v] && $v == $v && abs($v) < Inf}
+}
+# The results of one run; a run without any is an error naming it.
+proc holif::measure::result {results id} {
+    if {![dict exists $results $id]} { error "holif: run $id returned no result" }
+    dict get $results $id
+}
+# Reading one run's values: an error names the run.
+proc holif::measure::reading {id script} {
+    if {[catch {uplevel 1 $script} msg]} { error "holif: run $id: [regsub {^holif: } $msg {}]" }
 }
 
 # The RF frequency of a tone kind for a band and IF2.
@@ -192,11 +217,12 @@ proc holif::measure::irr_figures {results meta} {
     set out [dict create]
     set idd {}
     dict for {id m} $meta {
-        set res [dict get $results $id]
+        set res [result $results $id]
         set band [dict get $m band]
+        reading $id {
         # The bench draws iref from vdd (Iiref vdd iref), so the vdd source's
         # current already holds it: counted once.
-        lappend idd [lindex [dict get $res idd] 0]
+        lappend idd [scalar $res idd]
         set probes {}
         foreach r [dict get $m roles] {
             lassign $r f kind
@@ -209,6 +235,7 @@ proc holif::measure::irr_figures {results meta} {
             set vpin [phasor $res vrf [lindex $t 0]]
             dict set raw $band $kind $f [dict create vi [phasor $res vi $f] vq [phasor $res vq $f] vpin $vpin \
                 voc [voc_phasor $t] rf [lindex $t 0] probe_i [probe_at $probes 1 $f] probe_q [probe_at $probes 2 $f] rsrc [dict get $m rsrc]]
+        }
         }
     }
     dict set out current_mA [expr {1e3*[tcl::mathfunc::max {*}$idd]}]
@@ -422,10 +449,11 @@ proc holif::measure::ip_figures {results meta {ss {}}} {
     set out [dict create]
     set tt [dict create]; set st [dict create]; set zl [dict create]
     dict for {id m} $meta {
-        set res [dict get $results $id]
+        set res [result $results $id]
         set band [dict get $m band]; set p [dict get $m pin]
         set rs [dict get $m rsrc]
         set tones [dict get $m tones]
+        reading $id {
         set pp [expr {([pin_dbm [phasor $res vrf [lindex $tones 0 0]] $rs] + [pin_dbm [phasor $res vrf [lindex $tones end 0]] $rs])/2.0}]
         if {[dict get $m kind] eq "twotone"} {
             lassign [dict get $m bins] f1 f2 i1 i2
@@ -445,6 +473,7 @@ proc holif::measure::ip_figures {results meta {ss {}}} {
                 set a [abs [phasor $res $o $f2]]
                 dict set st $band $o $p [list $pp [db [expr {$a/$vp}]] [db [expr {$a/$va}]]]
             }
+        }
         }
     }
     lassign [dict get $slope_tol fund] fs0 fst
@@ -570,10 +599,11 @@ proc holif::measure::noise_figures {results meta gains} {
     set k 1.380649e-23
     set out [dict create]
     dict for {id m} $meta {
-        set res [dict get $results $id]
+        set res [result $results $id]
         set band [dict get $m band]
+        reading $id {
         if {[dict get $m kind] eq "static"} {
-            dict set out $band sdev [lindex [dict get $res sdev_v2hz] 0]
+            dict set out $band sdev [scalar $res sdev_v2hz]
         } else {
             set acc 0.0
             foreach f [dict get $m bins] {
@@ -582,8 +612,18 @@ proc holif::measure::noise_figures {results meta gains} {
             }
             dict set out $band ssrc [expr {$acc/[llength [dict get $m bins]]/$nf_scale}]
         }
+        }
     }
+    # each band needs both parts and its gain: a part or a gain missing is
+    # no NF (never a part read as 0)
     dict for {band d} $out {
+        foreach {part what} {sdev "the frozen-LO device noise run" ssrc "the source-noise transient"} {
+            if {![dict exists $d $part]} { error "holif: NF in the $band band: no result of $what" }
+        }
+        if {![dict exists $gains $band]} { error "holif: NF in the $band band: the available-voltage gain at 30 MHz is 'missing', not a number" }
+        if {![finite [dict get $gains $band]]} {
+            error "holif: NF in the $band band: the available-voltage gain at 30 MHz is '[dict get $gains $band]', not a number"
+        }
         set g [expr {pow(10.0, [dict get $gains $band]/20.0)}]
         set sref [expr {4.0*$k*290.0*100.0*($g/2.0)*($g/2.0)}]
         set tot [expr {[dict get $d ssrc] + [dict get $d sdev]}]
@@ -639,8 +679,8 @@ proc holif::measure::mc_figures {results meta threshold} {
     set samples [dict create]
     dict for {seed ids} $per {
         set sub [dict create]; set rs [dict create]
-        foreach id $ids { dict set sub $id [dict get $meta $id]; dict set rs $id [dict get $results $id] }
-        set f [irr_figures $rs $sub]
+        foreach id $ids { dict set sub $id [dict get $meta $id]; dict set rs $id [result $results $id] }
+        if {[catch {irr_figures $rs $sub} f]} { error "holif: Monte Carlo seed $seed: [regsub {^holif: } $f {}]" }
         set w 1e9
         foreach band {low high} {
             if {![dict exists $f $band]} continue
@@ -651,6 +691,8 @@ proc holif::measure::mc_figures {results meta threshold} {
                 }
             }
         }
+        # a sample that read no IRR point has no worst IRR (never 1e9)
+        if {$w == 1e9} { error "holif: Monte Carlo seed $seed: no IRR reading (its runs: [join $ids {, }])" }
         lappend worst $w
         dict set samples $seed [dict create worst $w figures $f]
     }

@@ -16,6 +16,7 @@ foreach {name file} {
     holif::report    report.tcl
     holif::unmet     unmet.tcl
     holif::bias      bias.tcl
+    holif::proof     proof.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

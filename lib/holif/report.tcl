@@ -82,12 +82,15 @@ proc holif::report::milestone1 {spec out_md} {
     set cmp [holif::hand::comparable $rows $margin]
     set worst 0.0; set worst_prev 0.0; set out {}
     foreach r $cmp {
+        # judged first: a reading that is not a number stops the report
+        # naming its point instead of an arithmetic error
+        set ok [holif::hand::agrees [dict get $r sim] [dict get $r hand] "[dict get $r lo1]/[dict get $r lo2] [dict get $r band] [dict get $r kind] [dict get $r f]"]
         set d [expr {abs([dict get $r sim] - [dict get $r hand])}]
         set worst [expr {max($worst, $d)}]
         if {[string is double -strict [dict get $r prev]]} {
             set worst_prev [expr {max($worst_prev, abs([dict get $r sim] - [dict get $r prev]))}]
         }
-        if {![holif::hand::agrees [dict get $r sim] [dict get $r hand]]} { lappend out $r }
+        if {!$ok} { lappend out $r }
     }
     # Worst over the points with LO1 phase error only: the quantity of the
     # low-band disagreement this revision set out to explain.

@@ -249,9 +249,14 @@ proc holif::runner::_done {id deck log rc} {
 }
 
 # Parse a log: HOLIF lines into a dict; errors for known failure signatures.
+# Every line the decks print for the kit is read or refused: an empty log,
+# a log cut before HOLIF_DONE, a HOLIF_ERROR the deck printed, a HOLIF line
+# that does not parse (no value, a truncated key), a key printed twice, and
+# a value that is not a finite number are each an error naming the line.
 proc holif::runner::parse {log} {
     if {![file readable $log]} { error "no log written" }
     set h [open $log]; set text [read $h]; close $h
+    if {[string trim $text] eq ""} { error "the log is empty" }
     # A singular pivot in the operating point that gmin stepping then
     # solved (an RC view's operating point, more often with KLU) leaves a
     # converged operating point; one in the transient, or one left
@@ -275,18 +280,28 @@ proc holif::runner::parse {log} {
     } {
         if {[regexp -line -- $pat $text line]} { error "$why: [string trim $line]" }
     }
-    if {![regexp -line {^HOLIF_DONE} $text]} { error "the deck did not reach its end (no HOLIF_DONE line)" }
+    if {[regexp -line {^HOLIF_ERROR.*$} $text line]} { error "the deck reported an error: [string trim $line]" }
+    if {![regexp -line {^HOLIF_DONE\s*$} $text]} { error "the deck did not reach its end (no HOLIF_DONE line)" }
     set res [dict create]
+    set n 0
     foreach line [split $text \n] {
-        if {[regexp {^HOLIF\s+(\S+)\s+(.*)$} $line -> key vals]} {
-            set vals [string trim $vals]
-            foreach v $vals {
-                if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-                    error "value '$v' for '$key' is not a number"
-                }
-            }
-            dict set res $key $vals
+        incr n
+        # the kit's lines: "HOLIF key values..." and HOLIF_DONE
+        if {![string match HOLIF* $line]} continue
+        if {[regexp {^HOLIF_DONE\s*$} $line]} continue
+        if {![regexp {^HOLIF\s+(\S+)\s+(\S.*)$} $line -> key vals]} {
+            error "line $n does not parse as 'HOLIF key value...': '[string range $line 0 120]'"
         }
+        if {[dict exists $res $key]} { error "'$key' is printed twice (line $n)" }
+        set vals [string trim $vals]
+        if {[catch {llength $vals}]} { error "line $n does not parse as 'HOLIF key value...': '[string range $line 0 120]'" }
+        foreach v $vals {
+            # NaN, inf and a double past range (1e400 reads as Inf)
+            if {![string is double -strict $v] || $v != $v || abs($v) == Inf} {
+                error "value '$v' for '$key' is not a number (line $n)"
+            }
+        }
+        dict set res $key $vals
     }
     return $res
 }

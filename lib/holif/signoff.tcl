@@ -224,8 +224,9 @@ proc holif::signoff::check_bias {views opts} {
     set res [holif::runner::run $jobs]
     set out [dict create]
     dict for {id m} $meta {
-        set j [holif::bias::judge [dict get $m spec] [dict get $res $id]]
         set col [dict get $m col]
+        if {![dict exists $res $id]} { error "holif: bias check at $col: run $id returned no result" }
+        if {[catch {holif::bias::judge [dict get $m spec] [dict get $res $id]} j]} { error "holif: bias check at $col (run $id): $j" }
         if {![dict get $j ref_ok]} { error "holif: [holif::bias::stop_message [dict get $m spec] $col $j]" }
         if {[dict get $m sfx] eq "" && [llength [dict get $j fails]]} {
             error "holif: bias check at $col: [join [dict get $j fails] {; }]"

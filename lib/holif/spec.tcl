@@ -69,12 +69,19 @@ proc holif::spec::field {spec name field {default ""}} {
     expr {[dict exists $r $field] ? [dict get $r $field] : $default}
 }
 
-# A measured value for a row's kind: a number, or for a range {lo hi}.
+# A finite number.  Tcl reads "NaN", "inf" and "1e400" as doubles: a NaN
+# cannot be compared and an infinity passes every min (or max) row, so a
+# reading that is either is no measurement.
+proc holif::spec::finite {v} {
+    expr {[string is double -strict $v] && $v == $v && abs($v) < Inf}
+}
+
+# A measured value for a row's kind: a finite number, or for a range {lo hi}.
 proc holif::spec::numeric {dir value} {
     if {$dir eq "range"} {
-        expr {[llength $value] == 2 && [string is double -strict [lindex $value 0]] && [string is double -strict [lindex $value 1]]}
+        expr {[llength $value] == 2 && [finite [lindex $value 0]] && [finite [lindex $value 1]]}
     } else {
-        string is double -strict $value
+        finite $value
     }
 }
 

@@ -44,7 +44,10 @@ proc holif::unmet::read_table {file} {
 proc holif::unmet::load {file} {
     variable fields; variable kinds
     set rows [read_table $file]
+    # the arguments each judge takes after its kind
+    set arity {cell 3 column 2 fullform 0 block 1 subckt 2 check 1 fault 2}
     dict for {id r} $rows {
+        if {[catch {dict size $r}] || ![dict size $r]} { error "holif: unmet list '$file': row '$id' is not a table of fields ('[string range $r 0 60]')" }
         foreach f $fields {
             if {![dict exists $r $f]} { error "holif: unmet row '$id' lacks '$f'" }
         }
@@ -53,6 +56,9 @@ proc holif::unmet::load {file} {
         }
         set k [lindex [dict get $r judge] 0]
         if {$k ni $kinds} { error "holif: unmet row '$id' has judge '$k' ([join $kinds {, }])" }
+        if {[llength [dict get $r judge]] != 1 + [dict get $arity $k]} {
+            error "holif: unmet row '$id': judge '[dict get $r judge]' takes [dict get $arity $k] argument(s) after '$k'"
+        }
         if {$k eq "check" && [info commands ::holif::unmet::check_[lindex [dict get $r judge] 1]] eq ""} {
             error "holif: unmet row '$id' names an unknown check '[lindex [dict get $r judge] 1]'"
         }
@@ -73,6 +79,15 @@ proc holif::unmet::load {file} {
     return $rows
 }
 
+# A field of a record as read, or the word for its absence.  (Not through
+# expr's ?: which turns a "NaN" it passes into a domain error.)
+proc holif::unmet::shown {d args} {
+    set path $args; set none missing
+    if {[lindex $path end] in {missing none}} { set none [lindex $path end]; set path [lrange $path 0 end-1] }
+    if {[dict exists $d {*}$path]} { return [dict get $d {*}$path] }
+    return $none
+}
+
 proc holif::unmet::form {r} { expr {[dict exists $r form] ? [dict get $r form] : "short"} }
 
 # The context the judges read: what this run wrote, where it exists.
@@ -89,12 +104,71 @@ proc holif::unmet::context {{block downconverter}} {
                           faults [file join $root build $block faults results.tcl] \
                           full [file join $root blocks $block signoff_full.tcl]] {
         if {[file readable $f]} {
-            set h [open $f]; set t [read $h]; close $h
-            regsub -all -line {^\s*#.*$} $t {} t
+            set t [read_record $f]
+            if {$key eq "verdicts"} { check_views $t $f }
+            if {$key eq "full"} {
+                if {![dict exists $t views]} { error "holif: $f holds no 'views'" }
+                check_views [dict get $t views] $f
+            }
+            if {$key eq "faults"} { check_fault_results $t $f }
             dict set ctx $key $t
         }
     }
     return $ctx
+}
+
+# A record a run wrote (dict text with # comment lines).  Written but empty
+# (a run cut short) or not a table is an error naming the file: a judge
+# reading it would see "not in this run" or a Tcl error instead.
+proc holif::unmet::read_record {f} {
+    set h [open $f]; set t [read $h]; close $h
+    regsub -all -line {^\s*#.*$} $t {} t
+    if {[string trim $t] eq ""} { error "holif: $f is empty" }
+    if {[catch {dict size $t} n]} { error "holif: $f is not a well-formed table: $n" }
+    return $t
+}
+
+# The sign-off's verdicts as holif signoff writes them (verdicts.tcl, and
+# the full-form record's views): view -> {columns fails cells}, cells row ->
+# column -> {value verdict why}.  A view, row or cell that breaks the shape,
+# or a verdict not one of the datasheet's, is an error naming the file and
+# the cell: a garbled verdict read as a pass would hide a failing cell.
+namespace eval holif::unmet { variable verdict_words {pass fail info n/r skip} }
+proc holif::unmet::check_views {views f} {
+    variable suffix; variable verdict_words
+    if {![dict size $views]} { error "holif: $f holds no view" }
+    dict for {view d} $views {
+        if {![dict exists $suffix $view] && $view ne "layout"} { error "holif: $f: unknown view '$view' (schematic, extracted, layout)" }
+        if {[catch {dict size $d}]} { error "holif: $f: view '$view' is not a table" }
+        set need [expr {$view eq "layout" ? {columns fails} : {columns fails cells}}]
+        foreach k $need {
+            if {![dict exists $d $k]} { error "holif: $f: view '$view' lacks '$k'" }
+        }
+        if {$view eq "layout"} continue
+        if {[catch {dict size [dict get $d cells]}]} { error "holif: $f: view '$view': its cells are not a table" }
+        dict for {row cols} [dict get $d cells] {
+            if {[catch {dict size $cols}]} { error "holif: $f: view '$view', row '$row' is not a table of columns" }
+            dict for {col cell} $cols {
+                if {[catch {dict size $cell}]} { error "holif: $f: view '$view', row '$row', column '$col': the cell is not a table" }
+                foreach k {value verdict why} {
+                    if {![dict exists $cell $k]} { error "holif: $f: view '$view', row '$row', column '$col' lacks '$k'" }
+                }
+                if {[dict get $cell verdict] ni $verdict_words} {
+                    error "holif: $f: view '$view', row '$row', column '$col' has verdict '[dict get $cell verdict]' ([join $verdict_words {, }])"
+                }
+            }
+        }
+    }
+}
+
+# The fault suite's results (tests/faults.test): NAME/CHECK -> {expect
+# observed outcome detail}, outcome one of the suite's words.
+proc holif::unmet::check_fault_results {t f} {
+    dict for {k e} $t {
+        if {[llength [split $k /]] != 2} { error "holif: $f: entry '$k' is not NAME/CHECK" }
+        if {[catch {llength $e} n] || $n != 4} { error "holif: $f: entry '$k' is not {expect observed outcome detail}" }
+        if {[lindex $e 2] ni {caught passed slipped error pass fail}} { error "holif: $f: entry '$k' has outcome '[lindex $e 2]'" }
+    }
 }
 
 # met | unmet | unknown (the context lacks what the judge reads), with why.
@@ -364,20 +438,30 @@ proc holif::unmet::check_iip3_settle {ctx} {
     package require holif::measure
     set file [file join [dict get $ctx root] reports settle settle_result.tcl]
     if {![file readable $file]} { return {unmet "no committed settle proof (reports/settle/settle_result.tcl)"} }
-    set h [open $file]; set r [read $h]; close $h
-    regsub -all -line {^\s*#.*$} $r {} r
+    # a garbled proof (empty, not a table, a field missing or not a number)
+    # proves nothing: unmet, naming the file and the field
+    if {[catch {read_record $file} r]} { return [list unmet [regsub {^holif: } $r {}]] }
+    set rel reports/settle/settle_result.tcl
     foreach {form corners lim} {short {slow fast} 0.1 full {slow} 0.2} {
-        if {![dict exists $r $form]} { return [list unmet "no $form-form result"] }
+        if {![dict exists $r $form]} { return [list unmet "no $form-form result in $rel"] }
         set d [dict get $r $form]
+        if {[catch {dict size $d}]} { return [list unmet "$rel: the $form-form result is not a table"] }
         foreach {k now} [list settle [dict get $holif::measure::settle $form] ip_settle [holif::measure::ip_settle $form] window [expr {1.0/[holif::measure::if_grid $form]}]] {
-            if {![dict exists $d $k] || abs([dict get $d $k] - $now) > 1e-12} { return [list unmet "$form form: the proof's $k differs from the kit's"] }
+            if {![dict exists $d $k] || ![holif::measure::finite [dict get $d $k]]} {
+                return [list unmet "$rel: $form form: the proof's $k is '[shown $d $k]', not a number"]
+            }
+            if {abs([dict get $d $k] - $now) > 1e-12} { return [list unmet "$form form: the proof's $k differs from the kit's"] }
         }
         foreach c $corners {
-            if {![dict exists $d $c]} { return [list unmet "$form form: no $c result"] }
-            if {[dict exists $d $c nonnumeric]} { return [list unmet "$form form at $c: a figure was a bound or rejected"] }
+            if {![dict exists $d $c]} { return [list unmet "$form form: no $c result in $rel"] }
+            if {[catch {dict size [dict get $d $c]}]} { return [list unmet "$rel: $form form at $c: not a table"] }
+            if {[dict exists $d $c nonnumeric]} { return [list unmet "$rel: $form form at $c: a figure was a bound or rejected ([dict get $d $c nonnumeric])"] }
             foreach {cls l} [list figure $lim im3 0.1] {
-                if {![dict exists $d $c $cls] || [dict get $d $c $cls] > $l + 1e-9} {
-                    return [list unmet "$form form at $c: $cls moved [expr {[dict exists $d $c $cls] ? [format %.2f [dict get $d $c $cls]] : "?"}] dB against 500 ns (limit $l)"]
+                if {![dict exists $d $c $cls] || ![holif::measure::finite [dict get $d $c $cls]]} {
+                    return [list unmet "$rel: $form form at $c: $cls is '[shown $d $c $cls]', not a number"]
+                }
+                if {[dict get $d $c $cls] > $l + 1e-9} {
+                    return [list unmet "$form form at $c: $cls moved [format %.2f [dict get $d $c $cls]] dB against 500 ns (limit $l)"]
                 }
             }
         }
@@ -396,11 +480,11 @@ proc holif::unmet::summary_key {ctx key test what} {
     return [list unmet "$what: $v"]
 }
 proc holif::unmet::check_ir_drop {ctx} {
-    set lim [expr {[dict exists $ctx layout ir_limit_mV] ? [dict get $ctx layout ir_limit_mV] : "none"}]
+    set lim [shown $ctx layout ir_limit_mV none]
     summary_key $ctx ir_drop_mV [list expr "\[string is double -strict \$v\] && \[string is double -strict $lim\] && \$v <= $lim"] "supply drop (mV, limit $lim)"
 }
 proc holif::unmet::check_em {ctx} {
-    set lim [expr {[dict exists $ctx layout em_limit] ? [dict get $ctx layout em_limit] : "none"}]
+    set lim [shown $ctx layout em_limit none]
     summary_key $ctx em_ratio [list expr "\[string is double -strict \$v\] && \[string is double -strict $lim\] && \$v <= $lim"] "electromigration ratio (limit $lim)"
 }
 proc holif::unmet::check_matched_layout {ctx} { summary_key $ctx matched {expr {[llength $v] > 0}} "matched structures" }
@@ -412,10 +496,16 @@ proc holif::unmet::check_power_grid {ctx} { summary_key $ctx power_grid {expr {$
 proc holif::unmet::check_rc_reduction {ctx} {
     set f [file join [dict get $ctx root] reports rcx reduction_result.tcl]
     if {![file readable $f]} { return {unmet "no reduction proof (reports/rcx/reduction.tcl)"} }
-    set h [open $f]; set t [read $h]; close $h
-    regsub -all -line {^#.*$} $t {} t
-    set d [string trim $t]
+    # a garbled proof proves nothing: unmet, naming the file and the field
+    if {[catch {read_record $f} d]} { return [list unmet [regsub {^holif: } $d {}]] }
+    set rel reports/rcx/reduction_result.tcl
+    if {![dict exists $d worst_db] || [catch {dict size [dict get $d worst_db]}] || ![dict exists $d worst_db kit]} {
+        return [list unmet "$rel holds no worst_db of the kit's reduction"]
+    }
     set w [dict get $d worst_db kit]
+    package require holif::measure
+    if {![holif::measure::finite $w]} { return [list unmet "$rel: worst_db kit is '$w', not a number"] }
+    if {![dict exists $d worst_at kit]} { return [list unmet "$rel: no worst_at of the kit's reduction"] }
     if {abs($w) <= 0.1} { return [list met "the kit's reduction moves no figure by more than 0.1 dB (worst [format %+.3f $w] dB)"] }
     return [list unmet "the kit's reduction moves [dict get $d worst_at kit] by [format %+.2f $w] dB"]
 }

@@ -21,7 +21,7 @@
 # invocation (HOLIF_SAME_RUN), so asking again costs only what changed.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
-require spec measure runner tools
+require spec measure runner tools proof
 # the flow's settings (the KLayout Python that runs flow/py)
 source [file join $root flow lib common.tcl]
 
@@ -102,31 +102,9 @@ dict for {v m} $metas {
 }
 
 # per band and IF point: pin gain I/Q, IRR1 I/Q, IRR2 I/Q (dB), every view
-# against the unreduced one
-set a unreduced
-set worst [dict create]; set worst_at [dict create]; set rows {}
-foreach band {low high} {
-    foreach ga [dict get $fig $a $band gain_iq] {
-        set f [lindex $ga 0]
-        foreach b [lrange [dict keys $fig] 1 end] {
-            set gb [lsearch -exact -inline -index 0 -real [dict get $fig $b $band gain_iq] $f]
-            set q [list "gain I" [lindex $ga 1] [lindex $gb 1] "gain Q" [lindex $ga 2] [lindex $gb 2]]
-            foreach k {irr1_iq irr2_iq} n {IRR1 IRR2} {
-                # {f irrI floorI irrQ floorQ}
-                set ia [lsearch -exact -inline -index 0 -real [dict get $fig $a $band $k] $f]
-                set ib [lsearch -exact -inline -index 0 -real [dict get $fig $b $band $k] $f]
-                lappend q "$n I" [lindex $ia 1] [lindex $ib 1] "$n Q" [lindex $ia 3] [lindex $ib 3]
-            }
-            foreach {name x y} $q {
-                set d [expr {$y - $x}]
-                lappend rows [list $band [expr {$f/1e6}] $name $b $x $y $d]
-                if {![dict exists $worst $b] || abs($d) > abs([dict get $worst $b])} {
-                    dict set worst $b $d; dict set worst_at $b "$band [expr {$f/1e6}] MHz $name"
-                }
-            }
-        }
-    }
-}
+# against the unreduced one (holif::proof::reduction_compare: a point or
+# reading missing, or not a number, stops the proof naming it)
+lassign [holif::proof::reduction_compare $fig unreduced] rows worst worst_at
 set md "# RC view: reduced against unreduced ($corner)\n\n"
 append md "Written by `tclsh reports/rcx/reduction.tcl[join [lmap t $tries {string cat " --try " $t}] {}]` ([clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]); [llength $all] runs on [holif::tools::nproc] cores shared by all of them (and by other work), so the mean wall time of a run per view shows the relative cost only (a run taken from the invocation's cache reports the time of the run it reuses).\n"
 append md "Every view is compared with the unreduced RC view at every IF point of both bands, on I and Q. The kit's reduction is `kit` (flow/rcx.tcl, RC_REDUCE: resistors below rmin ohm merged, rmin_supply on vdd and vss, plain wire nodes of up to maxdeg neighbours eliminated, couplings below cmin fF to ground).\n\n"

@@ -10,7 +10,7 @@
 #   tclsh reports/settle/settle.tcl ?--cases short:slow,short:fast,full:slow?
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] common.tcl]
-require spec measure signoff runner
+require spec measure signoff runner proof
 
 set cases {short:slow short:fast full:slow}
 foreach {k v} $argv {
@@ -93,25 +93,17 @@ foreach form $forms {
         set b [quantities $spec $corner [figures $res [dict get $metas $form,$corner,ref]]]
         append md [format "\n## %s form at %s (settle %.0f ns, two-tone %.0f ns, window %.0f ns)\n\n" $form $corner [expr {[dict get $holif::measure::settle $form]*1e9}] [expr {[holif::measure::ip_settle $form]*1e9}] [expr {1e9/[holif::measure::if_grid $form]}]]
         append md "| quantity | form | [expr {$ref*1e9}] ns | difference |\n|---|---|---|---|\n"
-        set worst [dict create]
-        dict for {k va} $a {
-            set vb [dict get $b $k]
-            if {[string is double -strict $va] && [string is double -strict $vb]} {
-                set d [expr {$va - $vb}]
-                append md [format "| %s | %.2f | %.2f | %+.2f |\n" $k $va $vb $d]
-                set cls [expr {[string match *slope* $k] ? "slope" : ([string match *IM3* $k] ? "im3" : "figure")}]
-                if {![dict exists $worst $cls] || abs($d) > [dict get $worst $cls]} { dict set worst $cls [expr {abs($d)}] }
-            } elseif {[regexp {^> ([-0-9.]+)$} $va -> bv] && [regexp {^> ([-0-9.]+)$} $vb]} {
-                # two lower bounds (each on its own run's floor) do not contradict
-                append md "| $k | $va | $vb | both bounds |\n"
-            } elseif {[regexp {^> ([-0-9.]+)$} $va -> bv] && [string is double -strict $vb]} {
-                # a bound holds when it sits under the reference's reading
-                set ok [expr {$bv <= $vb + 0.1}]
-                append md [format "| %s | %s | %.2f | %s |\n" $k $va $vb [expr {$ok ? "bound holds" : "BOUND ABOVE"}]]
-                if {!$ok} { dict set worst nonnumeric 1 }
-            } else {
-                append md "| $k | $va | $vb | - |\n"
-                dict set worst nonnumeric 1
+        # judged by holif::proof::settle_compare (a quantity missing on
+        # either side, a NaN or a word is recorded as nonnumeric: unmet)
+        lassign [holif::proof::settle_compare $a $b] rows worst
+        foreach r $rows {
+            lassign $r k va vb kind d
+            switch -- $kind {
+                number { append md [format "| %s | %.2f | %.2f | %+.2f |\n" $k $va $vb $d] }
+                bounds { append md "| $k | $va | $vb | both bounds |\n" }
+                holds  { append md [format "| %s | %s | %.2f | %s |\n" $k $va $vb "bound holds"] }
+                above  { append md [format "| %s | %s | %.2f | %s |\n" $k $va $vb "BOUND ABOVE"] }
+                default { append md "| $k | $va | $vb | - |\n" }
             }
         }
         dict set result $form $corner $worst

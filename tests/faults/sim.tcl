@@ -86,7 +86,7 @@ proc missing {ids failed res} {
 proc judge {spec name checks results control} {
     set res [dict get $results values]
     set failed [dict get $results failed]
-    set meta [dict get [slurp_dict $::jobsfile] meta]
+    set meta [dict get [slurp_dict $::jobsfile {meta}] meta]
     set fig {}; set ferr ""
     if {[dict exists $meta tone]} {
         set ferr [missing [dict keys [dict get $meta tone]] $failed $res]
@@ -116,7 +116,7 @@ proc judge {spec name checks results control} {
                 dict set out $check [list $verdict $sig $sig]
             }
             gain_moved {
-                if {![dict exists $figures gain30] || ![string is double -strict [dict get $figures gain30]]} {
+                if {![dict exists $figures gain30] || ![holif::measure::finite [dict get $figures gain30]]} {
                     dict set out $check [list error "" "no gain at 30 MHz in the low band"]; continue
                 }
                 set g1 [dict get $figures gain30]
@@ -126,10 +126,10 @@ proc judge {spec name checks results control} {
                     set sig [format "gain %.2f dB at 30 MHz, low band (the reference)" $g1]
                     dict set out $check [list pass $sig $sig]; continue
                 }
-                if {![file readable $control] || ![dict exists [slurp_dict $control] figures gain30]} {
-                    dict set out $check [list error "" "no control gain to compare with ($control)"]; continue
+                if {[catch {slurp_dict $control {figures}} cj] || ![dict exists $cj figures gain30] || ![holif::measure::finite [dict get $cj figures gain30]]} {
+                    dict set out $check [list error "" "no control gain to compare with ($control[expr {[string match "*$control*" $cj] ? ": $cj" : ""}])"]; continue
                 }
-                set g0 [dict get [slurp_dict $control] figures gain30]
+                set g0 [dict get $cj figures gain30]
                 set d [expr {abs($g1 - $g0)}]
                 set sig [format "gain moved %.2f dB" $d]
                 # a move past the list's threshold fails the comparison
@@ -165,9 +165,17 @@ proc judge {spec name checks results control} {
     list checks $out figures $figures
 }
 
-proc slurp_dict {f} {
+# A record another step wrote; garbled or empty is an error naming it
+# (the suite then reports every check as an error of the suite).
+proc slurp_dict {f {keys {}}} {
+    if {![file readable $f]} { error "$f is missing" }
     set t [slurp $f]
     regsub -all -line {^#.*$} $t {} t
+    if {[string trim $t] eq ""} { error "$f is empty" }
+    if {[catch {dict size $t}]} { error "$f is garbled (not a table)" }
+    foreach k $keys {
+        if {![dict exists $t $k] || [catch {dict size [dict get $t $k]}]} { error "$f has no table '$k'" }
+    }
     return $t
 }
 
@@ -181,7 +189,7 @@ switch -- $step {
     judge {
         lassign $argv rfile control out
         set ::jobsfile [file join [file dirname $out] jobs.tcl]
-        spit $out [judge $spec $name $checks [slurp_dict $rfile] $control]
+        spit $out [judge $spec $name $checks [slurp_dict $rfile {values failed}] $control]
     }
     default { puts stderr "usage: sim.tcl jobs|judge <block> <name> <checks> ..."; exit 2 }
 }

@@ -48,6 +48,17 @@ proc faultsuite::load {file} {
             set known [expr {$run eq "sim" ? $check in $sim_checks : [dict exists $layout_checks $check]}]
             if {!$known} { error "holif: fault '$name': unknown check '$check' for a $run fault" }
             if {[llength $e] != 2} { error "holif: fault '$name': check '$check' needs {expect signature}" }
+            lassign $e expect sig
+            # an expectation outcome does not know would be read as a
+            # failure to catch (caught on any signature it matches)
+            if {$check eq "gain_moved"} {
+                if {![string is double -strict $expect] || !($expect > 0) || $expect == Inf} {
+                    error "holif: fault '$name': check gain_moved expects '$expect' (a move in dB, a positive number)"
+                }
+            } elseif {$expect ni {fail property pass}} {
+                error "holif: fault '$name': check '$check' expects '$expect' (fail, property or pass)"
+            }
+            if {[string trim $sig] eq ""} { error "holif: fault '$name': check '$check' has an empty signature" }
         }
     }
     return $body
@@ -92,6 +103,7 @@ proc faultsuite::copy_tree {name patch} {
     set root [holif::tools::root]
     set base [file join $root build $block faults $name]
     set tree [file join $base tree]
+    if {![file readable $patch]} { return [list error "patch $patch is missing"] }
     file delete -force $base
     file mkdir $tree
     if {[catch {
@@ -153,7 +165,7 @@ proc faultsuite::run_sim {faults trees} {
             if {[catch {exec tclsh [file join $tree tests faults sim.tcl] judge $block $n $checks [file join $d results.tcl] $ctl [file join $d judged.tcl] 2>@1} msg]} {
                 set verdicts [dict map {c e} $checks { list error "" "the judge stopped: [string range $msg 0 400]" }]
             } else {
-                set verdicts [dict get [slurp [file join $d judged.tcl]] checks]
+                set verdicts [read_judged [file join $d judged.tcl] [dict keys $checks]]
             }
         }
         dict for {c e} $checks {
@@ -167,6 +179,31 @@ proc faultsuite::run_sim {faults trees} {
         }
     }
     lsort -index 0 -command {apply {{a b} { expr {$a eq "control" ? -1 : ($b eq "control" ? 1 : [string compare $a $b])} }}} $out
+}
+
+# The judge's file (tests/faults/sim.tcl judge): checks -> {verdict
+# signature detail}.  A file that is garbled, or lacks a check, or holds a
+# verdict that is not pass, fail or error makes that check an error naming
+# the file, never a verdict read from a broken record.
+proc faultsuite::read_judged {file checks} {
+    set bad ""
+    if {![file readable $file]} {
+        set bad "the judge wrote no $file"
+    } elseif {[catch {dict get [slurp $file] checks} v] || [catch {dict size $v}]} {
+        set bad "$file is garbled (no table of checks)"
+    }
+    set out [dict create]
+    foreach c $checks {
+        if {$bad ne ""} { dict set out $c [list error "" $bad]; continue }
+        if {![dict exists $v $c]} { dict set out $c [list error "" "$file has no verdict of check '$c'"]; continue }
+        set e [dict get $v $c]
+        if {[catch {llength $e} n] || $n != 3 || [lindex $e 0] ni {pass fail error}} {
+            dict set out $c [list error "" "$file: check '$c' reads '[string range $e 0 80]', not {pass|fail|error signature detail}"]
+            continue
+        }
+        dict set out $c $e
+    }
+    return $out
 }
 
 # Start tests/faults/layout.tcl in a tree; finish reads its check record
