@@ -546,4 +546,19 @@ test garbled-fault-4 {a fault whose patch file is missing is an error naming it,
     list $st $why [file exists [file join $::ROOT build downconverter faults garbled_fault_4]]
 } -result [list error "patch [file join $::ROOT build tests garbled-fault-4 none.patch] is missing" 0]
 
+# The layout checks' record (tests/faults/layout.tcl writes
+# build/<block>/faultcheck/check.tcl in each tree) as the suite reads it.
+test garbled-fault-5 {a check's verdict that is empty, garbled or another word is an error of the suite, never a catch; a garbled layout record leaves every check an error naming the file} -body {
+    set out [lmap v {{} FAIL failed caught {fail x}} { faultsuite::outcome fail {*} $v {anything} }]
+    set tree [scratch garbled-fault-5]
+    set cf [file join $tree build downconverter faultcheck check.tcl]
+    foreach t [list "results \{netgen \{fail" "signature {}" "results {netgen {fail {x}}}"] {
+        spit $cf $t
+        set ch [open /dev/null]
+        set r [faultsuite::finish $ch $tree]
+        lappend out [string map [list $cf F] [dict get $r error]] [dict get $r results]
+    }
+    set out
+} -result {error error error error error {F is garbled (no table of results)} {} {F is garbled (no table of results)} {} {} {netgen {fail {x}}}}
+
 testsDone

@@ -74,6 +74,8 @@ proc faultsuite::patch_header {file} {
 # error (the check could not judge); sig: what it reported.
 proc faultsuite::outcome {expect pattern verdict sig} {
     if {$verdict eq "error"} { return error }
+    # nor does one that is neither pass nor fail (a garbled or empty record)
+    if {$verdict ni {pass fail}} { return error }
     if {$expect eq "pass"} {
         if {$verdict ne "pass"} { return error }
         return [expr {[string match $pattern $sig] ? "passed" : "error"}]
@@ -150,7 +152,12 @@ proc faultsuite::run_sim {faults trees} {
         if {[catch {exec tclsh [file join $tree tests faults sim.tcl] jobs $block $n $checks [file join $d jobs.tcl] 2>@1} msg]} {
             dict set jerr $n "the runs could not be written: [string range $msg 0 400]"; continue
         }
-        lappend jobs {*}[dict get [slurp [file join $d jobs.tcl]] jobs]
+        # a garbled list of runs is an error of that tree's checks, naming it
+        set jf [file join $d jobs.tcl]
+        if {[catch {dict get [slurp $jf] jobs} js] || [catch {llength $js}]} {
+            dict set jerr $n "$jf is garbled (no list of jobs)"; continue
+        }
+        lappend jobs {*}$js
     }
     # A failed run is an error of every check that reads it, not a reason
     # to stop the suite: the runs that worked are kept.
@@ -218,7 +225,14 @@ proc faultsuite::finish {ch tree} {
     set txt [read $ch]; catch {close $ch}
     set cf [file join $tree build $block faultcheck check.tcl]
     set r [dict create results {} signature {} error "no check record ([string range [string trim $txt] end-300 end])"]
-    if {[file readable $cf]} { set r [slurp $cf] }
+    if {[file readable $cf]} {
+        # a garbled record leaves every check "not run", an error naming it
+        set t [slurp $cf]
+        if {[catch {dict size $t}] || ![dict exists $t results] || [catch {dict size [dict get $t results]}]} {
+            return [dict create results {} signature {} error "$cf is garbled (no table of results)"]
+        }
+        set r [dict merge [dict create signature {} error ""] $t]
+    }
     return $r
 }
 
