@@ -476,6 +476,20 @@ test garbled-unmet-4 {the fault suite's results as the unmet list reads them: em
     set out
 } -match glob -result {{holif: F is empty} {holif: F is not a well-formed table: *} {holif: F: entry 'ppf_r30/irr2' is not {expect observed outcome detail}} {holif: F: entry 'ppf_r30/irr2' has outcome 'cought'} {holif: F: entry 'ppf_r30' is not NAME/CHECK}}
 
+# The judges that read figures and the layout summary (build/<block>/
+# signoff/figures.tcl, build/<block>/layout/summary.tcl) and a cell's value.
+test garbled-unmet-5 {the list's judges: an IR drop or EM ratio of NaN, -inf or with a unit, a limit missing or NaN, a NaN slope, a NaN cell value: unmet (never met, never a Tcl error), naming what they read} -body {
+    set out {}
+    foreach {v lim} {3 10 NaN 10 -inf 10 12mV 10 3 NaN 3 {}} {
+        set ctx [dict create root $::ROOT layout [dict create ir_drop_mV $v ir_limit_mV $lim em_ratio $v em_limit $lim]]
+        lappend out [holif::unmet::check_ir_drop $ctx] [lindex [holif::unmet::check_em $ctx] 0]
+    }
+    set ip {low {im3_slope NaN fund_slope 1.0}}
+    lappend out [holif::unmet::check_im3_slope [dict create root $::ROOT figures [dict create slow [dict create ip $ip]]]]
+    set v {schematic {columns slow fails {} cells {gain {slow {value NaN verdict fail why {missing or not numeric (NaN)}}}}}}
+    lappend out [holif::unmet::judge [dict create judge {cell schematic gain slow} form short] [dict create root $::ROOT verdicts $v]]
+} -result {{met {supply drop (mV, limit 10): 3}} met {unmet {supply drop (mV, limit 10): NaN}} unmet {unmet {supply drop (mV, limit 10): -inf}} unmet {unmet {supply drop (mV, limit 10): 12mV}} unmet {unmet {supply drop (mV, limit NaN): 3}} unmet {unmet {supply drop (mV, limit ): 3}} unmet {unmet {slow low: no im3_slope ('NaN' in figures.tcl)}} {unmet {fail NaN}}}
+
 # ------------------------------------------------------------ the fault suite
 source [file join $::ROOT tests faults suite.tcl]
 

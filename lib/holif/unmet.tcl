@@ -88,6 +88,11 @@ proc holif::unmet::shown {d args} {
     return $none
 }
 
+# A finite number (NaN and infinities read as doubles in Tcl).
+proc holif::unmet::finite {v} {
+    expr {[string is double -strict $v] && $v == $v && abs($v) < Inf}
+}
+
 proc holif::unmet::form {r} { expr {[dict exists $r form] ? [dict get $r form] : "short"} }
 
 # The context the judges read: what this run wrote, where it exists.
@@ -185,7 +190,7 @@ proc holif::unmet::judge {r ctx} {
             if {$cell eq ""} { return [list unknown "no cell $view/$row/$corner"] }
             set v [dict get $cell verdict]
             set x [dict get $cell value]
-            if {[string is double -strict $x]} { set x [format %.2f $x] }
+            if {[finite $x]} { set x [format %.2f $x] }
             return [list [expr {$v in {pass info skip} ? "met" : "unmet"}] [expr {$v eq "n/r" ? "not measured" : "$v $x"}]]
         }
         column {
@@ -420,7 +425,7 @@ proc holif::unmet::check_im3_slope {ctx} {
         dict for {band ip} [dict get $d ip] {
             incr n
             foreach {k want tol} {im3_slope 3.0 0.3 fund_slope 1.0 0.1} {
-                if {![dict exists $ip $k] || ![string is double -strict [dict get $ip $k]]} { return [list unmet "$c $band: no $k"] }
+                if {![dict exists $ip $k] || ![finite [dict get $ip $k]]} { return [list unmet "$c $band: no $k ('[shown $ip $k]' in figures.tcl)"] }
                 if {abs([dict get $ip $k] - $want) > $tol} { return [list unmet "$c $band: $k [format %.2f [dict get $ip $k]]"] }
             }
         }
@@ -481,12 +486,15 @@ proc holif::unmet::summary_key {ctx key test what} {
 }
 proc holif::unmet::check_ir_drop {ctx} {
     set lim [shown $ctx layout ir_limit_mV none]
-    summary_key $ctx ir_drop_mV [list expr "\[string is double -strict \$v\] && \[string is double -strict $lim\] && \$v <= $lim"] "supply drop (mV, limit $lim)"
+    summary_key $ctx ir_drop_mV "holif::unmet::within \$v [list $lim]" "supply drop (mV, limit $lim)"
 }
 proc holif::unmet::check_em {ctx} {
     set lim [shown $ctx layout em_limit none]
-    summary_key $ctx em_ratio [list expr "\[string is double -strict \$v\] && \[string is double -strict $lim\] && \$v <= $lim"] "electromigration ratio (limit $lim)"
+    summary_key $ctx em_ratio "holif::unmet::within \$v [list $lim]" "electromigration ratio (limit $lim)"
 }
+# A figure within its limit: both finite numbers (a NaN, an infinity, a
+# unit glued on or a missing limit is never within).
+proc holif::unmet::within {v lim} { expr {[finite $v] && [finite $lim] && $v <= $lim} }
 proc holif::unmet::check_matched_layout {ctx} { summary_key $ctx matched {expr {[llength $v] > 0}} "matched structures" }
 proc holif::unmet::check_wiring_budget {ctx} { summary_key $ctx budget {expr {$v eq "pass"}} "wiring budget check" }
 proc holif::unmet::check_power_grid {ctx} { summary_key $ctx power_grid {expr {$v eq "pass"}} "power grid check" }
