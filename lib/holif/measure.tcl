@@ -220,22 +220,22 @@ proc holif::measure::irr_figures {results meta} {
         set res [result $results $id]
         set band [dict get $m band]
         reading $id {
-        # The bench draws iref from vdd (Iiref vdd iref), so the vdd source's
-        # current already holds it: counted once.
-        lappend idd [scalar $res idd]
-        set probes {}
-        foreach r [dict get $m roles] {
-            lassign $r f kind
-            if {$kind ne "probe"} continue
-            lappend probes [list $f [abs [phasor $res vi $f]] [abs [phasor $res vq $f]]]
-        }
-        foreach r [dict get $m roles] t [dict get $m tones] {
-            lassign $r f kind
-            if {$kind eq "probe"} continue
-            set vpin [phasor $res vrf [lindex $t 0]]
-            dict set raw $band $kind $f [dict create vi [phasor $res vi $f] vq [phasor $res vq $f] vpin $vpin \
-                voc [voc_phasor $t] rf [lindex $t 0] probe_i [probe_at $probes 1 $f] probe_q [probe_at $probes 2 $f] rsrc [dict get $m rsrc]]
-        }
+            # The bench draws iref from vdd (Iiref vdd iref), so the vdd source's
+            # current already holds it: counted once.
+            lappend idd [scalar $res idd]
+            set probes {}
+            foreach r [dict get $m roles] {
+                lassign $r f kind
+                if {$kind ne "probe"} continue
+                lappend probes [list $f [abs [phasor $res vi $f]] [abs [phasor $res vq $f]]]
+            }
+            foreach r [dict get $m roles] t [dict get $m tones] {
+                lassign $r f kind
+                if {$kind eq "probe"} continue
+                set vpin [phasor $res vrf [lindex $t 0]]
+                dict set raw $band $kind $f [dict create vi [phasor $res vi $f] vq [phasor $res vq $f] vpin $vpin \
+                    voc [voc_phasor $t] rf [lindex $t 0] probe_i [probe_at $probes 1 $f] probe_q [probe_at $probes 2 $f] rsrc [dict get $m rsrc]]
+            }
         }
     }
     dict set out current_mA [expr {1e3*[tcl::mathfunc::max {*}$idd]}]
@@ -454,26 +454,26 @@ proc holif::measure::ip_figures {results meta {ss {}}} {
         set rs [dict get $m rsrc]
         set tones [dict get $m tones]
         reading $id {
-        set pp [expr {([pin_dbm [phasor $res vrf [lindex $tones 0 0]] $rs] + [pin_dbm [phasor $res vrf [lindex $tones end 0]] $rs])/2.0}]
-        if {[dict get $m kind] eq "twotone"} {
-            lassign [dict get $m bins] f1 f2 i1 i2
-            foreach o {vi vq} {
-                set fund [expr {([db [abs [phasor $res $o $f1]]] + [db [abs [phasor $res $o $f2]]])/2.0}]
-                set im3 [expr {([db [abs [phasor $res $o $i1]]] + [db [abs [phasor $res $o $i2]]])/2.0}]
-                dict set tt $band $o $p [list $pp $fund $im3]
+            set pp [expr {([pin_dbm [phasor $res vrf [lindex $tones 0 0]] $rs] + [pin_dbm [phasor $res vrf [lindex $tones end 0]] $rs])/2.0}]
+            if {[dict get $m kind] eq "twotone"} {
+                lassign [dict get $m bins] f1 f2 i1 i2
+                foreach o {vi vq} {
+                    set fund [expr {([db [abs [phasor $res $o $f1]]] + [db [abs [phasor $res $o $f2]]])/2.0}]
+                    set im3 [expr {([db [abs [phasor $res $o $i1]]] + [db [abs [phasor $res $o $i2]]])/2.0}]
+                    dict set tt $band $o $p [list $pp $fund $im3]
+                }
+                # the input impedance at the 30 MHz tone (the last), per level
+                set t2 [lindex $tones end]
+                dict set zl $band $p [list [lindex $t2 0] {*}[zin [phasor $res vrf [lindex $t2 0]] [voc_phasor $t2] $rs]]
+            } else {
+                set f2 [lindex [dict get $m bins] 0]
+                set vp [abs [phasor $res vrf [lindex $tones 0 0]]]
+                set va [expr {[abs [voc_phasor [lindex $tones 0]]]/2.0}]
+                foreach o {vi vq} {
+                    set a [abs [phasor $res $o $f2]]
+                    dict set st $band $o $p [list $pp [db [expr {$a/$vp}]] [db [expr {$a/$va}]]]
+                }
             }
-            # the input impedance at the 30 MHz tone (the last), per level
-            set t2 [lindex $tones end]
-            dict set zl $band $p [list [lindex $t2 0] {*}[zin [phasor $res vrf [lindex $t2 0]] [voc_phasor $t2] $rs]]
-        } else {
-            set f2 [lindex [dict get $m bins] 0]
-            set vp [abs [phasor $res vrf [lindex $tones 0 0]]]
-            set va [expr {[abs [voc_phasor [lindex $tones 0]]]/2.0}]
-            foreach o {vi vq} {
-                set a [abs [phasor $res $o $f2]]
-                dict set st $band $o $p [list $pp [db [expr {$a/$vp}]] [db [expr {$a/$va}]]]
-            }
-        }
         }
     }
     lassign [dict get $slope_tol fund] fs0 fst
@@ -602,16 +602,16 @@ proc holif::measure::noise_figures {results meta gains} {
         set res [result $results $id]
         set band [dict get $m band]
         reading $id {
-        if {[dict get $m kind] eq "static"} {
-            dict set out $band sdev [scalar $res sdev_v2hz]
-        } else {
-            set acc 0.0
-            foreach f [dict get $m bins] {
-                set a [abs [phasor $res vi $f]]
-                set acc [expr {$acc + $a*$a/(2.0*[dict get $m df])}]
+            if {[dict get $m kind] eq "static"} {
+                dict set out $band sdev [scalar $res sdev_v2hz]
+            } else {
+                set acc 0.0
+                foreach f [dict get $m bins] {
+                    set a [abs [phasor $res vi $f]]
+                    set acc [expr {$acc + $a*$a/(2.0*[dict get $m df])}]
+                }
+                dict set out $band ssrc [expr {$acc/[llength [dict get $m bins]]/$nf_scale}]
             }
-            dict set out $band ssrc [expr {$acc/[llength [dict get $m bins]]/$nf_scale}]
-        }
         }
     }
     # each band needs both parts and its gain: a part or a gain missing is
