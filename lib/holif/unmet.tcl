@@ -81,9 +81,7 @@ proc holif::unmet::load {file} {
 
 # A field of a record as read, or the word for its absence.  (Not through
 # expr's ?: which turns a "NaN" it passes into a domain error.)
-proc holif::unmet::shown {d args} {
-    set path $args; set none missing
-    if {[lindex $path end] in {missing none}} { set none [lindex $path end]; set path [lrange $path 0 end-1] }
+proc holif::unmet::shown {d path {none missing}} {
     if {[dict exists $d {*}$path]} { return [dict get $d {*}$path] }
     return $none
 }
@@ -425,7 +423,7 @@ proc holif::unmet::check_im3_slope {ctx} {
         dict for {band ip} [dict get $d ip] {
             incr n
             foreach {k want tol} {im3_slope 3.0 0.3 fund_slope 1.0 0.1} {
-                if {![dict exists $ip $k] || ![finite [dict get $ip $k]]} { return [list unmet "$c $band: no $k ('[shown $ip $k]' in figures.tcl)"] }
+                if {![dict exists $ip $k] || ![finite [dict get $ip $k]]} { return [list unmet "$c $band: no $k ('[shown $ip [list $k]]' in figures.tcl)"] }
                 if {abs([dict get $ip $k] - $want) > $tol} { return [list unmet "$c $band: $k [format %.2f [dict get $ip $k]]"] }
             }
         }
@@ -453,7 +451,7 @@ proc holif::unmet::check_iip3_settle {ctx} {
         if {[catch {dict size $d}]} { return [list unmet "$rel: the $form-form result is not a table"] }
         foreach {k now} [list settle [dict get $holif::measure::settle $form] ip_settle [holif::measure::ip_settle $form] window [expr {1.0/[holif::measure::if_grid $form]}]] {
             if {![dict exists $d $k] || ![holif::measure::finite [dict get $d $k]]} {
-                return [list unmet "$rel: $form form: the proof's $k is '[shown $d $k]', not a number"]
+                return [list unmet "$rel: $form form: the proof's $k is '[shown $d [list $k]]', not a number"]
             }
             if {abs([dict get $d $k] - $now) > 1e-12} { return [list unmet "$form form: the proof's $k differs from the kit's"] }
         }
@@ -463,7 +461,7 @@ proc holif::unmet::check_iip3_settle {ctx} {
             if {[dict exists $d $c nonnumeric]} { return [list unmet "$rel: $form form at $c: a figure was a bound or rejected ([dict get $d $c nonnumeric])"] }
             foreach {cls l} [list figure $lim im3 0.1] {
                 if {![dict exists $d $c $cls] || ![holif::measure::finite [dict get $d $c $cls]]} {
-                    return [list unmet "$rel: $form form at $c: $cls is '[shown $d $c $cls]', not a number"]
+                    return [list unmet "$rel: $form form at $c: $cls is '[shown $d [list $c $cls]]', not a number"]
                 }
                 if {[dict get $d $c $cls] > $l + 1e-9} {
                     return [list unmet "$form form at $c: $cls moved [format %.2f [dict get $d $c $cls]] dB against 500 ns (limit $l)"]
@@ -485,11 +483,11 @@ proc holif::unmet::summary_key {ctx key test what} {
     return [list unmet "$what: $v"]
 }
 proc holif::unmet::check_ir_drop {ctx} {
-    set lim [shown $ctx layout ir_limit_mV none]
+    set lim [shown $ctx {layout ir_limit_mV} none]
     summary_key $ctx ir_drop_mV "holif::unmet::within \$v [list $lim]" "supply drop (mV, limit $lim)"
 }
 proc holif::unmet::check_em {ctx} {
-    set lim [shown $ctx layout em_limit none]
+    set lim [shown $ctx {layout em_limit} none]
     summary_key $ctx em_ratio "holif::unmet::within \$v [list $lim]" "electromigration ratio (limit $lim)"
 }
 # A figure within its limit: both finite numbers (a NaN, an infinity, a
