@@ -7,7 +7,8 @@
 # and runner-11 (a run past its bound, a transient without one), gate-1 (a
 # missing or empty value fails every row), datasheet-1 (a missing cell fails
 # its row), unmet-2 (a row without a judge, an unknown check), unmet-9b (a
-# garbled build/ci_time.tcl), fault-outcome-2 (a fault list entry without a
+# garbled build/ci_time.tcl), unmet-12 (the reduction proof's judge at its
+# limit), fault-outcome-2 (a fault list entry without a
 # signature or a patch, an unknown check), fault-judge-1 (a failed run or a
 # missing result in the simulation judge).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
