@@ -593,4 +593,40 @@ test one-17 {hand: one point 2.01 dB off among agreeing ones is the worst disagr
     list [format %.2f $d] [dict get $r band] [dict get $r f] [holif::hand::agrees [dict get $r sim] [dict get $r hand]] [holif::hand::agrees 30 [expr {30 + $tol}]]
 } -result {2.01 high 45e6 0 1}
 
+
+# ------------------------------------------------------------ the proofs' worst differences
+package require holif::proof
+test worst-28 {the settle proof's worst difference per class: the largest magnitude, a negative one included, in either order} -body {
+    set out {}
+    foreach order {1 2} {
+        set a [dict create gain 5.0 irr1 40.0 {low vi IM3 at -30 dBm} -80.0]
+        set b [dict create gain 5.3 irr1 39.6 {low vi IM3 at -30 dBm} -80.1]
+        if {$order == 2} {
+            set a [dict create irr1 40.0 gain 5.0 {low vi IM3 at -30 dBm} -80.0]
+            set b [dict create irr1 39.6 gain 5.3 {low vi IM3 at -30 dBm} -80.1]
+        }
+        lassign [holif::proof::settle_compare $a $b] rows w
+        lappend out [format %.2f [dict get $w figure]] [format %.2f [dict get $w im3]]
+    }
+    set out
+} -result {0.40 0.10 0.40 0.10}
+
+test worst-29 {the reduction proof's worst difference per view: the largest magnitude with its sign and where, in either band and point order} -body {
+    set out {}
+    foreach {g15 g30} {5.3 4.5 4.5 5.3} {
+        set u [dict create]; set k [dict create]
+        foreach band {low high} {
+            dict set u $band gain_iq {{15e6 5.0 5.0} {30e6 5.0 5.0}}
+            dict set k $band gain_iq [list [list 15e6 $g15 5.0] [list 30e6 $g30 5.0]]
+            foreach key {irr1_iq irr2_iq} {
+                dict set u $band $key {{15e6 40 80 41 80} {30e6 40 80 41 80}}
+                dict set k $band $key {{15e6 40 80 41 80} {30e6 40 80 41 80}}
+            }
+        }
+        lassign [holif::proof::reduction_compare [dict create unreduced $u kit $k]] rows worst worst_at
+        lappend out [format %+.2f [dict get $worst kit]] [dict get $worst_at kit]
+    }
+    set out
+} -result {-0.50 {low 30.0 MHz gain I} -0.50 {low 15.0 MHz gain I}}
+
 testsDone

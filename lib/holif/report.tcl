@@ -85,9 +85,15 @@ proc holif::report::milestone1 {spec out_md} {
     holif::signoff::say "milestone 1: hand analysis against simulation ([llength $points] LO error points + baseline, both bands)"
     set rows [holif::hand::compare $spec typ $points]
     set cmp [holif::hand::comparable $rows $margin]
+    set out {}
+    foreach r $cmp {
+        # judged first: a reading that is not a number stops the report
+        # naming its point instead of an arithmetic error
+        set ok [holif::hand::agrees [dict get $r sim] [dict get $r hand] "[dict get $r lo1]/[dict get $r lo2] [dict get $r band] [dict get $r kind] [dict get $r f]"]
+        if {!$ok} { lappend out $r }
+    }
     set worst [lindex [holif::hand::worst_disagreement $cmp] 0]
     set worst_prev [lindex [holif::hand::worst_disagreement $cmp prev] 0]
-    set out [lmap r $cmp { expr {[holif::hand::agrees [dict get $r sim] [dict get $r hand]] ? [continue] : $r} }]
     # Worst over the points with LO1 phase error only: the quantity of the
     # low-band disagreement this revision set out to explain.
     set ph [lmap r $cmp { expr {[lindex [dict get $r lo1] 0] != 0 || [dict get $r lo2] ne {0 0} ? [continue] : $r} }]
