@@ -20,6 +20,19 @@ proc ::tcltest::cleanupTestsHook {} {
 }
 set bad [runAllTests]
 lassign $::SUMMARY p f s
+# A test after a file's testsDone runs uncounted (tcltest has reported by
+# then): each file must end with its one testsDone.
+proc ends_with_testsdone {file} {
+    set h [open $file]; set t [read $h]; close $h
+    set lines [lmap l [split $t \n] { expr {[string trim $l] eq "" || [regexp {^\s*#} $l] ? [continue] : [string trim $l]} }]
+    expr {[lindex $lines end] eq "testsDone" && [llength [lsearch -all -exact $lines testsDone]] == 1}
+}
+foreach tf [lsort [glob -nocomplain -dir $here *.test]] {
+    if {![ends_with_testsdone $tf]} {
+        puts "holif: [file tail $tf] does not end with its one testsDone: tests after it would run uncounted: counted as 1 failure"
+        incr f
+    }
+}
 # A file that stops with an error runs none of its remaining tests; tcltest
 # counts no failure for it, so it counts here as one.
 if {$bad && $f == 0} {

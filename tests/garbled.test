@@ -576,4 +576,21 @@ test garbled-fault-5 {a check's verdict that is empty, garbled or another word i
     set out
 } -result {error error error error error {F is garbled (no table of results)} {} {F is garbled (no table of results)} {} {} {netgen {fail {x}}}}
 
+# ------------------------------------------------------------ the test harness
+test garbled-harness-1 {tests/all.tcl: a test file with a test after its testsDone (run, but uncounted by tcltest) is a failure naming the file; a file that ends with it is not} -body {
+    set out {}
+    set body "source \[file join \[file dirname \[file normalize \[info script\]\]\] common.tcl\]\ntest ok-1 {x} -body {expr 1} -result 1\n"
+    foreach {name tail} {good "" late "test late-1 {x} -body {expr 1} -result 2\n"} {
+        set d [scratch garbled-harness-1-$name]
+        file mkdir $d/tests
+        file copy [file join $::ROOT tests all.tcl] [file join $::ROOT tests common.tcl] $d/tests
+        file link -symbolic $d/lib [file join $::ROOT lib]
+        spit $d/tests/$name.test "${body}testsDone\n$tail"
+        set rc [catch {exec tclsh $d/tests/all.tcl 2>@1} o]
+        regexp {(\d+ passed, \d+ failed, \d+ skipped)} $o -> summary
+        lappend out $name $rc $summary [regexp "$name.test does not end with its one testsDone" $o]
+    }
+    set out
+} -result {good 0 {1 passed, 0 failed, 0 skipped} 0 late 1 {1 passed, 1 failed, 0 skipped} 1}
+
 testsDone
