@@ -14,13 +14,7 @@ proc holif::gds_post {cell} {
     if {[catch {exec $::holif::KPY [file join $::holif::FLOW py gds_post.py] $src $dst 2>@1} out]} {
         holif::outcome FAIL "gds_post $cell: $out"
     }
-    regexp {extblock (\d+)} $out -> next
-    # rppd instances Magic extracted, counted through the hierarchy
-    set nres [holif::count_devices $sp rppd $cell]
-    if {$next != $nres} {
-        holif::outcome FAIL "gds_post $cell: $next EXTBlock regions but $nres rppd in Magic extraction"
-    }
-    holif::outcome PASS "gds_post $cell: EXTBlock over $next poly resistors ($nres rppd extracted)"
+    holif::outcome {*}[holif::gate::gds_post $cell $out $sp]
 }
 
 if {[info script] eq $argv0} { holif::gds_post {*}$argv }

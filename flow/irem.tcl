@@ -30,6 +30,7 @@ proc holif::irem {cell sch args} {
     regexp -nocase "\\n\\.subckt\\s+$cell\\s+(\[^\\n\]*)" "\n[holif::slurp $sch]" -> ports
     set raws {}
     foreach c $corners {
+        file delete -force [file join $dir op_$c.raw]
         set cd [holif::corners::get $c]
         set v [dict get $cd vdd]
         set deck "* IR drop and EM operating point of the R view, corner $c\n"
@@ -47,12 +48,13 @@ proc holif::irem {cell sch args} {
         lappend raws $c=$raw
     }
     set out [file join $dir irem.tcl]
+    file delete -force $out
     if {[catch {exec $::holif::KPY [file join $::holif::FLOW py irem.py] $map $out {*}$raws 2>@1} msg]} {
         holif::outcome FAIL "irem $cell: [string range $msg end-300 end]"
     }
-    set d [holif::slurp $out]
-    regsub -all -line {^#.*$} $d {} d
-    set w [dict get $d worst]
+    # every corner's figures read back (holif::gate::irem_read): a missing
+    # corner, key or a figure that is not a number fails naming it
+    if {[catch {holif::gate::irem_read $out $corners} d]} { holif::outcome FAIL "irem $cell: $d" }
     # supply current per corner beside the figures
     foreach c $corners {
         set f [file join $dir ivdd_$c.txt]
@@ -62,11 +64,11 @@ proc holif::irem {cell sch args} {
     }
     dict set d limits [dict create ir_mV $::holif::IR_LIMIT_MV em $::holif::EM_LIMIT]
     holif::spit $out "# written by flow/irem.tcl (flow/py/irem.py): IR drop and EM of the R view per corner\n[join [lmap {k v} $d {list $k $v}] \n]\n"
-    set ir [dict get $w ir_mV]; set em [dict get $w em]
-    set verdict [expr {$ir <= $::holif::IR_LIMIT_MV && $em <= $::holif::EM_LIMIT ? "both met" : "NOT MET"}]
-    holif::outcome PASS "irem $cell: [llength $corners] corners; worst IR drop [format %.2f $ir] mV (limit 12) on [dict get $w ir_net]\
-        at [dict get $w ir_corner] ([lindex [dict get $w ir_devices] 0]); worst EM ratio [format %.2f $em] (limit 1)\
-        on [dict get $w em_at net] [dict get $w em_at layer] at [dict get $w em_corner]: $verdict -> $out"
+    set s [holif::gate::irem_summary $out $corners]
+    set over [dict get $s ir_em_over]
+    holif::outcome PASS "irem $cell: [llength $corners] corners; worst IR drop [format %.2f [dict get $s ir_drop_mV]] mV (limit $::holif::IR_LIMIT_MV)\
+        [dict get $s ir_drop_at]; worst EM ratio [format %.2f [dict get $s em_ratio]] (limit $::holif::EM_LIMIT) [dict get $s em_at]:\
+        [expr {$over eq {} ? "both met" : "NOT MET ([llength $over] items past their limits)"}] -> $out"
 }
 
 if {[info script] eq $argv0} {

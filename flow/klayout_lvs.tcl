@@ -60,24 +60,19 @@ proc holif::klayout_lvs {cell sch {gds ""}} {
     set log [file join $dir run.log]
     catch {exec $::holif::KPY $deck --layout=$gds --netlist=$cdl --topcell=$cell \
         --run_dir=$dir --run_mode=deep > $log 2>@1}
-    set txt [holif::slurp $log]
-    foreach f [glob -nocomplain -dir $dir *.log] { append txt [holif::slurp $f] }
-    # resistors present in the extraction?
-    set ext [lindex [glob -nocomplain -dir $dir *_extracted.cir *.cir] 0]
+    # the verdict from the logs, held to the cross-reference database
+    # (holif::gate::klayout_lvs); then every rppd of the schematic must be in
+    # the extraction
+    lassign [holif::gate::klayout_lvs $cell [lsort -unique [list $log {*}[glob -nocomplain -dir $dir *.log]]] \
+        [file join $dir $cell.lvsdb]] v msg
+    set ext [lindex [glob -nocomplain -dir $dir *_extracted.cir] 0]
+    if {$ext eq ""} { holif::outcome FAIL "klayout_lvs $cell: no extracted netlist (*_extracted.cir) in $dir; $msg" }
     set want [holif::count_devices $sch rppd $cell]
-    set got -1
-    if {$ext ne ""} { set got [holif::count_devices_cdl $ext rppd $cell] }
-    if {[string match "*Congratulations! Netlists match.*" $txt] && ![string match "*Netlists don't match*" $txt]} {
-        set res match
-    } elseif {[string match "*Netlists don't match*" $txt]} {
-        set res mismatch
-    } else {
-        holif::outcome FAIL "klayout_lvs $cell: no LVS verdict in the log (see $log)"
-    }
+    set got [holif::count_devices_cdl $ext rppd $cell]
     if {$got != $want} {
-        holif::outcome FAIL "klayout_lvs $cell: netlists $res, but extraction holds $got rppd of $want"
+        holif::outcome FAIL "klayout_lvs $cell: extraction holds $got rppd of $want; [regsub {^klayout_lvs \S+: } $msg {}]"
     }
-    if {$res ne "match"} { holif::outcome FAIL "klayout_lvs $cell: netlists do not match (see $dir)" }
+    if {$v ne "PASS"} { holif::outcome FAIL "$msg (see $dir)" }
     holif::outcome PASS "klayout_lvs $cell: netlists match; all $want rppd extracted"
 }
 

@@ -52,25 +52,23 @@ quit -noprompt
     set log [file join $dir magic.log]
     foreach f [glob -nocomplain -dir $dir *.mag *.ext *.gds *.spice] { file delete $f }
     catch {exec magic -dnull -noconsole -rcfile $::holif::MAGICRC $drv < /dev/null > $log 2>@1}
+    # the count and rules from the log and drc.txt (holif::gate::magic_drc):
+    # a missing or unparsed count fails, naming the file
+    lassign [holif::gate::magic_drc $cell $log [file join $dir drc.txt]] v msg
     set txt [holif::slurp $log]
-    if {[regexp {HOLIF-ERROR: ([^\n]*)} $txt -> e]} {
-        holif::outcome FAIL "magic $cell: layout script error: $e (see $log)"
+    set size "bbox unknown"
+    if {[regexp {HOLIF-BBOX ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $txt -> x1 y1 x2 y2]} {
+        set area [format %.4f [expr {($x2-$x1)*($y2-$y1)/1e6}]]
+        set size "bbox [format %.2f [expr {$x2-$x1}]] x [format %.2f [expr {$y2-$y1}]] um ($area mm2)"
+    } elseif {$v eq "PASS"} {
+        holif::outcome FAIL "magic $cell: no parsed HOLIF-BBOX line in $log"
     }
-    if {![regexp {HOLIF-DRC (\d+)} $txt -> n] || ![string match *HOLIF-DONE* $txt]} {
-        holif::outcome FAIL "magic $cell: Magic did not finish (see $log)"
-    }
-    regexp {HOLIF-BBOX ([-0-9. ]+)} $txt -> bb
-    lassign $bb x1 y1 x2 y2
-    set area [format %.4f [expr {($x2-$x1)*($y2-$y1)/1e6}]]
+    if {$v ne "PASS"} { holif::outcome FAIL "$msg, $size" }
     set gds [file join $dir $cell.gds]; set sp [file join $dir $cell.spice]
     if {![file exists $gds] || ![file exists $sp]} {
         holif::outcome FAIL "magic $cell: GDS or extracted netlist missing"
     }
-    set size "[format %.2f [expr {$x2-$x1}]] x [format %.2f [expr {$y2-$y1}]] um ($area mm2)"
-    if {$n != 0} {
-        holif::outcome FAIL "magic $cell: drc(full) $n errors (see $dir/drc.txt), bbox $size"
-    }
-    holif::outcome PASS "magic $cell: drc(full) 0 errors, bbox $size, GDS and LVS netlist written"
+    holif::outcome PASS "$msg, $size, GDS and LVS netlist written"
 }
 
 if {[info script] eq $argv0} {

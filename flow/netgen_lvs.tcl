@@ -16,16 +16,7 @@ proc holif::netgen_lvs {cell sch} {
     catch {exec netgen -batch lvs "$lay $cell" "[file normalize $sch] $cell" $setup $rpt -json \
         > [file join $dir netgen.log] 2>@1}
     if {![file exists $rpt]} { holif::outcome FAIL "netgen_lvs $cell: no report (see $dir/netgen.log)" }
-    set txt [holif::slurp $rpt]
-    set finals [regexp -all -inline {Final result:[^\n]*} $txt]
-    if {$finals eq {}} { holif::outcome FAIL "netgen_lvs $cell: no 'Final result' line in $rpt" }
-    set final [lindex $finals end]
-    set bad {}
-    if {![string match "*Circuits match uniquely.*" $final]} { lappend bad "final: [string range $final 14 end]" }
-    if {[regexp -nocase {property error} $txt]} { lappend bad "property errors" }
-    if {[regexp -nocase {pin(s)? (mismatch|matching failed)|failed pin matching} $txt]} { lappend bad "pin mismatch" }
-    if {$bad ne {}} { holif::outcome FAIL "netgen_lvs $cell: [join $bad {; }] (see $rpt)" }
-    holif::outcome PASS "netgen_lvs $cell: circuits match uniquely, pins and properties match"
+    holif::outcome {*}[holif::gate::netgen_lvs $cell $rpt]
 }
 
 if {[info script] eq $argv0} { holif::netgen_lvs {*}$argv }

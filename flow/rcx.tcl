@@ -42,20 +42,15 @@ proc holif::rcx {cell sch args} {
         holif::outcome FAIL "rcx $cell: [string range $msg end-400 end]"
     }
     set line [lindex [split [string trim $msg] \n] end]
-    set sf [file rootname $map].tcl
-    if {![file exists $sf]} { holif::outcome FAIL "rcx $cell: no summary $sf" }
-    set s [holif::slurp $sf]
-    regsub -all -line {^#.*$} $s {} s
-    set bad {}
-    if {[dict get $s devices] == 0} { lappend bad "no devices" }
-    foreach {k what} {unpinned "ports without a pin label on the wiring" terminals_without_contact "device terminals on no wiring" \
-                      magic_nodes_unmapped "Magic nodes not mapped to a net"} {
-        if {[llength [dict get $s $k]]} { lappend bad "$what: [lrange [dict get $s $k] 0 5]" }
-    }
-    if {[dict get $s cap_lost_fF] > 0.01 * [dict get $s cap_placed_fF] + 0.1} {
-        lappend bad "[dict get $s cap_lost_fF] fF of capacitance lost"
-    }
-    if {[llength $bad]} { holif::outcome FAIL "rcx $cell: [join $bad {; }] ($line)" }
+    # the summary's verdict (holif::gate::rcx_summary): a missing file or key,
+    # or a figure that is not a number, fails naming it
+    lassign [holif::gate::rcx_summary $cell [file rootname $map].tcl $line] v m
+    if {$v ne "PASS"} { holif::outcome FAIL $m }
+    # the benches' view itself: one subckt with the schematic's ports, kit
+    # devices, finite R and C values, closed by .ends
+    regexp -nocase "\\n\\.subckt\\s+$cell\\s+(\[^\\n\]*)" "\n[holif::slurp $sch]" -> ports
+    set bad [holif::pex_netlist_problems [holif::slurp $out] $cell [string tolower [string trim $ports]]]
+    if {$bad ne {}} { holif::outcome FAIL "rcx $cell: $out: [lrange $bad 0 5]" }
     holif::outcome PASS "$line -> $out"
 }
 

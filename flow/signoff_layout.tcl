@@ -18,6 +18,8 @@
 source [file join [file dirname [file normalize [info script]]] lib common.tcl]
 source [file join $::holif::FLOW klayout_lvs.tcl]
 source [file join $::holif::FLOW klayout_drc.tcl]
+lappend auto_path [file join $::holif::ROOT lib]
+package require holif::corners
 
 # ---- ngspice 'op' bench: does the netlist load, and what does it draw ----
 # Writes a deck beside the kit .spiceinit and prints the vdd current in mA.
@@ -170,26 +172,29 @@ if {[file exists $mlog] && [regexp {HOLIF-BBOX ([-0-9. ]+)} [holif::slurp $mlog]
     dict set sum bbox_um [list [format %.2f $w] [format %.2f $h]]
     dict set sum aspect [format %.2f [expr {max($w,$h) / min($w,$h)}]]
 } else { lappend fails build }
-# Magic DRC: the count and rules Magic wrote, not the step's exit code
+# Magic DRC: the count and rules Magic wrote, not the step's exit code; a
+# report that does not read is a failure naming it (holif::gate)
 set mdrc -1; set mrules {}
-set f [file join $B $cell magic drc.txt]
-if {[file exists $f]} {
-    foreach l [split [holif::slurp $f] \n] {
-        if {[regexp {^total (\d+)} $l -> mdrc]} continue
-        if {[regexp {^(\d+)\t.*\(([^()]+)\)\s*$} $l -> n r]} { dict incr mrules $r $n } \
-        elseif {[regexp {^(\d+)\t(.*)$} $l -> n r]} { dict incr mrules $r $n }
-    }
+if {[catch {holif::gate::magic_drc_read [file join $B $cell magic drc.txt]} d]} {
+    dict set sum magic_drc_error $d
+} else {
+    set mdrc [dict get $d total]; set mrules [dict get $d rules]
 }
 dict set sum magic_drc $mdrc
 dict set sum magic_drc_rules $mrules
-if {$mdrc != 0} { lappend fails magic_drc }
+if {$mdrc != 0 || [dict size $mrules]} { lappend fails magic_drc }
+# the build step's own judge (its log's count against drc.txt, GDS, netlist)
+if {[verdict build] ne "pass"} { lappend fails build }
 # KLayout DRC: items in the .lyrdb, per rule
 set kdrc -1; set krules {}
 set dbs [glob -nocomplain -dir [file join $B $cell kdrc] *.lyrdb]
-if {$dbs ne {}} {
-    set kdrc 0
-    foreach db $dbs { dict for {k v} [holif::lyrdb_counts $db] { dict incr krules $k $v; incr kdrc $v } }
-}
+if {$dbs eq {}} {
+    dict set sum klayout_drc_error "no .lyrdb in [file join $B $cell kdrc]"
+} elseif {[catch {
+    set n 0; set r {}
+    foreach db $dbs { dict for {k v} [holif::gate::lyrdb_counts $db] { dict incr r $k $v; incr n $v } }
+    set kdrc $n; set krules $r
+} err]} { dict set sum klayout_drc_error $err }
 dict set sum klayout_drc $kdrc
 dict set sum klayout_drc_rules $krules
 if {$kdrc != 0 || [verdict kdrc] ne "pass"} { lappend fails klayout_drc }
@@ -229,38 +234,35 @@ foreach s {op_sch op_c op_rc} {
 # The RC view's differs by what its wiring drops (reported, judged as IR drop)
 set a [dict get $sum op_sch_ivdd_mA]; set b [dict get $sum op_c_ivdd_mA]
 if {$a ne "" && $b ne "" && ![holif::current_within $b $a]} { lappend fails "op_c: $b mA vs schematic $a mA" }
-# RC view: its summary, the soft-connection check, IR drop and EM
+# RC view: its summary, the soft-connection check, IR drop and EM; a
+# summary or result that does not read fails, naming the file (holif::gate)
 set unmet {}
 set f [file join $B $cell pex rcx_map.tcl]
-if {[file exists $f]} {
-    set rs [holif::slurp $f]
-    regsub -all -line {^#.*$} $rs {} rs
+if {![catch {holif::gate::rcx_map $f soft} rs] && ![catch {holif::gate::soft_list $f} soft]} {
     dict set sum rcx [dict remove $rs soft]
-    set soft [dict get $rs soft]
     dict set sum soft_connections [expr {[llength $soft] ? "fail" : "pass"}]
     dict set sum soft_list [lmap i $soft {
-        format "%s: net %s piece %s in cell %s%s at (%s, %s) um, %s tap row(s), devices %s" [dict get $i kind] [dict get $i net] \
-            [dict get $i piece] [dict get $i cell] [expr {[llength [dict get $i insts]] ? " ([join [dict get $i insts] {, }])" : ""}] \
-            [dict get $i x] [dict get $i y] [dict get $i taps] [expr {[llength [dict get $i devices]] ? [join [dict get $i devices] {, }] : "none"}]
+        format "%s, %s tap row(s), devices %s" [holif::gate::soft_line $i] \
+            [expr {[dict exists $i taps] ? [dict get $i taps] : "?"}] \
+            [expr {[dict exists $i devices] && [llength [dict get $i devices]] ? [join [dict get $i devices] {, }] : "none"}]
     }]
     if {[llength $soft]} { lappend fails soft_connections }
-} else { dict set sum soft_connections missing; lappend fails soft_connections }
+} else {
+    dict set sum soft_connections missing
+    dict set sum soft_list [list [expr {[info exists soft] ? $soft : $rs}]]
+    lappend fails soft_connections
+}
 set f [file join $B $cell irem irem.tcl]
-if {[verdict irem] eq "pass" && [file exists $f]} {
-    set d [holif::slurp $f]
-    regsub -all -line {^#.*$} $d {} d
-    set w [dict get $d worst]
-    dict set sum ir_drop_mV [format %.2f [dict get $w ir_mV]]
-    dict set sum ir_drop_at "[dict get $w ir_net] at [dict get $w ir_corner], [join [dict get $w ir_devices] {, }] (node [dict get $w ir_node])"
-    dict set sum em_ratio [format %.2f [dict get $w em]]
-    set e [dict get $w em_at]
-    dict set sum em_at "[dict get $e net] [dict get $e layer] ([dict get $e kind][expr {[dict exists $e w_um] ? [format {, %.2f um wide} [dict get $e w_um]] : ""}][expr {[dict exists $e cuts] ? ", [dict get $e cuts] cut(s)" : ""}]) at ([join [dict get $e at] {, }]) um, [format %.2f [dict get $e I_mA]] mA against [format %.2f [dict get $e limit_mA]] mA, [dict get $w em_corner]"
-    dict set sum irem [dict remove $d worst limits]
-    dict set sum ir_limit_mV [dict get $d limits ir_mV]
-    dict set sum em_limit [dict get $d limits em]
-    if {[dict get $w ir_mV] > [dict get $d limits ir_mV]} { lappend unmet "IR drop [dict get $sum ir_drop_mV] mV > [dict get $d limits ir_mV]" }
-    if {[dict get $w em] > [dict get $d limits em]} { lappend unmet "EM ratio [dict get $sum em_ratio] > [dict get $d limits em]" }
-} else { lappend fails irem }
+if {[verdict irem] ne "pass"} {
+    lappend fails irem
+} elseif {[catch {holif::gate::irem_summary $f [holif::corners::names full]} s]} {
+    dict set sum irem_error $s
+    lappend fails irem
+} else {
+    # the values as measured: a figure just past its limit must read past it
+    set sum [dict merge $sum $s]
+    set unmet [dict get $s ir_em_over]
+}
 dict set sum figures_unmet $unmet
 set png [file join $B $cell render $cell.png]
 dict set sum png $png
@@ -280,5 +282,5 @@ puts "[expr {$fails eq {} ? {PASS} : {FAIL}}]: signoff_layout $cell: [dict get $
     [join [dict get $sum bbox_um] { x }] um, magic drc $mdrc, klayout drc $kdrc,\
     netgen [verdict netgen], klayout lvs [verdict klvs], soft connections [dict get $sum soft_connections],\
     wall ${wall} s; failed: [expr {$fails eq {} ? {none} : [join $fails {, }]}];\
-    figures not met: [expr {$unmet eq {} ? {none} : [join $unmet {, }]}] -> [file join $out summary.tcl]"
+    figures not met: [expr {$unmet eq {} ? {none} : "[llength $unmet] items past their limits; worst IR drop [format %.2f [dict get $sum ir_drop_mV]] mV (limit [dict get $sum ir_limit_mV]) [dict get $sum ir_drop_at]; worst EM ratio [format %.2f [dict get $sum em_ratio]] (limit [dict get $sum em_limit]) [dict get $sum em_at]"}] -> [file join $out summary.tcl]"
 exit [expr {$fails ne {}}]

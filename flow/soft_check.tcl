@@ -17,18 +17,16 @@ set lvsdb [file join $B klvs $cell.lvsdb]
 set gds [file join $B gds $cell.gds]
 foreach f [list $lvsdb $gds] { if {![file exists $f]} { holif::outcome FAIL "soft_check $cell: $f missing" } }
 set map [file join $dir map.json]
+file delete -force $map [file join $dir map.tcl] [file join $dir soft.txt]
 if {[catch {exec $::holif::KPY [file join $::holif::FLOW py rcx.py] --lvsdb $lvsdb --gds $gds --top $cell \
         --tech [file join $::holif::FLOW tech sg13g2_wires.txt] --sch [file normalize $sch] \
         --out [file join $dir rc.spice] --rview [file join $dir r.spice] --map $map 2>@1} msg]} {
     holif::outcome FAIL "soft_check $cell: rcx: [string range $msg end-300 end]"
 }
-set s [holif::slurp [file join $dir map.tcl]]
-regsub -all -line {^#.*$} $s {} s
-set soft [dict get $s soft]
-set lines [lmap i $soft {
-    format "%s: net %s piece %s in cell %s%s at (%s, %s) um" [dict get $i kind] [dict get $i net] [dict get $i piece] \
-        [dict get $i cell] [expr {[llength [dict get $i insts]] ? " ([join [dict get $i insts] {, }])" : ""}] [dict get $i x] [dict get $i y]
-}]
-holif::spit [file join $dir soft.txt] [join $lines \n]
-if {[llength $soft]} { holif::outcome FAIL "soft_check $cell: [llength $soft] soft connection(s): [join $lines {; }]" }
-holif::outcome PASS "soft_check $cell: no soft connection"
+# the verdict from map.tcl (holif::gate::soft): a missing file, or one
+# without its soft list, fails naming it
+set mt [file join $dir map.tcl]
+if {![catch {holif::gate::soft_list $mt} soft]} {
+    holif::spit [file join $dir soft.txt] [join [lmap i $soft {holif::gate::soft_line $i}] \n]
+}
+holif::outcome {*}[holif::gate::soft $cell $mt]

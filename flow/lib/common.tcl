@@ -83,27 +83,51 @@ proc holif::_count {d model top} {
 }
 
 # A post-layout netlist the benches can call in place of the schematic: one
-# .subckt <cell> with the schematic's ports in the schematic's order, only
-# the kit's devices (X) and the extractor's R and C.  Returns the problems
-# found (empty: the netlist passes).
+# .subckt <cell> with the schematic's ports in the schematic's order, closed
+# by its .ends, only the kit's devices (X) and the extractor's R and C, each
+# value and parameter a finite number (a truncated file, a missing .ends or
+# a NaN is a problem).  Returns the problems found (empty: the netlist
+# passes).
+proc holif::spice_number {v} {
+    expr {[regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(meg|mil|[fpnumkgt])?[a-z]*$} $v]
+          && ![regexp -nocase {^[-+]?[0-9.]+(e[-+]?[0-9]+)?(nan|inf)} $v]}
+}
 proc holif::pex_netlist_problems {text cell ports} {
     regsub -all {\n\+} $text { } text
-    set bad {}; set nsub 0
+    set bad {}; set nsub 0; set nends 0; set open 0
     foreach l [split $text \n] {
         set t [regexp -all -inline {\S+} $l]
         if {$t eq {} || [string index [lindex $t 0] 0] eq "*"} continue
         set k [string tolower [string index [lindex $t 0] 0]]
         if {[string match -nocase .subckt* [lindex $t 0]]} {
-            incr nsub
+            incr nsub; set open 1
             if {[string tolower [lrange $t 1 end]] ne [string tolower [list $cell {*}$ports]]} { lappend bad "header {[lrange $t 1 end]}" }
+            continue
         } elseif {[string match -nocase .ends* [lindex $t 0]]} {
-        } elseif {$k eq "x"} {
+            incr nends; set open 0; continue
+        } elseif {[string equal -nocase .end [lindex $t 0]]} {
+            continue
+        }
+        if {!$open} { lappend bad "element [lindex $t 0] outside the subckt"; continue }
+        if {$k eq "x"} {
             set model ""
-            foreach tok [lrange $t 1 end] { if {[string first = $tok] < 0} { set model $tok } }
+            foreach tok [lrange $t 1 end] {
+                if {[string first = $tok] < 0} { set model $tok; continue }
+                lassign [split $tok =] pk pv
+                if {![holif::spice_number $pv]} { lappend bad "value [lindex $t 0] $tok" }
+            }
             if {$model ni {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}} { lappend bad "device $model" }
-        } elseif {$k ni {c r}} { lappend bad "element [lindex $t 0]" }
+        } elseif {$k in {c r}} {
+            set v [lindex $t 3]
+            if {[llength $t] < 4} {
+                lappend bad "element [lindex $t 0] truncated"
+            } elseif {![holif::spice_number $v] || ($k eq "r" && [string index $v 0] eq "-")} {
+                lappend bad "value [lindex $t 0] $v"
+            }
+        } else { lappend bad "element [lindex $t 0]" }
     }
     if {$nsub != 1} { lappend bad "$nsub subckts" }
+    if {$nends != $nsub || $open} { lappend bad "no .ends" }
     lsort -unique $bad
 }
 
@@ -119,3 +143,6 @@ proc holif::within_tol {got want tol} {
     expr {$want != 0 && abs($got - $want) <= $tol * abs($want) + 1e-12}
 }
 
+
+# The gates' judges, each on a report file (flow/lib/gates.tcl).
+source [file join $::holif::FLOW lib gates.tcl]

@@ -1,5 +1,7 @@
 """What KLayout's LVS cross-reference says did not match.
-usage: python lvsdb_summary.py X.lvsdb  -> one line per unmatched object (max 12)"""
+usage: python lvsdb_summary.py X.lvsdb  -> one line per unmatched object (max 12)
+Exits 1 on a database KLayout cannot read or one without a cross-reference
+(a truncated file): neither says the netlists match."""
 import sys
 import klayout.db as db
 
@@ -8,8 +10,13 @@ def name(o):
 
 def main(path):
     lvs = db.LayoutVsSchematic()
-    lvs.read(path)
+    try:
+        lvs.read(path)
+    except Exception as e:
+        sys.exit(f"{path}: unreadable: {str(e).splitlines()[0] if str(e) else type(e).__name__}")
     xref = lvs.xref()
+    if xref is None or xref.circuit_count() == 0:
+        sys.exit(f"{path}: no cross-reference")
     out = []
     for cp in xref.each_circuit_pair():
         st = cp.status()

@@ -107,7 +107,7 @@ set em_deck [string map [list "op\n" "op\nset filetype=ascii\nwrite r_op.raw all
 holif::spit [file join $dir r_op_em.sp] $em_deck
 catch {exec sh -c "cd '$dir' && ngspice -b r_op_em.sp" 2>@1}
 set emf [file join $dir em.tcl]
-if {[catch {exec $::holif::KPY [file join $flow py irem.py] [file join $dir map.json] $emf op=[file join $dir r_op.raw] 2>@1} emout]} {
+if {[catch {exec $::holif::KPY [file join $flow py irem.py] --em-only [file join $dir map.json] $emf op=[file join $dir r_op.raw] 2>@1} emout]} {
     puts "FAIL: rc_check: irem: $emout"; exit 1
 }
 set emd [holif::slurp $emf]; regsub -all -line {^#.*$} $emd {} emd

@@ -848,7 +848,12 @@ proc holif::signoff::layout_section {layout} {
         append md "\n| figure (R view, every corner) | worst | limit | where | verdict |\n|---|---|---|---|---|\n"
         set ir [dict get $layout ir_drop_mV]; set em [dict get $layout em_ratio]
         set il [dict get $layout ir_limit_mV]; set el [dict get $layout em_limit]
-        set irv [expr {$ir <= $il ? "pass" : "FAIL"}]; set emv [expr {$em <= $el ? "pass" : "FAIL"}]
+        # judged on the values as measured; shown to 0.01 (a drop just past
+        # its limit reads 12.00 mV FAIL rather than passing as rounded)
+        set irv [expr {[string is double -strict $ir] && $ir <= $il ? "pass" : "FAIL"}]
+        set emv [expr {[string is double -strict $em] && $em <= $el ? "pass" : "FAIL"}]
+        if {[string is double -strict $ir]} { set ir [format %.2f $ir] }
+        if {[string is double -strict $em]} { set em [format %.2f $em] }
         append md "| IR drop from the vdd and vss pins to a device terminal | $ir mV | $il mV (1 % of 1.2 V) | [dict get $layout ir_drop_at] | $irv |\n"
         append md "| electromigration: DC current over the kit's limit (process spec table 2.15, 105 C) | $em | $el | [dict get $layout em_at] | $emv |\n"
         if {$irv eq "FAIL"} { lappend figs "layout: IR drop $ir mV against $il mV ([dict get $layout ir_drop_at])" }
