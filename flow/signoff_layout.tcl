@@ -172,32 +172,13 @@ if {[file exists $mlog] && [regexp {HOLIF-BBOX ([-0-9. ]+)} [holif::slurp $mlog]
     dict set sum bbox_um [list [format %.2f $w] [format %.2f $h]]
     dict set sum aspect [format %.2f [expr {max($w,$h) / min($w,$h)}]]
 } else { lappend fails build }
-# Magic DRC: the count and rules Magic wrote, not the step's exit code; a
-# report that does not read is a failure naming it (holif::gate)
-set mdrc -1; set mrules {}
-if {[catch {holif::gate::magic_drc_read [file join $B $cell magic drc.txt]} d]} {
-    dict set sum magic_drc_error $d
-} else {
-    set mdrc [dict get $d total]; set mrules [dict get $d rules]
-}
-dict set sum magic_drc $mdrc
-dict set sum magic_drc_rules $mrules
-if {$mdrc != 0 || [dict size $mrules]} { lappend fails magic_drc }
-# the build step's own judge (its log's count against drc.txt, GDS, netlist)
-if {[verdict build] ne "pass"} { lappend fails build }
-# KLayout DRC: items in the .lyrdb, per rule
-set kdrc -1; set krules {}
-set dbs [glob -nocomplain -dir [file join $B $cell kdrc] *.lyrdb]
-if {$dbs eq {}} {
-    dict set sum klayout_drc_error "no .lyrdb in [file join $B $cell kdrc]"
-} elseif {[catch {
-    set n 0; set r {}
-    foreach db $dbs { dict for {k v} [holif::gate::lyrdb_counts $db] { dict incr r $k $v; incr n $v } }
-    set kdrc $n; set krules $r
-} err]} { dict set sum klayout_drc_error $err }
-dict set sum klayout_drc $kdrc
-dict set sum klayout_drc_rules $krules
-if {$kdrc != 0 || [verdict kdrc] ne "pass"} { lappend fails klayout_drc }
+# Magic and KLayout DRC, the soft connections, IR drop and EM: read from
+# the tools' reports by holif::gate::layout_reports (a report that does not
+# read is a failure naming it)
+set rep [holif::gate::layout_reports $B $cell [dict map {s r} $result {lindex $r 0}] [holif::corners::names full]]
+set sum [dict merge $sum [dict get $rep sum]]
+lappend fails {*}[dict get $rep fails]
+set unmet [dict get $rep unmet]
 foreach {s key} {netgen netgen_lvs klvs klayout_lvs} {
     dict set sum $key [verdict $s]
     dict set sum ${key}_reason [reason $s]
@@ -234,35 +215,6 @@ foreach s {op_sch op_c op_rc} {
 # The RC view's differs by what its wiring drops (reported, judged as IR drop)
 set a [dict get $sum op_sch_ivdd_mA]; set b [dict get $sum op_c_ivdd_mA]
 if {$a ne "" && $b ne "" && ![holif::current_within $b $a]} { lappend fails "op_c: $b mA vs schematic $a mA" }
-# RC view: its summary, the soft-connection check, IR drop and EM; a
-# summary or result that does not read fails, naming the file (holif::gate)
-set unmet {}
-set f [file join $B $cell pex rcx_map.tcl]
-if {![catch {holif::gate::rcx_map $f soft} rs] && ![catch {holif::gate::soft_list $f} soft]} {
-    dict set sum rcx [dict remove $rs soft]
-    dict set sum soft_connections [expr {[llength $soft] ? "fail" : "pass"}]
-    dict set sum soft_list [lmap i $soft {
-        format "%s, %s tap row(s), devices %s" [holif::gate::soft_line $i] \
-            [expr {[dict exists $i taps] ? [dict get $i taps] : "?"}] \
-            [expr {[dict exists $i devices] && [llength [dict get $i devices]] ? [join [dict get $i devices] {, }] : "none"}]
-    }]
-    if {[llength $soft]} { lappend fails soft_connections }
-} else {
-    dict set sum soft_connections missing
-    dict set sum soft_list [list [expr {[info exists soft] ? $soft : $rs}]]
-    lappend fails soft_connections
-}
-set f [file join $B $cell irem irem.tcl]
-if {[verdict irem] ne "pass"} {
-    lappend fails irem
-} elseif {[catch {holif::gate::irem_summary $f [holif::corners::names full]} s]} {
-    dict set sum irem_error $s
-    lappend fails irem
-} else {
-    # the values as measured: a figure just past its limit must read past it
-    set sum [dict merge $sum $s]
-    set unmet [dict get $s ir_em_over]
-}
 dict set sum figures_unmet $unmet
 set png [file join $B $cell render $cell.png]
 dict set sum png $png
@@ -279,7 +231,7 @@ puts $fh [list generated "[clock format [clock seconds] -format {%Y-%m-%d %H:%M:
 dict for {k v} $sum { puts $fh [list $k $v] }
 close $fh
 puts "[expr {$fails eq {} ? {PASS} : {FAIL}}]: signoff_layout $cell: [dict get $sum area_mm2] mm2\
-    [join [dict get $sum bbox_um] { x }] um, magic drc $mdrc, klayout drc $kdrc,\
+    [join [dict get $sum bbox_um] { x }] um, magic drc [dict get $sum magic_drc], klayout drc [dict get $sum klayout_drc],\
     netgen [verdict netgen], klayout lvs [verdict klvs], soft connections [dict get $sum soft_connections],\
     wall ${wall} s; failed: [expr {$fails eq {} ? {none} : [join $fails {, }]}];\
     figures not met: [expr {$unmet eq {} ? {none} : "[llength $unmet] items past their limits; worst IR drop [format %.2f [dict get $sum ir_drop_mV]] mV (limit [dict get $sum ir_limit_mV]) [dict get $sum ir_drop_at]; worst EM ratio [format %.2f [dict get $sum em_ratio]] (limit [dict get $sum em_limit]) [dict get $sum em_at]"}] -> [file join $out summary.tcl]"

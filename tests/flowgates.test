@@ -365,4 +365,52 @@ test flowgates-irem-7 {the sign-off's summary keeps the values as measured (12.0
     list [format %.3f [dict get $s ir_drop_mV]] [dict get $s ir_em_over] [string match "*| 12.00 mV | 12.0 mV*FAIL |*" $md] $figs
 } -match glob -result {12.004 {{IR drop cell xb vdd at typ: 12.004 mV > 12.0 mV}} 1 {{layout: IR drop 12.00 mV against 12.0 mV (cell xb vdd at typ; *}}}
 
+# ---------------------------------------------------------------- the sign-off's reading of the reports
+# A block's report tree as flow/signoff_layout.tcl finds it after its steps.
+set IREM_OK [irem [irmap] [list typ [irraw {xa.m1 5.0} 0.5 0.5] fast [irraw {xb.m2 6.0} 0.6 0.4]]]
+dict set IREM_OK limits {ir_mV 12.0 em 1.0}
+proc tree {args} {
+    set top [file join $::D tree]
+    file delete -force $top
+    set c [file join $top c]
+    foreach sub {magic kdrc pex irem} { file mkdir [file join $c $sub] }
+    set files [dict create magic/drc.txt "total 0\n" kdrc/c_full.lyrdb [lyrdb $::RULES {}] pex/rcx_map.tcl $::RCX irem/irem.tcl $::IREM_OK]
+    foreach {f text} $args { dict set files $f $text }
+    dict for {f text} $files { if {$text ne "-"} { holif::spit [file join $c $f] $text } }
+    return $top
+}
+set STEPS {build pass kdrc pass irem pass}
+test flowgates-summary-1 {the sign-off reads clean reports as clean, with the worst drop and ratio as measured} -body {
+    set r [holif::gate::layout_reports [tree] c $STEPS {typ fast}]
+    set s [dict get $r sum]
+    list [dict get $r fails] [dict get $r unmet] [dict get $s magic_drc] [dict get $s klayout_drc] [dict get $s soft_connections] \
+         [format %.3f [dict get $s ir_drop_mV]] [format %.3f [dict get $s em_ratio]] [dict get $s ir_drop_at] [dict get $s em_at]
+} -match glob -result {{} {} 0 0 pass 6.000 0.600 {cell xb vss at fast; *} {wire metal2 on net vdd at fast, 0.30 um wide at (12.5, 3.0) um, 0.60 mA against 1.00 mA}}
+
+test flowgates-summary-2 {the sign-off: one rule, one soft net, one cell and one cut past their limits are failures or unmet items naming them} -body {
+    set d [irem [irmap] [list typ [irraw {xa.m2 12.01} 0.5 1.01] fast [irraw {} 0.5 0.5]]]
+    dict set d limits {ir_mV 12.0 em 1.0}
+    set r [holif::gate::layout_reports [tree magic/drc.txt "total 1\n1\tMetal1 width (M1.a)\n" kdrc/c_full.lyrdb [lyrdb $RULES {V1.b}] \
+        pex/rcx_map.tcl [string map [list "soft {}" "soft {[list $SOFT1]}"] $RCX] irem/irem.tcl $d] c $STEPS {typ fast}]
+    set s [dict get $r sum]
+    list [dict get $r fails] [dict get $s magic_drc_rules] [dict get $s klayout_drc_rules] [dict get $s soft_list] [dict get $r unmet]
+} -match glob -result {{magic_drc klayout_drc soft_connections} {M1.a 1} {V1.b 1} {{island: net vss piece vss~2 in cell mixer_if (xm2a) at (10.5, 3.25) um, 1 tap row(s), devices xmix.xm2a}} {{IR drop cell xa vss at typ: 12.010 mV > 12.0 mV} {EM cut via1 on net vss at typ (40.0, 7.5 um): ratio 1.010 > 1.0}}}
+
+test flowgates-summary-3 {the sign-off: a garbled or missing report, or a step without a verdict, is a failure with the file named} -body {
+    set out {}
+    foreach {what files check key} [list \
+        drc_garbled {magic/drc.txt "total\n"} magic_drc magic_drc_error drc_missing {magic/drc.txt -} magic_drc magic_drc_error \
+        lyrdb_empty {kdrc/c_full.lyrdb ""} klayout_drc klayout_drc_error lyrdb_none {kdrc/c_full.lyrdb -} klayout_drc klayout_drc_error \
+        soft_nokey {pex/rcx_map.tcl "devices 4\n"} soft_connections soft_connections_error map_missing {pex/rcx_map.tcl -} soft_connections soft_connections_error \
+        irem_corner [list irem/irem.tcl [dict remove $IREM_OK fast]] irem irem_error \
+        irem_missing {irem/irem.tcl -} irem irem_error] {
+        set r [holif::gate::layout_reports [tree {*}$files] c $STEPS {typ fast}]
+        set f [file join $D tree c [lindex $files 0]]
+        lappend out [list $what [expr {$check in [dict get $r fails]}] [string match "*[file tail [file dirname $f]]*" [dict get $r sum $key]]]
+    }
+    # a step with no verdict (not run) fails: build, kdrc, irem
+    set r [holif::gate::layout_reports [tree] c {} {typ fast}]
+    lappend out [dict get $r fails] [list irem_error [dict get $r sum irem_error]]
+} -result {{drc_garbled 1 1} {drc_missing 1 1} {lyrdb_empty 1 1} {lyrdb_none 1 1} {soft_nokey 1 1} {map_missing 1 1} {irem_corner 1 1} {irem_missing 1 1} {build klayout_drc irem} {irem_error {the irem step did not pass}}}
+
 testsDone

@@ -366,3 +366,78 @@ proc holif::gate::irem_summary {f corners} {
     dict set s ir_em_over [irem_over $d $corners $il $el]
     return $s
 }
+
+# ---------------------------------------------------------------- the sign-off's reading
+# What flow/signoff_layout.tcl reads from a block's reports under dir/cell:
+# Magic's drc.txt, KLayout's lyrdb, the RC view's summary with its soft
+# connections, and the IR/EM result.  verdicts: step -> pass|fail of the
+# flow's steps (build, kdrc, irem); corners: those irem ran.  Returns
+# {sum <summary keys> fails <failed checks> unmet <IR/EM items past their
+# limits>}; a report that does not read is a failure, with its message in
+# the summary under <check>_error.
+proc holif::gate::layout_reports {dir cell verdicts corners} {
+    set B [file join $dir $cell]
+    set sum {}; set fails {}; set unmet {}
+    set v [step_verdicts $verdicts]
+    # Magic DRC: the count and rules Magic wrote, not the step's exit code
+    set mdrc -1; set mrules {}
+    if {[catch {magic_drc_read [file join $B magic drc.txt]} d]} {
+        dict set sum magic_drc_error $d
+    } else {
+        set mdrc [dict get $d total]; set mrules [dict get $d rules]
+    }
+    dict set sum magic_drc $mdrc
+    dict set sum magic_drc_rules $mrules
+    if {$mdrc != 0 || [dict size $mrules]} { lappend fails magic_drc }
+    # the build step's own judge (its log's count against drc.txt, GDS, netlist)
+    if {[dict get $v build] ne "pass"} { lappend fails build }
+    # KLayout DRC: items in the .lyrdb, per rule
+    set kdrc -1; set krules {}
+    set dbs [glob -nocomplain -dir [file join $B kdrc] *.lyrdb]
+    if {$dbs eq {}} {
+        dict set sum klayout_drc_error "no .lyrdb in [file join $B kdrc]"
+    } elseif {[catch {
+        set n 0; set r {}
+        foreach db $dbs { dict for {k c} [lyrdb_counts $db] { dict incr r $k $c; incr n $c } }
+        set kdrc $n; set krules $r
+    } err]} { dict set sum klayout_drc_error $err }
+    dict set sum klayout_drc $kdrc
+    dict set sum klayout_drc_rules $krules
+    if {$kdrc != 0 || [dict get $v kdrc] ne "pass"} { lappend fails klayout_drc }
+    # the RC view's summary and its soft connections
+    set f [file join $B pex rcx_map.tcl]
+    if {[catch {rcx_map $f soft} rs] || [catch {soft_list $f} soft]} {
+        dict set sum soft_connections missing
+        dict set sum soft_connections_error [expr {[info exists soft] ? $soft : $rs}]
+        dict set sum soft_list {}
+        lappend fails soft_connections
+    } else {
+        dict set sum rcx [dict remove $rs soft]
+        dict set sum soft_connections [expr {[llength $soft] ? "fail" : "pass"}]
+        dict set sum soft_list [lmap i $soft {
+            format "%s, %s tap row(s), devices %s" [soft_line $i] [expr {[dict exists $i taps] ? [dict get $i taps] : "?"}] \
+                [expr {[dict exists $i devices] && [llength [dict get $i devices]] ? [join [dict get $i devices] {, }] : "none"}]
+        }]
+        if {[llength $soft]} { lappend fails soft_connections }
+    }
+    # IR drop and EM: the values as measured (a figure just past its limit
+    # must read past it) and every item past its limit
+    set f [file join $B irem irem.tcl]
+    if {[dict get $v irem] ne "pass"} {
+        dict set sum irem_error "the irem step did not pass"
+        lappend fails irem
+    } elseif {[catch {irem_summary $f $corners} s]} {
+        dict set sum irem_error $s
+        lappend fails irem
+    } else {
+        set sum [dict merge $sum $s]
+        set unmet [dict get $s ir_em_over]
+    }
+    dict create sum $sum fails $fails unmet $unmet
+}
+# A step that did not run, or ran without a verdict, is a failure.
+proc holif::gate::step_verdicts {verdicts} {
+    set v {}
+    foreach s {build kdrc irem} { dict set v $s [expr {[dict exists $verdicts $s] ? [dict get $verdicts $s] : "fail"}] }
+    return $v
+}

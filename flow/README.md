@@ -18,9 +18,19 @@ Every step is a Tcl script, runs from the repo root, writes only under
 | all sign-off steps for a cell | `tclsh flow/run_cell.tcl <layout.tcl> <cell> <schematic.spice>` |
 | every subckt of a netlist | `tclsh flow/run_block.tcl <layout.tcl> <schematic.spice> [cell ...]` |
 | flow self-test (clean cell passes; a case just past each gate fails with its signature) | `tclsh tests/all.tcl -file flow.test` (part of `make test`) |
+| the gates judged on synthetic reports (no tool run, a few seconds) | `tclsh tests/all.tcl -file flowgates.test` |
 | **block sign-off, one entry** | `tclsh flow/signoff_layout.tcl <block_dir> [-jobs N]` |
 | extraction vs hand capacitance | `tclsh flow/testcell/pex_check.tcl` |
 | RC view vs hand R, C and EM ratio (known structures) | `tclsh flow/testcell/rc_check.tcl` |
+
+Each step hands its tool's report to a judge in `flow/lib/gates.tcl`
+(`holif::gate::magic_drc`, `klayout_drc`/`lyrdb_counts`, `netgen_lvs`,
+`klayout_lvs`, `gds_post`, `soft`, `rcx_summary`, `irem_read`/`irem_over`,
+and `layout_reports` for what the sign-off reads): a report that is
+missing, empty, truncated or holds a line the judge cannot read fails with
+the file named, and a failure names its item (the DRC rule, the LVS pin,
+net or property, the soft net and cell, the IR cell, side and corner, the
+EM wire or cut with its layer, net and corner).
 
 Downconverter: `tclsh flow/run_block.tcl blocks/downconverter/layout/build.tcl blocks/downconverter/downconverter.spice`
 
@@ -102,8 +112,12 @@ rppd_extracted {magic klayout}, pex_c, pex_rc (+ _check: one `.subckt <cell>`
 with the schematic's ports in the schematic's order, only kit X devices plus
 C/R), op_*_ivdd_mA, rcx (the RC view's summary), soft_connections pass|fail
 (+ soft_list), ir_drop_mV (+ ir_drop_at, ir_limit_mV), em_ratio (+ em_at,
-em_limit), irem (per corner: supply current, worst drops, each cell's vdd and
-vss drop), figures_unmet, png, elapsed_s per step, wall_s, result, failed.
+em_limit), both as measured (not rounded: a drop just past 12 mV reads past
+it), irem (per corner: supply current, worst drops, each cell's vdd and
+vss drop, the ten worst EM items), ir_em_over and figures_unmet (each cell,
+side and corner, and each wire or cut, past its limit), png, elapsed_s per
+step, wall_s, result, failed; magic_drc_error, klayout_drc_error,
+soft_connections_error and irem_error name a report that did not read.
 Exit 1 if any check fails, including a C-view supply current more than 5 %
 off the schematic's and any soft connection.  IR drop and EM are figures of
 the block: the outcome line names them when they are not met, the sign-off
@@ -182,7 +196,11 @@ plane 12.73 fF (13.32), pair 15.18 fF (15.35); EM ratios exact.
 pins and supply) and `py/irem.py` reads the worst drop from the vdd and vss
 pins to a device terminal (limit 12 mV), each cell's drop, and every wire's
 and cut's DC current against its limit (ratio limit 1; the table's 105 C
-limits hold at the hottest corner, 85 C).
+limits hold at the hottest corner, 85 C).  A raw file that is missing,
+truncated or holds a NaN, a supply terminal or wire node without a voltage,
+a map without its nodes, terminals or resistors, or without a device on vdd
+or on vss stops it with the input named (`--em-only`, used by
+`testcell/rc_check.tcl` on structures without devices, drops the last).
 
 A bulk or tap joined to its supply only through the substrate or a well
 passes Magic DRC and both LVS tools (the substrate joins it to vss);
