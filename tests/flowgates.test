@@ -168,7 +168,9 @@ set MSP ".subckt rppd_Y B R1 R2\nX0 R1 R2 B rppd l=5u w=0.5u\n.ends\n.subckt c v
 test flowgates-gdspost-1 {gds_post: its count read; no count, another line, a netlist missing or without the cell fail naming it} -body {
     set sp [put c.spice $MSP]
     set out [list [lindex [holif::gate::gds_post c "extblock 1 cells 1" $sp] 0]]
-    foreach o {"" "Traceback: no layer" "extblock  cells 1" "extblock x cells 1"} {
+    # a warning before the count line is no problem
+    lappend out [lindex [holif::gate::gds_post c "Warning: layer 111/0 created\nextblock 1 cells 1\n" $sp] 0]
+    foreach o {"" "Traceback: no layer" "extblock  cells 1" "extblock x cells 1" "extblock 1 cells 1\nextblock 1 cells 1"} {
         lappend out [says [holif::gate::gds_post c $o $sp] "no EXTBlock count"]
     }
     lappend out [says [holif::gate::gds_post c "extblock 1 cells 1" [put c.spice [string map {".subckt c " ".subckt d "} $MSP]]] "no .subckt c"]
@@ -176,7 +178,7 @@ test flowgates-gdspost-1 {gds_post: its count read; no count, another line, a ne
     lappend out [says [holif::gate::gds_post c "extblock 0 cells 0" [put c.spice [string map {".subckt c " ".subckt d "} $MSP]]] "no .subckt c"]
     lappend out [says [holif::gate::gds_post c "extblock 0 cells 0" [put c.spice ""]] "c.spice is empty"]
     lappend out [says [holif::gate::gds_post c "extblock 0 cells 0" [file join $D none.spice]] "none.spice missing"]
-} -result {PASS {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1}}
+} -result {PASS PASS {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1} {FAIL 1}}
 
 # ---------------------------------------------------------------- soft connections
 set SOFT1 {kind island net vss piece vss~2 cell mixer_if path {xmix} insts xm2a x 10.5 y 3.25 taps 1 devices {xmix.xm2a}}

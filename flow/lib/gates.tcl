@@ -202,7 +202,8 @@ proc holif::gate::klayout_lvs {cell logs lvsdb} {
 # flow/py/gds_post.py's output must carry its EXTBlock count, and Magic's
 # netlist must hold the cell: one region per rppd instance.
 proc holif::gate::gds_post {cell out spice} {
-    if {![regexp {^extblock (\d+) cells (\d+)\s*$} [string trim $out] -> next]} {
+    # its one count line (KLayout may print warnings before it)
+    if {[regexp -all -line {^extblock } $out] != 1 || ![regexp -line {^extblock (\d+) cells (\d+)\s*$} $out -> next]} {
         return [list FAIL "gds_post $cell: no EXTBlock count in gds_post.py's output '[string range [string trim $out] 0 120]'"]
     }
     if {[catch {text $spice "Magic netlist"} sp]} { return [list FAIL "gds_post $cell: $sp"] }
@@ -295,7 +296,7 @@ proc holif::gate::irem_read {f corners} {
 # The worst drop over cells, sides and corners and the worst EM ratio over
 # wires, cuts and corners (the first of equal values in the corners' order).
 proc holif::gate::irem_worst {d corners} {
-    set ir {-1 {}}; set em {-1 {}}
+    set ir {-1e300 {}}; set em {-1e300 {}}
     foreach c $corners {
         dict for {cell v} [dict get $d $c cells] {
             foreach side {vdd vss} {

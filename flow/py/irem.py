@@ -92,7 +92,7 @@ def worse(a, b):
 def pick_worst(res):
     """The worst IR drop and EM ratio over the corners of res (in its order):
     the drop over both supplies' cells, the ratio over wires and cuts."""
-    ir, em = (-1.0, None), (-1.0, None)
+    ir, em = (-math.inf, None), (-math.inf, None)
     for corner, d in res.items():
         ir = worse(ir, (d['ir_mV'], corner))
         em = worse(em, (d['em']['ratio'], corner))
