@@ -323,15 +323,80 @@ where every other row passes in that column, and the columns must reach
 | trnoise seeded | `holif::runner::trnoise_seed` | `runner-12` (same seed repeats, another differs), `runner-13`, `bench-20` |
 | runs reported as they end | `holif::runner` | `runner-8` (markers, no timing) |
 
-Transient noise: ngspice 45 fills the Gaussian pool of `trnoise` once at
-start-up from its process id; `setseed` and `rndseed` do not reach it (two
-identical runs differed).  A deck with trnoise sources names its seed with
-`setseed N` and the runner starts it as process N of a pid namespace of its
-own (`unshare --pid --fork --mount-proc`, which this kind of machine allows;
-the runner stops with a message where it does not).  Every transient keeps
-its points from t = 0 and sets `stop after N`: N accepted time points, four
-times what the maximum step needs (a tone run takes 1.0 times that), so a
-run stuck in small steps fails with its deck named instead of running on.
+
+### Worst values in both orders
+
+Every worst, least or greatest value that is judged or printed has a test on
+unequal inputs given in both orders that fails if min and max trade places
+(for a `>=` row the worst is the least, for a `<=` row the greatest, for a
+signed or |x| figure the largest magnitude, for an eq row with a limit the
+value furthest from it).
+
+| worst value | picked in | tests |
+|---|---|---|
+| over columns, views, bands, IF points and outputs (gain, IRR1/IRR2, band selection, I/Q gain error, sequence, IIP3, P1dB, NF, current) | `holif::datasheet::worst`, `pick`, `worse`, `holif::signoff::rows_*`, `irr_worst` | `worst-1..16`, `worst-1b`, `worst-5b`, `gate-14b`, `gate-16b`, `gate-21`, `gate-22` |
+| the supply range's ends | `holif::datasheet::table`, `cells` | `worst-15`, `gate-5`, `gate-6` |
+| Monte Carlo worst sample, overall worst and its seed | `holif::measure::sample_worst`, `mc_figures` | `worst-17`, `worst-18` |
+| the worst floor after extraction | `holif::unmet::check_post_floors` | `worst-21` |
+| hand against simulation, the worst disagreement | `holif::hand::worst_disagreement`, `comparable` | `worst-19`, `worst-20` |
+| the bias report's band and supply | `holif::bias::band_holds`, `supply_holds` | `worst-23`, `worst-24` |
+| the reports' ranges, least IF, matched spread | `holif::report::least_of`, `holif::signoff::matched_spread` | `worst-22`, `worst-26`, `worst-27` |
+| the settle and reduction proofs' worst difference | `holif::proof::settle_compare`, `reduction_compare` | `worst-28`, `worst-29` |
+| the worst IR drop (over cells, sides, corners) and EM ratio (over wires, cuts, corners) | `flow/py/irem.py` `pick_worst`, `holif::gate::irem_worst` | `flowgates-irem-1`, `flowgates-irem-2` |
+
+### One failing item among passing ones
+
+For each check over several items, one item just past the limit while the
+others pass, on each side of the limit and for each term of the verdict; the
+check fails naming the item.
+
+| items | judged in | tests |
+|---|---|---|
+| corners of a row (min, max and eq rows), views | `holif::datasheet::table`, `cells` | `one-1`, `one-2`, `one-11` |
+| the supply row's low and high end | `holif::datasheet::table` | `one-3` |
+| IF points, bands, I and Q; a floor-bound IRR; the sequence; band selection | `holif::signoff::rows_tone`, `where_for`, `output_at` | `one-4`, `one-4b`, `one-5`, `one-6` |
+| IIP3's value and each slope of each output; FAILED and MISSING cells; NF | `holif::signoff::rows_ip`, `rejected_text`, `rows_noise` | `one-7`, `one-8`, `one-9`, `one-10`, `one-15` |
+| bias branches (each edge of the band), the supply current, the reference | `holif::bias::judge`, `stop_message` | `one-12`, `one-13`, `one-13b` |
+| the unmet list per row (an unlisted failing cell) | `holif::unmet::compare_cells` | `one-14` |
+| Monte Carlo samples under the threshold, by seed | `holif::measure::samples_under` | `one-16`, `one-16b` |
+| hand against simulation, one point 2.01 dB off | `holif::hand::agrees` | `one-17` |
+| DRC per rule (Magic, KLayout) | `holif::gate::magic_drc`, `lyrdb_counts` | `flowgates-mdrc-1`, `flowgates-kdrc-1` |
+| LVS per pin and property (netgen), per net (KLayout) | `holif::gate::netgen_lvs`, `netgen_pins`, `klayout_lvs`, `lvsdb_problems` | `flowgates-netgen-1`, `flowgates-netgen-2`, `flowgates-klvs-1`, `flowgates-klvs-2` |
+| soft connections per net | `holif::gate::soft` | `flowgates-soft-1` |
+| IR drop per cell, side and corner (11.99 mV passes, 12.01 fails); EM per wire and cut (0.99 passes, 1.01 fails) | `holif::gate::irem_over` | `flowgates-irem-3`, `flowgates-irem-4`, `flowgates-irem-7` |
+| the sign-off's reading of every layout report | `holif::gate::layout_reports` | `flowgates-summary-2` |
+
+### A garbled or missing input fails each gate
+
+Each gate fed an empty or truncated report, a log without its final line,
+an unparsed line, a missing section or a NaN fails with a message naming
+the input; never a pass, a zero or a silent skip.
+
+| gate | judged in | tests |
+|---|---|---|
+| every row's verdict and every datasheet cell: NaN, infinities, blanks, words, units (rows without a limit too) | `holif::spec::finite`, `verdict`, `holif::datasheet::cells`, `table` | `garbled-verdict-1..4`, `gate-1` |
+| a run's log: empty, cut before `HOLIF_DONE`, `HOLIF_ERROR`, an unparsed line, a key twice, a non-finite value | `holif::runner::parse`, `_done` | `garbled-runner-1`, `garbled-runner-2`, `runner-10`, `runner-11` |
+| figures read from results (tone, two-tone, NF, Monte Carlo) | `holif::measure::result`, `phasor`, `scalar`, `noise_figures`, `mc_figures` | `garbled-measure-1..5` |
+| bias | `holif::bias::judge`, `current`, `holif::signoff::check_bias` | `garbled-bias-1`, `garbled-bias-2` |
+| hand against simulation | `holif::hand::agrees` | `garbled-hand-1` |
+| the settle proof | `holif::proof::settle_compare`, `holif::unmet::check_iip3_settle` | `garbled-settle-1`, `garbled-settle-2` |
+| the reduction proof | `holif::proof::reduction_compare`, `holif::unmet::check_rc_reduction` | `garbled-reduction-1`, `garbled-reduction-2` |
+| the unmet list: its rows, and the records it reads (`verdicts.tcl`, fault results, layout summary, IR/EM) | `holif::unmet::load`, `read_record`, `check_views`, `check_fault_results`, `within` | `garbled-unmet-1..5`, `unmet-9b` |
+| the fault suite: expectations, signatures, records, a missing patch, a verdict not pass/fail | `faultsuite::load`, `read_judged`, `finish`, `outcome`, `copy_tree`, `tests/faults/sim.tcl` | `garbled-fault-1..5`, `fault-judge-1` |
+| Magic DRC: count line, `drc.txt` | `holif::gate::magic_drc`, `magic_drc_read` | `flowgates-mdrc-2`, `flowgates-mdrc-3` |
+| KLayout DRC: empty, cut or unclosed lyrdb, no `<items>` | `holif::gate::lyrdb_counts`, `klayout_drc` | `flowgates-kdrc-2`, `flowgates-kdrc-3` |
+| netgen LVS: no report, no Final line, truncated, no pin table | `holif::gate::netgen_lvs` | `flowgates-netgen-3` |
+| KLayout LVS: log without its verdict, lvsdb missing, empty or without a cross-reference | `holif::gate::klayout_lvs`, `flow/py/lvsdb_summary.py` | `flowgates-klvs-3` |
+| EXTBlock count; soft-connection map | `holif::gate::gds_post`, `soft_list` | `flowgates-gdspost-1`, `flowgates-soft-2` |
+| the RC view's shape and summary | `holif::pex_netlist_problems`, `holif::gate::rcx_summary` | `flowgates-pex-1`, `flowgates-rcx-1`, `flow-pex-3` |
+| IR drop and EM: raws, map, result | `flow/py/irem.py`, `holif::gate::irem_read` | `flowgates-irem-5`, `flowgates-irem-6` |
+| the sign-off's layout section: a report that does not read, a step that never ran | `holif::gate::layout_reports` | `flowgates-summary-3` |
+| the test harness: a test after a file's `testsDone` | `tests/all.tcl` | `garbled-harness-1` |
+
+Each way of breaking these gates is a line of `tests/cases/mutations/*.txt`
+(`gates.txt`, `worst.txt`, `garbled.txt`, `layout.txt`); `bash
+tests/mutate.sh` applies each to a copy of the tree and names the tests
+that turn red.
 
 ## References
 
