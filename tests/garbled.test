@@ -537,6 +537,16 @@ test garbled-fault-2 {the judge's file as the suite reads it: missing, garbled, 
     {irr2 {error {} {J: check 'irr2' reads 'caught {irr2 20.0 dB against >= 35} x', not {pass|fail|error signature detail}}} band_select {error {} {J: check 'band_select' reads 'pass s', not {pass|fail|error signature detail}}}} \
     {irr2 {fail {irr2 20.0 dB against >= 35} x} band_select {pass s d}}]
 
+test garbled-fault-2b {the list of runs a tree's sim.tcl wrote, as the suite reads it: missing, garbled, without jobs or with a job that is not {id deck}: an error naming the file; a good list is read} -body {
+    set d [scratch garbled-fault-2b]
+    set out [list [err faultsuite::jobs_of $d/none.tcl]]
+    foreach t {"jobs \{\{a" "meta {}" "jobs {{a b c}}" "jobs {{typ/x /d/x.sp} {typ/y /d/y.sp}} meta {}"} {
+        spit $d/jobs.tcl $t
+        if {[catch {faultsuite::jobs_of $d/jobs.tcl} m]} { lappend out [string map [list $d/ D/] $m] } else { lappend out [list ok $m] }
+    }
+    set out
+} -result {{* is missing (no list of jobs)} {D/jobs.tcl is garbled (no list of jobs)} {D/jobs.tcl is garbled (no list of jobs)} {D/jobs.tcl is garbled (a job 'a b c' is not {id deck})} {ok {{typ/x /d/x.sp} {typ/y /d/y.sp}}}} -match glob
+
 test garbled-fault-3 {the simulation judge: a results or jobs file that is empty, garbled or without its tables stops it naming the file (the suite then makes every check an error)} -body {
     set d [scratch garbled-fault-3]
     set out {}

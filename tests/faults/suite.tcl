@@ -127,6 +127,17 @@ proc faultsuite::copy_tree {name patch} {
 # Simulation faults and the control: one parallel batch of every tree's
 # runs, then each tree judges its own.  Returns a list of
 # {name check expect verdict outcome detail}, the control's first.
+# The runs a tree's sim.tcl wrote ({{id deck} ...}), or an error naming
+# the file when it is missing or garbled.
+proc faultsuite::jobs_of {jf} {
+    if {![file readable $jf]} { error "$jf is missing (no list of jobs)" }
+    if {[catch {dict get [slurp $jf] jobs} js] || [catch {llength $js}]} { error "$jf is garbled (no list of jobs)" }
+    foreach j $js {
+        if {[catch {llength $j} n] || $n != 2} { error "$jf is garbled (a job '$j' is not {id deck})" }
+    }
+    return $js
+}
+
 proc faultsuite::run_sim {faults trees} {
     variable block
     set root [holif::tools::root]
@@ -153,10 +164,7 @@ proc faultsuite::run_sim {faults trees} {
             dict set jerr $n "the runs could not be written: [string range $msg 0 400]"; continue
         }
         # a garbled list of runs is an error of that tree's checks, naming it
-        set jf [file join $d jobs.tcl]
-        if {[catch {dict get [slurp $jf] jobs} js] || [catch {llength $js}]} {
-            dict set jerr $n "$jf is garbled (no list of jobs)"; continue
-        }
+        if {[catch {jobs_of [file join $d jobs.tcl]} js]} { dict set jerr $n $js; continue }
         lappend jobs {*}$js
     }
     # A failed run is an error of every check that reads it, not a reason
