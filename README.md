@@ -396,7 +396,8 @@ the input; never a pass, a zero or a silent skip.
 Each way of breaking these gates is a line of `tests/cases/mutations/*.txt`
 (`gates.txt`, `worst.txt`, `garbled.txt`, `layout.txt`); `bash
 tests/mutate.sh` applies each to a copy of the tree and names the tests
-that turn red.
+that turn red.  `reports/mutations.md` records the last run of all of them,
+with its date, commit and command: every one turned a test red.
 
 ## References
 
