@@ -153,4 +153,22 @@ test unmet-12 {the reduction proof's judge: 0.1 dB passes, just past it fails, e
     set out
 } -result {met met unmet unmet}
 
+test unmet-13 {the hand model's judge on the milestone-1 report: 2.00 dB met, 2.01 unmet naming the count; no line, a garbled figure, none compared or no report: unmet naming the file} -body {
+    set d [scratch unmet13]
+    file mkdir $d/reports
+    set out {}
+    foreach line {
+        "Compared points: 140 of 210; worst disagreement 2.00 dB (within tolerance; the previous model: 5.02 dB)."
+        "Compared points: 140 of 210; worst disagreement 2.01 dB (OUTSIDE tolerance; the previous model: 5.02 dB).\n\nOutside tolerance (7 points):"
+        "Compared points: 0 of 210; worst disagreement 0.00 dB (within tolerance)."
+        "Compared points: 140 of 210; worst disagreement nan dB"
+        "no such line"
+    } {
+        set h [open $d/reports/milestone1.md w]; puts $h "# Milestone 1\n\n[subst -nocommands -novariables $line]"; close $h
+        lappend out [holif::unmet::check_hand_model [dict create root $d]]
+    }
+    file delete $d/reports/milestone1.md
+    lappend out [holif::unmet::check_hand_model [dict create root $d]]
+} -result {{met {hand model within 2.0 dB at all 140 compared points of 210 (worst 2.00 dB)}} {unmet {hand model 2.01 dB from simulation, past its 2.0 dB at 7 of 140 compared points (reports/milestone1.md)}} {unmet {reports/milestone1.md compared no point (of 210)}} {unmet {reports/milestone1.md has no readable 'Compared points: N of M; worst disagreement X dB' line}} {unmet {reports/milestone1.md has no readable 'Compared points: N of M; worst disagreement X dB' line}} {unmet {no reports/milestone1.md (tclsh bin/holif milestone1)}}}
+
 testsDone

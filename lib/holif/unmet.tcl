@@ -516,6 +516,28 @@ proc holif::unmet::check_rc_reduction {ctx} {
     return [list unmet "the kit's reduction moves [dict get $d worst_at kit] by [format %+.2f $w] dB"]
 }
 
+# The hand model against simulation over the LO-error points of the
+# committed milestone-1 report (reports/milestone1.md, written by
+# holif::report::milestone1): met when it compared points and its worst
+# disagreement is within holif::hand's tolerance.  A report without its
+# "Compared points" line, or with none compared, is unmet naming the file.
+proc holif::unmet::check_hand_model {ctx} {
+    set rel reports/milestone1.md
+    set f [file join [dict get $ctx root] $rel]
+    if {![file readable $f]} { return [list unmet "no $rel (tclsh bin/holif milestone1)"] }
+    set h [open $f]; set t [read $h]; close $h
+    if {![regexp {Compared points: (\d+) of (\d+); worst disagreement ([-0-9.]+) dB} $t -> n all w]
+            || ![string is double -strict $w]} {
+        return [list unmet "$rel has no readable 'Compared points: N of M; worst disagreement X dB' line"]
+    }
+    if {$n == 0} { return [list unmet "$rel compared no point (of $all)"] }
+    package require holif::hand
+    set tol $holif::hand::tolerance
+    set out [expr {[regexp {Outside tolerance \((\d+) points?\)} $t -> k] ? $k : "?"}]
+    if {$w <= $tol + 1e-9} { return [list met "hand model within $tol dB at all $n compared points of $all (worst $w dB)"] }
+    return [list unmet "hand model $w dB from simulation, past its $tol dB at $out of $n compared points ($rel)"]
+}
+
 # The bench resolves the IRR it judges after extraction: every IRR point's
 # floor 20 dB past the limit in every extracted column this run simulated.
 proc holif::unmet::check_post_floors {ctx} {

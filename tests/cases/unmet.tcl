@@ -303,6 +303,12 @@ xcheck/gain {
     issue 33 reason "not built"
     judge {check xcheck_gain}
 }
+hand_model {
+    item "the hand model of IRR against simulation over LO errors (typical, both bands)" view schematic corner typ
+    best "2.13 dB worst disagreement, 7 of 140 compared points past 2 dB, all at LO1 2 dB / 5 deg (low band IRR1 at 15-45 MHz: simulated 20.6-20.7 dB, hand 22.7 dB); reports/milestone1.md, tclsh bin/holif milestone1 on commit 0f60ddd, 2026-12-17" limit "within 2 dB at every compared point"
+    issue 33 reason "known limit of the model at an LO1 amplitude error (reports/milestone1.md: a drive run sees only the sum of what Q's drive does to the Q and I mixers, not their difference, which sets the image); the CI check (tests/milestone1.test) compares only 6 low-band LO1 phase points"
+    judge {check hand_model}
+}
 xcheck/irr1 {
     item "IRR1 checked by a second method" view - corner -
     best "hand model at 6 low-band LO1 phase points (tests/milestone1.test), none at the corners" limit "within 2 dB where below 60 dB"

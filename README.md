@@ -293,7 +293,7 @@ where every other row passes in that column, and the columns must reach
 | Monte Carlo yield 90 % | the mc_yield row | `gate-8` (18/20 and 180/200 pass, 17/20 and 179/200 fail) |
 | Monte Carlo spread | `holif::measure::mc_check` | fault `mc_nospread`, `signoff-7` |
 | IRR floor rule (a reading within 6 dB of its floor is a bound) | `holif::signoff::judged_irr` | `gate-10` (54.00 under a 60 dB floor is a value, 54.01 a bound) |
-| hand analysis against simulation (2 dB) | `holif::hand::agrees` | `gate-11` (2.00 agrees, 2.01 does not), `hand-1` |
+| hand analysis against simulation (2 dB) | `holif::hand::agrees`; over the milestone-1 report, the unmet row `hand_model` (`holif::unmet::check_hand_model`) | `gate-11` (2.00 agrees, 2.01 does not), `hand-1`, `unmet-13` (2.00 dB met, 2.01 unmet; no line, NaN, none compared, no report: unmet) |
 | supply current counts iref once | `holif::measure::irr_figures` | `gate-12` |
 | Magic drc(full) count 0 | `flow/magic_build.tcl` | `flow-drc-1` (Metal2 0.21 um apart: 0), `flow-drc-2` (0.20 um: M2.b), `flow-drc-3` (Metal1 sliver: M1.a) |
 | KLayout full deck count 0 (lyrdb) | `flow/klayout_drc.tcl` | `flow-drc-1` (0), `flow-drc-2` (exactly 1, M2.b), `flow-drc-3` (1, M1.a) |

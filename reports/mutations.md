@@ -184,3 +184,4 @@ A mutation is applied to a copy of the tree under `build/mutations/<name>`; `red
 | settle_worst_least | worst.txt | worst-28 |
 | reduction_worst_least | worst.txt | worst-29 |
 | ignore_last_bias_branch | worst.txt | one-12 (rerun after its pattern followed bias.tcl's merged loop) |
+| hand_model_tolerance_ignored | gates.txt | unmet-13 unmet-8 (run alone afterwards on the commit that added the hand model's judge, 2026-12-17) |
