@@ -11,6 +11,19 @@ ran.  Nothing here is a pass mark: the datasheet
 
 ## Run times
 
+Issue 25 (2026-12-17), clean clones, `CI=true HOME=<empty> taskset -c <cores> bash .ci/run`.
+
+| commit | cores | wall | result |
+|---|---|---|---|
+| 4aaf5bc (worst values in both orders, one failing item, garbled inputs, the README as a guide) | 2 (`taskset -c 0,1`; a sign-off on cores 4-7, the mutation run on cores 2-3 and then milestone 1's report on cores 2-7 ran beside it for all but its last 10 min) | 105.6 min (6336 s) | 315 passed, 0 failed; the list printed 65 rows |
+| befbfb4 (the above with the hand_model row and unmet-13) | 2 (`taskset -c 2,3`; the previous line's run on cores 0-1 for its first 10 min, nothing else after) | **85.7 min** (5144 s) | 316 passed, 0 failed; the list printed 66 rows (ci_time: 85.7 min, unmet) |
+
+`taskset -c 2,3 bash tests/mutate.sh <174 names>` (commit 4aaf5bc's tree, every mutation not read by
+`faults.test`): about 20 min on two cores (`reports/mutations.md`).  `tclsh bin/holif signoff
+--form short --post-corners typ,slow,fast` (46 runs): 2554 s on cores 4-7.  `tclsh bin/holif
+milestone1` (67 runs): about 53 min on cores 2-7.  One tone run took 109-283 s of one core inside
+these CI runs (102 s measured alone in issue 24).
+
 Issue 24 (2026-12-17), clean clones, `CI=true HOME=<empty> taskset -c <cores> bash .ci/run`.  This
 machine runs one tone run (`typ-base/low-rf` of milestone 1, alone on one core) in 102 s, where
 58-65 s were measured when commit c0a5ffd's CI took 51.8 min: the old and the new code were
