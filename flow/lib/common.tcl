@@ -145,4 +145,6 @@ proc holif::within_tol {got want tol} {
 
 
 # The gates' judges, each on a report file (flow/lib/gates.tcl).
+# the kit's packages (holif::spec for the gates' reading of a number)
+if {[file join $::holif::ROOT lib] ni $::auto_path} { lappend ::auto_path [file join $::holif::ROOT lib] }
 source [file join $::holif::FLOW lib gates.tcl]

@@ -16,10 +16,10 @@ proc holif::gate::text {f what} {
     return $t
 }
 
-# A finite number (Tcl reads "nan", "inf" and "NaN" as doubles).
-proc holif::gate::finite {v} {
-    expr {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]}
-}
+# A finite number (Tcl reads "nan", "inf" and "NaN" as doubles): the kit's
+# one reading of it, holif::spec::finite.
+package require holif::spec
+proc holif::gate::finite {v} { holif::spec::finite $v }
 
 # ---------------------------------------------------------------- Magic DRC
 # drc.txt from flow/magic_build.tcl: "total N", then one "<count>\t<why>"

@@ -2,6 +2,7 @@
 # from their raw DFT results.  Plans are data: each run is a tag, the
 # bench parameters, and the role of each bin; a short and a full form come
 # from the same definition.
+package require holif::spec
 package require holif::cx
 package require holif::irr
 package require holif::bench
@@ -41,9 +42,8 @@ proc holif::measure::scalar {res key} {
     if {![finite $v]} { error "holif: '$key' reads '[dict get $res $key]', not a number" }
     return $v
 }
-proc holif::measure::finite {v} {
-    expr {[string is double -strict $v] && $v == $v && abs($v) < Inf}
-}
+# A finite number: the specification's reading of one (holif::spec::finite).
+proc holif::measure::finite {v} { holif::spec::finite $v }
 # The results of one run; a run without any is an error naming it.
 proc holif::measure::result {results id} {
     if {![dict exists $results $id]} { error "holif: run $id returned no result" }

@@ -23,6 +23,7 @@
 #                          caught it (or passed a case just inside a
 #                          tolerance), unmet when it slipped or erred
 package require holif::tools
+package require holif::spec
 package provide holif::unmet 0.1
 
 namespace eval holif::unmet {
@@ -86,10 +87,8 @@ proc holif::unmet::shown {d path {none missing}} {
     return $none
 }
 
-# A finite number (NaN and infinities read as doubles in Tcl).
-proc holif::unmet::finite {v} {
-    expr {[string is double -strict $v] && $v == $v && abs($v) < Inf}
-}
+# A finite number (NaN and infinities read as doubles in Tcl): holif::spec's.
+proc holif::unmet::finite {v} { holif::spec::finite $v }
 
 proc holif::unmet::form {r} { expr {[dict exists $r form] ? [dict get $r form] : "short"} }
 
