@@ -11,6 +11,9 @@ proc scratch {name} {
     file mkdir $d
     return $d
 }
+# A file's text, and a file written (its folder made) from a text.
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 # Each file ends with testsDone (tcltest's cleanupTests, which reports to
 # all.tcl when run from it).

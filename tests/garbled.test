@@ -23,8 +23,6 @@ package require holif::proof
 package require holif::runner
 
 set spec [holif::spec::load [file join $::ROOT blocks downconverter spec.tcl]]
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc spit {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
 # The message of a command that must fail ("NO ERROR: result" when it did not).
 proc err {args} {
     if {[catch {uplevel 1 $args} m]} { return $m }
